@@ -1,0 +1,151 @@
+* DQ slice lane
+
+* patterns, codes and run length from sim/lane.py
+.include lane_sources.spice
+
+* supplies, one per share of the energy figure
+Vdq vdd_dq 0 {vdd}
+Vdqs vdd_s 0 {vdd}
+Vagg vdd_a 0 {vdd}
+
+* bench phases, 250 MHz, 90 degrees apart
+Vph0 ph0s 0 pulse(0 {vdd} 0 50p 50p 1.95n 4n)
+Vph1 ph1s 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+Vph2 ph2s 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+Vph3 ph3s 0 pulse(0 {vdd} 3n 50p 50p 1.95n 4n)
+Rph0 ph0s ph0 50
+Rph1 ph1s ph1 50
+Rph2 ph2s ph2 50
+Rph3 ph3s ph3 50
+
+* logic outputs behind their drive resistance
+Rd0 d0s d0 200
+Rd1 d1s d1 200
+Rd2 d2s d2 200
+Rd3 d3s d3 200
+
+* static codes behind 1 kohm
+Rzq0 zqs0 zq0 1k
+Rzq1 zqs1 zq1 1k
+Rzq2 zqs2 zq2 1k
+Rzq3 zqs3 zq3 1k
+Rzq4 zqs4 zq4 1k
+Rzq5 zqs5 zq5 1k
+Vzq0 zqs0 0 {vdd*zqb0}
+Vzq1 zqs1 0 {vdd*zqb1}
+Vzq2 zqs2 0 {vdd*zqb2}
+Vzq3 zqs3 0 {vdd*zqb3}
+Vzq4 zqs4 0 {vdd*zqb4}
+Vzq5 zqs5 0 {vdd*zqb5}
+Rvc0 vcs0 vc0 1k
+Rvc1 vcs1 vc1 1k
+Rvc2 vcs2 vc2 1k
+Rvc3 vcs3 vc3 1k
+Rvc4 vcs4 vc4 1k
+Rvc5 vcs5 vc5 1k
+Vvc0 vcs0 0 {vdd*vcb0}
+Vvc1 vcs1 0 {vdd*vcb1}
+Vvc2 vcs2 0 {vdd*vcb2}
+Vvc3 vcs3 0 {vdd*vcb3}
+Vvc4 vcs4 0 {vdd*vcb4}
+Vvc5 vcs5 0 {vdd*vcb5}
+Rtr0 trs0 tr0 1k
+Rtr1 trs1 tr1 1k
+Rtr2 trs2 tr2 1k
+Rtr3 trs3 tr3 1k
+Rtr4 trs4 tr4 1k
+Rtr5 trs5 tr5 1k
+Vtr0 trs0 0 {vdd*trb0}
+Vtr1 trs1 0 {vdd*trb1}
+Vtr2 trs2 0 {vdd*trb2}
+Vtr3 trs3 0 {vdd*trb3}
+Vtr4 trs4 0 {vdd*trb4}
+Vtr5 trs5 0 {vdd*trb5}
+Rdl0 dls0 dl0 1k
+Rdl1 dls1 dl1 1k
+Rdl2 dls2 dl2 1k
+Rdl3 dls3 dl3 1k
+Rdl4 dls4 dl4 1k
+Rdl5 dls5 dl5 1k
+Rdl6 dls6 dl6 1k
+Rdl7 dls7 dl7 1k
+Vdl0 dls0 0 {vdd*dlb0}
+Vdl1 dls1 0 {vdd*dlb1}
+Vdl2 dls2 0 {vdd*dlb2}
+Vdl3 dls3 0 {vdd*dlb3}
+Vdl4 dls4 0 {vdd*dlb4}
+Vdl5 dls5 0 {vdd*dlb5}
+Vdl6 dls6 0 {vdd*dlb6}
+Vdl7 dls7 0 {vdd*dlb7}
+Rhi hi_s hi 1k
+Vhi hi_s 0 {vdd}
+Rlo lo_s lo 1k
+Vlo lo_s 0 0
+Vrst rsts 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
+Rrst rsts rstb 200
+
+* data transmitter
+Xserd d0 d1 d2 d3 ph0 ph1 ph2 ph3 qd vdd_dq 0 txser
+Xpodd qd zq0 zq1 zq2 zq3 zq4 zq5 dq vdd_dq 0 podtx
+
+* strobe transmitters, fixed 1010 and 0101
+Xsert hi lo hi lo ph0 ph1 ph2 ph3 qt vdd_s 0 txser
+Xpodt qt zq0 zq1 zq2 zq3 zq4 zq5 dqs_t vdd_s 0 podtx
+Xserc lo hi lo hi ph0 ph1 ph2 ph3 qc vdd_s 0 txser
+Xpodc qc zq0 zq1 zq2 zq3 zq4 zq5 dqs_c vdd_s 0 podtx
+
+* bench aggressors, 40 ohm with 100 ps edges
+Ragl agls agl 40
+Ragr agrs agr 40
+Rags agss ags 40
+
+* channels
+Xchd agl dq agr rx_l rx_dq rx_r 0 chan
+Xchs ags dqs_t dqs_c rs_l rs_t rs_c 0 chan
+
+* terminations
+Xtdq rx_dq vdd_dq 0 rxterm
+Xtl rx_l vdd_a 0 rxterm
+Xtr rx_r vdd_a 0 rxterm
+Xtsl rs_l vdd_a 0 rxterm
+Xtst rs_t vdd_s 0 rxterm
+Xtsc rs_c vdd_s 0 rxterm
+
+* reference
+Xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vdd_dq 0 vrefdac
+
+* strobe receiver, delay line and interpolator
+Xamp rs_t rs_c sclk vdd_s 0 dqsamp
+Xdl sclk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd_s 0 dline
+Xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 e o s0 s1 s2 s3 s4 s5 s6 s7 vdd_s 0 tapmux
+Xint e o s0 s1 s2 s3 s4 s5 s6 s7 clk clkb vdd_s 0 interp
+
+* slicers, rising and falling
+Xslr rx_dq vref lo clk tr0 tr1 tr2 tr3 tr4 tr5 dr drb vdd_dq 0 sarm
+Xslf rx_dq vref lo clkb tr0 tr1 tr2 tr3 tr4 tr5 df dfb vdd_dq 0 sarm
+
+* deserialiser, loaded by the logic's inputs
+Xdes dr df clk rstb q0 q1 q2 q3 rclk vdd_dq 0 des24
+Cq0 q0 0 5f
+Cq1 q1 0 5f
+Cq2 q2 0 5f
+Cq3 q3 0 5f
+Crclk rclk 0 20f
+
+* KLU, and a 20 ps step limit between edges
+.options klu
+.tran 20p {tstop}
+
+.meas tran idq avg i(vdq) from={tfrom} to={tstop}
+.meas tran clk_rise when v(clk)={vdd/2} rise=last
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata lane_rx.txt v(rx_dq) v(vref)
+wrdata lane_des.txt v(rclk) v(q0) v(q1) v(q2) v(q3)
+quit
+.endc
+.end

@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan of the slice was reviewed before any circuit existed, by reviewers
+who had only the requirements and the plan. They worked concrete cases
+through it by reading and arithmetic, and reported only faults they could
+show. The table gives each failing case, its severity, the fix that the
+plan now carries, and the test or run that covers it. A second reading of
+the plan and the specification added the cases R2-1 to R2-4, with nothing
+simulated at that time.
+
+Where a part is not built yet, the row names the part that will carry the
+test, and signoff/pending lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - Crosstalk modelled as 0.25 times each neighbour's through step
+       shifts the model's settled level by about 216 mV a neighbour, and
+       the model eye closes to about 350 mV against about 750 mV on the
+       transistors.
+     - high
+     - The model adds crosstalk step responses measured on the
+       three-conductor channel, victim held high and held low, unscaled.
+     - Not yet run. The blocks bench will measure the step responses, and
+       model_agreement will compare the model with the lane.
+   * - DR-2
+     - A flop on rclk samples a slicer output inside its 0.1 to 0.6 ns
+       settling window, so strong and weak bits land in different slots.
+     - high
+     - des24 captures dr on clk falling and df on clk rising, one UI after
+       each decision, then moves the pair into the 2:4 rank on rclk.
+     - benches/des24_order.sp (two sarm cells, 10 mV and 400 mV of
+       overdrive, 0011 pattern) at ss and ff; the lane at tt.
+   * - DR-3
+     - One retiming stage cannot feed window 3, whose ph0 edge also
+       changes a ph0-retimed d3, so the pin order depends on the corner.
+     - high
+     - txser captures all four bits on ph2, then retimes d1 on ph3, d2 on
+       ph0 and d3 on ph1.
+     - benches/txser_order.sp with launch delays of 0.3 ns and 1.7 ns over
+       eight words. Flow slack on d0..d3 is not yet run (flow).
+   * - DR-4
+     - A dead receiver gives all zeros, the recurrence predicts zeros, and
+       a checker-based lane reports no errors.
+     - high
+     - The lane compares the des24 bits with the bits sent by a latency
+       search, counts ones on both sides, and starts PRBS31 from the state
+       after 10^4 bits.
+     - The lane bench at tt, and the all-zero case in
+       tests/test_measure.cpp. The planted stuck-low fault is not yet
+       written (fault_circuit_lane).
+   * - DR-5
+     - With the pad shorted to VSS the checker predicts zeros and training
+       centres on a dead pin.
+     - medium
+     - A word whose predictor state is all zero counts as errors.
+     - Not yet run. The logic bench will force the model's DQ to 0 and
+       to 1 (logic_bench).
+   * - DR-6
+     - A delay-code step passes through other codes and can give a runt
+       strobe clock that slips des24 and the FIFO.
+     - medium
+     - The logic changes the code only with des24 and the FIFO held in
+       reset, waits, releases them and discards four words.
+     - Not yet run. A transistor bench of the strobe path stepping 124 to
+       128 and 252 to 0, and a logic bench case (logic_bench).
+   * - DR-7
+     - No bench measured the strobe offset t0, so the model could sample
+       far from the lane's eye centre.
+     - medium
+     - The blocks bench measures t0 at every corner, and the lane prints
+       the offset of its sampling point from the eye centre.
+     - The blocks and lane benches print t0_ps and sample_offset_ps at
+       every corner. The comparison with the model is not yet run (model).
+   * - DR-8
+     - The untrimmed ZQ comparator offset (about 15 mV a sigma, 8 ohm of
+       the 240 ohm leg) uses the whole impedance budget at three sigma.
+     - medium
+     - The ZQ search runs with the comparator inputs straight and
+       swapped, and the codes are averaged.
+     - benches/zq_search.sp runs both passes on transistors. The
+       16-sample mismatch run is not yet written (offset_bench).
+   * - DR-9
+     - A 5-bit code steps 4.8% of the leg conductance at the strong end.
+     - medium
+     - A 6-bit ZQ code.
+     - benches/ron_table.sp prints the largest step as a share of the leg
+       conductance at every corner.
+   * - DR-10
+     - At ff the 1.2 UI range truncates the passing window, and centring a
+       truncated window misses the eye centre by about 100 ps.
+     - medium
+     - The strobe insertion delay at ff is set near 0.9 UI modulo one UI,
+       and the trainer prefers a window that touches neither end.
+     - Not yet run. Model training at ff and tt with the insertion delay
+       swept over one UI (model).
+   * - DR-11
+     - The CI time estimate was about half the real cost.
+     - medium
+     - The full sweep stays in the blocks bench, the lane measures only
+       its reduced tables, and every bench prints its CPU time.
+     - Every bench prints cpu_s, and the CI run prints its wall time.
+   * - DR-12
+     - At ff the termination falls to about 50 ohm and the energy
+       estimate rises to about 21 pJ against the stretch bar of 20.
+     - low
+     - None to the bar, which is a goal. The lane prints the energy at
+       every corner.
+     - The lane's energy_pj_per_bit at every corner.
+   * - R2-1
+     - des24 launches q0..q3 on the rclk edge on which the FIFO writes, so
+       a routed clock tree delay close to the clock-to-Q delay gives a
+       same-edge hold race that no row checks.
+     - high
+     - des24 launches q0..q3 on the rclk falling edge, half an rclk period
+       from the FIFO's rising write edge. The flow will constrain them with
+       minimum and maximum input delays taken from des24 at ss and ff.
+     - des24 is built that way (benches/des24_order.sp). The flow
+       constraint is not yet written (flow).
+   * - R2-2
+     - After the last receive reset the received 16-bit words start at an
+       arbitrary bit, so the word interface returns rotated or mixed words
+       while every PRBS row passes.
+     - medium
+     - After the last receive reset, bringup sends a framing word and
+       slips rx_gear by 0 to 15 bits until it matches, with a time-out and
+       a status bit.
+     - Not yet run. A logic bench case comparing whole non-PRBS words
+       (logic_bench).
+   * - R2-3
+     - The ZQ comparator was in no cell, so its clock and its output sense
+       with swap high were never checked on transistors.
+     - medium
+     - The comparator is a sarm instance clocked by the logic, and its
+       output sense inverts with swap; zqleg's header states it.
+     - benches/zq_search.sp runs both passes with a transistor sarm
+       comparator and prints both trip codes.
+   * - R2-4
+     - The strobe delay rows read the schematic 256-code sweep, so a
+       layout that loads the even and odd inputs unequally could make the
+       delay go backwards unseen.
+     - medium
+     - The blocks bench's 256-code sweep will use the extracted
+       interpolator at every corner and fail when that netlist is missing.
+     - Not yet run (interp_layout). The delay rows stay pending until then.

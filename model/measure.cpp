@@ -1,0 +1,473 @@
+// Lane measurements
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <limits>
+#include <sstream>
+
+namespace measure {
+
+namespace {
+
+std::string read_text(const std::string &path)
+{
+    std::error_code status;
+    if (!std::filesystem::is_regular_file(path, status))
+        throw InputError("cannot open " + path);
+    std::ifstream file(path, std::ios::binary);
+    if (!file)
+        throw InputError("cannot open " + path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    if (file.bad())
+        throw InputError("cannot read " + path);
+    return text.str();
+}
+
+bool parse_number(const std::string &token, double &value)
+{
+    if (token.empty())
+        return false;
+    errno = 0;
+    char *end = nullptr;
+    value = std::strtod(token.c_str(), &end);
+    return end == token.c_str() + token.size() && errno != ERANGE && std::isfinite(value);
+}
+
+std::vector<std::string> split(const std::string &line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> tokens;
+    std::string token;
+    while (stream >> token)
+        tokens.push_back(token);
+    return tokens;
+}
+
+std::string strip_probe(const std::string &name)
+{
+    if (name.size() > 3 && (name[0] == 'v' || name[0] == 'V') && name[1] == '(' && name.back() == ')')
+        return name.substr(2, name.size() - 3);
+    return name;
+}
+
+}  // namespace
+
+// Bits
+
+Bits parse_bits(const std::string &text, const std::string &source)
+{
+    Bits bits;
+    long line = 1;
+    for (char character : text) {
+        if (character == '\n')
+            ++line;
+        if (character == '0' || character == '1')
+            bits.push_back(static_cast<std::uint8_t>(character - '0'));
+        else if (!std::isspace(static_cast<unsigned char>(character)))
+            throw InputError(source + ":" + std::to_string(line) + ": unexpected character '" +
+                             std::string(1, character) + "' in a bit stream");
+    }
+    if (bits.empty())
+        throw InputError(source + ": no bits");
+    return bits;
+}
+
+Bits read_bits(const std::string &path)
+{
+    return parse_bits(read_text(path), path);
+}
+
+// Tables
+
+std::size_t Table::column(const std::string &name) const
+{
+    for (std::size_t i = 0; i < names.size(); ++i)
+        if (names[i] == name)
+            return i;
+    for (std::size_t i = 0; i < names.size(); ++i)
+        if (strip_probe(names[i]) == strip_probe(name))
+            return i;
+    throw InputError("no column named " + name);
+}
+
+Table parse_table(const std::string &text, const std::string &source)
+{
+    Table table;
+    std::istringstream stream(text);
+    std::string line;
+    long number = 0;
+    bool first = true;
+    while (std::getline(stream, line)) {
+        ++number;
+        const auto tokens = split(line);
+        if (tokens.empty() || tokens[0][0] == '#')
+            continue;
+
+        // parse a data row, or take a first line of names only as the header
+        std::vector<double> row(tokens.size());
+        std::size_t numbers = 0;
+        for (std::size_t i = 0; i < tokens.size(); ++i)
+            numbers += parse_number(tokens[i], row[i]);
+        const std::string where = source + ":" + std::to_string(number);
+        if (numbers != tokens.size()) {
+            if (!first || numbers != 0)
+                throw InputError(where + ": cannot parse '" + line + "'");
+            table.names = tokens;
+            first = false;
+            continue;
+        }
+        first = false;
+
+        // check the width against the first row
+        if (table.columns.empty()) {
+            if (!table.names.empty() && table.names.size() != row.size())
+                throw InputError(where + ": " + std::to_string(row.size()) + " values under " +
+                                 std::to_string(table.names.size()) + " names");
+            table.columns.resize(row.size());
+        } else if (row.size() != table.columns.size()) {
+            throw InputError(where + ": " + std::to_string(row.size()) + " values, expected " +
+                             std::to_string(table.columns.size()));
+        }
+        for (std::size_t i = 0; i < row.size(); ++i)
+            table.columns[i].push_back(row[i]);
+    }
+    if (table.rows() == 0)
+        throw InputError(source + ": no data rows");
+
+    // refuse a wrdata table with a time column per vector
+    for (std::size_t i = 1; i < table.names.size(); ++i)
+        if (table.names[i] == table.names[0])
+            throw InputError(source + ": column " + table.names[0] +
+                             " repeats, so write the table with wr_singlescale set");
+    return table;
+}
+
+Table read_table(const std::string &path)
+{
+    return parse_table(read_text(path), path);
+}
+
+// Waveforms
+
+Waveform waveform(const Table &table, std::size_t column)
+{
+    if (column == 0 || column >= table.columns.size())
+        throw InputError("waveform column " + std::to_string(column) + " is not in the table");
+    if (table.rows() < 2)
+        throw InputError("a waveform needs at least two rows");
+    Waveform wave{table.columns[0], table.columns[column]};
+    for (std::size_t i = 1; i < wave.time.size(); ++i)
+        if (wave.time[i] < wave.time[i - 1])
+            throw InputError("time goes backwards at row " + std::to_string(i + 1));
+    return wave;
+}
+
+double Waveform::at(double t) const
+{
+    const auto upper = std::upper_bound(time.begin(), time.end(), t);
+    if (upper == time.begin())
+        return value.front();
+    if (upper == time.end())
+        return value.back();
+    const std::size_t i = static_cast<std::size_t>(upper - time.begin());
+    const double span = time[i] - time[i - 1];
+    if (span <= 0)
+        return value[i];
+    return value[i - 1] + (value[i] - value[i - 1]) * (t - time[i - 1]) / span;
+}
+
+// Bit compare
+
+CompareResult compare(const Bits &sent, const Bits &received, long settle, long max_latency)
+{
+    if (settle < 0 || max_latency < 0)
+        throw InputError("settle and max latency must not be negative");
+    const long sent_size = static_cast<long>(sent.size());
+    const long received_size = static_cast<long>(received.size());
+
+    // search D = 0, +1, -1, +2, -2 ... so ties keep the smaller |D|
+    bool found = false;
+    CompareResult best;
+    for (long step = 0; step <= 2 * max_latency; ++step) {
+        const long latency = (step % 2 == 1) ? (step + 1) / 2 : -step / 2;
+        const long first = std::max(settle, -latency);
+        const long last = std::min(received_size, sent_size - latency);
+        if (last - first < minimum_overlap)
+            continue;
+        long errors = 0;
+        for (long j = first; j < last; ++j)
+            errors += sent[static_cast<std::size_t>(j + latency)] != received[static_cast<std::size_t>(j)];
+        if (found && errors >= best.errors)
+            continue;
+        found = true;
+        best.errors = errors;
+        best.bits = last - first;
+        best.latency_bits = latency;
+    }
+    if (!found)
+        throw InputError("fewer than " + std::to_string(minimum_overlap) +
+                         " bits overlap at every latency");
+
+    // count ones over the compared bits
+    const long first = std::max(settle, -best.latency_bits);
+    for (long j = first; j < first + best.bits; ++j) {
+        best.ones_sent += sent[static_cast<std::size_t>(j + best.latency_bits)];
+        best.ones_received += received[static_cast<std::size_t>(j)];
+    }
+    if (best.ones_sent == 0 || best.ones_sent == best.bits)
+        throw InputError("the sent bits in the compared window are constant");
+    return best;
+}
+
+// Deserialiser sampling
+
+DeserResult deserialise(const Table &table, double vdd, double after)
+{
+    if (!(vdd > 0))
+        throw InputError("vdd must be positive");
+    if (table.columns.size() != 6)
+        throw InputError("deser needs exactly the columns time rclk q0 q1 q2 q3");
+    const double half = vdd / 2;
+    const auto &time = table.columns[0];
+    const auto &clock = table.columns[1];
+
+    DeserResult result;
+    for (std::size_t i = 1; i < table.rows(); ++i) {
+        if (!(clock[i - 1] < half && clock[i] >= half))
+            continue;
+
+        // interpolate the crossing, then every q at the same fraction
+        const double fraction = (half - clock[i - 1]) / (clock[i] - clock[i - 1]);
+        const double crossing = time[i - 1] + fraction * (time[i] - time[i - 1]);
+        if (crossing <= after)
+            continue;
+        for (std::size_t q = 2; q < 6; ++q) {
+            const auto &data = table.columns[q];
+            const double level = data[i - 1] + fraction * (data[i] - data[i - 1]);
+            result.stream.push_back(level > half ? 1 : 0);
+        }
+        ++result.words;
+    }
+    if (result.words == 0)
+        throw InputError("no rising rclk crossing after the start time");
+    return result;
+}
+
+// Eye
+
+namespace {
+
+struct PhaseSample {
+    double lowest_one = std::numeric_limits<double>::infinity();
+    double highest_zero = -std::numeric_limits<double>::infinity();
+    long ones = 0;
+    long zeros = 0;
+    long minimum_each = eye_minimum_each;
+
+    bool usable() const { return ones >= minimum_each && zeros >= minimum_each; }
+    double height() const { return lowest_one - highest_zero; }
+};
+
+PhaseSample sample_phase(const Waveform &wave, const Bits &bits, const EyeSettings &settings,
+                         double tau)
+{
+    PhaseSample sample;
+    sample.minimum_each = settings.minimum_each;
+    const double start = wave.time.front();
+    const double stop = wave.time.back();
+    for (long n = settings.from; n < settings.to; ++n) {
+        const double t = settings.t0 + static_cast<double>(n) * settings.ui + tau;
+        if (t < start || t > stop)
+            continue;
+        const double v = wave.at(t);
+        if (bits[static_cast<std::size_t>(n)]) {
+            sample.lowest_one = std::min(sample.lowest_one, v);
+            ++sample.ones;
+        } else {
+            sample.highest_zero = std::max(sample.highest_zero, v);
+            ++sample.zeros;
+        }
+    }
+    return sample;
+}
+
+}  // namespace
+
+EyeResult eye(const Waveform &wave, const Bits &bits, const EyeSettings &settings)
+{
+    if (!(settings.ui > 0) || !std::isfinite(settings.t0))
+        throw InputError("the unit interval must be positive and t0 finite");
+    if (settings.from < 0 || settings.to <= settings.from ||
+        settings.to > static_cast<long>(bits.size()))
+        throw InputError("the bit window [" + std::to_string(settings.from) + ", " +
+                         std::to_string(settings.to) + ") is not inside the " +
+                         std::to_string(bits.size()) + " sent bits");
+    if (wave.time.size() < 2)
+        throw InputError("a waveform needs at least two rows");
+
+    // check the pattern holds both values
+    const long ones = std::count(bits.begin() + settings.from, bits.begin() + settings.to, 1);
+    const long zeros = (settings.to - settings.from) - ones;
+    if (settings.minimum_each < 4)
+        throw InputError("an eye needs at least 4 samples of each value a phase");
+    if (ones < settings.minimum_each || zeros < settings.minimum_each)
+        throw InputError("the bit window holds " + std::to_string(ones) + " ones and " +
+                         std::to_string(zeros) + " zeros, fewer than " +
+                         std::to_string(settings.minimum_each) + " of one value");
+
+    // scan the phase grid
+    const int steps = eye_span_ui * eye_steps_per_ui;
+    const double step = settings.ui / eye_steps_per_ui;
+    std::vector<PhaseSample> grid(static_cast<std::size_t>(steps));
+    double best_height = -std::numeric_limits<double>::infinity();
+    for (int k = 0; k < steps; ++k) {
+        grid[k] = sample_phase(wave, bits, settings, k * step);
+        if (grid[k].usable())
+            best_height = std::max(best_height, grid[k].height());
+    }
+    if (!std::isfinite(best_height))
+        throw InputError("the waveform covers fewer than " + std::to_string(settings.minimum_each) +
+                         " bits of each value at every phase");
+
+    // centre on the longest run at the top, since a flat eye has many maxima
+    const double flat = 1e-6;
+    int centre = -1;
+    int longest = 0;
+    for (int k = 0; k < steps;) {
+        if (!grid[k].usable() || grid[k].height() < best_height - flat) {
+            ++k;
+            continue;
+        }
+        int end = k;
+        while (end + 1 < steps && grid[end + 1].usable() &&
+               grid[end + 1].height() >= best_height - flat)
+            ++end;
+        if (end - k + 1 > longest) {
+            longest = end - k + 1;
+            centre = k + (end - k) / 2;
+        }
+        k = end + 1;
+    }
+
+    EyeResult result;
+    const PhaseSample &top = grid[centre];
+    result.height = top.height();
+    result.threshold = (top.lowest_one + top.highest_zero) / 2;
+    result.centre = centre * step;
+    result.bits = top.ones + top.zeros;
+
+    // widen from the centre while every sample sits on its own side
+    if (result.height > 0) {
+        auto margin = [&](int k) {
+            return std::min(grid[k].lowest_one - result.threshold,
+                            result.threshold - grid[k].highest_zero);
+        };
+        auto edge = [&](int inside, int direction) {
+            int k = inside;
+            while (k + direction >= 0 && k + direction < steps && grid[k + direction].usable() &&
+                   margin(k + direction) > 0)
+                k += direction;
+            const int outside = k + direction;
+            if (outside < 0 || outside >= steps || !grid[outside].usable()) {
+                result.truncated = true;
+                return k * step;
+            }
+            const double fraction = margin(k) / (margin(k) - margin(outside));
+            return (k + direction * fraction) * step;
+        };
+        const double left = edge(centre, -1);
+        const double right = edge(centre, +1);
+        result.width_ui = (right - left) / settings.ui;
+    }
+
+    // wrap the strobe offset into one UI
+    if (settings.strobe) {
+        const double offset = *settings.strobe - settings.t0 - result.centre;
+        result.sample_offset =
+            offset - settings.ui * std::floor((offset + settings.ui / 2) / settings.ui);
+    }
+    return result;
+}
+
+// Code picks
+
+std::vector<CodeRow> code_rows(const Table &table)
+{
+    if (table.columns.size() != 2)
+        throw InputError("a code table needs exactly two columns, code and value");
+    std::vector<CodeRow> rows;
+    for (std::size_t i = 0; i < table.rows(); ++i) {
+        const double code = table.columns[0][i];
+        if (code != std::floor(code) || std::fabs(code) > 1e9)
+            throw InputError("code " + std::to_string(code) + " is not an integer");
+        rows.push_back({static_cast<long>(code), table.columns[1][i]});
+    }
+    std::sort(rows.begin(), rows.end(),
+              [](const CodeRow &a, const CodeRow &b) { return a.code < b.code; });
+    for (std::size_t i = 1; i < rows.size(); ++i)
+        if (rows[i].code == rows[i - 1].code)
+            throw InputError("code " + std::to_string(rows[i].code) + " appears twice");
+    return rows;
+}
+
+DelayPick pick_delay(const std::vector<CodeRow> &rows, double t0_ps, double ui_ps,
+                     long margin_codes)
+{
+    if (rows.empty())
+        throw InputError("empty delay table");
+    if (!(ui_ps > 0) || !std::isfinite(t0_ps) || margin_codes < 0)
+        throw InputError("the unit interval must be positive, t0 finite and the margin not negative");
+    const long size = static_cast<long>(rows.size());
+
+    // keep clear of both ends where the table allows it
+    DelayPick pick;
+    long first = margin_codes;
+    long last = size - 1 - margin_codes;
+    if (first > last) {
+        first = 0;
+        last = size - 1;
+        pick.margin_applied = false;
+    }
+
+    double best = std::numeric_limits<double>::infinity();
+    for (long i = first; i <= last; ++i) {
+        double phase = std::fmod(t0_ps + rows[i].value, ui_ps);
+        if (phase < 0)
+            phase += ui_ps;
+        const double distance = std::fabs(phase - ui_ps / 2);
+        if (distance < best) {
+            best = distance;
+            pick.code = rows[i].code;
+            pick.phase_ps = phase;
+        }
+    }
+    return pick;
+}
+
+VrefPick pick_vref(const std::vector<CodeRow> &rows, double target_mv)
+{
+    if (rows.empty())
+        throw InputError("empty reference table");
+    if (!std::isfinite(target_mv))
+        throw InputError("the target must be finite");
+    VrefPick pick;
+    double best = std::numeric_limits<double>::infinity();
+    for (const auto &row : rows) {
+        const double distance = std::fabs(row.value * 1000 - target_mv);
+        if (distance < best) {
+            best = distance;
+            pick.code = row.code;
+            pick.mv = row.value * 1000;
+        }
+    }
+    return pick;
+}
+
+}  // namespace measure

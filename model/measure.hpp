@@ -1,0 +1,120 @@
+// Lane measurements
+#pragma once
+
+#include <cstddef>
+#include <cstdint>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace measure {
+
+// Raised for any input that cannot be measured
+class InputError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+using Bits = std::vector<std::uint8_t>;
+
+struct Table {
+    std::vector<std::string> names;  // empty without a header line
+    std::vector<std::vector<double>> columns;
+
+    std::size_t rows() const { return columns.empty() ? 0 : columns[0].size(); }
+    std::size_t column(const std::string &name) const;
+};
+
+struct Waveform {
+    std::vector<double> time;
+    std::vector<double> value;
+
+    double at(double t) const;
+};
+
+// File readers
+Bits parse_bits(const std::string &text, const std::string &source);
+Bits read_bits(const std::string &path);
+Table parse_table(const std::string &text, const std::string &source);
+Table read_table(const std::string &path);
+Waveform waveform(const Table &table, std::size_t column);
+
+// Bit compare
+struct CompareResult {
+    long errors = 0;
+    long bits = 0;
+    long latency_bits = 0;
+    long ones_sent = 0;
+    long ones_received = 0;
+};
+
+constexpr long default_settle = 8;
+constexpr long default_max_latency = 64;
+constexpr long minimum_overlap = 100;
+
+CompareResult compare(const Bits &sent, const Bits &received,
+                      long settle = default_settle, long max_latency = default_max_latency);
+
+// Deserialiser sampling
+struct DeserResult {
+    Bits stream;
+    long words = 0;
+};
+
+DeserResult deserialise(const Table &table, double vdd, double after);
+
+// Eye
+constexpr long eye_minimum_each = 16;
+
+struct EyeSettings {
+    double ui = 0;
+    double t0 = 0;
+    long from = 0;
+    long to = 0;
+    long minimum_each = eye_minimum_each;  // samples of each value a phase needs
+    std::optional<double> strobe;
+};
+
+struct EyeResult {
+    double height = 0;       // V
+    double width_ui = 0;
+    double threshold = 0;    // V
+    double centre = 0;       // s after t0, channel delay included
+    long bits = 0;
+    std::optional<double> sample_offset;  // s
+    bool truncated = false;  // open span reached the end of the phase range
+};
+
+constexpr int eye_steps_per_ui = 200;
+constexpr int eye_span_ui = 12;
+
+EyeResult eye(const Waveform &wave, const Bits &bits, const EyeSettings &settings);
+
+// Code picks
+struct CodeRow {
+    long code = 0;
+    double value = 0;
+};
+
+std::vector<CodeRow> code_rows(const Table &table);
+
+struct DelayPick {
+    long code = 0;
+    double phase_ps = 0;
+    bool margin_applied = true;
+};
+
+constexpr long default_margin_codes = 8;
+
+DelayPick pick_delay(const std::vector<CodeRow> &rows, double t0_ps, double ui_ps,
+                     long margin_codes = default_margin_codes);
+
+struct VrefPick {
+    long code = 0;
+    double mv = 0;
+};
+
+VrefPick pick_vref(const std::vector<CodeRow> &rows, double target_mv);
+
+}  // namespace measure

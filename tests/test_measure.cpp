@@ -1,0 +1,604 @@
+// Lane measurement tests
+#include "measure.hpp"
+#include "prbs31.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+std::string cases = "tests/cases/measure";
+
+// Run one case, which returns an empty string when it passes
+void run(const std::string &name, const std::function<std::string()> &body)
+{
+    std::string problem;
+    try {
+        problem = body();
+    } catch (const std::exception &error) {
+        problem = std::string("exception: ") + error.what();
+    }
+    if (problem.empty()) {
+        ++passed;
+        std::printf("PASS %s\n", name.c_str());
+    } else {
+        ++failed;
+        std::printf("FAIL %s: %s\n", name.c_str(), problem.c_str());
+    }
+    std::fflush(stdout);
+}
+
+// Expect an input error from the body
+std::string refused(const std::function<void()> &body)
+{
+    try {
+        body();
+    } catch (const measure::InputError &error) {
+        std::printf("     refused: %s\n", error.what());
+        return "";
+    }
+    return "accepted";
+}
+
+std::string near(const std::string &name, double got, double expected, double tolerance)
+{
+    if (std::fabs(got - expected) <= tolerance)
+        return "";
+    char text[160];
+    std::snprintf(text, sizeof text, "%s = %.4f, expected %.4f +- %.4f", name.c_str(), got,
+                  expected, tolerance);
+    return text;
+}
+
+std::string exact(const std::string &name, long got, long expected)
+{
+    if (got == expected)
+        return "";
+    return name + " = " + std::to_string(got) + ", expected " + std::to_string(expected);
+}
+
+std::string first_problem(const std::vector<std::string> &problems)
+{
+    for (const auto &problem : problems)
+        if (!problem.empty())
+            return problem;
+    return "";
+}
+
+// Synthetic trapezoid NRZ
+
+struct Trapezoid {
+    double base = 1.2;
+    double amplitude = 0.6;
+    double edge = 100e-12;
+    double ui = 1e-9;
+    double t0 = 2e-9;
+    double delay = 237e-12;
+    double jitter = 0;
+    double step = 1e-12;
+    std::map<long, double> offsets;  // extra volts on single bits
+};
+
+measure::Waveform trapezoid(const measure::Bits &bits, const Trapezoid &shape)
+{
+    std::vector<double> levels(bits.size());
+    for (std::size_t n = 0; n < bits.size(); ++n)
+        levels[n] = shape.base + shape.amplitude * bits[n];
+    for (const auto &offset : shape.offsets)
+        levels[static_cast<std::size_t>(offset.first)] += offset.second;
+
+    // list every transition with alternate edges early and late
+    struct Transition {
+        double start;
+        double from;
+        double to;
+    };
+    std::vector<Transition> transitions;
+    for (std::size_t n = 1; n < bits.size(); ++n) {
+        if (levels[n] == levels[n - 1])
+            continue;
+        const double shift = (transitions.size() % 2 == 0) ? shape.jitter : -shape.jitter;
+        transitions.push_back({shape.t0 + n * shape.ui + shape.delay + shift, levels[n - 1], levels[n]});
+    }
+
+    // sample the ramps on a fixed step
+    measure::Waveform wave;
+    const double stop = shape.t0 + bits.size() * shape.ui;
+    const long points = std::lround(stop / shape.step) + 1;
+    std::size_t next = 0;
+    double level = levels[0];
+    for (long i = 0; i < points; ++i) {
+        const double t = i * shape.step;
+        while (next < transitions.size() && transitions[next].start + shape.edge <= t)
+            level = transitions[next++].to;
+        double v = level;
+        if (next < transitions.size() && transitions[next].start < t) {
+            const auto &ramp = transitions[next];
+            v = ramp.from + (ramp.to - ramp.from) * (t - ramp.start) / shape.edge;
+        }
+        wave.time.push_back(t);
+        wave.value.push_back(v);
+    }
+    return wave;
+}
+
+const measure::Bits &pattern()
+{
+    static const measure::Bits bits = prbs::sequence(prbs::pin_start, 200);
+    return bits;
+}
+
+measure::EyeSettings window(const Trapezoid &shape)
+{
+    measure::EyeSettings settings;
+    settings.ui = shape.ui;
+    settings.t0 = shape.t0;
+    settings.from = 8;
+    settings.to = 190;
+    return settings;
+}
+
+void show(const measure::EyeResult &result)
+{
+    std::printf("     height %.2f mV, width %.4f UI, threshold %.2f mV, centre %.2f ps, %ld bits\n",
+                result.height * 1e3, result.width_ui, result.threshold * 1e3, result.centre * 1e12,
+                result.bits);
+}
+
+long first_bit_in(long from, long to, int value, bool from_end)
+{
+    const auto &bits = pattern();
+    if (from_end) {
+        for (long n = to - 1; n >= from; --n)
+            if (bits[n] == value)
+                return n;
+    } else {
+        for (long n = from; n < to; ++n)
+            if (bits[n] == value)
+                return n;
+    }
+    return -1;
+}
+
+// Periodic streams for the latency search
+
+measure::Bits periodic(long period, long length, long shift)
+{
+    const auto base = prbs::sequence(prbs::pin_start, static_cast<std::size_t>(period));
+    measure::Bits bits(static_cast<std::size_t>(length));
+    for (long i = 0; i < length; ++i)
+        bits[i] = base[static_cast<std::size_t>(((i + shift) % period + period) % period)];
+    return bits;
+}
+
+void flip(measure::Bits &bits, const std::vector<long> &positions)
+{
+    for (auto position : positions)
+        bits[static_cast<std::size_t>(position)] ^= 1;
+}
+
+std::string show_compare(const measure::CompareResult &result)
+{
+    std::printf("     errors %ld, bits %ld, latency %ld, ones sent %ld, received %ld\n",
+                result.errors, result.bits, result.latency_bits, result.ones_sent,
+                result.ones_received);
+    return "";
+}
+
+// Code tables
+
+std::vector<measure::CodeRow> delay_table()
+{
+    std::vector<measure::CodeRow> rows;
+    for (long code = 0; code < 256; ++code)
+        rows.push_back({code, 4.7 * code});
+    return rows;
+}
+
+std::vector<measure::CodeRow> ladder(bool descending)
+{
+    std::vector<measure::CodeRow> rows;
+    for (long code = 0; code < 64; ++code) {
+        const long step = descending ? 63 - code : code;
+        rows.push_back({code, 1.8 * (0.545 + 0.00571 * step)});
+    }
+    return rows;
+}
+
+}  // namespace
+
+int main(int argc, char **argv)
+{
+    if (argc > 1)
+        cases = argv[1];
+    const Trapezoid clean;
+    const double clean_centre = (clean.delay + clean.edge / 2 + clean.ui / 2) * 1e12;
+
+    // Eye on a trapezoid NRZ
+    run("eye: clean trapezoid gives the amplitude, one UI and the centre", [&] {
+        const auto result = measure::eye(trapezoid(pattern(), clean), pattern(), window(clean));
+        show(result);
+        return first_problem({near("height mV", result.height * 1e3, 600, 1),
+                              near("width UI", result.width_ui, 1.0, 0.01),
+                              near("threshold mV", result.threshold * 1e3, 1500, 1),
+                              near("centre ps", result.centre * 1e12, clean_centre, 5),
+                              exact("bits", result.bits, 182)});
+    });
+
+    run("eye: centre follows the channel delay, zero and beyond one UI", [&] {
+        for (double delay : {0.0, 1737e-12}) {
+            Trapezoid shape;
+            shape.delay = delay;
+            const auto result = measure::eye(trapezoid(pattern(), shape), pattern(), window(shape));
+            show(result);
+            const double expected = (delay + shape.edge / 2 + shape.ui / 2) * 1e12;
+            if (auto problem = near("centre ps", result.centre * 1e12, expected, 5); !problem.empty())
+                return problem;
+        }
+        return std::string();
+    });
+
+    run("eye: edges alternately 50 ps early and late narrow the width to 0.9 UI", [&] {
+        Trapezoid shape;
+        shape.jitter = 50e-12;
+        const auto result = measure::eye(trapezoid(pattern(), shape), pattern(), window(shape));
+        show(result);
+        return first_problem({near("width UI", result.width_ui, 1 - 2 * shape.jitter / shape.ui, 0.01),
+                              near("height mV", result.height * 1e3, 600, 1),
+                              near("centre ps", result.centre * 1e12, clean_centre, 5)});
+    });
+
+    run("eye: an inverted waveform is a closed eye", [&] {
+        auto wave = trapezoid(pattern(), clean);
+        for (auto &v : wave.value)
+            v = 3.0 - v;
+        const auto result = measure::eye(wave, pattern(), window(clean));
+        show(result);
+        if (!(result.height < 0))
+            return std::string("the inverted eye is open");
+        return first_problem({near("width UI", result.width_ui, 0, 0),
+                              near("height mV", result.height * 1e3, -600, 1)});
+    });
+
+    run("eye: half the amplitude gives half the height", [&] {
+        Trapezoid shape;
+        shape.amplitude = 0.3;
+        const auto result = measure::eye(trapezoid(pattern(), shape), pattern(), window(shape));
+        show(result);
+        return first_problem({near("height mV", result.height * 1e3, 300, 1),
+                              near("threshold mV", result.threshold * 1e3, 1350, 1)});
+    });
+
+    run("eye: the lowest one sets the height, placed first and then last", [&] {
+        const auto settings = window(clean);
+        const long early = first_bit_in(settings.from, settings.to, 1, false);
+        const long late = first_bit_in(settings.from, settings.to, 1, true);
+        for (const auto &order : {std::make_pair(early, late), std::make_pair(late, early)}) {
+            Trapezoid shape;
+            shape.offsets[order.first] = -0.100;
+            shape.offsets[order.second] = -0.050;
+            const auto result = measure::eye(trapezoid(pattern(), shape), pattern(), settings);
+            show(result);
+            if (auto problem = near("height mV", result.height * 1e3, 500, 1); !problem.empty())
+                return "lowest one at bit " + std::to_string(order.first) + ": " + problem;
+        }
+        return std::string();
+    });
+
+    run("eye: the highest zero sets the height, placed first and then last", [&] {
+        const auto settings = window(clean);
+        const long early = first_bit_in(settings.from, settings.to, 0, false);
+        const long late = first_bit_in(settings.from, settings.to, 0, true);
+        for (const auto &order : {std::make_pair(early, late), std::make_pair(late, early)}) {
+            Trapezoid shape;
+            shape.offsets[order.first] = 0.080;
+            shape.offsets[order.second] = 0.030;
+            const auto result = measure::eye(trapezoid(pattern(), shape), pattern(), settings);
+            show(result);
+            if (auto problem = near("height mV", result.height * 1e3, 520, 1); !problem.empty())
+                return "highest zero at bit " + std::to_string(order.first) + ": " + problem;
+        }
+        return std::string();
+    });
+
+    run("eye: strobe offset keeps its sign and wraps into one UI", [&] {
+        const auto wave = trapezoid(pattern(), clean);
+        const std::vector<std::pair<double, double>> offsets = {
+            {130, 130}, {-130, -130}, {600, -400}, {-700, 300}};
+        for (const auto &offset : offsets) {
+            auto settings = window(clean);
+            settings.strobe = clean.t0 + 40 * clean.ui + clean_centre * 1e-12 + offset.first * 1e-12;
+            const auto result = measure::eye(wave, pattern(), settings);
+            std::printf("     strobe %+.0f ps from the centre reads %+.2f ps\n", offset.first,
+                        *result.sample_offset * 1e12);
+            if (auto problem = near("offset ps", *result.sample_offset * 1e12, offset.second, 5);
+                !problem.empty())
+                return problem;
+        }
+        return std::string();
+    });
+
+    run("eye: a window with too few ones or zeros is refused", [&] {
+        auto settings = window(clean);
+        settings.from = 8;
+        settings.to = 30;
+        return refused([&] { measure::eye(trapezoid(pattern(), clean), pattern(), settings); });
+    });
+
+    run("eye: a short window with a lower count of each value keeps the centre", [&] {
+        auto settings = window(clean);
+        settings.from = 8;
+        settings.to = 40;
+        settings.minimum_each = 8;
+        const auto result = measure::eye(trapezoid(pattern(), clean), pattern(), settings);
+        show(result);
+        auto too_few = settings;
+        too_few.minimum_each = 2;
+        if (auto problem = refused([&] { measure::eye(trapezoid(pattern(), clean), pattern(), too_few); });
+            !problem.empty())
+            return problem;
+        return first_problem({near("height mV", result.height * 1e3, 600, 1),
+                              near("centre ps", result.centre * 1e12, clean_centre, 5)});
+    });
+
+    run("eye: a waveform that misses the window is refused", [&] {
+        auto settings = window(clean);
+        settings.t0 = 1e-6;
+        return refused([&] { measure::eye(trapezoid(pattern(), clean), pattern(), settings); });
+    });
+
+    run("eye: a window past the sent bits is refused", [&] {
+        auto settings = window(clean);
+        settings.to = 201;
+        return refused([&] { measure::eye(trapezoid(pattern(), clean), pattern(), settings); });
+    });
+
+    run("eye: a missing waveform file is refused", [&] {
+        return refused([&] { measure::read_table(cases + "/no_such_wave.txt"); });
+    });
+
+    run("eye: a garbled waveform line is refused", [&] {
+        return refused([&] { measure::read_table(cases + "/wave_garbled.txt"); });
+    });
+
+    run("eye: a garbled first line is not taken for a header", [&] {
+        return refused([&] { measure::parse_table("0 1.8e\n1e-12 1.8\n", "inline"); });
+    });
+
+    run("eye: a short row is refused", [&] {
+        return refused([&] { measure::parse_table("time v(a)\n0 1.8\n1e-12\n", "inline"); });
+    });
+
+    run("eye: a header without rows is refused", [&] {
+        return refused([&] { measure::parse_table(" time v(a)\n", "inline"); });
+    });
+
+    run("eye: columns are found with or without v()", [&] {
+        const auto table = measure::parse_table("time v(rclk) v(dq)\n0 0 1\n1 1 0\n", "inline");
+        return first_problem({exact("dq", static_cast<long>(table.column("dq")), 2),
+                              exact("v(dq)", static_cast<long>(table.column("v(dq)")), 2),
+                              refused([&] { table.column("dqs"); })});
+    });
+
+    // Bit compare
+    const auto sent = prbs::sequence(prbs::pin_start, 300);
+
+    run("compare: a positive latency of 5 bits", [&] {
+        measure::Bits received(sent.begin() + 5, sent.begin() + 285);
+        const auto result = measure::compare(sent, received);
+        show_compare(result);
+        return first_problem({exact("latency", result.latency_bits, 5), exact("errors", result.errors, 0),
+                              exact("bits", result.bits, 272)});
+    });
+
+    run("compare: a negative latency of 7 bits", [&] {
+        measure::Bits received(7, 0);
+        received.insert(received.end(), sent.begin(), sent.begin() + 250);
+        const auto result = measure::compare(sent, received);
+        show_compare(result);
+        return first_problem({exact("latency", result.latency_bits, -7), exact("errors", result.errors, 0),
+                              exact("bits", result.bits, 249)});
+    });
+
+    run("compare: five planted errors counted, one before settling ignored", [&] {
+        measure::Bits received(sent.begin() + 5, sent.begin() + 285);
+        flip(received, {3, 20, 21, 100, 200, 279});
+        const auto result = measure::compare(sent, received);
+        show_compare(result);
+        return first_problem({exact("latency", result.latency_bits, 5), exact("errors", result.errors, 5)});
+    });
+
+    run("compare: an all-zero receiver shows its missing ones as errors", [&] {
+        const measure::Bits received(280, 0);
+        const auto result = measure::compare(sent, received);
+        show_compare(result);
+        if (result.errors < result.bits / 3)
+            return std::string("too few errors for a dead receiver");
+        return first_problem({exact("errors", result.errors, result.ones_sent),
+                              exact("ones received", result.ones_received, 0)});
+    });
+
+    run("compare: ones counted on both sides", [&] {
+        measure::Bits received(sent.begin() + 5, sent.begin() + 285);
+        flip(received, {50});
+        const auto result = measure::compare(sent, received);
+        show_compare(result);
+        long ones = 0;
+        for (long j = 8; j < 280; ++j)
+            ones += sent[j + 5];
+        const long change = sent[55] ? -1 : 1;
+        return first_problem({exact("ones sent", result.ones_sent, ones),
+                              exact("ones received", result.ones_received, ones + change)});
+    });
+
+    run("compare: the better latency wins found first or last in the search", [&] {
+        // A 60-bit period makes D and D - 60 compete, each seeing its own end of the sent stream.
+        struct Case {
+            long shift;
+            std::vector<long> flips;
+            long expected;
+            long errors;
+        };
+        const std::vector<Case> checks = {
+            {30, {5, 10}, 30, 0},
+            {30, {380, 390}, -30, 0},
+            {5, {350, 360, 370, 2}, -55, 1},
+            {5, {2, 4, 6, 380}, 5, 1},
+        };
+        for (const auto &check : checks) {
+            auto sent_periodic = periodic(60, 400, 0);
+            const auto received = periodic(60, 400, check.shift);
+            flip(sent_periodic, check.flips);
+            const auto result = measure::compare(sent_periodic, received);
+            show_compare(result);
+            if (auto problem = first_problem({exact("latency", result.latency_bits, check.expected),
+                                              exact("errors", result.errors, check.errors)});
+                !problem.empty())
+                return problem;
+        }
+        return std::string();
+    });
+
+    run("compare: a tie goes to the smaller |D|, then to the positive one", [&] {
+        const std::vector<std::pair<long, long>> checks = {{5, 5}, {-5, -5}, {30, 30}};
+        for (const auto &check : checks) {
+            const auto result = measure::compare(periodic(60, 400, 0), periodic(60, 400, check.first));
+            show_compare(result);
+            if (auto problem = exact("latency", result.latency_bits, check.second); !problem.empty())
+                return problem;
+        }
+        return std::string();
+    });
+
+    run("compare: an overlap under 100 bits is refused", [&] {
+        const measure::Bits short_sent(sent.begin(), sent.begin() + 100);
+        const measure::Bits short_received(sent.begin(), sent.begin() + 100);
+        return refused([&] { measure::compare(short_sent, short_received); });
+    });
+
+    run("compare: a constant sent window is refused", [&] {
+        const measure::Bits ones(300, 1);
+        return refused([&] { measure::compare(ones, ones); });
+    });
+
+    run("compare: a garbled bit file is refused", [&] {
+        return refused([&] { measure::read_bits(cases + "/bits_garbled.txt"); });
+    });
+
+    run("compare: an empty bit file is refused", [&] {
+        return refused([&] { measure::read_bits(cases + "/bits_empty.txt"); });
+    });
+
+    run("compare: a missing bit file is refused", [&] {
+        return refused([&] { measure::read_bits(cases + "/no_such_bits.txt"); });
+    });
+
+    // Deserialiser sampling
+    run("deser: three words in q0..q3 order", [&] {
+        const auto result = measure::deserialise(measure::read_table(cases + "/deser_words.txt"), 1.8, 0);
+        std::string stream;
+        for (auto bit : result.stream)
+            stream += bit ? '1' : '0';
+        std::printf("     %s, %ld words\n", stream.c_str(), result.words);
+        if (stream != "101000111110")
+            return "stream " + stream + ", expected 101000111110";
+        return exact("words", result.words, 3);
+    });
+
+    run("deser: the start time drops edges at or before it", [&] {
+        const auto table = measure::read_table(cases + "/deser_words.txt");
+        const auto kept = measure::deserialise(table, 1.8, 1.04e-9);
+        const auto dropped = measure::deserialise(table, 1.8, 1.06e-9);
+        return first_problem({exact("words after 1.04 ns", kept.words, 3),
+                              exact("words after 1.06 ns", dropped.words, 2),
+                              exact("first bit after 1.06 ns", dropped.stream[0], 0)});
+    });
+
+    run("deser: a clock without rising crossings is refused", [&] {
+        return refused([&] { measure::deserialise(measure::read_table(cases + "/deser_flat.txt"), 1.8, 0); });
+    });
+
+    run("deser: no edge after the start time is refused", [&] {
+        return refused([&] {
+            measure::deserialise(measure::read_table(cases + "/deser_words.txt"), 1.8, 5.5e-9);
+        });
+    });
+
+    run("deser: a table with a time column per vector is refused", [&] {
+        return refused([&] {
+            measure::parse_table(" time v(rclk) time v(q0)\n0 0 0 1\n1e-9 1.8 1e-9 1\n", "inline");
+        });
+    });
+
+    run("deser: a table short of columns is refused", [&] {
+        return refused([&] { measure::deserialise(measure::parse_table("0 0 0\n1 1 1\n", "inline"), 1.8, 0); });
+    });
+
+    // Delay pick
+    run("pick-delay: best code near the low end gives way to the interior", [&] {
+        const auto rows = delay_table();
+        const auto kept = measure::pick_delay(rows, 485.9, 1000, 8);
+        const auto unguarded = measure::pick_delay(rows, 485.9, 1000, 0);
+        std::printf("     code %ld at %.2f ps, without margin code %ld at %.2f ps\n", kept.code,
+                    kept.phase_ps, unguarded.code, unguarded.phase_ps);
+        return first_problem({exact("code", kept.code, 216), near("phase ps", kept.phase_ps, 501.1, 0.01),
+                              exact("code without margin", unguarded.code, 3)});
+    });
+
+    run("pick-delay: best code near the high end gives way to the interior", [&] {
+        const auto rows = delay_table();
+        const auto kept = measure::pick_delay(rows, 315.6, 1000, 8);
+        const auto unguarded = measure::pick_delay(rows, 315.6, 1000, 0);
+        std::printf("     code %ld at %.2f ps, without margin code %ld at %.2f ps\n", kept.code,
+                    kept.phase_ps, unguarded.code, unguarded.phase_ps);
+        return first_problem({exact("code", kept.code, 39), near("phase ps", kept.phase_ps, 498.9, 0.01),
+                              exact("code without margin", unguarded.code, 252)});
+    });
+
+    run("pick-delay: a negative t0 wraps into the unit interval", [&] {
+        const auto pick = measure::pick_delay(delay_table(), 485.9 - 2000, 1000, 8);
+        return first_problem({exact("code", pick.code, 216), near("phase ps", pick.phase_ps, 501.1, 0.01)});
+    });
+
+    run("pick-delay: a table too short for the margin uses every code", [&] {
+        const std::vector<measure::CodeRow> rows = {{0, 100}, {1, 480}, {2, 900}};
+        const auto pick = measure::pick_delay(rows, 0, 1000, 8);
+        if (pick.margin_applied)
+            return std::string("margin reported as applied");
+        return exact("code", pick.code, 1);
+    });
+
+    run("pick-delay: a repeated or fractional code is refused", [&] {
+        return first_problem({refused([] { measure::code_rows(measure::parse_table("0 1\n0 2\n", "inline")); }),
+                              refused([] { measure::code_rows(measure::parse_table("0.5 1\n", "inline")); }),
+                              refused([] { measure::code_rows(measure::parse_table("0 1 2\n", "inline")); })});
+    });
+
+    // Reference pick
+    run("pick-vref: mid-scale target", [&] {
+        const auto pick = measure::pick_vref(ladder(false), 1350);
+        std::printf("     code %ld at %.2f mV\n", pick.code, pick.mv);
+        return first_problem({exact("code", pick.code, 36), near("mV", pick.mv, 1351.01, 0.01)});
+    });
+
+    run("pick-vref: targets off either end pick the end codes, in both ladder directions", [&] {
+        return first_problem({exact("low, rising", measure::pick_vref(ladder(false), 900).code, 0),
+                              exact("high, rising", measure::pick_vref(ladder(false), 1700).code, 63),
+                              exact("low, falling", measure::pick_vref(ladder(true), 900).code, 63),
+                              exact("high, falling", measure::pick_vref(ladder(true), 1700).code, 0)});
+    });
+
+    run("pick-vref: an empty table is refused", [&] {
+        return refused([] { measure::pick_vref({}, 1350); });
+    });
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,245 @@
+// Lane measurement tool
+#include "measure.hpp"
+#include "prbs31.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <iostream>
+#include <limits>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+namespace {
+
+const char *usage =
+    "usage:\n"
+    "  dqmeas prbs --start S [--lane K] --bits N\n"
+    "  dqmeas compare --sent FILE --received FILE [--settle S] [--max-latency L]\n"
+    "  dqmeas deser --wave FILE --vdd V [--after T]\n"
+    "  dqmeas eye --wave FILE --bits FILE --ui U --t0 T0 --from A --to B [--strobe TS] [--column NAME]\n"
+    "             [--min-each N]\n"
+    "  dqmeas pick-delay --table FILE --t0 T0PS --ui-ps U [--margin-codes M]\n"
+    "  dqmeas pick-vref --table FILE --target-mv V\n"
+    "Times of deser and eye are in the units of the waveform's time column (seconds).\n";
+
+class Options {
+public:
+    Options(int argc, char **argv, const std::set<std::string> &known)
+    {
+        for (int i = 2; i < argc; i += 2) {
+            const std::string key = argv[i];
+            if (key.rfind("--", 0) != 0 || !known.count(key.substr(2)))
+                throw measure::InputError("unknown option " + key);
+            if (i + 1 >= argc)
+                throw measure::InputError("option " + key + " needs a value");
+            if (!values_.emplace(key.substr(2), argv[i + 1]).second)
+                throw measure::InputError("option " + key + " given twice");
+        }
+    }
+
+    bool has(const std::string &key) const { return values_.count(key) != 0; }
+
+    std::string text(const std::string &key) const
+    {
+        const auto found = values_.find(key);
+        if (found == values_.end())
+            throw measure::InputError("missing --" + key);
+        return found->second;
+    }
+
+    double number(const std::string &key) const
+    {
+        const std::string value = text(key);
+        errno = 0;
+        char *end = nullptr;
+        const double result = std::strtod(value.c_str(), &end);
+        if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE ||
+            !std::isfinite(result))
+            throw measure::InputError("--" + key + " takes a number, not '" + value + "'");
+        return result;
+    }
+
+    long integer(const std::string &key) const
+    {
+        const std::string value = text(key);
+        errno = 0;
+        char *end = nullptr;
+        const long long result = std::strtoll(value.c_str(), &end, 10);
+        if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE)
+            throw measure::InputError("--" + key + " takes an integer, not '" + value + "'");
+        return static_cast<long>(result);
+    }
+
+    double number_or(const std::string &key, double fallback) const
+    {
+        return has(key) ? number(key) : fallback;
+    }
+
+    long integer_or(const std::string &key, long fallback) const
+    {
+        return has(key) ? integer(key) : fallback;
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+void print_bits(const measure::Bits &bits)
+{
+    std::string line(bits.size(), '0');
+    for (std::size_t i = 0; i < bits.size(); ++i)
+        line[i] = bits[i] ? '1' : '0';
+    std::cout << line << '\n';
+}
+
+int run_prbs(const Options &options)
+{
+    const long start = options.integer("start");
+    const long lane = options.integer_or("lane", 0);
+    const long count = options.integer("bits");
+    if (start < 0 || lane < 0 || lane > 1L << 31 || count < 1 || count > 100000000)
+        throw measure::InputError("prbs needs start >= 0, 0 <= lane <= 2^31 and 1 to 10^8 bits");
+
+    const std::uint64_t index =
+        prbs::lane_index(static_cast<std::uint64_t>(start), static_cast<std::uint64_t>(lane));
+    std::cerr << "dqmeas prbs: " << count << " bits from m(" << start << " + " << lane
+              << "*2^27)\n";
+    print_bits(prbs::sequence(index, static_cast<std::size_t>(count)));
+    return 0;
+}
+
+int run_compare(const Options &options)
+{
+    const auto sent = measure::read_bits(options.text("sent"));
+    const auto received = measure::read_bits(options.text("received"));
+    const long settle = options.integer_or("settle", measure::default_settle);
+    const long max_latency = options.integer_or("max-latency", measure::default_max_latency);
+    std::cerr << "dqmeas compare: " << sent.size() << " sent, " << received.size()
+              << " received, latency search +-" << max_latency << "\n";
+
+    const auto result = measure::compare(sent, received, settle, max_latency);
+    std::printf("errors = %ld\n", result.errors);
+    std::printf("bits = %ld\n", result.bits);
+    std::printf("latency_bits = %ld\n", result.latency_bits);
+    std::printf("ones_sent = %ld\n", result.ones_sent);
+    std::printf("ones_received = %ld\n", result.ones_received);
+    return 0;
+}
+
+int run_deser(const Options &options)
+{
+    const auto table = measure::read_table(options.text("wave"));
+    const double vdd = options.number("vdd");
+    const double after = options.number_or("after", -std::numeric_limits<double>::infinity());
+    std::cerr << "dqmeas deser: " << table.rows() << " rows\n";
+
+    const auto result = measure::deserialise(table, vdd, after);
+    print_bits(result.stream);
+    std::cerr << "words = " << result.words << "\n";
+    return 0;
+}
+
+int run_eye(const Options &options)
+{
+    const auto table = measure::read_table(options.text("wave"));
+    std::size_t column = 1;
+    if (options.has("column")) {
+        if (table.names.empty())
+            throw measure::InputError("--column needs a header line of names in the waveform");
+        column = table.column(options.text("column"));
+    } else if (table.columns.size() != 2) {
+        throw measure::InputError("the waveform has " + std::to_string(table.columns.size()) +
+                                  " columns, so name one with --column");
+    }
+    const auto wave = measure::waveform(table, column);
+    const auto bits = measure::read_bits(options.text("bits"));
+
+    measure::EyeSettings settings;
+    settings.ui = options.number("ui");
+    settings.t0 = options.number("t0");
+    settings.from = options.integer("from");
+    settings.to = options.integer("to");
+    if (options.has("strobe"))
+        settings.strobe = options.number("strobe");
+    if (options.has("min-each"))
+        settings.minimum_each = options.integer("min-each");
+    std::cerr << "dqmeas eye: " << wave.time.size() << " points, bits " << settings.from
+              << " to " << settings.to << "\n";
+
+    const auto result = measure::eye(wave, bits, settings);
+    if (result.truncated)
+        std::cerr << "dqmeas eye: the open span reaches the end of the phase range\n";
+    std::printf("eye_height_mv = %.2f\n", result.height * 1e3);
+    std::printf("eye_width_ui = %.4f\n", result.width_ui);
+    std::printf("eye_threshold_mv = %.2f\n", result.threshold * 1e3);
+    std::printf("eye_centre_ps = %.2f\n", result.centre * 1e12);
+    std::printf("eye_bits = %ld\n", result.bits);
+    if (result.sample_offset)
+        std::printf("sample_offset_ps = %.2f\n", *result.sample_offset * 1e12);
+    return 0;
+}
+
+int run_pick_delay(const Options &options)
+{
+    const auto rows = measure::code_rows(measure::read_table(options.text("table")));
+    const double t0 = options.number("t0");
+    const double ui = options.number("ui-ps");
+    const long margin = options.integer_or("margin-codes", measure::default_margin_codes);
+    std::cerr << "dqmeas pick-delay: " << rows.size() << " codes\n";
+
+    const auto pick = measure::pick_delay(rows, t0, ui, margin);
+    if (!pick.margin_applied)
+        std::cerr << "dqmeas pick-delay: table too short for the margin, every code considered\n";
+    std::printf("delay_code = %ld\n", pick.code);
+    std::printf("delay_phase_ps = %.2f\n", pick.phase_ps);
+    return 0;
+}
+
+int run_pick_vref(const Options &options)
+{
+    const auto rows = measure::code_rows(measure::read_table(options.text("table")));
+    const double target = options.number("target-mv");
+    std::cerr << "dqmeas pick-vref: " << rows.size() << " codes\n";
+
+    const auto pick = measure::pick_vref(rows, target);
+    std::printf("vref_code = %ld\n", pick.code);
+    std::printf("vref_mv = %.2f\n", pick.mv);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv)
+{
+    if (argc < 2) {
+        std::cerr << usage;
+        return 2;
+    }
+    const std::string command = argv[1];
+    try {
+        if (command == "prbs")
+            return run_prbs(Options(argc, argv, {"start", "lane", "bits"}));
+        if (command == "compare")
+            return run_compare(Options(argc, argv, {"sent", "received", "settle", "max-latency"}));
+        if (command == "deser")
+            return run_deser(Options(argc, argv, {"wave", "vdd", "after"}));
+        if (command == "eye")
+            return run_eye(Options(argc, argv,
+                                   {"wave", "bits", "ui", "t0", "from", "to", "strobe", "column",
+                                    "min-each"}));
+        if (command == "pick-delay")
+            return run_pick_delay(Options(argc, argv, {"table", "t0", "ui-ps", "margin-codes"}));
+        if (command == "pick-vref")
+            return run_pick_vref(Options(argc, argv, {"table", "target-mv"}));
+        std::cerr << "dqmeas: unknown command " << command << "\n" << usage;
+        return 2;
+    } catch (const std::exception &error) {
+        std::cerr << "dqmeas " << command << ": " << error.what() << "\n";
+        return 2;
+    }
+}
