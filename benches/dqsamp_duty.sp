@@ -31,20 +31,18 @@ Vd7 dly7 0 {vdd}
 
 .control
 set noaskquit
-save v(inp) v(inn) v(dqs) v(clk) v(clkb) i(vdd)
+save v(dqs) v(clk) v(clkb) i(vdd)
 let half = vddc / 2
 tran 2p 12n 0 10p
-let vd = v(inp) - v(inn)
 
 * Measure one period of each waveform after 6 ns, when every node has seen two edges.
-let fails = 0
 let r1 = -1
 let f1 = -1
 let r2 = -1
 meas tran r1 when v(dqs)=$&half rise=1 td=6n > /dev/null
 meas tran f1 when v(dqs)=$&half fall=1 td=$&r1 > /dev/null
 meas tran r2 when v(dqs)=$&half rise=1 td=$&f1 > /dev/null
-if r2 < 0
+if r1 < 0 or f1 < 0 or r2 < 0
   echo "error: dqs does not toggle"
   quit 1
 end
@@ -56,7 +54,7 @@ let c3 = -1
 meas tran c1 when v(clk)=$&half rise=1 td=6n > /dev/null
 meas tran c2 when v(clk)=$&half fall=1 td=$&c1 > /dev/null
 meas tran c3 when v(clk)=$&half rise=1 td=$&c2 > /dev/null
-if c3 < 0
+if c1 < 0 or c2 < 0 or c3 < 0
   echo "error: clk does not toggle"
   quit 1
 end
@@ -85,8 +83,12 @@ if skew2 > skew1
 end
 
 * average supply power over the same clk period
-let ip = -1
+let ip = 1
 meas tran ip avg i(vdd) from=$&c1 to=$&c3 > /dev/null
+if ip > 0
+  echo "error: no supply current"
+  quit 1
+end
 let power = -ip * vddc * 1e3
 
 echo "dqsamp_duty_pct = $&dqduty"

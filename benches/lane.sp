@@ -132,9 +132,9 @@ Cq2 q2 0 5f
 Cq3 q3 0 5f
 Crclk rclk 0 20f
 
-* KLU, and a 20 ps step limit between edges
+* KLU, and a 50 ps step limit between edges
 .options klu
-.tran 20p {tstop}
+.tran 50p {tstop}
 
 .meas tran idq avg i(vdq) from={tfrom} to={tstop}
 .meas tran clk_rise when v(clk)={vdd/2} rise=last

@@ -2,11 +2,11 @@
 .subckt interp e o s0 s1 s2 s3 s4 s5 s6 s7 clk clkb VDD VSS
 
 * slow the input edges
-XNse es e VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak on purpose, the es rise must exceed 1.5 taps for linear mixing
-XPse es e VDD VDD sky130_fd_pr__pfet_01v8 w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06 ; PMOS ratio balances es rise and fall, which sets the clk duty cycle
-XNso os o VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPso os o VDD VDD sky130_fd_pr__pfet_01v8 w=1.24 l=0.15 ad=0.3596 as=0.3596 pd=3.06 ps=3.06
-XCe es VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 8 fF, gives about four taps of edge at every corner
+XNse es e VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; weak and long on purpose, the es rise must exceed 1.5 taps for linear mixing
+XPse es e VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.3 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; balances es rise and fall, sets the clk duty cycle, long channel keeps it even over corners
+XNso os o VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPso os o VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.3 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XCe es VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 8 fF, gives about three taps of edge at every corner
 XCo os VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * invert the selects

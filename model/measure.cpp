@@ -385,6 +385,12 @@ EyeResult eye(const Waveform &wave, const Bits &bits, const EyeSettings &setting
         const double left = edge(centre, -1);
         const double right = edge(centre, +1);
         result.width_ui = (right - left) / settings.ui;
+
+        // the eye centre is midway between the crossings, where the height is read
+        result.centre = (left + right) / 2;
+        const PhaseSample middle = sample_phase(wave, bits, settings, result.centre);
+        result.height = middle.height();
+        result.bits = middle.ones + middle.zeros;
     }
 
     // wrap the strobe offset into one UI

@@ -19,13 +19,11 @@ COMPARED_BITS = 136
 LAUNCH_DELAY = 0.8e-9
 FIRST_BIT = 4e-9
 RESET_RELEASE = 12e-9
-PRE_RUN_BITS = 36
-PRE_RUN_WINDOW = (8, 32)
-PRE_RUN_MINIMUM = 8
 TRIM_ZERO = 32
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
-SPICE_ERROR = re.compile(r"(^|\s)(error|fatal)\b|meas.*fail|failed|out of interval|no such vector|not found", re.I)
+SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|singular matrix|aborted"
+                         r"|transient solution failed|no such vector|out of interval|\bmeas\w*\b.*\bfail", re.I)
 
 
 class BenchError(RuntimeError):
@@ -149,6 +147,15 @@ def pin_source(name, node, bits, vdd):
     return f"{name} {node} 0 pwl({pwl(points)})"
 
 
+def code_params(codes):
+    params = {}
+    for prefix, width, name in (("zqb", 6, "zq"), ("vcb", 6, "vref"), ("trb", 6, "trim"), ("dlb", 8, "delay")):
+        if name in codes:
+            for i, bit in enumerate(bits_of(codes[name], width)):
+                params[f"{prefix}{i}"] = bit
+    return params
+
+
 def lane_sources(runner, bits, codes, tstop, tfrom):
     vdd = runner.vdd
     lines = ["* patterns and codes"]
@@ -159,10 +166,7 @@ def lane_sources(runner, bits, codes, tstop, tfrom):
     lines.append(pin_source("Vagr", "agrs", runner.prbs(2, count), vdd))
     lines.append(pin_source("Vags", "agss", runner.prbs(3, count), vdd))
     params = {"tstop": tstop, "tfrom": tfrom, "trst": RESET_RELEASE}
-    for prefix, width, value in (("zqb", 6, codes["zq"]), ("vcb", 6, codes["vref"]),
-                                 ("trb", 6, codes["trim"]), ("dlb", 8, codes["delay"])):
-        for i, bit in enumerate(bits_of(value, width)):
-            params[f"{prefix}{i}"] = bit
+    params.update(code_params(codes))
     lines += [f".param {key}={value:.6g}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
@@ -178,10 +182,10 @@ def run_lane(runner, name, codes, bit_count):
     return folder, found, bits
 
 
-def eye(runner, folder, bits, first, last, strobe=None, minimum=16):
+def eye(runner, folder, bits, first, last, strobe=None):
     args = ["eye", "--wave", folder / "lane_rx.txt", "--bits", folder / "sent.txt",
             "--ui", UI, "--t0", FIRST_BIT, "--from", first, "--to", last,
-            "--column", "v(rx_dq)", "--min-each", minimum]
+            "--column", "v(rx_dq)"]
     if strobe is not None:
         args += ["--strobe", strobe]
     return figures_of(runner.measure(*args))
@@ -219,29 +223,30 @@ def compose_delay(taps, fine):
     return rows
 
 
-def lane_delay_table(runner):
-    folder, found = runner.bench("taps")
-    rows = compose_delay(read_table(folder / "taps.txt", 33), read_table(folder / "interp.txt", 9))
-    path = folder / "delay_relative.txt"
-    path.write_text("".join(f"{code} {delay - rows[0]:.3f}\n" for code, delay in enumerate(rows)))
-    return path, found
-
-
-def read_table(path, count):
-    # last column of each row; a first line of names is a header
+def read_pairs(path):
+    # code and value rows; a first line of names is a header
     if not path.exists():
         raise BenchError(f"{path} is missing")
-    values = []
+    rows = []
     for index, line in enumerate(path.read_text().splitlines()):
         fields = line.split()
         if not fields or fields[0].startswith(("*", "#")):
             continue
         try:
-            values.append(float(fields[-1]))
+            if len(fields) != 2:
+                raise ValueError
+            rows.append((int(fields[0]), float(fields[1])))
         except ValueError:
             if index == 0 and not any(looks_numeric(field) for field in fields):
                 continue
             raise BenchError(f"{path}: cannot read '{line}'")
+    if not rows:
+        raise BenchError(f"{path} holds no rows")
+    return rows
+
+
+def read_table(path, count):
+    values = [value for _, value in read_pairs(path)]
     if len(values) != count:
         raise BenchError(f"{path} holds {len(values)} rows, {count} expected")
     return values
@@ -255,36 +260,51 @@ def looks_numeric(text):
         return False
 
 
-def strobe_t0(centre_ps, clk_rise_s):
-    # slicer clock at code 0 after the data crossing, within one UI
-    crossing = (centre_ps - 500.0) % 1000.0
-    strobe = ((clk_rise_s - FIRST_BIT) * 1e12) % 1000.0
-    return (strobe - crossing) % 1000.0
+def lane_delay(taps, fine_rows):
+    # relative delay table and the code-0 delay to clk, mux and interpolator included
+    codes = [code for code, _ in fine_rows]
+    if len(codes) != 9 or codes[0] % 8 or codes != list(range(codes[0], codes[0] + 9)) or codes[0] > 248:
+        raise BenchError("the interpolator sweep must cover codes 8c to 8c+8")
+    fine = [value for _, value in fine_rows]
+    rows = compose_delay(taps, fine)
+    insertion = fine[0] - taps[codes[0] // 8]
+    return [delay - rows[0] for delay in rows], rows[0] + insertion
 
 
-def pre_run(runner, codes):
-    # code 0 and a mid reference give the eye's level and the strobe offset t0
-    trial = dict(codes, delay=0, vref=32)
-    folder, found, bits = run_lane(runner, "lane_t0", trial, PRE_RUN_BITS)
-    (clk_rise,) = need(found, ["clk_rise"], "lane_t0")
-    shape = eye(runner, folder, bits, *PRE_RUN_WINDOW, minimum=PRE_RUN_MINIMUM)
-    centre, threshold = need(shape, ["eye_centre_ps", "eye_threshold_mv"], "eye at code 0")
+def lane_delay_table(runner):
+    folder, _ = runner.bench("taps")
+    relative, code0 = lane_delay(read_table(folder / "taps.txt", 33), read_pairs(folder / "interp.txt"))
+    path = folder / "delay_relative.txt"
+    path.write_text("".join(f"{code} {delay:.3f}\n" for code, delay in enumerate(relative)))
+    return path, code0
+
+
+def aperture(runner):
     _, found = runner.bench("sarm_aperture")
-    (aperture,) = need(found, ["sarm_aperture_ps"], "sarm_aperture")
-    return strobe_t0(centre, clk_rise) + aperture, threshold
+    return need(found, ["sarm_aperture_ps"], "sarm_aperture")[0]
+
+
+def levels(runner, zq):
+    body = (ROOT / "benches" / "lane_levels.sp").read_text()
+    codes = "".join(f".param {key}={value}\n" for key, value in code_params({"zq": zq}).items())
+    _, found = runner.deck("lane_levels", body, {"lane_codes.spice": codes})
+    return need(found, ["level_low_mv", "level_high_mv"], "lane_levels")
 
 
 def choose_codes(runner):
+    # the strobe leaves through the data's own cells, so its pad crossing is the data's
     zq, ron = zq_code(runner)
-    codes = {"zq": zq, "trim": TRIM_ZERO, "delay": 0, "vref": 32}
     vref_path, _ = vref_table(runner)
-    delay_path, _ = lane_delay_table(runner)
-    t0, threshold = pre_run(runner, codes)
+    delay_path, code0 = lane_delay_table(runner)
+    window = aperture(runner)
+    t0 = code0 + window
+    low, high = levels(runner, zq)
+    codes = {"zq": zq, "trim": TRIM_ZERO}
     picked = figures_of(runner.measure("pick-delay", "--table", delay_path, "--t0", t0, "--ui-ps", 1000))
     codes["delay"] = int(need(picked, ["delay_code"], "pick-delay")[0])
-    picked = figures_of(runner.measure("pick-vref", "--table", vref_path, "--target-mv", threshold))
+    picked = figures_of(runner.measure("pick-vref", "--table", vref_path, "--target-mv", (low + high) / 2))
     codes["vref"] = int(need(picked, ["vref_code"], "pick-vref")[0])
-    return codes, t0, ron
+    return codes, t0, window, ron
 
 
 # the two benches
@@ -298,16 +318,17 @@ def blocks(runner):
     out["ron_pulldown_ohm"] = ron
     _, found = vref_table(runner)
     out.update({k: v for k, v in found.items() if k.startswith("vref_")})
-    _, found = runner.bench("delay_sweep")
+    folder, found = runner.bench("delay_sweep")
     out.update({k: v for k, v in found.items() if k.startswith("delay_")})
-    codes = {"zq": zq, "trim": TRIM_ZERO, "delay": 0, "vref": 32}
-    t0, _ = pre_run(runner, codes)
-    out["t0_ps"] = t0
+    sweep = read_pairs(folder / "delay.txt")
+    if [code for code, _ in sweep] != list(range(256)):
+        raise BenchError("delay_sweep did not write codes 0 to 255")
+    out["t0_ps"] = sweep[0][1] + aperture(runner)
     return out
 
 
 def lane(runner):
-    codes, t0, ron = choose_codes(runner)
+    codes, t0, window, ron = choose_codes(runner)
     say(f"{runner.corner} codes: zq {codes['zq']}, vref {codes['vref']}, delay {codes['delay']}, trim {codes['trim']}")
     total = SETTLE_BITS + COMPARED_BITS + 12
     folder, found, bits = run_lane(runner, "lane", codes, total)
@@ -317,7 +338,7 @@ def lane(runner):
     (folder / "received.txt").write_text(received + "\n")
     compared = figures_of(runner.measure("compare", "--sent", folder / "sent.txt",
                                          "--received", folder / "received.txt", "--max-latency", 64))
-    shape = eye(runner, folder, bits, SETTLE_BITS, total - 12, strobe=clk_rise)
+    shape = eye(runner, folder, bits, SETTLE_BITS, total - 12, strobe=clk_rise + window * 1e-12)
     out = {
         "errors": need(compared, ["errors"], "compare")[0],
         "bits": need(compared, ["bits"], "compare")[0],
@@ -329,7 +350,8 @@ def lane(runner):
         shape, ["eye_height_mv", "eye_width_ui", "sample_offset_ps"], "eye")
     out["energy_pj_per_bit"] = abs(idq) * runner.vdd * UI * 1e12
     out.update({"zq_code": codes["zq"], "vref_code": codes["vref"], "delay_code": codes["delay"],
-                "trim_code": codes["trim"], "t0_ps": t0, "ron_pulldown_ohm": ron})
+                "trim_code": codes["trim"], "t0_ps": t0, "aperture_ps": window,
+                "ron_pulldown_ohm": ron})
     return out
 
 

@@ -33,18 +33,22 @@ def raises(function):
     return False
 
 
-def t0_known():
-    # eye centre 700 ps after T0, so the data crosses at 200 ps; clock at 450 ps
-    t0 = lane.strobe_t0(700.0, lane.FIRST_BIT + 450e-12)
-    expect(abs(t0 - 250.0) < 1e-6, f"t0 {t0}, expected 250")
+def lane_delay_known():
+    # taps 50 ps apart from 500 ps; mux and interpolator add 300 ps
+    taps = [500.0 + 50.0 * k for k in range(33)]
+    fine = [(128 + f, taps[16] + 300.0 + 6.25 * f) for f in range(9)]
+    relative, code0 = lane.lane_delay(taps, fine)
+    expect(abs(code0 - 800.0) < 1e-9, f"code-0 delay {code0}, expected 800")
+    expect(relative[0] == 0.0, "relative table starts at 0")
+    expect(abs(relative[255] - 6.25 * 255) < 1e-9, f"code 255: {relative[255]}")
 
 
-def t0_order():
-    # clock before the crossing wraps forward, never negative
-    t0 = lane.strobe_t0(900.0, lane.FIRST_BIT + 100e-12)
-    expect(abs(t0 - 700.0) < 1e-6, f"t0 {t0}, expected 700")
-    t0 = lane.strobe_t0(1600.0, lane.FIRST_BIT + 3100e-12)
-    expect(abs(t0 - 0.0) < 1e-6, f"t0 {t0}, expected 0 (whole UIs drop out)")
+def lane_delay_refuses():
+    taps = [500.0 + 50.0 * k for k in range(33)]
+    shifted = [(129 + f, 1000.0 + 6.25 * f) for f in range(9)]
+    expect(raises(lambda: lane.lane_delay(taps, shifted)), "sweep off a tap boundary accepted")
+    gap = [(128 + f + (f > 4), 1000.0 + 6.25 * f) for f in range(9)]
+    expect(raises(lambda: lane.lane_delay(taps, gap)), "sweep with a gap accepted")
 
 
 def delay_linear():
@@ -104,9 +108,14 @@ def table_inputs():
         expect(lane.read_table(path, 3) == [1.0, 2.0, 4.0], "header line")
         path.write_text("0 1.0\ncode ps\n1 2.0\n2 4.0\n")
         expect(raises(lambda: lane.read_table(path, 3)), "names after the first line accepted")
+        path.write_text("0 1.0 3\n1 2.0 4\n2 4.0 5\n")
+        expect(raises(lambda: lane.read_table(path, 3)), "three columns accepted")
+        path.write_text("code ps\n")
+        expect(raises(lambda: lane.read_pairs(path)), "empty table accepted")
 
 
-for name, function in [("t0 known answer", t0_known), ("t0 wraps in both orders", t0_order),
+for name, function in [("code-0 delay and relative table", lane_delay_known),
+                       ("interpolator sweep off a tap boundary", lane_delay_refuses),
                        ("delay table linear", delay_linear), ("delay table shape", delay_shape),
                        ("delay table refuses bad sweeps", delay_refuses),
                        ("word source timing", word_timing), ("figure lines", figures_parse),

@@ -83,6 +83,7 @@ struct Trapezoid {
     double delay = 237e-12;
     double jitter = 0;
     double step = 1e-12;
+    double rise_edge = 0;  // rising ramps take this when set
     std::map<long, double> offsets;  // extra volts on single bits
 };
 
@@ -99,13 +100,15 @@ measure::Waveform trapezoid(const measure::Bits &bits, const Trapezoid &shape)
         double start;
         double from;
         double to;
+        double edge;
     };
     std::vector<Transition> transitions;
     for (std::size_t n = 1; n < bits.size(); ++n) {
         if (levels[n] == levels[n - 1])
             continue;
         const double shift = (transitions.size() % 2 == 0) ? shape.jitter : -shape.jitter;
-        transitions.push_back({shape.t0 + n * shape.ui + shape.delay + shift, levels[n - 1], levels[n]});
+        const double edge = (levels[n] > levels[n - 1] && shape.rise_edge > 0) ? shape.rise_edge : shape.edge;
+        transitions.push_back({shape.t0 + n * shape.ui + shape.delay + shift, levels[n - 1], levels[n], edge});
     }
 
     // sample the ramps on a fixed step
@@ -116,12 +119,12 @@ measure::Waveform trapezoid(const measure::Bits &bits, const Trapezoid &shape)
     double level = levels[0];
     for (long i = 0; i < points; ++i) {
         const double t = i * shape.step;
-        while (next < transitions.size() && transitions[next].start + shape.edge <= t)
+        while (next < transitions.size() && transitions[next].start + transitions[next].edge <= t)
             level = transitions[next++].to;
         double v = level;
         if (next < transitions.size() && transitions[next].start < t) {
             const auto &ramp = transitions[next];
-            v = ramp.from + (ramp.to - ramp.from) * (t - ramp.start) / shape.edge;
+            v = ramp.from + (ramp.to - ramp.from) * (t - ramp.start) / ramp.edge;
         }
         wave.time.push_back(t);
         wave.value.push_back(v);
@@ -253,6 +256,19 @@ int main(int argc, char **argv)
         return first_problem({near("width UI", result.width_ui, 1 - 2 * shape.jitter / shape.ui, 0.01),
                               near("height mV", result.height * 1e3, 600, 1),
                               near("centre ps", result.centre * 1e12, clean_centre, 5)});
+    });
+
+    run("eye: slow rising edges centre the eye between crossings, not on the flat top", [&] {
+        Trapezoid shape;
+        shape.edge = 100e-12;
+        shape.rise_edge = 400e-12;
+        const auto result = measure::eye(trapezoid(pattern(), shape), pattern(), window(shape));
+        show(result);
+        // crossings at +200 ps (rise) and +50 ps (fall), so the span is 850 ps centred at 625 ps
+        const double expected = (shape.delay + 625e-12) * 1e12;
+        return first_problem({near("centre ps", result.centre * 1e12, expected, 5),
+                              near("width UI", result.width_ui, 0.85, 0.01),
+                              near("height mV", result.height * 1e3, 600, 1)});
     });
 
     run("eye: an inverted waveform is a closed eye", [&] {

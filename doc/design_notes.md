@@ -1,0 +1,137 @@
+# Design notes
+
+Each note records a design failure met while building the slice, with its cause and the fix. Notes are grouped by block, in the order the failures were met.
+
+## Channel
+
+### Internal inductance of the skin branches is large
+The R||L skin branches of the series arm, fitted to R(f) = Rdc (1 + (f/6.8 GHz)^2)^(1/4), hold 0.195 nH/mm at DC against 0.258 nH/mm of external inductance on the centre conductor. This is the internal inductance of a thin 2 um by 1 um strip (the parallel-plate estimate mu0 t / 3w gives 0.21 nH/mm), so it was kept. It is not coupled, so the terminal inductive coupling below 10 GHz is about 0.11 instead of the 0.186 of the external matrix. A nodal solve of the ladder gave far-end crosstalk of -46 dB at 1 GHz this way and -53 dB with the internal part coupled, both far below any margin, so the K elements carry only the external matrix.
+
+### Pulse check error came from the end of the S21 table
+chanpulse gave pulse_error_pct = 0.71 with the 10 MHz to 10 GHz table of chan_loss.sp. The largest error sits on the rising edge (512.8 ps), because the 50 ps edges carry energy above 10 GHz where S21 is extrapolated. The same deck run to 100 GHz gave 0.11 %, which confirms the cause. The 10 GHz table was kept, and the extrapolation holds the last group delay and dB-per-Hz slope.
+
+### Transient log flooded by the initial solution
+chan_pulse.sp printed about 500 lines of initial transient node voltages in batch mode. `.option noinit` in the deck suppresses them.
+
+### Failed meas leaves no vector
+A meas that fails in a .control block creates no vector, and any later use reads an old one if it exists. Each figure is preset to 1e99 before its meas and the deck quits with status 1 if a figure still holds it. Both benches were run once with a meas pushed out of range and exited with status 1.
+
+## Transmitter
+
+### Pull-up overlapped the pull-down and set the rising edge
+The first podtx drove the pull-up gate from a skewed inverter only. At tt the pull-up gate fell faster than the fixed part's gate, so the PMOS turned on while the pull-down was still on, and the rising edge into the channel was about 100 ps and set by the PMOS rather than by the pre-driver. The last pull-up stage is now a NAND of din and an inverter that senses the fixed part's gate, so the PMOS turns on only once that gate is below about 0.8 V. The rising edge into the channel is 152 ps at tt, and the peak driver supply current on a falling edge, pre-driver included, is 1.9 mA.
+
+### Pull-up gate kicked the pad above VDDQ
+With a 6-finger NAND pull-up on the pull-up gate, the fast gate rise coupled through the PMOS gate-drain capacitance and lifted the near-end pad 43 mV above VDDQ at the start of every falling edge. Halving that NAND PMOS (m=6 to m=3) reduced the kick to 26 mV, and the pull-up still turns off well before any pull-down gate rises.
+
+### Duty-cycle distortion of 45 ps in the serialiser bench
+After the pull-up change the serialiser bench measured single-bit widths of 955 to 1045 ps at tt. The serialiser's common node rose 22 ps later than it fell because the bit drivers had a 2 um PMOS against a 1 um NMOS, and the driver added 25 ps on top. The bit-driver PMOS is now 3.5 um, and the ratio of the driver's second input inverter (3.1 um NMOS, 2.9 um PMOS) balances the pad. Single-bit widths are now 987 to 1013 ps at tt into 200 fF and 60 ohm, and 992 ps for a one into the channel.
+
+Note that the balance depends on the load. Into 200 fF and 60 ohm a one is about 13 ps wider than a zero, and into the channel it is about 8 ps narrower, because the channel slows the rising edge more than the falling one.
+
+### Spurious operating point with res_xhigh_po legs
+The legs were tried with res_xhigh_po (w=0.35, l=2.0) to cut the driver's pad capacitance from 0.39 pF (pad low) and 0.74 pF (pad high) to 0.21 and 0.34 pF. With din high the leg NMOS is off, and the operating point then settled with the leg's internal node at 288 V and 1.2 A into the pad source. The xhigh_po body model's voltage factor turns negative at high field, so a weakly defined node can find a non-physical solution. The legs went back to res_high_po, which has no voltage term. The pull-up check in ron_table.sp now rejects any resistance outside 10 to 1000 ohm.
+
+### Bench traps
+- `let bit = level > thr` in a control block redirects output to a file named thr and sets bit to level, so every bit of txser_order.sp mismatched. Comparisons in `let` use gt, lt and ne.
+- Vectors made with `let` belong to the current plot and are gone after `reset` or a new analysis. Figures that must outlive an analysis are kept with `set`.
+- `tran 2p 46n` caps the time step at 2 ps and cost 400 CPU seconds. The deck now runs `tran 10p 46n`, which costs 85 to 115 CPU seconds.
+- A comparator output read as exactly 0 V was counted as a failed measurement. The zq_search sentinel is now -1 and the check is `decision < -0.5`.
+
+## Receiver
+
+### Slicer trim by long-channel current devices
+Failure: the first trim put binary-weighted NMOS devices (0.42 x 4 um, gated by the trim bits) from each integrating node to the tail. In transient the integrating nodes jumped to 2.2 to 3 V when the strobe rose, and the searched offsets were not monotonic.
+Cause: a unit small enough for a 2 to 3 mV step needs a very long channel, and its gate-to-channel capacitance (about 0.9 pF on each side for the 64 units) sits on the integrating node. The scheme is not usable at this unit size.
+Fix: capacitive trim instead, with MOS capacitors whose source and drain lines are switched by the bits, and a fixed gate capacitor on each integrating node so that one minimum capacitor is worth about 1.2 mV.
+
+### Capacitive trim too coarse on a bare integrating node
+Failure: 2 fF of imbalance on xa moved the offset by about 45 mV at tt.
+Cause: the bare integrating node has only a few fF, so the smallest MOS capacitor would be a 10 mV step.
+Fix: a 3 x 1 um gate capacitor on each integrating node, plus the constant half of the trim bank, bring the sensitivity down to a 2.3 to 3.8 mV step.
+
+### Trim steps irregular with the SR latch on the slicer outputs
+Failure: some adjacent codes gave no step and others 6 mV.
+Cause: the NAND latch loaded ya and yb with an input capacitance that depends on its stored state, so each decision depended on the one before.
+Fix: an inverter on each of ya and yb ahead of a NOR latch. Both inverters sit low during precharge whatever the latch holds.
+
+### Backward trim step from 31 to 32
+Failure: the offset fell by 3.3 mV from code 31 to 32, and the other major transitions were flat.
+Cause: all six trim lines were driven by inv_1 cells, and the xa side lines came straight from the bench sources. The integrating node kicks each line through its capacitors, so the heavily loaded upper lines recovered slowly and lost weight.
+Fix: both sides are driven from inverters whose strength follows the bit weight (inv_1, inv_1, inv_1, inv_2, inv_4, inv_8).
+
+### Kickback and step size at ff
+Failure: with a 8 um input pair the kickback on the reference (2 kohm behind 2 pF) was 4.9 mV at ff. With 0.7 um trim units the largest step was 4.1 mV at ff (codes 62 to 63).
+Cause: the kickback scales with the pair's gate area. The trim characteristic is convex, with the largest steps at the top codes.
+Fix: a 6 um pair (3.7 mV at ff) and 0.63 um trim units (3.8 mV largest step at ff, range still -75/+83 mV at ss).
+
+### ngspice control scripts
+- Vectors made by `let` while an analysis plot is current vanish when that plot is destroyed, and older plots are not searched. The benches keep every loop vector in the const plot and copy results with `{$tp}.name` before destroying the analysis plot.
+- `meas` in a control block prints `name = value`, which reads like a figure, so the benches compute crossings from the vectors instead.
+- `shell` output does not appear in batch mode, and `rusage` prints many `name = value` lines, so the benches do not print their own CPU time. It was taken with /usr/bin/time around the runner.
+
+## Strobe path
+
+### Two-inverter buffer stages cannot reach 37.5 ps a tap at ff
+A chain of buffer stages (two inverters, 0.42/0.84 um, 2 fF of wire and one NAND2 input a tap) gave 73 ps a tap at ff. Widening both inverters to 1.26/2.52 um still gave 51 ps, and 4/8 um gave 38 ps, because each inverter is then near its self-loaded delay of about 19 ps at ff. The line was changed to two complementary inverter chains with the taps taken alternately from each chain, so every tap has the input's polarity and costs one inverter delay. The tap stage is 0.88/1.76 um and gives 37.2 ps at ff.
+
+### Cross-coupling every stage is slow and costly
+With minimum cross-coupled inverter pairs at every stage, the keepers fight each transition and add gate load, so the tap delay rose to 58-88 ps at ff and each stage cost eight transistors. The cross-coupled pairs were kept only in two aligning stages ahead of t0.
+
+### Taps alternated between 31 and 55 ps
+Without cross-coupling, the tap load (a tapmux leaf and 3 fF of wire) sat on chain b at even stages and on chain a at odd ones. A step from one chain to the other then alternated between a loaded and an unloaded inverter delay (31 and 55 ps at tt). Each spare node now carries a dummy leaf gate (nfet 0.65 um, pfet_01v8_hvt 1 um) and the same 3 fF, and the taps at ff lie within 35.9 to 38.9 ps.
+
+### Bazes receiver duty cycle and speed
+With equal pair and tail widths, vb idled near 0.6 V, the amplifier ran on about 30 uA, the delay was about 400 ps, and the duty cycle at out was 52.5%. The PMOS pair was widened to 8 um (it sees only 0.45 V of VSG at a 1.35 V common mode), the NMOS tail doubled to 4 um, and the first buffer inverter was given a high threshold (0.7/2.5 um) to centre the slow ob swing. The duty cycle is now 49.1 to 49.7%.
+
+### clk duty cycle 53%
+The slow interpolator input stage (0.42/0.84 um into 8 fF) rose more slowly than it fell, which stretched clk high by about 70 ps. Its PMOS was widened to 1.24 um, and clk duty is 48.7 to 50.3% over the three corners.
+
+### clk to clkb skew 22 ps
+The clkb branch (inverter, pass gate, inverter) was slower than the clk branch. The first clkb inverter was doubled to 2/4 um and the output keeper pair raised to 0.84/1.68 um. The skew is now at most 7.8 ps (ss).
+
+### Bench traps met
+- `alterparam a=1 b=2` on one line sets only the first parameter.
+- A vector made with `let` while a transient plot is current disappears with `destroy all`. Results must go into a vector of the const plot by indexed assignment, and a vector of length one is a scalar that cannot be indexed.
+- ngspice substitutes every `$` in a `shell` line, and `rusage` reports no CPU time here, so the benches read the CPU time of ngspice from /proc through python3.
+- `meas` prints its own `name = value` line. The benches redirect it to /dev/null so that only the figures look like figures.
+- Without a maximum step, ngspice steps at tstep. With a 20 ps maximum step the delay read 15 ps long and code steps were off by 2 ps. A 10 ps maximum step reads 4.5 ps long at tt, but the steps between codes agree with a 1 ps run within 0.1 ps, so the sweep uses 10 ps.
+- An early sweep drove the code inputs to 1 V instead of VDD because the bit was not scaled.
+
+### Simulation cost
+The kit's FET model has rbodymod = 1, so every transistor adds internal body nodes. The strobe path (about 1000 transistors) is a system of about 7000 equations and a 4 ns transient costs about 10 CPU seconds. The decoder was rebuilt with predecoded NAND3 leaves and the line lost its per-stage keepers to cut the device count, but the full 256-code sweep still costs tens of CPU minutes a corner (figures in the report), against the 5 minutes the plan assumed.
+
+## Measurement code
+
+### wrdata without wr_singlescale
+What failed: a table written without `set wr_singlescale` has a time column before every vector (time v(rclk) time v(q0) ...). deser read columns by position and would have sampled time columns as q values without an error.
+Cause: ngspice repeats the scale for each vector unless wr_singlescale is set.
+Fix: the table reader refuses a header in which the first name repeats, and deser takes exactly six columns.
+
+### Flat eye tops
+What failed: on a synthetic trapezoid the height is the same over most of the UI, so the first maximum put the eye centre one edge time after the crossing, 450 ps from the true centre.
+Cause: an argmax on a plateau returns its first point.
+Fix: the eye centre is the middle of the longest run of phases within 1 uV of the highest height. On real waveforms this run is one point wide.
+
+### Latency tie-break was untested
+What failed: a mutation that let a later search step win a tie (`>` for `>=`) passed every compare case.
+Cause: no case had two latencies with exactly equal error counts.
+Fix: added a case with periodic streams where D and D - 60 tie, expecting the smaller |D|, then the positive one.
+
+### Overlap count in the negative-latency case
+What failed: the test expected 250 compared bits at D = -7 and got 249.
+Cause: the test's arithmetic was wrong (257 received bits less the 8 settling bits leave 249). The code was right.
+Fix: corrected the expected count.
+## Lane bench
+
+### The first lane transient ran at 77 CPU seconds a nanosecond
+The whole transistor lane is a system of about 19,000 equations, because the kit's FET model adds internal body nodes to every transistor. The deck first ran `.tran 2p`, and ngspice then caps the time step at 2 ps, so 6 ns took 460 CPU seconds. The deck now runs with KLU and a 50 ps step limit (ngspice still shortens the step at every edge), which gives about 4 CPU seconds a nanosecond, and the reference ladder was rebuilt with m-multiplied resistors and a binary switch tree, which removed about 3,000 equations.
+
+### A gmin warning stopped the lane
+The lane script treated any ngspice line containing "failed" as a failure, and the operating point of the whole lane always prints "Dynamic gmin stepping failed" before true gmin stepping succeeds. The script now fails on error lines, aborted analyses, time-step failures, missing vectors and failed measurements, and on any figure that was not printed.
+
+### The eye centre sat on the flat top, 160 ps late
+The first eye measurement took the middle of the longest run of phases at the greatest height as the eye centre. The lane's eye has a slow rising edge and a fast falling one, so its flat top sits late in the UI, and the centre read about 160 ps after the midpoint between the crossings. The centre is now the midpoint of the open span at the threshold, where the height is read, and a test with 400 ps rising and 100 ps falling edges holds it.
+
+### A short lane run to find t0 cost five CPU minutes
+The first lane script ran 40 bits of the whole lane at delay code 0 to find the eye's level and the strobe offset t0 before the main run. Because the strobe pair leaves through the data's own serialiser and driver cells, the strobe crosses at the pads together with the data, so t0 is now the strobe path's delay at code 0 (from the tap table and one interpolator sweep) plus the slicer's aperture, and the reference code comes from the DC levels of the data pin. The lane prints the offset of its sampling point from the measured eye centre, which checks that assumption at every corner.
