@@ -291,6 +291,24 @@ def levels(runner, zq):
     return need(found, ["level_low_mv", "level_high_mv"], "lane_levels")
 
 
+def step_figures(found):
+    # swing of the through step, and the largest crosstalk excursion on a low and a high victim
+    low, high, low_max, low_min, high_max, high_min = need(found, [
+        "step_low", "step_high", "xtalk_low_max", "xtalk_low_min", "xtalk_high_max", "xtalk_high_min"], "steps")
+    return {
+        "step_swing_mv": (high - low) * 1e3,
+        "xtalk_low_peak_mv": max(abs(low_max - low), abs(low_min - low)) * 1e3,
+        "xtalk_high_peak_mv": max(abs(high_max - high), abs(high_min - high)) * 1e3,
+    }
+
+
+def steps(runner, zq):
+    body = (ROOT / "benches" / "steps.sp").read_text()
+    codes = "".join(f".param {key}={value}\n" for key, value in code_params({"zq": zq}).items())
+    _, found = runner.deck("steps", body, {"lane_codes.spice": codes})
+    return step_figures(found)
+
+
 def choose_codes(runner):
     # the strobe leaves through the data's own cells, so its pad crossing is the data's
     zq, ron = zq_code(runner)
@@ -324,6 +342,7 @@ def blocks(runner):
     if [code for code, _ in sweep] != list(range(256)):
         raise BenchError("delay_sweep did not write codes 0 to 255")
     out["t0_ps"] = sweep[0][1] + aperture(runner)
+    out.update(steps(runner, zq))
     return out
 
 

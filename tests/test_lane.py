@@ -94,6 +94,22 @@ def figures_parse():
     expect(raises(lambda: lane.need(found, ["eye_height_mv"], "test")), "missing figure accepted")
 
 
+def crosstalk_peaks():
+    found = {"step_low": 0.94, "step_high": 1.8, "xtalk_low_max": 0.945, "xtalk_low_min": 0.932,
+             "xtalk_high_max": 1.803, "xtalk_high_min": 1.796}
+    figures = lane.step_figures(found)
+    expect(abs(figures["step_swing_mv"] - 860.0) < 1e-6, f"swing {figures['step_swing_mv']}")
+    expect(abs(figures["xtalk_low_peak_mv"] - 8.0) < 1e-6, f"low victim {figures['xtalk_low_peak_mv']}")
+    expect(abs(figures["xtalk_high_peak_mv"] - 4.0) < 1e-6, f"high victim {figures['xtalk_high_peak_mv']}")
+    # the larger excursion wins whichever side it is on
+    found.update({"xtalk_low_max": 0.949, "xtalk_low_min": 0.939, "xtalk_high_max": 1.801, "xtalk_high_min": 1.797})
+    figures = lane.step_figures(found)
+    expect(abs(figures["xtalk_low_peak_mv"] - 9.0) < 1e-6, f"low victim {figures['xtalk_low_peak_mv']}")
+    expect(abs(figures["xtalk_high_peak_mv"] - 3.0) < 1e-6, f"high victim {figures['xtalk_high_peak_mv']}")
+    del found["step_high"]
+    expect(raises(lambda: lane.step_figures(found)), "missing figure accepted")
+
+
 def table_inputs():
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / "t.txt"
@@ -119,6 +135,7 @@ for name, function in [("code-0 delay and relative table", lane_delay_known),
                        ("delay table linear", delay_linear), ("delay table shape", delay_shape),
                        ("delay table refuses bad sweeps", delay_refuses),
                        ("word source timing", word_timing), ("figure lines", figures_parse),
+                       ("crosstalk peaks in both directions", crosstalk_peaks),
                        ("table inputs", table_inputs)]:
     case(name, function)
 
