@@ -29,8 +29,10 @@ test, and signoff/pending lists it.
      - high
      - The model adds crosstalk step responses measured on the
        three-conductor channel, victim held high and held low, unscaled.
-     - Not yet run. The blocks bench will measure the step responses, and
-       model_agreement will compare the model with the lane.
+     - The blocks bench measures the through and crosstalk step responses
+       (benches/steps.sp) at every corner. The peak crosstalk on a static
+       victim is about 5 mV at tt. The model and model_agreement are not
+       yet built (model).
    * - DR-2
      - A flop on rclk samples a slicer output inside its 0.1 to 0.6 ns
        settling window, so strong and weak bits land in different slots.
@@ -38,7 +40,8 @@ test, and signoff/pending lists it.
      - des24 captures dr on clk falling and df on clk rising, one UI after
        each decision, then moves the pair into the 2:4 rank on rclk.
      - benches/des24_order.sp (two sarm cells, 10 mV and 400 mV of
-       overdrive, 0011 pattern) at ss and ff; the lane at tt.
+       overdrive, 0011 pattern) gave no order error at tt, ss and ff. The
+       lane bench at every corner.
    * - DR-3
      - One retiming stage cannot feed window 3, whose ph0 edge also
        changes a ph0-retimed d3, so the pin order depends on the corner.
@@ -46,7 +49,9 @@ test, and signoff/pending lists it.
      - txser captures all four bits on ph2, then retimes d1 on ph3, d2 on
        ph0 and d3 on ph1.
      - benches/txser_order.sp with launch delays of 0.3 ns and 1.7 ns over
-       eight words. Flow slack on d0..d3 is not yet run (flow).
+       eight words gave no order error at tt, ss and ff, and 24 errors with
+       the first rank moved to ph1 in a scratch copy. Flow slack on d0..d3
+       is not yet run (flow).
    * - DR-4
      - A dead receiver gives all zeros, the recurrence predicts zeros, and
        a checker-based lane reports no errors.
@@ -54,8 +59,9 @@ test, and signoff/pending lists it.
      - The lane compares the des24 bits with the bits sent by a latency
        search, counts ones on both sides, and starts PRBS31 from the state
        after 10^4 bits.
-     - The lane bench at tt, and the all-zero case in
-       tests/test_measure.cpp. The planted stuck-low fault is not yet
+     - The lane bench at every corner prints errors, bits and the ones on
+       both sides (74 and 74 of 152 bits at tt). tests/test_measure.cpp
+       holds an all-zero receiver. The planted stuck-low fault is not yet
        written (fault_circuit_lane).
    * - DR-5
      - With the pad shorted to VSS the checker predicts zeros and training
@@ -78,8 +84,10 @@ test, and signoff/pending lists it.
      - medium
      - The blocks bench measures t0 at every corner, and the lane prints
        the offset of its sampling point from the eye centre.
-     - The blocks and lane benches print t0_ps and sample_offset_ps at
-       every corner. The comparison with the model is not yet run (model).
+     - The blocks and lane benches print t0_ps at every corner, and the
+       lane prints sample_offset_ps, its sampling point against the
+       measured eye centre. The comparison with the model is not yet run
+       (model).
    * - DR-8
      - The untrimmed ZQ comparator offset (about 15 mV a sigma, 8 ohm of
        the 240 ohm leg) uses the whole impedance budget at three sigma.
@@ -92,8 +100,9 @@ test, and signoff/pending lists it.
      - A 5-bit code steps 4.8% of the leg conductance at the strong end.
      - medium
      - A 6-bit ZQ code.
-     - benches/ron_table.sp prints the largest step as a share of the leg
-       conductance at every corner.
+     - benches/ron_table.sp, run by the blocks bench, gives a largest step
+       of 2.38% of the leg conductance at code 0 and 0.96% at the strong
+       end, at tt, ss and ff.
    * - DR-10
      - At ff the 1.2 UI range truncates the passing window, and centring a
        truncated window misses the eye centre by about 100 ps.
@@ -142,7 +151,8 @@ test, and signoff/pending lists it.
      - The comparator is a sarm instance clocked by the logic, and its
        output sense inverts with swap; zqleg's header states it.
      - benches/zq_search.sp runs both passes with a transistor sarm
-       comparator and prints both trip codes.
+       comparator and prints both codes (28 and 28 at tt, 46 and 46 at ss,
+       16 and 16 at ff, with no mismatch).
    * - R2-4
      - The strobe delay rows read the schematic 256-code sweep, so a
        layout that loads the even and odd inputs unequally could make the

@@ -13,20 +13,24 @@ This is the data slice of an HBM-style interposer PHY on SKY130. It carries one 
 
 ## Results
 
-Every figure below comes from the schematic transistor netlists (no block is drawn yet), at the typical corner, from the run named beside it. The lane's codes come from a first-cut search in the lane script, described below, because the logic and the model do not exist yet.
+Every figure below comes from the schematic transistor netlists, since no block is drawn yet. The lane figures come from `signoff run signoff/dqslice.toml` (bench lane) and the block figures from the same run (bench blocks), at each corner. The lane's codes come from a first-cut search in the lane script, described below, because the logic and the model do not exist yet.
 
-| Figure | Value | Requirement | Run |
-|---|---|---|---|
-| PRBS31 bit errors, both aggressors switching | RESULT_ERRORS | 0 | `signoff run`, bench lane, tt (schematic) |
-| PRBS31 bits compared | RESULT_BITS | at least 127 | same run |
-| Eye height at the slicer input | RESULT_HEIGHT | at least 350 mV (judged on the extracted interpolator, pending) | same run |
-| Eye width at the slicer input | RESULT_WIDTH | at least 0.55 UI (judged on the extracted interpolator, pending) | same run |
-| Sampling point from the eye centre | RESULT_OFFSET | | same run |
-| Energy per data bit, strobe excluded | RESULT_ENERGY | stretch goal 20 pJ | same run |
-| Driver pull-down after the two-pass ZQ search | RESULT_RON | 36 to 44 ohm | same run |
-| Channel insertion loss at 500 MHz | 2.00 dB | 2 dB (channel model) | `tests/channel_check` |
+| Figure | tt | ss | ff | Requirement |
+|---|---|---|---|---|
+| PRBS31 bit errors, both aggressors switching | 0 | 0 | 0 | 0 |
+| PRBS31 bits compared (ones sent and received) | 152 (74, 74) | 152 (74, 74) | 152 (74, 74) | at least 127 |
+| Eye height at the slicer input | 852 mV | 866 mV | 823 mV | at least 350 mV |
+| Eye width at the slicer input | 0.98 UI | 0.95 UI | 0.98 UI | at least 0.55 UI |
+| Sampling point after the eye centre | 29 ps | −43 ps | 187 ps | |
+| Energy per data bit, strobe excluded | 15.1 pJ | 12.9 pJ | 17.5 pJ | stretch goal 20 pJ |
+| Driver pull-down at the two-pass ZQ code | 40.2 ohm (code 28) | 40.0 ohm (code 46) | 40.4 ohm (code 16) | 36 to 44 ohm |
+| Reference, lowest and highest code | 54.3% and 90.3% | 54.3% and 90.3% | 54.3% and 90.3% | 55% or less, 90% or more, 64 monotonic steps |
+| Strobe delay range | DELAY_RANGE_TT | DELAY_RANGE_SS | DELAY_RANGE_FF | at least 1,000 ps |
+| Largest strobe delay step, backward steps | DELAY_STEP_TT | DELAY_STEP_SS | DELAY_STEP_FF | at most 25 ps, none |
 
-The whole table at every corner, pending rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`.
+The eye rows and the strobe delay rows are judged on the extracted interpolator, which is not drawn yet, so these figures hold for the schematic only. The channel's insertion loss between 50 ohm ports, pads excluded, is 2.00 dB at 500 MHz (`tests/channel_check`), and its pulse response agrees with the inverse transform of its S21 within 0.7% of the peak.
+
+The whole table, open rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`. doc/plots holds the channel loss (channel_loss.png) and the lane's eye at tt (eye_tt.png), each with the script that drew it.
 
 ## Running it
 
@@ -48,6 +52,8 @@ The test command that CI calls builds everything, runs the tests, runs the whole
 make check
 ```
 
+A whole run takes about an hour on 8 cores, most of it in the blocks bench's 256-code delay sweep. `make plots` redraws the channel loss and the eye at tt from the last `make lane` run.
+
 The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice, a C++17 compiler, Python 3 and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make check` prints.
 
 ## What sets this design apart
@@ -64,7 +70,7 @@ Until the logic and the model exist, the lane takes its codes from a first-cut s
 
 ## Open items
 
-signoff/pending lists every row that is not met yet and every part that is not built yet, each with its reason. In short, the logic, the link model, the mismatch bench, the interpolator layout, the OpenROAD flow and the four faults are not built, and the slow and fast corners are not closed.
+signoff/pending lists every row that is not met yet and every part that is not built yet, each with its reason. In short, the logic, the link model, the mismatch bench, the interpolator layout, the OpenROAD flow and the four faults are not built. The lane carries PRBS31 without error at all three corners on the schematic netlists, but its codes do not come from the logic yet, and the eye and delay rows have not been judged on the extracted interpolator.
 
 ## Files
 

@@ -70,22 +70,40 @@ Fix: a 6 um pair (3.7 mV at ff) and 0.63 um trim units (3.8 mV largest step at f
 - `meas` in a control block prints `name = value`, which reads like a figure, so the benches compute crossings from the vectors instead.
 - `shell` output does not appear in batch mode, and `rusage` prints many `name = value` lines, so the benches do not print their own CPU time. It was taken with /usr/bin/time around the runner.
 
-## Strobe path
+## Reference ladder rework
+### PMOS-only switch tree missed 2 kohm at the low codes
+A binary tree of PMOS switches alone (40 um leaves growing 1.4 times a level) gave 3157 ohm at code 0 at ss. Every tap is at 54% of VDD or more, but at the low taps the PMOS has under 1 V of gate drive and a threshold raised by body effect. A 10 um PMOS measures 3.1 kohm at 1.0 V at tt and 7.9 kohm at ff (-40 C). The switches that carry taps 0 to 4 were given lvt NMOS (alone at the leaves, beside the PMOS higher up), and every switch was sized by a greedy search for the worst code it carries at each corner. The worst-code output resistance is now 1756, 1871 and 1513 ohm at tt, ss and ff.
 
+### A full transmission gate on every switch does not save enough
+A binary tree needs 126 switches (a pair at each of the 63 nodes). With an NMOS and a PMOS in each one the cell still has 264 transistors (an estimated 1600 equations), only 2.5 times fewer than with the one-hot decoder. With NMOS only where the low taps need them, the tree has 131 transistors.
+
+### Settling after a code change took 80 to 90 ns
+The first tree drove one polarity of each level from the code input and the other from a local inv_1. At ss it took 82 to 89 ns to settle to half a code, even for a step from code 0 to 1. The wide switches hold roughly 1 pC of channel charge on each leaf line (an estimate from the gate width). When the two lines of a level switch several ns apart, every tap is kicked by tens of mV, and the ladder then recovers with its own resistance (about 1.3 kohm at tap 0) times the whole tree capacitance, about 18 ns. Both polarities now come from two equal inverters (0.65/1 um units, m=8), and the per-switch sizing cut the tree width by about a third. A one-code step now settles in 4 to 7 ns over the three corners, a step from 31 to 32 in 8 to 17 ns and one from 32 to 31 in 19 to 28 ns. A large downward step (63 to 0) still needs 66 ns at ss, 52 ns at tt and 39 ns at ff, against 36, 28 and 21 ns for the one-hot design, because the 2.3 pF MIM and the path must discharge into tap 0 through about 1.9 kohm while the tree capacitance holds the ladder up.
+
+### Operating point failed at ff with some buffer sizes
+With two-stage code buffers of 8/16 um, 2/4 um or 1/2 um (with or without fingers, junction areas or m), the first Newton run at ff failed and ngspice fell back to gmin stepping (about 270 iterations a point, 32 s for the 64-code bench against 6 s). The gate lines of the tree start at 0 V, and the cause was not found. With ideal sources on the gate lines the same tree converged in 8 iterations, and hd inverters or m=8 units of 0.65/1 um converged at all three corners. The cell uses the m=8 units. Check the ff operating point again if you resize the buffers.
+
+### One long strip for an end string moves the ends
+Writing the 95 bottom steps and the 17 top steps as single long strips (l = 41.12 and 6.30 um at w = 5.73 um, fitted at tt) gave tap 0 at 55.10% of VDD at ss and 53.66% at ff, against 54.29% with unit strips. The head is more than half of a unit strip and has no temperature coefficient, while the body does, so a long strip tracks differently. The end strings stay as single strips of the same 5.73 x 0.5 um unit, each worth four code steps, plus one pair and one quad. This keeps every ratio exact and cuts the resistor instances from 175 to 93.
+
+## Strobe path
 ### Two-inverter buffer stages cannot reach 37.5 ps a tap at ff
-A chain of buffer stages (two inverters, 0.42/0.84 um, 2 fF of wire and one NAND2 input a tap) gave 73 ps a tap at ff. Widening both inverters to 1.26/2.52 um still gave 51 ps, and 4/8 um gave 38 ps, because each inverter is then near its self-loaded delay of about 19 ps at ff. The line was changed to two complementary inverter chains with the taps taken alternately from each chain, so every tap has the input's polarity and costs one inverter delay. The tap stage is 0.88/1.76 um and gives 37.2 ps at ff.
+A chain of buffer stages (two inverters, 0.42/0.84 um, 2 fF of wire and one NAND2 input a tap) gave 73 ps a tap at ff. Widening both inverters to 1.26/2.52 um still gave 51 ps, and 4/8 um gave 38 ps, because each inverter is then near its self-loaded delay of about 19 ps at ff. The line was changed to two complementary inverter chains with the taps taken alternately from each chain, so every tap has the input's polarity and costs one inverter delay. The final tap stage is 1.05/2.1 um, with the dummy load described below, and gives 37.2 ps at ff.
 
 ### Cross-coupling every stage is slow and costly
 With minimum cross-coupled inverter pairs at every stage, the keepers fight each transition and add gate load, so the tap delay rose to 58-88 ps at ff and each stage cost eight transistors. The cross-coupled pairs were kept only in two aligning stages ahead of t0.
 
 ### Taps alternated between 31 and 55 ps
-Without cross-coupling, the tap load (a tapmux leaf and 3 fF of wire) sat on chain b at even stages and on chain a at odd ones. A step from one chain to the other then alternated between a loaded and an unloaded inverter delay (31 and 55 ps at tt). Each spare node now carries a dummy leaf gate (nfet 0.65 um, pfet_01v8_hvt 1 um) and the same 3 fF, and the taps at ff lie within 35.9 to 38.9 ps.
+Without cross-coupling, the tap load (a tapmux leaf and 3 fF of wire) sat on chain b at even stages and on chain a at odd ones. A step from one chain to the other then alternated between a loaded and an unloaded inverter delay (31 and 55 ps at tt). Each spare node now carries a dummy leaf gate (nfet 0.65 um, pfet 1.6 um) and the same 3 fF. With the final 1.05/2.1 um stage the taps lie within 34.7 to 40.0 ps at ff (mean 37.2) and 60.2 to 60.8 ps at ss.
+
+### NAND tree multiplexer paths differed by 30 ps
+The first tapmux was a balanced-depth tree of hd cells (NAND3 leaves, NAND3, NOR2, NAND3). Every path had four gates, but the delay depended on the input pin at each level, because the output must also charge the stack nodes that the other inputs leave connected. A sweep at tt showed a tap step of 24 ps where 52 ps was expected (codes 40 to 48), and a tapmux-only run gave path delays from 205 to 235 ps over the 17 even leaves. The multiplexers were rebuilt as two levels of equal tristate inverters on shared buses (groups of four leaves, five groups), with the enables next to the bus. The same run then gave 430.4 to 431.4 ps for every leaf of both multiplexers. The price is about 210 ps more insertion delay at tt.
 
 ### Bazes receiver duty cycle and speed
 With equal pair and tail widths, vb idled near 0.6 V, the amplifier ran on about 30 uA, the delay was about 400 ps, and the duty cycle at out was 52.5%. The PMOS pair was widened to 8 um (it sees only 0.45 V of VSG at a 1.35 V common mode), the NMOS tail doubled to 4 um, and the first buffer inverter was given a high threshold (0.7/2.5 um) to centre the slow ob swing. The duty cycle is now 49.1 to 49.7%.
 
-### clk duty cycle 53%
-The slow interpolator input stage (0.42/0.84 um into 8 fF) rose more slowly than it fell, which stretched clk high by about 70 ps. Its PMOS was widened to 1.24 um, and clk duty is 48.7 to 50.3% over the three corners.
+### clk duty cycle off by 3 to 5%
+The slow interpolator input stage (0.42/0.84 um into 8 fF) rose more slowly than it fell, which stretched clk high by about 70 ps (53% at tt). Widening its PMOS fixed tt, but the tristate multiplexer then moved clk duty to 55.5% (stacked PMOS at 1 um) and the minimum-width slow stage drifted by 4% between tt and ss (44.99% at ss with tt at 49.6%). The leaf and group tristates now have 1.6 um PMOS, and the slow stage uses 0.84/2.6 um at L = 0.3 um, which keeps its own shift within 1% over the corners. clk duty is 47.5% (ss), 50.9% (tt) and 52.2% (ff).
 
 ### clk to clkb skew 22 ps
 The clkb branch (inverter, pass gate, inverter) was slower than the clk branch. The first clkb inverter was doubled to 2/4 um and the output keeper pair raised to 0.84/1.68 um. The skew is now at most 7.8 ps (ss).
@@ -99,7 +117,7 @@ The clkb branch (inverter, pass gate, inverter) was slower than the clk branch. 
 - An early sweep drove the code inputs to 1 V instead of VDD because the bit was not scaled.
 
 ### Simulation cost
-The kit's FET model has rbodymod = 1, so every transistor adds internal body nodes. The strobe path (about 1000 transistors) is a system of about 7000 equations and a 4 ns transient costs about 10 CPU seconds. The decoder was rebuilt with predecoded NAND3 leaves and the line lost its per-stage keepers to cut the device count, but the full 256-code sweep still costs tens of CPU minutes a corner (figures in the report), against the 5 minutes the plan assumed.
+The kit's FET model has rbodymod = 1, so every transistor adds internal body nodes. The strobe path (about 1000 transistors) is a system of about 7000 equations and a 4 ns transient costs about 10 CPU seconds. The decoder was predecoded and the line lost its per-stage keepers to cut the device count, but the full 256-code sweep still costs 2484 CPU seconds at tt, 2845 at ss and 3754 at ff (the ff run shared the machine with more jobs), against the 5 minutes the plan assumed. The taps bench costs 100 to 134 s and the duty bench about 30 s.
 
 ## Measurement code
 
@@ -135,3 +153,14 @@ The first eye measurement took the middle of the longest run of phases at the gr
 
 ### A short lane run to find t0 cost five CPU minutes
 The first lane script ran 40 bits of the whole lane at delay code 0 to find the eye's level and the strobe offset t0 before the main run. Because the strobe pair leaves through the data's own serialiser and driver cells, the strobe crosses at the pads together with the data, so t0 is now the strobe path's delay at code 0 (from the tap table and one interpolator sweep) plus the slicer's aperture, and the reference code comes from the DC levels of the data pin. The lane prints the offset of its sampling point from the measured eye centre, which checks that assumption at every corner.
+
+## Departures from the plan
+
+### The delay line is two inverter chains, not a chain of buffers
+A chain of 32 two-inverter buffer stages could not reach 37.5 ps a tap at ff without inverters of about 4 um, whose own load sets the delay. The line is two complementary inverter chains with the taps taken alternately from each, so every tap has the input's polarity and costs one inverter delay (37.2 ps at ff, 46.6 ps at tt, 60.5 ps at ss). This departs from the buffer-tap chain of the plan, and it is listed in signoff/pending until the change has had the same review as the plan.
+
+### The full delay sweep costs ten times the plan
+The strobe path is about 7,000 equations, and each of the 256 codes needs a transient with a 10 ps step limit (a 20 ps limit moved the delays by 15 ps). The sweep costs 41 to 63 CPU minutes a corner against the 5 the plan assumed, so a whole CI run takes about an hour. It stays in the blocks bench, inside one ngspice run, and DR-11 in the design review records the cost.
+
+### Four netlists were drafted by scripts
+The repeated structures of dline, tapmux, interp and vrefdac were first typed out by short scripts during the design, which are not kept. The netlists in cells/ are the sources from here on and are edited by hand.
