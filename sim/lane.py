@@ -284,10 +284,15 @@ def aperture(runner):
     return need(found, ["sarm_aperture_ps"], "sarm_aperture")[0]
 
 
-def levels(runner, zq):
-    body = (ROOT / "benches" / "lane_levels.sp").read_text()
+def with_zq(runner, name, zq):
+    # a deck whose lane_codes.spice carries the ZQ code
+    body = (ROOT / "benches" / f"{name}.sp").read_text()
     codes = "".join(f".param {key}={value}\n" for key, value in code_params({"zq": zq}).items())
-    _, found = runner.deck("lane_levels", body, {"lane_codes.spice": codes})
+    return runner.deck(name, body, {"lane_codes.spice": codes})[1]
+
+
+def levels(runner, zq):
+    found = with_zq(runner, "lane_levels", zq)
     return need(found, ["level_low_mv", "level_high_mv"], "lane_levels")
 
 
@@ -303,10 +308,7 @@ def step_figures(found):
 
 
 def steps(runner, zq):
-    body = (ROOT / "benches" / "steps.sp").read_text()
-    codes = "".join(f".param {key}={value}\n" for key, value in code_params({"zq": zq}).items())
-    _, found = runner.deck("steps", body, {"lane_codes.spice": codes})
-    return step_figures(found)
+    return step_figures(with_zq(runner, "steps", zq))
 
 
 def choose_codes(runner):

@@ -46,10 +46,10 @@ Run the unit tests and the channel check:
 make test
 ```
 
-The test command that CI calls builds everything, runs the tests, runs the whole sign-off and prints the open items:
+The test command that CI calls builds everything, runs the tests, runs the whole sign-off and prints the open items (`make check` does the same):
 
 ```
-make check
+make test && signoff run signoff/dqslice.toml && make pending
 ```
 
 A whole run takes about an hour on 8 cores, most of it in the blocks bench's 256-code delay sweep. `make plots` redraws the channel loss and the eye at tt from the last `make lane` run.
