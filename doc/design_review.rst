@@ -116,7 +116,13 @@ test, and signoff/pending lists it.
      - medium
      - The full sweep stays in the blocks bench, the lane measures only
        its reduced tables, and every bench prints its CPU time.
-     - Every bench prints cpu_s, and the CI run prints its wall time.
+     - Every bench prints cpu_s, and the CI run prints its wall time. The
+       first whole run on 8 cores took about 63 minutes, against the
+       30-minute aim. The lane bench cost 1303, 1181 and 1580 CPU seconds
+       at tt, ss and ff, and the blocks bench 2549, 2838 and 3731, of which
+       the 256-code delay sweep was 2454, 2728 and 3610. The sweep costs
+       about ten times the plan, because every transistor of the kit's
+       model carries internal body nodes; the aim is still missed.
    * - DR-12
      - At ff the termination falls to about 50 ohm and the energy
        estimate rises to about 21 pJ against the stretch bar of 20.

@@ -25,8 +25,8 @@ Every figure below comes from the schematic transistor netlists, since no block 
 | Energy per data bit, strobe excluded | 15.1 pJ | 12.9 pJ | 17.5 pJ | stretch goal 20 pJ |
 | Driver pull-down at the two-pass ZQ code | 40.2 ohm (code 28) | 40.0 ohm (code 46) | 40.4 ohm (code 16) | 36 to 44 ohm |
 | Reference, lowest and highest code | 54.3% and 90.3% | 54.3% and 90.3% | 54.3% and 90.3% | 55% or less, 90% or more, 64 monotonic steps |
-| Strobe delay range | DELAY_RANGE_TT | DELAY_RANGE_SS | DELAY_RANGE_FF | at least 1,000 ps |
-| Largest strobe delay step, backward steps | DELAY_STEP_TT | DELAY_STEP_SS | DELAY_STEP_FF | at most 25 ps, none |
+| Strobe delay range | 1480 ps | 1927 ps | 1185 ps | at least 1,000 ps |
+| Largest strobe delay step, backward steps | 6.4 ps, none | 8.6 ps, none | 5.3 ps, none | at most 25 ps, none |
 
 The eye rows and the strobe delay rows are judged on the extracted interpolator, which is not drawn yet, so these figures hold for the schematic only. The channel's insertion loss between 50 ohm ports, pads excluded, is 2.00 dB at 500 MHz (`tests/channel_check`), and its pulse response agrees with the inverse transform of its S21 within 0.7% of the peak.
 
