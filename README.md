@@ -83,4 +83,4 @@ signoff/pending lists every row that is not met yet and every part that is not b
 | model/, tools/ | C++ measurement code (PRBS31, bit compare, deserialiser sampling, eye, code picks, channel pulse check) |
 | tests/ | unit tests, the channel check and their inputs |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design notes, datasheet plots and their generators |
+| doc/ | design review, design notes, plots and their generators |
