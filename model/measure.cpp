@@ -269,9 +269,8 @@ struct PhaseSample {
     double highest_zero = -std::numeric_limits<double>::infinity();
     long ones = 0;
     long zeros = 0;
-    long minimum_each = eye_minimum_each;
 
-    bool usable() const { return ones >= minimum_each && zeros >= minimum_each; }
+    bool usable() const { return ones >= eye_minimum_each && zeros >= eye_minimum_each; }
     double height() const { return lowest_one - highest_zero; }
 };
 
@@ -279,7 +278,6 @@ PhaseSample sample_phase(const Waveform &wave, const Bits &bits, const EyeSettin
                          double tau)
 {
     PhaseSample sample;
-    sample.minimum_each = settings.minimum_each;
     const double start = wave.time.front();
     const double stop = wave.time.back();
     for (long n = settings.from; n < settings.to; ++n) {
@@ -315,12 +313,10 @@ EyeResult eye(const Waveform &wave, const Bits &bits, const EyeSettings &setting
     // check the pattern holds both values
     const long ones = std::count(bits.begin() + settings.from, bits.begin() + settings.to, 1);
     const long zeros = (settings.to - settings.from) - ones;
-    if (settings.minimum_each < 4)
-        throw InputError("an eye needs at least 4 samples of each value a phase");
-    if (ones < settings.minimum_each || zeros < settings.minimum_each)
+    if (ones < eye_minimum_each || zeros < eye_minimum_each)
         throw InputError("the bit window holds " + std::to_string(ones) + " ones and " +
                          std::to_string(zeros) + " zeros, fewer than " +
-                         std::to_string(settings.minimum_each) + " of one value");
+                         std::to_string(eye_minimum_each) + " of one value");
 
     // scan the phase grid
     const int steps = eye_span_ui * eye_steps_per_ui;
@@ -333,7 +329,7 @@ EyeResult eye(const Waveform &wave, const Bits &bits, const EyeSettings &setting
             best_height = std::max(best_height, grid[k].height());
     }
     if (!std::isfinite(best_height))
-        throw InputError("the waveform covers fewer than " + std::to_string(settings.minimum_each) +
+        throw InputError("the waveform covers fewer than " + std::to_string(eye_minimum_each) +
                          " bits of each value at every phase");
 
     // centre on the longest run at the top, since a flat eye has many maxima

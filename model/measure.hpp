@@ -72,7 +72,6 @@ struct EyeSettings {
     double t0 = 0;
     long from = 0;
     long to = 0;
-    long minimum_each = eye_minimum_each;  // samples of each value a phase needs
     std::optional<double> strobe;
 };
 

@@ -348,22 +348,6 @@ int main(int argc, char **argv)
         return refused([&] { measure::eye(trapezoid(pattern(), clean), pattern(), settings); });
     });
 
-    run("eye: a short window with a lower count of each value keeps the centre", [&] {
-        auto settings = window(clean);
-        settings.from = 8;
-        settings.to = 40;
-        settings.minimum_each = 8;
-        const auto result = measure::eye(trapezoid(pattern(), clean), pattern(), settings);
-        show(result);
-        auto too_few = settings;
-        too_few.minimum_each = 2;
-        if (auto problem = refused([&] { measure::eye(trapezoid(pattern(), clean), pattern(), too_few); });
-            !problem.empty())
-            return problem;
-        return first_problem({near("height mV", result.height * 1e3, 600, 1),
-                              near("centre ps", result.centre * 1e12, clean_centre, 5)});
-    });
-
     run("eye: a waveform that misses the window is refused", [&] {
         auto settings = window(clean);
         settings.t0 = 1e-6;

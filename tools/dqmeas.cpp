@@ -22,7 +22,6 @@ const char *usage =
     "  dqmeas compare --sent FILE --received FILE [--settle S] [--max-latency L]\n"
     "  dqmeas deser --wave FILE --vdd V [--after T]\n"
     "  dqmeas eye --wave FILE --bits FILE --ui U --t0 T0 --from A --to B [--strobe TS] [--column NAME]\n"
-    "             [--min-each N]\n"
     "  dqmeas pick-delay --table FILE --t0 T0PS --ui-ps U [--margin-codes M]\n"
     "  dqmeas pick-vref --table FILE --target-mv V\n"
     "Times of deser and eye are in the units of the waveform's time column (seconds).\n";
@@ -166,8 +165,6 @@ int run_eye(const Options &options)
     settings.to = options.integer("to");
     if (options.has("strobe"))
         settings.strobe = options.number("strobe");
-    if (options.has("min-each"))
-        settings.minimum_each = options.integer("min-each");
     std::cerr << "dqmeas eye: " << wave.time.size() << " points, bits " << settings.from
               << " to " << settings.to << "\n";
 
@@ -230,8 +227,7 @@ int main(int argc, char **argv)
             return run_deser(Options(argc, argv, {"wave", "vdd", "after"}));
         if (command == "eye")
             return run_eye(Options(argc, argv,
-                                   {"wave", "bits", "ui", "t0", "from", "to", "strobe", "column",
-                                    "min-each"}));
+                                   {"wave", "bits", "ui", "t0", "from", "to", "strobe", "column"}));
         if (command == "pick-delay")
             return run_pick_delay(Options(argc, argv, {"table", "t0", "ui-ps", "margin-codes"}));
         if (command == "pick-vref")
