@@ -2,24 +2,32 @@
 
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
-MODEL_SRC := $(wildcard model/*.cpp)
+MEASURE_SRC := $(wildcard measure/*.cpp)
+MEASURE_HDR := $(wildcard measure/*.hpp)
 TOOLS := $(patsubst tools/%.cpp,build/bin/%,$(wildcard tools/*.cpp))
 TESTS := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
+CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/dqslice.toml
 
-.PHONY: all build test lane blocks signoff check pending plots clean
+# targets that the logic and the model add
+BUILD_EXTRA :=
+
+.PHONY: all build test lane blocks sweep signoff check pending plots clean
 
 all: build
 
-build: $(TOOLS) $(TESTS)
+include rtl/rtl.mk
+include model/model.mk
 
-build/bin/%: tools/%.cpp $(MODEL_SRC) $(wildcard model/*.hpp)
-	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Imodel $(MODEL_SRC) $< -o $@
+build: $(TOOLS) $(TESTS) $(BUILD_EXTRA)
 
-build/tests/%: tests/%.cpp $(MODEL_SRC) $(wildcard model/*.hpp)
+build/bin/%: tools/%.cpp $(MEASURE_SRC) $(MEASURE_HDR)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Imodel $(MODEL_SRC) $< -o $@
+	$(CXX) $(CXXFLAGS) -Imeasure $(MEASURE_SRC) $< -o $@
+
+build/tests/test_%: tests/test_%.cpp $(MEASURE_SRC) $(MEASURE_HDR)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -Imeasure $(MEASURE_SRC) $< -o $@
 
 # unit tests and the channel check
 test: build
@@ -32,9 +40,16 @@ lane: build
 blocks: build
 	signoff sim $(CONFIG) blocks --corner tt
 
-# whole sign-off, then the open items
+sweep: build
+	signoff sim $(CONFIG) sweep --corner tt
+
+# whole sign-off of every configuration, then the open items
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

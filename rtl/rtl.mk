@@ -1,0 +1,1 @@
+# Logic: synthesis and the reset test

@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+# Bench script plumbing
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DQMEAS = ROOT / "build" / "bin" / "dqmeas"
+CHANNEL = ROOT / "channel" / "chan.spice"
+
+UI = 1e-9
+PRBS_START = 10000
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
+SPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|singular matrix|aborted"
+                         r"|transient solution failed|no such vector|out of interval|\bmeas\w*\b.*\bfail", re.I)
+
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(text.replace("=", ":"), file=sys.stderr, flush=True)
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def bits_of(value, width):
+    return [(value >> i) & 1 for i in range(width)]
+
+
+def figures_of(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def need(found, names, source):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{source} printed no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+class Runner:
+    def __init__(self):
+        self.header = setting("SIGNOFF_HEADER")
+        self.netlist = setting("SIGNOFF_NETLIST")
+        self.vdd = float(setting("SIGNOFF_VDD"))
+        self.corner = setting("SIGNOFF_CORNER")
+        self.top = pathlib.Path(setting("SIGNOFF_DIR"))
+        if not DQMEAS.exists():
+            raise BenchError(f"{DQMEAS} is missing; run make build first")
+        if not CHANNEL.exists():
+            raise BenchError(f"{CHANNEL} is missing")
+
+    # ngspice runs
+
+    def deck(self, name, body, extra_files=None):
+        folder = self.top / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        for file_name, text in (extra_files or {}).items():
+            (folder / file_name).write_text(text)
+        lines = body.splitlines()
+        deck_text = "\n".join([lines[0],
+                               f".include {self.header}",
+                               f".include {self.netlist}",
+                               f".include {CHANNEL}"] + lines[1:]) + "\n"
+        (folder / "run.sp").write_text(deck_text)
+        say(f"{self.corner} {name}: ngspice started")
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / "run.log").write_text(log)
+        bad = [line for line in log.splitlines() if SPICE_ERROR.search(line)]
+        if result.returncode != 0 or bad:
+            detail = "; ".join(bad[:3]) or f"exit code {result.returncode}"
+            raise BenchError(f"ngspice failed in {name}: {detail} (see {folder / 'run.log'})")
+        say(f"{self.corner} {name}: done")
+        return folder, figures_of(result.stdout)
+
+    def bench(self, name):
+        path = ROOT / "benches" / f"{name}.sp"
+        if not path.exists():
+            raise BenchError(f"{path} is missing")
+        return self.deck(name, path.read_text())
+
+    # measurement tool
+
+    def measure(self, *args):
+        result = subprocess.run([str(DQMEAS)] + [str(a) for a in args],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError(f"dqmeas {args[0]} failed: {result.stderr.strip()}")
+        return result.stdout
+
+    def prbs(self, lane, count):
+        text = self.measure("prbs", "--start", PRBS_START, "--lane", lane, "--bits", count).strip()
+        if len(text) != count or set(text) - {"0", "1"}:
+            raise BenchError("dqmeas prbs gave a malformed pattern")
+        return [int(c) for c in text]
+
+
+def pwl(times_values):
+    return " ".join(f"{t:.4e} {v:.4g}" for t, v in times_values)
+
+
+def code_params(codes):
+    params = {}
+    for prefix, width, name in (("zqb", 6, "zq"), ("vcb", 6, "vref"), ("trb", 6, "trim"), ("dlb", 8, "delay")):
+        if name in codes:
+            for i, bit in enumerate(bits_of(codes[name], width)):
+                params[f"{prefix}{i}"] = bit
+    return params
+
+
+def read_pairs(path):
+    # code and value rows; a first line of names is a header
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    rows = []
+    for index, line in enumerate(path.read_text().splitlines()):
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", "#")):
+            continue
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            rows.append((int(fields[0]), float(fields[1])))
+        except ValueError:
+            if index == 0 and not any(looks_numeric(field) for field in fields):
+                continue
+            raise BenchError(f"{path}: cannot read '{line}'")
+    if not rows:
+        raise BenchError(f"{path} holds no rows")
+    return rows
+
+
+def read_table(path, count):
+    values = [value for _, value in read_pairs(path)]
+    if len(values) != count:
+        raise BenchError(f"{path} holds {len(values)} rows, {count} expected")
+    return values
+
+
+def looks_numeric(text):
+    try:
+        float(text)
+        return True
+    except ValueError:
+        return False
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
