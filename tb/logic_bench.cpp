@@ -1,0 +1,442 @@
+// Logic bench around the link model
+#include "channel.hpp"
+#include "link.hpp"
+#include "measure.hpp"
+#include "slicer.hpp"
+#include "trainer.hpp"
+#include "typed.hpp"
+
+#include <sys/resource.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <exception>
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace {
+
+constexpr long bench_scan_words = 64;
+constexpr long bringup_limit = 200000;
+constexpr long prbs_words = 2000;
+constexpr double centring_limit_ui = 0.2;
+
+int failures = 0;
+int cases = 0;
+double worst_centring_ps = 0;
+
+double cpu_seconds()
+{
+    rusage usage{};
+    getrusage(RUSAGE_SELF, &usage);
+    return static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
+           static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec) * 1e-6;
+}
+
+// Checks of one case, each miss printed as it happens
+class Case {
+public:
+    explicit Case(std::string name) : name_(std::move(name))
+    {
+        std::printf("case %s\n", name_.c_str());
+        std::fflush(stdout);
+    }
+
+    void check(bool ok, const std::string &what)
+    {
+        if (!ok) {
+            ++misses_;
+            std::printf("  miss: %s\n", what.c_str());
+        }
+    }
+
+    void note(const std::string &text)
+    {
+        std::printf("  %s\n", text.c_str());
+        std::fflush(stdout);
+    }
+
+    void finish()
+    {
+        ++cases;
+        failures += misses_;
+        std::printf("  %s: %s\n", name_.c_str(), misses_ == 0 ? "pass" : "FAIL");
+        std::fflush(stdout);
+    }
+
+private:
+    std::string name_;
+    int misses_ = 0;
+};
+
+void run_case(const std::string &name, const std::function<void(Case &)> &body)
+{
+    Case bench_case(name);
+    try {
+        body(bench_case);
+    } catch (const std::exception &error) {
+        bench_case.check(false, std::string("exception: ") + error.what());
+    }
+    bench_case.finish();
+}
+
+std::string text(const char *format, ...) __attribute__((format(printf, 1, 2)));
+std::string text(const char *format, ...)
+{
+    char buffer[512];
+    va_list arguments;
+    va_start(arguments, format);
+    std::vsnprintf(buffer, sizeof buffer, format, arguments);
+    va_end(arguments);
+    return buffer;
+}
+
+bool has(std::uint16_t status, int bit) { return (status >> bit) & 1u; }
+
+// Link after power-on, with the bench's short scans
+struct Setup {
+    model::Link link;
+    Setup(const model::CornerTables &tables, const model::LinkOptions &options) : link(tables, options)
+    {
+        link.power_on();
+        link.write(model::reg::scan_words, bench_scan_words);
+    }
+};
+
+// Expected ZQ code of a comparator without offset, the last code that still asks for more
+int expected_zq(const model::CornerTables &tables)
+{
+    int code = 0;
+    for (int trial = 0; trial < model::six_bit_codes; ++trial)
+        if (tables.zq.at(trial) > 0)
+            code = trial;
+    return code;
+}
+
+double largest_trim_step(const model::CornerTables &tables)
+{
+    double step = 0;
+    for (int code = 1; code < model::six_bit_codes; ++code)
+        step = std::max(step, std::fabs(tables.trim.at(code) - tables.trim.at(code - 1)));
+    return step;
+}
+
+// Rising sampling instant against the noiseless eye centre, wrapped into one UI
+double centring_error_ps(const model::CornerTables &tables, int delay_code, double shift_ps)
+{
+    const double crossing = (model::crossing_time(tables.step_rise) + model::crossing_time(tables.step_fall)) / 2;
+    const double centre = crossing + tables.ui_ps / 2;
+    const double instant = tables.t0_rise_ps + shift_ps + tables.delay_rise.at(delay_code);
+    double error = std::fmod(instant - centre, tables.ui_ps);
+    if (error > tables.ui_ps / 2)
+        error -= tables.ui_ps;
+    if (error < -tables.ui_ps / 2)
+        error += tables.ui_ps;
+    return error;
+}
+
+// Normal bring-up and a PRBS run with noise and jitter
+void normal_bringup(Case &bench_case, const model::CornerTables &tables, double shift_ps, bool full)
+{
+    model::LinkOptions options;
+    options.insertion_shift_ps = shift_ps;
+    Setup setup(tables, options);
+    auto &link = setup.link;
+    const auto trained = model::run_bringup(link, bringup_limit);
+    bench_case.note(text("done after %ld cycles, status 0x%04x, zq %d (%d, %d), vref %d, delay %d, window %d to %d",
+                         trained.cycles, trained.status, trained.zq_code, trained.zq_straight, trained.zq_swapped,
+                         trained.vref_code, trained.delay_code, trained.window_first, trained.window_last));
+    bench_case.check(trained.finished && trained.step == 7, text("bring-up ended at step %d", trained.step));
+    bench_case.check(model::training_failures(trained.status) == 0, text("status 0x%04x", trained.status));
+
+    // sampling point against the eye centre
+    const double error = centring_error_ps(tables, trained.delay_code, shift_ps);
+    worst_centring_ps = std::max(worst_centring_ps, std::fabs(error));
+    bench_case.note(text("centring error %.0f ps%s", error, has(trained.status, model::status_bit::truncated) ? ", truncated window" : ""));
+    bench_case.check(std::fabs(error) <= centring_limit_ui * tables.ui_ps, text("centring error %.0f ps", error));
+
+    if (full) {
+        const int zq = expected_zq(tables);
+        bench_case.check(std::abs(trained.zq_code - zq) <= 1, text("ZQ code %d, expected %d", trained.zq_code, zq));
+
+        // every slicer's threshold within a trim step and two noise sigmas of zero
+        const double bound = largest_trim_step(tables) + 2 * tables.noise_mv;
+        for (int slicer = 0; slicer < 2 * model::byte_lanes; ++slicer) {
+            const double residual = model::slicer_threshold(
+                tables, link.slicers().offsets()[static_cast<std::size_t>(slicer)], trained.trim[static_cast<std::size_t>(slicer)]);
+            bench_case.check(std::fabs(residual) <= bound,
+                             text("slicer %d keeps %.1f mV at trim code %d", slicer, residual, trained.trim[static_cast<std::size_t>(slicer)]));
+        }
+    }
+
+    model::leave_manual(link);
+    const auto run = model::prbs_run(link, prbs_words);
+    long errors = 0;
+    for (const long count : run.errors)
+        errors += count;
+    bench_case.check(errors == 0, text("%ld PRBS errors over %ld words a lane", errors, prbs_words));
+}
+
+}  // namespace
+
+int main(int argc, char **argv)
+{
+    const std::string folder = argc > 1 ? argv[1] : "tests/cases/logic";
+    std::map<std::string, model::CornerTables> corners;
+    try {
+        for (const char *name : {"tt", "ss", "ff"})
+            corners.emplace(name, model::read_typed_figures(folder + "/" + name + ".txt"));
+    } catch (const std::exception &error) {
+        std::printf("logic bench cannot start: %s\n", error.what());
+        return 1;
+    }
+    const auto &typical = corners.at("tt");
+
+    // normal bring-up at each corner's figures
+    for (const auto &[name, tables] : corners)
+        run_case("bringup_" + name, [&, &tables = tables](Case &bench_case) { normal_bringup(bench_case, tables, 0, true); });
+
+    // ZQ pin open and shorted, each flagged with the nominal code kept
+    for (const auto pin : {model::ZqPin::open, model::ZqPin::shorted}) {
+        const bool open = pin == model::ZqPin::open;
+        run_case(open ? "zq_open" : "zq_short", [&](Case &bench_case) {
+            model::LinkOptions options;
+            options.zq_pin = pin;
+            Setup setup(typical, options);
+            const auto trained = model::run_bringup(setup.link, bringup_limit);
+            const int bit = open ? model::status_bit::zq_open : model::status_bit::zq_short;
+            bench_case.note(text("status 0x%04x, zq %d (%d, %d)", trained.status, trained.zq_code, trained.zq_straight, trained.zq_swapped));
+            bench_case.check(trained.finished, "bring-up did not finish");
+            bench_case.check(has(trained.status, bit), open ? "ZQ_OPEN not set" : "ZQ_SHORT not set");
+            bench_case.check(trained.zq_code == 32 && setup.link.zq_code() == 32, text("ZQ code %d, nominal 32 expected", trained.zq_code));
+        });
+    }
+
+    // the ZQ code is the mean of the straight and swapped passes, so a comparator offset cancels
+    run_case("zq_mean", [&](Case &bench_case) {
+        const int zq = expected_zq(typical);
+        for (const double offset : {25.0, -25.0}) {
+            model::LinkOptions options;
+            options.zq_offset_mv = offset;
+            Setup setup(typical, options);
+            const auto trained = model::run_bringup(setup.link, bringup_limit);
+            const int mean = (trained.zq_straight + trained.zq_swapped + 1) / 2;
+            bench_case.note(text("offset %+.0f mV: passes %d and %d, code %d", offset, trained.zq_straight, trained.zq_swapped, trained.zq_code));
+            bench_case.check(std::abs(trained.zq_straight - trained.zq_swapped) >= 4, "the offset did not split the passes");
+            bench_case.check(trained.zq_code == mean, text("code %d is not the mean %d", trained.zq_code, mean));
+            bench_case.check(std::abs(trained.zq_code - zq) <= 1, text("code %d, expected %d", trained.zq_code, zq));
+        }
+    });
+
+    // no strobe, so the FIFO never fills
+    run_case("no_strobe", [&](Case &bench_case) {
+        model::LinkOptions options;
+        options.strobe = false;
+        Setup setup(typical, options);
+        const auto trained = model::run_bringup(setup.link, bringup_limit);
+        bench_case.note(text("status 0x%04x at step %d", trained.status, trained.step));
+        bench_case.check(trained.finished, "bring-up did not finish");
+        bench_case.check(has(trained.status, model::status_bit::no_strobe), "NO_STROBE not set");
+    });
+
+    // dead pin stuck low and stuck high, with no passing point and NO_PASS set
+    for (const auto stuck : {model::Stuck::low, model::Stuck::high}) {
+        const bool low = stuck == model::Stuck::low;
+        run_case(low ? "stuck_low" : "stuck_high", [&](Case &bench_case) {
+            model::LinkOptions options;
+            options.stuck[low ? 2 : 5] = stuck;
+            Setup setup(typical, options);
+            const auto trained = model::run_bringup(setup.link, bringup_limit);
+            bench_case.note(text("lane %d stuck %s: status 0x%04x at step %d", low ? 2 : 5, low ? "low" : "high", trained.status, trained.step));
+            bench_case.check(trained.finished, "bring-up did not finish");
+            bench_case.check(has(trained.status, model::status_bit::no_pass), "NO_PASS not set");
+        });
+    }
+
+    // delay-code changes with a runt clock at each, which the receive reset must hide
+    run_case("delay_slip", [&](Case &bench_case) {
+        model::LinkOptions options;
+        options.runt_at_code_change = true;
+        Setup setup(typical, options);
+        auto &link = setup.link;
+        const auto trained = model::run_bringup(link, bringup_limit);
+        bench_case.note(text("%ld code changes, %ld runts, status 0x%04x", link.code_changes(), link.runts(), trained.status));
+        bench_case.check(link.runts() > 50, "too few code changes to test");
+        bench_case.check(link.unprotected_changes() == 0,
+                         text("%ld delay changes outside the receive reset", link.unprotected_changes()));
+        bench_case.check(trained.finished && model::training_failures(trained.status) == 0, text("status 0x%04x", trained.status));
+        model::leave_manual(link);
+        const auto run = model::prbs_run(link, prbs_words);
+        long errors = 0;
+        for (const long count : run.errors)
+            errors += count;
+        bench_case.check(errors == 0, text("%ld PRBS errors after the slips", errors));
+    });
+
+    // truncated windows, with the insertion delay swept over one UI at ff and tt
+    for (const char *name : {"ff", "tt"}) {
+        const auto &tables = corners.at(name);
+        run_case(std::string("insertion_sweep_") + name, [&](Case &bench_case) {
+            for (int tenth = 0; tenth < 10; ++tenth) {
+                bench_case.note(text("shift %.1f UI", tenth / 10.0));
+                normal_bringup(bench_case, tables, tenth * tables.ui_ps / 10, false);
+            }
+        });
+    }
+
+    // whole mission words read back aligned after word alignment
+    run_case("mission_words", [&](Case &bench_case) {
+        model::LinkOptions options;
+        Setup setup(typical, options);
+        auto &link = setup.link;
+        const auto trained = model::run_bringup(link, bringup_limit);
+        bench_case.check(trained.finished && model::training_failures(trained.status) == 0, text("status 0x%04x", trained.status));
+        std::string slips;
+        for (const int slip : trained.slip)
+            slips += " " + std::to_string(slip);
+        bench_case.note("slips" + slips);
+        model::leave_manual(link);
+        link.write(model::reg::ctrl, model::reg::mission);
+
+        // send a counter pattern, different on each lane, and record what comes back
+        constexpr long words = 300;
+        std::vector<std::vector<std::uint16_t>> sent(model::byte_lanes), received(model::byte_lanes);
+        long index = 0;
+        link.on_clk62([&] {
+            for (int lane = 0; lane < model::byte_lanes; ++lane) {
+                const auto word = static_cast<std::uint16_t>((index * 0x9e37 + lane * 0x1357 + 0x0101) & 0xffff);
+                link.set_tx_word(lane, word);
+                sent[static_cast<std::size_t>(lane)].push_back(word);
+                received[static_cast<std::size_t>(lane)].push_back(link.rx_word(lane));
+            }
+            ++index;
+        });
+        link.clk62(words);
+        link.on_clk62(nullptr);
+
+        for (int lane = 0; lane < model::byte_lanes; ++lane) {
+            const auto &out = sent[static_cast<std::size_t>(lane)];
+            const auto &in = received[static_cast<std::size_t>(lane)];
+            long found = -1;
+            for (long latency = 1; latency < 64 && found < 0; ++latency) {
+                bool all = true;
+                for (long k = 100; k < words && all; ++k)
+                    all = in[static_cast<std::size_t>(k)] == out[static_cast<std::size_t>(k - latency)];
+                if (all)
+                    found = latency;
+            }
+            bench_case.check(found > 0, text("lane %d never reads back whole words", lane));
+            if (lane == 0)
+                bench_case.note(text("lane 0 latency %ld words", found));
+        }
+    });
+
+    // register access
+    run_case("registers", [&](Case &bench_case) {
+        model::LinkOptions options;
+        model::Link link(typical, options);
+        link.power_on();
+        const std::vector<std::pair<int, std::uint16_t>> resets = {
+            {0x00, 0x0000}, {0x01, 0x0000}, {0x03, 0x0020}, {0x04, 0x2020}, {0x05, 0x001c}, {0x06, 0x0000},
+            {0x07, 0x1c00}, {0x08, 0x0100}, {0x09, 0x001c}, {0x0a, 0x0000}, {0x0f, 0x0000}, {0x10, 0x2020},
+            {0x17, 0x2020}, {0x18, 0x0000}, {0x20, 0x0000}, {0x28, 0x0000}, {0x3f, 0x0000}};
+        for (const auto &[address, value] : resets) {
+            const auto got = link.read(address);
+            bench_case.check(got == value, text("register 0x%02x resets to 0x%04x, expected 0x%04x", address, got, value));
+        }
+
+        // read-write fields, overrides reaching the ports, and W1 bits that read 0
+        link.write(0x07, 0x1234);
+        bench_case.check(link.read(0x07) == 0x1234, "SCAN_POINT does not read back");
+        link.write(0x08, 0x00aa);
+        bench_case.check(link.read(0x08) == 0x00aa, "SCAN_WORDS does not read back");
+        link.write(0x06, 0x8000 | 200);
+        link.clk62(40);
+        bench_case.check(link.delay_code() == 200, text("DLY override gives port code %d", link.delay_code()));
+        link.write(0x03, 0x8000 | 9);
+        link.clk62(2);
+        bench_case.check(link.zq_code() == 9, text("ZQ override gives port code %d", link.zq_code()));
+        link.write(0x13, 0x8000 | (40 << 8) | 12);
+        link.clk62(2);
+        bench_case.check(link.trim_code(6) == 12 && link.trim_code(7) == 40,
+                         text("TRIM_3 override gives codes %d and %d", link.trim_code(6), link.trim_code(7)));
+        link.write(0x01, 0xffff);
+        bench_case.check(link.read(0x01) == 0, "STATUS takes a write");
+        link.write(0x00, model::reg::clear);
+        bench_case.check(link.read(0x00) == 0, "CLEAR reads back");
+    });
+
+    // error injection on the trained link
+    run_case("inject", [&](Case &bench_case) {
+        model::LinkOptions options;
+        Setup setup(typical, options);
+        auto &link = setup.link;
+        model::run_bringup(link, bringup_limit);
+        model::leave_manual(link);
+        link.write(model::reg::ctrl, model::reg::clear);
+        link.write(model::reg::inject, 0xa5);
+        link.clk62(200);
+        for (int lane = 0; lane < model::byte_lanes; ++lane) {
+            const long want = (0xa5 >> lane) & 1 ? 3 : 0;
+            const long got = link.read(model::reg::err + lane);
+            bench_case.check(got == want, text("lane %d counts %ld errors, expected %ld", lane, got, want));
+        }
+    });
+
+    // reference settling of a large step before the scan counts, on the ss ladder
+    run_case("vref_settle", [&](Case &bench_case) {
+        const auto &slow = corners.at("ss");
+        const auto total = [](const std::array<long, model::byte_lanes> &errors) {
+            long sum = 0;
+            for (const long count : errors)
+                sum += count;
+            return sum;
+        };
+
+        // at the edge of the delay window the reference range is narrow, so both of its ends are in reach
+        const auto edge_errors = [&](const model::CornerTables &tables, long &from_below, long &from_above) {
+            model::LinkOptions options;
+            options.noise = false;
+            Setup setup(tables, options);
+            auto &link = setup.link;
+            const auto trained = model::run_bringup(link, bringup_limit);
+            const int delay = trained.window_first;
+            int lowest = trained.vref_code;
+            int highest = trained.vref_code;
+            while (lowest > 0 && total(model::scan_point(link, delay, lowest - 1)) == 0)
+                --lowest;
+            while (highest < model::six_bit_codes - 1 && total(model::scan_point(link, delay, highest + 1)) == 0)
+                ++highest;
+
+            // approach each end with a full-range step
+            model::scan_point(link, delay, model::six_bit_codes - 1);
+            from_above = total(model::scan_point(link, delay, highest));
+            model::scan_point(link, delay, 0);
+            from_below = total(model::scan_point(link, delay, lowest));
+            bench_case.note(text("settle %.0f ns, delay code %d: codes %d to %d pass, errors %ld from code 63 and %ld from code 0",
+                                 tables.vref_settle_ns, delay, lowest, highest, from_above, from_below));
+            bench_case.check(lowest > 0 && highest < model::six_bit_codes - 1, "the reference range has no edge in reach");
+        };
+        long below = 0;
+        long above = 0;
+        edge_errors(slow, below, above);
+        bench_case.check(below == 0 && above == 0, "a large reference step was counted before it settled");
+
+        // a ladder that needs 1 us, several times the logic's wait and discarded words, must
+        // show the hazard, so the case can fail
+        auto sluggish = slow;
+        sluggish.vref_settle_ns = 1000;
+        edge_errors(sluggish, below, above);
+        bench_case.check(below + above > 0, "a 1 us ladder shows no error, so the case cannot fail");
+    });
+
+    std::printf("worst_centring_error_ps = %.0f\n", worst_centring_ps);
+    std::printf("failures = %d\n", failures);
+    std::printf("cases = %d\n", cases);
+    std::printf("cpu_s = %.1f\n", cpu_seconds());
+    return 0;
+}
