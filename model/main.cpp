@@ -1,0 +1,309 @@
+// DQ link model
+#include "channel.hpp"
+#include "link.hpp"
+#include "margin.hpp"
+#include "measure.hpp"
+#include "slicer.hpp"
+#include "tables.hpp"
+#include "trainer.hpp"
+#include "wave.hpp"
+
+#include <sys/resource.h>
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <string>
+
+namespace {
+
+const char *usage =
+    "usage:\n"
+    "  dqmodel train --tables DIR [--seed N] [--bits N] [--trace FILE]\n"
+    "  dqmodel wave --tables DIR --bits FILE --left FILE --right FILE --step-ps S --out FILE\n";
+
+constexpr long default_bits = 8000000;
+constexpr long bringup_cycle_limit = 400000;
+constexpr long margin_bits = 1200;
+
+class Options {
+public:
+    Options(int argc, char **argv, const std::set<std::string> &known)
+    {
+        for (int i = 2; i < argc; i += 2) {
+            const std::string key = argv[i];
+            if (key.rfind("--", 0) != 0 || !known.count(key.substr(2)))
+                throw measure::InputError("unknown option " + key);
+            if (i + 1 >= argc)
+                throw measure::InputError("option " + key + " needs a value");
+            if (!values_.emplace(key.substr(2), argv[i + 1]).second)
+                throw measure::InputError("option " + key + " given twice");
+        }
+    }
+
+    bool has(const std::string &key) const { return values_.count(key) != 0; }
+
+    std::string text(const std::string &key) const
+    {
+        const auto found = values_.find(key);
+        if (found == values_.end())
+            throw measure::InputError("missing --" + key);
+        return found->second;
+    }
+
+    double number(const std::string &key) const
+    {
+        const std::string value = text(key);
+        errno = 0;
+        char *end = nullptr;
+        const double result = std::strtod(value.c_str(), &end);
+        if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE || !std::isfinite(result))
+            throw measure::InputError("--" + key + " is not a number: " + value);
+        return result;
+    }
+
+    long count(const std::string &key) const
+    {
+        const double value = number(key);
+        if (value < 0 || value != std::floor(value))
+            throw measure::InputError("--" + key + " must be a whole number");
+        return static_cast<long>(value);
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+double cpu_seconds()
+{
+    rusage usage{};
+    getrusage(RUSAGE_SELF, &usage);
+    return static_cast<double>(usage.ru_utime.tv_sec + usage.ru_stime.tv_sec) +
+           static_cast<double>(usage.ru_utime.tv_usec + usage.ru_stime.tv_usec) * 1e-6;
+}
+
+void figure(const char *name, double value)
+{
+    std::printf("%s = %.10g\n", name, value);
+    std::fflush(stdout);
+}
+
+// Passing run of delay codes around the trained code for each lane, scanned outward
+// by register until every lane has failed on both sides or the scan reached an end
+struct Width {
+    double worst_ui = 0;
+    bool truncated = false;
+};
+
+Width scan_width(model::Link &link, int trained_delay, int trained_vref)
+{
+    const auto &tables = link.tables();
+    std::array<int, model::byte_lanes> first{};
+    std::array<int, model::byte_lanes> last{};
+    std::array<bool, model::byte_lanes> open_low{};
+    std::array<bool, model::byte_lanes> open_high{};
+    const auto at_trained = model::scan_point(link, trained_delay, trained_vref);
+    for (int lane = 0; lane < model::byte_lanes; ++lane) {
+        const bool passes = at_trained[static_cast<std::size_t>(lane)] == 0;
+        open_low[static_cast<std::size_t>(lane)] = passes;
+        open_high[static_cast<std::size_t>(lane)] = passes;
+        first[static_cast<std::size_t>(lane)] = last[static_cast<std::size_t>(lane)] = trained_delay;
+    }
+
+    // walk down, then up
+    Width width;
+    for (const int direction : {-1, 1}) {
+        auto &open = direction < 0 ? open_low : open_high;
+        for (int code = trained_delay + direction;; code += direction) {
+            if (std::none_of(open.begin(), open.end(), [](bool flag) { return flag; }))
+                break;
+            if (code < 0 || code >= model::delay_codes) {
+                width.truncated = true;
+                break;
+            }
+            const auto errors = model::scan_point(link, code, trained_vref);
+            for (int lane = 0; lane < model::byte_lanes; ++lane) {
+                const auto index = static_cast<std::size_t>(lane);
+                if (!open[index])
+                    continue;
+                if (errors[index] == 0)
+                    (direction < 0 ? first : last)[index] = code;
+                else
+                    open[index] = false;
+            }
+        }
+    }
+
+    // delay span of the rising slicer's table, in UI
+    width.worst_ui = 1e9;
+    for (int lane = 0; lane < model::byte_lanes; ++lane) {
+        const auto index = static_cast<std::size_t>(lane);
+        const bool passed = at_trained[index] == 0;
+        const double span = passed ? (tables.delay_rise.at(last[index]) - tables.delay_rise.at(first[index])) / tables.ui_ps : 0.0;
+        width.worst_ui = std::min(width.worst_ui, span);
+        std::printf("lane %d passes delay codes %d to %d\n", lane, passed ? first[index] : -1, passed ? last[index] : -1);
+    }
+    return width;
+}
+
+void write_trace(model::Link &link, const model::Bringup &trained, const std::string &path)
+{
+    std::ofstream out(path);
+    if (!out)
+        throw measure::InputError("cannot write " + path);
+    out << "# trained delay " << trained.delay_code << " vref " << trained.vref_code << "\n";
+    out << "scan code";
+    for (int lane = 0; lane < model::byte_lanes; ++lane)
+        out << " errors" << lane;
+    out << "\n";
+
+    // delay scan at the trained reference, then the reference scan at the trained delay
+    std::printf("trace: delay scan at vref code %d\n", trained.vref_code);
+    std::fflush(stdout);
+    for (int code = 0; code < model::delay_codes; ++code) {
+        const auto errors = model::scan_point(link, code, trained.vref_code);
+        out << "delay " << code;
+        for (const long count : errors)
+            out << " " << count;
+        out << "\n";
+    }
+    std::printf("trace: reference scan at delay code %d\n", trained.delay_code);
+    std::fflush(stdout);
+    for (int code = 0; code < model::six_bit_codes; ++code) {
+        const auto errors = model::scan_point(link, trained.delay_code, code);
+        out << "vref " << code;
+        for (const long count : errors)
+            out << " " << count;
+        out << "\n";
+    }
+}
+
+int train(const Options &options)
+{
+    const model::CornerTables tables = model::read_tables(options.text("tables"));
+    model::LinkOptions link_options;
+    link_options.seed = options.has("seed") ? static_cast<std::uint64_t>(options.count("seed")) : 1;
+    const long bits = options.has("bits") ? options.count("bits") : default_bits;
+
+    model::Link link(tables, link_options);
+    std::printf("model of %s: noise %.3g mV, jitter %.3g ps, seed %llu\n", tables.source.c_str(),
+                tables.noise_mv, tables.jitter_ps, static_cast<unsigned long long>(link_options.seed));
+    std::fflush(stdout);
+    link.power_on();
+
+    // run bring-up through ZQ, trim, eye-scan training and word alignment
+    const model::Bringup trained = model::run_bringup(link, bringup_cycle_limit);
+    int failures = model::training_failures(trained.status);
+    if (!trained.finished)
+        failures += 1;
+    std::printf("bring-up %s after %ld clk62 cycles, status 0x%04x, step %d\n",
+                trained.finished ? "finished" : "timed out", trained.cycles, trained.status, trained.step);
+    std::fflush(stdout);
+
+    // Eye width is the passing delay span of each lane in a register scan at the trained
+    // reference, worst lane, in UI of the rising slicer's delay table.
+    const Width width = scan_width(link, trained.delay_code, trained.vref_code);
+    if (options.has("trace"))
+        write_trace(link, trained, options.text("trace"));
+    model::leave_manual(link);
+
+    // long PRBS31 run of the byte with noise and jitter
+    const long words = (bits + 16 * model::byte_lanes - 1) / (16 * model::byte_lanes);
+    std::printf("long run: %ld words a lane\n", words);
+    std::fflush(stdout);
+    link.measure(true);
+    const model::PrbsRun run = model::prbs_run(link, words);
+    link.measure(false);
+    long errors = 0;
+    long counted = 0;
+    for (int lane = 0; lane < model::byte_lanes; ++lane) {
+        errors += run.errors[static_cast<std::size_t>(lane)];
+        counted += 16 * run.words[static_cast<std::size_t>(lane)];
+    }
+
+    // Eye height is the vertical opening of the noisy samples at the trained instants over
+    // the long run, worse of the two slicers, worst lane.
+    double height = 1e9;
+    for (int lane = 0; lane < model::byte_lanes; ++lane)
+        for (const auto edge : {model::Edge::rise, model::Edge::fall}) {
+            const auto &opening = link.opening(lane, edge);
+            height = std::min(height, opening.ones > 0 && opening.zeros > 0 ? opening.height() : 0.0);
+        }
+
+    // stretch estimate of the width at 1e-12 from the noiseless model at the trained codes
+    std::vector<double> thresholds;
+    for (int slicer = 0; slicer < 2 * model::byte_lanes; ++slicer)
+        thresholds.push_back(model::slicer_threshold(tables, link.slicers().offsets()[static_cast<std::size_t>(slicer)],
+                                                     trained.trim[static_cast<std::size_t>(slicer)]));
+    const auto margin = model::margin_width(tables, trained.delay_code, trained.vref_code, thresholds,
+                                            model::q_1e12, margin_bits);
+
+    // untrimmed offsets of the sixteen slicers
+    double sum = 0;
+    for (std::size_t slicer = 2; slicer < link.slicers().offsets().size(); ++slicer)
+        sum += link.slicers().offsets()[slicer] * link.slicers().offsets()[slicer];
+
+    figure("zq_code", trained.zq_code);
+    figure("zq_code_straight", trained.zq_straight);
+    figure("zq_code_swapped", trained.zq_swapped);
+    figure("vref_code", trained.vref_code);
+    figure("delay_code", trained.delay_code);
+    figure("trim_rise_code", trained.trim[0]);
+    figure("trim_fall_code", trained.trim[1]);
+    figure("model_eye_height_mv", height);
+    figure("model_eye_width_ui", width.worst_ui);
+    figure("model_eye_width_truncated", width.truncated);
+    figure("margin_width_ui_1e12", margin.width_ui);
+    figure("training_failures", failures);
+    figure("bringup_status", trained.status);
+    figure("model_errors", static_cast<double>(errors));
+    figure("model_bits", static_cast<double>(counted));
+    figure("noise_mv", tables.noise_mv);
+    figure("jitter_ps", tables.jitter_ps);
+    figure("slicer_offset_sigma_mv", model::slicer_offset_sigma_mv);
+    figure("slicer_offset_rms_drawn_mv", std::sqrt(sum / (2 * model::byte_lanes - 2)));
+    figure("zq_offset_mv", link.zq_comparator().offset_mv());
+    figure("cpu_s", cpu_seconds());
+    return 0;
+}
+
+int wave(const Options &options)
+{
+    const model::CornerTables tables = model::read_tables(options.text("tables"));
+    const auto victim = measure::read_bits(options.text("bits"));
+    const auto left = measure::read_bits(options.text("left"));
+    const auto right = measure::read_bits(options.text("right"));
+    const long points = model::write_wave(tables, victim, left, right, options.number("step-ps"), options.text("out"));
+    std::printf("wave: %zu bits, %ld points\n", victim.size(), points);
+    figure("cpu_s", cpu_seconds());
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char **argv)
+{
+    if (argc < 2) {
+        std::cerr << usage;
+        return 2;
+    }
+    const std::string command = argv[1];
+    try {
+        if (command == "train")
+            return train(Options(argc, argv, {"tables", "seed", "bits", "trace"}));
+        if (command == "wave")
+            return wave(Options(argc, argv, {"tables", "bits", "left", "right", "step-ps", "out"}));
+    } catch (const std::exception &error) {
+        std::cerr << "dqmodel " << command << ": " << error.what() << "\n";
+        return 1;
+    }
+    std::cerr << usage;
+    return 2;
+}

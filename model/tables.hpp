@@ -1,0 +1,86 @@
+// Block tables of one corner
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace model {
+
+// Response on a uniform time grid, held at its end values outside it
+struct Response {
+    double first_ps = 0;
+    double step_ps = 1;
+    std::vector<double> value;
+
+    double last_ps() const { return first_ps + step_ps * static_cast<double>(value.size() - 1); }
+    double front() const { return value.front(); }
+    double back() const { return value.back(); }
+    double at(double t_ps) const;
+};
+
+// One value a code, codes 0 to N-1
+struct CodeTable {
+    std::vector<double> value;
+
+    int codes() const { return static_cast<int>(value.size()); }
+    double at(int code) const;
+};
+
+struct CornerTables {
+    std::string source;
+
+    double vdd_v = 0;
+    double ui_ps = 0;
+    double t0_rise_ps = 0;
+    double t0_fall_ps = 0;
+    double noise_mv = 0;
+    double jitter_ps = 0;
+    double vref_settle_ns = 0;
+    double pad_delay_ps = 0;
+    int zq_code_bench = 0;
+
+    Response step_rise;
+    Response step_fall;
+    Response xtalk_low_rise;
+    Response xtalk_low_fall;
+    Response xtalk_high_rise;
+    Response xtalk_high_fall;
+
+    CodeTable delay_rise;
+    CodeTable delay_fall;
+    CodeTable vref;
+    CodeTable trim;
+    CodeTable zq;
+    CodeTable ron;
+
+    double level_low_mv() const { return step_rise.front(); }
+    double level_high_mv() const { return step_fall.front(); }
+};
+
+constexpr int delay_codes = 256;
+constexpr int six_bit_codes = 64;
+constexpr int trim_zero_code = 32;
+constexpr double response_grid_ps = 1.0;
+constexpr double largest_table_step_ps = 5.0;
+constexpr double span_before_ui = 3.0;
+constexpr double span_after_ui = 8.0;
+
+// Readers, which throw measure::InputError on a missing, short or garbled file
+std::map<std::string, double> parse_figures(const std::string &text, const std::string &source);
+std::map<std::string, double> read_figures(const std::string &path);
+Response read_response(const std::string &path, double ui_ps);
+CodeTable read_code_table(const std::string &path, int codes);
+CornerTables read_tables(const std::string &folder);
+
+// Resample (t, v) points onto the model's grid
+Response resample(const std::vector<double> &time_ps, const std::vector<double> &value,
+                  const std::string &source);
+
+// Write a corner's tables in the readers' format
+void write_tables(const CornerTables &tables, const std::string &folder);
+
+// Check a set of tables built in memory
+void check_tables(const CornerTables &tables);
+
+}  // namespace model

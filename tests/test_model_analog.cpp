@@ -1,0 +1,479 @@
+// Link model tests, analog side
+#include "channel.hpp"
+#include "des24.hpp"
+#include "margin.hpp"
+#include "measure.hpp"
+#include "slicer.hpp"
+#include "strobe.hpp"
+#include "tables.hpp"
+#include "typed.hpp"
+#include "wave.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void run(const std::string &name, const std::function<std::string()> &body)
+{
+    std::string problem;
+    try {
+        problem = body();
+    } catch (const std::exception &error) {
+        problem = std::string("exception: ") + error.what();
+    }
+    if (problem.empty()) {
+        ++passed;
+        std::printf("PASS %s\n", name.c_str());
+    } else {
+        ++failed;
+        std::printf("FAIL %s: %s\n", name.c_str(), problem.c_str());
+    }
+    std::fflush(stdout);
+}
+
+std::string differs(const char *what, double got, double want, double tolerance)
+{
+    if (std::fabs(got - want) <= tolerance)
+        return "";
+    char text[160];
+    std::snprintf(text, sizeof text, "%s: got %.6g, expected %.6g", what, got, want);
+    return text;
+}
+
+// Round figures with a known answer (1000 mV low, 1800 mV high, edges 300 ps after the boundary)
+std::map<std::string, double> figures()
+{
+    return {{"vdd_v", 1.8}, {"ui_ps", 1000}, {"t0_rise_ps", 500}, {"t0_fall_ps", 520},
+            {"noise_mv", 0}, {"jitter_ps", 0}, {"vref_settle_ns", 50}, {"pad_delay_ps", 250},
+            {"zq_code", 28}, {"level_low_mv", 1000}, {"level_high_mv", 1800},
+            {"channel_delay_ps", 300}, {"rise_tau_ps", 100}, {"fall_tau_ps", 150},
+            {"xtalk_mv", 8}, {"xtalk_tau_ps", 80}, {"tap_ps", 50}, {"vref_low_pct", 54.5},
+            {"vref_high_pct", 90.5}, {"trim_step_mv", 2}, {"slicer_offset_mv", 3},
+            {"zq_slope_mv", 4}, {"ron_ohm", 40}};
+}
+
+model::CornerTables known()
+{
+    return model::tables_from_figures(figures(), "known figures");
+}
+
+// First-order edge of the known figures, by formula
+double rise_formula(double tau)
+{
+    const double t = tau - 300;
+    return t <= 0 ? 1000 : 1000 + 800 * (1 - std::exp(-t / 100));
+}
+
+double fall_formula(double tau)
+{
+    const double t = tau - 300;
+    return t <= 0 ? 1800 : 1800 - 800 * (1 - std::exp(-t / 150));
+}
+
+// Lanes 0 to 2, lanes 0 and 2 static low, and lane 1 as given from bit 0
+void load(model::Channel &channel, const std::string &victim, const std::string &left = "",
+          const std::string &right = "")
+{
+    for (long k = 0; k < 40; ++k) {
+        channel.set_bit(0, k, k < static_cast<long>(left.size()) ? left[k] - '0' : (left.empty() ? 0 : left.back() - '0'));
+        channel.set_bit(1, k, k < static_cast<long>(victim.size()) ? victim[k] - '0' : victim.back() - '0');
+        channel.set_bit(2, k, k < static_cast<long>(right.size()) ? right[k] - '0' : (right.empty() ? 0 : right.back() - '0'));
+    }
+}
+
+std::string temporary_folder(const std::string &name)
+{
+    const auto folder = std::filesystem::temp_directory_path() / ("test_model_analog_" + name);
+    std::filesystem::remove_all(folder);
+    return folder.string();
+}
+
+std::string expect_failure(const std::string &folder, const std::string &what)
+{
+    try {
+        model::read_tables(folder);
+    } catch (const measure::InputError &error) {
+        std::printf("  %s: %s\n", what.c_str(), error.what());
+        return "";
+    }
+    return what + " was read without an error";
+}
+
+void edit_line(const std::string &path, int line_number, const std::string &replacement)
+{
+    std::ifstream in(path);
+    std::stringstream out;
+    std::string line;
+    for (int number = 1; std::getline(in, line); ++number)
+        if (number != line_number)
+            out << line << "\n";
+        else if (!replacement.empty())
+            out << replacement << "\n";
+    in.close();
+    std::ofstream(path) << out.str();
+}
+
+}  // namespace
+
+int main()
+{
+    const model::CornerTables tables = known();
+
+    run("single rising step gives back its table", [&] {
+        model::Channel channel(tables, 3, 0);
+        channel.quiet_outer(true);
+        load(channel, std::string(10, '0') + "1");
+        for (double tau : {-500.0, 250.0, 310.0, 350.0, 400.0, 700.0, 3000.0, 7900.0}) {
+            const auto problem = differs("rise", channel.sample(1, 10000 + tau), rise_formula(tau), 0.05);
+            if (!problem.empty())
+                return problem + " at " + std::to_string(tau) + " ps";
+        }
+        return std::string();
+    });
+
+    run("single falling step gives back its table", [&] {
+        model::Channel channel(tables, 3, 0);
+        channel.quiet_outer(true);
+        load(channel, std::string(10, '1') + "0");
+        for (double tau : {-500.0, 320.0, 400.0, 600.0, 5000.0}) {
+            const auto problem = differs("fall", channel.sample(1, 10000 + tau), fall_formula(tau), 0.05);
+            if (!problem.empty())
+                return problem + " at " + std::to_string(tau) + " ps";
+        }
+        return std::string();
+    });
+
+    run("two opposite transitions one UI apart sum", [&] {
+        model::Channel channel(tables, 3, 0);
+        channel.quiet_outer(true);
+        load(channel, std::string(10, '0') + "10");
+        for (double tau : {350.0, 900.0, 1300.0, 1450.0, 2500.0}) {
+            const double want = 1000 + (rise_formula(tau) - 1000) + (fall_formula(tau - 1000) - 1800);
+            const auto problem = differs("pulse", channel.sample(1, 10000 + tau), want, 0.05);
+            if (!problem.empty())
+                return problem + " at " + std::to_string(tau) + " ps";
+        }
+
+        // a one-UI pulse peaks below the high level and returns to the low level
+        const double peak = channel.sample(1, 11300);
+        if (!(peak > 1700 && peak < 1800))
+            return "pulse peak " + std::to_string(peak) + " mV";
+        return differs("settled", channel.sample(1, 19000), 1000, 0.01);
+    });
+
+    run("crosstalk with a static victim settles to zero shift", [&] {
+        model::Channel channel(tables, 3, 0);
+        channel.quiet_outer(true);
+        load(channel, "1", std::string(10, '0') + "1010110", std::string(10, '1') + "0101001");
+        const double settled = channel.sample(1, 30000);
+        const auto problem = differs("settled shift", settled - 1800, 0, 1e-6);
+        if (!problem.empty())
+            return problem;
+
+        // one rising aggressor alone raises the victim by the pulse peak
+        model::Channel single(tables, 3, 0);
+        single.quiet_outer(true);
+        load(single, "1", std::string(10, '0') + "1");
+        return differs("peak", single.sample(1, 10000 + 300 + 80) - 1800, 8, 0.01);
+    });
+
+    run("crosstalk picks the victim-low table", [&] {
+        auto low_figures = known();
+        for (auto &value : low_figures.xtalk_low_rise.value)
+            value *= 2;
+        model::Channel channel(low_figures, 3, 0);
+        channel.quiet_outer(true);
+        load(channel, "0", std::string(10, '0') + "1");
+        return differs("victim-low peak", channel.sample(1, 10380) - 1000, 16, 0.01);
+    });
+
+    run("bit at the sampling instant follows the crossing", [&] {
+        model::Channel channel(tables, 3, 0);
+        // the rise crosses its midpoint at 300 + 100 ln 2 ps and the fall at 300 + 150 ln 2 ps
+        const double crossing = 300 + 125 * std::log(2.0);
+        if (channel.bit_at(5000 + crossing + 1) != 5 || channel.bit_at(5000 + crossing - 1) != 4)
+            return std::string("bit_at is off by one around the crossing");
+        return std::string();
+    });
+
+    run("slicer threshold moves up with the trim code", [&] {
+        model::Slicers slicers(tables, {0.0, 5.0}, 1);
+        slicers.set_noise(false);
+        const double vref = 1400;
+        if (slicers.decide(0, vref + 5, vref, 32, false) != 1)
+            return std::string("5 mV above vref does not decide 1 at code 32");
+        if (slicers.decide(0, vref + 5, vref, 35, false) != 0)
+            return std::string("code 35 (6 mV up) still decides 1 at 5 mV");
+        if (slicers.decide(1, vref + 4, vref, 32, false) != 0)
+            return std::string("a 5 mV offset does not hold 4 mV at 0");
+        if (slicers.decide(1, vref + 4, vref, 31, false) != 1)
+            return std::string("code 31 (3 mV of threshold) does not pass 4 mV");
+        return differs("threshold", model::slicer_threshold(tables, 5, 20), -19, 1e-9);
+    });
+
+    run("cal ties the slicer to its own offset", [&] {
+        model::Slicers slicers(tables, {-7.0}, 1);
+        slicers.set_noise(false);
+        if (slicers.decide(0, 0, 1400, 32, true) != 1)
+            return std::string("a negative offset does not decide 1 under cal");
+        if (slicers.decide(0, 0, 1400, 36, true) != 0)
+            return std::string("code 36 (+8 mV) does not cancel -7 mV under cal");
+        return std::string();
+    });
+
+    run("lane 0 carries the transistor offset, others the drawn sigma", [&] {
+        const auto offsets = model::slicer_offsets(tables, 8, 5);
+        if (offsets[0] != 3 || offsets[1] != 3)
+            return std::string("lane 0 does not carry trim.txt at code 32");
+        double sum = 0;
+        const auto many = model::slicer_offsets(tables, 2000, 5);
+        for (std::size_t k = 2; k < many.size(); ++k)
+            sum += many[k] * many[k];
+        const double sigma = std::sqrt(sum / static_cast<double>(many.size() - 2));
+        return differs("sigma", sigma, model::slicer_offset_sigma_mv, 0.5);
+    });
+
+    run("noise has the stated sigma", [&] {
+        auto noisy = known();
+        noisy.noise_mv = 4;
+        model::Slicers slicers(noisy, {0.0}, 3);
+        long ones = 0;
+        const long count = 20000;
+        for (long k = 0; k < count; ++k)
+            ones += slicers.decide(0, 1404, 1400, 32, false);
+        // P(N(0, 4) < 4) = 0.841
+        return differs("share of ones", static_cast<double>(ones) / count, 0.841, 0.01);
+    });
+
+    run("ZQ comparator cancels its offset over the two passes", [&] {
+        model::ZqComparator comparator(tables, 1);
+        comparator.set_offset(6);
+        // zq = 4 (28.5 - code), so straight raises while zq + 6 > 0 and swapped while zq >= 6
+        if (comparator.decide(29, 0) != 1 || comparator.decide(30, 0) != 0)
+            return std::string("straight pass does not step down between codes 29 and 30");
+        if ((comparator.decide(27, 1) ^ 1) != 1 || (comparator.decide(28, 1) ^ 1) != 0)
+            return std::string("swapped pass does not step down between codes 27 and 28");
+        comparator.set_pin(model::ZqPin::open);
+        if (comparator.decide(0, 0) != 0 || (comparator.decide(0, 1) ^ 1) != 0)
+            return std::string("an open pin asks for a higher code");
+        comparator.set_pin(model::ZqPin::shorted);
+        if (comparator.decide(63, 0) != 1 || (comparator.decide(63, 1) ^ 1) != 1)
+            return std::string("a shorted resistor asks for a lower code");
+        return std::string();
+    });
+
+    run("reference settles a full step in vref_settle_ns", [&] {
+        model::Reference reference(tables);
+        reference.set_code(63, 0);
+        reference.set_code(0, 1e6);
+        const double half_code = (tables.vref.at(63) - tables.vref.at(0)) / 126;
+        const double late = reference.at(1e6 + 50000 + 1) - tables.vref.at(0);
+        const double early = reference.at(1e6 + 25000) - tables.vref.at(0);
+        if (!(late < half_code && late > 0))
+            return "after 50 ns the step is " + std::to_string(late) + " mV from its target";
+        if (!(early > 4 * half_code))
+            return "after 25 ns the step is already within " + std::to_string(early) + " mV";
+        return differs("start", reference.at(1e6), tables.vref.at(63), 1e-6);
+    });
+
+    run("strobe edges from t0 and the delay table", [&] {
+        model::Strobe strobe(tables, 1);
+        strobe.set_jitter(false);
+        strobe.set_code(17);
+        auto problem = differs("rise", strobe.instant(3, model::Edge::rise), 6000 + 500 + 50 * 17 / 8.0, 1e-9);
+        if (!problem.empty())
+            return problem;
+        return differs("fall", strobe.instant(3, model::Edge::fall), 7000 + 520 + 50 * 17 / 8.0, 1e-9);
+    });
+
+    run("des24 puts the rising slicer's bits in q0 and q2, earliest first", [&] {
+        model::Des24 des(1);
+        des.set_reset(true);
+        des.set_reset(false);
+        // decisions R0 F0 R1 F1 ... carry the serial bits 0..19 = 0b1100 1010 0111 0001 ...
+        const int serial[] = {1, 0, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 1, 0, 1, 1, 0};
+        std::string words;
+        for (int m = 0; m < 10; ++m) {
+            if (des.clock_rise())
+                words += std::to_string(des.word(0)) + " ";
+            des.set_rise_decision(0, serial[2 * m]);
+            des.clock_fall();
+            des.set_fall_decision(0, serial[2 * m + 1]);
+        }
+        // the first launch carries the zeros of reset, the next one bits 0..3
+        const std::string want = "0 1 7 10 12 ";
+        if (words != want)
+            return "words " + words + ", expected " + want;
+        return std::string();
+    });
+
+    run("des24 reset holds the words at zero", [&] {
+        model::Des24 des(1);
+        des.set_reset(true);
+        for (int m = 0; m < 6; ++m) {
+            des.set_rise_decision(0, 1);
+            if (des.clock_rise())
+                return std::string("a word launched in reset");
+            des.clock_fall();
+            des.set_fall_decision(0, 1);
+        }
+        return des.word(0) == 0 && des.rclk() == 0 ? std::string() : std::string("reset left state");
+    });
+
+    run("tables write and read back", [&] {
+        const auto folder = temporary_folder("good");
+        model::write_tables(tables, folder);
+        const auto back = model::read_tables(folder);
+        auto problem = differs("t0_fall", back.t0_fall_ps, 520, 1e-9);
+        if (problem.empty())
+            problem = differs("step", back.step_rise.at(400), tables.step_rise.at(400), 1e-4);
+        if (problem.empty())
+            problem = differs("delay", back.delay_fall.at(255), tables.delay_fall.at(255), 1e-9);
+        std::filesystem::remove_all(folder);
+        return problem;
+    });
+
+    run("missing, short or garbled tables fail", [&] {
+        const auto folder = temporary_folder("bad");
+        std::string problem;
+        const auto reset = [&] {
+            std::filesystem::remove_all(folder);
+            model::write_tables(tables, folder);
+        };
+        reset();
+        std::filesystem::remove(folder + "/xtalk_high_fall.txt");
+        problem += expect_failure(folder, "missing crosstalk table");
+        reset();
+        edit_line(folder + "/delay_rise.txt", 257, "");
+        problem += expect_failure(folder, "255-row delay table");
+        reset();
+        edit_line(folder + "/vref.txt", 10, "8 12x3.4");
+        problem += expect_failure(folder, "garbled reference row");
+        reset();
+        edit_line(folder + "/corner.txt", 4, "");
+        problem += expect_failure(folder, "corner.txt without t0_rise_ps");
+        reset();
+        for (int line = 0; line < 6; ++line)
+            edit_line(folder + "/step_rise.txt", 3000, "");
+        problem += expect_failure(folder, "step with a 7 ps gap");
+        reset();
+        edit_line(folder + "/trim.txt", 5, "4 1.0 2.0");
+        problem += expect_failure(folder, "trim row with three columns");
+        std::filesystem::remove_all(folder);
+        problem += expect_failure(folder, "missing folder");
+        return problem;
+    });
+
+    run("margin estimate: sharp edges open a whole UI, jitter closes q sigmas each side", [&] {
+        auto sharp_figures = figures();
+        sharp_figures["rise_tau_ps"] = 1;
+        sharp_figures["fall_tau_ps"] = 1;
+        sharp_figures["xtalk_mv"] = 0;
+        const std::vector<double> zero(16, 0.0);
+
+        // delay code 48 puts both edges about 300 ps after the crossing, vref code 41 is 1403 mV.
+        // Jitter closes ceil(7.034 sigma / 5 ps) steps of 5 ps on each side (15 at 10 ps, 29 at 20 ps).
+        const auto width = [&](double noise, double jitter) {
+            auto figures_now = sharp_figures;
+            figures_now["noise_mv"] = noise;
+            figures_now["jitter_ps"] = jitter;
+            const auto sharp = model::tables_from_figures(figures_now, "sharp figures");
+            return model::margin_width(sharp, 48, 41, zero, model::q_1e12, 400).width_ui;
+        };
+        auto problem = differs("clean width", width(0, 0), 0.995, 0.006);
+        if (problem.empty())
+            problem = differs("10 ps jitter", width(0, 10), 0.845, 0.006);
+        if (problem.empty())
+            problem = differs("20 ps jitter", width(0, 20), 0.705, 0.006);
+        if (problem.empty())
+            problem = differs("50 mV noise", width(50, 0), 0.995, 0.006);
+        if (problem.empty())
+            problem = differs("60 mV noise", width(60, 0), 0, 1e-9);
+        return problem;
+    });
+
+    run("margin estimate takes the worst slicer", [&] {
+        auto sharp_figures = figures();
+        sharp_figures["rise_tau_ps"] = 1;
+        sharp_figures["fall_tau_ps"] = 1;
+        sharp_figures["xtalk_mv"] = 0;
+        sharp_figures["noise_mv"] = 50;
+        const auto sharp = model::tables_from_figures(sharp_figures, "sharp figures");
+        for (const int slicer : {5, 12}) {
+            std::vector<double> thresholds(16, 0.0);
+            thresholds[static_cast<std::size_t>(slicer)] = 60;
+            const auto result = model::margin_width(sharp, 48, 41, thresholds, model::q_1e12, 400);
+            if (result.width_ui != 0 || result.worst_lane != slicer / 2)
+                return "slicer " + std::to_string(slicer) + " 60 mV up: width " + std::to_string(result.width_ui) +
+                       " on lane " + std::to_string(result.worst_lane);
+        }
+        return std::string();
+    });
+
+    run("typed figures: missing, garbled or repeated figures fail", [&] {
+        std::string problem;
+        for (const char *name : {"figures_missing.txt", "figures_garbled.txt", "figures_twice.txt", "no_such_file.txt"}) {
+            const std::string path = std::string("tests/cases/model/") + name;
+            try {
+                model::read_typed_figures(path);
+                problem += std::string(name) + " was read without an error; ";
+            } catch (const measure::InputError &error) {
+                std::printf("  %s\n", error.what());
+            }
+        }
+        return problem;
+    });
+
+    run("typed figures of every corner build tables", [&] {
+        for (const char *corner : {"tt", "ss", "ff"}) {
+            const auto built = model::read_typed_figures(std::string("tests/cases/logic/") + corner + ".txt");
+            if (!(built.level_high_mv() - built.level_low_mv() > 500))
+                return std::string(corner) + ": swing under 500 mV";
+        }
+        return std::string();
+    });
+
+    run("wave writes the lane deck's format with the step response", [&] {
+        const auto folder = temporary_folder("wave");
+        std::filesystem::create_directories(folder);
+        const auto victim = measure::read_bits("tests/cases/model/wave_victim.txt");
+        const auto quiet = measure::read_bits("tests/cases/model/wave_quiet.txt");
+        const std::string path = folder + "/wave.txt";
+        const long points = model::write_wave(tables, victim, quiet, quiet, 5, path);
+        if (points != 40 * 200 + 1)
+            return "wrote " + std::to_string(points) + " points";
+        const auto table = measure::read_table(path);
+        const auto wave = measure::waveform(table, table.column("v(rx_dq)"));
+        std::filesystem::remove_all(folder);
+
+        // the victim rises at bit 10 and falls at bit 20, times in s and levels in V
+        auto problem = differs("rise", wave.at(10e-9 + 400e-12), rise_formula(400) * 1e-3, 1e-6);
+        if (problem.empty())
+            problem = differs("fall", wave.at(20e-9 + 500e-12), (fall_formula(500) + rise_formula(10500) - 1800) * 1e-3, 1e-6);
+        return problem;
+    });
+
+    run("wave refuses a garbled bit stream", [&] {
+        try {
+            measure::read_bits("tests/cases/model/wave_garbled.txt");
+        } catch (const measure::InputError &error) {
+            std::printf("  %s\n", error.what());
+            return std::string();
+        }
+        return std::string("a garbled bit stream was read");
+    });
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,238 @@
+// Link model tests, Verilated logic
+#include "channel.hpp"
+#include "link.hpp"
+#include "prbs31.hpp"
+#include "trainer.hpp"
+#include "typed.hpp"
+
+#include "Vdq_logic.h"
+#include "verilated.h"
+
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <functional>
+#include <memory>
+#include <string>
+#include <vector>
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void run(const std::string &name, const std::function<std::string()> &body)
+{
+    std::string problem;
+    try {
+        problem = body();
+    } catch (const std::exception &error) {
+        problem = std::string("exception: ") + error.what();
+    }
+    if (problem.empty()) {
+        ++passed;
+        std::printf("PASS %s\n", name.c_str());
+    } else {
+        ++failed;
+        std::printf("FAIL %s: %s\n", name.c_str(), problem.c_str());
+    }
+    std::fflush(stdout);
+}
+
+constexpr long kat_bits = 1000000;
+constexpr long skip_bits = 256;
+
+// Pin streams of every lane from tx_d_o, d0 first, in PRBS mode after reset
+std::vector<std::vector<std::uint8_t>> pin_streams(long bits)
+{
+    VerilatedContext context;
+    Vdq_logic logic(&context);
+    logic.clk250_i = 0;
+    logic.rst_ni = 1;
+    logic.eval();
+    logic.rst_ni = 0;
+    logic.eval();
+    logic.rst_ni = 1;
+    logic.eval();
+
+    std::vector<std::vector<std::uint8_t>> streams(model::byte_lanes);
+    const long cycles = (bits + skip_bits) / 4 + 1;
+    for (long cycle = 0; cycle < cycles; ++cycle) {
+        logic.clk250_i = 1;
+        logic.eval();
+        for (int lane = 0; lane < model::byte_lanes; ++lane)
+            for (int k = 0; k < 4; ++k)
+                streams[static_cast<std::size_t>(lane)].push_back((logic.tx_d_o >> (4 * lane + k)) & 1u);
+        logic.clk250_i = 0;
+        logic.eval();
+    }
+    logic.final();
+    for (auto &stream : streams)
+        stream.erase(stream.begin(), stream.begin() + skip_bits);
+    return streams;
+}
+
+std::uint32_t state_of(const std::vector<std::uint8_t> &bits)
+{
+    std::uint32_t state = 0;
+    for (int i = 0; i < 31; ++i)
+        state |= static_cast<std::uint32_t>(bits[static_cast<std::size_t>(i)]) << i;
+    return state;
+}
+
+// First position where the stream leaves the serial LFSR started from state, jumped by offset
+long first_mismatch(const std::vector<std::uint8_t> &bits, std::uint32_t state, std::uint64_t offset, long count)
+{
+    prbs::Prbs31 reference(state);
+    reference.jump(offset);
+    for (long n = 0; n < count; ++n)
+        if (reference.next() != bits[static_cast<std::size_t>(n)])
+            return n;
+    return -1;
+}
+
+model::CornerTables typical()
+{
+    return model::read_typed_figures("tests/cases/logic/tt.txt");
+}
+
+// Delay code whose rising instant lies nearest the eye centre, half a UI after the crossing
+int centre_code(const model::CornerTables &tables)
+{
+    const double centre = (model::crossing_time(tables.step_rise) + model::crossing_time(tables.step_fall)) / 2 +
+                          tables.ui_ps / 2;
+    int best = 0;
+    double best_error = tables.ui_ps;
+    for (int code = 0; code < model::delay_codes; ++code) {
+        const double error = std::remainder(tables.t0_rise_ps + tables.delay_rise.at(code) - centre, tables.ui_ps);
+        if (std::fabs(error) < best_error) {
+            best_error = std::fabs(error);
+            best = code;
+        }
+    }
+    return best;
+}
+
+}  // namespace
+
+int main()
+{
+    std::printf("serialising %ld bits a lane from the Verilated generator\n", kat_bits);
+    std::fflush(stdout);
+    const auto streams = pin_streams(kat_bits);
+    const std::uint32_t start = state_of(streams[0]);
+
+    run("serialised generator matches a serial LFSR over 10^6 bits", [&] {
+        if (start == 0)
+            return std::string("lane 0 starts with 31 zeros");
+        const long at = first_mismatch(streams[0], start, 0, kat_bits);
+        return at < 0 ? std::string() : "lane 0 leaves the LFSR at bit " + std::to_string(at);
+    });
+
+    run("lane k sits k 2^27 bits along", [&] {
+        for (int lane = 1; lane < model::byte_lanes; ++lane) {
+            const long at = first_mismatch(streams[static_cast<std::size_t>(lane)], start,
+                                           static_cast<std::uint64_t>(lane) * prbs::lane_offset, kat_bits);
+            if (at >= 0)
+                return "lane " + std::to_string(lane) + " leaves the LFSR at bit " + std::to_string(at);
+        }
+        return std::string();
+    });
+
+    run("an offset one bit off is caught", [&] {
+        const long at = first_mismatch(streams[3], start, 3 * prbs::lane_offset + 1, 1000);
+        return at >= 0 ? std::string() : std::string("lane 3 also matches 3 2^27 + 1");
+    });
+
+    run("register reset values and read-back", [&] {
+        const auto tables = typical();
+        model::LinkOptions options;
+        options.noise = false;
+        model::Link link(tables, options);
+        link.power_on();
+        const std::pair<int, std::uint16_t> resets[] = {
+            {model::reg::ctrl, 0x0000}, {model::reg::status, 0x0000}, {model::reg::zq_passes, 0x2020},
+            {model::reg::vref, 0x001c}, {model::reg::scan_point, 0x1c00}, {model::reg::scan_words, 0x0100},
+            {model::reg::train, 0x001c}, {model::reg::trim + 5, 0x2020}, {model::reg::err + 7, 0x0000}};
+        for (const auto &[address, value] : resets) {
+            const auto got = link.read(address);
+            if (got != value)
+                return "register " + std::to_string(address) + " resets to " + std::to_string(got) +
+                       ", expected " + std::to_string(value);
+        }
+        link.write(model::reg::scan_words, 0x0123);
+        link.write(model::reg::train, 0x0021);
+        if (link.read(model::reg::scan_words) != 0x0123 || link.read(model::reg::train) != 0x0021)
+            return std::string("SCAN_WORDS or TRAIN does not read back");
+
+        // an override drives the port
+        link.write(model::reg::vref, 0x8000 | 17);
+        link.clk62(2);
+        if (link.vref_code() != 17)
+            return "VREF override gives port code " + std::to_string(link.vref_code());
+        return std::string();
+    });
+
+    run("noiseless link at a manual point counts no errors, INJECT three a lane", [&] {
+        const auto tables = typical();
+        model::LinkOptions options;
+        options.noise = false;
+        options.slicer_offsets_mv = std::vector<double>(2 * model::byte_lanes, 0.0);
+        model::Link link(tables, options);
+        link.power_on();
+        link.write(model::reg::scan_words, 64);
+
+        const int code = centre_code(tables);
+        const auto clean = model::scan_point(link, code, 31);
+        for (int lane = 0; lane < model::byte_lanes; ++lane)
+            if (clean[static_cast<std::size_t>(lane)] != 0)
+                return "lane " + std::to_string(lane) + " has " + std::to_string(clean[static_cast<std::size_t>(lane)]) + " errors";
+        model::leave_manual(link);
+        link.write(model::reg::dly, static_cast<std::uint16_t>(0x8000 | code));
+        link.write(model::reg::vref, 0x8000 | 31);
+        link.clk62(200);
+        link.write(model::reg::ctrl, model::reg::clear);
+        link.write(model::reg::inject, 0x05);
+        link.clk62(64);
+        const long lane0 = link.read(model::reg::err + 0);
+        const long lane1 = link.read(model::reg::err + 1);
+        const long lane2 = link.read(model::reg::err + 2);
+        if (lane0 != 3 || lane1 != 0 || lane2 != 3)
+            return "ERR after INJECT 0x05: " + std::to_string(lane0) + " " + std::to_string(lane1) + " " +
+                   std::to_string(lane2) + ", expected 3 0 3";
+        return std::string();
+    });
+
+    run("opening at the sampling instants is the swing with sharp edges", [&] {
+        auto figures = model::read_figures("tests/cases/logic/tt.txt");
+        figures["rise_tau_ps"] = 1;
+        figures["fall_tau_ps"] = 1;
+        figures["xtalk_mv"] = 0;
+        const auto sharp = model::tables_from_figures(figures, "sharp tt figures");
+        model::LinkOptions options;
+        options.noise = false;
+        options.slicer_offsets_mv = std::vector<double>(2 * model::byte_lanes, 0.0);
+        model::Link link(sharp, options);
+        link.power_on();
+        link.write(model::reg::dly, static_cast<std::uint16_t>(0x8000 | centre_code(sharp)));
+        link.write(model::reg::vref, 0x8000 | 31);
+        link.clk62(100);
+        link.measure(true);
+        link.clk62(200);
+        link.measure(false);
+        const double swing = figures["level_high_mv"] - figures["level_low_mv"];
+        for (int lane = 0; lane < model::byte_lanes; ++lane)
+            for (const auto edge : {model::Edge::rise, model::Edge::fall}) {
+                const auto &opening = link.opening(lane, edge);
+                if (opening.ones < 500 || opening.zeros < 500)
+                    return "lane " + std::to_string(lane) + " has " + std::to_string(opening.ones) + " ones and " +
+                           std::to_string(opening.zeros) + " zeros";
+                if (std::fabs(opening.height() - swing) > 0.01)
+                    return "lane " + std::to_string(lane) + " opens " + std::to_string(opening.height()) + " mV";
+            }
+        return std::string();
+    });
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
