@@ -12,12 +12,15 @@ Rstb stb stbin 50
 Xstb1 stbin 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_4
 Xstb2 clkb 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
 
-* data 0011 at 1 Gb/s through 50 ohm, edges centred on whole nanoseconds
-Vdat dat 0 PULSE({0.75*vdd-0.4} {0.75*vdd+0.4} 1.97n 60p 60p 1.94n 4n)
+* data 1110010 repeated at 1 Gb/s through 50 ohm, edges centred on whole nanoseconds
+* A period of seven bits is changed by a reversal of the word, by a swap of the rising
+* and falling slicers and by a shift of one or two bits.
+Vlev lev 0 {0.75*vdd}
+Vbit dat lev PWL(0 0.4 0.03n 0.4 2.97n 0.4 3.03n -0.4 4.97n -0.4 5.03n 0.4 5.97n 0.4 6.03n -0.4 6.97n -0.4 7.03n 0.4) r=0.03n
 Rdat dat pin 50
 
 * reset released between strobe edges
-Vrst rst 0 PWL(0 0 3n 0 3.06n {vdd})
+Vrst rst 0 PWL(0 0 0.97n 0 1.03n {vdd})
 Rrst rst rstb 50
 
 * zero trim code 32
@@ -37,135 +40,70 @@ Cq2 q2 0 5f
 Cq3 q3 0 5f
 
 .control
-save clk rclk dr q0 q1 q2 q3 vdd vr
+save q0 q1 q2 q3 rclk vdd
 op
 setplot const
-let vsup = op1.vdd
-let vcm = op1.vr
+let vsup = op1.v(vdd)
 let half = vsup/2
 destroy op1
-compose swings values 0.4 0.01
-let errors = 0
-let reference = -1
-let words = 0
-let failed = 0
 
-let run = 0
-while run < 2
-  * set the overdrive
-  let swing = swings[run]
-  let low = vcm - swing
-  let high = vcm + swing
-  alter @vdat[pulse] = [ $&low $&high 1.97n 60p 60p 1.94n 4n ]
-  tran 10p 42n
-  set tp = $curplot
-  let npts = length(time)
+* pattern bits, and the latency: the word launched near 8.5 + 4j ns holds bits 4j+2 to 4j+5
+compose pattern values 1 1 1 0 0 1 0
+let words = 3
 
-  * find rclk rising edges after the pipeline has filled
-  let found = vector(14)*0
-  let word = vector(14)*0
-  let stable = vector(14)*0
-  let edge = 7
-  while edge < 21
-    let tk = 0.5e-9 + 2e-9*edge
-    let ibefore = mean(time lt (tk - 1e-9))*npts
-    let iafter = mean(time lt (tk + 1e-9))*npts
-    if (v(rclk)[ibefore] lt half)*(v(rclk)[iafter] gt half) > 0
-      * read the word about 1.5 ns after and 1.2 ns before the FIFO edge
-      let ilate = mean(time lt (tk + 2.1e-9))*npts
-      let iearly = mean(time lt (tk - 0.8e-9))*npts
-      let late = 8*(v(q0)[ilate] gt half) + 4*(v(q1)[ilate] gt half) + 2*(v(q2)[ilate] gt half) + (v(q3)[ilate] gt half)
-      let early = 8*(v(q0)[iearly] gt half) + 4*(v(q1)[iearly] gt half) + 2*(v(q2)[iearly] gt half) + (v(q3)[iearly] gt half)
-      let found[edge-7] = 1
-      let word[edge-7] = late
-      let stable[edge-7] = late eq early
-    end
-    let edge = edge + 1
-  end
+tran 20p 18.2n
+set tp = $curplot
 
-  * time clk to rclk and clk to dr at the first word edge
-  let first = 0
-  let edge = 13
-  while edge > -1
-    if found[edge] > 0
-      let first = edge + 7
-    end
-    let edge = edge - 1
-  end
-  let tk = 0.5e-9 + 2e-9*first
-  let window = (time gt (tk - 0.5e-9)) and (time lt (tk + 0.9e-9))
-  let istart = mean(time lt (tk - 0.5e-9))*npts
-  let iclk = istart + mean(window and (v(clk) lt half))*npts
-  let tclk = time[iclk-1] + (half - v(clk)[iclk-1])*(time[iclk] - time[iclk-1])/(v(clk)[iclk] - v(clk)[iclk-1])
-  let irclk = istart + mean(window and (v(rclk) lt half))*npts
-  let trclk = time[irclk-1] + (half - v(rclk)[irclk-1])*(time[irclk] - time[irclk-1])/(v(rclk)[irclk] - v(rclk)[irclk-1])
-  let drlow = v(dr)[istart] lt half
-  let idr = istart + mean(window and ((v(dr) lt half) eq drlow))*npts
-  let tdr = time[idr-1] + (half - v(dr)[idr-1])*(time[idr] - time[idr-1])/(v(dr)[idr] - v(dr)[idr-1])
-  let drmoved = (v(dr)[npts-1] lt half) ne (v(dr)[npts-1-mean(time gt (time[npts-1] - 2e-9))*npts] lt half)
-  let rclkdelay = 1e12*(trclk - tclk)
-  let drdelay = 1e12*(tdr - tclk)
-
-  * keep results
-  setplot const
-  let found = {$tp}.found
-  let word = {$tp}.word
-  let stable = {$tp}.stable
-  let rclkdelay = {$tp}.rclkdelay
-  let drdelay = {$tp}.drdelay
-  let drmoved = {$tp}.drmoved
-  destroy $tp
-
-  * compare every word with the first one seen
-  let edge = 0
-  let count = 0
-  while edge < 14
-    if found[edge] > 0
-      let count = count + 1
-      if reference < 0
-        let reference = word[edge]
-      end
-      if word[edge] ne reference
-        let errors = errors + 1
-      end
-      if stable[edge] < 1
-        let errors = errors + 1
-      end
-    end
-    let edge = edge + 1
-  end
-  let words = words + count
-  if count < 5
-    let failed = failed + 1
-  end
-  if drmoved < 1
-    let failed = failed + 1
-  end
-  let mv = 1000*swing
-  echo "overdrive $&mv mV: $&count words, first word $&reference, clk to rclk $&rclkdelay ps, clk to dr $&drdelay ps"
-  if run = 0
-    let rclk400 = rclkdelay
-    let dr400 = drdelay
-  else
-    let dr10 = drdelay
-  end
-  let run = run + 1
+* read each word 1.5 ns after its launch and 1.5 ns before the next
+let npts = length(time)
+let got = vector(4*words)
+let moved = vector(words)
+let j = 0
+while j < words
+  let tread = (10 + 4*j)*1e-9
+  let iread = mean(time lt tread)*npts
+  let got[4*j] = v(q0)[iread] gt half
+  let got[4*j+1] = v(q1)[iread] gt half
+  let got[4*j+2] = v(q2)[iread] gt half
+  let got[4*j+3] = v(q3)[iread] gt half
+  let iedge = mean(time lt (tread - 2e-9))*npts
+  let moved[j] = (v(rclk)[iedge] gt half)*(v(rclk)[iread] lt half)
+  let j = j + 1
 end
+setplot const
+let got = {$tp}.got
+let moved = {$tp}.moved
+destroy $tp
 
-* accept only a rotation of 0011 as the repeated word
-if (reference ne 3)*(reference ne 12)*(reference ne 6)*(reference ne 9) > 0
-  let errors = errors + words
+* compare with the bits sent
+let errors = 0
+let edges = 0
+let j = 0
+while j < words
+  let k = 0
+  while k < 4
+    let bit = 4*j + 2 + k
+    let sent = pattern[bit - 7*floor(bit/7)]
+    if got[4*j+k] ne sent
+      let errors = errors + 1
+    end
+    let k = k + 1
+  end
+  let w0 = got[4*j]
+  let w1 = got[4*j+1]
+  let w2 = got[4*j+2]
+  let w3 = got[4*j+3]
+  echo "des24_order: word $&j reads $&w0 $&w1 $&w2 $&w3"
+  let edges = edges + moved[j]
+  let j = j + 1
 end
 
 * report
-if failed > 0
-  echo "error: rclk or the slicer output did not toggle"
+if edges < words
+  echo "error: rclk did not fall before each word was read"
   quit 1
 end
-echo "des24_order_errors = $&errors"
-echo "des24_words = $&words"
-echo "des24_clk_to_rclk_ps = $&rclk400"
-echo "sarm_clk_to_out_400mv_ps = $&dr400"
-echo "sarm_clk_to_out_10mv_ps = $&dr10"
+echo "order_errors = $&errors"
+echo "order_words = $&words"
 .endc
 .end

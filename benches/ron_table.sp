@@ -22,7 +22,7 @@ Xterm far VDD 0 rxterm
 .control
 set noaskquit
 echo "ron_table: 64 codes, pad at VDDQ/2"
-echo "* code ohm" > ron.txt
+echo "code ohm" > ron.txt
 let ron = vector(64)
 let failed = 0
 let code = 0

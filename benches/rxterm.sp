@@ -1,12 +1,16 @@
 * rxterm resistance
 
+* pin driven through 40 ohm, at the low level and between the levels
 Vsup VDD 0 {vdd}
-Vpin pad 0 0.95
+Vpin pins 0 0.95
+Rpin pins pad 40
 Xterm pad VDD 0 rxterm
 
 .control
 set noaskquit
-echo "rxterm: pin at 0.95 V and 1.35 V"
+echo "rxterm: pin near 0.95 V and 1.35 V"
+let low = -1
+let mid = -1
 
 * pin at the low level
 op

@@ -1,12 +1,14 @@
 * StrongARM slicer
 * Trim code 32 (trim5 high, the rest low) gives about zero input offset, within one
 * step at every corner. A higher code raises the threshold, so out needs inp further
-* above inn, and a lower code lowers it. One code step is 2.2 to 3.8 mV.
+* above inn, and a lower code lowers it.
 .subckt sarm inp inn cal clk trim0 trim1 trim2 trim3 trim4 trim5 out outb VDD VSS
 
 * buffer strobe
-Xckb clk VSS VSS VDD VDD ckb sky130_fd_sc_hd__inv_2 ; small input load on the strobe tree
-Xck ckb VSS VSS VDD VDD ck sky130_fd_sc_hd__inv_4 ; drives the tail and four precharge gates
+XMkbn ckb clk VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=2.84 ps=5.68 ; inv_4 strength, small load on the strobe tree
+XMkbp ckb clk VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; same
+XMkn ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=5.68 ps=8.52 ; drives the tail and four precharge gates
+XMkp ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; same
 
 * invert static controls
 Xcalb cal VSS VSS VDD VDD calb sky130_fd_sc_hd__inv_1
@@ -21,77 +23,101 @@ Xtb5 trim5 VSS VSS VDD VDD tb5 sky130_fd_sc_hd__inv_1
 * The integrating node kicks each line through its capacitors. Driver strength follows
 * the bit weight so that every line recovers equally fast, otherwise the upper bits lose
 * weight and the step from 31 to 32 goes backwards.
-Xla0 trim0 VSS VSS VDD VDD la0 sky130_fd_sc_hd__inv_1 ; 1 unit
-Xlb0 tb0 VSS VSS VDD VDD lb0 sky130_fd_sc_hd__inv_1 ; 1 unit
-Xla1 trim1 VSS VSS VDD VDD la1 sky130_fd_sc_hd__inv_1 ; 2 units
-Xlb1 tb1 VSS VSS VDD VDD lb1 sky130_fd_sc_hd__inv_1 ; 2 units
-Xla2 trim2 VSS VSS VDD VDD la2 sky130_fd_sc_hd__inv_1 ; 4 units
-Xlb2 tb2 VSS VSS VDD VDD lb2 sky130_fd_sc_hd__inv_1 ; 4 units
-Xla3 trim3 VSS VSS VDD VDD la3 sky130_fd_sc_hd__inv_2 ; 8 units
-Xlb3 tb3 VSS VSS VDD VDD lb3 sky130_fd_sc_hd__inv_2 ; 8 units
-Xla4 trim4 VSS VSS VDD VDD la4 sky130_fd_sc_hd__inv_4 ; 16 units
-Xlb4 tb4 VSS VSS VDD VDD lb4 sky130_fd_sc_hd__inv_4 ; 16 units
-Xla5 trim5 VSS VSS VDD VDD la5 sky130_fd_sc_hd__inv_8 ; 32 units
-Xlb5 tb5 VSS VSS VDD VDD lb5 sky130_fd_sc_hd__inv_8 ; 32 units
+XMla0n la0 trim0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 1 unit
+XMla0p la0 trim0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 unit
+XMlb0n lb0 tb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 1 unit
+XMlb0p lb0 tb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 unit
+XMla1n la1 trim1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 2 units
+XMla1p la1 trim1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 units
+XMlb1n lb1 tb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 2 units
+XMlb1p lb1 tb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 units
+XMla2n la2 trim2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 4 units
+XMla2p la2 trim2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 4 units
+XMlb2n lb2 tb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 4 units
+XMlb2p lb2 tb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 4 units
+XMla3n la3 trim3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76 ; 8 units
+XMla3p la3 trim3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; 8 units
+XMlb3n lb3 tb3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76 ; 8 units
+XMlb3p lb3 tb3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; 8 units
+XMla4n la4 trim4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=4 ad=0.377 as=0.5655 pd=3.76 ps=5.64 ; 16 units
+XMla4p la4 trim4 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; 16 units
+XMlb4n lb4 tb4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=4 ad=0.377 as=0.5655 pd=3.76 ps=5.64 ; 16 units
+XMlb4p lb4 tb4 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 ; 16 units
+XMla5n la5 trim5 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.754 as=0.9425 pd=7.52 ps=9.4 ; 32 units
+XMla5p la5 trim5 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 ; 32 units
+XMlb5n lb5 tb5 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.754 as=0.9425 pd=7.52 ps=9.4 ; 32 units
+XMlb5p lb5 tb5 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 ; 32 units
 
 * select inputs
 * With cal high both gates see inn. The gn side carries the same switches, one always on
-* and one always off, so that both gates see equal resistance and load.
-XMsp1 inp calb gp VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; lvt passes the 0.8 V low level at ss
-XMsp2 inp cal gp VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; carries 1.1 to 1.9 V, under 20 ps with the gate load
-XMsp3 inn cal gp VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XMsp1
-XMsp4 inn calb gp VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same as XMsp2
-XMsn1 inn VDD gn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; always on, matches XMsp1
-XMsn2 inn VSS gn VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; always on, matches XMsp2
-XMsn3 inp VSS gn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; always off, matches XMsp3
-XMsn4 inp VDD gn VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; always off, matches XMsp4
+* and one always off, so that both gates see equal resistance and load. The switches are
+* low-threshold and wide because a gate behind a slow switch keeps the kick of one
+* decision into the next, which shifted the threshold by 12 mV at 0.93 V, ss and -40 C.
+XMsp1 inp calb gp VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; carries the 0.93 V low reference level
+XMsp2 inp cal gp VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; carries 1.1 to 1.9 V, shortest lvt pfet length
+XMsp3 inn cal gp VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same as XMsp1
+XMsp4 inn calb gp VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; same as XMsp2
+XMsn1 inn VDD gn VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; always on, matches XMsp1
+XMsn2 inn VSS gn VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; always on, matches XMsp2
+XMsn3 inp VSS gn VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; always off, matches XMsp3
+XMsn4 inp VDD gn VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; always off, matches XMsp4
 
 * tail and input pair
-XMt tail ck VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; resolves 10 mV in 520 ps at ss
-XM1 xa gp tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; about 7 mV offset sigma, kickback under 4 mV
-XM2 xb gn tail VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same as XM1
+XMt tail ck VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; keeps the tail near ground at the pair's full current
+XM1 xa gp tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 m=1 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; lvt resolves 10 mV in 550 ps at the 0.93 V lowest reference at ss, a 12 um pair kicked the reference 5.5 mV at ff
+XM2 xb gn tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 m=1 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; same as XM1
 
 * cross-coupled latch
-XM3 ya yb xa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; its offset is divided by the integration gain
-XM4 yb ya xb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XM3
-XM5 ya yb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; restores the high side to VDD
-XM6 yb ya VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XM5
+XM3 ya yb xa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; its offset is divided by the integration gain
+XM4 yb ya xb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XM3
+XM5 ya yb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; restores the high side to VDD
+XM6 yb ya VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XM5
 
 * precharge
 XMpa ya ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; recovers in well under the 1 ns low phase
 XMpb yb ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as XMpa
-XMpc xa ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as XMpa
-XMpd xb ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as XMpa
+XMpc xa ck VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a 1 um device left xa 0.3 V short after 1 ns at ss
+XMpd xb ck VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XMpc
 
 * load integrating nodes
 * A node of a few fF would make one minimum trim capacitor worth about 10 mV, so each
 * node carries a fixed gate capacitor besides the trim bank.
-XMca VSS xa VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about 25 fF
-XMcb VSS xb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XMca
+XMca VSS xa VSS VSS sky130_fd_pr__nfet_01v8 w=2.9 l=1 m=1 mult=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 ; sets the trim range, about 25 fF
+XMcb VSS xb VSS VSS sky130_fd_pr__nfet_01v8 w=2.9 l=1 m=1 mult=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 ; same as XMca
 
 * trim capacitors
 * Each bit puts its capacitors on xa when high and on xb when low, so the total load and
 * the speed do not change with the code. A capacitor is on while its line is low.
-XMca0 la0 xa la0 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; unit, one step is two units
-XMcb0 lb0 xb lb0 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; unit
-XMca1 la1 xa la1 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=2 mult=2 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; 2 units
-XMcb1 lb1 xb lb1 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=2 mult=2 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; 2 units
-XMca2 la2 xa la2 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=4 mult=4 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; 4 units
-XMcb2 lb2 xb lb2 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=4 mult=4 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; 4 units
-XMca3 la3 xa la3 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=8 mult=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; 8 units
-XMcb3 lb3 xb lb3 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=8 mult=8 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; 8 units
-XMca4 la4 xa la4 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=16 mult=16 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; 16 units
-XMcb4 lb4 xb lb4 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=16 mult=16 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; 16 units
-XMca5 la5 xa la5 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=32 mult=32 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; 32 units
-XMcb5 lb5 xb lb5 VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 m=32 mult=32 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; 32 units
+XMca0 la0 xa la0 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; unit, one step is two units
+XMcb0 lb0 xb lb0 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; unit
+XMca1 la1 xa la1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 mult=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 2 units
+XMcb1 lb1 xb lb1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 mult=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 2 units
+XMca2 la2 xa la2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=4 mult=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 4 units
+XMcb2 lb2 xb lb2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=4 mult=4 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 4 units
+XMca3 la3 xa la3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=8 mult=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 8 units
+XMcb3 lb3 xb lb3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=8 mult=8 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 8 units
+XMca4 la4 xa la4 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 mult=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 16 units
+XMcb4 lb4 xb lb4 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 mult=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 16 units
+XMca5 la5 xa la5 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=32 mult=32 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 32 units
+XMcb5 lb5 xb lb5 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=32 mult=32 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 32 units
+XMcz VSS xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; always on, balances the 32 units of xa at code 32
 
-* buffer latch inputs
+* buffer latch outputs
 * The inverters keep the latch state off ya and yb, whose load would otherwise depend on
-* the previous decision and shift the threshold.
-Xbufa ya VSS VSS VDD VDD yan sky130_fd_sc_hd__inv_1
-Xbufb yb VSS VSS VDD VDD ybn sky130_fd_sc_hd__inv_1
+* the previous decision and shift the threshold. A strong pull-up makes them switch early,
+* and the high side dips only to about 1.2 V during a decision, above their switching point.
+XMian yan ya VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, for a high switching point
+XMiap yan ya VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; standard threshold, the kit cells' hvt is slow at ss
+XMibn ybn yb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as XMian
+XMibp ybn yb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XMiap
 
 * hold decision through precharge
-Xsra ybn outb VSS VSS VDD VDD out sky130_fd_sc_hd__nor2_1
-Xsrb yan out VSS VSS VDD VDD outb sky130_fd_sc_hd__nor2_1
+XMon1 out ybn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nor2 of ybn and outb
+XMon2 out outb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMop1 out ybn so VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series pair drives the des24 flop
+XMop2 so outb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same
+XMbn1 outb yan VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nor2 of yan and out
+XMbn2 outb out VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
+XMbp1 outb yan sob VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XMop1
+XMbp2 sob out VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XMop2
 .ends sarm

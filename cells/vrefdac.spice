@@ -106,7 +106,7 @@ XRhi4 hi4 VDD VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 m=1 mult=1
 * buffer code bits
 * Both polarities come from equal inverters so that the two gate lines of a level
 * swing together and most of their charge into the taps cancels.
-XMcb0n cb0 code0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=8 mult=8 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 8 units of 0.65 um, 2 ns edges on a code0 line at ss
+XMcb0n cb0 code0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=8 mult=8 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 8 units of 0.65 um, 7 ns edges (10-90%) on a code0 line at ss
 XMcb0p cb0 code0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.5 times the NMOS, near equal edges
 XMct0n ct0 cb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=8 mult=8 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMct0p ct0 cb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -134,157 +134,166 @@ Cw_cb0 cb0 VSS 50f ; wire estimate, about 250 um of metal 1 along the leaf row
 Cw_ct0 ct0 VSS 50f ; wire estimate, as Cw_cb0
 
 * switch tree
-* Each switch is sized for the worst code it carries, at the corner where that code is
-* weakest, so that the output resistance stays under 1.9 kohm with the ladder's own. The
-* PMOS has little drive at the low taps (under 1 V of gate drive against a threshold
-* raised by body effect), so the leaves of taps 0 to 4 are lvt NMOS alone and a switch
-* that carries those taps together with higher ones has both. The upper taps sit nearer
-* VDD and behind less ladder resistance, so their switches are narrower.
+* Every PMOS switch is lvt at 0.35 um. A standard PMOS at a low tap has almost no gate
+* drive at ss, -40 C and 1.71 V (the tap sits near 0.95 V and the threshold is raised by
+* body effect), which left 12.6 kohm at the worst code. Each switch was sized for the worst
+* code it carries at ss, then those carrying taps 6 to 31 were widened 1.3 times and those
+* of the upper half twice, so that the output resistance stays under 1.9 kohm with the
+* ladder's own at every corner. The lowest taps pass through lvt NMOS and PMOS in parallel.
 
 * select on code0
-XMn0_0 t0 cb0 s1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=88 l=0.15 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; lvt, tap 0, set by tap 0 at ss
-XMn0_1 t1 ct0 s1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; lvt, tap 1, set by tap 1 at ss
-XMn0_2 t2 cb0 s1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; lvt, tap 2, set by tap 2 at ss
-XMn0_3 t3 ct0 s1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; lvt, tap 3, set by tap 3 at ss
-XMn0_4 t4 cb0 s1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=184 l=0.15 nf=23 ad=27.84 as=27.84 pd=198.96 ps=198.96 ; lvt, tap 4, set by tap 4 at ss
-XMp0_5 t5 cb0 s1_2 VDD sky130_fd_pr__pfet_01v8 w=184 l=0.15 nf=23 ad=27.84 as=27.84 pd=198.96 ps=198.96 ; tap 5, set by tap 5 at ss
-XMp0_6 t6 ct0 s1_3 VDD sky130_fd_pr__pfet_01v8 w=168 l=0.15 nf=21 ad=25.52 as=25.52 pd=182.38 ps=182.38 ; tap 6, set by tap 6 at ss
-XMp0_7 t7 cb0 s1_3 VDD sky130_fd_pr__pfet_01v8 w=152 l=0.15 nf=19 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; tap 7, set by tap 7 at ss
-XMp0_8 t8 ct0 s1_4 VDD sky130_fd_pr__pfet_01v8 w=152 l=0.15 nf=19 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; tap 8, set by tap 8 at ss
-XMp0_9 t9 cb0 s1_4 VDD sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; tap 9, set by tap 9 at ss
-XMp0_10 t10 ct0 s1_5 VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; tap 10, set by tap 10 at ss
-XMp0_11 t11 cb0 s1_5 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; tap 11, set by tap 11 at ss
-XMp0_12 t12 ct0 s1_6 VDD sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=14 ad=16.24 as=16.24 pd=116.06 ps=116.06 ; tap 12, set by tap 12 at ss
-XMp0_13 t13 cb0 s1_6 VDD sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; tap 13, set by tap 13 at ss
-XMp0_14 t14 ct0 s1_7 VDD sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; tap 14, set by tap 14 at ss
-XMp0_15 t15 cb0 s1_7 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; tap 15, set by tap 15 at ss
-XMp0_16 t16 ct0 s1_8 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; tap 16, set by tap 16 at ss
-XMp0_17 t17 cb0 s1_8 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; tap 17, set by tap 17 at ss
-XMp0_18 t18 ct0 s1_9 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; tap 18, set by tap 18 at ss
-XMp0_19 t19 cb0 s1_9 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 19, set by tap 19 at ss
-XMp0_20 t20 ct0 s1_10 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; tap 20, set by tap 20 at ss
-XMp0_21 t21 cb0 s1_10 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 21, set by tap 21 at ss
-XMp0_22 t22 ct0 s1_11 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 22, set by tap 22 at ss
-XMp0_23 t23 cb0 s1_11 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; tap 23, set by tap 23 at ss
-XMp0_24 t24 ct0 s1_12 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 24, set by tap 24 at ss
-XMp0_25 t25 cb0 s1_12 VDD sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 25, set by tap 25 at ss
-XMp0_26 t26 ct0 s1_13 VDD sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 26, set by tap 26 at ss
-XMp0_27 t27 cb0 s1_13 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; tap 27, set by tap 27 at ss
-XMp0_28 t28 ct0 s1_14 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; tap 28, set by tap 28 at ss
-XMp0_29 t29 cb0 s1_14 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; tap 29, set by tap 29 at ss
-XMp0_30 t30 ct0 s1_15 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; tap 30, set by tap 30 at ss
-XMp0_31 t31 cb0 s1_15 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; tap 31, set by tap 31 at ss
-XMp0_32 t32 ct0 s1_16 VDD sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 32, set by tap 32 at ss
-XMp0_33 t33 cb0 s1_16 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; tap 33, set by tap 33 at ss
-XMp0_34 t34 ct0 s1_17 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; tap 34, set by tap 34 at ss
-XMp0_35 t35 cb0 s1_17 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; tap 35, set by tap 35 at ss
-XMp0_36 t36 ct0 s1_18 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; tap 36, set by tap 36 at ss
-XMp0_37 t37 cb0 s1_18 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; tap 37, set by tap 37 at ss
-XMp0_38 t38 ct0 s1_19 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; tap 38, set by tap 38 at ss
-XMp0_39 t39 cb0 s1_19 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 39, set by tap 39 at ss
-XMp0_40 t40 ct0 s1_20 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; tap 40, set by tap 40 at ss
-XMp0_41 t41 cb0 s1_20 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 41, set by tap 41 at ss
-XMp0_42 t42 ct0 s1_21 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 42, set by tap 42 at ss
-XMp0_43 t43 cb0 s1_21 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 43, set by tap 43 at ss
-XMp0_44 t44 ct0 s1_22 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 44, set by tap 44 at ss
-XMp0_45 t45 cb0 s1_22 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 45, set by tap 45 at ss
-XMp0_46 t46 ct0 s1_23 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 46, set by tap 46 at ss
-XMp0_47 t47 cb0 s1_23 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 47, set by tap 47 at ss
-XMp0_48 t48 ct0 s1_24 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 48, set by tap 48 at ss
-XMp0_49 t49 cb0 s1_24 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 49, set by tap 49 at ss
-XMp0_50 t50 ct0 s1_25 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 50, set by tap 50 at ss
-XMp0_51 t51 cb0 s1_25 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 51, set by tap 51 at ss
-XMp0_52 t52 ct0 s1_26 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 52, set by tap 52 at ss
-XMp0_53 t53 cb0 s1_26 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 53, set by tap 53 at ss
-XMp0_54 t54 ct0 s1_27 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 54, set by tap 54 at ss
-XMp0_55 t55 cb0 s1_27 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 55, set by tap 55 at ss
-XMp0_56 t56 ct0 s1_28 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 56, set by tap 56 at ss
-XMp0_57 t57 cb0 s1_28 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 57, set by tap 57 at ss
-XMp0_58 t58 ct0 s1_29 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 58, set by tap 58 at ss
-XMp0_59 t59 cb0 s1_29 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tap 59, set by tap 59 at ss
-XMp0_60 t60 ct0 s1_30 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 60, set by tap 60 at ss
-XMp0_61 t61 cb0 s1_30 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tap 61, set by tap 61 at ss
-XMp0_62 t62 ct0 s1_31 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tap 62, set by tap 62 at ss
-XMp0_63 t63 cb0 s1_31 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tap 63, set by tap 63 at ss
+XMn0_0 t0 cb0 s1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=88 l=0.15 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; tap 0, set by tap 0
+XMp0_0 t0 ct0 s1_0 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; tap 0, for the cold corner at 1.71 V
+XMn0_1 t1 ct0 s1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; tap 1, set by tap 1
+XMp0_1 t1 cb0 s1_0 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; tap 1, as tap 0
+XMn0_2 t2 cb0 s1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; tap 2, set by tap 2
+XMp0_2 t2 ct0 s1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; tap 2, as tap 0
+XMn0_3 t3 ct0 s1_1 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; tap 3, set by tap 3
+XMp0_3 t3 cb0 s1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; tap 3, as tap 0
+XMn0_4 t4 cb0 s1_2 VSS sky130_fd_pr__nfet_01v8_lvt w=184 l=0.15 nf=23 ad=27.84 as=27.84 pd=198.96 ps=198.96 ; tap 4, set by tap 4
+XMp0_4 t4 ct0 s1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; tap 4, as tap 0
+XMp0_5 t5 cb0 s1_2 VDD sky130_fd_pr__pfet_01v8_lvt w=184 l=0.35 nf=23 ad=27.84 as=27.84 pd=198.96 ps=198.96 ; tap 5, set by tap 5
+XMp0_6 t6 ct0 s1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=27 ad=32.81 as=32.81 pd=234.49 ps=234.49 ; tap 6, set by tap 6
+XMp0_7 t7 cb0 s1_3 VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=25 ad=30.53 as=30.53 pd=218.16 ps=218.16 ; tap 7, set by tap 7
+XMp0_8 t8 ct0 s1_4 VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=25 ad=30.53 as=30.53 pd=218.16 ps=218.16 ; tap 8, set by tap 8
+XMp0_9 t9 cb0 s1_4 VDD sky130_fd_pr__pfet_01v8_lvt w=168 l=0.35 nf=21 ad=24.36 as=24.36 pd=174.09 ps=174.09 ; tap 9, set by tap 9
+XMp0_10 t10 ct0 s1_5 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=20 ad=24.75 as=24.75 pd=176.85 ps=176.85 ; tap 10, set by tap 10
+XMp0_11 t11 cb0 s1_5 VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=16 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; tap 11, set by tap 11
+XMp0_12 t12 ct0 s1_6 VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=18 ad=20.88 as=20.88 pd=149.22 ps=149.22 ; tap 12, set by tap 12
+XMp0_13 t13 cb0 s1_6 VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=14 ad=17.72 as=17.72 pd=126.61 ps=126.61 ; tap 13, set by tap 13
+XMp0_14 t14 ct0 s1_7 VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=14 ad=17.72 as=17.72 pd=126.61 ps=126.61 ; tap 14, set by tap 14
+XMp0_15 t15 cb0 s1_7 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=15.47 as=15.47 pd=110.53 ps=110.53 ; tap 15, set by tap 15
+XMp0_16 t16 ct0 s1_8 VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=16 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; tap 16, set by tap 16
+XMp0_17 t17 cb0 s1_8 VDD sky130_fd_pr__pfet_01v8_lvt w=104 l=0.35 nf=13 ad=15.08 as=15.08 pd=107.77 ps=107.77 ; tap 17, set by tap 17
+XMp0_18 t18 ct0 s1_9 VDD sky130_fd_pr__pfet_01v8_lvt w=104 l=0.35 nf=13 ad=15.08 as=15.08 pd=107.77 ps=107.77 ; tap 18, set by tap 18
+XMp0_19 t19 cb0 s1_9 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; tap 19, set by tap 19
+XMp0_20 t20 ct0 s1_10 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=15.47 as=15.47 pd=110.53 ps=110.53 ; tap 20, set by tap 20
+XMp0_21 t21 cb0 s1_10 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; tap 21, set by tap 21
+XMp0_22 t22 ct0 s1_11 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; tap 22, set by tap 22
+XMp0_23 t23 cb0 s1_11 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 23, set by tap 23
+XMp0_24 t24 ct0 s1_12 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; tap 24, set by tap 24
+XMp0_25 t25 cb0 s1_12 VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=9 ad=11.93 as=11.93 pd=85.27 ps=85.27 ; tap 25, set by tap 25
+XMp0_26 t26 ct0 s1_13 VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=9 ad=11.93 as=11.93 pd=85.27 ps=85.27 ; tap 26, set by tap 26
+XMp0_27 t27 cb0 s1_13 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 27, set by tap 27
+XMp0_28 t28 ct0 s1_14 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 28, set by tap 28
+XMp0_29 t29 cb0 s1_14 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=8.35 as=8.35 pd=59.69 ps=59.69 ; tap 29, set by tap 29
+XMp0_30 t30 ct0 s1_15 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=8.35 as=8.35 pd=59.69 ps=59.69 ; tap 30, set by tap 30
+XMp0_31 t31 cb0 s1_15 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=8.35 as=8.35 pd=59.69 ps=59.69 ; tap 31, set by tap 31
+XMp0_32 t32 ct0 s1_16 VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=14 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; tap 32, set by tap 32
+XMp0_33 t33 cb0 s1_16 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; tap 33, set by tap 33
+XMp0_34 t34 ct0 s1_17 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; tap 34, set by tap 34
+XMp0_35 t35 cb0 s1_17 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; tap 35, set by tap 35
+XMp0_36 t36 ct0 s1_18 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; tap 36, set by tap 36
+XMp0_37 t37 cb0 s1_18 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; tap 37, set by tap 37
+XMp0_38 t38 ct0 s1_19 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; tap 38, set by tap 38
+XMp0_39 t39 cb0 s1_19 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 39, set by tap 39
+XMp0_40 t40 ct0 s1_20 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; tap 40, set by tap 40
+XMp0_41 t41 cb0 s1_20 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 41, set by tap 41
+XMp0_42 t42 ct0 s1_21 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 42, set by tap 42
+XMp0_43 t43 cb0 s1_21 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 43, set by tap 43
+XMp0_44 t44 ct0 s1_22 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 44, set by tap 44
+XMp0_45 t45 cb0 s1_22 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 45, set by tap 45
+XMp0_46 t46 ct0 s1_23 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 46, set by tap 46
+XMp0_47 t47 cb0 s1_23 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 47, set by tap 47
+XMp0_48 t48 ct0 s1_24 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 48, set by tap 48
+XMp0_49 t49 cb0 s1_24 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 49, set by tap 49
+XMp0_50 t50 ct0 s1_25 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 50, set by tap 50
+XMp0_51 t51 cb0 s1_25 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 51, set by tap 51
+XMp0_52 t52 ct0 s1_26 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 52, set by tap 52
+XMp0_53 t53 cb0 s1_26 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 53, set by tap 53
+XMp0_54 t54 ct0 s1_27 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 54, set by tap 54
+XMp0_55 t55 cb0 s1_27 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 55, set by tap 55
+XMp0_56 t56 ct0 s1_28 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 56, set by tap 56
+XMp0_57 t57 cb0 s1_28 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 57, set by tap 57
+XMp0_58 t58 ct0 s1_29 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 58, set by tap 58
+XMp0_59 t59 cb0 s1_29 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 59, set by tap 59
+XMp0_60 t60 ct0 s1_30 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; tap 60, set by tap 60
+XMp0_61 t61 cb0 s1_30 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 61, set by tap 61
+XMp0_62 t62 ct0 s1_31 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 62, set by tap 62
+XMp0_63 t63 cb0 s1_31 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; tap 63, set by tap 63
 
 * select on code1
-XMn1_0 s1_0 cb1 s2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=14 ad=16.24 as=16.24 pd=116.06 ps=116.06 ; lvt, taps 0 and 1, set by tap 1 at ss
-XMn1_1 s1_1 ct1 s2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; lvt, taps 2 and 3, set by tap 3 at ss
-XMp1_2 s1_2 ct1 s2_1 VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 4 and 5, set by tap 5 at ss
-XMn1_2 s1_2 cb1 s2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; lvt, taps 4 and 5, set by tap 4 at ss
-XMp1_3 s1_3 cb1 s2_1 VDD sky130_fd_pr__pfet_01v8 w=168 l=0.15 nf=21 ad=25.52 as=25.52 pd=182.38 ps=182.38 ; taps 6 and 7, set by tap 6 at ss
-XMp1_4 s1_4 ct1 s2_2 VDD sky130_fd_pr__pfet_01v8 w=152 l=0.15 nf=19 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; taps 8 and 9, set by tap 8 at ss
-XMp1_5 s1_5 cb1 s2_2 VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 10 and 11, set by tap 10 at ss
-XMp1_6 s1_6 ct1 s2_3 VDD sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=14 ad=16.24 as=16.24 pd=116.06 ps=116.06 ; taps 12 and 13, set by tap 12 at ss
-XMp1_7 s1_7 cb1 s2_3 VDD sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; taps 14 and 15, set by tap 14 at ss
-XMp1_8 s1_8 ct1 s2_4 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; taps 16 and 17, set by tap 16 at ss
-XMp1_9 s1_9 cb1 s2_4 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; taps 18 and 19, set by tap 18 at ss
-XMp1_10 s1_10 ct1 s2_5 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; taps 20 and 21, set by tap 20 at ss
-XMp1_11 s1_11 cb1 s2_5 VDD sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 22 and 23, set by tap 22 at ss
-XMp1_12 s1_12 ct1 s2_6 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 24 and 25, set by tap 24 at ss
-XMp1_13 s1_13 cb1 s2_6 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; taps 26 and 27, set by tap 26 at ss
-XMp1_14 s1_14 ct1 s2_7 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; taps 28 and 29, set by tap 28 at ss
-XMp1_15 s1_15 cb1 s2_7 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; taps 30 and 31, set by tap 30 at ss
-XMp1_16 s1_16 ct1 s2_8 VDD sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 32 and 33, set by tap 32 at ss
-XMp1_17 s1_17 cb1 s2_8 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; taps 34 and 35, set by tap 34 at ss
-XMp1_18 s1_18 ct1 s2_9 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; taps 36 and 37, set by tap 36 at ss
-XMp1_19 s1_19 cb1 s2_9 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; taps 38 and 39, set by tap 38 at ss
-XMp1_20 s1_20 ct1 s2_10 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; taps 40 and 41, set by tap 40 at ss
-XMp1_21 s1_21 cb1 s2_10 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 42 and 43, set by tap 42 at ss
-XMp1_22 s1_22 ct1 s2_11 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 44 and 45, set by tap 44 at ss
-XMp1_23 s1_23 cb1 s2_11 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 46 and 47, set by tap 46 at ss
-XMp1_24 s1_24 ct1 s2_12 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 48 and 49, set by tap 48 at ss
-XMp1_25 s1_25 cb1 s2_12 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 50 and 51, set by tap 50 at ss
-XMp1_26 s1_26 ct1 s2_13 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 52 and 53, set by tap 52 at ss
-XMp1_27 s1_27 cb1 s2_13 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 54 and 55, set by tap 54 at ss
-XMp1_28 s1_28 ct1 s2_14 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 56 and 57, set by tap 56 at ss
-XMp1_29 s1_29 cb1 s2_14 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 58 and 59, set by tap 58 at ss
-XMp1_30 s1_30 ct1 s2_15 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 60 and 61, set by tap 60 at ss
-XMp1_31 s1_31 cb1 s2_15 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; taps 62 and 63, set by tap 62 at ss
+XMn1_0 s1_0 cb1 s2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.15 nf=14 ad=16.24 as=16.24 pd=116.06 ps=116.06 ; taps 0 and 1, set by tap 1
+XMp1_0 s1_0 ct1 s2_0 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; taps 0 and 1, as tap 0
+XMn1_1 s1_1 ct1 s2_0 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; taps 2 and 3, set by tap 3
+XMp1_1 s1_1 cb1 s2_0 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; taps 2 and 3, as tap 0
+XMp1_2 s1_2 ct1 s2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 4 and 5, set by tap 5
+XMn1_2 s1_2 cb1 s2_1 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 4 and 5, set by tap 4
+XMp1_3 s1_3 cb1 s2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=216 l=0.35 nf=27 ad=32.81 as=32.81 pd=234.49 ps=234.49 ; taps 6 and 7, set by tap 6
+XMp1_4 s1_4 ct1 s2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=25 ad=30.53 as=30.53 pd=218.16 ps=218.16 ; taps 8 and 9, set by tap 8
+XMp1_5 s1_5 cb1 s2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=20 ad=24.75 as=24.75 pd=176.85 ps=176.85 ; taps 10 and 11, set by tap 10
+XMp1_6 s1_6 ct1 s2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=18 ad=20.88 as=20.88 pd=149.22 ps=149.22 ; taps 12 and 13, set by tap 12
+XMp1_7 s1_7 cb1 s2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=14 ad=17.72 as=17.72 pd=126.61 ps=126.61 ; taps 14 and 15, set by tap 14
+XMp1_8 s1_8 ct1 s2_4 VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=16 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 16 and 17, set by tap 16
+XMp1_9 s1_9 cb1 s2_4 VDD sky130_fd_pr__pfet_01v8_lvt w=104 l=0.35 nf=13 ad=15.08 as=15.08 pd=107.77 ps=107.77 ; taps 18 and 19, set by tap 18
+XMp1_10 s1_10 ct1 s2_5 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=15.47 as=15.47 pd=110.53 ps=110.53 ; taps 20 and 21, set by tap 20
+XMp1_11 s1_11 cb1 s2_5 VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=9 ad=11.93 as=11.93 pd=85.27 ps=85.27 ; taps 22 and 23, set by tap 22
+XMp1_12 s1_12 ct1 s2_6 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; taps 24 and 25, set by tap 24
+XMp1_13 s1_13 cb1 s2_6 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 26 and 27, set by tap 26
+XMp1_14 s1_14 ct1 s2_7 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 28 and 29, set by tap 28
+XMp1_15 s1_15 cb1 s2_7 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=8.35 as=8.35 pd=59.69 ps=59.69 ; taps 30 and 31, set by tap 30
+XMp1_16 s1_16 ct1 s2_8 VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=14 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 32 and 33, set by tap 32
+XMp1_17 s1_17 cb1 s2_8 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; taps 34 and 35, set by tap 34
+XMp1_18 s1_18 ct1 s2_9 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; taps 36 and 37, set by tap 36
+XMp1_19 s1_19 cb1 s2_9 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; taps 38 and 39, set by tap 38
+XMp1_20 s1_20 ct1 s2_10 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; taps 40 and 41, set by tap 40
+XMp1_21 s1_21 cb1 s2_10 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 42 and 43, set by tap 42
+XMp1_22 s1_22 ct1 s2_11 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 44 and 45, set by tap 44
+XMp1_23 s1_23 cb1 s2_11 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 46 and 47, set by tap 46
+XMp1_24 s1_24 ct1 s2_12 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 48 and 49, set by tap 48
+XMp1_25 s1_25 cb1 s2_12 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 50 and 51, set by tap 50
+XMp1_26 s1_26 ct1 s2_13 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 52 and 53, set by tap 52
+XMp1_27 s1_27 cb1 s2_13 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 54 and 55, set by tap 54
+XMp1_28 s1_28 ct1 s2_14 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 56 and 57, set by tap 56
+XMp1_29 s1_29 cb1 s2_14 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 58 and 59, set by tap 58
+XMp1_30 s1_30 ct1 s2_15 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 60 and 61, set by tap 60
+XMp1_31 s1_31 cb1 s2_15 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 62 and 63, set by tap 62
 
 * select on code2
-XMn2_0 s2_0 cb2 s3_0 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; lvt, taps 0 to 3, set by tap 3 at ss
-XMp2_1 s2_1 cb2 s3_0 VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 4 to 7, set by tap 6 at ss
-XMn2_1 s2_1 ct2 s3_0 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; lvt, taps 4 to 7, set by tap 4 at ss
-XMp2_2 s2_2 ct2 s3_1 VDD sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=18 ad=20.88 as=20.88 pd=149.22 ps=149.22 ; taps 8 to 11, set by tap 8 at ss
-XMp2_3 s2_3 cb2 s3_1 VDD sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=14 ad=16.24 as=16.24 pd=116.06 ps=116.06 ; taps 12 to 15, set by tap 12 at ss
-XMp2_4 s2_4 ct2 s3_2 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; taps 16 to 19, set by tap 16 at ss
-XMp2_5 s2_5 cb2 s3_2 VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; taps 20 to 23, set by tap 20 at ss
-XMp2_6 s2_6 ct2 s3_3 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 24 to 27, set by tap 24 at ss
-XMp2_7 s2_7 cb2 s3_3 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=6 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; taps 28 to 31, set by tap 28 at ss
-XMp2_8 s2_8 ct2 s3_4 VDD sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 32 to 35, set by tap 32 at ss
-XMp2_9 s2_9 cb2 s3_4 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; taps 36 to 39, set by tap 36 at ss
-XMp2_10 s2_10 ct2 s3_5 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; taps 40 to 43, set by tap 40 at ss
-XMp2_11 s2_11 cb2 s3_5 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 44 to 47, set by tap 44 at ss
-XMp2_12 s2_12 ct2 s3_6 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 48 to 51, set by tap 48 at ss
-XMp2_13 s2_13 cb2 s3_6 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 52 to 55, set by tap 52 at ss
-XMp2_14 s2_14 ct2 s3_7 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 56 to 59, set by tap 56 at ss
-XMp2_15 s2_15 cb2 s3_7 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 60 to 63, set by tap 60 at ss
+XMn2_0 s2_0 cb2 s3_0 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; taps 0 to 3, set by tap 3
+XMp2_0 s2_0 ct2 s3_0 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=20 ad=23.2 as=23.2 pd=165.8 ps=165.8 ; taps 0 to 3, as tap 0
+XMp2_1 s2_1 cb2 s3_0 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 4 to 7, set by tap 6
+XMn2_1 s2_1 ct2 s3_0 VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 4 to 7, set by tap 4
+XMp2_2 s2_2 ct2 s3_1 VDD sky130_fd_pr__pfet_01v8_lvt w=184 l=0.35 nf=23 ad=26.68 as=26.68 pd=190.67 ps=190.67 ; taps 8 to 11, set by tap 8
+XMp2_3 s2_3 cb2 s3_1 VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=18 ad=20.88 as=20.88 pd=149.22 ps=149.22 ; taps 12 to 15, set by tap 12
+XMp2_4 s2_4 ct2 s3_2 VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=16 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 16 to 19, set by tap 16
+XMp2_5 s2_5 cb2 s3_2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=15.47 as=15.47 pd=110.53 ps=110.53 ; taps 20 to 23, set by tap 20
+XMp2_6 s2_6 ct2 s3_3 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; taps 24 to 27, set by tap 24
+XMp2_7 s2_7 cb2 s3_3 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 28 to 31, set by tap 28
+XMp2_8 s2_8 ct2 s3_4 VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=14 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 32 to 35, set by tap 32
+XMp2_9 s2_9 cb2 s3_4 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; taps 36 to 39, set by tap 36
+XMp2_10 s2_10 ct2 s3_5 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; taps 40 to 43, set by tap 40
+XMp2_11 s2_11 cb2 s3_5 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 44 to 47, set by tap 44
+XMp2_12 s2_12 ct2 s3_6 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 48 to 51, set by tap 48
+XMp2_13 s2_13 cb2 s3_6 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 52 to 55, set by tap 52
+XMp2_14 s2_14 ct2 s3_7 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 56 to 59, set by tap 56
+XMp2_15 s2_15 cb2 s3_7 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 60 to 63, set by tap 60
 
 * select on code3
-XMp3_0 s3_0 ct3 s4_0 VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 0 to 7, set by tap 5 at ss
-XMn3_0 s3_0 cb3 s4_0 VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; lvt, taps 0 to 7, set by tap 4 at ss
-XMp3_1 s3_1 cb3 s4_0 VDD sky130_fd_pr__pfet_01v8 w=144 l=0.15 nf=18 ad=20.88 as=20.88 pd=149.22 ps=149.22 ; taps 8 to 15, set by tap 8 at ss
-XMp3_2 s3_2 ct3 s4_1 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; taps 16 to 23, set by tap 16 at ss
-XMp3_3 s3_3 cb3 s4_1 VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 24 to 31, set by tap 24 at ss
-XMp3_4 s3_4 ct3 s4_2 VDD sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 32 to 39, set by tap 32 at ss
-XMp3_5 s3_5 cb3 s4_2 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 ; taps 40 to 47, set by tap 40 at ss
-XMp3_6 s3_6 ct3 s4_3 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 48 to 55, set by tap 48 at ss
-XMp3_7 s3_7 cb3 s4_3 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 56 to 63, set by tap 56 at ss
+XMp3_0 s3_0 ct3 s4_0 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=20 ad=24.75 as=24.75 pd=176.85 ps=176.85 ; taps 0 to 7, set by tap 5
+XMn3_0 s3_0 cb3 s4_0 VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; taps 0 to 7, set by tap 4
+XMp3_1 s3_1 cb3 s4_0 VDD sky130_fd_pr__pfet_01v8_lvt w=184 l=0.35 nf=23 ad=26.68 as=26.68 pd=190.67 ps=190.67 ; taps 8 to 15, set by tap 8
+XMp3_2 s3_2 ct3 s4_1 VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=16 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 16 to 23, set by tap 16
+XMp3_3 s3_3 cb3 s4_1 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; taps 24 to 31, set by tap 24
+XMp3_4 s3_4 ct3 s4_2 VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=14 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 32 to 39, set by tap 32
+XMp3_5 s3_5 cb3 s4_2 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=10 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; taps 40 to 47, set by tap 40
+XMp3_6 s3_6 ct3 s4_3 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 48 to 55, set by tap 48
+XMp3_7 s3_7 cb3 s4_3 VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 56 to 63, set by tap 56
 
 * select on code4
-XMp4_0 s4_0 ct4 s5_0 VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 0 to 15, set by tap 5 at ss
-XMn4_0 s4_0 cb4 s5_0 VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; lvt, taps 0 to 15, set by tap 3 at ss
-XMp4_1 s4_1 cb4 s5_0 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; taps 16 to 31, set by tap 16 at ss
-XMp4_2 s4_2 ct4 s5_1 VDD sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 32 to 47, set by tap 32 at ss
-XMp4_3 s4_3 cb4 s5_1 VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; taps 48 to 63, set by tap 48 at ss
+XMp4_0 s4_0 ct4 s5_0 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=20 ad=24.75 as=24.75 pd=176.85 ps=176.85 ; taps 0 to 15, set by tap 5
+XMn4_0 s4_0 cb4 s5_0 VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; taps 0 to 15, set by tap 3
+XMp4_1 s4_1 cb4 s5_0 VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=16 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 16 to 31, set by tap 16
+XMp4_2 s4_2 ct4 s5_1 VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=14 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 32 to 47, set by tap 32
+XMp4_3 s4_3 cb4 s5_1 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 48 to 63, set by tap 48
 
 * select on code5
-XMp5_0 s5_0 ct5 vref VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=15 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 0 to 31, set by tap 5 at ss
-XMn5_0 s5_0 cb5 vref VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; lvt, taps 0 to 31, set by tap 4 at ss
-XMp5_1 s5_1 cb5 vref VDD sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32 ; taps 32 to 63, set by tap 32 at ss
+XMp5_0 s5_0 ct5 vref VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=20 ad=24.75 as=24.75 pd=176.85 ps=176.85 ; taps 0 to 31, set by tap 5
+XMn5_0 s5_0 cb5 vref VSS sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9 ; taps 0 to 31, set by tap 4
+XMp5_1 s5_1 cb5 vref VDD sky130_fd_pr__pfet_01v8_lvt w=112 l=0.35 nf=14 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; taps 32 to 63, set by tap 32
 
 * decoupling
-XCdec vref VSS sky130_fd_pr__cap_mim_m3_1 w=34 l=34 ; 2.3 pF nominal, 2.06 pF at the low corner
+* A 2 x 2 array of 17 um squares, the same area as one 34 um plate, which the kit's generator cannot draw.
+XCdec vref VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17 m=4 mult=4 ; 2.3 pF nominal, 2.06 pF at the low corner
 Cw_vref vref VSS 20f ; wire estimate, about 100 um of metal 2 from the tree root
 .ends vrefdac

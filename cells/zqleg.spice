@@ -59,21 +59,21 @@ XMd0n g0 n0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XMd0p g0 n0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * replica leg
-* Same 16.8 kohm units as one driver leg: 42 fixed and 1 to 32 a finger.
-XRfix zqpin sfix VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=42 ; 0.6 of the leg conductance
-XMfix sfix gfix VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=42
-XR5 zqpin s5 VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=32
-XM5 s5 g5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=32
-XR4 zqpin s4 VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=16
-XM4 s4 g4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
-XR3 zqpin s3 VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=8
-XM3 s3 g3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
-XR2 zqpin s2 VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=4
-XM2 s2 g2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
-XR1 zqpin s1 VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=2
-XM1 s1 g1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
+* Same 15.4 kohm units over 0.84 um NMOS as one driver leg, 42 fixed and 1 to 32 a finger.
+XRfix zqpin sfix VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=42 mult=42 ; 0.6 of the leg conductance
+XMfix sfix gfix VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=42 mult=42
+XR5 zqpin s5 VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=32 mult=32
+XM5 s5 g5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=32 mult=32
+XR4 zqpin s4 VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=16 mult=16
+XM4 s4 g4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16 mult=16
+XR3 zqpin s3 VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=8 mult=8
+XM3 s3 g3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=8 mult=8
+XR2 zqpin s2 VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=4 mult=4
+XM2 s2 g2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4 mult=4
+XR1 zqpin s1 VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=2 mult=2
+XM1 s1 g1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2 mult=2
 XR0 zqpin s0 VSS sky130_fd_pr__res_high_po w=0.35 l=13.5
-XM0 s0 g0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM0 s0 g0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Cw_zqpin zqpin VSS 20f ; wire estimate, about 100 um to the ball
 
 * divide VDDQ by two
