@@ -1,14 +1,27 @@
-* Strobe delay sweep
+* Strobe delay sweep segment
 .csparam vddc = {vdd}
+.csparam tstop = {tstop}
+.options klu
 Vdd VDD 0 {vdd}
 
-* strobe pair, falling at 0.1 ns and rising at 1.1 ns
-Vp sp 0 pulse({vdd} 0.95 25p 150p 150p 850p 2n)
-Vn sn 0 pulse(0.95 {vdd} 25p 150p 150p 850p 2n)
+* strobe pair, delay code steps and run length from sim/sweep.py
+.include sweep_sources.spice
+
+* strobe pads
 Rp sp inp 40
 Rn sn inn 40
 Cp inp 0 200f
 Cn inn 0 200f
+
+* code register outputs behind 1 kohm
+Rd0 dsrc0 dly0 1k
+Rd1 dsrc1 dly1 1k
+Rd2 dsrc2 dly2 1k
+Rd3 dsrc3 dly3 1k
+Rd4 dsrc4 dly4 1k
+Rd5 dsrc5 dly5 1k
+Rd6 dsrc6 dly6 1k
+Rd7 dsrc7 dly7 1k
 
 * strobe path
 Xrx inp inn dqs VDD 0 dqsamp
@@ -20,104 +33,37 @@ Xpi e o s0 s1 s2 s3 s4 s5 s6 s7 clk clkb VDD 0 interp
 Cclk clk 0 10f
 Cclkb clkb 0 10f
 
-* delay code
-Vd0 dly0 0 0
-Vd1 dly1 0 0
-Vd2 dly2 0 0
-Vd3 dly3 0 0
-Vd4 dly4 0 0
-Vd5 dly5 0 0
-Vd6 dly6 0 0
-Vd7 dly7 0 0
-
 .control
 set noaskquit
-save v(inp) v(inn) v(clk)
-let half = vddc / 2
-let tedge = 1.1e-9
-let delays = vector(256)
-let tail = vector(2)
-let tail[0] = 3e-9
-echo "code ps" > delay.txt
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 
-* sweep every code
-* The measured rising edge follows a falling one by a UI, as in steady toggling. Each transient
-* stops 0.2 ns past the previous code's clk edge, and a miss is retried once at full length.
-let code = 0
-while code < 256
-  let bit = floor(code / 1) - 2 * floor(code / 2)
-  let level = bit * vddc
-  alter vd0 dc = $&level
-  let bit = floor(code / 2) - 2 * floor(code / 4)
-  let level = bit * vddc
-  alter vd1 dc = $&level
-  let bit = floor(code / 4) - 2 * floor(code / 8)
-  let level = bit * vddc
-  alter vd2 dc = $&level
-  let bit = floor(code / 8) - 2 * floor(code / 16)
-  let level = bit * vddc
-  alter vd3 dc = $&level
-  let bit = floor(code / 16) - 2 * floor(code / 32)
-  let level = bit * vddc
-  alter vd4 dc = $&level
-  let bit = floor(code / 32) - 2 * floor(code / 64)
-  let level = bit * vddc
-  alter vd5 dc = $&level
-  let bit = floor(code / 64) - 2 * floor(code / 128)
-  let level = bit * vddc
-  alter vd6 dc = $&level
-  let bit = floor(code / 128) - 2 * floor(code / 256)
-  let level = bit * vddc
-  alter vd7 dc = $&level
-  let tstop = tedge + tail[0] + 0.2e-9
-  tran 2p $&tstop 0 10p
-  let vd = v(inp) - v(inn)
-  let dd = -1
-  meas tran dd trig vd val=0 rise=1 targ v(clk) val=$&half rise=1 > /dev/null
-  if dd < 0
-    let tstop = tedge + 8e-9
-    destroy all
-    tran 2p $&tstop 0 10p
-    let vd = v(inp) - v(inn)
-    let dd = -1
-    meas tran dd trig vd val=0 rise=1 targ v(clk) val=$&half rise=1 > /dev/null
-  end
-  if dd < 0
-    echo "error: no clk edge at code $&code"
-    quit 1
-  end
-  let delays[code] = dd
-  let tail[0] = dd
-  let dps = dd * 1e12
-  echo "$&code $&dps" >> delay.txt
-  if code - 32 * floor(code / 32) = 0
-    echo "code $&code done"
-  end
-  destroy all
-  let code = code + 1
+* interpolator unit selects and tapmux group and member selects
+set selects = ( s0 s1 s2 s3 s4 s5 s6 s7 xpi.sb0 xpi.sb1 xpi.sb2 xpi.sb3 xpi.sb4 xpi.sb5 xpi.sb6 xpi.sb7 )
+set selects = ( $selects xmux.og0 xmux.og1 xmux.og2 xmux.og3 xmux.og0_n xmux.og1_n xmux.og2_n xmux.og3_n )
+set selects = ( $selects xmux.om0 xmux.om1 xmux.om2 xmux.om3 xmux.om0_n xmux.om1_n xmux.om2_n xmux.om3_n )
+set selects = ( $selects xmux.eg0 xmux.eg1 xmux.eg2 xmux.eg3 xmux.eg0_n xmux.eg1_n xmux.eg2_n xmux.eg3_n )
+set selects = ( $selects xmux.em0 xmux.em1 xmux.em2 xmux.em3 xmux.em0_n xmux.em1_n xmux.em2_n xmux.em3_n )
+set selects = ( $selects xmux.ev4 xmux.ev4_n )
+
+* Keep the 10 ps step limit. A 20 ps limit moves the delays by 15 ps and the steps between
+* codes by 2 ps.
+save inp inn clk clkb e o $selects
+tran 2p $&tstop 0 10p
+
+* count the selects outside their rail bands
+let vd = v(inp) - v(inn)
+let low = 0.1 * vddc
+let high = 0.9 * vddc
+let busy = 0 * time
+foreach net $selects
+  let busy = busy + ((v($net) gt low) and (v($net) lt high))
 end
 
-* step statistics
-let steps = vector(255)
-let k = 0
-let backward = 0
-while k < 255
-  let steps[k] = delays[k + 1] - delays[k]
-  if steps[k] < 0
-    let backward = backward + 1
-  end
-  let k = k + 1
-end
-let span = (delays[255] - delays[0]) * 1e12
-let maxstep = vecmax(steps) * 1e12
-let minstep = vecmin(steps) * 1e12
-let code0 = delays[0] * 1e12
-echo "delay_code0_ps = $&code0"
-echo "delay_range_ps = $&span"
-echo "delay_max_step_ps = $&maxstep"
-echo "delay_min_step_ps = $&minstep"
-echo "delay_backward_steps = $&backward"
-* print the CPU time of this run
-shell python3 -c "import os; p = os.getppid(); f = open('/proc/%d/stat' % p).read().split(); p = int(f[3]) if f[1] == '(sh)' else p; f = open('/proc/%d/stat' % p).read().split(); print('delay_sweep_cpu_s', '=', round((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK'), 1))"
+* hand the edges and the select count to the bench script
+wrdata wave.txt vd v(clk) v(clkb) v(e) v(o) busy
+let points = length(time)
+echo "sweep_points = $&points"
 .endc
 .end

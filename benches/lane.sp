@@ -49,18 +49,30 @@ Vvc2 vcs2 0 {vdd*vcb2}
 Vvc3 vcs3 0 {vdd*vcb3}
 Vvc4 vcs4 0 {vdd*vcb4}
 Vvc5 vcs5 0 {vdd*vcb5}
-Rtr0 trs0 tr0 1k
-Rtr1 trs1 tr1 1k
-Rtr2 trs2 tr2 1k
-Rtr3 trs3 tr3 1k
-Rtr4 trs4 tr4 1k
-Rtr5 trs5 tr5 1k
-Vtr0 trs0 0 {vdd*trb0}
-Vtr1 trs1 0 {vdd*trb1}
-Vtr2 trs2 0 {vdd*trb2}
-Vtr3 trs3 0 {vdd*trb3}
-Vtr4 trs4 0 {vdd*trb4}
-Vtr5 trs5 0 {vdd*trb5}
+Rtr0 trrs0 trr0 1k
+Rtr1 trrs1 trr1 1k
+Rtr2 trrs2 trr2 1k
+Rtr3 trrs3 trr3 1k
+Rtr4 trrs4 trr4 1k
+Rtr5 trrs5 trr5 1k
+Vtr0 trrs0 0 {vdd*trrb0}
+Vtr1 trrs1 0 {vdd*trrb1}
+Vtr2 trrs2 0 {vdd*trrb2}
+Vtr3 trrs3 0 {vdd*trrb3}
+Vtr4 trrs4 0 {vdd*trrb4}
+Vtr5 trrs5 0 {vdd*trrb5}
+Rtf0 trfs0 trf0 1k
+Rtf1 trfs1 trf1 1k
+Rtf2 trfs2 trf2 1k
+Rtf3 trfs3 trf3 1k
+Rtf4 trfs4 trf4 1k
+Rtf5 trfs5 trf5 1k
+Vtf0 trfs0 0 {vdd*trfb0}
+Vtf1 trfs1 0 {vdd*trfb1}
+Vtf2 trfs2 0 {vdd*trfb2}
+Vtf3 trfs3 0 {vdd*trfb3}
+Vtf4 trfs4 0 {vdd*trfb4}
+Vtf5 trfs5 0 {vdd*trfb5}
 Rdl0 dls0 dl0 1k
 Rdl1 dls1 dl1 1k
 Rdl2 dls2 dl2 1k
@@ -120,9 +132,9 @@ Xdl sclk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t
 Xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 e o s0 s1 s2 s3 s4 s5 s6 s7 vdd_s 0 tapmux
 Xint e o s0 s1 s2 s3 s4 s5 s6 s7 clk clkb vdd_s 0 interp
 
-* slicers, rising and falling
-Xslr rx_dq vref lo clk tr0 tr1 tr2 tr3 tr4 tr5 dr drb vdd_dq 0 sarm
-Xslf rx_dq vref lo clkb tr0 tr1 tr2 tr3 tr4 tr5 df dfb vdd_dq 0 sarm
+* slicers, rising and falling, each on its own trim bus
+Xslr rx_dq vref lo clk trr0 trr1 trr2 trr3 trr4 trr5 dr drb vdd_dq 0 sarm
+Xslf rx_dq vref lo clkb trf0 trf1 trf2 trf3 trf4 trf5 df dfb vdd_dq 0 sarm
 
 * deserialiser, loaded by the logic's inputs
 Xdes dr df clk rstb q0 q1 q2 q3 rclk vdd_dq 0 des24
@@ -132,20 +144,24 @@ Cq2 q2 0 5f
 Cq3 q3 0 5f
 Crclk rclk 0 20f
 
-* KLU, and a 50 ps step limit between edges
-.options klu
+* KLU with device bypass, and a 50 ps step limit between edges
+* At the default trtol=7 the delay line's 64 stages put the slicer clock 25 to 40 ps late
+* against trtol=1, at which the strobe t0 table is measured. trtol=3 keeps it within 12 ps
+* for 1.4 times the CPU time, where trtol=1 doubles it.
+.options klu bypass=1 trtol=3
 .tran 50p {tstop}
 
 .meas tran idq avg i(vdq) from={tfrom} to={tstop}
-.meas tran clk_rise when v(clk)={vdd/2} rise=last
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save v(rx_dq) v(vref) v(clk) v(clkb) v(rclk) v(q0) v(q1) v(q2) v(q3) v(dq) v(agl) v(agr) vdq#branch
 run
-wrdata lane_rx.txt v(rx_dq) v(vref)
+wrdata lane_rx.txt v(rx_dq) v(vref) v(clk) v(clkb)
 wrdata lane_des.txt v(rclk) v(q0) v(q1) v(q2) v(q3)
+wrdata lane_pad.txt v(dq) v(agl) v(agr)
 quit
 .endc
 .end

@@ -46,7 +46,7 @@ while dir < 2
   let early = 0.2e-9
   let lateedge = 0.8e-9
   let step = 0
-  while step < 14
+  while step < 12
     let td = (early + lateedge)/2
     if step = 0
       let td = early
@@ -55,7 +55,7 @@ while dir < 2
       let td = lateedge
     end
     alter @vdat[pulse] = [ $&before $&after $&td 60p 60p 10n 20n ]
-    tran 2p 1.3n
+    tran 5p 1.3n
     set tp = $curplot
     let lastout = v(out)[length(v(out)) - 1]
     let lastoutb = v(outb)[length(v(outb)) - 1]

@@ -30,20 +30,27 @@ Vd5 dly5 0 0
 Vd6 dly6 0 0
 Vd7 dly7 0 0
 
+* No bypass: at ff it kept the strobe receiver from toggling.
+.options klu
+
 .control
 set noaskquit
 let half = vddc / 2
 let low = 0.2 * vddc
 let high = 0.8 * vddc
-let base = 128
 let taps = vector(33)
+let taps_fall = vector(33)
 let delays = vector(9)
+let delays_fall = vector(9)
 let edges = vector(2)
+let stops = vector(2)
 
-* Run the interpolator steps of tap pair 16 and 17. The first run also records every tap.
+* Run the interpolator steps of tap pair 0 and 1 on both strobe edges. The first run
+* also records every tap and sets the length of the others. The falling edge is the
+* first after the operating point, which keeps every run about 1 ns shorter.
 let n = 0
 while n < 9
-  let code = base + n
+  let code = n
   let bit = floor(code / 1) - 2 * floor(code / 2)
   let level = bit * vddc
   alter vd0 dc = $&level
@@ -56,43 +63,47 @@ while n < 9
   let bit = floor(code / 8) - 2 * floor(code / 16)
   let level = bit * vddc
   alter vd3 dc = $&level
-  let bit = floor(code / 16) - 2 * floor(code / 32)
-  let level = bit * vddc
-  alter vd4 dc = $&level
-  let bit = floor(code / 32) - 2 * floor(code / 64)
-  let level = bit * vddc
-  alter vd5 dc = $&level
-  let bit = floor(code / 64) - 2 * floor(code / 128)
-  let level = bit * vddc
-  alter vd6 dc = $&level
-  let bit = floor(code / 128) - 2 * floor(code / 256)
-  let level = bit * vddc
-  alter vd7 dc = $&level
   if n = 0
-    save v(inp) v(inn) v(clk) v(xpi.es) v(xpi.os) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31) v(t32)
-    tran 2p 6.5n 0 10p
-  else
-    save v(inp) v(inn) v(clk)
+    save v(inp) v(inn) v(clk) v(clkb) v(xpi.es) v(xpi.os) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31) v(t32)
     tran 2p 4.5n 0 10p
+  else
+    save v(inp) v(inn) v(clk) v(clkb)
+    let tstop = stops[0]
+    tran 2p $&tstop 0 10p
   end
   let vd = v(inp) - v(inn)
   let dd = -1
+  let df = -1
   meas tran dd trig vd val=0 rise=1 targ v(clk) val=$&half rise=1 > /dev/null
+  meas tran df trig vd val=0 fall=1 targ v(clkb) val=$&half rise=1 > /dev/null
   if dd < 0
     echo "error: no clk edge at code $&code"
     quit 1
   end
+  if df < 0
+    echo "error: no clkb edge at code $&code"
+    quit 1
+  end
   let delays[n] = dd
+  let delays_fall[n] = df
   if n = 0
+    let stops[0] = 1.35e-9 + dd
     let k = 0
     while k < 33
       let tk = -1
+      let tf = -1
       meas tran tk trig vd val=0 rise=1 targ v(t$&k) val=$&half rise=1 > /dev/null
+      meas tran tf trig vd val=0 fall=1 targ v(t$&k) val=$&half fall=1 > /dev/null
       if tk < 0
-        echo "error: no edge on tap $&k"
+        echo "error: no rising edge on tap $&k"
+        quit 1
+      end
+      if tf < 0
+        echo "error: no falling edge on tap $&k"
         quit 1
       end
       let taps[k] = tk
+      let taps_fall[k] = tf
       let k = k + 1
     end
     let edge_e = -1
@@ -117,14 +128,17 @@ while n < 9
   let n = n + 1
 end
 
-* tap table
+* tap tables
 echo "tap ps" > taps.txt
+echo "tap ps" > taps_fall.txt
 let k = 0
 let stepmin = 1
 let stepmax = 0
 while k < 33
   let tps = taps[k] * 1e12
+  let fps = taps_fall[k] * 1e12
   echo "$&k $&tps" >> taps.txt
+  echo "$&k $&fps" >> taps_fall.txt
   if k > 0
     let step = taps[k] - taps[k - 1]
     if step < stepmin
@@ -145,15 +159,17 @@ echo "tap_mean_ps = $&tapmean"
 echo "tap_min_ps = $&tapmin"
 echo "tap_max_ps = $&tapmax"
 
-* interpolator table
+* interpolator tables
 echo "code ps" > interp.txt
+echo "code ps" > interp_fall.txt
 let n = 0
 let stepmin = 1
 let stepmax = -1
 while n < 9
-  let code = base + n
   let dps = delays[n] * 1e12
-  echo "$&code $&dps" >> interp.txt
+  let fps = delays_fall[n] * 1e12
+  echo "$&n $&dps" >> interp.txt
+  echo "$&n $&fps" >> interp_fall.txt
   if n > 0
     let step = delays[n] - delays[n - 1]
     if step < stepmin
@@ -173,6 +189,5 @@ echo "interp_step_max_ps = $&imax"
 echo "interp_step_min_ps = $&imin"
 echo "interp_edge_ps = $&iedge"
 echo "interp_edge_taps = $&iratio"
-shell python3 -c "import os; p = os.getppid(); f = open('/proc/%d/stat' % p).read().split(); p = int(f[3]) if f[1] == '(sh)' else p; f = open('/proc/%d/stat' % p).read().split(); print('taps_cpu_s', '=', round((int(f[13]) + int(f[14])) / os.sysconf('SC_CLK_TCK'), 1))"
 .endc
 .end

@@ -167,3 +167,178 @@ test, and signoff/pending lists it.
      - The blocks bench's 256-code sweep will use the extracted
        interpolator at every corner and fail when that netlist is missing.
      - Not yet run (interp_layout). The delay rows stay pending until then.
+
+Review of the first transistor lane
+-----------------------------------
+
+After the first lane landed, its cells, benches, bench script and
+measurement code were read by four reviewers, one part each, who ran short
+single-corner decks of their own, and a whole CI run of the same commit
+was repeated alongside. The short block benches were also run at crossed
+corners inside the specification's range. That gave R3-1 to R3-16. A
+further reading of the changed plan against the specification and the
+sign-off rules, with nothing simulated, gave R4-1 to R4-5. No limit of the
+specification was eased by any of them.
+
+The delay line's departure from the plan (two complementary inverter
+chains with alternating taps instead of a chain of buffers) was reviewed in
+the same round. The taps are monotonic by construction at every tap-pair
+boundary, and the pair spans alternate by about 5 ps between the two
+chains, which swings the duty error every 16 codes (R3-2 covers it). The
+departure is accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - The 256-code sweep ran a transient with its own operating point for
+       every code and cost 41 to 60 CPU minutes a corner, so a CI run took
+       78 minutes and 262 CPU minutes on 8 cores, beyond what a 2-core
+       machine finishes in 120 minutes.
+     - high
+     - The sweep is its own bench, under KLU, one transient a segment with
+       the code stepping while the strobe toggles, four segments side by
+       side, checked against per-code runs at spot codes.
+     - TEST_R3_1
+   * - R3-2
+     - Only rising strobe edges were measured, and dqsamp's duty followed
+       the strobe's common mode (45.6% at its output and 48.0% at clk with
+       the ff pad levels).
+     - medium
+     - dqsamp's duty is made independent of the common mode, the sweep
+       prints the falling-edge table, and the duty bench runs in CI at each
+       corner's own pad levels.
+     - TEST_R3_2
+   * - R3-3
+     - Both slicers shared one trim code, so each kept half of their offset
+       difference (a three-sigma residual near 23 mV against 15 mV).
+     - medium
+     - Each slicer has its own trim bus and is trimmed on its own
+       decisions.
+     - TEST_R3_3
+   * - R3-4
+     - At the lowest reference code at ss the slicer took 765 to 884 ps to
+       resolve 10 mV, and des24's capture failed about 40 mV lower.
+     - medium
+     - More resolve margin in sarm.
+     - TEST_R3_4
+   * - R3-5
+     - Benches cited as coverage were run by nothing, txser_order could not
+       fail, des24_order's 0011 pattern could not see an order fault, and
+       sarm_trim checked 11 of 63 steps.
+     - medium
+     - Each check runs at every corner and prints a figure that a row of
+       the project's configuration holds.
+     - TEST_R3_5
+   * - R3-6
+     - The pull-up turned on only near the top of the edge, so a one at the
+       far end was 962 ps wide at ss and 1015 ps at ff, and 853 to 1147 ps
+       at ss, -40 °C, 1.71 V.
+     - medium
+     - The pull-up turns on soon after the pull-down releases.
+     - TEST_R3_6
+   * - R3-7
+     - At a fixed code the pull-down moves about 0.09% a kelvin, so one
+       calibration leaves 34.3 to 46.0 ohm over the temperature range.
+     - medium
+     - A background ZQ update that moves the code one step at a time while
+       the pin is driven high.
+     - Not built yet (zq_background in signoff/pending).
+   * - R3-8
+     - ``m=`` without ``mult=`` on a kit device keeps one unit's mismatch for
+       the whole device, so a mismatch run overstates the spread and the ZQ
+       steps cannot fail.
+     - medium
+     - ``mult=`` beside ``m=`` wherever matching matters.
+     - TEST_R3_8
+   * - R3-9
+     - The lane never observed where it sampled, so a wrong code or a wrong
+       aperture sign passed every row.
+     - medium
+     - The lane prints each slicer's margin at its own sampling instants
+       against the reference it sees, and each sampling point's offset
+       from the eye centre. The bench script's arithmetic has known-answer
+       tests.
+     - TEST_R3_9
+   * - R3-10
+     - The bench aggressors switched about 0.27 UI before the victim.
+     - low
+     - The aggressors are timed from the data's pad crossing measured at
+       the same corner.
+     - TEST_R3_10
+   * - R3-11
+     - Only the rising slicer's sampling point was reported.
+     - low
+     - As R3-9, for both slicers.
+     - TEST_R3_9
+   * - R3-12
+     - A step from reference code 63 to 0 settles in 66 ns at ss, against a
+       30 ns wait.
+     - low
+     - The logic waits at least six clk62 cycles after a reference change
+       of more than eight codes.
+     - TEST_R3_12
+   * - R3-13
+     - vrefdac's 34 by 34 um MIM and rxterm's 11.5 um wide poly resistor
+       are not sizes that the kit draws.
+     - low
+     - An array of MIM capacitors, and parallel strips of a kit width.
+     - TEST_R3_13
+   * - R3-14
+     - dqsamp stopped toggling at 1.71 V at 25 °C and below (tt -40 °C, ss
+       25 °C and -40 °C, sf and fs -40 °C).
+     - high
+     - A strobe receiver that works over the whole supply and temperature
+       range at this common mode.
+     - TEST_R3_14
+   * - R3-15
+     - The reference's worst-code output resistance reached 12.6 kohm at
+       ss, -40 °C, 1.71 V.
+     - medium
+     - Switches sized for the cold slow corner.
+     - TEST_R3_15
+   * - R3-16
+     - The slicer trim range fell to -53 mV at ss, -40 °C, 1.71 V.
+     - low
+     - A trim range of at least ±60 mV at every corner and crossing.
+     - TEST_R3_16
+   * - R4-1
+     - Scaled from the measured run, the whole specification needed 186 to
+       278 CPU minutes against a ceiling of 200.
+     - high
+     - A CPU budget for every bench, faults aimed at short benches only.
+     - TEST_R4_1
+   * - R4-2
+     - The transistor lane would inherit trim codes that cancel offsets
+       only the model has.
+     - medium
+     - The model's lane 0 carries the transistor slicers' own offsets from
+       the trim table of the same run.
+     - TEST_R4_2
+   * - R4-3
+     - With no comparator offset in the model, a bring-up that kept the
+       straight ZQ code alone would pass every row.
+     - medium
+     - The model's ZQ comparator carries a drawn offset, and a logic bench
+       case checks that the code is the mean of both passes.
+     - TEST_R4_3
+   * - R4-4
+     - A halved trim bank or a heavier tap load moves no model row, so
+       neither serves as the circuit fault aimed at the model.
+     - medium
+     - A slip that reliably sets a model row is chosen, with its expected
+       figure stated first.
+     - Not built yet (fault_circuit_model).
+   * - R4-5
+     - A logic bench on committed waveform tables would test circuits that
+       no longer exist.
+     - medium
+     - The logic bench builds its channel from a few typed figures a
+       corner, each naming its run.
+     - TEST_R4_5

@@ -398,6 +398,85 @@ EyeResult eye(const Waveform &wave, const Bits &bits, const EyeSettings &setting
     return result;
 }
 
+// Slicer margin
+
+std::vector<double> rising_crossings(const Waveform &wave, double level)
+{
+    std::vector<double> edges;
+    for (std::size_t i = 1; i < wave.time.size(); ++i) {
+        const double before = wave.value[i - 1];
+        const double after = wave.value[i];
+        if (!(before < level && after >= level))
+            continue;
+        const double fraction = (level - before) / (after - before);
+        edges.push_back(wave.time[i - 1] + fraction * (wave.time[i] - wave.time[i - 1]));
+    }
+    return edges;
+}
+
+MarginResult margin(const Waveform &data, const Waveform &reference,
+                    const std::vector<double> &clock_edges, const Bits &bits,
+                    const MarginSettings &settings)
+{
+    if (!(settings.ui > 0) || !std::isfinite(settings.t0) || !std::isfinite(settings.centre) ||
+        !std::isfinite(settings.threshold) || !std::isfinite(settings.aperture))
+        throw InputError("the unit interval must be positive and every setting finite");
+    if (settings.from < 0 || settings.to <= settings.from ||
+        settings.to > static_cast<long>(bits.size()))
+        throw InputError("the bit window [" + std::to_string(settings.from) + ", " +
+                         std::to_string(settings.to) + ") is not inside the " +
+                         std::to_string(bits.size()) + " sent bits");
+    if (data.time.size() < 2 || reference.time.size() < 2)
+        throw InputError("the data and the reference need at least two rows each");
+    const double start = std::max(data.time.front(), reference.time.front());
+    const double stop = std::min(data.time.back(), reference.time.back());
+
+    MarginResult result;
+    result.margin = std::numeric_limits<double>::infinity();
+    double first_offset = 0;
+    double offset_sum = 0;
+    for (const double edge : clock_edges) {
+        const double instant = edge + settings.aperture;
+        if (instant < start || instant > stop)
+            continue;
+
+        // take the bit whose eye centre is nearest
+        const double phase = (instant - settings.t0 - settings.centre) / settings.ui;
+        const long bit = static_cast<long>(std::floor(phase + 0.5));
+        if (bit < settings.from || bit >= settings.to)
+            continue;
+        double offset = (phase - static_cast<double>(bit)) * settings.ui;
+
+        // signed distance from the decision boundary, positive on the right side
+        const double above = data.at(instant) - reference.at(instant) - settings.threshold;
+        const bool one = bits[static_cast<std::size_t>(bit)] != 0;
+        const double distance = one ? above : -above;
+        if (distance < result.margin) {
+            result.margin = distance;
+            result.worst_bit = bit;
+            result.worst_time = instant;
+        }
+        result.wrong += distance <= 0;
+        (one ? result.ones : result.zeros) += 1;
+
+        // unwrap the offsets around the first so a mean near half a UI holds
+        if (result.decisions == 0)
+            first_offset = offset;
+        offset -= settings.ui * std::round((offset - first_offset) / settings.ui);
+        offset_sum += offset;
+        ++result.decisions;
+    }
+    if (result.ones < margin_minimum_each || result.zeros < margin_minimum_each)
+        throw InputError("the clock edges decide " + std::to_string(result.ones) + " ones and " +
+                         std::to_string(result.zeros) + " zeros in the bit window, fewer than " +
+                         std::to_string(margin_minimum_each) + " of one value");
+
+    const double mean = offset_sum / static_cast<double>(result.decisions);
+    result.sample_offset =
+        mean - settings.ui * std::floor((mean + settings.ui / 2) / settings.ui);
+    return result;
+}
+
 // Code picks
 
 std::vector<CodeRow> code_rows(const Table &table)

@@ -90,6 +90,36 @@ constexpr int eye_span_ui = 12;
 
 EyeResult eye(const Waveform &wave, const Bits &bits, const EyeSettings &settings);
 
+// Slicer margin
+constexpr long margin_minimum_each = 8;
+
+struct MarginSettings {
+    double ui = 0;
+    double t0 = 0;
+    long from = 0;
+    long to = 0;
+    double centre = 0;     // s after t0, the eye centre of bit 0
+    double threshold = 0;  // V, the slicer decides 1 when data - reference exceeds it
+    double aperture = 0;   // s from the clock crossing to the decision
+};
+
+struct MarginResult {
+    double margin = 0;         // V, negative when a decision is wrong
+    double sample_offset = 0;  // s, mean decision instant after the eye centre
+    long decisions = 0;
+    long ones = 0;
+    long zeros = 0;
+    long wrong = 0;
+    long worst_bit = -1;
+    double worst_time = 0;     // s
+};
+
+std::vector<double> rising_crossings(const Waveform &wave, double level);
+
+MarginResult margin(const Waveform &data, const Waveform &reference,
+                    const std::vector<double> &clock_edges, const Bits &bits,
+                    const MarginSettings &settings);
+
 // Code picks
 struct CodeRow {
     long code = 0;

@@ -1,19 +1,26 @@
 #!/usr/bin/env python3
 # DQ slice block and lane benches
 
+import subprocess
 import sys
 
-from spice import ROOT, UI, BenchError, Runner, cpu_seconds, figures_of, need, pwl, code_params, read_pairs, read_table, say
-from tables import aperture, compose_delay, lane_delay, lane_delay_table, levels, step_figures, vref_table, zq_code
+from spice import ROOT, UI, BenchError, Runner, bits_of, cpu_seconds, figures_of, need, pwl, read_pairs, say
+from tables import read_corner, write_tables
 from blocks import blocks
 from sweep import sweep
 
-SETTLE_BITS = 24
-COMPARED_BITS = 136
+DQMODEL = ROOT / "build" / "bin" / "dqmodel"
 LAUNCH_DELAY = 0.8e-9
 FIRST_BIT = 4e-9
-RESET_RELEASE = 12e-9
-TRIM_ZERO = 32
+RESET_RELEASE = 8e-9
+AGGRESSOR_EDGE = 100e-12
+SUPPLY_SETTLE_BITS = 12
+LANE_BITS = 146
+COMPARE_SETTLE = 8
+MODEL_STEP_PS = 5
+STREAM_FILES = {"victim": "sent.txt", "left": "left.txt", "right": "right.txt", "strobe_left": "strobe_left.txt"}
+CODE_BUSES = (("zq", "zqb", 6), ("vref", "vcb", 6), ("trim_rise", "trrb", 6), ("trim_fall", "trfb", 6),
+              ("delay", "dlb", 8))
 
 
 def word_source(name, node, bits, lane_bit, vdd):
@@ -28,92 +35,243 @@ def word_source(name, node, bits, lane_bit, vdd):
     return f"{name} {node} 0 pwl({pwl(points)})"
 
 
-def pin_source(name, node, bits, vdd):
-    # aggressor bit n leaves its driver with the data bit n
+def pin_source(name, node, bits, vdd, pad_delay):
+    # centre each aggressor edge on the data's own pad crossing of the same bit
     points = [(0.0, vdd * bits[0])]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
-            start = FIRST_BIT + index * UI + 0.3e-9
-            points += [(start, vdd * bits[index - 1]), (start + 100e-12, vdd * bits[index])]
+            start = FIRST_BIT + index * UI + pad_delay - AGGRESSOR_EDGE / 2
+            points += [(start, vdd * bits[index - 1]), (start + AGGRESSOR_EDGE, vdd * bits[index])]
     return f"{name} {node} 0 pwl({pwl(points)})"
 
 
-def lane_sources(runner, bits, codes, tstop, tfrom):
+def lane_params(codes):
+    params = {}
+    missing = [name for name, _, _ in CODE_BUSES if name not in codes]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} code for the lane")
+    for name, prefix, width in CODE_BUSES:
+        code = codes[name]
+        if not 0 <= code < 1 << width or code != int(code):
+            raise BenchError(f"{name} code {code} does not fit {width} bits")
+        for index, bit in enumerate(bits_of(int(code), width)):
+            params[f"{prefix}{index}"] = bit
+    return params
+
+
+def lane_timing(bit_count):
+    tstop = FIRST_BIT + bit_count * UI
+    tfrom = FIRST_BIT + SUPPLY_SETTLE_BITS * UI
+    return {"tstop": tstop, "tfrom": tfrom, "trst": RESET_RELEASE}
+
+
+def lane_sources(runner, streams, codes, pad_delay):
     vdd = runner.vdd
     lines = ["* patterns and codes"]
     for k in range(4):
-        lines.append(word_source(f"Vd{k}", f"d{k}s", bits, k, vdd))
-    count = len(bits)
-    lines.append(pin_source("Vagl", "agls", runner.prbs(1, count), vdd))
-    lines.append(pin_source("Vagr", "agrs", runner.prbs(2, count), vdd))
-    lines.append(pin_source("Vags", "agss", runner.prbs(3, count), vdd))
-    params = {"tstop": tstop, "tfrom": tfrom, "trst": RESET_RELEASE}
-    params.update(code_params(codes))
+        lines.append(word_source(f"Vd{k}", f"d{k}s", streams["victim"], k, vdd))
+    lines.append(pin_source("Vagl", "agls", streams["left"], vdd, pad_delay))
+    lines.append(pin_source("Vagr", "agrs", streams["right"], vdd, pad_delay))
+    lines.append(pin_source("Vags", "agss", streams["strobe_left"], vdd, pad_delay))
+    params = lane_timing(len(streams["victim"]))
+    params.update(lane_params(codes))
     lines += [f".param {key}={value:.6g}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
 
-def run_lane(runner, name, codes, bit_count):
-    bits = runner.prbs(0, bit_count + 16)
-    tstop = FIRST_BIT + bit_count * UI
-    tfrom = FIRST_BIT + SETTLE_BITS * UI
+def lane_streams(runner, bit_count):
+    # each bench aggressor carries its own PRBS31 sub-sequence
+    return {name: runner.prbs(lane_index, bit_count)
+            for lane_index, name in enumerate(["victim", "left", "right", "strobe_left"])}
+
+
+def write_stream(path, bits):
+    path.write_text("".join(map(str, bits)) + "\n")
+
+
+def run_lane(runner, codes, pad_delay, bit_count=LANE_BITS):
+    streams = lane_streams(runner, bit_count)
     body = (ROOT / "benches" / "lane.sp").read_text()
-    sources = lane_sources(runner, bits, codes, tstop, tfrom)
-    folder, found = runner.deck(name, body, {"lane_sources.spice": sources})
-    (folder / "sent.txt").write_text("".join(map(str, bits)) + "\n")
-    return folder, found, bits
+    sources = lane_sources(runner, streams, codes, pad_delay)
+    before = cpu_seconds()
+    folder, found = runner.deck("lane", body, {"lane_sources.spice": sources})
+    spent = cpu_seconds() - before
+    for name, bits in streams.items():
+        write_stream(folder / STREAM_FILES[name], bits)
+    return folder, found, spent
 
 
-def eye(runner, folder, bits, first, last, strobe=None):
-    args = ["eye", "--wave", folder / "lane_rx.txt", "--bits", folder / "sent.txt",
-            "--ui", UI, "--t0", FIRST_BIT, "--from", first, "--to", last,
-            "--column", "v(rx_dq)"]
-    if strobe is not None:
-        args += ["--strobe", strobe]
-    return figures_of(runner.measure(*args))
+def read_columns(path):
+    # wrdata columns under one header line of vector names
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    names = lines[0].split() if lines else []
+    columns = {name: [] for name in names}
+    for line in lines[1:]:
+        fields = line.split()
+        try:
+            if len(fields) != len(names):
+                raise ValueError
+            for name, field in zip(names, fields):
+                columns[name].append(float(field))
+        except ValueError:
+            raise BenchError(f"{path}: cannot read '{line}'")
+    if "time" not in columns or len(columns["time"]) < 2:
+        raise BenchError(f"{path} holds no waveform")
+    return columns
 
 
-def choose_codes(runner):
-    # the strobe leaves through the data's own cells, so its pad crossing is the data's
-    zq, ron = zq_code(runner)
-    vref_path, _ = vref_table(runner)
-    delay_path, code0 = lane_delay_table(runner)
-    window = aperture(runner)
-    t0 = code0 + window
-    low, high = levels(runner, zq)
-    codes = {"zq": zq, "trim": TRIM_ZERO}
-    picked = figures_of(runner.measure("pick-delay", "--table", delay_path, "--t0", t0, "--ui-ps", 1000))
-    codes["delay"] = int(need(picked, ["delay_code"], "pick-delay")[0])
-    picked = figures_of(runner.measure("pick-vref", "--table", vref_path, "--target-mv", (low + high) / 2))
-    codes["vref"] = int(need(picked, ["vref_code"], "pick-vref")[0])
-    return codes, t0, window, ron
+def crossings(times, values):
+    # both directions through the middle of the swing, as (time, rising)
+    middle = (min(values) + max(values)) / 2
+    found = []
+    for k in range(1, len(times)):
+        before, after = values[k - 1] - middle, values[k] - middle
+        if (before < 0) != (after < 0):
+            found.append((times[k - 1] + (times[k] - times[k - 1]) * before / (before - after), after >= 0))
+    return found
+
+
+def pad_skew_ps(times, victim, aggressor):
+    # mean time from each victim pad crossing to the aggressor's crossing of the same bit and sense
+    theirs = crossings(times, aggressor)
+    skews = []
+    for when, rising in crossings(times, victim):
+        near = [other - when for other, sense in theirs if sense == rising and abs(other - when) < UI / 2]
+        if near:
+            skews.append(min(near, key=abs))
+    if len(skews) < 8:
+        raise BenchError(f"only {len(skews)} victim edges have an aggressor edge of the same sense")
+    return 1e12 * sum(skews) / len(skews)
+
+
+def energy_pj_per_bit(supply_current, vdd):
+    return abs(supply_current) * vdd * UI * 1e12
+
+
+def threshold_mv(trim_rows, code):
+    # threshold against vref at a trim code, from the trim table of the same corner
+    table = dict(trim_rows)
+    if sorted(table) != list(range(64)):
+        raise BenchError("the trim table must hold codes 0 to 63")
+    return table[code]
+
+
+def corner_facts(tables):
+    facts = read_corner(tables / "corner.txt")
+    need(facts, ["vdd_v", "ui_ps", "t0_rise_ps", "t0_fall_ps", "pad_delay_ps"], "corner.txt")
+    return facts
+
+
+def run_model(*args):
+    if not DQMODEL.exists():
+        raise BenchError(f"{DQMODEL} is missing; run make build first")
+    result = subprocess.run([str(DQMODEL)] + [str(a) for a in args], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"dqmodel {args[0]} failed: {result.stderr.strip()[-400:]}")
+    return result.stdout
+
+
+def lane_codes(tables):
+    # the codes that the logic found on the model of this corner
+    found = figures_of(run_model("train", "--tables", tables, "--seed", 1))
+    names = ["zq_code", "vref_code", "delay_code", "trim_rise_code", "trim_fall_code"]
+    values = need(found, names, "dqmodel train")
+    return {name[:-5]: int(value) for name, value in zip(names, values)}
+
+
+def compared_window(compared):
+    # sent bits that the compare covered, so the eye and the margins see exactly those
+    latency, bits = int(compared["latency_bits"]), int(compared["bits"])
+    first = max(COMPARE_SETTLE, -latency) + latency
+    return first, first + bits
+
+
+def slicer_observations(runner, folder, window, codes, trim_rows, aperture_ps):
+    # each slicer at its own clock edges, with the threshold of its own trim code
+    out = {}
+    for edge, clock in (("rise", "v(clk)"), ("fall", "v(clkb)")):
+        threshold = threshold_mv(trim_rows, codes[f"trim_{edge}"])
+        found = figures_of(runner.measure(
+            "margin", "--wave", folder / "lane_rx.txt", "--bits", folder / "sent.txt", "--ui", UI,
+            "--t0", FIRST_BIT, "--from", window[0], "--to", window[1], "--clock", clock,
+            "--vdd", runner.vdd, "--aperture", aperture_ps * 1e-12, "--threshold-mv", threshold))
+        margin, offset = need(found, ["margin_mv", "sample_offset_ps"], f"margin on {clock}")
+        out.update({f"threshold_{edge}_mv": threshold, f"margin_{edge}_mv": margin,
+                    f"sample_offset_{edge}_ps": offset})
+    return out
+
+
+def eye_figures(runner, wave, bits, t0, window):
+    found = figures_of(runner.measure(
+        "eye", "--wave", wave, "--bits", bits, "--ui", UI, "--t0", t0, "--from", window[0],
+        "--to", window[1], "--column", "v(rx_dq)"))
+    return need(found, ["eye_height_mv", "eye_width_ui"], f"eye of {wave.name}")
+
+
+def model_eye(runner, tables, folder, window):
+    # the model's noiseless waveform for the same three streams, measured like the transistors
+    wave = folder / "model_rx.txt"
+    run_model("wave", "--tables", tables, "--bits", folder / "sent.txt", "--left", folder / "left.txt",
+              "--right", folder / "right.txt", "--step-ps", MODEL_STEP_PS, "--out", wave)
+    return eye_figures(runner, wave, folder / "sent.txt", 0.0, window)[0]
+
+
+def eye_error_pct(model_mv, transistor_mv):
+    if transistor_mv <= 0:
+        raise BenchError("the transistor eye is closed, so the model cannot be compared with it")
+    return 100 * abs(model_mv - transistor_mv) / transistor_mv
 
 
 def lane(runner):
-    codes, t0, window, ron = choose_codes(runner)
-    say(f"{runner.corner} codes: zq {codes['zq']}, vref {codes['vref']}, delay {codes['delay']}, trim {codes['trim']}")
-    total = SETTLE_BITS + COMPARED_BITS + 12
-    folder, found, bits = run_lane(runner, "lane", codes, total)
-    idq, clk_rise = need(found, ["idq", "clk_rise"], "lane")
+    tables = runner.top / "tables"
+    facts = write_tables(runner, tables)
+    return transistor_lane(runner, tables, facts)
+
+
+def transistor_lane(runner, tables, facts):
+    corner = corner_facts(tables)
+    trim_rows = read_pairs(tables / "trim.txt")
+    (window_ps,) = need(facts, ["sarm_aperture_ps"], "the table run")
+    codes = lane_codes(tables)
+    say(f"{runner.corner} codes: " + ", ".join(f"{name} {code}" for name, code in codes.items()))
+
+    # run the whole transistor lane
+    folder, found, spent = run_lane(runner, codes, corner["pad_delay_ps"] * 1e-12)
+    (idq,) = need(found, ["idq"], "lane")
+    out = {"lane_bits": LANE_BITS, "cpu_s_per_bit": spent / LANE_BITS}
+
+    # compare the deserialised bits with those sent
     received = runner.measure("deser", "--wave", folder / "lane_des.txt", "--vdd", runner.vdd,
                               "--after", RESET_RELEASE + 4e-9).strip()
     (folder / "received.txt").write_text(received + "\n")
-    compared = figures_of(runner.measure("compare", "--sent", folder / "sent.txt",
-                                         "--received", folder / "received.txt", "--max-latency", 64))
-    shape = eye(runner, folder, bits, SETTLE_BITS, total - 12, strobe=clk_rise + window * 1e-12)
-    out = {
-        "errors": need(compared, ["errors"], "compare")[0],
-        "bits": need(compared, ["bits"], "compare")[0],
-        "ones_sent": need(compared, ["ones_sent"], "compare")[0],
-        "ones_received": need(compared, ["ones_received"], "compare")[0],
-        "latency_bits": need(compared, ["latency_bits"], "compare")[0],
-    }
-    out["eye_height_mv"], out["eye_width_ui"], out["sample_offset_ps"] = need(
-        shape, ["eye_height_mv", "eye_width_ui", "sample_offset_ps"], "eye")
-    out["energy_pj_per_bit"] = abs(idq) * runner.vdd * UI * 1e12
-    out.update({"zq_code": codes["zq"], "vref_code": codes["vref"], "delay_code": codes["delay"],
-                "trim_code": codes["trim"], "t0_ps": t0, "aperture_ps": window,
-                "ron_pulldown_ohm": ron})
+    compared = figures_of(runner.measure("compare", "--sent", folder / "sent.txt", "--received",
+                                         folder / "received.txt", "--settle", COMPARE_SETTLE,
+                                         "--max-latency", 64))
+    names = ["errors", "bits", "ones_sent", "ones_received", "latency_bits"]
+    out.update(zip(names, need(compared, names, "compare")))
+    window = compared_window(out)
+
+    # measure the eye and each slicer at its own decisions
+    out["eye_height_mv"], out["eye_width_ui"] = eye_figures(runner, folder / "lane_rx.txt",
+                                                            folder / "sent.txt", FIRST_BIT, window)
+    out.update(slicer_observations(runner, folder, window, codes, trim_rows, window_ps))
+
+    # check that the aggressors switch with the victim at the pads
+    pads = read_columns(folder / "lane_pad.txt")
+    skews = [pad_skew_ps(pads["time"], pads["v(dq)"], pads[name]) for name in ("v(agl)", "v(agr)")]
+    out["aggressor_skew_ps"] = max(skews, key=abs)
+
+    # compare the model's eye with the transistors'
+    out["model_eye_height_mv"] = model_eye(runner, tables, folder, window)
+    out["model_eye_error_pct"] = eye_error_pct(out["model_eye_height_mv"], out["eye_height_mv"])
+
+    out["energy_pj_per_bit"] = energy_pj_per_bit(idq, runner.vdd)
+    out.update({f"{name}_code": code for name, code in codes.items()})
+    out.update({"pad_delay_ps": corner["pad_delay_ps"], "aperture_ps": window_ps,
+                "window_first_bit": window[0], "window_last_bit": window[1]})
+    (folder / "figures.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in out.items()))
     return out
 
 

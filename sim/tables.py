@@ -1,20 +1,30 @@
 # Block tables at one corner
 
-from spice import ROOT, BenchError, code_params, need, read_pairs, read_table
+import bisect
+import os
+from concurrent.futures import ThreadPoolExecutor
 
+from spice import ROOT, BenchError, code_params, looks_numeric, need, read_pairs, read_table, say
 
-def zq_code(runner):
-    _, found = runner.bench("zq_search")
-    code, ron = need(found, ["zq_code", "ron_pulldown_ohm"], "zq_search")
-    return int(code), ron
+UI_PS = 1000.0
+DECK_WORKERS = 3
+STEP_PS = 5.0
+BEFORE_UI = 3
+AFTER_UI = 9
 
+# steps.sp: victim and left-neighbour boundaries in ns
+VICTIM_RISE = 8
+VICTIM_FALL = 44
+XTALK_EVENTS = {"xtalk_high_rise": 20, "xtalk_high_fall": 32, "xtalk_low_rise": 56, "xtalk_low_fall": 68}
 
-def vref_table(runner):
-    folder, found = runner.bench("vref_codes")
-    table = folder / "vref.txt"
-    if not table.exists():
-        raise BenchError("vref_codes wrote no vref.txt")
-    return table, found
+# strobe_t0.sp: the pair starts at 8 ns and the second edge of each sense is timed
+STROBE_START = 8
+STROBE_EDGE = 2
+
+# vref_settle.sp: every code bit falls at 5 ns and rises at 125 ns
+VREF_FALL_NS = 5.0
+VREF_RISE_NS = 125.0
+VREF_SEGMENT_NS = 115.0
 
 
 def compose_delay(taps, fine):
@@ -44,29 +54,11 @@ def lane_delay(taps, fine_rows):
     return [delay - rows[0] for delay in rows], rows[0] + insertion
 
 
-def lane_delay_table(runner):
-    folder, _ = runner.bench("taps")
-    relative, code0 = lane_delay(read_table(folder / "taps.txt", 33), read_pairs(folder / "interp.txt"))
-    path = folder / "delay_relative.txt"
-    path.write_text("".join(f"{code} {delay:.3f}\n" for code, delay in enumerate(relative)))
-    return path, code0
-
-
-def aperture(runner):
-    _, found = runner.bench("sarm_aperture")
-    return need(found, ["sarm_aperture_ps"], "sarm_aperture")[0]
-
-
 def with_zq(runner, name, zq):
     # a deck whose lane_codes.spice carries the ZQ code
     body = (ROOT / "benches" / f"{name}.sp").read_text()
     codes = "".join(f".param {key}={value}\n" for key, value in code_params({"zq": zq}).items())
-    return runner.deck(name, body, {"lane_codes.spice": codes})[1]
-
-
-def levels(runner, zq):
-    found = with_zq(runner, "lane_levels", zq)
-    return need(found, ["level_low_mv", "level_high_mv"], "lane_levels")
+    return runner.deck(name, body, {"lane_codes.spice": codes})
 
 
 def step_figures(found):
@@ -80,5 +72,335 @@ def step_figures(found):
     }
 
 
-def steps(runner, zq):
-    return step_figures(with_zq(runner, "steps", zq))
+# waveforms
+
+def read_wave(path, names):
+    # wrdata columns with one header line of vector names; times in s
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    header = lines[0].split()
+    missing = [name for name in ["time"] + names if name not in header]
+    if missing:
+        raise BenchError(f"{path} has no column {', '.join(missing)}")
+    index = [header.index(name) for name in ["time"] + names]
+    columns = [[] for _ in index]
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if len(fields) != len(header):
+                raise ValueError
+            for column, position in zip(columns, index):
+                column.append(float(fields[position]))
+        except ValueError:
+            raise BenchError(f"{path}: cannot read '{line}'")
+    times = columns[0]
+    if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError(f"{path}: times are missing or out of order")
+    return times, dict(zip(names, columns[1:]))
+
+
+def value_at(times, values, t):
+    if t < times[0] or t > times[-1]:
+        raise BenchError(f"{t:.4g} s is outside the waveform")
+    k = bisect.bisect_right(times, t)
+    if k >= len(times):
+        return values[-1]
+    t0, t1 = times[k - 1], times[k]
+    if t1 == t0:
+        return values[k]
+    return values[k - 1] + (values[k] - values[k - 1]) * (t - t0) / (t1 - t0)
+
+
+def mean_between(times, values, start, stop):
+    if stop <= start or start < times[0] or stop > times[-1]:
+        raise BenchError(f"cannot average from {start:.4g} to {stop:.4g} s")
+    points = [start + (stop - start) * k / 200 for k in range(201)]
+    return sum(value_at(times, values, t) for t in points) / len(points)
+
+
+def crossing(times, values, level, rising, after, count=1):
+    # time of the count-th crossing of level in one direction after a given time
+    seen = 0
+    for k in range(1, len(times)):
+        if times[k] <= after:
+            continue
+        a, b = values[k - 1] - level, values[k] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            t = times[k - 1] + (times[k] - times[k - 1]) * a / (a - b)
+            if t <= after:
+                continue
+            seen += 1
+            if seen == count:
+                return t
+    sense = "rising" if rising else "falling"
+    raise BenchError(f"no {sense} crossing {count} of {level:.4g} after {after:.4g} s")
+
+
+def slope_at(times, values, t):
+    k = bisect.bisect_left(times, t)
+    if k == 0 or k >= len(times):
+        raise BenchError(f"no slope at {t:.4g} s")
+    return (values[k] - values[k - 1]) / (times[k] - times[k - 1])
+
+
+def window(times, values, origin_ns, baseline=0.0):
+    # rows of (ps from the boundary, mV) around one boundary
+    count = int(round((BEFORE_UI + AFTER_UI) * UI_PS / STEP_PS))
+    rows = []
+    for k in range(count + 1):
+        t_ps = -BEFORE_UI * UI_PS + k * STEP_PS
+        v = value_at(times, values, origin_ns * 1e-9 + t_ps * 1e-12)
+        rows.append((t_ps, (v - baseline) * 1e3))
+    return rows
+
+
+# tables
+
+def write_rows(path, header, rows, integer_first=False):
+    text = header + "\n"
+    for first, second in rows:
+        text += (f"{int(first)}" if integer_first else f"{first:g}") + f" {second:.6g}\n"
+    path.write_text(text)
+
+
+def unit_pairs(path, count, scales):
+    # code and value rows, scaled by the unit that the header names; no header means the table's own unit
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    header = lines[0].lstrip("*# ").split() if lines else []
+    scale = 1.0
+    if header and not all(looks_numeric(field) for field in header):
+        if len(header) != 2 or header[1].lower() not in scales:
+            raise BenchError(f"{path}: the header names no known unit")
+        scale = scales[header[1].lower()]
+    rows = read_pairs(path)
+    if [code for code, _ in rows] != list(range(count)):
+        raise BenchError(f"{path} does not hold codes 0 to {count - 1}")
+    return [(code, value * scale) for code, value in rows]
+
+
+def step_tables(times, wave):
+    # through and crosstalk steps, the levels and the data's pad delay from steps.sp
+    rx, pad = wave["v(rx_dq)"], wave["v(pc)"]
+    tables = {"step_rise": window(times, rx, VICTIM_RISE), "step_fall": window(times, rx, VICTIM_FALL)}
+    for name, origin in XTALK_EVENTS.items():
+        base = mean_between(times, rx, (origin - BEFORE_UI) * 1e-9, origin * 1e-9)
+        tables[name] = window(times, rx, origin, base)
+
+    low = mean_between(times, rx, (VICTIM_RISE - BEFORE_UI) * 1e-9, VICTIM_RISE * 1e-9)
+    high = mean_between(times, rx, (VICTIM_FALL - BEFORE_UI) * 1e-9, VICTIM_FALL * 1e-9)
+    if high - low < 0.1:
+        raise BenchError(f"the victim swings only {(high - low) * 1e3:.1f} mV at the slicer input")
+    found = {"step_low": low, "step_high": high}
+    for victim in ("low", "high"):
+        dv = [v for name in (f"xtalk_{victim}_rise", f"xtalk_{victim}_fall") for _, v in tables[name]]
+        base = low if victim == "low" else high
+        found[f"xtalk_{victim}_max"] = base + max(dv) / 1e3
+        found[f"xtalk_{victim}_min"] = base + min(dv) / 1e3
+    figures = step_figures(found)
+    figures["level_low_mv"] = low * 1e3
+    figures["level_high_mv"] = high * 1e3
+
+    # pad crossing halfway between the near-end levels
+    pad_low = mean_between(times, pad, (VICTIM_RISE - BEFORE_UI) * 1e-9, VICTIM_RISE * 1e-9)
+    pad_high = mean_between(times, pad, (VICTIM_FALL - BEFORE_UI) * 1e-9, VICTIM_FALL * 1e-9)
+    middle = (pad_low + pad_high) / 2
+    rise = crossing(times, pad, middle, True, VICTIM_RISE * 1e-9) * 1e12 - VICTIM_RISE * UI_PS
+    fall = crossing(times, pad, middle, False, VICTIM_FALL * 1e-9) * 1e12 - VICTIM_FALL * UI_PS
+    for delay in (rise, fall):
+        if not 0 < delay < UI_PS:
+            raise BenchError(f"the data reaches its pad {delay:.0f} ps after its boundary")
+    figures["pad_delay_ps"] = (rise + fall) / 2
+    return tables, figures
+
+
+def strobe_timing(times, wave, vdd, window_ps):
+    # t0 of both slicers and the clk slew from strobe_t0.sp
+    pad = [t - c for t, c in zip(wave["v(dqs_t)"], wave["v(dqs_c)"])]
+    start = STROBE_START * 1e-9
+    if value_at(times, pad, start) > -vdd / 4:
+        raise BenchError("the strobe pair is not parked low when it starts")
+    first_pad = crossing(times, pad, 0.0, True, start)
+    first_clk = crossing(times, wave["v(clk)"], vdd / 2, True, start)
+    if first_clk < first_pad:
+        raise BenchError("clk rose before the first strobe edge reached the pad")
+    out = {}
+    for name, rising, offset in (("rise", True, 0), ("fall", False, 1)):
+        boundary = (STROBE_START + 2 * (STROBE_EDGE - 1) + offset) * UI_PS
+        at_pad = crossing(times, pad, 0.0, rising, start, STROBE_EDGE) * 1e12 - boundary
+        if not 0 < at_pad < UI_PS:
+            raise BenchError(f"the strobe {name} edge reaches the pad {at_pad:.0f} ps after its boundary")
+        clock = wave["v(clk)"] if rising else wave["v(clkb)"]
+        edge = crossing(times, clock, vdd / 2, True, start, STROBE_EDGE)
+        out[f"t0_{name}_ps"] = edge * 1e12 - boundary + window_ps
+        out[f"strobe_pad_{name}_ps"] = at_pad
+        out[f"clk_slew_{name}_v_per_ns"] = slope_at(times, clock, edge) * 1e-9
+
+        # differential slew at the receiver pins, for the jitter
+        pins = [t - c for t, c in zip(wave["v(rs_t)"], wave["v(rs_c)"])]
+        at_pins = crossing(times, pins, 0.0, rising, start, STROBE_EDGE)
+        out[f"pin_slew_{name}_v_per_ns"] = abs(slope_at(times, pins, at_pins)) * 1e-9
+    return out
+
+
+def settle_time(times, values, start, stop, tolerance):
+    # time after start at which the waveform enters its final band for good; the final value is the mean of the last tenth
+    final = mean_between(times, values, stop - (stop - start) / 10, stop)
+    last_out = start
+    for t, v in zip(times, values):
+        if start <= t <= stop and abs(v - final) > tolerance:
+            last_out = t
+    if last_out - start > 0.8 * (stop - start):
+        raise BenchError(f"the waveform has not settled {(stop - start) * 1e9:.0f} ns after {start * 1e9:.1f} ns")
+    return last_out - start
+
+
+def delay_tables(taps, fine):
+    # rising and falling delay of every code relative to its own code 0
+    out = {}
+    for edge in ("rise", "fall"):
+        relative, _ = lane_delay(taps[edge], fine[edge])
+        steps = [later - earlier for earlier, later in zip(relative, relative[1:])]
+        out[edge] = relative
+        out[f"delay_{edge}_range_ps"] = relative[-1]
+        out[f"delay_{edge}_max_step_ps"] = max(steps)
+        out[f"delay_{edge}_backward_steps"] = sum(1 for step in steps if step < 0)
+    return out
+
+
+def corner_text(values):
+    names = ["vdd_v", "ui_ps", "t0_rise_ps", "t0_fall_ps", "noise_mv", "jitter_ps", "vref_settle_ns",
+             "pad_delay_ps", "zq_code_bench"]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"corner.txt lacks {', '.join(missing)}")
+    return "name value\n" + "".join(f"{name} {values[name]:.6g}\n" for name in names)
+
+
+def read_corner(path):
+    # corner.txt back as a dictionary, every line a name and a number
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    values = {}
+    for index, line in enumerate(path.read_text().splitlines()):
+        fields = line.split()
+        if not fields or (index == 0 and fields == ["name", "value"]):
+            continue
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            values[fields[0]] = float(fields[1])
+        except ValueError:
+            raise BenchError(f"{path}: cannot read '{line}'")
+    return values
+
+
+def ideal_zq_code(rows):
+    # first code at which the replica leg pulls zqpin below VDDQ/2, the comparator's zero
+    for code, diff in rows:
+        if diff <= 0:
+            return code
+    raise BenchError("the ZQ difference never changes sign over the 64 codes")
+
+
+def run_decks(runner, jobs):
+    # independent decks side by side; each name maps to a bench or (bench, zq code)
+    def one(job):
+        return runner.bench(job) if isinstance(job, str) else with_zq(runner, *job)
+    names = list(jobs)
+    with ThreadPoolExecutor(max_workers=min(DECK_WORKERS, os.cpu_count() or 1)) as pool:
+        results = list(pool.map(one, [jobs[name] for name in names]))
+    return dict(zip(names, results))
+
+
+def write_tables(runner, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    out = {}
+
+    # run the decks that need no ZQ code, then those driven at the replica's code
+    first = run_decks(runner, {name: name for name in (
+        "taps", "sarm_trim", "ron_table", "zq_table", "sarm_aperture", "vref_settle", "vref_codes", "noise_strobe")})
+    zq_folder, _ = first["zq_table"]
+    zq = unit_pairs(zq_folder / "zq.txt", 64, {"mv": 1.0})
+    zq_bench = ideal_zq_code(zq)
+    say(f"{runner.corner} tables: ZQ code {zq_bench} for the step responses")
+    second = run_decks(runner, {name: (name, zq_bench) for name in ("strobe_t0", "steps", "noise_rx")})
+
+    # driver and ZQ tables
+    ron_folder, found = first["ron_table"]
+    out.update(found)
+    ron = unit_pairs(ron_folder / "ron.txt", 64, {"ohm": 1.0})
+    write_rows(folder / "ron.txt", "code ohm", ron, True)
+    write_rows(folder / "zq.txt", "code mv", zq, True)
+    out["zq_code_bench"] = zq_bench
+
+    # reference
+    vref_folder, found = first["vref_codes"]
+    out.update({k: v for k, v in found.items() if k.startswith("vref_")})
+    vref = unit_pairs(vref_folder / "vref.txt", 64, {"volts": 1000.0, "mv": 1.0})
+    write_rows(folder / "vref.txt", "code mv", vref, True)
+    settle_folder, _ = first["vref_settle"]
+    times, wave = read_wave(settle_folder / "vref_step.txt", ["v(vref)"])
+    band = (vref[63][1] - vref[0][1]) / 63 / 2 * 1e-3
+    out["vref_settle_ns"] = 1e9 * max(
+        settle_time(times, wave["v(vref)"], VREF_FALL_NS * 1e-9, (VREF_FALL_NS + VREF_SEGMENT_NS) * 1e-9, band),
+        settle_time(times, wave["v(vref)"], VREF_RISE_NS * 1e-9, (VREF_RISE_NS + VREF_SEGMENT_NS) * 1e-9, band))
+
+    # slicer trim
+    trim_folder, found = first["sarm_trim"]
+    out.update(found)
+    trim = unit_pairs(trim_folder / "trim.txt", 64, {"mv": 1.0})
+    write_rows(folder / "trim.txt", "code mv", trim, True)
+
+    # strobe delay tables
+    taps_folder, _ = first["taps"]
+    taps = {"rise": read_table(taps_folder / "taps.txt", 33), "fall": read_table(taps_folder / "taps_fall.txt", 33)}
+    fine = {"rise": read_pairs(taps_folder / "interp.txt"), "fall": read_pairs(taps_folder / "interp_fall.txt")}
+    delays = delay_tables(taps, fine)
+    for edge in ("rise", "fall"):
+        write_rows(folder / f"delay_{edge}.txt", "code ps", list(enumerate(delays.pop(edge))), True)
+    out.update(delays)
+
+    # t0 through the transmitter, channel and strobe path
+    _, found = first["sarm_aperture"]
+    window_ps = need(found, ["sarm_aperture_ps"], "sarm_aperture")[0]
+    out["sarm_aperture_ps"] = window_ps
+    strobe_folder, _ = second["strobe_t0"]
+    times, wave = read_wave(strobe_folder / "strobe.txt",
+                            ["v(dqs_t)", "v(dqs_c)", "v(rs_t)", "v(rs_c)", "v(clk)", "v(clkb)"])
+    timing = strobe_timing(times, wave, runner.vdd, window_ps)
+    out.update(timing)
+
+    # step responses
+    steps_folder, _ = second["steps"]
+    times, wave = read_wave(steps_folder / "steps.txt", ["v(rx_dq)", "v(pc)"])
+    tables, figures = step_tables(times, wave)
+    for name, rows in tables.items():
+        write_rows(folder / f"{name}.txt", "t_ps mv" if name.startswith("step") else "t_ps dv_mv", rows)
+    out.update(figures)
+
+    # noise at the slicer input, and jitter from the noise and slew at the strobe pins
+    _, found = second["noise_rx"]
+    out["noise_mv"] = max(need(found, ["noise_low_mv", "noise_high_mv"], "noise_rx"))
+    _, found = first["noise_strobe"]
+    pin_noise = need(found, ["strobe_pin_noise_mv"], "noise_strobe")[0]
+    slew = min(timing["pin_slew_rise_v_per_ns"], timing["pin_slew_fall_v_per_ns"])
+    out["jitter_ps"] = jitter_ps(pin_noise, slew)
+
+    values = dict(out, vdd_v=runner.vdd, ui_ps=UI_PS)
+    (folder / "corner.txt").write_text(corner_text(values))
+    say(f"{runner.corner} tables: written to {folder}")
+    return out
+
+
+def jitter_ps(noise_mv, slew_v_per_ns):
+    # rms noise over the slew rate at the crossing; mV over V/ns is ps
+    if slew_v_per_ns <= 0:
+        raise BenchError("the strobe has no slew at its crossing")
+    return noise_mv / slew_v_per_ns

@@ -170,6 +170,51 @@ long first_bit_in(long from, long to, int value, bool from_end)
     return -1;
 }
 
+// Clock and reference for the margin
+
+measure::Waveform square_clock(double first_rise, double high, double period, double stop)
+{
+    const double edge = 20e-12;
+    measure::Waveform wave;
+    wave.time.push_back(0);
+    wave.value.push_back(0);
+    for (double rise = first_rise; rise + high + edge < stop; rise += period) {
+        for (const auto &point : {std::make_pair(rise - edge / 2, 0.0), std::make_pair(rise + edge / 2, 1.8),
+                                  std::make_pair(rise + high - edge / 2, 1.8),
+                                  std::make_pair(rise + high + edge / 2, 0.0)}) {
+            wave.time.push_back(point.first);
+            wave.value.push_back(point.second);
+        }
+    }
+    wave.time.push_back(stop);
+    wave.value.push_back(0);
+    return wave;
+}
+
+measure::Waveform flat(double level, double stop)
+{
+    return measure::Waveform{{0, stop}, {level, level}};
+}
+
+long even_bit_in(long from, long to, int value, bool from_end)
+{
+    const auto &bits = pattern();
+    for (long k = 0; k < to - from; ++k) {
+        const long n = from_end ? to - 1 - k : from + k;
+        if (n % 2 == 0 && bits[n] == value)
+            return n;
+    }
+    return -1;
+}
+
+std::string show_margin(const measure::MarginResult &result)
+{
+    std::printf("     margin %.2f mV at bit %ld, offset %.2f ps, %ld decisions (%ld ones), %ld wrong\n",
+                result.margin * 1e3, result.worst_bit, result.sample_offset * 1e12, result.decisions,
+                result.ones, result.wrong);
+    return "";
+}
+
 // Periodic streams for the latency search
 
 measure::Bits periodic(long period, long length, long shift)
@@ -385,6 +430,143 @@ int main(int argc, char **argv)
         return first_problem({exact("dq", static_cast<long>(table.column("dq")), 2),
                               exact("v(dq)", static_cast<long>(table.column("v(dq)")), 2),
                               refused([&] { table.column("dqs"); })});
+    });
+
+    // Slicer margin on the same trapezoid, reference 1.45 V and threshold +20 mV
+    const double stop = clean.t0 + 200 * clean.ui;
+    auto margin_settings = [&](double centre_ps) {
+        measure::MarginSettings settings;
+        settings.ui = clean.ui;
+        settings.t0 = clean.t0;
+        settings.from = 8;
+        settings.to = 190;
+        settings.centre = centre_ps * 1e-12;
+        settings.threshold = 0.020;
+        return settings;
+    };
+    auto even_clock = [&](double shift_ps, double high) {
+        const double first = clean.t0 + clean_centre * 1e-12 + shift_ps * 1e-12;
+        return measure::rising_crossings(square_clock(first, high, 2 * clean.ui, stop), 0.9);
+    };
+    const auto clean_wave = trapezoid(pattern(), clean);
+    const auto reference = flat(1.45, stop);
+
+    run("margin: known distance against an offset reference and a threshold", [&] {
+        const auto result = measure::margin(clean_wave, reference, even_clock(0, clean.ui), pattern(),
+                                            margin_settings(clean_centre));
+        show_margin(result);
+        return first_problem({near("margin mV", result.margin * 1e3, 270, 0.5),
+                              near("offset ps", result.sample_offset * 1e12, 0, 0.5),
+                              exact("decisions", result.decisions, 91), exact("wrong", result.wrong, 0)});
+    });
+
+    run("margin: falling clock edges on the bit crossings are no decisions", [&] {
+        const auto result = measure::margin(clean_wave, reference, even_clock(0, 1.5 * clean.ui),
+                                            pattern(), margin_settings(clean_centre));
+        show_margin(result);
+        return first_problem({near("margin mV", result.margin * 1e3, 270, 0.5),
+                              exact("decisions", result.decisions, 91)});
+    });
+
+    run("margin: the aperture delays each decision after its clock edge", [&] {
+        auto settings = margin_settings(clean_centre);
+        const auto early = measure::margin(clean_wave, reference, even_clock(-130, clean.ui), pattern(), settings);
+        settings.aperture = 130e-12;
+        const auto aligned = measure::margin(clean_wave, reference, even_clock(-130, clean.ui), pattern(), settings);
+        show_margin(early);
+        show_margin(aligned);
+        return first_problem({near("offset without aperture ps", early.sample_offset * 1e12, -130, 0.5),
+                              near("offset with aperture ps", aligned.sample_offset * 1e12, 0, 0.5)});
+    });
+
+    run("margin: the sample offset keeps its sign and wraps into one UI", [&] {
+        const std::vector<std::pair<double, double>> offsets = {
+            {130, 130}, {-130, -130}, {600, -400}, {-700, 300}};
+        for (const auto &offset : offsets) {
+            const auto result = measure::margin(clean_wave, reference, even_clock(offset.first, clean.ui),
+                                                pattern(), margin_settings(clean_centre));
+            show_margin(result);
+            if (auto problem = first_problem({near("offset ps", result.sample_offset * 1e12, offset.second, 0.5),
+                                              near("margin mV", result.margin * 1e3, 270, 0.5)});
+                !problem.empty())
+                return problem;
+        }
+        return std::string();
+    });
+
+    run("margin: a low one sets the margin, placed first and then last", [&] {
+        const long early = even_bit_in(8, 190, 1, false);
+        const long late = even_bit_in(8, 190, 1, true);
+        for (const auto &order : {std::make_pair(early, late), std::make_pair(late, early)}) {
+            Trapezoid shape;
+            shape.offsets[order.first] = -0.100;
+            shape.offsets[order.second] = -0.050;
+            const auto result = measure::margin(trapezoid(pattern(), shape), reference, even_clock(0, clean.ui),
+                                                pattern(), margin_settings(clean_centre));
+            show_margin(result);
+            if (auto problem = first_problem({near("margin mV", result.margin * 1e3, 230, 0.5),
+                                              exact("worst bit", result.worst_bit, order.first)});
+                !problem.empty())
+                return problem;
+        }
+        return std::string();
+    });
+
+    run("margin: a high zero sets the margin, placed first and then last", [&] {
+        const long early = even_bit_in(8, 190, 0, false);
+        const long late = even_bit_in(8, 190, 0, true);
+        for (const auto &order : {std::make_pair(early, late), std::make_pair(late, early)}) {
+            Trapezoid shape;
+            shape.offsets[order.first] = 0.120;
+            shape.offsets[order.second] = 0.060;
+            const auto result = measure::margin(trapezoid(pattern(), shape), reference, even_clock(0, clean.ui),
+                                                pattern(), margin_settings(clean_centre));
+            show_margin(result);
+            if (auto problem = first_problem({near("margin mV", result.margin * 1e3, 150, 0.5),
+                                              exact("worst bit", result.worst_bit, order.first)});
+                !problem.empty())
+                return problem;
+        }
+        return std::string();
+    });
+
+    run("margin: a zero above the threshold reads negative and counts as wrong", [&] {
+        Trapezoid shape;
+        shape.offsets[even_bit_in(8, 190, 0, false)] = 0.400;
+        const auto result = measure::margin(trapezoid(pattern(), shape), reference, even_clock(0, clean.ui),
+                                            pattern(), margin_settings(clean_centre));
+        show_margin(result);
+        return first_problem({near("margin mV", result.margin * 1e3, -130, 0.5), exact("wrong", result.wrong, 1)});
+    });
+
+    run("margin: an inverted slicer input reads negative", [&] {
+        auto wave = clean_wave;
+        for (auto &v : wave.value)
+            v = 3.0 - v;
+        const auto result = measure::margin(wave, reference, even_clock(0, clean.ui), pattern(),
+                                            margin_settings(clean_centre));
+        show_margin(result);
+        return first_problem({near("margin mV", result.margin * 1e3, -330, 0.5),
+                              exact("wrong", result.wrong, result.decisions)});
+    });
+
+    run("margin: a clock without edges in the window is refused", [&] {
+        const auto settings = margin_settings(clean_centre);
+        const auto idle = measure::rising_crossings(flat(0, stop), 0.9);
+        const auto early = measure::rising_crossings(square_clock(0.1e-9, 1e-9, 2e-9, 12e-9), 0.9);
+        return first_problem({exact("idle edges", static_cast<long>(idle.size()), 0),
+                              refused([&] { measure::margin(clean_wave, reference, idle, pattern(), settings); }),
+                              refused([&] { measure::margin(clean_wave, reference, early, pattern(), settings); })});
+    });
+
+    run("margin: a window past the sent bits or a zero unit interval is refused", [&] {
+        auto past = margin_settings(clean_centre);
+        past.to = 201;
+        auto zero = margin_settings(clean_centre);
+        zero.ui = 0;
+        const auto edges = even_clock(0, clean.ui);
+        return first_problem({refused([&] { measure::margin(clean_wave, reference, edges, pattern(), past); }),
+                              refused([&] { measure::margin(clean_wave, reference, edges, pattern(), zero); })});
     });
 
     // Bit compare

@@ -22,9 +22,11 @@ const char *usage =
     "  dqmeas compare --sent FILE --received FILE [--settle S] [--max-latency L]\n"
     "  dqmeas deser --wave FILE --vdd V [--after T]\n"
     "  dqmeas eye --wave FILE --bits FILE --ui U --t0 T0 --from A --to B [--strobe TS] [--column NAME]\n"
+    "  dqmeas margin --wave FILE --bits FILE --ui U --t0 T0 --from A --to B --clock NAME --vdd V\n"
+    "                --aperture TA --threshold-mv X [--data NAME] [--reference NAME]\n"
     "  dqmeas pick-delay --table FILE --t0 T0PS --ui-ps U [--margin-codes M]\n"
     "  dqmeas pick-vref --table FILE --target-mv V\n"
-    "Times of deser and eye are in the units of the waveform's time column (seconds).\n";
+    "Times of deser, eye and margin are in the units of the waveform's time column (seconds).\n";
 
 class Options {
 public:
@@ -72,6 +74,11 @@ public:
         if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE)
             throw measure::InputError("--" + key + " takes an integer, not '" + value + "'");
         return static_cast<long>(result);
+    }
+
+    std::string text_or(const std::string &key, const std::string &fallback) const
+    {
+        return has(key) ? text(key) : fallback;
     }
 
     double number_or(const std::string &key, double fallback) const
@@ -181,6 +188,49 @@ int run_eye(const Options &options)
     return 0;
 }
 
+int run_margin(const Options &options)
+{
+    const auto table = measure::read_table(options.text("wave"));
+    if (table.names.empty())
+        throw measure::InputError("margin needs a header line of names in the waveform");
+    const auto data = measure::waveform(table, table.column(options.text_or("data", "v(rx_dq)")));
+    const auto reference = measure::waveform(table, table.column(options.text_or("reference", "v(vref)")));
+    const auto clock = measure::waveform(table, table.column(options.text("clock")));
+    const auto bits = measure::read_bits(options.text("bits"));
+    const double vdd = options.number("vdd");
+    if (!(vdd > 0))
+        throw measure::InputError("--vdd must be positive");
+
+    // centre the decisions on the eye of the same window
+    measure::EyeSettings window;
+    window.ui = options.number("ui");
+    window.t0 = options.number("t0");
+    window.from = options.integer("from");
+    window.to = options.integer("to");
+    const auto shape = measure::eye(data, bits, window);
+
+    measure::MarginSettings settings;
+    settings.ui = window.ui;
+    settings.t0 = window.t0;
+    settings.from = window.from;
+    settings.to = window.to;
+    settings.centre = shape.centre;
+    settings.threshold = options.number("threshold-mv") * 1e-3;
+    settings.aperture = options.number("aperture");
+    const auto edges = measure::rising_crossings(clock, vdd / 2);
+    std::cerr << "dqmeas margin: " << edges.size() << " rising edges of " << options.text("clock")
+              << ", bits " << settings.from << " to " << settings.to << "\n";
+
+    const auto result = measure::margin(data, reference, edges, bits, settings);
+    std::printf("margin_mv = %.2f\n", result.margin * 1e3);
+    std::printf("sample_offset_ps = %.2f\n", result.sample_offset * 1e12);
+    std::printf("decisions = %ld\n", result.decisions);
+    std::printf("wrong_decisions = %ld\n", result.wrong);
+    std::printf("worst_bit = %ld\n", result.worst_bit);
+    std::printf("eye_centre_ps = %.2f\n", shape.centre * 1e12);
+    return 0;
+}
+
 int run_pick_delay(const Options &options)
 {
     const auto rows = measure::code_rows(measure::read_table(options.text("table")));
@@ -228,6 +278,10 @@ int main(int argc, char **argv)
         if (command == "eye")
             return run_eye(Options(argc, argv,
                                    {"wave", "bits", "ui", "t0", "from", "to", "strobe", "column"}));
+        if (command == "margin")
+            return run_margin(Options(argc, argv,
+                                      {"wave", "bits", "ui", "t0", "from", "to", "clock", "vdd",
+                                       "aperture", "threshold-mv", "data", "reference"}));
         if (command == "pick-delay")
             return run_pick_delay(Options(argc, argv, {"table", "t0", "ui-ps", "margin-codes"}));
         if (command == "pick-vref")

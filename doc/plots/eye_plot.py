@@ -19,8 +19,10 @@ def main():
     parser = argparse.ArgumentParser(description="Writes the slicer-input eye of a lane run as a PNG.")
     parser.add_argument("run", help="the lane's run folder (lane_rx.txt)")
     parser.add_argument("--centre-ps", type=float, required=True, help="eye_centre_ps that dqmeas eye printed")
-    parser.add_argument("--first", type=int, default=24, help="first bit drawn")
-    parser.add_argument("--last", type=int, default=160, help="bit after the last one drawn")
+    parser.add_argument("--first", type=int, required=True, help="first bit drawn")
+    parser.add_argument("--last", type=int, required=True, help="bit after the last one drawn")
+    parser.add_argument("--rise-ps", type=float, help="rising slicer's sample offset from the centre")
+    parser.add_argument("--fall-ps", type=float, help="falling slicer's sample offset from the centre")
     parser.add_argument("--title", required=True, help="names the run, e.g. 'signoff sim lane, tt'")
     parser.add_argument("--output", required=True)
     args = parser.parse_args()
@@ -42,6 +44,12 @@ def main():
             continue
         axes.plot((time[window] - middle) / UI, signal[window], color="tab:blue", alpha=0.25, linewidth=0.8)
     axes.axhline(np.median(vref), color="tab:red", linewidth=1, label="reference")
+
+    # mark where each slicer decides
+    for offset, colour, name in ((args.rise_ps, "tab:green", "rising slicer"),
+                                 (args.fall_ps, "tab:purple", "falling slicer")):
+        if offset is not None:
+            axes.axvline(offset * 1e-12 / UI, color=colour, linestyle="--", linewidth=1, label=name)
 
     # label and write
     axes.set_xlim(-1, 1)

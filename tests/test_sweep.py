@@ -1,0 +1,315 @@
+# Delay sweep arithmetic
+
+import pathlib
+import sys
+import tempfile
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "sim"))
+import spice  # noqa: E402
+import sweep  # noqa: E402
+
+results = []
+VDD = 1.8
+STEP = 1e-12
+
+
+def case(name, function):
+    try:
+        function()
+        results.append(True)
+        print(f"pass {name}")
+    except Exception as error:  # every failure is a failed case
+        results.append(False)
+        print(f"FAIL {name}: {error}")
+
+
+def expect(condition, text):
+    if not condition:
+        raise AssertionError(text)
+
+
+def near(value, wanted, tolerance, text):
+    expect(abs(value - wanted) <= tolerance, f"{text}: {value}, expected {wanted}")
+
+
+def raises(function, words=""):
+    try:
+        function()
+    except spice.BenchError as error:
+        return words in str(error)
+    return False
+
+
+# synthetic waveforms
+
+def ramp(time, centre, width, low, high, rising):
+    share = min(max((time - centre) / width + 0.5, 0.0), 1.0)
+    return low + (high - low) * (share if rising else 1.0 - share)
+
+
+def square(time, centres, width, low, high, first_rising):
+    # level after the edges so far, each edge a straight ramp centred on its time
+    value = high if not first_rising else low
+    for index, centre in enumerate(centres):
+        rising = first_rising == (index % 2 == 0)
+        if time < centre - width:
+            break
+        value = ramp(time, centre, width, low, high, rising)
+    return value
+
+
+def make_wave(strobe, rise_ps, fall_ps, input_ps=300.0, busy=(), clkb_opposite=True, extra_clk=None, stop=None):
+    # strobe edge k falls on even k; clk follows its sense and clkb the opposite one
+    output_edges = [time + (fall_ps if index % 2 == 0 else rise_ps) * 1e-12 for index, time in enumerate(strobe)]
+    clk_edges = list(output_edges)
+    if extra_clk is not None:
+        clk_edges = sorted(clk_edges + [extra_clk, extra_clk + 50e-12])
+    input_edges = [time + input_ps * 1e-12 for time in strobe]
+    stop = stop or strobe[-1] + 3e-9
+    count = int(round(stop / STEP))
+    rows = []
+    for index in range(count + 1):
+        time = index * STEP
+        moving = sum(1 for start, end in busy if start <= time <= end)
+        rows.append((time, square(time, strobe, 100e-12, -0.5, 0.5, False),
+                     square(time, clk_edges, 40e-12, 0.0, VDD, False),
+                     square(time, output_edges, 40e-12, 0.0, VDD, clkb_opposite),
+                     square(time, input_edges, 40e-12, 0.0, VDD, False),
+                     square(time, [t + 20e-12 for t in input_edges], 40e-12, 0.0, VDD, False), moving))
+    return {name: [row[column] for row in rows] for column, name in enumerate(sweep.WAVE_COLUMNS)}
+
+
+# cases
+
+def crossing_times():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    found = sweep.crossings(times, [0.0, 1.0, 2.0, 1.0, 0.0], 1.5)
+    expect(found == [(1.5, 1), (2.5, -1)], f"{found}")
+    found = sweep.crossings(times, [2.0, 1.0, 0.0, 1.0, 2.0], 0.5)
+    expect(found == [(1.5, -1), (2.5, 1)], f"{found}")
+    expect(sweep.crossings(times, [0.0] * 5, 0.5) == [], "flat line crosses")
+
+
+def known_delays():
+    # code 0 on edges 0 to 3 leaves clk at 4.6 ns, and code 1 on edges 4 and 5 reaches e at 5.3 ns
+    strobe = [0.1e-9 + index * 1e-9 for index in range(6)]
+    wave = make_wave(strobe, 1500.0, 1450.0, input_ps=1200.0, busy=[(4.8e-9, 5.0e-9)])
+    result = sweep.segment_delays(wave, VDD, [2, 4], [0, 4], 6)
+    expect(len(result["rise"]) == 2 and len(result["fall"]) == 2, "two codes")
+    for value in result["rise"]:
+        near(value, 1500.0, 0.01, "rising delay")
+    for value in result["fall"]:
+        near(value, 1450.0, 0.01, "falling delay")
+    lead, margin = result["gaps"][0]
+    near(lead, 0.2e-9, 2e-12, "lead")
+    near(margin, 0.3e-9, 2e-12, "margin")
+    near(result["after"][1], 1.5e-9, 1e-15, "last edge out of clk")
+    near(result["before"][1], 1.2e-9, 1e-15, "first edge into e")
+
+
+def swapped_delays():
+    # the falling table must not take the rising delays, nor the reverse
+    strobe = [0.1e-9 + index * 1e-9 for index in range(4)]
+    result = sweep.segment_delays(make_wave(strobe, 1200.0, 1800.0, input_ps=900.0), VDD, [2], [0], 4)
+    near(result["rise"][0], 1200.0, 0.01, "rising delay")
+    near(result["fall"][0], 1800.0, 0.01, "falling delay")
+    result = sweep.segment_delays(make_wave(strobe, 1800.0, 1200.0, input_ps=900.0), VDD, [2], [0], 4)
+    near(result["rise"][0], 1800.0, 0.01, "rising delay")
+    near(result["fall"][0], 1200.0, 0.01, "falling delay")
+
+
+def window_check():
+    # code 0 leaves clk at 3.6 ns and code 1 reaches e at 4.3 ns
+    strobe = [0.1e-9 + index * 1e-9 for index in range(6)]
+    good = make_wave(strobe, 500.0, 450.0, input_ps=200.0, busy=[(3.7e-9, 4.1e-9)])
+    result = sweep.segment_delays(good, VDD, [2, 4], [0, 4], 6)
+    near(result["gaps"][0][0], 3.7e-9 - 3.6e-9, 2e-12, "lead after code 0 left clk")
+    near(result["gaps"][0][1], 4.3e-9 - 4.1e-9, 2e-12, "margin before code 1 reached e")
+    late = make_wave(strobe, 500.0, 450.0, input_ps=200.0, busy=[(3.7e-9, 4.35e-9)])
+    expect(raises(lambda: sweep.segment_delays(late, VDD, [2, 4], [0, 4], 6), "moved"), "select still moving at e accepted")
+    early = make_wave(strobe, 500.0, 450.0, input_ps=200.0, busy=[(3.5e-9, 4.0e-9)])
+    expect(raises(lambda: sweep.segment_delays(early, VDD, [2, 4], [0, 4], 6), "moved"), "select moving before clk accepted")
+    still = make_wave(strobe, 500.0, 450.0, input_ps=200.0, busy=[])
+    expect(raises(lambda: sweep.segment_delays(still, VDD, [2, 4], [0, 4], 6), "no select"), "code step without a select accepted")
+
+
+def edge_counts():
+    strobe = [0.1e-9 + index * 1e-9 for index in range(4)]
+    extra = make_wave(strobe, 500.0, 450.0, input_ps=200.0, extra_clk=3.0e-9)
+    expect(raises(lambda: sweep.segment_delays(extra, VDD, [2], [0], 4), "clk has 6 edges"), "extra clk edges accepted")
+    short = make_wave(strobe, 500.0, 450.0, input_ps=200.0, stop=3.4e-9)
+    expect(raises(lambda: sweep.segment_delays(short, VDD, [2], [0], 4), "edges for the strobe"), "lost clk edge accepted")
+    sense = make_wave(strobe, 500.0, 450.0, input_ps=200.0, clkb_opposite=False)
+    expect(raises(lambda: sweep.segment_delays(sense, VDD, [2], [0], 4), "wrong sense"), "clkb in phase with clk accepted")
+    wave = make_wave(strobe, 500.0, 450.0, input_ps=200.0)
+    expect(raises(lambda: sweep.segment_delays(wave, VDD, [4], [0], 6), "strobe has 4 edges"), "strobe count unchecked")
+
+
+def figures_known():
+    figures = sweep.table_figures([10.0, 16.0, 20.0, 19.0, 30.0])
+    near(figures["range_ps"], 20.0, 1e-12, "range")
+    near(figures["max_step_ps"], 11.0, 1e-12, "largest step")
+    near(figures["min_step_ps"], -1.0, 1e-12, "smallest step")
+    expect(figures["backward_steps"] == 1, f"{figures['backward_steps']} backward steps")
+    figures = sweep.table_figures([30.0, 19.0, 20.0, 16.0, 10.0])
+    near(figures["range_ps"], -20.0, 1e-12, "falling range")
+    near(figures["max_step_ps"], 1.0, 1e-12, "largest step of a falling table")
+    expect(figures["backward_steps"] == 3, f"{figures['backward_steps']} backward steps")
+    ramp256 = [6.25 * code for code in range(256)]
+    figures = sweep.table_figures(ramp256)
+    near(figures["range_ps"], 6.25 * 255, 1e-9, "256-code range")
+    expect(figures["backward_steps"] == 0, "straight table has no backward step")
+    expect(raises(lambda: sweep.table_figures([1.0])), "one-code table accepted")
+
+
+def spot_known():
+    rise, fall = [100.0 + code for code in range(256)], [90.0 + code for code in range(256)]
+    near(sweep.spot_error(rise, fall, {0: (100.05, 90.0), 255: (355.0, 344.9)}), 0.1, 1e-9, "falling worse")
+    near(sweep.spot_error(rise, fall, {0: (100.3, 90.0), 255: (355.0, 344.9)}), 0.3, 1e-9, "rising worse")
+    near(sweep.spot_error(rise, fall, {7: (106.8, 97.0)}), 0.2, 1e-9, "below the table")
+    expect(raises(lambda: sweep.spot_error(rise, fall, {256: (1.0, 1.0)})), "code beyond the table accepted")
+    expect(raises(lambda: sweep.spot_error(rise, fall, {})), "no spot code accepted")
+    expect(raises(lambda: sweep.spot_error(rise, fall[:-1], {0: (100.0, 90.0)})), "tables of two lengths accepted")
+
+
+def estimate_known():
+    estimate = sweep.interpolator([(255, 3.0), (0, 1.0), (128, 2.0)])
+    near(estimate(64), 1.5, 1e-12, "between 0 and 128")
+    near(estimate(191.5), 2.5, 1e-12, "between 128 and 255")
+    near(estimate(300), 3.0, 1e-12, "flat beyond")
+    expect(raises(lambda: sweep.interpolator([(1, 1.0), (1, 2.0)])), "one code twice accepted")
+
+
+def timing_model():
+    # 1 ns delay plus 10 ps a code out of clk, and 0.6 ns plus 40 ps a tap pair into e and o
+    after = [(0, 1.0e-9), (255, 1.0e-9 + 255 * 10e-12)]
+    before = [(0, 0.6e-9), (255, 0.6e-9 + 31 * 40e-12)]
+    latencies = [((5, 6, 0), (100e-12, 250e-12)), ((5, 6, 0), (120e-12, 260e-12)), ((0, 1, 1), (50e-12, 90e-12)),
+                 ("coarse", (80e-12, 700e-12)), (None, (10e-12, 2e-9))]
+    timing = sweep.Timing(after, before, latencies)
+    near(timing.before(7), 0.6e-9, 1e-18, "one value a tap pair")
+    expect(timing.latency(7, 8) == (80e-12, 700e-12 + sweep.COARSE_MARGIN), "coarse step")
+    expect(timing.latency(5, 6) == (100e-12, 260e-12), "widest of one kind")
+    expect(timing.latency(8, 9) == (50e-12, 90e-12), "fine step with dly3 set")
+    expect(timing.latency(6, 7) == (50e-12, 260e-12), "unprobed kind takes every fine step's span")
+    codes = list(range(5, 11))
+    edges, timed, firsts, switches, stop = sweep.plan(codes, timing)
+    # Fine steps fit in the 1 UI gap. Code 7 keeps toggling for two more edges (its delay is
+    # 1.07 ns), the strobe pauses, and code 8 gets two edges ahead of its own.
+    expect(len(edges) == 2 + 2 * 6 + 2 + 2 + 2, f"{len(edges)} edges")
+    expect(timed == [2, 4, 6, 12, 14, 16], f"timed edges {timed}")
+    expect(firsts == [0, 4, 6, 10, 14, 16], f"first edges {firsts}")
+    pause = 0.62e-9 + sweep.COARSE_MARGIN + 2 * sweep.SLACK - (1e-9 + 0.64e-9 - 1.07e-9)
+    near(edges[10] - edges[9], 1e-9 + pause, 1e-15, "pause before code 8")
+    expect(all(abs(b - a - 1e-9) < 1e-15 for a, b in zip(edges[:10], edges[1:10])), "steady edges up to the pause")
+    for n, switch in enumerate(switches, start=1):
+        done = edges[firsts[n] - 1] + timing.after(codes[n - 1])
+        due = edges[firsts[n]] + timing.before(codes[n])
+        low, high = timing.latency(codes[n - 1], codes[n])
+        near(switch + low - done, sweep.SLACK, 1e-15, f"step {n} just after the last edge")
+        expect(due - switch - high >= sweep.SLACK - 1e-15, f"step {n} settled ahead of the next edge")
+    expect(len(edges) - 1 - (timed[-1] + 1) == 2, "two edges follow the last code")
+    near(stop, edges[-1] + timing.after(10) + sweep.FLUSH, 1e-15, "stop after the last edge")
+    expect(sweep.guard_edges(1.07e-9) == 2 and sweep.guard_edges(2.01e-9) == 4, "guard edges")
+    expect(raises(lambda: sweep.Timing(after, before, latencies[:3])), "timing without a coarse step accepted")
+
+
+def code_sources():
+    lines = sweep.code_lines(1.8, [7, 8], [2e-9])
+    points = {line.split()[0]: [float(x) for x in line[line.index("(") + 1:line.index(")")].split()] for line in lines}
+    for name, wanted in (("Vd0", [0.0, 1.8, 2e-9, 1.8, 2.1e-9, 0.0]), ("Vd3", [0.0, 0.0, 2e-9, 0.0, 2.1e-9, 1.8])):
+        expect(len(points[name]) == 6, f"{name} {points[name]}")
+        for got, value in zip(points[name], wanted):
+            near(got, value, 1e-18, name)
+    expect(points["Vd7"] == [0.0, 0.0], f"bit 7 {points['Vd7']}")
+    expect(raises(lambda: sweep.code_lines(1.8, [1, 2, 3], [2e-9, 2.05e-9])), "overlapping steps accepted")
+    expect(raises(lambda: sweep.code_lines(1.8, [1, 2], [])), "missing step accepted")
+
+
+def strobe_sources():
+    lines = sweep.strobe_lines(1.8, [0.1e-9, 1.1e-9])
+    true_side = [float(x) for x in lines[0][lines[0].index("(") + 1:lines[0].index(")")].split()]
+    expect(true_side[:2] == [0.0, 1.8], "DQS_t starts high")
+    near(true_side[2], 0.025e-9, 1e-18, "first edge starts 75 ps early")
+    expect(true_side[5] == 0.95 and true_side[-1] == 1.8, "falls first, ends high")
+    complement = [float(x) for x in lines[1][lines[1].index("(") + 1:lines[1].index(")")].split()]
+    for a, b in zip(true_side[1::2], complement[1::2]):
+        near(a + b, 1.8 + 0.95, 1e-9, "pair sums to a constant")
+
+
+def probe_known():
+    result = {"moving": [1e-9, 5.2e-9, 5.4e-9, 6.1e-9, 6.3e-9], "end": 2e-9}
+    found = sweep.probe_latencies(result, [5e-9, 6e-9], 7e-9)
+    expect(len(found) == 2, f"{found}")
+    for (low, high), (want_low, want_high) in zip(found, [(0.2e-9, 0.4e-9), (0.1e-9, 0.3e-9)]):
+        near(low, want_low, 1e-18, "first move")
+        near(high, want_high, 1e-18, "settled")
+    silent = {"moving": [1e-9, 5.2e-9], "end": 2e-9}
+    expect(raises(lambda: sweep.probe_latencies(silent, [5e-9, 6e-9], 7e-9), "no select"), "silent probe accepted")
+    late = {"moving": [5.2e-9, 5.95e-9, 6.1e-9], "end": 2e-9}
+    expect(raises(lambda: sweep.probe_latencies(late, [5e-9, 6e-9], 7e-9), "settle"), "unsettled probe accepted")
+    early = {"moving": [4.5e-9, 5.2e-9], "end": 2e-9}
+    expect(raises(lambda: sweep.probe_latencies(early, [5e-9], 6e-9), "ahead"), "select moving early accepted")
+    expect(sweep.step_kind(7, 8) == "coarse" and sweep.step_kind(9, 10) == (1, 2, 1), "step kinds")
+    edges, timed, firsts, switches, stop = sweep.spot_plan(6, [7, 8, 9])
+    expect(len(edges) == 4 + sweep.SPOT_FOLLOW and timed == [2] and firsts == [0], "spot edges")
+    steps = [b - a for a, b in zip(switches, switches[1:] + [stop])]
+    near(switches[0] - edges[-1], sweep.SPOT_TAIL, 1e-18, "first probe after the tail")
+    for got, want in zip(steps, [sweep.PROBE_TIME["fine"], sweep.PROBE_TIME["coarse"], sweep.PROBE_TIME["fine"]]):
+        near(got, want, 1e-18, "probe spacing")
+    edges, timed, firsts, switches, stop = sweep.spot_plan(255, [247, 248])
+    near(switches[1] - switches[0], sweep.PROBE_TIME[None], 1e-18, "time to get to 247")
+    expect(sweep.step_kind(255, 247) is None, "a step down is no segment step")
+
+
+def deck_selects():
+    # every enable gate of tapmux and every unit select of interp is watched by the deck
+    root = pathlib.Path(__file__).resolve().parent.parent
+    deck = (root / "benches" / "delay_sweep.sp").read_text()
+    watched = set()
+    for line in deck.splitlines():
+        if line.startswith("set selects = ("):
+            watched.update(word for word in line[line.index("(") + 1:line.rindex(")")].split() if word != "$selects")
+    gates = set()
+    for line in (root / "cells" / "tapmux.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0][:4] in ("XNee", "XPee", "XNeo", "XPeo") and fields[2] not in ("VDD", "VSS"):
+            gates.add("xmux." + fields[2])
+    expect(len(gates) >= 34, f"only {len(gates)} tapmux enable nets found")
+    missing = gates - watched
+    expect(not missing, f"tapmux selects not watched: {sorted(missing)}")
+    units = {f"s{i}" for i in range(8)} | {f"xpi.sb{i}" for i in range(8)}
+    expect(units <= watched, f"interp selects not watched: {sorted(units - watched)}")
+
+
+def wave_inputs():
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "wave.txt"
+        expect(raises(lambda: sweep.read_wave(path), "missing"), "missing file accepted")
+        header = " ".join(sweep.WAVE_COLUMNS) + "\n"
+        path.write_text(header + "0 1 2 3 4 5 6\n1e-12 1 2 3 4 5 6\n")
+        expect(sweep.read_wave(path)["busy"] == [6.0, 6.0], "two rows read")
+        path.write_text(header + "0 1 2 3 4 5 6\n1e-12 1 2 x 4 5 6\n")
+        expect(raises(lambda: sweep.read_wave(path), "cannot read"), "garbled value accepted")
+        path.write_text(header + "0 1 2 3 4 5 6\n1e-12 1 2 3 4 5\n")
+        expect(raises(lambda: sweep.read_wave(path), "cannot read"), "short row accepted")
+        path.write_text("time vd v(clk)\n0 1 2\n")
+        expect(raises(lambda: sweep.read_wave(path), "columns"), "other columns accepted")
+        path.write_text(header + "1e-12 1 2 3 4 5 6\n1e-12 1 2 3 4 5 6\n")
+        expect(raises(lambda: sweep.read_wave(path), "time scale"), "no time span accepted")
+        path.write_text(header + "0 1 2 3 4 5 6\n2e-12 1 2 3 4 5 6\n1e-12 1 2 3 4 5 6\n")
+        expect(raises(lambda: sweep.read_wave(path), "time scale"), "time running back accepted")
+
+
+for name, function in [("crossing times", crossing_times), ("known delays", known_delays),
+                       ("rising and falling kept apart", swapped_delays), ("select windows", window_check),
+                       ("edge counts", edge_counts), ("table figures", figures_known),
+                       ("spot comparison", spot_known), ("delay estimate", estimate_known),
+                       ("code step timing", timing_model), ("code sources", code_sources),
+                       ("strobe sources", strobe_sources), ("probe latency", probe_known),
+                       ("deck watches every select", deck_selects),
+                       ("waveform inputs", wave_inputs)]:
+    case(name, function)
+
+print(f"{results.count(True)} passed, {results.count(False)} failed")
+sys.exit(0 if all(results) else 1)

@@ -157,10 +157,112 @@ The first lane script ran 40 bits of the whole lane at delay code 0 to find the 
 ## Departures from the plan
 
 ### The delay line is two inverter chains, not a chain of buffers
-A chain of 32 two-inverter buffer stages could not reach 37.5 ps a tap at ff without inverters of about 4 um, whose own load sets the delay. The line is two complementary inverter chains with the taps taken alternately from each, so every tap has the input's polarity and costs one inverter delay (37.2 ps at ff, 46.6 ps at tt, 60.5 ps at ss). This departs from the buffer-tap chain of the plan, and it is listed in signoff/pending until the change has had the same review as the plan.
+A chain of 32 two-inverter buffer stages could not reach 37.5 ps a tap at ff without inverters of about 4 um, whose own load sets the delay. The line is two complementary inverter chains with the taps taken alternately from each, so every tap has the input's polarity and costs one inverter delay (37.2 ps at ff, 46.6 ps at tt, 60.5 ps at ss). The departure had its review with the first lane's findings and was accepted (doc/design_review.rst, Review of the first transistor lane).
 
 ### The full delay sweep costs ten times the plan
 The strobe path is about 7,000 equations, and each of the 256 codes needs a transient with a 10 ps step limit (a 20 ps limit moved the delays by 15 ps). The sweep costs 41 to 63 CPU minutes a corner against the 5 the plan assumed, so a whole CI run takes about an hour. It stays in the blocks bench, inside one ngspice run, and DR-11 in the design review records the cost.
 
 ### Four netlists were drafted by scripts
 The repeated structures of dline, tapmux, interp and vrefdac were first typed out by short scripts during the design, which are not kept. The netlists in cells/ are the sources from here on and are edited by hand.
+
+## Transmitter repairs
+
+### The pull-up turned on 370 to 450 ps late
+The pull-up's interlock sensed the fixed leg's gate, so the PMOS turned on only after the pull-down gate had fallen, and the rising edge belonged to the termination. A one at the far end was 962 ps wide at ss and 1015 ps at ff. The pull-up gate now follows lowen through two inverters, like the pull-down gates, and turns on through 8 um of NMOS and off through 16 um of PMOS.
+
+### Ones grew long in the cold at low supply
+At −40 °C and 1.71 V the slow leg gates met a leg threshold raised by the cold, which lengthened a one by about 140 ps, while the pre-driver shortened it at 125 °C. The serialiser adds only about 12 ps there. The final gate drivers were made 2.5 to 3 times larger and the NANDs twice, and one deliberately slow rising stage (dind, 0.685/1.5 um) offsets the remaining cold shift.
+
+### The widths followed the resistor corner
+With minimum-width leg NMOS, a low resistor corner calibrates to fewer fingers, so the NMOS share of the leg rose and the widths spread by 50 ps between ff_rc_high and ss_rc_low. The leg NMOS was doubled to 0.84 um in podtx and zqleg, which cut the spread to 26 ps.
+
+### bypass=1 corrupted the ZQ operating point at ff
+With `.options bypass=1` the ZQ search read 31.8 ohm at code 0 at ff, with half-switched pre-driver nodes. txser_order now turns bypass on only for the transient, and its widths agree with a run without bypass within 0.1 ps.
+
+### Control-language precedence
+In ngspice, `let x = a / b > 40` parses the comparison first. The benches compute the value, then compare it.
+
+## Reference and termination repairs
+
+### 12.6 kohm at the worst code at ss, −40 °C, 1.71 V
+Standard PMOS switches near 0.95 V had almost no gate drive (37 kohm for 10 um, against 1.5 kohm for lvt at 0.35 um). Every PMOS of the tree is now lvt at 0.35 um, the lowest taps carry lvt PMOS beside their NMOS, and the switches of taps 6 to 31 are 1.3 times wider and those of the upper half twice. The worst code now reads 1.85 kohm there, and a step from 63 to 0 settles in 21 ns at ss (68 before) and 62 ns at ss cold (130 before).
+
+### Short poly termination strips
+Two 5.73 um strips in parallel at l = 0.83 um read 59.6 ohm because of the poly heads. l = 0.835 um gives 60.0 ohm at tt.
+
+## Slicer repairs
+
+### No decision at the lowest reference at ss
+At ss, 125 °C and 0.93 V the old cell made no decision within the 1 ns clock-high phase, even from 100 mV, and its 1 um precharge left xa 0.3 V short after 1 ns. A standard-threshold pair had little overdrive at 0.93 V, the integrating node was heavy, and the high-threshold PMOS of the kit's inverters and NOR latch were slow. The pair and tail are now low-threshold 10 um devices, the precharge is 3 um, and the latch and clock buffer are written as FETs.
+
+### The threshold moved after each decision
+With the larger pair every decision after the first had a threshold 12 to 20 mV higher at 0.93 V, ss, −40 °C. The transmission gates in front of the pair had almost no overdrive at 0.93 V, so the precharge kick of about 110 mV was still on the gates at the next decision. Wider low-threshold switches settle it, and first and second decisions now agree within 0.1 mV.
+
+### A clocked cascode made the trim nonlinear
+Isolating the pair with a clocked cascode removed the kick but made the capacitor trim about eight times stronger and very nonlinear (−224 to over +400 mV at ss, −40 °C). It was dropped.
+
+### Kickback limits the pair width
+A 12 um pair kicked the reference by 5.5 mV at ff. 10 um gives 4.06 mV and still resolves 10 mV in 546 ps at ss_cold_low.
+
+### Threshold read by interpolation
+Interpolating the latch difference at 50 mV put the ends of the trim table 1.3 mV off a bisection, because the trim keeps acting past that point. Read at 0.2 V with ±0.5 mV of input, it agrees with a bisection within 0.04 mV.
+
+### ngspice traps in the slicer decks
+- `compose ... values 1.8e-3 -82e-3` is read as a subtraction.
+- `if {$plot}.vec < x` is not evaluated (only a checkvalid warning, which sign-off treats as a failed run), so the value is copied into a vector first.
+- The kit's pfet_01v8_lvt has no model below L = 0.35 um.
+
+### The order bench could not see an order fault
+des24_order's 0011 pattern is unchanged by reversal and by a swap of the slicers. It now sends the period-7 pattern 1110010 with a fixed latency, and a scratch copy of des24 with q0 and q3 swapped gave order_errors = 2.
+
+## Block tables
+
+### Deck wiring faults
+- `let stops = vector(1)` makes a scalar, and indexing it stopped taps.sp at code 1. The deck uses `vector(2)`.
+- `.noise` aborted because its input source had no AC value (`ac 1` added).
+- `setplot noise2` failed after 32 operating points, because the plot names depend on the plots before them. The decks read `onoise_total` from the current plot.
+
+### No static trip point in the strobe receiver
+The strobe receiver's output stays at one level for any static input, so the whole strobe path's .noise at clk cannot be made. The jitter figure is the noise at the receiver pins (driver, trace and terminations) divided by the differential slew there, and the receiver, delay line and interpolator are left out of it.
+
+### Time step moved t0
+With a 50 ps step limit and the default trtol, t0 moved 33 ps and the data's pad crossing 11 ps against 10 ps steps. With `trtol=1` both stay within 1 ps of the 10 ps runs, at 0.8 of their cost. A 5 ps limit in steps.sp cost over 6 CPU minutes.
+
+### bypass=1 stopped the strobe receiver at ff
+With `.options bypass=1` in taps.sp at ff (−40 °C, 1.89 V) the strobe receiver did not toggle, so there was no clk edge at code 0. taps.sp runs without bypass. In strobe_t0 and steps, bypass stayed within 0.3 ps and 1 ps of runs without it at ff.
+
+### Re-parsing the ZQ leg cost 24 s
+alterparam and reset at every code re-parsed the circuit, 24 s for 64 operating points. Altering the sources in place takes 6 s.
+
+## Logic
+
+### Word alignment was lost after a receive reset
+After a manual scan point the mission words no longer matched, because every receive reset restarts the des24 divider and the FIFO, and the word boundary moves. Alignment now counts only after the last receive reset, and doc/logic.md gives the realign command.
+
+### The delay code moved on the reset edge
+The delay code changed on the same clk62 edge that asserted rx_rst_no. It now moves one cycle later, and the loopback bench monitors every change.
+
+### Timing of clk62 and the FIFO read
+A placement-only OpenROAD run gave −26 ns with clk62 taken from a divider flop that also served as data (Yosys merged a copy of it back), and −0.68 ns on the FIFO read path (Gray decode, subtract and compare in one clk250 cycle). clk62 now comes from its own flop fed by a one-hot phase ring, the Gray pointer is decoded in its own stage, the empty flag is registered, and reads and writes use one-hot selects. The same run then gave +0.05 ns. This is not the flow.
+
+### Reset reference code
+The first reset reference code (45, 80% of VDDQ) assumed a low level near 60% of VDDQ. It is 28 (70%), nearer the middle of the eye at every corner.
+
+### Tool traps
+- Yosys reported every output undriven until `read_liberty -lib` ran before `read_slang`.
+- Icarus 13 rejects packed-array parameters, so the generated header uses flat vectors.
+- A reset that starts low in a declaration never gives a falling edge, so the benches raise resets first and then drop them.
+
+## Link model
+
+### Test binaries built with the wrong rule
+Make 4.4 rejected the pattern-rule chain through model objects that did not exist yet, fell back to the plain test rule, and the compile failed for lack of -Imodel. model.mk uses static pattern rules.
+
+### Superposition spent 75% of the time on tails
+The step tables' tails of a few hundredths of a mV forced a ten-bit look-back. A tail that stays within 0.1 mV of its end is taken as settled, which gives a three-bit look-back. The tt run went from 29 to 17 CPU seconds and the eye height moved by 0.16 mV.
+
+### The margin estimate judged the wrong bit
+The first margin estimate judged each offset against the bit on the line at that instant, which is always right with sharp edges, and its known-answer test gave 2 UI instead of 0.995. It now keeps the bit sampled at the trained instant.
+
+### The reference-settling case could not fail
+At the trained delay the whole reference ladder passes, so a slow reference had no edge to fail on. The case moved to the first code of the delay window, with a 1 us ladder as a control that shows errors.
