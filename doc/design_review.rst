@@ -29,10 +29,12 @@ test, and signoff/pending lists it.
      - high
      - The model adds crosstalk step responses measured on the
        three-conductor channel, victim held high and held low, unscaled.
-     - The blocks bench measures the through and crosstalk step responses
-       (benches/steps.sp) at every corner. The peak crosstalk on a static
-       victim is about 5 mV at tt. The model and model_agreement are not
-       yet built (model).
+     - The blocks and lane benches measure the through and crosstalk step
+       responses (benches/steps.sp) at every corner, and the model adds
+       them unscaled. tests/test_model_analog.cpp holds a static victim
+       with toggling neighbours, which settles to zero shift. Row
+       model_agreement compares the model's eye with the transistor lane at
+       every corner.
    * - DR-2
      - A flop on rclk samples a slicer output inside its 0.1 to 0.6 ns
        settling window, so strong and weak bits land in different slots.
@@ -68,34 +70,40 @@ test, and signoff/pending lists it.
        centres on a dead pin.
      - medium
      - A word whose predictor state is all zero counts as errors.
-     - Not yet run. The logic bench will force the model's DQ to 0 and
-       to 1 (logic_bench).
+     - The logic bench's stuck_low and stuck_high cases end with no
+       passing point and the NO_PASS status bit, and the checker's own
+       bench counts 16 errors a word for both (tb/test_prbs31.sv). The
+       logic fault removes the rule, and logic_bench catches it.
    * - DR-6
      - A delay-code step passes through other codes and can give a runt
        strobe clock that slips des24 and the FIFO.
      - medium
      - The logic changes the code only with des24 and the FIFO held in
        reset, waits, releases them and discards four words.
-     - Not yet run. A transistor bench of the strobe path stepping 124 to
-       128 and 252 to 0, and a logic bench case (logic_bench).
+     - The logic bench's delay_slip case changes the code 225 times with
+       a runt rclk at every change, and a monitor counts changes outside
+       the receive reset (none). The transistor bench of the strobe path
+       stepping 124 to 128 and 252 to 0 is not written.
    * - DR-7
      - No bench measured the strobe offset t0, so the model could sample
        far from the lane's eye centre.
      - medium
      - The blocks bench measures t0 at every corner, and the lane prints
        the offset of its sampling point from the eye centre.
-     - The blocks and lane benches print t0_ps at every corner, and the
-       lane prints sample_offset_ps, its sampling point against the
-       measured eye centre. The comparison with the model is not yet run
-       (model).
+     - The blocks and lane benches measure t0 through the transmitter,
+       the channel and the strobe path at every corner (rows blocks_t0_rise
+       and blocks_t0_fall), the model trains on it, and the lane prints
+       each slicer's sampling offset from the transistor eye's centre
+       (rows lane_sample_offset_rise and _fall).
    * - DR-8
      - The untrimmed ZQ comparator offset (about 15 mV a sigma, 8 ohm of
        the 240 ohm leg) uses the whole impedance budget at three sigma.
      - medium
      - The ZQ search runs with the comparator inputs straight and
        swapped, and the codes are averaged.
-     - benches/zq_search.sp runs both passes on transistors. The
-       16-sample mismatch run is not yet written (offset_bench).
+     - The logic runs both passes and takes the mean, and the logic
+       bench's zq_mean case checks it with ±25 mV of comparator offset.
+       The 16-sample mismatch run of the ZQ loop is not written.
    * - DR-9
      - A 5-bit code steps 4.8% of the leg conductance at the strong end.
      - medium
@@ -109,14 +117,17 @@ test, and signoff/pending lists it.
      - medium
      - The strobe insertion delay at ff is set near 0.9 UI modulo one UI,
        and the trainer prefers a window that touches neither end.
-     - Not yet run. Model training at ff and tt with the insertion delay
-       swept over one UI (model).
+     - The logic bench sweeps the insertion delay over one UI at the ff
+       and tt figures and records the worst centring error (187 ps at ff,
+       97 ps at tt, on truncated windows). At tt both windows of the
+       transistor tables touch an end (truncated_window in
+       signoff/pending).
    * - DR-11
      - The CI time estimate was about half the real cost.
      - medium
      - The full sweep stays in the blocks bench, the lane measures only
        its reduced tables, and every bench prints its CPU time.
-     - Every bench prints cpu_s, and the CI run prints its wall time. The
+     - Superseded by R3-1 and R4-1. Every bench prints cpu_s, and the CI run prints its wall time. The
        first whole run on 8 cores took about 63 minutes, against the
        30-minute aim. The lane bench cost 1303, 1181 and 1580 CPU seconds
        at tt, ss and ff, and the blocks bench 2549, 2838 and 3731, of which
@@ -148,8 +159,9 @@ test, and signoff/pending lists it.
      - After the last receive reset, bringup sends a framing word and
        slips rx_gear by 0 to 15 bits until it matches, with a time-out and
        a status bit.
-     - Not yet run. A logic bench case comparing whole non-PRBS words
-       (logic_bench).
+     - The logic bench's mission_words case reads whole non-PRBS words
+       back aligned after the slip, and tb/test_dq_logic.sv realigns after
+       a manual scan.
    * - R2-3
      - The ZQ comparator was in no cell, so its clock and its output sense
        with swap high were never checked on transistors.
@@ -205,7 +217,14 @@ departure is accepted.
      - The sweep is its own bench, under KLU, one transient a segment with
        the code stepping while the strobe toggles, four segments side by
        side, checked against per-code runs at spot codes.
-     - TEST_R3_1
+     - The sweep bench (sim/sweep.py, benches/delay_sweep.sp) runs four
+       64-code segments and six per-code spot runs side by side, fails on a
+       clk or clkb edge count that differs from the strobe's and on a select
+       that moves inside a code's timing window, and prints spot_error_ps
+       (row strobe_delay_spot_error, at most 0.2 ps). Every bench prints
+       cpu_s and .ci/run prints the run's CPU total. The sweep still costs
+       2142 to 2389 CPU s a corner against 1200 (sweep_cpu and cpu_total in
+       signoff/pending).
    * - R3-2
      - Only rising strobe edges were measured, and dqsamp's duty followed
        the strobe's common mode (45.6% at its output and 48.0% at clk with
@@ -214,20 +233,32 @@ departure is accepted.
      - dqsamp's duty is made independent of the common mode, the sweep
        prints the falling-edge table, and the duty bench runs in CI at each
        corner's own pad levels.
-     - TEST_R3_2
+     - Bench strobe_duty (benches/dqsamp_duty.sp) drives the pair
+       through podtx, the channel and rxterm, and rows strobe_clk_duty_low,
+       strobe_clk_duty_high (47 to 53%) and strobe_clk_skew (10 ps) hold
+       clk at codes 128, 132 and 136 at every corner. The sweep prints the
+       falling-edge table (rows strobe_delay_fall_range, _step and
+       _monotonic).
    * - R3-3
      - Both slicers shared one trim code, so each kept half of their offset
        difference (a three-sigma residual near 23 mV against 15 mV).
      - medium
      - Each slicer has its own trim bus and is trimmed on its own
        decisions.
-     - TEST_R3_3
+     - benches/offset.sp trims both slicers of one mismatch sample on
+       their own buses and prints the worse residual (locked row
+       slicer_offset, 16 samples at tt, ss and ff). The lane wires a trim
+       bus to each slicer, and tests/test_lane.py traces each slicer's trim
+       pins back to its own code.
    * - R3-4
      - At the lowest reference code at ss the slicer took 765 to 884 ps to
        resolve 10 mV, and des24's capture failed about 40 mV lower.
      - medium
      - More resolve margin in sarm.
-     - TEST_R3_4
+     - Bench sarm_resolve (10 mV from the opposite state, captured by
+       des24, references of codes 0 and 63), rows slicer_resolve (at most
+       600 ps), slicer_capture (0) and slicer_kickback (at most 5 mV) at tt,
+       ss, ff and the crossed corners.
    * - R3-5
      - Benches cited as coverage were run by nothing, txser_order could not
        fail, des24_order's 0011 pattern could not see an order fault, and
@@ -235,14 +266,19 @@ departure is accepted.
      - medium
      - Each check runs at every corner and prints a figure that a row of
        the project's configuration holds.
-     - TEST_R3_5
+     - Rows on txser_order (order errors and far-end widths),
+       des24_order (a period-7 pattern with a fixed latency; a copy with q0
+       and q3 swapped gave 2 errors), rxterm (term_resistance), and the trim
+       table over all 63 steps (slicer_trim_low, _high, _step, _monotonic).
    * - R3-6
      - The pull-up turned on only near the top of the edge, so a one at the
        far end was 962 ps wide at ss and 1015 ps at ff, and 853 to 1147 ps
        at ss, -40 °C, 1.71 V.
      - medium
      - The pull-up turns on soon after the pull-down releases.
-     - TEST_R3_6
+     - Bench txser_order drives txser and podtx into the channel and
+       rxterm, and rows tx_one_width_min/max and tx_zero_width_min/max
+       (975 to 1025 ps) hold it at tt, ss, ff and five crossed corners.
    * - R3-7
      - At a fixed code the pull-down moves about 0.09% a kelvin, so one
        calibration leaves 34.3 to 46.0 ohm over the temperature range.
@@ -256,7 +292,8 @@ departure is accepted.
        steps cannot fail.
      - medium
      - ``mult=`` beside ``m=`` wherever matching matters.
-     - TEST_R3_8
+     - sarm, podtx and zqleg carry ``mult=`` beside every ``m=`` on matched
+       devices. The offset bench is the mismatch run that relies on it.
    * - R3-9
      - The lane never observed where it sampled, so a wrong code or a wrong
        aperture sign passed every row.
@@ -265,69 +302,97 @@ departure is accepted.
        against the reference it sees, and each sampling point's offset
        from the eye centre. The bench script's arithmetic has known-answer
        tests.
-     - TEST_R3_9
+     - The lane prints threshold, margin and sample offset for each
+       slicer (rows lane_margin_rise and _fall at least 175 mV,
+       lane_sample_offset_rise and _fall within ±100 ps), measured by
+       ``dqmeas margin`` with its cases in tests/test_measure.cpp, and
+       tests/test_lane.py holds the code wiring, timing and energy
+       arithmetic.
    * - R3-10
      - The bench aggressors switched about 0.27 UI before the victim.
      - low
      - The aggressors are timed from the data's pad crossing measured at
        the same corner.
-     - TEST_R3_10
+     - The aggressors are centred on the data's pad crossing
+       (pad_delay_ps of the lane's own tables), and row lane_aggressor_skew
+       holds the measured skew within ±25 ps.
    * - R3-11
      - Only the rising slicer's sampling point was reported.
      - low
      - As R3-9, for both slicers.
-     - TEST_R3_9
+     - The lane prints threshold, margin and sample offset for each
+       slicer (rows lane_margin_rise and _fall at least 175 mV,
+       lane_sample_offset_rise and _fall within ±100 ps), measured by
+       ``dqmeas margin`` with its cases in tests/test_measure.cpp, and
+       tests/test_lane.py holds the code wiring, timing and energy
+       arithmetic.
    * - R3-12
      - A step from reference code 63 to 0 settles in 66 ns at ss, against a
        30 ns wait.
      - low
      - The logic waits at least six clk62 cycles after a reference change
        of more than eight codes.
-     - TEST_R3_12
+     - bringup waits after a reference step of more than eight codes.
+       The logic bench's vref_settle case runs the model's reference
+       settling from a typed figure, and a 1 us control ladder shows
+       errors there. The blocks bench measures vref_settle_ns at every
+       corner (row blocks_vref_settle, at most 96 ns).
    * - R3-13
      - vrefdac's 34 by 34 um MIM and rxterm's 11.5 um wide poly resistor
        are not sizes that the kit draws.
      - low
      - An array of MIM capacitors, and parallel strips of a kit width.
-     - TEST_R3_13
+     - The netlists (vrefdac's 2 by 2 MIM array, rxterm's two 5.73 um
+       strips) and row term_resistance (48 to 72 ohm). The layout's DRC
+       will cover what is drawn.
    * - R3-14
      - dqsamp stopped toggling at 1.71 V at 25 °C and below (tt -40 °C, ss
        25 °C and -40 °C, sf and fs -40 °C).
      - high
      - A strobe receiver that works over the whole supply and temperature
        range at this common mode.
-     - TEST_R3_14
+     - Bench strobe_duty in signoff/crossed.toml at the seven crossed
+       corners, rows strobe_toggles, strobe_clk_duty_low and _high and
+       strobe_clk_skew.
    * - R3-15
      - The reference's worst-code output resistance reached 12.6 kohm at
        ss, -40 °C, 1.71 V.
      - medium
      - Switches sized for the cold slow corner.
-     - TEST_R3_15
+     - Row vref_rout (at most 2000 ohm) on the blocks bench at tt, ss
+       and ff and on vref_codes at the seven crossed corners.
    * - R3-16
      - The slicer trim range fell to -53 mV at ss, -40 °C, 1.71 V.
      - low
      - A trim range of at least ±60 mV at every corner and crossing.
-     - TEST_R3_16
+     - Rows slicer_trim_low and _high (±60 mV) on sarm_trim at the
+       five crossed device corners.
    * - R4-1
      - Scaled from the measured run, the whole specification needed 186 to
        278 CPU minutes against a ceiling of 200.
      - high
      - A CPU budget for every bench, faults aimed at short benches only.
-     - TEST_R4_1
+     - Every bench prints cpu_s, the lane also cpu_s_per_bit, and
+       .ci/run prints the run's CPU total. The budgets of the sweep, lane,
+       blocks and crossed configuration are not met (signoff/pending).
    * - R4-2
      - The transistor lane would inherit trim codes that cancel offsets
        only the model has.
      - medium
      - The model's lane 0 carries the transistor slicers' own offsets from
        the trim table of the same run.
-     - TEST_R4_2
+     - The model's lane 0 takes its slicer offsets from trim.txt of the
+       same run, and the lane prints threshold_rise_mv and
+       threshold_fall_mv at its trim codes.
    * - R4-3
      - With no comparator offset in the model, a bring-up that kept the
        straight ZQ code alone would pass every row.
      - medium
      - The model's ZQ comparator carries a drawn offset, and a logic bench
        case checks that the code is the mean of both passes.
-     - TEST_R4_3
+     - The model's ZQ comparator carries a drawn offset, and the logic
+       bench's zq_mean case (±25 mV) checks that the code is the mean of
+       both passes.
    * - R4-4
      - A halved trim bank or a heavier tap load moves no model row, so
        neither serves as the circuit fault aimed at the model.
@@ -341,4 +406,5 @@ departure is accepted.
      - medium
      - The logic bench builds its channel from a few typed figures a
        corner, each naming its run.
-     - TEST_R4_5
+     - tests/cases/logic holds the typed figures of tt, ss and ff, each
+       naming its run, and the logic bench builds its channel from them.

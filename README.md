@@ -11,26 +11,70 @@ This is the data slice of an HBM-style interposer PHY on SKY130. It carries one 
  0101 -> txser -> podtx --pad--/                          rxterm x2                 33 taps   dly[7:0]   clk, clkb
 ```
 
+The logic (rtl/, SystemVerilog) generates and checks PRBS31 on eight lanes, calibrates the driver against the ZQ resistor, trims each slicer and trains the reference and the strobe delay by eye scan. The link model (model/, C++ around the Verilated logic) runs that logic on tables that the benches measure on the transistors at the same corner, and the transistor lane then runs on the codes that the logic found.
+
 ## Results
 
-Every figure below comes from the schematic transistor netlists, since no block is drawn yet. The lane figures come from `signoff run signoff/dqslice.toml` (bench lane) and the block figures from the same run (bench blocks), at each corner. The lane's codes come from a first-cut search in the lane script, described below, because the logic and the model do not exist yet.
+Every transistor figure below comes from the schematic netlists, since no block is drawn yet, and every model figure from the link model on tables measured in the same bench run. The figures are from one clean-clone run of `bash .ci/run` of this commit's circuits, benches, logic and model on 8 cores with an empty HOME, read from build/signoff/dqslice/spec/values.csv and each bench's command.log at each corner. In that run the dqslice sign-off ended SIGNOFF FAIL because the spot-error row was missing from signoff/pending, which has been added since, so crossed.toml was then run on its own in the same clone and ended SIGNOFF PASS. The trained codes are those that the logic found on the model in the lane bench.
 
-| Figure | tt | ss | ff | Requirement |
-|---|---|---|---|---|
-| PRBS31 bit errors, both aggressors switching | 0 | 0 | 0 | 0 |
-| PRBS31 bits compared (ones sent and received) | 152 (74, 74) | 152 (74, 74) | 152 (74, 74) | at least 127 |
-| Eye height at the slicer input | 852 mV | 866 mV | 823 mV | at least 350 mV |
-| Eye width at the slicer input | 0.98 UI | 0.95 UI | 0.98 UI | at least 0.55 UI |
-| Sampling point after the eye centre | 29 ps | −43 ps | 187 ps | |
-| Energy per data bit, strobe excluded | 15.1 pJ | 12.9 pJ | 17.5 pJ | stretch goal 20 pJ |
-| Driver pull-down at the two-pass ZQ code | 40.2 ohm (code 28) | 40.0 ohm (code 46) | 40.4 ohm (code 16) | 36 to 44 ohm |
-| Reference, lowest and highest code | 54.3% and 90.3% | 54.3% and 90.3% | 54.3% and 90.3% | 55% or less, 90% or more, 64 monotonic steps |
-| Strobe delay range | 1480 ps | 1927 ps | 1185 ps | at least 1,000 ps |
-| Largest strobe delay step, backward steps | 6.4 ps, none | 8.6 ps, none | 5.3 ps, none | at most 25 ps, none |
+| Figure | Source | tt | ss | ff | Requirement |
+|---|---|---|---|---|---|
+| Trained codes: ZQ, reference, delay, trim rising and falling | logic on the model (lane) | 22, 31, 189, 31 and 31 | 35, 31, 102, 32 and 32 | 12, 33, 111, 31 and 31 | |
+| PRBS31 bit errors, both aggressors switching | transistors (lane) | 0 | 0 | 0 | 0 |
+| PRBS31 bits compared (of 146 simulated) | transistors (lane) | 132 | 132 | 132 | at least 127 |
+| Eye height at the slicer input | transistors (lane) | 856 mV | 877 mV | 818 mV | at least 350 mV |
+| Eye width at the slicer input | transistors (lane) | 0.99 UI | 0.99 UI | 0.99 UI | at least 0.55 UI |
+| Margin of the rising and falling slicer at their own sampling instants | transistors (lane) | 351, 351 mV | 403, 403 mV | 318, 318 mV | at least 175 mV (own row) |
+| Sampling point from the eye centre, rising and falling slicer | transistors (lane) | −88, −89 ps | +1, +27 ps | +18, +6 ps | within ±100 ps (own row) |
+| Model eye height against the transistors, same patterns and codes | model and transistors (lane) | 0.44% | 0.56% | 1.26% | within 20% |
+| Energy per data bit, strobe excluded | transistors (lane) | 17.6 pJ | 15.1 pJ | 20.5 pJ | stretch goal 20 pJ |
+| Driver pull-down at the logic's ZQ code | transistors (blocks) | 40.2 ohm | 40.0 ohm | 40.3 ohm | 36 to 44 ohm |
+| Eye height and width after training, worst of eight lanes, 8×10^6 bits | model (blocks) | 857 mV, 0.77 UI (truncated window) | 881 mV, 0.95 UI | 828 mV, 0.97 UI | at least 350 mV and 0.55 UI |
+| Training failures, PRBS errors of the long run | model (blocks) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| Width at 1e-12, estimated with the stated noise and jitter | model (blocks) | 0.965 UI | 0.97 UI | 0.97 UI | stretch |
+| Noise at the slicer input and strobe jitter (rms, from .noise) | transistors (blocks) | 0.091 mV, 0.008 ps | 0.107 mV, 0.012 ps | 0.079 mV, 0.006 ps | |
+| Slicer offset after trim, worst of 16 mismatch samples | transistors (offset) | 2.54 mV | 2.26 mV | 3.01 mV | within ±15 mV |
+| Slicer trim range, largest step | transistors (blocks) | −88.6 to +96.9 mV, 3.37 mV | −74.4 to +79.3 mV, 2.82 mV | −106.3 to +116.8 mV, 3.97 mV | ±60 mV, 4 mV (own rows) |
+| Slicer resolve time for 10 mV at reference codes 0 and 63, kickback | transistors (sarm_resolve) | 386 ps, 3.5 mV | 543 ps, 2.8 mV | 281 ps, 4.1 mV | 600 ps, 5 mV (own rows) |
+| Reference, lowest and highest code; worst output resistance | transistors (blocks) | 54.3% and 90.3%; 1426 ohm | 54.3% and 90.3%; 1773 ohm | 54.3% and 90.3%; 1152 ohm | 55% or less, 90% or more, 64 monotonic steps; 2 kohm (own row) |
+| Far-end width of a one and of a zero | transistors (txser_order) | 990 to 993, 1008 to 1011 ps | 993 to 994, 1006 to 1007 ps | 986 to 987, 1010 to 1013 ps | 1000 ± 25 ps (own rows) |
+| Termination | transistors (rxterm) | 60.0 ohm | 70.0 ohm | 51.2 ohm | 60 ohm ± 20% (own row) |
+| Slicer clock duty, clk to clkb skew | transistors (strobe_duty) | 50.0 to 50.1%, 2.3 ps | 51.4 to 51.5%, 7.5 ps | 49.3 to 49.5%, 1.0 ps | 50 ± 3%, 10 ps (own rows) |
+| Strobe delay range, rising and falling edge | transistors (sweep) | 1484, 1482 ps | 1929, 1924 ps | 1187, 1186 ps | at least 1,000 ps |
+| Largest strobe delay step, rising and falling edge, backward steps | transistors (sweep) | 6.7, 7.4 ps, none | 8.7, 8.8 ps, none | 5.5, 6.2 ps, none | at most 25 ps, none |
+| Stepped sweep against per-code runs at six spot codes | transistors (sweep) | 0.283 ps (missed) | 0.170 ps | 0.165 ps | at most 0.2 ps (own row) |
+| Logic bench failures and cases, unknown outputs after reset | logic on the model, Icarus (logic) | 0 of 16 cases, 0 | | | 0, at least 5, 0 |
 
 The eye rows and the strobe delay rows are judged on the extracted interpolator, which is not drawn yet, so these figures hold for the schematic only. The channel's insertion loss between 50 ohm ports, pads excluded, is 2.00 dB at 500 MHz (`tests/channel_check`), and its pulse response agrees with the inverse transform of its S21 within 0.7% of the peak.
 
-The whole table, open rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`. doc/plots holds the channel loss (channel_loss.png) and the lane's eye at tt (eye_tt.png), each with the script that drew it.
+The model's noise and jitter are Gaussian with the sigmas of the .noise runs at the corner. The noise is taken at the slicer input and stops at the slicer's gates, because a clocked slicer has no small-signal operating point, and the jitter is the noise at the strobe receiver's pins divided by the strobe's slew there, so the receiver, delay line and interpolator add none. Both are well under 1 mV and 1 ps, so the model's error-free long run proves no low error rate by itself.
+
+The whole table, open rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`, and the crossed corners' table in build/signoff/crossed/spec/table.md. doc/plots holds the channel loss (channel_loss.png), the lane's eye at tt (eye_tt.png) and the training trace at tt (training_trace.png), each with the script that drew it.
+
+## Registers
+
+The logic is reached through a synchronous register bus at clk62. doc/logic.md gives every field, the status bits and the bring-up steps.
+
+| Address | Name | Access | Content |
+|---|---|---|---|
+| 0x00 | CTRL | RW | start bring-up, PRBS or mission data, manual scan point, count, clear |
+| 0x01 | STATUS | RO | failure bits: time-out, ZQ open, ZQ short, trim at an end, no passing point, truncated window, no strobe, alignment failed |
+| 0x02 | STATE | RO | done, busy, last point passed, bring-up step |
+| 0x03 | ZQ | RW | ZQ code in use, with override |
+| 0x04 | ZQ_PASSES | RO | codes of the passes with swap low and high |
+| 0x05 | VREF | RW | reference code in use, with override |
+| 0x06 | DLY | RW | delay code in use, with override |
+| 0x07 | SCAN_POINT | RW | delay and reference code of a manual point |
+| 0x08 | SCAN_WORDS | RW | words counted at each scan point |
+| 0x09 | TRAIN | RW | reference of the coarse sweep, coarse step, steps to skip |
+| 0x0A to 0x0C | WIN_DLY, WIN_VREF, WIN_COARSE | RO | chosen windows |
+| 0x0D, 0x0E | SLIP_LO, SLIP_HI | RO | bit slip of each lane |
+| 0x0F | INJECT | W1 | error injection, lane mask |
+| 0x10 + l | TRIM_l | RW | rising and falling slicer trim codes of lane l, with override |
+| 0x18 + l | ERR_l | RO | PRBS errors of lane l |
+| 0x20 + l | SCAN_ERR_l | RO | errors of lane l at the last counted point |
+
+Bring-up runs ZQ calibration (a 6-bit search with the comparator straight and swapped, the mean of both codes), then a trim search for each of the sixteen slicers on its own decisions with both slicer inputs on the reference, then a coarse delay sweep, a reference sweep and a fine delay sweep, each delay change under the receive reset, and last the framing-word alignment of every lane.
 
 ## Running it
 
@@ -40,21 +84,21 @@ Run the lane at the typical corner:
 make lane
 ```
 
-Run the unit tests and the channel check:
+Run the unit tests, the logic benches and the channel check:
 
 ```
 make test
 ```
 
-The test command that CI calls builds everything, runs the tests, runs the whole sign-off and prints the open items (`make check` does the same):
+The test command that CI calls builds everything, runs the tests, runs the whole sign-off of both configurations and prints the open items:
 
 ```
-make test && signoff run signoff/dqslice.toml && make pending
+make test && signoff run signoff/dqslice.toml && signoff run signoff/crossed.toml && make pending
 ```
 
-A whole run takes about an hour on 8 cores, most of it in the blocks bench's 256-code delay sweep. `make plots` redraws the channel loss and the eye at tt from the last `make lane` run.
+The last whole run took 2550 s of wall time and 229 CPU minutes for the tests and dqslice.toml on 8 cores, and crossed.toml 158 s and 16 CPU minutes more, about 45 minutes and 246 CPU minutes in all. .ci/run prints both totals. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs.
 
-The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice, a C++17 compiler, Python 3 and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make check` prints.
+The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice, Verilator, Icarus Verilog, Yosys, a C++17 compiler, Python 3 with matplotlib for the plots, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make pending` prints.
 
 ## What sets this design apart
 
@@ -62,15 +106,15 @@ The strobe pair is made by the same serialiser and driver cells as the data (txs
 
 The strobe delay interpolates between an even and an odd tap of the delay line with eight equal units, each driving from exactly one of the two multiplexer outputs (cells tapmux and interp). The total drive is constant, only one multiplexer moves between codes 8c+7 and 8c+8, and its weight passes from 1 to 0 there, so the delay is monotonic in the code by construction.
 
-## How the lane bench works
+## How the benches work
 
-`sim/lane.py` serves as two benches of signoff/dqslice.toml. As `blocks` it measures the pull-down resistance against the ZQ code, runs the two-pass ZQ search with a transistor comparator, sweeps the reference over its 64 codes and the delay over its 256 codes, and measures the strobe offset t0. As `lane` it measures only the reduced tables that the lane needs (the ZQ search, the reference table, 33 tap delays with one interpolator sweep, t0), then runs the whole transistor deck benches/lane.sp: DQ and the strobe pair through two instances of the channel, bench aggressors of other PRBS31 sub-sequences behind 40 ohm on both sides, and PRBS31 started from the state after 10^4 bits. It compares the des24 bits with the bits sent by a latency search and counts ones on both sides, so a dead receiver shows as errors.
+sim/lane.py serves as three command benches of signoff/dqslice.toml. As `blocks` it measures the model's tables at the corner (ZQ and pull-down tables, the reference, the trim table of the slicer, 33 tap delays and one interpolator sweep for both strobe edges, t0 through the transmitter, channel and strobe path, the through and crosstalk step responses, noise and jitter from .noise runs, and the reference's settling), then runs `build/bin/dqmodel train`, which brings the Verilated logic up on the model and runs 8×10^6 PRBS31 bits on eight lanes, and reads the pull-down at the ZQ code that the logic found. As `sweep` it runs the 256-code delay table for both strobe edges in four stepped segments side by side, with per-code spot runs as a check. As `lane` it measures its own tables, trains on the model, and runs the whole transistor deck benches/lane.sp on the trained codes, with each slicer on its own trim bus and the bench aggressors timed from the data's pad crossing. It compares the des24 bits with the bits sent by a latency search, counts ones on both sides, prints each slicer's threshold, its margin at its own sampling instants and its offset from the eye centre, and compares the transistor eye with the model's waveform for the same patterns and codes.
 
-Until the logic and the model exist, the lane takes its codes from a first-cut search on the same corner's block tables: the ZQ code from the two-pass search, the reference at the centre of the eye's levels in a short run at code 0, the delay code that puts the sampling point half a UI after the data crossing using t0, and the slicer trim at its zero code. The rows that need the codes found by the logic on the model stay open until then.
+The block checks are plain decks (strobe_duty, sarm_resolve, des24_order, txser_order, rxterm), the offset deck trims both slicers of one mismatch sample with the logic's search, and the logic bench (tb/logic_bench.sh) runs the logic on the model with typed figures of each corner in tests/cases/logic and the Icarus reset test. signoff/crossed.toml runs the short block decks at crossed corners: slow, typical, sf and fs devices at −40 °C and 1.71 V, fast devices at 125 °C and 1.71 V, and the passives against the devices.
 
 ## Open items
 
-signoff/pending lists every row that is not met yet and every part that is not built yet, each with its reason. In short, the logic, the link model, the mismatch bench, the interpolator layout, the OpenROAD flow and the four faults are not built. The lane carries PRBS31 without error at all three corners on the schematic netlists, but its codes do not come from the logic yet, and the eye and delay rows have not been judged on the extracted interpolator.
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, only the stepped sweep's agreement with the per-code runs at tt (0.283 ps against 0.2) is missed, and the energy stretch row at ff (20.5 pJ against 20). At tt the model's passing delay windows both touch an end of the code range, so the trainer centres a truncated window and the lane samples 88 ps before its eye centre. The CPU budgets of the sweep, lane, blocks and crossed configuration are missed, so a whole run costs about 246 CPU minutes against the ceiling of 200 CPU minutes, which a 2-core machine cannot finish within CI's 120 minutes.
 
 ## Files
 
@@ -78,9 +122,11 @@ signoff/pending lists every row that is not met yet and every part that is not b
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | channel/ | the coupled RLGC model of the interposer trace |
-| benches/ | ngspice decks of the blocks, the channel and the lane |
-| sim/ | the blocks and lane bench script |
-| model/, tools/ | C++ measurement code (PRBS31, bit compare, deserialiser sampling, eye, code picks, channel pulse check) |
-| tests/ | unit tests, the channel check and their inputs |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design notes, plots and their generators |
+| benches/ | ngspice decks of the blocks, the tables, the sweep, the channel and the lane |
+| sim/ | the blocks, sweep and lane bench script (lane.py) with its table and sweep modules |
+| rtl/, tb/ | the logic, its synthesis script, the reset test, unit benches and the logic bench |
+| model/ | the C++ link model around the Verilated logic (dqmodel) |
+| measure/, tools/ | C++ measurement code (PRBS31, bit compare, deserialiser sampling, eye, margins, channel pulse check) and dqmeas |
+| tests/ | unit tests, the channel check, their inputs and the planted faults |
+| signoff/ | the configurations, the locked limits and the open items |
+| doc/ | the logic guide, design review, design notes, plots and their generators |

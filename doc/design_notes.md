@@ -159,8 +159,8 @@ The first lane script ran 40 bits of the whole lane at delay code 0 to find the 
 ### The delay line is two inverter chains, not a chain of buffers
 A chain of 32 two-inverter buffer stages could not reach 37.5 ps a tap at ff without inverters of about 4 um, whose own load sets the delay. The line is two complementary inverter chains with the taps taken alternately from each, so every tap has the input's polarity and costs one inverter delay (37.2 ps at ff, 46.6 ps at tt, 60.5 ps at ss). The departure had its review with the first lane's findings and was accepted (doc/design_review.rst, Review of the first transistor lane).
 
-### The full delay sweep costs ten times the plan
-The strobe path is about 7,000 equations, and each of the 256 codes needs a transient with a 10 ps step limit (a 20 ps limit moved the delays by 15 ps). The sweep costs 41 to 63 CPU minutes a corner against the 5 the plan assumed, so a whole CI run takes about an hour. It stays in the blocks bench, inside one ngspice run, and DR-11 in the design review records the cost.
+### The full delay sweep costs twice its budget
+The strobe path is about 7,000 equations, and the sweep needs a 10 ps step limit, so it costs about 3 CPU s a simulated ns whatever the solver does between edges. The stepped sweep simulates about 650 ns a corner (two strobe edges a code, plus pauses at the 28 tap-pair steps), which is 2142 to 2389 CPU s a corner against the 1200 s of the architecture's budget. It was 41 to 60 CPU minutes a corner with a transient a code. A 15 ps step limit cost 1521 s at ff but gave a backward step and a 2.5 ps spot error, and bypass moved the stepped delays by up to 2.5 ps, so neither is used.
 
 ### Four netlists were drafted by scripts
 The repeated structures of dline, tapmux, interp and vrefdac were first typed out by short scripts during the design, which are not kept. The netlists in cells/ are the sources from here on and are edited by hand.
@@ -266,3 +266,43 @@ The first margin estimate judged each offset against the bit on the line at that
 
 ### The reference-settling case could not fail
 At the trained delay the whole reference ladder passes, so a slow reference had no edge to fail on. The case moved to the first code of the delay window, with a 1 us ladder as a control that shows errors.
+
+## Strobe receiver and tap multiplexer repairs
+
+### The Bazes receiver stopped toggling in the cold
+The self-biased complementary receiver gave no output at 1.71 V and −40 °C (tt, ss and sf) when driven through podtx, the channel and rxterm, and its duty followed the common mode (47.5% at fs −40 °C, 48.9% at ff). Its PMOS pair had almost no gate drive at a 1.3 to 1.45 V common mode, and the self-biased tails starved in the cold. dqsamp is now an NMOS low-threshold pair with a resistor-set tail (about 70 uA at tt), whose diode loads are mirrored into two complementary outputs merged with equal weight at one node, so their late edges cancel. It toggles at all ten corners with 49.96 to 50.24% duty.
+
+### Residual output bias of the merged receiver
+After the merge the output duty sat at 50.2 to 50.5%, because of the 0.84/1.68 um restoring inverter. Widening its PMOS to 1.9 um brought it to 50.0 ± 0.1%.
+
+### The slicer clock duty reached 58% at cold low supply
+With the receiver at 50%, clk read 55 to 58% at −40 °C and 1.71 V (tt, ss, sf) and 53.8% at fs. Node probes showed the slow, heavily loaded inverting stages of tapmux (leaf onto its local bus, group onto the shared bus), whose pull-up is relatively weak in the cold and relatively strong when hot, each followed by a fast restoring inverter, so their errors added instead of cancelling. The restoring and output inverters of tapmux were removed, so the leaf and group stages form one inverting pair whose errors largely cancel, and the group tristates drive e and o themselves. clk now reads 48.45 to 52.39% and the skew at most 8.9 ps at all ten corners. A stacked interpolator input stage and a smaller input capacitor were tried and only shifted the duty without narrowing the spread.
+
+### Duty bench details
+- Counting edges between fixed times gave 9 instead of 10 at ss_rc_low, because an edge fell on the window's end. The window now starts half a strobe edge before the first measured rising edge.
+- A 50 ps step limit moved the clk duty by up to 1.6% against a 10 ps limit. The deck keeps 20 ps (within 0.2%) and reltol 2e-3 (within 0.15%).
+
+## Sweep bench
+
+### A code step every strobe period failed at ss
+The even-tap adder in tapmux settles in up to 1.0 ns at ss (119 to 120), and the interpolator leaves only about 0.35 ns between one code's clk edge and the next edge at e and o. At tap-pair steps the strobe now pauses for the time needed, and the old and new codes toggle around the pause.
+
+### Edges around a pause change the delay
+After a 1 ns pause at ss the next falling clkb edge is 4.6 ps late, and a code timed just before a pause or at a segment end read up to 4 ps late because fewer edges followed it (an 11.8/2.9 ps step pattern and a 4.3 ps spot error). Two untimed edges follow every pause, and an even number of guard edges covering the delay follows every timed pair before a pause or a segment end. Per-code spot runs time a later pair, because the first edge after the operating point read 13 ps late at ss.
+
+### Select latency depends on the decode path
+At ss a fine step's select settles in 100 ps (3 to 4) to 395 ps (6 to 7). The spot runs probe all 14 kinds of fine step and the worst coarse steps, and the segments place each step from those latencies.
+
+### wrdata repeated a time value
+The default 9 digits repeated a time near 130 ns. The deck sets numdgt=12, and the reader accepts a repeated time but fails on a backward one.
+
+## Lane bench
+
+### The aggressors still switched a third of a UI early
+The first pad-skew check gave −359 ps, because the data crosses its pad about 630 ps after its bit boundary (500 to 810 ps over the corners), not 265 ps. The aggressor edges are centred on pad_delay_ps from the lane's own tables, and the lane prints the skew.
+
+### The lane's clock ran late at the default trtol
+The lane's sampling instants were 35 to 50 ps later than the tables' t0 plus delay predicted, because at the default trtol=7 the error of the delay line's 64 stages builds up to a clock 22 to 39 ps late against trtol=1, at which the strobe t0 table is measured. trtol=3 brings the clock within 5 to 12 ps for 1.4 times the iterations.
+
+### Where the lane's time goes
+With the strobe path replaced by ideal clocks in a scratch deck the Newton iterations barely changed (4460 against 4967 over 16 bits) but the analysis time fell from 131 to 41 s, so the strobe path's devices take about two thirds of each iteration. Bypass saved 26%. reltol=2e-3 moved the slicer-input crossings by 27 ps, trtol=10 by 15 ps and chgtol=5e-14 by 22 ps, Gear integration took 34% more iterations, and a larger abstol changed nothing, so none of those is used.
