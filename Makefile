@@ -4,6 +4,7 @@ CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 MEASURE_SRC := $(wildcard measure/*.cpp)
 MEASURE_HDR := $(wildcard measure/*.hpp)
+TEST_HDR := $(wildcard tests/*.hpp)
 TOOLS := $(patsubst tools/%.cpp,build/bin/%,$(wildcard tools/*.cpp))
 TESTS := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
 CONFIGS := $(wildcard signoff/*.toml)
@@ -25,7 +26,7 @@ build/bin/%: tools/%.cpp $(MEASURE_SRC) $(MEASURE_HDR)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeasure $(MEASURE_SRC) $< -o $@
 
-build/tests/test_%: tests/test_%.cpp $(MEASURE_SRC) $(MEASURE_HDR)
+build/tests/test_%: tests/test_%.cpp $(MEASURE_SRC) $(MEASURE_HDR) $(TEST_HDR)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeasure $(MEASURE_SRC) $< -o $@
 

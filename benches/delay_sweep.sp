@@ -47,8 +47,8 @@ set selects = ( $selects xmux.eg0 xmux.eg1 xmux.eg2 xmux.eg3 xmux.eg0_n xmux.eg1
 set selects = ( $selects xmux.em0 xmux.em1 xmux.em2 xmux.em3 xmux.em0_n xmux.em1_n xmux.em2_n xmux.em3_n )
 set selects = ( $selects xmux.ev4 xmux.ev4_n )
 
-* Keep the 10 ps step limit. A 20 ps limit moves the delays by 15 ps and the steps between
-* codes by 2 ps.
+* Keep the 10 ps step limit. At ff a 15 ps limit moved the largest step by 2.4 ps and the
+* spot codes by 1.2 ps, and a 20 ps limit moved the delays by 15 ps and the steps by 2 ps.
 save inp inn clk clkb e o $selects
 tran 2p $&tstop 0 10p
 

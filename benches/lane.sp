@@ -144,12 +144,12 @@ Cq2 q2 0 5f
 Cq3 q3 0 5f
 Crclk rclk 0 20f
 
-* KLU with device bypass, and a 50 ps step limit between edges
-* At the default trtol=7 the delay line's 64 stages put the slicer clock 25 to 40 ps late
-* against trtol=1, at which the strobe t0 table is measured. trtol=3 keeps it within 12 ps
-* for 1.4 times the CPU time, where trtol=1 doubles it.
-.options klu bypass=1 trtol=3
-.tran 50p {tstop}
+* KLU with device bypass and a 10 ps step limit, which sets the accuracy. Against a 5 ps
+* limit with trtol=1, the slicer clock lands 5 ps late after the delay line's 64 stages, and
+* 25 ps late with the 50 ps default and trtol=3 (40 bits at tt, scratch runs outside CI).
+* A loose trtol leaves the step to the limit and avoids most rejected steps.
+.options klu bypass=1 trtol=15
+.tran 10p {tstop}
 
 .meas tran idq avg i(vdq) from={tfrom} to={tstop}
 

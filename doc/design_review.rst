@@ -120,8 +120,9 @@ test, and signoff/pending lists it.
      - The logic bench sweeps the insertion delay over one UI at the ff
        and tt figures and records the worst centring error (187 ps at ff,
        97 ps at tt, on truncated windows). At tt both windows of the
-       transistor tables touch an end (truncated_window in
-       signoff/pending).
+       transistor tables touch an end, and the lane samples 105 ps before
+       its eye centre (rows lane_sample_offset_rise and _fall in
+       signoff/pending, with the remedy).
    * - DR-11
      - The CI time estimate was about half the real cost.
      - medium

@@ -3,6 +3,7 @@
 #include "link.hpp"
 #include "margin.hpp"
 #include "measure.hpp"
+#include "options.hpp"
 #include "slicer.hpp"
 #include "tables.hpp"
 #include "trainer.hpp"
@@ -11,15 +12,11 @@
 #include <sys/resource.h>
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <exception>
 #include <fstream>
 #include <iostream>
-#include <map>
-#include <set>
 #include <string>
 
 namespace {
@@ -32,54 +29,6 @@ const char *usage =
 constexpr long default_bits = 8000000;
 constexpr long bringup_cycle_limit = 400000;
 constexpr long margin_bits = 1200;
-
-class Options {
-public:
-    Options(int argc, char **argv, const std::set<std::string> &known)
-    {
-        for (int i = 2; i < argc; i += 2) {
-            const std::string key = argv[i];
-            if (key.rfind("--", 0) != 0 || !known.count(key.substr(2)))
-                throw measure::InputError("unknown option " + key);
-            if (i + 1 >= argc)
-                throw measure::InputError("option " + key + " needs a value");
-            if (!values_.emplace(key.substr(2), argv[i + 1]).second)
-                throw measure::InputError("option " + key + " given twice");
-        }
-    }
-
-    bool has(const std::string &key) const { return values_.count(key) != 0; }
-
-    std::string text(const std::string &key) const
-    {
-        const auto found = values_.find(key);
-        if (found == values_.end())
-            throw measure::InputError("missing --" + key);
-        return found->second;
-    }
-
-    double number(const std::string &key) const
-    {
-        const std::string value = text(key);
-        errno = 0;
-        char *end = nullptr;
-        const double result = std::strtod(value.c_str(), &end);
-        if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE || !std::isfinite(result))
-            throw measure::InputError("--" + key + " is not a number: " + value);
-        return result;
-    }
-
-    long count(const std::string &key) const
-    {
-        const double value = number(key);
-        if (value < 0 || value != std::floor(value))
-            throw measure::InputError("--" + key + " must be a whole number");
-        return static_cast<long>(value);
-    }
-
-private:
-    std::map<std::string, std::string> values_;
-};
 
 double cpu_seconds()
 {
@@ -185,7 +134,7 @@ void write_trace(model::Link &link, const model::Bringup &trained, const std::st
     }
 }
 
-int train(const Options &options)
+int train(const measure::Options &options)
 {
     const model::CornerTables tables = model::read_tables(options.text("tables"));
     model::LinkOptions link_options;
@@ -274,7 +223,7 @@ int train(const Options &options)
     return 0;
 }
 
-int wave(const Options &options)
+int wave(const measure::Options &options)
 {
     const model::CornerTables tables = model::read_tables(options.text("tables"));
     const auto victim = measure::read_bits(options.text("bits"));
@@ -297,9 +246,9 @@ int main(int argc, char **argv)
     const std::string command = argv[1];
     try {
         if (command == "train")
-            return train(Options(argc, argv, {"tables", "seed", "bits", "trace"}));
+            return train(measure::Options(argc, argv, {"tables", "seed", "bits", "trace"}));
         if (command == "wave")
-            return wave(Options(argc, argv, {"tables", "bits", "left", "right", "step-ps", "out"}));
+            return wave(measure::Options(argc, argv, {"tables", "bits", "left", "right", "step-ps", "out"}));
     } catch (const std::exception &error) {
         std::cerr << "dqmodel " << command << ": " << error.what() << "\n";
         return 1;

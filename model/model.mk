@@ -34,7 +34,7 @@ build/bin/logic_bench: tb/logic_bench.cpp $(MODEL_OBJ) $(MEASURE_SRC) $(MEASURE_
 	@mkdir -p $(dir $@)
 	$(CXX) $(MODEL_CXXFLAGS) $(MEASURE_SRC) $(MODEL_OBJ) $< $(MODEL_LIBS) -o $@
 
-$(MODEL_TESTS): build/tests/test_model_%: tests/test_model_%.cpp $(MODEL_OBJ) $(MEASURE_SRC) $(MEASURE_HDR)
+$(MODEL_TESTS): build/tests/test_model_%: tests/test_model_%.cpp $(MODEL_OBJ) $(MEASURE_SRC) $(MEASURE_HDR) $(TEST_HDR)
 	@mkdir -p $(dir $@)
 	$(CXX) $(MODEL_CXXFLAGS) $(MEASURE_SRC) $(MODEL_OBJ) $< $(MODEL_LIBS) -o $@
 

@@ -167,21 +167,20 @@ void check_tables(const CornerTables &tables)
             throw InputError(where + ": a 6-bit table needs 64 codes");
 }
 
-CornerTables read_tables(const std::string &folder)
+double find_figure(const std::map<std::string, double> &figures, const std::string &name,
+                   const std::string &source)
 {
-    if (!std::filesystem::is_directory(folder))
-        throw InputError("no table folder " + folder);
-    const auto path = [&](const char *name) { return (std::filesystem::path(folder) / name).string(); };
+    const auto found = figures.find(name);
+    if (found == figures.end())
+        throw InputError(source + ": no figure " + name);
+    return found->second;
+}
 
-    CornerTables tables;
-    tables.source = folder;
-    const auto figures = read_figures(path("corner.txt"));
-    const auto figure = [&](const char *name) {
-        const auto found = figures.find(name);
-        if (found == figures.end())
-            throw InputError(path("corner.txt") + ": no figure " + name);
-        return found->second;
-    };
+// The ZQ code is left to the caller, as the two sources name it differently
+void set_corner_figures(CornerTables &tables, const std::map<std::string, double> &figures,
+                        const std::string &source)
+{
+    const auto figure = [&](const char *name) { return find_figure(figures, name, source); };
     tables.vdd_v = figure("vdd_v");
     tables.ui_ps = figure("ui_ps");
     tables.t0_rise_ps = figure("t0_rise_ps");
@@ -190,7 +189,20 @@ CornerTables read_tables(const std::string &folder)
     tables.jitter_ps = figure("jitter_ps");
     tables.vref_settle_ns = figure("vref_settle_ns");
     tables.pad_delay_ps = figure("pad_delay_ps");
-    tables.zq_code_bench = static_cast<int>(std::lround(figure("zq_code_bench")));
+}
+
+CornerTables read_tables(const std::string &folder)
+{
+    if (!std::filesystem::is_directory(folder))
+        throw InputError("no table folder " + folder);
+    const auto path = [&](const char *name) { return (std::filesystem::path(folder) / name).string(); };
+
+    CornerTables tables;
+    tables.source = folder;
+    const std::string corner = path("corner.txt");
+    const auto figures = read_figures(corner);
+    set_corner_figures(tables, figures, corner);
+    tables.zq_code_bench = static_cast<int>(std::lround(find_figure(figures, "zq_code_bench", corner)));
 
     const double ui = tables.ui_ps > 0 ? tables.ui_ps : 1;
     tables.step_rise = read_response(path("step_rise.txt"), ui);

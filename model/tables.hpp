@@ -73,6 +73,12 @@ Response read_response(const std::string &path, double ui_ps);
 CodeTable read_code_table(const std::string &path, int codes);
 CornerTables read_tables(const std::string &folder);
 
+// Corner figures by name, shared by the table folder and the typed figures
+double find_figure(const std::map<std::string, double> &figures, const std::string &name,
+                   const std::string &source);
+void set_corner_figures(CornerTables &tables, const std::map<std::string, double> &figures,
+                        const std::string &source);
+
 // Resample (t, v) points onto the model's grid
 Response resample(const std::vector<double> &time_ps, const std::vector<double> &value,
                   const std::string &source);

@@ -9,7 +9,9 @@ namespace model {
 
 namespace {
 
-Response edge(double from_mv, double to_mv, double delay_ps, double tau_ps, double ui_ps)
+// Sample a shape of the time since the delay over the whole span of a response
+template <typename Shape>
+Response sampled(double delay_ps, double ui_ps, Shape shape)
 {
     Response response;
     response.first_ps = -span_before_ui * ui_ps;
@@ -17,48 +19,37 @@ Response edge(double from_mv, double to_mv, double delay_ps, double tau_ps, doub
     const auto points = static_cast<std::size_t>((span_before_ui + span_after_ui) * ui_ps / response_grid_ps) + 1;
     for (std::size_t k = 0; k < points; ++k) {
         const double t = response.first_ps + response_grid_ps * static_cast<double>(k) - delay_ps;
-        const double settled = t <= 0 ? 0.0 : 1.0 - std::exp(-t / tau_ps);
-        response.value.push_back(from_mv + (to_mv - from_mv) * settled);
+        response.value.push_back(shape(t));
     }
     return response;
+}
+
+Response edge(double from_mv, double to_mv, double delay_ps, double tau_ps, double ui_ps)
+{
+    return sampled(delay_ps, ui_ps, [&](double t) {
+        const double settled = t <= 0 ? 0.0 : 1.0 - std::exp(-t / tau_ps);
+        return from_mv + (to_mv - from_mv) * settled;
+    });
 }
 
 // Coupling through mutual C and L gives a pulse on the victim that returns to zero
 Response pulse(double peak_mv, double delay_ps, double tau_ps, double ui_ps)
 {
-    Response response;
-    response.first_ps = -span_before_ui * ui_ps;
-    response.step_ps = response_grid_ps;
-    const auto points = static_cast<std::size_t>((span_before_ui + span_after_ui) * ui_ps / response_grid_ps) + 1;
-    for (std::size_t k = 0; k < points; ++k) {
-        const double t = response.first_ps + response_grid_ps * static_cast<double>(k) - delay_ps;
+    return sampled(delay_ps, ui_ps, [&](double t) {
         const double shape = t <= 0 ? 0.0 : t / tau_ps * std::exp(1.0 - t / tau_ps);
-        response.value.push_back(peak_mv * shape);
-    }
-    return response;
+        return peak_mv * shape;
+    });
 }
 
 }  // namespace
 
 CornerTables tables_from_figures(const std::map<std::string, double> &figures, const std::string &source)
 {
-    const auto figure = [&](const char *name) {
-        const auto found = figures.find(name);
-        if (found == figures.end())
-            throw measure::InputError(source + ": no figure " + name);
-        return found->second;
-    };
+    const auto figure = [&](const char *name) { return find_figure(figures, name, source); };
 
     CornerTables tables;
     tables.source = source;
-    tables.vdd_v = figure("vdd_v");
-    tables.ui_ps = figure("ui_ps");
-    tables.t0_rise_ps = figure("t0_rise_ps");
-    tables.t0_fall_ps = figure("t0_fall_ps");
-    tables.noise_mv = figure("noise_mv");
-    tables.jitter_ps = figure("jitter_ps");
-    tables.vref_settle_ns = figure("vref_settle_ns");
-    tables.pad_delay_ps = figure("pad_delay_ps");
+    set_corner_figures(tables, figures, source);
     tables.zq_code_bench = static_cast<int>(std::lround(figure("zq_code")));
 
     const double low = figure("level_low_mv");

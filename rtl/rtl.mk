@@ -33,7 +33,7 @@ build/rtl/lint.ok: $(RTL_SRC) $(RTL_INC)
 rtl-lint: build/rtl/lint.ok
 
 # every output known after reset
-build/rtl/reset_test.vvp: tb/reset_test.sv $(RTL_SRC) $(RTL_INC)
+build/rtl/reset_test.vvp: tb/reset_test.sv tb/dq_logic_dut.svh $(RTL_SRC) $(RTL_INC)
 	@mkdir -p build/rtl
 	@bash tb/compile reset_test $@ tb/reset_test.sv
 

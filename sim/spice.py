@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
 # Bench script plumbing
 
+import contextlib
+import fcntl
 import os
 import pathlib
 import re
 import resource
 import subprocess
 import sys
+import time
+import uuid
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DQMEAS = ROOT / "build" / "bin" / "dqmeas"
+SLOTS = ROOT / "build" / "slots"
 CHANNEL = ROOT / "channel" / "chan.spice"
 
 UI = 1e-9
@@ -63,6 +68,7 @@ class Runner:
         self.vdd = float(setting("SIGNOFF_VDD"))
         self.corner = setting("SIGNOFF_CORNER")
         self.top = pathlib.Path(setting("SIGNOFF_DIR"))
+        self.urgent = False
         if not DQMEAS.exists():
             raise BenchError(f"{DQMEAS} is missing; run make build first")
         if not CHANNEL.exists():
@@ -82,17 +88,16 @@ class Runner:
                                f".include {self.netlist}",
                                f".include {CHANNEL}"] + lines[1:]) + "\n"
         (folder / "run.sp").write_text(deck_text)
-        say(f"{self.corner} {name}: ngspice started")
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (folder / "run.log").write_text(log)
+        with core_slot(SLOTS, os.cpu_count() or 1, self.urgent):
+            say(f"{self.corner} {name}: ngspice started")
+            stdout, returncode, cpu = run_timed(["ngspice", "-b", "run.sp"], folder, folder / "run.log")
+        log = (folder / "run.log").read_text()
         bad = [line for line in log.splitlines() if SPICE_ERROR.search(line)]
-        if result.returncode != 0 or bad:
-            detail = "; ".join(bad[:3]) or f"exit code {result.returncode}"
+        if returncode != 0 or bad:
+            detail = "; ".join(bad[:3]) or f"exit code {returncode}"
             raise BenchError(f"ngspice failed in {name}: {detail} (see {folder / 'run.log'})")
-        say(f"{self.corner} {name}: done")
-        return folder, figures_of(result.stdout)
+        say(f"{self.corner} {name}: done in {cpu:.1f} CPU s")
+        return folder, figures_of(stdout)
 
     def bench(self, name):
         path = ROOT / "benches" / f"{name}.sp"
@@ -114,6 +119,69 @@ class Runner:
         if len(text) != count or set(text) - {"0", "1"}:
             raise BenchError("dqmeas prbs gave a malformed pattern")
         return [int(c) for c in text]
+
+
+@contextlib.contextmanager
+def core_slot(folder, count, urgent=False, poll=0.2):
+    # Hold one of count lock files for as long as a simulator runs, so that the bench scripts
+    # that signoff starts side by side run no more simulators than there are cores: every
+    # simulator past that costs CPU time without finishing sooner. An urgent waiter leaves a
+    # mark, and the others wait while a live one stands, so the lane's long run starts first.
+    folder.mkdir(parents=True, exist_ok=True)
+    mark = folder / f"urgent.{os.getpid()}.{uuid.uuid4().hex}" if urgent else None
+    if mark:
+        mark.touch()
+    try:
+        while True:
+            if urgent or not urgent_waiters(folder):
+                for index in range(count):
+                    handle = open(folder / f"slot{index}", "w")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    if mark:
+                        mark.unlink(missing_ok=True)
+                    try:
+                        yield index
+                    finally:
+                        handle.close()
+                    return
+            time.sleep(poll)
+    finally:
+        if mark:
+            mark.unlink(missing_ok=True)
+
+
+def urgent_waiters(folder):
+    # marks of live processes; a mark left by a process that has ended is removed
+    live = 0
+    for mark in folder.glob("urgent.*"):
+        try:
+            os.kill(int(mark.name.split(".")[1]), 0)
+            live += 1
+        except (ProcessLookupError, ValueError):
+            mark.unlink(missing_ok=True)
+        except PermissionError:
+            live += 1
+    return live
+
+
+def run_timed(command, folder, log_path):
+    # Run one process and return its standard output, its exit code and its own CPU seconds,
+    # from wait4 on that process alone, so that decks run side by side are timed apart. The
+    # log holds the standard output and then the standard error.
+    out_path, err_path = folder / "run.stdout", folder / "run.stderr"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    stdout, stderr = out_path.read_text(), err_path.read_text()
+    log_path.write_text(stdout + stderr)
+    out_path.unlink()
+    err_path.unlink()
+    return stdout, process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def pwl(times_values):

@@ -27,6 +27,7 @@ CODE_RAMP = 100e-12
 SLACK = 50e-12
 COARSE_MARGIN = 0.3e-9
 FLUSH = 0.3e-9
+END_MARK = 5e-12
 WAVE_COLUMNS = ["time", "vd", "v(clk)", "v(clkb)", "v(e)", "v(o)", "busy"]
 
 
@@ -60,9 +61,14 @@ def strobe_lines(vdd, edges):
 
 
 def code_lines(vdd, codes, switches):
-    # code n holds from switches[n - 1] on, and each bit ramps where it changes
+    # Code n holds from switches[n - 1] on, and each bit ramps where it changes. The bits are
+    # behavioural sources that look their level up in a table of time, not PWL sources: a PWL
+    # corner is a breakpoint that restarts the time step, so a code step in the stepped run
+    # would move the time grid under edges still in the line, which a per-code run never sees.
     if len(switches) != len(codes) - 1 or any(b <= a + CODE_RAMP for a, b in zip(switches, switches[1:])):
         raise BenchError("code steps overlap")
+    if switches and switches[0] <= 0:
+        raise BenchError("a code step before the run starts")
     lines = []
     for bit in range(8):
         levels = [bits_of(code, 8)[bit] * vdd for code in codes]
@@ -70,7 +76,13 @@ def code_lines(vdd, codes, switches):
         for index, start in enumerate(switches, start=1):
             if levels[index] != levels[index - 1]:
                 points += [(start, levels[index - 1]), (start + CODE_RAMP, levels[index])]
-        lines.append(f"Vd{bit} dsrc{bit} 0 pwl({points_text(points)})")
+        if len(points) == 1:
+            lines.append(f"Bd{bit} dsrc{bit} 0 v = {levels[0]:.6g}")
+            continue
+        # pwl() carries its last slope on beyond its last point, so the table ends flat
+        points.append((points[-1][0] + CODE_RAMP, points[-1][1]))
+        table = ", ".join(f"{time:.12g}, {value:.6g}" for time, value in points)
+        lines.append(f"Bd{bit} dsrc{bit} 0 v = pwl(time, {table})")
     return lines
 
 
@@ -159,6 +171,9 @@ def spot_plan(code, probes):
 def sources_text(vdd, codes, edges, switches, stop):
     lines = ["* strobe pair"] + strobe_lines(vdd, edges)
     lines += ["* delay code"] + code_lines(vdd, codes, switches)
+    # A breakpoint shortly before the stop, so that the last step is never the rounding
+    # remainder of a run of equal steps, which ngspice refuses as a time step too small.
+    lines += ["* last step", f"Vend end 0 pwl(0 0 {stop - END_MARK:.12g} 0 {stop:.12g} 0)", "Rend end 0 1k"]
     lines.append(f".param tstop={stop:.12g}")
     return "\n".join(lines) + "\n"
 

@@ -1,6 +1,7 @@
 // Channel response tests
 
 #include "channel_response.hpp"
+#include "check.hpp"
 
 #include <cmath>
 #include <complex>
@@ -13,13 +14,10 @@ namespace {
 
 const double pi = 3.14159265358979323846;
 
-int passed = 0;
-int failed = 0;
-
 void report(const std::string& name, bool ok, const std::string& detail) {
     std::printf("%s %s: %s\n", ok ? "PASS" : "FAIL", name.c_str(), detail.c_str());
     std::fflush(stdout);
-    ok ? ++passed : ++failed;
+    ok ? ++check::passed : ++check::failed;
 }
 
 // Single-pole channel between matched ports, S21 = 1 / (1 + j w tau)
@@ -154,6 +152,5 @@ int main(int argc, char** argv) {
     expect_throw("S21 with two columns", [&] { channel::read_s21(cases + "/s21_two_columns.txt"); }, "need 3");
     expect_throw("garbled waveform line", [&] { channel::read_waveform(cases + "/wave_garbled.txt"); }, "line 4");
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return check::summary();
 }

@@ -3,37 +3,14 @@
 import pathlib
 import sys
 import tempfile
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sim"))
 import lane  # noqa: E402
 import spice  # noqa: E402
 import tables  # noqa: E402
-
-results = []
-
-
-def case(name, function):
-    try:
-        function()
-        results.append(True)
-        print(f"pass {name}")
-    except Exception as error:  # every failure is a failed case
-        results.append(False)
-        print(f"FAIL {name}: {error}")
-
-
-def expect(condition, text):
-    if not condition:
-        raise AssertionError(text)
-
-
-def raises(function):
-    try:
-        function()
-    except spice.BenchError:
-        return True
-    return False
+from harness import case, expect, raises, finish  # noqa: E402
 
 
 def lane_delay_known():
@@ -357,6 +334,97 @@ def model_codes():
         lane.run_model = saved
 
 
+def process_cpu():
+    # a child that spins for about 0.4 CPU s and one that sleeps as long: each is timed alone
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = pathlib.Path(scratch)
+        spin = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.4: pass\nprint('x = 1')"
+        stdout, code, cpu = spice.run_timed([sys.executable, "-c", spin], folder, folder / "spin.log")
+        expect(code == 0 and stdout.strip() == "x = 1", f"spinning child: exit {code}, '{stdout}'")
+        expect(0.35 < cpu < 0.8, f"spinning child timed at {cpu:.2f} CPU s")
+        rest = "import sys, time\ntime.sleep(0.4)\nprint('late', file=sys.stderr)\nsys.exit(3)"
+        stdout, code, cpu = spice.run_timed([sys.executable, "-c", rest], folder, folder / "rest.log")
+        expect(code == 3 and stdout == "", f"sleeping child: exit {code}, '{stdout}'")
+        expect(cpu < 0.2, f"sleeping child timed at {cpu:.2f} CPU s")
+        expect((folder / "rest.log").read_text() == "late\n", "the log lacks the standard error")
+        expect(sorted(path.name for path in folder.iterdir()) == ["rest.log", "spin.log"], "scratch files left")
+
+
+def slot_limit():
+    # three holders on two slots: never more than two at once, and every one gets its turn
+    import threading
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = pathlib.Path(scratch)
+        holding, most, done = [0], [0], []
+        lock = threading.Lock()
+
+        def hold(name):
+            with spice.core_slot(folder, 2, poll=0.01):
+                with lock:
+                    holding[0] += 1
+                    most[0] = max(most[0], holding[0])
+                time.sleep(0.2)
+                with lock:
+                    holding[0] -= 1
+            done.append(name)
+        threads = [threading.Thread(target=hold, args=(name,)) for name in "abc"]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join(5)
+        expect(most[0] == 2, f"{most[0]} holders at once on two slots")
+        expect(sorted(done) == ["a", "b", "c"], f"finished: {done}")
+
+
+def slot_priority():
+    # One slot held; a normal waiter comes first and an urgent one second, and the urgent one
+    # goes first. The normal one polls fifty times as often, so it would win without the rule.
+    import threading
+    with tempfile.TemporaryDirectory() as scratch:
+        folder = pathlib.Path(scratch)
+        order = []
+        normal_waiting = threading.Event()
+
+        def first():
+            with spice.core_slot(folder, 1, poll=0.01):
+                order.append("first")
+                # let go once the urgent waiter has left its mark
+                normal_waiting.wait(5)
+                for _ in range(500):
+                    if list(folder.glob("urgent.*")):
+                        break
+                    time.sleep(0.01)
+                time.sleep(0.1)
+
+        def normal():
+            time.sleep(0.05)
+            normal_waiting.set()
+            with spice.core_slot(folder, 1, poll=0.001):
+                order.append("normal")
+
+        def urgent():
+            normal_waiting.wait(5)
+            time.sleep(0.05)
+            with spice.core_slot(folder, 1, True, poll=0.05):
+                order.append("urgent")
+        threads = [threading.Thread(target=function) for function in (first, normal, urgent)]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join(10)
+        expect(order == ["first", "urgent", "normal"], f"order {order}")
+        expect(not list(folder.glob("urgent.*")), "an urgent mark was left behind")
+
+        # marks of ended processes and garbled marks hold nobody back
+        (folder / "urgent.999999999.1").touch()
+        (folder / "urgent.x.1").touch()
+        start = time.time()
+        with spice.core_slot(folder, 1, poll=0.01):
+            pass
+        expect(time.time() - start < 1, "a stale mark held a normal waiter back")
+        expect(not list(folder.glob("urgent.*")), "stale marks were not removed")
+
+
 for name, function in [("code-0 delay and relative table", lane_delay_known),
                        ("interpolator sweep off a tap boundary", lane_delay_refuses),
                        ("delay table linear", delay_linear), ("delay table shape", delay_shape),
@@ -371,8 +439,9 @@ for name, function in [("code-0 delay and relative table", lane_delay_known),
                        ("model eye error", eye_error_known), ("trim thresholds", trim_thresholds),
                        ("slicer figures", slicer_bookkeeping), ("corner file", corner_file),
                        ("codes from the model", model_codes),
-                       ("aggressor skew at the pads", pad_skew), ("pad waveform file", pad_columns)]:
+                       ("aggressor skew at the pads", pad_skew), ("pad waveform file", pad_columns),
+                       ("CPU time of one child", process_cpu), ("simulator slots", slot_limit),
+                       ("urgent simulations first", slot_priority)]:
     case(name, function)
 
-print(f"{results.count(True)} passed, {results.count(False)} failed")
-sys.exit(0 if all(results) else 1)
+finish()

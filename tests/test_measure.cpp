@@ -1,10 +1,10 @@
 // Lane measurement tests
+#include "check.hpp"
 #include "measure.hpp"
 #include "prbs31.hpp"
 
 #include <cmath>
 #include <cstdio>
-#include <exception>
 #include <functional>
 #include <map>
 #include <string>
@@ -12,28 +12,9 @@
 
 namespace {
 
-int passed = 0;
-int failed = 0;
-std::string cases = "tests/cases/measure";
+using check::run;
 
-// Run one case, which returns an empty string when it passes
-void run(const std::string &name, const std::function<std::string()> &body)
-{
-    std::string problem;
-    try {
-        problem = body();
-    } catch (const std::exception &error) {
-        problem = std::string("exception: ") + error.what();
-    }
-    if (problem.empty()) {
-        ++passed;
-        std::printf("PASS %s\n", name.c_str());
-    } else {
-        ++failed;
-        std::printf("FAIL %s: %s\n", name.c_str(), problem.c_str());
-    }
-    std::fflush(stdout);
-}
+std::string cases = "tests/cases/measure";
 
 // Expect an input error from the body
 std::string refused(const std::function<void()> &body)
@@ -781,6 +762,5 @@ int main(int argc, char **argv)
         return refused([] { measure::pick_vref({}, 1350); });
     });
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return check::summary();
 }

@@ -1,5 +1,6 @@
 // Link model tests, analog side
 #include "channel.hpp"
+#include "check.hpp"
 #include "des24.hpp"
 #include "margin.hpp"
 #include "measure.hpp"
@@ -11,36 +12,15 @@
 
 #include <cmath>
 #include <cstdio>
-#include <exception>
 #include <filesystem>
 #include <fstream>
-#include <functional>
 #include <map>
 #include <sstream>
 #include <string>
 
 namespace {
 
-int passed = 0;
-int failed = 0;
-
-void run(const std::string &name, const std::function<std::string()> &body)
-{
-    std::string problem;
-    try {
-        problem = body();
-    } catch (const std::exception &error) {
-        problem = std::string("exception: ") + error.what();
-    }
-    if (problem.empty()) {
-        ++passed;
-        std::printf("PASS %s\n", name.c_str());
-    } else {
-        ++failed;
-        std::printf("FAIL %s: %s\n", name.c_str(), problem.c_str());
-    }
-    std::fflush(stdout);
-}
+using check::run;
 
 std::string differs(const char *what, double got, double want, double tolerance)
 {
@@ -474,6 +454,5 @@ int main()
         return std::string("a garbled bit stream was read");
     });
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return check::summary();
 }

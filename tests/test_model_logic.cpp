@@ -1,5 +1,6 @@
 // Link model tests, Verilated logic
 #include "channel.hpp"
+#include "check.hpp"
 #include "link.hpp"
 #include "prbs31.hpp"
 #include "trainer.hpp"
@@ -10,34 +11,13 @@
 
 #include <cmath>
 #include <cstdio>
-#include <exception>
-#include <functional>
 #include <memory>
 #include <string>
 #include <vector>
 
 namespace {
 
-int passed = 0;
-int failed = 0;
-
-void run(const std::string &name, const std::function<std::string()> &body)
-{
-    std::string problem;
-    try {
-        problem = body();
-    } catch (const std::exception &error) {
-        problem = std::string("exception: ") + error.what();
-    }
-    if (problem.empty()) {
-        ++passed;
-        std::printf("PASS %s\n", name.c_str());
-    } else {
-        ++failed;
-        std::printf("FAIL %s: %s\n", name.c_str(), problem.c_str());
-    }
-    std::fflush(stdout);
-}
+using check::run;
 
 constexpr long kat_bits = 1000000;
 constexpr long skip_bits = 256;
@@ -233,6 +213,5 @@ int main()
         return std::string();
     });
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return check::summary();
 }

@@ -1,37 +1,16 @@
 // PRBS31 tests
+#include "check.hpp"
 #include "prbs31.hpp"
 
 #include <chrono>
 #include <cstdio>
-#include <exception>
-#include <functional>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 namespace {
 
-int passed = 0;
-int failed = 0;
-
-// Run one case, which returns an empty string when it passes
-void run(const std::string &name, const std::function<std::string()> &body)
-{
-    std::string problem;
-    try {
-        problem = body();
-    } catch (const std::exception &error) {
-        problem = std::string("exception: ") + error.what();
-    }
-    if (problem.empty()) {
-        ++passed;
-        std::printf("PASS %s\n", name.c_str());
-    } else {
-        ++failed;
-        std::printf("FAIL %s: %s\n", name.c_str(), problem.c_str());
-    }
-    std::fflush(stdout);
-}
+using check::run;
 
 std::string bits_text(const std::vector<std::uint8_t> &bits)
 {
@@ -241,6 +220,5 @@ int main()
         return std::string();
     });
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return check::summary();
 }

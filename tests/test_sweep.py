@@ -5,39 +5,11 @@ import sys
 import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "sim"))
-import spice  # noqa: E402
 import sweep  # noqa: E402
+from harness import case, expect, near, raises, finish  # noqa: E402
 
-results = []
 VDD = 1.8
 STEP = 1e-12
-
-
-def case(name, function):
-    try:
-        function()
-        results.append(True)
-        print(f"pass {name}")
-    except Exception as error:  # every failure is a failed case
-        results.append(False)
-        print(f"FAIL {name}: {error}")
-
-
-def expect(condition, text):
-    if not condition:
-        raise AssertionError(text)
-
-
-def near(value, wanted, tolerance, text):
-    expect(abs(value - wanted) <= tolerance, f"{text}: {value}, expected {wanted}")
-
-
-def raises(function, words=""):
-    try:
-        function()
-    except spice.BenchError as error:
-        return words in str(error)
-    return False
 
 
 # synthetic waveforms
@@ -214,16 +186,47 @@ def timing_model():
     expect(raises(lambda: sweep.Timing(after, before, latencies[:3])), "timing without a coarse step accepted")
 
 
+def code_value(line, time):
+    # evaluate a code bit's behavioural source at a time: linear between its table's points
+    if "pwl(" not in line:
+        return float(line.split("v = ", 1)[1])
+    head, table = line.split("pwl(time, ", 1)
+    numbers = [float(x) for x in table.rstrip(")").split(",")]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    expect(all(b[0] > a[0] for a, b in zip(points, points[1:])), f"times not rising in {head}")
+    # as ngspice does, the first and last segments carry on beyond the table
+    if time <= points[1][0]:
+        (t0, v0), (t1, v1) = points[0], points[1]
+    elif time >= points[-2][0]:
+        (t0, v0), (t1, v1) = points[-2], points[-1]
+    else:
+        (t0, v0), (t1, v1) = next(pair for pair in zip(points, points[1:]) if pair[0][0] <= time <= pair[1][0])
+    return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+
+
 def code_sources():
     lines = sweep.code_lines(1.8, [7, 8], [2e-9])
-    points = {line.split()[0]: [float(x) for x in line[line.index("(") + 1:line.index(")")].split()] for line in lines}
-    for name, wanted in (("Vd0", [0.0, 1.8, 2e-9, 1.8, 2.1e-9, 0.0]), ("Vd3", [0.0, 0.0, 2e-9, 0.0, 2.1e-9, 1.8])):
-        expect(len(points[name]) == 6, f"{name} {points[name]}")
-        for got, value in zip(points[name], wanted):
-            near(got, value, 1e-18, name)
-    expect(points["Vd7"] == [0.0, 0.0], f"bit 7 {points['Vd7']}")
+    sources = {line.split()[0]: line for line in lines}
+    expect(sorted(sources) == [f"Bd{bit}" for bit in range(8)], f"sources {sorted(sources)}")
+    expect(all(line.startswith("Bd") for line in lines), "a code bit is a PWL source, whose corners are breakpoints")
+    expect(sources["Bd7"] == "Bd7 dsrc7 0 v = 0", f"a bit that never changes: {sources['Bd7']}")
+    for name, before, after in (("Bd0", 1.8, 0.0), ("Bd3", 0.0, 1.8), ("Bd7", 0.0, 0.0)):
+        near(code_value(sources[name], 1.99e-9), before, 1e-12, f"{name} before the step")
+        near(code_value(sources[name], 2.05e-9), (before + after) / 2, 1e-12, f"{name} halfway up the ramp")
+        near(code_value(sources[name], 2.11e-9), after, 1e-12, f"{name} after the step")
+        near(code_value(sources[name], 1e-6), after, 1e-12, f"{name} long after the step")
+    lines = sweep.code_lines(1.8, [1, 2, 1], [2e-9, 3e-9])
+    near(code_value(lines[0], 3.2e-9), 1.8, 1e-12, "bit 0 back high after two steps")
     expect(raises(lambda: sweep.code_lines(1.8, [1, 2, 3], [2e-9, 2.05e-9])), "overlapping steps accepted")
     expect(raises(lambda: sweep.code_lines(1.8, [1, 2], [])), "missing step accepted")
+    expect(raises(lambda: sweep.code_lines(1.8, [1, 2], [0.0])), "step at the start accepted")
+    text = sweep.sources_text(1.8, [7, 8], [0.1e-9, 1.1e-9], [2e-9], 4e-9)
+    end = [line for line in text.splitlines() if line.startswith("Vend ")]
+    expect(len(end) == 1, "no breakpoint source before the stop")
+    points = [float(x) for x in end[0][end[0].index("(") + 1:end[0].index(")")].split()]
+    near(points[2], 4e-9 - 5e-12, 1e-18, "breakpoint 5 ps before the stop")
+    near(points[4], 4e-9, 1e-18, "breakpoint source ends at the stop")
+    expect(".param tstop=4e-09" in text, "stop time")
 
 
 def strobe_sources():
@@ -311,5 +314,4 @@ for name, function in [("crossing times", crossing_times), ("known delays", know
                        ("waveform inputs", wave_inputs)]:
     case(name, function)
 
-print(f"{results.count(True)} passed, {results.count(False)} failed")
-sys.exit(0 if all(results) else 1)
+finish()

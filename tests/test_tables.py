@@ -8,36 +8,8 @@ import tempfile
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "sim"))
 import blocks  # noqa: E402
 import tables  # noqa: E402
-from spice import BenchError, read_pairs  # noqa: E402
-
-results = []
-
-
-def case(name, function):
-    try:
-        function()
-        results.append(True)
-        print(f"pass {name}")
-    except Exception as error:  # every failure is a failed case
-        results.append(False)
-        print(f"FAIL {name}: {error}")
-
-
-def expect(condition, text):
-    if not condition:
-        raise AssertionError(text)
-
-
-def near(value, target, tolerance, text):
-    expect(abs(value - target) <= tolerance, f"{text}: {value}, expected {target}")
-
-
-def raises(function):
-    try:
-        function()
-    except BenchError:
-        return True
-    return False
+from spice import read_pairs  # noqa: E402
+from harness import case, expect, near, raises, finish  # noqa: E402
 
 
 def ramp(points):
@@ -301,5 +273,4 @@ for name, function in [("delay table linear", delay_linear), ("code-0 delay", de
                        ("table files", files), ("model figures", model_figures)]:
     case(name, function)
 
-print(f"{results.count(True)} passed, {results.count(False)} failed")
-sys.exit(0 if all(results) else 1)
+finish()

@@ -1,16 +1,12 @@
 // Lane measurement tool
 #include "measure.hpp"
+#include "options.hpp"
 #include "prbs31.hpp"
 
-#include <cerrno>
-#include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <exception>
 #include <iostream>
 #include <limits>
-#include <map>
-#include <set>
 #include <string>
 #include <vector>
 
@@ -28,73 +24,6 @@ const char *usage =
     "  dqmeas pick-vref --table FILE --target-mv V\n"
     "Times of deser, eye and margin are in the units of the waveform's time column (seconds).\n";
 
-class Options {
-public:
-    Options(int argc, char **argv, const std::set<std::string> &known)
-    {
-        for (int i = 2; i < argc; i += 2) {
-            const std::string key = argv[i];
-            if (key.rfind("--", 0) != 0 || !known.count(key.substr(2)))
-                throw measure::InputError("unknown option " + key);
-            if (i + 1 >= argc)
-                throw measure::InputError("option " + key + " needs a value");
-            if (!values_.emplace(key.substr(2), argv[i + 1]).second)
-                throw measure::InputError("option " + key + " given twice");
-        }
-    }
-
-    bool has(const std::string &key) const { return values_.count(key) != 0; }
-
-    std::string text(const std::string &key) const
-    {
-        const auto found = values_.find(key);
-        if (found == values_.end())
-            throw measure::InputError("missing --" + key);
-        return found->second;
-    }
-
-    double number(const std::string &key) const
-    {
-        const std::string value = text(key);
-        errno = 0;
-        char *end = nullptr;
-        const double result = std::strtod(value.c_str(), &end);
-        if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE ||
-            !std::isfinite(result))
-            throw measure::InputError("--" + key + " takes a number, not '" + value + "'");
-        return result;
-    }
-
-    long integer(const std::string &key) const
-    {
-        const std::string value = text(key);
-        errno = 0;
-        char *end = nullptr;
-        const long long result = std::strtoll(value.c_str(), &end, 10);
-        if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE)
-            throw measure::InputError("--" + key + " takes an integer, not '" + value + "'");
-        return static_cast<long>(result);
-    }
-
-    std::string text_or(const std::string &key, const std::string &fallback) const
-    {
-        return has(key) ? text(key) : fallback;
-    }
-
-    double number_or(const std::string &key, double fallback) const
-    {
-        return has(key) ? number(key) : fallback;
-    }
-
-    long integer_or(const std::string &key, long fallback) const
-    {
-        return has(key) ? integer(key) : fallback;
-    }
-
-private:
-    std::map<std::string, std::string> values_;
-};
-
 void print_bits(const measure::Bits &bits)
 {
     std::string line(bits.size(), '0');
@@ -103,7 +32,7 @@ void print_bits(const measure::Bits &bits)
     std::cout << line << '\n';
 }
 
-int run_prbs(const Options &options)
+int run_prbs(const measure::Options &options)
 {
     const long start = options.integer("start");
     const long lane = options.integer_or("lane", 0);
@@ -119,7 +48,7 @@ int run_prbs(const Options &options)
     return 0;
 }
 
-int run_compare(const Options &options)
+int run_compare(const measure::Options &options)
 {
     const auto sent = measure::read_bits(options.text("sent"));
     const auto received = measure::read_bits(options.text("received"));
@@ -137,7 +66,7 @@ int run_compare(const Options &options)
     return 0;
 }
 
-int run_deser(const Options &options)
+int run_deser(const measure::Options &options)
 {
     const auto table = measure::read_table(options.text("wave"));
     const double vdd = options.number("vdd");
@@ -150,7 +79,7 @@ int run_deser(const Options &options)
     return 0;
 }
 
-int run_eye(const Options &options)
+int run_eye(const measure::Options &options)
 {
     const auto table = measure::read_table(options.text("wave"));
     std::size_t column = 1;
@@ -188,7 +117,7 @@ int run_eye(const Options &options)
     return 0;
 }
 
-int run_margin(const Options &options)
+int run_margin(const measure::Options &options)
 {
     const auto table = measure::read_table(options.text("wave"));
     if (table.names.empty())
@@ -231,7 +160,7 @@ int run_margin(const Options &options)
     return 0;
 }
 
-int run_pick_delay(const Options &options)
+int run_pick_delay(const measure::Options &options)
 {
     const auto rows = measure::code_rows(measure::read_table(options.text("table")));
     const double t0 = options.number("t0");
@@ -247,7 +176,7 @@ int run_pick_delay(const Options &options)
     return 0;
 }
 
-int run_pick_vref(const Options &options)
+int run_pick_vref(const measure::Options &options)
 {
     const auto rows = measure::code_rows(measure::read_table(options.text("table")));
     const double target = options.number("target-mv");
@@ -270,22 +199,22 @@ int main(int argc, char **argv)
     const std::string command = argv[1];
     try {
         if (command == "prbs")
-            return run_prbs(Options(argc, argv, {"start", "lane", "bits"}));
+            return run_prbs(measure::Options(argc, argv, {"start", "lane", "bits"}));
         if (command == "compare")
-            return run_compare(Options(argc, argv, {"sent", "received", "settle", "max-latency"}));
+            return run_compare(measure::Options(argc, argv, {"sent", "received", "settle", "max-latency"}));
         if (command == "deser")
-            return run_deser(Options(argc, argv, {"wave", "vdd", "after"}));
+            return run_deser(measure::Options(argc, argv, {"wave", "vdd", "after"}));
         if (command == "eye")
-            return run_eye(Options(argc, argv,
-                                   {"wave", "bits", "ui", "t0", "from", "to", "strobe", "column"}));
+            return run_eye(measure::Options(argc, argv,
+                                            {"wave", "bits", "ui", "t0", "from", "to", "strobe", "column"}));
         if (command == "margin")
-            return run_margin(Options(argc, argv,
-                                      {"wave", "bits", "ui", "t0", "from", "to", "clock", "vdd",
-                                       "aperture", "threshold-mv", "data", "reference"}));
+            return run_margin(measure::Options(argc, argv,
+                                               {"wave", "bits", "ui", "t0", "from", "to", "clock", "vdd",
+                                                "aperture", "threshold-mv", "data", "reference"}));
         if (command == "pick-delay")
-            return run_pick_delay(Options(argc, argv, {"table", "t0", "ui-ps", "margin-codes"}));
+            return run_pick_delay(measure::Options(argc, argv, {"table", "t0", "ui-ps", "margin-codes"}));
         if (command == "pick-vref")
-            return run_pick_vref(Options(argc, argv, {"table", "target-mv"}));
+            return run_pick_vref(measure::Options(argc, argv, {"table", "target-mv"}));
         std::cerr << "dqmeas: unknown command " << command << "\n" << usage;
         return 2;
     } catch (const std::exception &error) {

@@ -160,7 +160,7 @@ The first lane script ran 40 bits of the whole lane at delay code 0 to find the 
 A chain of 32 two-inverter buffer stages could not reach 37.5 ps a tap at ff without inverters of about 4 um, whose own load sets the delay. The line is two complementary inverter chains with the taps taken alternately from each, so every tap has the input's polarity and costs one inverter delay (37.2 ps at ff, 46.6 ps at tt, 60.5 ps at ss). The departure had its review with the first lane's findings and was accepted (doc/design_review.rst, Review of the first transistor lane).
 
 ### The full delay sweep costs twice its budget
-The strobe path is about 7,000 equations, and the sweep needs a 10 ps step limit, so it costs about 3 CPU s a simulated ns whatever the solver does between edges. The stepped sweep simulates about 650 ns a corner (two strobe edges a code, plus pauses at the 28 tap-pair steps), which is 2142 to 2389 CPU s a corner against the 1200 s of the architecture's budget. It was 41 to 60 CPU minutes a corner with a transient a code. A 15 ps step limit cost 1521 s at ff but gave a backward step and a 2.5 ps spot error, and bypass moved the stepped delays by up to 2.5 ps, so neither is used.
+The strobe path is about 7,000 equations, and the sweep needs a 10 ps step limit, so it costs about 3 CPU s a simulated ns whatever the solver does between edges. The stepped sweep simulates about 650 ns a corner (two strobe edges a code, plus pauses at the 28 tap-pair steps), which is 2142 to 2389 CPU s a corner against the 1200 s of the architecture's budget. It was 41 to 60 CPU minutes a corner with a transient a code. A 15 ps step limit cost 1521 s at ff but gave a backward step and a 2.5 ps spot error, and bypass moved the stepped delays by up to 2.5 ps, so neither is used. Once the code bits set no breakpoints, a 15 ps limit cost 1360 CPU s at tt and met the spot comparison at tt and ss, but at ff it moved the largest step from 5.2 to 7.6 ps and the spot codes by 1.22 ps, so the sweep keeps 10 ps.
 
 ### Four netlists were drafted by scripts
 The repeated structures of dline, tapmux, interp and vrefdac were first typed out by short scripts during the design, which are not kept. The netlists in cells/ are the sources from here on and are edited by hand.
@@ -293,6 +293,9 @@ After a 1 ns pause at ss the next falling clkb edge is 4.6 ps late, and a code t
 ### Select latency depends on the decode path
 At ss a fine step's select settles in 100 ps (3 to 4) to 395 ps (6 to 7). The spot runs probe all 14 kinds of fine step and the worst coarse steps, and the segments place each step from those latencies.
 
+### Code steps moved the time grid under the edges in flight
+The stepped tables differed from the per-code runs by up to 0.28 ps at tt (codes 127 and 255, falling edge), more than the 0.2 ps that the spot comparison allows, and the difference grew with the delay. Each code bit was a PWL source, and every PWL corner is a breakpoint at which ngspice restarts its time step, so a code step shifted the time grid under the edges still travelling down the line, which a per-code run never sees. The code bits are now behavioural sources that read their level from a pwl(time, ...) table, which sets no breakpoint. The spot error fell to 0.034 ps with the same steps and ranges. A smooth-step expression did the same but cost 10% more CPU, because ngspice evaluates its derivative tree at every iteration, and a clamped ramp without a breakpoint near the stop ended the run with a time step too small at the stop time, which a PWL breakpoint 5 ps before the stop now prevents. Note that pwl() in a behavioural source carries its last slope on beyond its last point, so each table ends with a flat point.
+
 ### wrdata repeated a time value
 The default 9 digits repeated a time near 130 ns. The deck sets numdgt=12, and the reader accepts a repeated time but fails on a backward one.
 
@@ -303,6 +306,9 @@ The first pad-skew check gave −359 ps, because the data crosses its pad about 
 
 ### The lane's clock ran late at the default trtol
 The lane's sampling instants were 35 to 50 ps later than the tables' t0 plus delay predicted, because at the default trtol=7 the error of the delay line's 64 stages builds up to a clock 22 to 39 ps late against trtol=1, at which the strobe t0 table is measured. trtol=3 brings the clock within 5 to 12 ps for 1.4 times the iterations.
+
+### The lane's clock was still 25 ps late
+Scratch runs of the first 40 bits at tt, outside CI, compared the slicer clock edges with a run at a 5 ps step limit and trtol=1. The deck's trtol=3 with the default 50 ps limit put them 25 ps late, trtol=1 with the 50 ps limit 7.7 ps late, a 20 ps limit 24 ps, a 15 ps limit 14 ps and a 10 ps limit 5 ps late, with trtol=7 or 15 alike, so the step limit sets the error, roughly as its square. Gear integration at trtol=7 put them 38 ps late. The lane now runs with a 10 ps limit and trtol=15, which took 305 CPU s against 282 s for the old setting, because the rejected steps fell from 822 to 28. The strobe t0 table moved by only 1.8 ps with the same change, so it keeps trtol=1.
 
 ### Where the lane's time goes
 With the strobe path replaced by ideal clocks in a scratch deck the Newton iterations barely changed (4460 against 4967 over 16 bits) but the analysis time fell from 131 to 41 s, so the strobe path's devices take about two thirds of each iteration. Bypass saved 26%. reltol=2e-3 moved the slicer-input crossings by 27 ps, trtol=10 by 15 ps and chgtol=5e-14 by 22 ps, Gear integration took 34% more iterations, and a larger abstol changed nothing, so none of those is used.
