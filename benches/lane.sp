@@ -144,12 +144,13 @@ Cq2 q2 0 5f
 Cq3 q3 0 5f
 Crclk rclk 0 20f
 
-* KLU with device bypass and a 10 ps step limit, which sets the accuracy. Against a 5 ps
-* limit with trtol=1, the slicer clock lands 5 ps late after the delay line's 64 stages, and
-* 25 ps late with the 50 ps default and trtol=3 (40 bits at tt, scratch runs outside CI).
-* A loose trtol leaves the step to the limit and avoids most rejected steps.
+* KLU with device bypass and a 12 ps step limit, which sets the accuracy. Against a 5 ps
+* limit with trtol=1, the slicer clock lands 8 ps late after the delay line's 64 stages, 5 ps
+* late with a 10 ps limit for 11% more CPU time, and 25 ps late with the 50 ps default and
+* trtol=3 (40 bits at tt, scratch runs outside CI). A loose trtol leaves the step to the
+* limit and avoids most rejected steps.
 .options klu bypass=1 trtol=15
-.tran 10p {tstop}
+.tran 12p {tstop}
 
 .meas tran idq avg i(vdq) from={tfrom} to={tstop}
 

@@ -28,6 +28,7 @@ SLACK = 50e-12
 COARSE_MARGIN = 0.3e-9
 FLUSH = 0.3e-9
 END_MARK = 5e-12
+GUARD_MARGIN = 0.2e-9
 WAVE_COLUMNS = ["time", "vd", "v(clk)", "v(clkb)", "v(e)", "v(o)", "busy"]
 
 
@@ -119,8 +120,11 @@ class Timing:
 
 
 def guard_edges(delay):
-    # an even number of edges that covers a delay, so the pair ends high
-    return 2 * math.ceil(delay / (2 * UI))
+    # Only the edges that enter the line before a timed edge has left it can move its delay.
+    # Take those, with a margin for the interpolated delay, rounded up to an even count so
+    # that the pair ends high, and never fewer than two.
+    inside = math.floor((delay + GUARD_MARGIN) / UI)
+    return max(2, 2 * math.ceil(inside / 2))
 
 
 def plan(codes, timing):

@@ -182,7 +182,8 @@ def timing_model():
         expect(due - switch - high >= sweep.SLACK - 1e-15, f"step {n} settled ahead of the next edge")
     expect(len(edges) - 1 - (timed[-1] + 1) == 2, "two edges follow the last code")
     near(stop, edges[-1] + timing.after(10) + sweep.FLUSH, 1e-15, "stop after the last edge")
-    expect(sweep.guard_edges(1.07e-9) == 2 and sweep.guard_edges(2.01e-9) == 4, "guard edges")
+    for delay, count in ((0.5e-9, 2), (1.07e-9, 2), (2.01e-9, 2), (2.75e-9, 2), (2.85e-9, 4), (3.9e-9, 4), (4.0e-9, 4)):
+        expect(sweep.guard_edges(delay) == count, f"{sweep.guard_edges(delay)} guard edges for {delay * 1e9} ns")
     expect(raises(lambda: sweep.Timing(after, before, latencies[:3])), "timing without a coarse step accepted")
 
 

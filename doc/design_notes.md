@@ -308,7 +308,15 @@ The first pad-skew check gave −359 ps, because the data crosses its pad about 
 The lane's sampling instants were 35 to 50 ps later than the tables' t0 plus delay predicted, because at the default trtol=7 the error of the delay line's 64 stages builds up to a clock 22 to 39 ps late against trtol=1, at which the strobe t0 table is measured. trtol=3 brings the clock within 5 to 12 ps for 1.4 times the iterations.
 
 ### The lane's clock was still 25 ps late
-Scratch runs of the first 40 bits at tt, outside CI, compared the slicer clock edges with a run at a 5 ps step limit and trtol=1. The deck's trtol=3 with the default 50 ps limit put them 25 ps late, trtol=1 with the 50 ps limit 7.7 ps late, a 20 ps limit 24 ps, a 15 ps limit 14 ps and a 10 ps limit 5 ps late, with trtol=7 or 15 alike, so the step limit sets the error, roughly as its square. Gear integration at trtol=7 put them 38 ps late. The lane now runs with a 10 ps limit and trtol=15, which took 305 CPU s against 282 s for the old setting, because the rejected steps fell from 822 to 28. The strobe t0 table moved by only 1.8 ps with the same change, so it keeps trtol=1.
+Scratch runs of the first 40 bits at tt, outside CI, compared the slicer clock edges with a run at a 5 ps step limit and trtol=1. The deck's trtol=3 with the default 50 ps limit put them 25 ps late, trtol=1 with the 50 ps limit 7.7 ps late, a 20 ps limit 24 ps, a 15 ps limit 14 ps and a 10 ps limit 5 ps late, with trtol=7 or 15 alike, so the step limit sets the error, roughly as its square. Gear integration at trtol=7 put them 38 ps late. A 12 ps limit put them 8 ps late and 12.5 ps 9.5 ps late. The lane now runs with a 12 ps limit and trtol=15, which took 274 CPU s against 304 s for a 10 ps limit and 282 s for the old setting, because the rejected steps fell from 822 to 38. The strobe t0 table moved by only 1.8 ps with the same change, so it keeps trtol=1.
 
 ### Where the lane's time goes
 With the strobe path replaced by ideal clocks in a scratch deck the Newton iterations barely changed (4460 against 4967 over 16 bits) but the analysis time fell from 131 to 41 s, so the strobe path's devices take about two thirds of each iteration. Bypass saved 26%. reltol=2e-3 moved the slicer-input crossings by 27 ps, trtol=10 by 15 ps and chgtol=5e-14 by 22 ps, Gear integration took 34% more iterations, and a larger abstol changed nothing, so none of those is used.
+
+## CI time
+
+### Simulators past the core count
+One short spot deck took 21.5 CPU s alone, 23.8 s with four copies at once, 27.2 s with eight and 29.8 s with sixteen on this 8-core machine. signoff starts up to eight bench scripts at once, and each ran three or four simulators, so about 25 ran at the start of a whole run. Every simulator of the bench scripts now holds one of as many lock-file slots as there are cores, and the lane's simulations take a free slot before the others, because its single long run decides when the whole run ends.
+
+### An urgent mark vanished
+The first slot code named each waiter's mark after id(object()), which repeats once the object is freed. A normal waiter that ended then removed the urgent waiter's mark under the same name, and its test saw a normal waiter go first. Marks are now named by uuid4, and only urgent waiters make or remove one.
