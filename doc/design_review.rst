@@ -224,9 +224,9 @@ departure is accepted.
        that moves inside a code's timing window, and prints spot_error_ps
        (row strobe_delay_spot_error, at most 0.2 ps). Every bench prints
        cpu_s and .ci/run prints the run's CPU total. In the clean-clone run
-       of commit 3038743 the sweep cost 1638 to 1774 CPU s a corner against
-       1200 (sweep_cpu in signoff/pending), and the whole run 193 CPU
-       minutes and 1795 s on 8 cores.
+       of commit 6e78e2d the sweep cost 1473 to 1529 CPU s a corner against
+       1200 (sweep_cpu in signoff/pending), and the whole run 194.8 CPU
+       minutes and 1817 s on 8 cores.
    * - R3-2
      - Only rising strobe edges were measured, and dqsamp's duty followed
        the strobe's common mode (45.6% at its output and 48.0% at clk with
@@ -377,8 +377,8 @@ departure is accepted.
      - Every bench prints cpu_s, the lane also cpu_s_per_bit, and
        .ci/run prints the run's CPU total. The budgets of the sweep, lane,
        blocks and crossed configuration are not met (signoff/pending), but
-       the whole run stays under the ceiling: 193 CPU minutes in the run of
-       commit 3038743.
+       a whole run sits at the ceiling: 193.2, 200.4 and 194.8 CPU minutes
+       in three clean-clone runs (cpu_total in signoff/pending).
    * - R4-2
      - The transistor lane would inherit trim codes that cancel offsets
        only the model has.
