@@ -160,7 +160,7 @@ The first lane script ran 40 bits of the whole lane at delay code 0 to find the 
 A chain of 32 two-inverter buffer stages could not reach 37.5 ps a tap at ff without inverters of about 4 um, whose own load sets the delay. The line is two complementary inverter chains with the taps taken alternately from each, so every tap has the input's polarity and costs one inverter delay (37.2 ps at ff, 46.6 ps at tt, 60.5 ps at ss). The departure had its review with the first lane's findings and was accepted (doc/design_review.rst, Review of the first transistor lane).
 
 ### The full delay sweep costs twice its budget
-The strobe path is about 7,000 equations, and the sweep needs a 10 ps step limit, so it costs about 3 CPU s a simulated ns whatever the solver does between edges. The stepped sweep simulates about 650 ns a corner (two strobe edges a code, plus pauses at the 28 tap-pair steps), which is 2142 to 2389 CPU s a corner against the 1200 s of the architecture's budget. It was 41 to 60 CPU minutes a corner with a transient a code. A 15 ps step limit cost 1521 s at ff but gave a backward step and a 2.5 ps spot error, and bypass moved the stepped delays by up to 2.5 ps, so neither is used. Once the code bits set no breakpoints, a 15 ps limit cost 1360 CPU s at tt and met the spot comparison at tt and ss, but at ff it moved the largest step from 5.2 to 7.6 ps and the spot codes by 1.22 ps, so the sweep keeps a shorter step. At ff a 12 ps limit moved the largest step by at most 0.5 ps against 10 ps, with a 0.046 ps spot error, for about 6% less CPU time, and the sweep now runs at 12 ps.
+The strobe path is about 7,000 equations, and the sweep needs a step limit of 10 to 12 ps, so it costs about 2.5 to 3 CPU s a simulated ns whatever the solver does between edges. The stepped sweep simulates about 650 ns a corner (two strobe edges a code, plus pauses at the 28 tap-pair steps), which cost 2142 to 2389 CPU s a corner at first and 1473 to 1529 in the run of commit 6e78e2d, against the 1200 s of the architecture's budget. It was 41 to 60 CPU minutes a corner with a transient a code. A 15 ps step limit cost 1521 s at ff but gave a backward step and a 2.5 ps spot error, and bypass moved the stepped delays by up to 2.5 ps, so neither is used. Once the code bits set no breakpoints, a 15 ps limit cost 1360 CPU s at tt and met the spot comparison at tt and ss, but at ff it moved the largest step from 5.2 to 7.6 ps and the spot codes by 1.22 ps, so the sweep keeps a shorter step. At ff a 12 ps limit moved the largest step by at most 0.5 ps against 10 ps, with a 0.046 ps spot error, for about 6% less CPU time, and the sweep now runs at 12 ps.
 
 ### Four netlists were drafted by scripts
 The repeated structures of dline, tapmux, interp and vrefdac were first typed out by short scripts during the design, which are not kept. The netlists in cells/ are the sources from here on and are edited by hand.
