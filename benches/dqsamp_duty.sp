@@ -30,7 +30,7 @@ Xtst rs_t VDD 0 rxterm
 Xtsc rs_c VDD 0 rxterm
 
 * receive, delay and interpolate the strobe
-Xamp rs_t rs_c dqs vdd_rx 0 dqsamp
+Xamp rs_t rs_c dqs is vdd_rx 0 dqsamp
 Xline dqs t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 VDD 0 dline
 Xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 e o s0 s1 s2 s3 s4 s5 s6 s7 VDD 0 tapmux
 Xpi e o s0 s1 s2 s3 s4 s5 s6 s7 clk clkb VDD 0 interp
@@ -38,6 +38,10 @@ Xpi e o s0 s1 s2 s3 s4 s5 s6 s7 clk clkb VDD 0 interp
 * load clk and clkb as the slicers do
 Cclk clk 0 10f
 Cclkb clkb 0 10f
+
+* select the insertion step at 13.1 ns, after the receiver edge count
+Vis iss 0 pwl(0 0 13.1n 0 13.15n {vdd})
+Ris iss is 1k
 
 * step the delay code from 128 to 136 at 6.3 ns and to 132 at 9.8 ns
 * Codes 128 and 136 take one tap each, from the two chains of the line, and 132 mixes two taps equally.
@@ -57,7 +61,7 @@ Vd7 dly7 0 {vdd}
 set noaskquit
 save v(rs_t) v(rs_c) v(dqs) v(e) v(o) v(clk) v(clkb) i(vrx)
 let half = vddc / 2
-tran 2p 13.6n 0 20p
+tran 2p 18.8n 0 20p
 let vin = v(rs_t) - v(rs_c)
 
 * measure the receiver's duty and delay over one period from 4 ns
@@ -111,18 +115,19 @@ echo "dqsamp_duty_pct = $&dqduty"
 echo "dqsamp_delay_ps = $&delay"
 echo "dqsamp_current_ma = $&ima"
 
-* measure clk and tap duty and clk to clkb skew at each code
-* Each window opens 1.2 ns after a code step and holds one clk pulse, high or low. The strobe
-* period is exactly 2 ns, so one pulse gives the duty.
+* measure clk and tap duty and clk to clkb skew at each code, and at code 132 with the step
+* Each window opens 1.2 ns after a code step, or 3.1 ns after the step is selected, and holds
+* one clk pulse, high or low. The strobe period is exactly 2 ns, so one pulse gives the duty.
 let lowest = 100
 let highest = 0
 let skew = 0
-let from = vector(3)
+let from = vector(4)
 let from[0] = 4e-9
 let from[1] = 7.5e-9
 let from[2] = 11e-9
+let from[3] = 16.2e-9
 let n = 0
-while n < 3
+while n < 4
   if n = 0
     set cname = c128
     set tap = e
@@ -133,6 +138,10 @@ while n < 3
   end
   if n = 2
     set cname = c132
+    set tap = e
+  end
+  if n = 3
+    set cname = c132s
     set tap = e
   end
   let window = from[n]

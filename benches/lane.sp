@@ -89,6 +89,8 @@ Vdl4 dls4 0 {vdd*dlb4}
 Vdl5 dls5 0 {vdd*dlb5}
 Vdl6 dls6 0 {vdd*dlb6}
 Vdl7 dls7 0 {vdd*dlb7}
+Ris iss is 1k
+Vis iss 0 {vdd*isb0}
 Rhi hi_s hi 1k
 Vhi hi_s 0 {vdd}
 Rlo lo_s lo 1k
@@ -127,7 +129,7 @@ Xtsc rs_c vdd_s 0 rxterm
 Xvref vc0 vc1 vc2 vc3 vc4 vc5 vref vdd_dq 0 vrefdac
 
 * strobe receiver, delay line and interpolator
-Xamp rs_t rs_c sclk vdd_s 0 dqsamp
+Xamp rs_t rs_c sclk is vdd_s 0 dqsamp
 Xdl sclk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd_s 0 dline
 Xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 e o s0 s1 s2 s3 s4 s5 s6 s7 vdd_s 0 tapmux
 Xint e o s0 s1 s2 s3 s4 s5 s6 s7 clk clkb vdd_s 0 interp

@@ -15,7 +15,7 @@ Xtst rs_t vdd 0 rxterm
 Xtsc rs_c vdd 0 rxterm
 
 * strobe receiver loaded by the delay line
-Xamp rs_t rs_c sclk vdd 0 dqsamp
+Xamp rs_t rs_c sclk 0 vdd 0 dqsamp
 Xdl sclk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vdd 0 dline
 
 .control

@@ -11,7 +11,7 @@ Cp inp 0 200f
 Cn inn 0 200f
 
 * strobe path
-Xrx inp inn dqs VDD 0 dqsamp
+Xrx inp inn dqs 0 VDD 0 dqsamp
 Xline dqs t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 VDD 0 dline
 Xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 dly0 dly1 dly2 dly3 dly4 dly5 dly6 dly7 e o s0 s1 s2 s3 s4 s5 s6 s7 VDD 0 tapmux
 Xpi e o s0 s1 s2 s3 s4 s5 s6 s7 clk clkb VDD 0 interp

@@ -101,9 +101,9 @@ void Link::sample_outputs()
 
     reference_.set_code(logic_->vref_o, now_ps_);
 
-    // a new delay code moves the next strobe edge, and can leave a runt clock
-    if (logic_->dly_o != strobe_.code()) {
-        strobe_.set_code(logic_->dly_o);
+    // a new delay code or step moves the next strobe edge, and can leave a runt clock
+    if (delay() != strobe_.code()) {
+        strobe_.set_code(delay());
         ++code_changes_;
         if (!des_.reset())
             ++unprotected_changes_;
@@ -248,7 +248,9 @@ std::uint16_t Link::read(int address)
 bool Link::done() const { return logic_->done_o; }
 std::uint16_t Link::status() const { return logic_->status_o; }
 int Link::vref_code() const { return logic_->vref_o; }
-int Link::delay_code() const { return logic_->dly_o; }
+int Link::delay() const { return logic_->dly_o & (delay_values - 1); }
+int Link::delay_code() const { return logic_->dly_o & (delay_codes - 1); }
+int Link::insertion_step() const { return (logic_->dly_o & insertion_step_bit) != 0; }
 int Link::zq_code() const { return logic_->zq_code_o; }
 int Link::trim_code(int slicer) const { return static_cast<int>(wide_bits(logic_->trim_o, 6 * slicer, 6)); }
 bool Link::receive_reset() const { return !logic_->rx_rst_no; }

@@ -73,7 +73,9 @@ public:
     bool done() const;
     std::uint16_t status() const;
     int vref_code() const;
+    int delay() const;
     int delay_code() const;
+    int insertion_step() const;
     int zq_code() const;
     int trim_code(int slicer) const;
     bool receive_reset() const;

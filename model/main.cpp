@@ -44,21 +44,23 @@ void figure(const char *name, double value)
     std::fflush(stdout);
 }
 
-// Passing run of delay codes around the trained code for each lane, scanned outward
-// by register until every lane has failed on both sides or the scan reached an end
+// Passing run of delay codes around the trained code for each lane, at the trained insertion
+// step, scanned outward by register until every lane has failed on both sides or the scan
+// reached an end
 struct Width {
     double worst_ui = 0;
     bool truncated = false;
 };
 
-Width scan_width(model::Link &link, int trained_delay, int trained_vref)
+Width scan_width(model::Link &link, int trained_step, int trained_delay, int trained_vref)
 {
     const auto &tables = link.tables();
+    const int step = trained_step * model::insertion_step_bit;
     std::array<int, model::byte_lanes> first{};
     std::array<int, model::byte_lanes> last{};
     std::array<bool, model::byte_lanes> open_low{};
     std::array<bool, model::byte_lanes> open_high{};
-    const auto at_trained = model::scan_point(link, trained_delay, trained_vref);
+    const auto at_trained = model::scan_point(link, step + trained_delay, trained_vref);
     for (int lane = 0; lane < model::byte_lanes; ++lane) {
         const bool passes = at_trained[static_cast<std::size_t>(lane)] == 0;
         open_low[static_cast<std::size_t>(lane)] = passes;
@@ -77,7 +79,7 @@ Width scan_width(model::Link &link, int trained_delay, int trained_vref)
                 width.truncated = true;
                 break;
             }
-            const auto errors = model::scan_point(link, code, trained_vref);
+            const auto errors = model::scan_point(link, step + code, trained_vref);
             for (int lane = 0; lane < model::byte_lanes; ++lane) {
                 const auto index = static_cast<std::size_t>(lane);
                 if (!open[index])
@@ -107,26 +109,29 @@ void write_trace(model::Link &link, const model::Bringup &trained, const std::st
     std::ofstream out(path);
     if (!out)
         throw measure::InputError("cannot write " + path);
-    out << "# trained delay " << trained.delay_code << " vref " << trained.vref_code << "\n";
+    out << "# trained delay " << trained.delay_code << " vref " << trained.vref_code << " step "
+        << trained.insertion_step << "\n";
     out << "scan code";
     for (int lane = 0; lane < model::byte_lanes; ++lane)
         out << " errors" << lane;
     out << "\n";
 
-    // delay scan at the trained reference, then the reference scan at the trained delay
-    std::printf("trace: delay scan at vref code %d\n", trained.vref_code);
+    // delay scan at the trained reference and step, then the reference scan at the trained delay
+    std::printf("trace: delay scan at vref code %d, insertion step %d\n", trained.vref_code, trained.insertion_step);
     std::fflush(stdout);
     for (int code = 0; code < model::delay_codes; ++code) {
-        const auto errors = model::scan_point(link, code, trained.vref_code);
+        const auto errors = model::scan_point(link, trained.insertion_step * model::insertion_step_bit + code,
+                                              trained.vref_code);
         out << "delay " << code;
         for (const long count : errors)
             out << " " << count;
         out << "\n";
     }
-    std::printf("trace: reference scan at delay code %d\n", trained.delay_code);
+    std::printf("trace: reference scan at delay code %d, insertion step %d\n", trained.delay_code,
+                trained.insertion_step);
     std::fflush(stdout);
     for (int code = 0; code < model::six_bit_codes; ++code) {
-        const auto errors = model::scan_point(link, trained.delay_code, code);
+        const auto errors = model::scan_point(link, trained.delay(), code);
         out << "vref " << code;
         for (const long count : errors)
             out << " " << count;
@@ -158,7 +163,7 @@ int train(const measure::Options &options)
 
     // Eye width is the passing delay span of each lane in a register scan at the trained
     // reference, worst lane, in UI of the rising slicer's delay table.
-    const Width width = scan_width(link, trained.delay_code, trained.vref_code);
+    const Width width = scan_width(link, trained.insertion_step, trained.delay_code, trained.vref_code);
     if (options.has("trace"))
         write_trace(link, trained, options.text("trace"));
     model::leave_manual(link);
@@ -191,7 +196,7 @@ int train(const measure::Options &options)
     for (int slicer = 0; slicer < 2 * model::byte_lanes; ++slicer)
         thresholds.push_back(model::slicer_threshold(tables, link.slicers().offsets()[static_cast<std::size_t>(slicer)],
                                                      trained.trim[static_cast<std::size_t>(slicer)]));
-    const auto margin = model::margin_width(tables, trained.delay_code, trained.vref_code, thresholds,
+    const auto margin = model::margin_width(tables, trained.delay(), trained.vref_code, thresholds,
                                             model::q_1e12, margin_bits);
 
     // untrimmed offsets of the sixteen slicers
@@ -204,6 +209,7 @@ int train(const measure::Options &options)
     figure("zq_code_swapped", trained.zq_swapped);
     figure("vref_code", trained.vref_code);
     figure("delay_code", trained.delay_code);
+    figure("insertion_step", trained.insertion_step);
     figure("trim_rise_code", trained.trim[0]);
     figure("trim_fall_code", trained.trim[1]);
     figure("model_eye_height_mv", height);

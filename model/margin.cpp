@@ -11,7 +11,7 @@
 
 namespace model {
 
-MarginResult margin_width(const CornerTables &tables, int delay_code, int vref_code,
+MarginResult margin_width(const CornerTables &tables, int delay, int vref_code,
                           const std::vector<double> &thresholds_mv, double q, long bits)
 {
     constexpr int lanes = 8;
@@ -29,7 +29,7 @@ MarginResult margin_width(const CornerTables &tables, int delay_code, int vref_c
 
     Strobe strobe(tables, 1);
     strobe.set_jitter(false);
-    strobe.set_code(delay_code);
+    strobe.set_code(delay);
     const double vref = tables.vref.at(vref_code);
     const int steps = static_cast<int>(ui / step_ps);
 

@@ -19,7 +19,7 @@ struct MarginResult {
 // Width of the sampling instants around the trained one at which every bit keeps q sigmas
 // of noise, after the instant moves by up to q sigmas of jitter, on the noiseless model of
 // the byte with PRBS31 on every lane at the trained codes
-MarginResult margin_width(const CornerTables &tables, int delay_code, int vref_code,
+MarginResult margin_width(const CornerTables &tables, int delay, int vref_code,
                           const std::vector<double> &thresholds_mv, double q, long bits);
 
 }  // namespace model

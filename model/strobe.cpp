@@ -10,19 +10,30 @@ Strobe::Strobe(const CornerTables &tables, std::uint64_t seed)
 {
 }
 
-void Strobe::set_code(int code)
+double strobe_delay_ps(const CornerTables &tables, Edge edge, int delay)
 {
-    if (code < 0 || code >= delay_codes)
-        throw measure::InputError("delay code " + std::to_string(code) + " is out of range");
-    code_ = code;
+    if (delay < 0 || delay >= delay_values)
+        throw measure::InputError("delay " + std::to_string(delay) + " is out of range");
+    const int code = delay % delay_codes;
+    const bool step = (delay & insertion_step_bit) != 0;
+    if (edge == Edge::rise)
+        return tables.delay_rise.at(code) + (step ? tables.insertion_step_rise_ps : 0.0);
+    return tables.delay_fall.at(code) + (step ? tables.insertion_step_fall_ps : 0.0);
 }
 
-double Strobe::nominal(long m, Edge edge, int code) const
+void Strobe::set_code(int delay)
+{
+    if (delay < 0 || delay >= delay_values)
+        throw measure::InputError("delay " + std::to_string(delay) + " is out of range");
+    code_ = delay;
+}
+
+double Strobe::nominal(long m, Edge edge, int delay) const
 {
     const double ui = tables_.ui_ps;
     if (edge == Edge::rise)
-        return static_cast<double>(2 * m) * ui + tables_.t0_rise_ps + shift_ps_ + tables_.delay_rise.at(code);
-    return static_cast<double>(2 * m + 1) * ui + tables_.t0_fall_ps + shift_ps_ + tables_.delay_fall.at(code);
+        return static_cast<double>(2 * m) * ui + tables_.t0_rise_ps + shift_ps_ + strobe_delay_ps(tables_, edge, delay);
+    return static_cast<double>(2 * m + 1) * ui + tables_.t0_fall_ps + shift_ps_ + strobe_delay_ps(tables_, edge, delay);
 }
 
 double Strobe::nominal(long m, Edge edge) const

@@ -156,6 +156,8 @@ void check_tables(const CornerTables &tables)
         throw InputError(where + ": vdd_v and ui_ps must be positive");
     if (tables.noise_mv < 0 || tables.jitter_ps < 0 || tables.vref_settle_ns < 0)
         throw InputError(where + ": noise, jitter and settling must not be negative");
+    if (!(tables.insertion_step_rise_ps > 0) || !(tables.insertion_step_fall_ps > 0))
+        throw InputError(where + ": insertion_step_rise_ps and insertion_step_fall_ps must be positive");
     if (tables.zq_code_bench < 0 || tables.zq_code_bench >= six_bit_codes)
         throw InputError(where + ": zq_code_bench is not a 6-bit code");
     if (!(tables.level_high_mv() > tables.level_low_mv()))
@@ -185,6 +187,8 @@ void set_corner_figures(CornerTables &tables, const std::map<std::string, double
     tables.ui_ps = figure("ui_ps");
     tables.t0_rise_ps = figure("t0_rise_ps");
     tables.t0_fall_ps = figure("t0_fall_ps");
+    tables.insertion_step_rise_ps = figure("insertion_step_rise_ps");
+    tables.insertion_step_fall_ps = figure("insertion_step_fall_ps");
     tables.noise_mv = figure("noise_mv");
     tables.jitter_ps = figure("jitter_ps");
     tables.vref_settle_ns = figure("vref_settle_ns");
@@ -243,6 +247,8 @@ void write_tables(const CornerTables &tables, const std::string &folder)
              << "ui_ps " << tables.ui_ps << "\n"
              << "t0_rise_ps " << tables.t0_rise_ps << "\n"
              << "t0_fall_ps " << tables.t0_fall_ps << "\n"
+             << "insertion_step_rise_ps " << tables.insertion_step_rise_ps << "\n"
+             << "insertion_step_fall_ps " << tables.insertion_step_fall_ps << "\n"
              << "noise_mv " << tables.noise_mv << "\n"
              << "jitter_ps " << tables.jitter_ps << "\n"
              << "vref_settle_ns " << tables.vref_settle_ns << "\n"

@@ -34,6 +34,8 @@ struct CornerTables {
     double ui_ps = 0;
     double t0_rise_ps = 0;
     double t0_fall_ps = 0;
+    double insertion_step_rise_ps = 0;
+    double insertion_step_fall_ps = 0;
     double noise_mv = 0;
     double jitter_ps = 0;
     double vref_settle_ns = 0;
@@ -65,6 +67,10 @@ constexpr double response_grid_ps = 1.0;
 constexpr double largest_table_step_ps = 5.0;
 constexpr double span_before_ui = 3.0;
 constexpr double span_after_ui = 8.0;
+
+// The logic's strobe delay carries the insertion step in bit 8 above the 8-bit code
+constexpr int insertion_step_bit = 1 << 8;
+constexpr int delay_values = 2 * delay_codes;
 
 // Readers, which throw measure::InputError on a missing, short or garbled file
 std::map<std::string, double> parse_figures(const std::string &text, const std::string &source);

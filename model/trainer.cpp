@@ -45,7 +45,9 @@ Bringup run_bringup(Link &link, long cycle_limit)
     result.zq_straight = passes & 0x3f;
     result.zq_swapped = (passes >> 8) & 0x3f;
     result.vref_code = link.read(reg::vref) & 0x3f;
-    result.delay_code = link.read(reg::dly) & 0xff;
+    const auto delay = link.read(reg::dly);
+    result.delay_code = delay & 0xff;
+    result.insertion_step = (delay >> 8) & 1;
     for (int lane = 0; lane < byte_lanes; ++lane) {
         const auto trim = link.read(reg::trim + lane);
         result.trim[static_cast<std::size_t>(2 * lane)] = trim & 0x3f;
@@ -67,10 +69,13 @@ Bringup run_bringup(Link &link, long cycle_limit)
     return result;
 }
 
-std::array<long, byte_lanes> scan_point(Link &link, int delay_code, int vref_code)
+std::array<long, byte_lanes> scan_point(Link &link, int delay, int vref_code)
 {
+    if (delay < 0 || delay >= delay_values)
+        throw std::runtime_error("scan delay " + std::to_string(delay) + " is out of range");
     const long limit = 4096 + 2L * link.read(reg::scan_words);
-    link.write(reg::scan_point, static_cast<std::uint16_t>((vref_code << 8) | delay_code));
+    const auto step = (delay & insertion_step_bit) != 0 ? reg::scan_point_step : 0;
+    link.write(reg::scan_point, static_cast<std::uint16_t>(step | (vref_code << 8) | (delay % delay_codes)));
     link.write(reg::ctrl, reg::manual);
     wait_scan_idle(link, limit);
 

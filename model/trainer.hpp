@@ -36,6 +36,7 @@ constexpr std::uint16_t manual = 1u << 2;
 constexpr std::uint16_t count = 1u << 3;
 constexpr std::uint16_t clear = 1u << 4;
 constexpr std::uint16_t override_bit = 1u << 15;
+constexpr std::uint16_t scan_point_step = 1u << 14;
 
 constexpr std::uint16_t state_done = 1u << 0;
 constexpr std::uint16_t state_busy = 1u << 1;
@@ -65,6 +66,7 @@ struct Bringup {
     int zq_swapped = 0;
     int vref_code = 0;
     int delay_code = 0;
+    int insertion_step = 0;
     std::array<int, 2 * byte_lanes> trim{};
     int window_first = 0;
     int window_last = 0;
@@ -73,6 +75,9 @@ struct Bringup {
     int coarse_first = 0;
     int coarse_last = 0;
     std::array<int, byte_lanes> slip{};
+
+    // Delay as the logic gives it, insertion step and code
+    int delay() const { return insertion_step * insertion_step_bit + delay_code; }
 };
 
 // Bring-up steps that ended in a time-out or an error flag
@@ -81,8 +86,8 @@ int training_failures(std::uint16_t status);
 // Start bring-up and wait for done_o, at most cycle_limit clk62 cycles
 Bringup run_bringup(Link &link, long cycle_limit);
 
-// Errors of each lane at one delay and reference point, by register
-std::array<long, byte_lanes> scan_point(Link &link, int delay_code, int vref_code);
+// Errors of each lane at one delay (insertion step and code) and reference point, by register
+std::array<long, byte_lanes> scan_point(Link &link, int delay, int vref_code);
 void leave_manual(Link &link);
 
 // PRBS errors of each lane over a counted run, with the words each lane was counted over

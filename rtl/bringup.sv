@@ -33,7 +33,7 @@ module bringup #(
   input  logic                raw_valid_i,
 
   // eye scan
-  output logic [7:0]          dly_o,
+  output logic [8:0]          dly_o,
   output logic [5:0]          vref_o,
   output logic                scan_restart_o,
   output logic                scan_count_o,
@@ -128,10 +128,11 @@ module bringup #(
   logic [2:0]              trim_bit_q;
   logic [7*Slicers-1:0]    ones_q;
 
-  logic [7:0]              dly_q;
+  logic [8:0]              dly_q;
   logic [5:0]              vref_q;
   logic                    restart_q;
   logic                    count_q;
+  logic                    sweep_step_q;
   logic [7:0]              sweep_code_q;
   logic [7:0]              sweep_last_q;
   logic                    in_run_q;
@@ -139,6 +140,7 @@ module bringup #(
   logic [7:0]              run_last_q;
   logic                    best_valid_q;
   logic                    best_inner_q;
+  logic                    best_step_q;
   logic [7:0]              best_first_q;
   logic [7:0]              best_last_q;
   logic [15:0]             window_coarse_q;
@@ -281,10 +283,11 @@ module bringup #(
       trim_q          <= {Slicers{6'd32}};
       trim_bit_q      <= 3'd5;
       ones_q          <= '0;
-      dly_q           <= 8'd0;
+      dly_q           <= 9'd0;
       vref_q          <= ResetVref;
       restart_q       <= 1'b0;
       count_q         <= 1'b0;
+      sweep_step_q    <= 1'b0;
       sweep_code_q    <= '0;
       sweep_last_q    <= '0;
       in_run_q        <= 1'b0;
@@ -292,6 +295,7 @@ module bringup #(
       run_last_q      <= '0;
       best_valid_q    <= 1'b0;
       best_inner_q    <= 1'b0;
+      best_step_q     <= 1'b0;
       best_first_q    <= '0;
       best_last_q     <= '0;
       window_coarse_q <= '0;
@@ -442,7 +446,7 @@ module bringup #(
           if (step_q == StepReference) begin
             vref_q <= sweep_code_q[5:0];
           end else begin
-            dly_q <= sweep_code_q;
+            dly_q <= {sweep_step_q, sweep_code_q};
           end
           count_q <= 1'b1;
           state_q <= SweepWait;
@@ -463,6 +467,7 @@ module bringup #(
               if (run_closes && close_better) begin
                 best_valid_q <= 1'b1;
                 best_inner_q <= close_inner;
+                best_step_q  <= sweep_step_q;
                 best_first_q <= close_first;
                 best_last_q  <= close_last;
               end
@@ -481,6 +486,12 @@ module bringup #(
             status_q[NoPass] <= 1'b1;
             done_q           <= 1'b1;
             state_q          <= Idle;
+          end else if (step_q == StepCoarse && !best_inner_q && !sweep_step_q) begin
+            // sweep again with the insertion step, which may bring a whole window into the range
+            sweep_step_q <= 1'b1;
+            sweep_code_q <= 8'd0;
+            in_run_q     <= 1'b0;
+            state_q      <= SweepPoint;
           end else begin
             if (!best_inner_q) begin
               status_q[Truncated] <= 1'b1;
@@ -488,7 +499,8 @@ module bringup #(
             unique case (step_q)
               StepCoarse: begin
                 window_coarse_q <= {best_last_q, best_first_q};
-                dly_q           <= best_centre;
+                sweep_step_q    <= best_step_q;
+                dly_q           <= {best_step_q, best_centre};
               end
               StepReference: begin
                 window_vref_q <= {best_last_q[5:0], best_first_q[5:0]};
@@ -496,7 +508,7 @@ module bringup #(
               end
               default: begin
                 window_dly_q <= {best_last_q, best_first_q};
-                dly_q        <= best_centre;
+                dly_q        <= {best_step_q, best_centre};
               end
             endcase
             state_q <= Finish;
@@ -604,6 +616,7 @@ module bringup #(
             end
             StepCoarse: begin
               vref_q       <= train_vref_i;
+              sweep_step_q <= 1'b0;
               sweep_code_q <= 8'd0;
               sweep_last_q <= coarse_last;
               in_run_q     <= 1'b0;

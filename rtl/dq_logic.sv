@@ -23,7 +23,7 @@ module dq_logic #(
   output logic                cal_o,
   output logic [12*Lanes-1:0] trim_o,
   output logic [5:0]          vref_o,
-  output logic [7:0]          dly_o,
+  output logic [8:0]          dly_o,
 
   // words
   input  logic [16*Lanes-1:0] tx_data_i,
@@ -75,14 +75,14 @@ module dq_logic #(
   logic [5:0]          train_vref;
   logic [1:0]          coarse;
   logic [15:0]         scan_words;
-  logic [7:0]          scan_dly;
+  logic [8:0]          scan_dly;
   logic [5:0]          scan_vref;
   logic                zq_override;
   logic [5:0]          zq_override_code;
   logic                vref_override;
   logic [5:0]          vref_override_code;
   logic                dly_override;
-  logic [7:0]          dly_override_code;
+  logic [8:0]          dly_override_code;
   logic [Lanes-1:0]    trim_override;
   logic [12*Lanes-1:0] trim_override_code;
 
@@ -94,7 +94,7 @@ module dq_logic #(
   logic [5:0]          bringup_zq;
   logic [11:0]         zq_passes;
   logic [12*Lanes-1:0] bringup_trim;
-  logic [7:0]          bringup_dly;
+  logic [8:0]          bringup_dly;
   logic [5:0]          bringup_vref;
   logic                bringup_restart;
   logic                bringup_count;
@@ -105,7 +105,7 @@ module dq_logic #(
   logic [4*Lanes-1:0]  slip;
 
   // eye scan engine
-  logic [7:0]          target_dly;
+  logic [8:0]          target_dly;
   logic [5:0]          target_vref;
   logic                scan_count;
   logic                scan_busy;

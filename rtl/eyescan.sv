@@ -6,7 +6,7 @@ module eyescan #(
 ) (
   input  logic                clk_i,
   input  logic                rst_ni,
-  input  logic [7:0]          dly_i,
+  input  logic [8:0]          dly_i,
   input  logic [5:0]          vref_i,
   input  logic                restart_i,
   input  logic                count_i,
@@ -14,7 +14,7 @@ module eyescan #(
   input  logic                running_i,
   input  logic                word_valid_i,
   input  logic [5*Lanes-1:0]  word_errors_i,
-  output logic [7:0]          dly_o,
+  output logic [8:0]          dly_o,
   output logic [5:0]          vref_o,
   output logic                rx_rst_no,
   output logic                busy_o,
@@ -45,7 +45,7 @@ module eyescan #(
   logic [TimerBits-1:0]   timer_q;
   logic [3:0]             discard_q;
   logic [15:0]            words_q;
-  logic [7:0]             dly_q;
+  logic [8:0]             dly_q;
   logic [5:0]             vref_q;
   logic                   rx_rst_nq;
   logic                   restart_q;

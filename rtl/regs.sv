@@ -23,7 +23,7 @@ module regs #(
   output logic [5:0]          train_vref_o,
   output logic [1:0]          coarse_o,
   output logic [15:0]         scan_words_o,
-  output logic [7:0]          scan_dly_o,
+  output logic [8:0]          scan_dly_o,
   output logic [5:0]          scan_vref_o,
 
   // code overrides
@@ -32,7 +32,7 @@ module regs #(
   output logic                vref_override_o,
   output logic [5:0]          vref_override_code_o,
   output logic                dly_override_o,
-  output logic [7:0]          dly_override_code_o,
+  output logic [8:0]          dly_override_code_o,
   output logic [Lanes-1:0]    trim_override_o,
   output logic [12*Lanes-1:0] trim_override_code_o,
 
@@ -47,7 +47,7 @@ module regs #(
   input  logic [5:0]          zq_code_i,
   input  logic [11:0]         zq_passes_i,
   input  logic [5:0]          vref_i,
-  input  logic [7:0]          dly_i,
+  input  logic [8:0]          dly_i,
   input  logic [12*Lanes-1:0] trim_i,
   input  logic [15:0]         window_dly_i,
   input  logic [11:0]         window_vref_i,
@@ -93,7 +93,7 @@ module regs #(
   logic                vref_override_q;
   logic [5:0]          vref_code_q;
   logic                dly_override_q;
-  logic [7:0]          dly_code_q;
+  logic [8:0]          dly_code_q;
   logic [Lanes-1:0]    trim_override_q;
   logic [12*Lanes-1:0] trim_code_q;
   logic [16*Lanes-1:0] errors_q;
@@ -115,7 +115,7 @@ module regs #(
       vref_override_q <= 1'b0;
       vref_code_q     <= ResetVref;
       dly_override_q  <= 1'b0;
-      dly_code_q      <= 8'd0;
+      dly_code_q      <= 9'd0;
       trim_override_q <= '0;
       trim_code_q     <= {(2 * Lanes){6'd32}};
     end else begin
@@ -140,9 +140,9 @@ module regs #(
           end
           AddrDly: begin
             dly_override_q <= wdata_i[15];
-            dly_code_q     <= wdata_i[7:0];
+            dly_code_q     <= wdata_i[8:0];
           end
-          AddrScanPoint: scan_point_q <= {2'b0, wdata_i[13:0]};
+          AddrScanPoint: scan_point_q <= {1'b0, wdata_i[14:0]};
           AddrScanWords: scan_words_q <= wdata_i;
           AddrTrain:     train_q      <= {wdata_i[15:12], 2'b0, wdata_i[9:8], 2'b0, wdata_i[5:0]};
           AddrInject:    inject_q     <= wdata_i[Lanes-1:0];
@@ -191,7 +191,7 @@ module regs #(
         AddrZq:        rdata_q <= {zq_override_q, 9'b0, zq_code_i};
         AddrZqPasses:  rdata_q <= {2'b0, zq_passes_i[11:6], 2'b0, zq_passes_i[5:0]};
         AddrVref:      rdata_q <= {vref_override_q, 9'b0, vref_i};
-        AddrDly:       rdata_q <= {dly_override_q, 7'b0, dly_i};
+        AddrDly:       rdata_q <= {dly_override_q, 6'b0, dly_i};
         AddrScanPoint: rdata_q <= scan_point_q;
         AddrScanWords: rdata_q <= scan_words_q;
         AddrTrain:     rdata_q <= train_q;
@@ -227,7 +227,7 @@ module regs #(
   assign train_vref_o         = train_q[5:0];
   assign coarse_o             = train_q[9:8];
   assign scan_words_o         = scan_words_q;
-  assign scan_dly_o           = scan_point_q[7:0];
+  assign scan_dly_o           = {scan_point_q[14], scan_point_q[7:0]};
   assign scan_vref_o          = scan_point_q[13:8];
   assign zq_override_o        = zq_override_q;
   assign zq_override_code_o   = zq_code_q;

@@ -20,7 +20,7 @@ COMPARE_SETTLE = 8
 MODEL_STEP_PS = 5
 STREAM_FILES = {"victim": "sent.txt", "left": "left.txt", "right": "right.txt", "strobe_left": "strobe_left.txt"}
 CODE_BUSES = (("zq", "zqb", 6), ("vref", "vcb", 6), ("trim_rise", "trrb", 6), ("trim_fall", "trfb", 6),
-              ("delay", "dlb", 8))
+              ("delay", "dlb", 8), ("step", "isb", 1))
 
 
 def word_source(name, node, bits, lane_bit, vdd):
@@ -176,9 +176,11 @@ def run_model(*args):
 def lane_codes(tables):
     # the codes that the logic found on the model of this corner
     found = figures_of(run_model("train", "--tables", tables, "--seed", 1))
-    names = ["zq_code", "vref_code", "delay_code", "trim_rise_code", "trim_fall_code"]
+    names = ["zq_code", "vref_code", "delay_code", "trim_rise_code", "trim_fall_code", "insertion_step"]
     values = need(found, names, "dqmodel train")
-    return {name[:-5]: int(value) for name, value in zip(names, values)}
+    codes = {name[:-5]: value for name, value in zip(names[:-1], values[:-1])}
+    codes["step"] = values[-1]
+    return codes
 
 
 def compared_window(compared):

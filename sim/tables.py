@@ -249,6 +249,17 @@ def strobe_timing(times, wave, vdd, window_ps):
     return out
 
 
+def insertion_step(found):
+    # the strobe receiver's selectable step, later than code 0 by about half a UI
+    out = {}
+    for name in ("insertion_step_rise_ps", "insertion_step_fall_ps"):
+        step = need(found, [name], "strobe_step")[0]
+        if not 0 < step < UI_PS:
+            raise BenchError(f"the insertion step reads {step:.0f} ps ({name}), outside 0 to one UI")
+        out[name] = step
+    return out
+
+
 def settle_time(times, values, start, stop, tolerance):
     # time after start at which the waveform enters its final band for good; the final value is the mean of the last tenth
     final = mean_between(times, values, stop - (stop - start) / 10, stop)
@@ -275,8 +286,8 @@ def delay_tables(taps, fine):
 
 
 def corner_text(values):
-    names = ["vdd_v", "ui_ps", "t0_rise_ps", "t0_fall_ps", "noise_mv", "jitter_ps", "vref_settle_ns",
-             "pad_delay_ps", "zq_code_bench"]
+    names = ["vdd_v", "ui_ps", "t0_rise_ps", "t0_fall_ps", "insertion_step_rise_ps", "insertion_step_fall_ps",
+             "noise_mv", "jitter_ps", "vref_settle_ns", "pad_delay_ps", "zq_code_bench"]
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError(f"corner.txt lacks {', '.join(missing)}")
@@ -325,7 +336,8 @@ def write_tables(runner, folder):
 
     # run the decks that need no ZQ code, then those driven at the replica's code
     first = run_decks(runner, {name: name for name in (
-        "taps", "sarm_trim", "ron_table", "zq_table", "sarm_aperture", "vref_settle", "vref_codes", "noise_strobe")})
+        "taps", "sarm_trim", "ron_table", "zq_table", "sarm_aperture", "vref_settle", "vref_codes", "noise_strobe",
+        "strobe_step")})
     zq_folder, _ = first["zq_table"]
     zq = unit_pairs(zq_folder / "zq.txt", 64, {"mv": 1.0})
     zq_bench = ideal_zq_code(zq)
@@ -376,6 +388,8 @@ def write_tables(runner, folder):
                             ["v(dqs_t)", "v(dqs_c)", "v(rs_t)", "v(rs_c)", "v(clk)", "v(clkb)"])
     timing = strobe_timing(times, wave, runner.vdd, window_ps)
     out.update(timing)
+    _, found = first["strobe_step"]
+    out.update(insertion_step(found))
 
     # step responses
     steps_folder, _ = second["steps"]

@@ -14,7 +14,7 @@
   logic                cal;
   logic [12*Lanes-1:0] trim;
   logic [5:0]          vref;
-  logic [7:0]          dly;
+  logic [8:0]          dly;
   logic [16*Lanes-1:0] tx_data = '0;
   logic [16*Lanes-1:0] rx_data;
   logic [5:0]          reg_addr = '0;

@@ -3,6 +3,7 @@
 #include "link.hpp"
 #include "measure.hpp"
 #include "slicer.hpp"
+#include "strobe.hpp"
 #include "trainer.hpp"
 #include "typed.hpp"
 
@@ -125,12 +126,12 @@ double largest_trim_step(const model::CornerTables &tables)
     return step;
 }
 
-// Rising sampling instant against the noiseless eye centre, wrapped into one UI
-double centring_error_ps(const model::CornerTables &tables, int delay_code, double shift_ps)
+// Rising sampling instant at a delay (insertion step and code) against the noiseless eye centre, wrapped into one UI
+double centring_error_ps(const model::CornerTables &tables, int delay, double shift_ps)
 {
     const double crossing = (model::crossing_time(tables.step_rise) + model::crossing_time(tables.step_fall)) / 2;
     const double centre = crossing + tables.ui_ps / 2;
-    const double instant = tables.t0_rise_ps + shift_ps + tables.delay_rise.at(delay_code);
+    const double instant = tables.t0_rise_ps + shift_ps + model::strobe_delay_ps(tables, model::Edge::rise, delay);
     double error = std::fmod(instant - centre, tables.ui_ps);
     if (error > tables.ui_ps / 2)
         error -= tables.ui_ps;
@@ -139,22 +140,23 @@ double centring_error_ps(const model::CornerTables &tables, int delay_code, doub
     return error;
 }
 
-// Normal bring-up and a PRBS run with noise and jitter
-void normal_bringup(Case &bench_case, const model::CornerTables &tables, double shift_ps, bool full)
+// Normal bring-up and a PRBS run with noise and jitter, giving the centring error
+double normal_bringup(Case &bench_case, const model::CornerTables &tables, double shift_ps, bool full)
 {
     model::LinkOptions options;
     options.insertion_shift_ps = shift_ps;
     Setup setup(tables, options);
     auto &link = setup.link;
     const auto trained = model::run_bringup(link, bringup_limit);
-    bench_case.note(text("done after %ld cycles, status 0x%04x, zq %d (%d, %d), vref %d, delay %d, window %d to %d",
+    bench_case.note(text("done after %ld cycles, status 0x%04x, zq %d (%d, %d), vref %d, delay %d at step %d, window %d to %d",
                          trained.cycles, trained.status, trained.zq_code, trained.zq_straight, trained.zq_swapped,
-                         trained.vref_code, trained.delay_code, trained.window_first, trained.window_last));
+                         trained.vref_code, trained.delay_code, trained.insertion_step, trained.window_first,
+                         trained.window_last));
     bench_case.check(trained.finished && trained.step == 7, text("bring-up ended at step %d", trained.step));
     bench_case.check(model::training_failures(trained.status) == 0, text("status 0x%04x", trained.status));
 
     // sampling point against the eye centre
-    const double error = centring_error_ps(tables, trained.delay_code, shift_ps);
+    const double error = centring_error_ps(tables, trained.delay(), shift_ps);
     worst_centring_ps = std::max(worst_centring_ps, std::fabs(error));
     bench_case.note(text("centring error %.0f ps%s", error, has(trained.status, model::status_bit::truncated) ? ", truncated window" : ""));
     bench_case.check(std::fabs(error) <= centring_limit_ui * tables.ui_ps, text("centring error %.0f ps", error));
@@ -179,6 +181,7 @@ void normal_bringup(Case &bench_case, const model::CornerTables &tables, double 
     for (const long count : run.errors)
         errors += count;
     bench_case.check(errors == 0, text("%ld PRBS errors over %ld words a lane", errors, prbs_words));
+    return error;
 }
 
 }  // namespace
@@ -281,10 +284,12 @@ int main(int argc, char **argv)
     for (const char *name : {"ff", "tt"}) {
         const auto &tables = corners.at(name);
         run_case(std::string("insertion_sweep_") + name, [&](Case &bench_case) {
+            double worst = 0;
             for (int tenth = 0; tenth < 10; ++tenth) {
                 bench_case.note(text("shift %.1f UI", tenth / 10.0));
-                normal_bringup(bench_case, tables, tenth * tables.ui_ps / 10, false);
+                worst = std::max(worst, std::fabs(normal_bringup(bench_case, tables, tenth * tables.ui_ps / 10, false)));
             }
+            bench_case.note(text("worst centring error over the sweep at %s: %.0f ps", name, worst));
         });
     }
 
@@ -357,6 +362,13 @@ int main(int argc, char **argv)
         link.write(0x06, 0x8000 | 200);
         link.clk62(40);
         bench_case.check(link.delay_code() == 200, text("DLY override gives port code %d", link.delay_code()));
+        link.write(0x06, 0x8000 | 0x0100 | 200);
+        link.clk62(40);
+        bench_case.check(link.delay_code() == 200 && link.insertion_step() == 1,
+                         text("DLY override with the step gives port code %d at step %d", link.delay_code(), link.insertion_step()));
+        bench_case.check(link.read(0x06) == (0x8000 | 0x0100 | 200), text("DLY reads 0x%04x", link.read(0x06)));
+        link.write(0x07, 0xd234);
+        bench_case.check(link.read(0x07) == 0x5234, text("SCAN_POINT with the step bit reads 0x%04x", link.read(0x07)));
         link.write(0x03, 0x8000 | 9);
         link.clk62(2);
         bench_case.check(link.zq_code() == 9, text("ZQ override gives port code %d", link.zq_code()));
@@ -404,7 +416,7 @@ int main(int argc, char **argv)
             Setup setup(tables, options);
             auto &link = setup.link;
             const auto trained = model::run_bringup(link, bringup_limit);
-            const int delay = trained.window_first;
+            const int delay = trained.insertion_step * model::insertion_step_bit + trained.window_first;
             int lowest = trained.vref_code;
             int highest = trained.vref_code;
             while (lowest > 0 && total(model::scan_point(link, delay, lowest - 1)) == 0)
@@ -417,8 +429,9 @@ int main(int argc, char **argv)
             from_above = total(model::scan_point(link, delay, highest));
             model::scan_point(link, delay, 0);
             from_below = total(model::scan_point(link, delay, lowest));
-            bench_case.note(text("settle %.0f ns, delay code %d: codes %d to %d pass, errors %ld from code 63 and %ld from code 0",
-                                 tables.vref_settle_ns, delay, lowest, highest, from_above, from_below));
+            bench_case.note(text("settle %.0f ns, delay code %d at step %d: codes %d to %d pass, errors %ld from code 63 and %ld from code 0",
+                                 tables.vref_settle_ns, trained.window_first, trained.insertion_step, lowest, highest,
+                                 from_above, from_below));
             bench_case.check(lowest > 0 && highest < model::six_bit_codes - 1, "the reference range has no edge in reach");
         };
         long below = 0;

@@ -32,7 +32,7 @@ module reset_test;
     check_bits("cal_o", 1024'(cal), 1);
     check_bits("trim_o", 1024'(trim), 12 * Lanes);
     check_bits("vref_o", 1024'(vref), 6);
-    check_bits("dly_o", 1024'(dly), 8);
+    check_bits("dly_o", 1024'(dly), 9);
     check_bits("rx_data_o", 1024'(rx_data), 16 * Lanes);
     check_bits("reg_rdata_o", 1024'(reg_rdata), 16);
     check_bits("done_o", 1024'(done), 1);

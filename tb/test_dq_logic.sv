@@ -35,6 +35,10 @@ module test_dq_logic;
   localparam int unsigned NoStrobe  = 6;
   localparam int unsigned AlignFail = 7;
 
+  // The insertion step delays the strobe by StepCodes delay codes, so code c at step 1
+  // samples where code c + StepCodes would at step 0.
+  localparam int unsigned StepCodes = 80;
+
   // The include path is from the checkout root, where tb/compile runs iverilog.
   `include "tb/dq_logic_dut.svh"
 
@@ -42,7 +46,7 @@ module test_dq_logic;
   int          zq_target_straight;
   int          zq_target_swapped;
   int          trim_target [2*Lanes];
-  logic [255:0] dly_pass;
+  logic [255+StepCodes:0] dly_pass;
   logic [63:0]  vref_pass;
   int          stuck;
   logic [Lanes-1:0] stuck_lanes;
@@ -95,7 +99,7 @@ module test_dq_logic;
     end
     if (stuck_lanes[lane] && stuck == 0) return 1'b0;
     if (stuck_lanes[lane] && stuck == 1) return 1'b1;
-    if (dly_pass[dly] && vref_pass[vref]) return sent;
+    if (dly_pass[int'(dly[7:0]) + (dly[8] ? StepCodes : 0)] && vref_pass[vref]) return sent;
     return 1'($random(seed) >>> 7);
   endfunction
 
@@ -126,7 +130,7 @@ module test_dq_logic;
     zq_cmp <= (int'(zq_code) < target) ^ zq_swap;
   end
 
-  // watch the rules of the analog codes: delay only in reset, long resets, settling after a large reference step
+  // watch the rules of the analog codes: delay and step only in reset, long resets, settling after a large reference step
   int   code_faults = 0;
   real  reset_fall;
   real  large_step_time = -1.0;
@@ -160,6 +164,11 @@ module test_dq_logic;
       $display("  errors counted %.0f ns after a large reference step", $realtime - large_step_time);
     end
   end
+
+  // count the moves to the insertion step
+  int step_moves;
+
+  always @(posedge dly[8]) step_moves++;
 
   // register bus on clk62
   task automatic write_reg(logic [5:0] address, logic [15:0] data);
@@ -232,6 +241,7 @@ module test_dq_logic;
   task automatic bring_up(logic [15:0] train, output logic [15:0] result);
     write_reg(ScanWords, 16'd16);
     write_reg(Train, train);
+    step_moves = 0;
     write_reg(Ctrl, 16'h0001);
     @(posedge clk62);
     for (int cycle = 0; cycle < 200000 && !done; cycle++) begin
@@ -279,6 +289,9 @@ module test_dq_logic;
     check_value("fine window last", value[15:8], 170);
     check_value("trained delay", dly, 115);
     check_value("trained reference", vref, 38);
+    check_value("moves to the insertion step", step_moves, 0);
+    read_reg(Dly, value);
+    check_value("DLY register", value, 115);
     check("calibration input released", cal == 1'b0);
 
     // PRBS errors and injection
@@ -312,6 +325,17 @@ module test_dq_logic;
     check("manual point outside the eye fails", !value[3] && !value[2]);
     read_reg(ScanErr + 6'd0, value);
     check("lane 0 scan errors outside the eye", value > 16'd20);
+
+    // code 20 is outside the eye at step 0 and inside it at step 1
+    write_reg(ScanPoint, {1'b0, 1'b1, 6'd38, 8'd20});
+    repeat (200) @(posedge clk62);
+    check_value("manual point with the insertion step", dly, 9'h100 | 20);
+    write_reg(Ctrl, 16'h000C);
+    repeat (300) @(posedge clk62);
+    read_reg(State, value);
+    check("manual point at the insertion step inside the eye passes", value[3] && !value[2]);
+    read_reg(ScanPoint, value);
+    check_value("SCAN_POINT with the insertion step", value, 16'h6614);
     write_reg(Ctrl, 16'h0000);
     repeat (200) @(posedge clk62);
     check_value("delay back at the trained code", dly, 115);
@@ -365,6 +389,7 @@ module test_dq_logic;
     bring_up(16'h302D, result);
     check_value("status", result, 0);
     check_value("trained delay", dly, 185);
+    check_value("moves to the insertion step", step_moves, 0);
 
     $display("case: two inner windows, wider first");
     nominal();
@@ -386,15 +411,50 @@ module test_dq_logic;
     check_value("status", result, 0);
     check_value("trained delay", dly, 150);
 
-    $display("case: every window truncated, the wider one at the top");
+    $display("case: every window truncated at step 0, an inner one at step 1");
     nominal();
     dly_pass = '0;
     for (int c = 0; c <= 40; c++) dly_pass[c] = 1'b1;
     for (int c = 180; c <= 255; c++) dly_pass[c] = 1'b1;
     reset_dut();
     bring_up(16'h302D, result);
+    check_value("status", result, 0);
+    read_reg(WinCoarse, value);
+    check_value("coarse window first", value[7:0], 100);
+    check_value("coarse window last", value[15:8], 172);
+    read_reg(WinDly, value);
+    check_value("fine window first", value[7:0], 100);
+    check_value("fine window last", value[15:8], 175);
+    check_value("trained delay", dly, 9'h100 | 137);
+    read_reg(Dly, value);
+    check_value("DLY register", value, 16'h0100 | 137);
+
+    $display("case: every window truncated at both steps, the wider one at the top at step 1");
+    nominal();
+    dly_pass = '0;
+    for (int c = 0; c <= 40; c++) dly_pass[c] = 1'b1;
+    for (int c = 180; c <= 255 + StepCodes; c++) dly_pass[c] = 1'b1;
+    reset_dut();
+    bring_up(16'h302D, result);
     check_value("status", result, 1 << Truncated);
-    check_value("trained delay", dly, 217);
+    read_reg(WinCoarse, value);
+    check_value("coarse window first", value[7:0], 100);
+    check_value("coarse window last", value[15:8], 252);
+    check_value("trained delay", dly, 9'h100 | 177);
+
+    $display("case: every window truncated at both steps, the wider one at code 0 at step 0");
+    nominal();
+    dly_pass = '0;
+    for (int c = 0; c <= 120; c++) dly_pass[c] = 1'b1;
+    for (int c = 300; c <= 255 + StepCodes; c++) dly_pass[c] = 1'b1;
+    reset_dut();
+    bring_up(16'h302D, result);
+    check_value("status", result, 1 << Truncated);
+    check("swept at the insertion step", step_moves > 0);
+    read_reg(WinCoarse, value);
+    check_value("coarse window first", value[7:0], 0);
+    check_value("coarse window last", value[15:8], 120);
+    check_value("trained delay", dly, 60);
 
     $display("case: coarse step of 32 codes");
     nominal();

@@ -128,15 +128,17 @@ def aggressor_timing():
 
 
 def code_bits():
-    codes = {"zq": 28, "vref": 38, "trim_rise": 27, "trim_fall": 36, "delay": 141}
+    codes = {"zq": 28, "vref": 38, "trim_rise": 27, "trim_fall": 36, "delay": 141, "step": 1}
     params = lane.lane_params(codes)
-    for prefix, value, width in (("zqb", 28, 6), ("vcb", 38, 6), ("trrb", 27, 6), ("trfb", 36, 6), ("dlb", 141, 8)):
+    for prefix, value, width in (("zqb", 28, 6), ("vcb", 38, 6), ("trrb", 27, 6), ("trfb", 36, 6), ("dlb", 141, 8),
+                                 ("isb", 1, 1)):
         got = sum(params[f"{prefix}{i}"] << i for i in range(width))
         expect(got == value, f"{prefix} carries {got}, expected {value}")
     expect([params[f"trrb{i}"] for i in range(6)] == [1, 1, 0, 1, 1, 0], "trim_rise 27, LSB first")
     expect([params[f"trfb{i}"] for i in range(6)] == [0, 0, 1, 0, 0, 1], "trim_fall 36, LSB first")
-    expect(len(params) == 32, f"{len(params)} code parameters, expected 32")
-    for bad in ({**codes, "trim_rise": 64}, {**codes, "delay": -1}, {**codes, "vref": 2.5}):
+    expect(len(params) == 33, f"{len(params)} code parameters, expected 33")
+    expect(lane.lane_params({**codes, "step": 0})["isb0"] == 0, "step 0 sets its bit")
+    for bad in ({**codes, "trim_rise": 64}, {**codes, "delay": -1}, {**codes, "vref": 2.5}, {**codes, "step": 2}):
         expect(raises(lambda: lane.lane_params(bad)), f"out-of-range codes accepted: {bad}")
     expect(raises(lambda: lane.lane_params({"zq": 28})), "missing codes accepted")
 
@@ -153,7 +155,7 @@ def deck_nets():
             sources[fields[1]] = fields[3][5:-1]
         elif fields[0][0] == "R" and len(fields) == 4:
             resistors[fields[2]] = fields[1]
-        elif fields[0] in ("Xslr", "Xslf", "Xpodd", "Xvref", "Xmux"):
+        elif fields[0] in ("Xslr", "Xslf", "Xpodd", "Xvref", "Xmux", "Xamp"):
             pins[fields[0]] = fields[1:]
     def param_at(net):
         return sources.get(resistors.get(net, ""), "")
@@ -165,8 +167,9 @@ def deck_nets():
     expect([param_at(net) for net in pins["Xpodd"][1:7]] == [f"zqb{i}" for i in range(6)], "ZQ bus")
     expect([param_at(net) for net in pins["Xvref"][0:6]] == [f"vcb{i}" for i in range(6)], "reference bus")
     expect([param_at(net) for net in pins["Xmux"][33:41]] == [f"dlb{i}" for i in range(8)], "delay bus")
+    expect(param_at(pins["Xamp"][3]) == "isb0", f"insertion step pin carries {param_at(pins['Xamp'][3])}")
     used = set(sources.values())
-    defined = set(lane.lane_params({"zq": 1, "vref": 2, "trim_rise": 3, "trim_fall": 4, "delay": 5}))
+    defined = set(lane.lane_params({"zq": 1, "vref": 2, "trim_rise": 3, "trim_fall": 4, "delay": 5, "step": 1}))
     expect(used == defined, f"deck and script disagree on {sorted(used ^ defined)}")
 
 
@@ -185,11 +188,12 @@ class FakeRunner:
 def deck_sources():
     streams = {"victim": [0, 1] * 8, "left": [1, 1, 0, 0] * 4, "right": [0] * 15 + [1], "strobe_left": [1, 0] * 8}
     text = lane.lane_sources(FakeRunner(), streams, {"zq": 28, "vref": 38, "trim_rise": 27, "trim_fall": 36,
-                                                     "delay": 141}, 265e-12)
+                                                     "delay": 141, "step": 1}, 265e-12)
     params = dict(line[7:].split("=") for line in text.splitlines() if line.startswith(".param "))
     expect(abs(float(params["tstop"]) - 20e-9) < 1e-15, f"tstop {params['tstop']} for 16 bits, expected 20 ns")
     expect(abs(float(params["tfrom"]) - (4e-9 + lane.SUPPLY_SETTLE_BITS * 1e-9)) < 1e-15, f"tfrom {params['tfrom']}")
     expect(float(params["trrb0"]) == 1 and float(params["trfb0"]) == 0, "trim buses")
+    expect(float(params["isb0"]) == 1, "insertion step")
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
     expect(sorted(lines) == ["Vagl", "Vagr", "Vags", "Vd0", "Vd1", "Vd2", "Vd3"], f"sources {sorted(lines)}")
     right = pwl_points(lines["Vagr"])
@@ -325,9 +329,12 @@ def model_codes():
     saved = lane.run_model
     try:
         lane.run_model = lambda *args: ("zq_code = 28\nvref_code = 37\ndelay_code = 141\n"
-                                        "trim_rise_code = 27\ntrim_fall_code = 36\ncpu_s = 3\n")
+                                        "trim_rise_code = 27\ntrim_fall_code = 36\ninsertion_step = 1\ncpu_s = 3\n")
         codes = lane.lane_codes(pathlib.Path("tables"))
-        expect(codes == {"zq": 28, "vref": 37, "delay": 141, "trim_rise": 27, "trim_fall": 36}, f"{codes}")
+        expect(codes == {"zq": 28, "vref": 37, "delay": 141, "trim_rise": 27, "trim_fall": 36, "step": 1}, f"{codes}")
+        lane.run_model = lambda *args: ("zq_code = 28\nvref_code = 37\ndelay_code = 141\n"
+                                        "trim_rise_code = 27\ntrim_fall_code = 36\n")
+        expect(raises(lambda: lane.lane_codes(pathlib.Path("tables"))), "missing insertion_step accepted")
         lane.run_model = lambda *args: "zq_code = 28\nvref_code = 37\ndelay_code = 141\ntrim_rise_code = 27\n"
         expect(raises(lambda: lane.lane_codes(pathlib.Path("tables"))), "missing trim_fall_code accepted")
     finally:

@@ -35,6 +35,7 @@ std::string differs(const char *what, double got, double want, double tolerance)
 std::map<std::string, double> figures()
 {
     return {{"vdd_v", 1.8}, {"ui_ps", 1000}, {"t0_rise_ps", 500}, {"t0_fall_ps", 520},
+            {"insertion_step_rise_ps", 430}, {"insertion_step_fall_ps", 470},
             {"noise_mv", 0}, {"jitter_ps", 0}, {"vref_settle_ns", 50}, {"pad_delay_ps", 250},
             {"zq_code", 28}, {"level_low_mv", 1000}, {"level_high_mv", 1800},
             {"channel_delay_ps", 300}, {"rise_tau_ps", 100}, {"fall_tau_ps", 150},
@@ -88,6 +89,20 @@ std::string expect_failure(const std::string &folder, const std::string &what)
         return "";
     }
     return what + " was read without an error";
+}
+
+// Replace the line of a named figure, or drop it when the replacement is empty
+void edit_figure(const std::string &path, const std::string &name, const std::string &replacement)
+{
+    std::ifstream in(path);
+    std::stringstream out;
+    for (std::string line; std::getline(in, line);)
+        if (line.rfind(name + " ", 0) != 0)
+            out << line << "\n";
+        else if (!replacement.empty())
+            out << replacement << "\n";
+    in.close();
+    std::ofstream(path) << out.str();
 }
 
 void edit_line(const std::string &path, int line_number, const std::string &replacement)
@@ -277,6 +292,29 @@ int main()
         return differs("fall", strobe.instant(3, model::Edge::fall), 7000 + 520 + 50 * 17 / 8.0, 1e-9);
     });
 
+    run("insertion step adds the figure of its own edge", [&] {
+        model::Strobe strobe(tables, 1);
+        strobe.set_jitter(false);
+        strobe.set_code(model::insertion_step_bit | 17);
+        auto problem = differs("rise", strobe.nominal(3, model::Edge::rise), 6000 + 500 + 50 * 17 / 8.0 + 430, 1e-9);
+        if (problem.empty())
+            problem = differs("fall", strobe.nominal(3, model::Edge::fall), 7000 + 520 + 50 * 17 / 8.0 + 470, 1e-9);
+        if (problem.empty())
+            problem = differs("rise without the step", strobe.nominal(3, model::Edge::rise, 17), 6000 + 500 + 50 * 17 / 8.0, 1e-9);
+        if (problem.empty())
+            problem = differs("last code with the step", model::strobe_delay_ps(tables, model::Edge::fall, 511),
+                              50 * 255 / 8.0 + 470, 1e-9);
+        if (!problem.empty())
+            return problem;
+        try {
+            strobe.set_code(model::delay_values);
+        } catch (const measure::InputError &error) {
+            std::printf("  %s\n", error.what());
+            return std::string();
+        }
+        return std::string("delay 512 was taken");
+    });
+
     run("des24 puts the rising slicer's bits in q0 and q2, earliest first", [&] {
         model::Des24 des(1);
         des.set_reset(true);
@@ -317,6 +355,10 @@ int main()
         const auto back = model::read_tables(folder);
         auto problem = differs("t0_fall", back.t0_fall_ps, 520, 1e-9);
         if (problem.empty())
+            problem = differs("step_rise", back.insertion_step_rise_ps, 430, 1e-9);
+        if (problem.empty())
+            problem = differs("step_fall", back.insertion_step_fall_ps, 470, 1e-9);
+        if (problem.empty())
             problem = differs("step", back.step_rise.at(400), tables.step_rise.at(400), 1e-4);
         if (problem.empty())
             problem = differs("delay", back.delay_fall.at(255), tables.delay_fall.at(255), 1e-9);
@@ -343,6 +385,18 @@ int main()
         reset();
         edit_line(folder + "/corner.txt", 4, "");
         problem += expect_failure(folder, "corner.txt without t0_rise_ps");
+        reset();
+        edit_figure(folder + "/corner.txt", "insertion_step_rise_ps", "");
+        problem += expect_failure(folder, "corner.txt without insertion_step_rise_ps");
+        reset();
+        edit_figure(folder + "/corner.txt", "insertion_step_fall_ps", "");
+        problem += expect_failure(folder, "corner.txt without insertion_step_fall_ps");
+        reset();
+        edit_figure(folder + "/corner.txt", "insertion_step_fall_ps", "insertion_step_fall_ps 470ps");
+        problem += expect_failure(folder, "garbled insertion_step_fall_ps");
+        reset();
+        edit_figure(folder + "/corner.txt", "insertion_step_rise_ps", "insertion_step_rise_ps 0");
+        problem += expect_failure(folder, "zero insertion_step_rise_ps");
         reset();
         for (int line = 0; line < 6; ++line)
             edit_line(folder + "/step_rise.txt", 3000, "");
@@ -408,6 +462,21 @@ int main()
             try {
                 model::read_typed_figures(path);
                 problem += std::string(name) + " was read without an error; ";
+            } catch (const measure::InputError &error) {
+                std::printf("  %s\n", error.what());
+            }
+        }
+        return problem;
+    });
+
+    run("typed figures without an insertion step fail", [&] {
+        std::string problem;
+        for (const char *name : {"insertion_step_rise_ps", "insertion_step_fall_ps"}) {
+            auto partial = figures();
+            partial.erase(name);
+            try {
+                model::tables_from_figures(partial, std::string("figures without ") + name);
+                problem += std::string("figures without ") + name + " were read without an error; ";
             } catch (const measure::InputError &error) {
                 std::printf("  %s\n", error.what());
             }

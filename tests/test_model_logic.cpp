@@ -76,15 +76,16 @@ model::CornerTables typical()
     return model::read_typed_figures("tests/cases/logic/tt.txt");
 }
 
-// Delay code whose rising instant lies nearest the eye centre, half a UI after the crossing
-int centre_code(const model::CornerTables &tables)
+// Delay code whose rising instant lies nearest the eye centre, half a UI after the crossing, or a time from it
+int centre_code(const model::CornerTables &tables, int step = 0, double from_centre_ps = 0)
 {
     const double centre = (model::crossing_time(tables.step_rise) + model::crossing_time(tables.step_fall)) / 2 +
-                          tables.ui_ps / 2;
+                          tables.ui_ps / 2 + from_centre_ps;
     int best = 0;
     double best_error = tables.ui_ps;
     for (int code = 0; code < model::delay_codes; ++code) {
-        const double error = std::remainder(tables.t0_rise_ps + tables.delay_rise.at(code) - centre, tables.ui_ps);
+        const double delay = model::strobe_delay_ps(tables, model::Edge::rise, step * model::insertion_step_bit + code);
+        const double error = std::remainder(tables.t0_rise_ps + delay - centre, tables.ui_ps);
         if (std::fabs(error) < best_error) {
             best_error = std::fabs(error);
             best = code;
@@ -180,6 +181,42 @@ int main()
         if (lane0 != 3 || lane1 != 0 || lane2 != 3)
             return "ERR after INJECT 0x05: " + std::to_string(lane0) + " " + std::to_string(lane1) + " " +
                    std::to_string(lane2) + ", expected 3 0 3";
+        return std::string();
+    });
+
+    run("a scan point at the insertion step samples the step later", [&] {
+        const auto tables = typical();
+        model::LinkOptions options;
+        options.noise = false;
+        options.slicer_offsets_mv = std::vector<double>(2 * model::byte_lanes, 0.0);
+        model::Link link(tables, options);
+        link.power_on();
+        link.write(model::reg::scan_words, 64);
+
+        // a code that samples half a UI less the step after the centre reaches the crossing with the step
+        const int code = centre_code(tables, 0, tables.ui_ps / 2 - tables.insertion_step_rise_ps);
+        const int stepped = model::insertion_step_bit + centre_code(tables, 1);
+        std::printf("  centre code %d at step 1, code %d reaches the crossing with the step\n",
+                    stepped % model::delay_codes, code);
+        long without = 0;
+        for (const long count : model::scan_point(link, code, 31))
+            without += count;
+        if (without != 0)
+            return "code " + std::to_string(code) + " fails without the step";
+        const auto clean = model::scan_point(link, stepped, 31);
+        if (link.delay() != stepped)
+            return "the scan point drives delay " + std::to_string(link.delay()) + ", expected " + std::to_string(stepped);
+        for (int lane = 0; lane < model::byte_lanes; ++lane)
+            if (clean[static_cast<std::size_t>(lane)] != 0)
+                return "lane " + std::to_string(lane) + " has " + std::to_string(clean[static_cast<std::size_t>(lane)]) +
+                       " errors at the step-1 centre";
+        const auto late = model::scan_point(link, model::insertion_step_bit + code, 31);
+        long errors = 0;
+        for (const long count : late)
+            errors += count;
+        if (errors == 0)
+            return "code " + std::to_string(code) + " still passes with the step";
+        model::leave_manual(link);
         return std::string();
     });
 

@@ -161,6 +161,15 @@ def step_known():
     expect(raises(lambda: tables.step_tables(times, swapped)), "inverted victim accepted")
 
 
+def insertion_step():
+    both = {"insertion_step_rise_ps": 415.25, "insertion_step_fall_ps": 402.0}
+    found = tables.insertion_step({**both, "other": 3})
+    expect(found == both, f"insertion step {found}")
+    expect(raises(lambda: tables.insertion_step({"insertion_step_rise_ps": 415.25})), "missing falling step accepted")
+    expect(raises(lambda: tables.insertion_step({**both, "insertion_step_rise_ps": -3.0})), "negative step accepted")
+    expect(raises(lambda: tables.insertion_step({**both, "insertion_step_fall_ps": 1200.0})), "step over one UI accepted")
+
+
 def tables_value(points, times):
     return [tables.value_at([t for t, _ in points], [v for _, v in points], t) for t in times]
 
@@ -211,13 +220,17 @@ def files():
         back = read_pairs(out)
         expect(len(back) == 256 and back[255] == (255, 1593.75), f"round trip {back[255]}")
 
-        values = {"vdd_v": 1.8, "ui_ps": 1000, "t0_rise_ps": 1950.5, "t0_fall_ps": 1972.25, "noise_mv": 0.2,
-                  "jitter_ps": 0.1, "vref_settle_ns": 40, "pad_delay_ps": 610, "zq_code_bench": 28}
+        values = {"vdd_v": 1.8, "ui_ps": 1000, "t0_rise_ps": 1950.5, "t0_fall_ps": 1972.25,
+                  "insertion_step_rise_ps": 415.25, "insertion_step_fall_ps": 402.0, "noise_mv": 0.2, "jitter_ps": 0.1,
+                  "vref_settle_ns": 40, "pad_delay_ps": 610, "zq_code_bench": 28}
         corner = folder / "corner.txt"
         corner.write_text(tables.corner_text(values))
         expect(tables.read_corner(corner) == {k: float(v) for k, v in values.items()}, "corner round trip")
         del values["t0_fall_ps"]
         expect(raises(lambda: tables.corner_text(values)), "corner without t0_fall_ps accepted")
+        values["t0_fall_ps"] = 1972.25
+        del values["insertion_step_fall_ps"]
+        expect(raises(lambda: tables.corner_text(values)), "corner without insertion_step_fall_ps accepted")
         corner.write_text("name value\nt0_rise_ps 12 ps\n")
         expect(raises(lambda: tables.read_corner(corner)), "garbled corner line accepted")
 
@@ -268,6 +281,7 @@ for name, function in [("delay table linear", delay_linear), ("code-0 delay", de
                        ("delay tables of both edges", delay_both_edges),
                        ("delay table refuses bad sweeps", delay_refuses),
                        ("crossings and slopes", crossings), ("t0 of both slicers", strobe_known),
+                       ("insertion step", insertion_step),
                        ("step and crosstalk tables", step_known), ("reference settling", settling),
                        ("jitter units", jitter_units), ("ZQ comparator zero", zq_zero),
                        ("table files", files), ("model figures", model_figures)]:

@@ -8,7 +8,7 @@ This is the data slice of an HBM-style interposer PHY on SKY130. It carries one 
            ph0..ph3   zq[5:0]                                         rxterm  +--> sarm (fall) --df-->   ^
                                                           vrefdac -> vref ----^                       | clk
  1010 -> txser -> podtx --pad--[ chan: aggressor | DQS_t | DQS_c ]--pad--> dqsamp -> dline -> tapmux -> interp
- 0101 -> txser -> podtx --pad--/                          rxterm x2                 33 taps   dly[7:0]   clk, clkb
+ 0101 -> txser -> podtx --pad--/                          rxterm x2          dly[8]   33 taps   dly[7:0]   clk, clkb
 ```
 
 The logic (rtl/, SystemVerilog) generates and checks PRBS31 on eight lanes, calibrates the driver against the ZQ resistor, trims each slicer and trains the reference and the strobe delay by eye scan. The link model (model/, C++ around the Verilated logic) runs that logic on tables that the benches measure on the transistors at the same corner, and the transistor lane then runs on the codes that the logic found.
@@ -63,8 +63,8 @@ The logic is reached through a synchronous register bus at clk62. doc/logic.md g
 | 0x03 | ZQ | RW | ZQ code in use, with override |
 | 0x04 | ZQ_PASSES | RO | codes of the passes with swap low and high |
 | 0x05 | VREF | RW | reference code in use, with override |
-| 0x06 | DLY | RW | delay code in use, with override |
-| 0x07 | SCAN_POINT | RW | delay and reference code of a manual point |
+| 0x06 | DLY | RW | delay code and insertion step in use, with override |
+| 0x07 | SCAN_POINT | RW | delay code, reference code and insertion step of a manual point |
 | 0x08 | SCAN_WORDS | RW | words counted at each scan point |
 | 0x09 | TRAIN | RW | reference of the coarse sweep, coarse step, steps to skip |
 | 0x0A to 0x0C | WIN_DLY, WIN_VREF, WIN_COARSE | RO | chosen windows |
@@ -74,7 +74,7 @@ The logic is reached through a synchronous register bus at clk62. doc/logic.md g
 | 0x18 + l | ERR_l | RO | PRBS errors of lane l |
 | 0x20 + l | SCAN_ERR_l | RO | errors of lane l at the last counted point |
 
-Bring-up runs ZQ calibration (a 6-bit search with the comparator straight and swapped, the mean of both codes), then a trim search for each of the sixteen slicers on its own decisions with both slicer inputs on the reference, then a coarse delay sweep, a reference sweep and a fine delay sweep, each delay change under the receive reset, and last the framing-word alignment of every lane.
+Bring-up runs ZQ calibration (a 6-bit search with the comparator straight and swapped, the mean of both codes), then a trim search for each of the sixteen slicers on its own decisions with both slicer inputs on the reference, then a coarse delay sweep (run again with the strobe receiver's insertion step when every window touches an end of the range), a reference sweep and a fine delay sweep, each delay change under the receive reset, and last the framing-word alignment of every lane.
 
 ## Running it
 
@@ -108,7 +108,7 @@ The strobe delay interpolates between an even and an odd tap of the delay line w
 
 ## How the benches work
 
-sim/lane.py serves as three command benches of signoff/dqslice.toml. As `blocks` it measures the model's tables at the corner (ZQ and pull-down tables, the reference, the trim table of the slicer, 33 tap delays and one interpolator sweep for both strobe edges, t0 through the transmitter, channel and strobe path, the through and crosstalk step responses, noise and jitter from .noise runs, and the reference's settling), then runs `build/bin/dqmodel train`, which brings the Verilated logic up on the model and runs 8×10^6 PRBS31 bits on eight lanes, and reads the pull-down at the ZQ code that the logic found. As `sweep` it runs the 256-code delay table for both strobe edges in four stepped segments side by side, with per-code spot runs as a check. As `lane` it measures its own tables, trains on the model, and runs the whole transistor deck benches/lane.sp on the trained codes, with each slicer on its own trim bus and the bench aggressors timed from the data's pad crossing. It compares the des24 bits with the bits sent by a latency search, counts ones on both sides, prints each slicer's threshold, its margin at its own sampling instants and its offset from the eye centre, and compares the transistor eye with the model's waveform for the same patterns and codes.
+sim/lane.py serves as three command benches of signoff/dqslice.toml. As `blocks` it measures the model's tables at the corner (ZQ and pull-down tables, the reference, the trim table of the slicer, 33 tap delays and one interpolator sweep for both strobe edges, t0 through the transmitter, channel and strobe path, the strobe receiver's insertion step, the through and crosstalk step responses, noise and jitter from .noise runs, and the reference's settling), then runs `build/bin/dqmodel train`, which brings the Verilated logic up on the model and runs 8×10^6 PRBS31 bits on eight lanes, and reads the pull-down at the ZQ code that the logic found. As `sweep` it runs the 256-code delay table for both strobe edges in four stepped segments side by side, with per-code spot runs as a check. As `lane` it measures its own tables, trains on the model, and runs the whole transistor deck benches/lane.sp on the trained codes, with each slicer on its own trim bus and the bench aggressors timed from the data's pad crossing. It compares the des24 bits with the bits sent by a latency search, counts ones on both sides, prints each slicer's threshold, its margin at its own sampling instants and its offset from the eye centre, and compares the transistor eye with the model's waveform for the same patterns and codes.
 
 The block checks are plain decks (strobe_duty, sarm_resolve, des24_order, txser_order, rxterm), the offset deck trims both slicers of one mismatch sample with the logic's search, and the logic bench (tb/logic_bench.sh) runs the logic on the model with typed figures of each corner in tests/cases/logic and the Icarus reset test. signoff/crossed.toml runs the short block decks at crossed corners: slow, typical, sf and fs devices at −40 °C and 1.71 V, fast devices at 125 °C and 1.71 V, and the passives against the devices.
 

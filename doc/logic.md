@@ -31,7 +31,7 @@ For timing, declare clk62 as a clock generated from clk250_i, divided by four, a
 | tx_d_o | out | 4*Lanes | lane l drives txser d0..d3 from bits [4l+0]..[4l+3]; d0 is first on the pin; launched on clk250 rising |
 | rclk_i | in | 1 | divided strobe from des24 (one for the byte), asynchronous to clk250 |
 | rx_q_i | in | 4*Lanes | lane l: des24 q0..q3 at [4l+0]..[4l+3], q0 earliest in time; launched by des24 on rclk falling and sampled on rclk rising. q0 and q2 come from the rising slicer, q1 and q3 from the falling slicer |
-| rx_rst_no | out | 1 | receive reset to des24 rstb and the FIFO write side, active low; asserted while the delay code changes |
+| rx_rst_no | out | 1 | receive reset to des24 rstb and the FIFO write side, active low; asserted while the strobe delay changes |
 | zq_code_o | out | 6 | driver ZQ code (shared by the byte) |
 | zq_swap_o | out | 1 | zqleg input swap |
 | zq_clk_o | out | 1 | clock of the ZQ comparator, one rising edge per decision |
@@ -39,7 +39,7 @@ For timing, declare clk62 as a clock generated from clk250_i, divided by four, a
 | cal_o | out | 1 | slicer input select; 1 ties both slicer inputs to the reference for the trim search |
 | trim_o | out | 12*Lanes | slicer s trim code at [6s+5:6s]; s = 2l is lane l's rising slicer, s = 2l+1 its falling slicer. Code 32 is about zero offset, and a higher code raises the threshold |
 | vref_o | out | 6 | reference code (byte-wide), code 0 lowest |
-| dly_o | out | 8 | strobe delay code (byte-wide), code 0 shortest |
+| dly_o | out | 9 | strobe delay (byte-wide): [7:0] delay code to tapmux, code 0 shortest; [8] insertion step to the strobe receiver's `step` port, 1 adds about half a UI |
 | tx_data_i | in | 16*Lanes | mission words, lane l at [16l+15:16l], bit 0 first on the pin |
 | rx_data_o | out | 16*Lanes | received words after word alignment, same bit order |
 | reg_addr_i | in | 6 | register address |
@@ -63,13 +63,13 @@ Registers are 16 bits wide on the clk62 bus. A write takes effect at the clk62 e
 | 0x03 | ZQ | RW | [5:0] ZQ code in use. [15] override. A write with [15] set drives zq_code_o from [5:0] while bring-up is idle, and a write with [15] clear returns to the bring-up code | 0x0020 |
 | 0x04 | ZQ_PASSES | RO | [5:0] code of the pass with swap low. [13:8] code of the pass with swap high | 0x2020 |
 | 0x05 | VREF | RW | [5:0] reference code in use. [15] override, as ZQ | 0x001C |
-| 0x06 | DLY | RW | [7:0] delay code in use. [15] override, as ZQ | 0x0000 |
-| 0x07 | SCAN_POINT | RW | [7:0] delay code and [13:8] reference code used while MANUAL is set | 0x1C00 |
+| 0x06 | DLY | RW | [7:0] delay code and [8] insertion step in use. [15] override, as ZQ | 0x0000 |
+| 0x07 | SCAN_POINT | RW | [7:0] delay code, [13:8] reference code and [14] insertion step used while MANUAL is set | 0x1C00 |
 | 0x08 | SCAN_WORDS | RW | [15:0] words counted at each point, by bring-up and by COUNT (0 counts one word) | 0x0100 |
 | 0x09 | TRAIN | RW | [5:0] reference code of the coarse delay sweep. [9:8] coarse step, 4 codes shifted left by this value (4, 8, 16 or 32). [12] skip ZQ. [13] skip trim. [14] skip training. [15] skip word alignment. A skipped step keeps its present codes | 0x001C |
-| 0x0A | WIN_DLY | RO | [7:0] first and [15:8] last delay code of the chosen fine window | 0x0000 |
+| 0x0A | WIN_DLY | RO | [7:0] first and [15:8] last delay code of the chosen fine window, at the insertion step in DLY[8] | 0x0000 |
 | 0x0B | WIN_VREF | RO | [5:0] lowest and [13:8] highest reference code of the chosen passing range | 0x0000 |
-| 0x0C | WIN_COARSE | RO | [7:0] first and [15:8] last delay code of the chosen coarse window | 0x0000 |
+| 0x0C | WIN_COARSE | RO | [7:0] first and [15:8] last delay code of the chosen coarse window, at the insertion step in DLY[8] | 0x0000 |
 | 0x0D | SLIP_LO | RO | bit slip of lanes 0 to 3, four bits a lane, lane 0 at [3:0] | 0x0000 |
 | 0x0E | SLIP_HI | RO | bit slip of lanes 4 to 7, lane 4 at [3:0] | 0x0000 |
 | 0x0F | INJECT | W1 | [7:0] lane mask. Each lane set inverts bit 0 of its next PRBS word | 0x0000 |
@@ -88,7 +88,7 @@ The reset reference code 28 is about 70% of VDDQ, the middle of the levels of a 
 | 2 | ZQ_SHORT | a ZQ pass ended at code 63 because every decision raised the code (ZQ pin shorted to VDDQ) | continues with code 32 |
 | 3 | TRIM_END | a slicer trim ended at code 0 or 63 | continues with that code |
 | 4 | NO_PASS | a delay sweep or the reference sweep found no passing point | stops |
-| 5 | TRUNCATED | every passing delay window touched an end of the delay range, so the widest truncated one was centred | continues |
+| 5 | TRUNCATED | every passing delay window touched an end of the delay range at both insertion steps, so the widest truncated one was centred | continues |
 | 6 | NO_STROBE | the FIFO delivered no data within 64 clk62 cycles of a receive reset release | stops |
 | 7 | ALIGN_FAIL | a lane matched the framing word at none of the 16 slips | stops |
 
@@ -123,12 +123,12 @@ Write CTRL.START to run bring-up. done_o falls at once and rises when bring-up e
 
 1. ZQ calibration runs a 6-bit successive approximation from code 32, with zq_swap_o low and then high. Each decision sets the trial code, waits 16 clk62 cycles, gives zq_clk_o one rising edge and reads zq_cmp_i through the synchroniser four cycles later. The code is the mean of the two pass codes, rounded up.
 2. Slicer trim sets cal_o, restarts the receive path and runs a 6-bit successive approximation on all 16 slicers at once. At each trial code it waits four cycles, discards eight words and then counts 64 decisions of each slicer (q0 and q2 for the rising slicer, q1 and q3 for the falling one, eight words). The trial code is kept when more than 32 of them are 1, because the threshold is then below the reference.
-3. The coarse delay sweep clears cal_o, sets the reference to TRAIN[5:0] and counts SCAN_WORDS words at delay codes 0, 4, 8 and so on to 252 (with the reset step of 4 codes). A point passes when no lane has an error. The chosen window is the widest run of passing points that touches neither the first nor the last point. If every run touches an end, the widest one is chosen and TRUNCATED is set. Among runs of equal width the first is kept.
+3. The coarse delay sweep clears cal_o, sets the reference to TRAIN[5:0] and counts SCAN_WORDS words at delay codes 0, 4, 8 and so on to 252 (with the reset step of 4 codes) with the insertion step off. A point passes when no lane has an error. The chosen window is the widest run of passing points that touches neither the first nor the last point. If every run touches an end, the sweep runs again with the insertion step on, which delays the strobe by about half a UI, and the choice then spans both sweeps: a window that touches no end first, then the widest. If the chosen window still touches an end, TRUNCATED is set. Among runs of equal width the first is kept, so the insertion step stays off on a tie. The insertion step of the chosen window holds for the rest of the training.
 4. The reference sweep counts at the centre of that window at every reference code from 0 to 63 and takes the centre of the widest passing range, which may end at code 0 or 63.
-5. The fine delay sweep counts at every delay code from one coarse step below to one coarse step above the coarse window (within 0 to 255) at that reference. The window is chosen as in the coarse sweep, against the ends 0 and 255, and its centre is the trained delay code.
+5. The fine delay sweep counts at every delay code from one coarse step below to one coarse step above the coarse window (within 0 to 255) at that reference and insertion step. The window is chosen as in the coarse sweep, against the ends 0 and 255, and its centre is the trained delay code.
 6. Word alignment sends the framing word 0x0F35 on every lane and tries slips 0 to 15 in turn. A lane takes the first slip at which two successive received words equal the framing word. PRBS then runs for 16 words before done_o rises, so that the checkers have locked when the ERR registers start counting.
 
-Centres are rounded down. Every delay change asserts rx_rst_no, moves dly_o one cycle later, waits until 16 clk62 cycles have passed, releases rx_rst_no, waits for the FIFO to deliver data and discards four words before any error is counted. A reference change discards eight words, because the receive pipeline and the checker still hold bits decided at the old code. A change of more than eight codes first waits 8 clk62 cycles, because a large step of the ladder settles in up to 4.1 cycles. The eye scan applies a delay or reference written to DLY, VREF or SCAN_POINT the same way.
+Centres are rounded down. Every delay change, of the code or of the insertion step, asserts rx_rst_no, moves dly_o one cycle later, waits until 16 clk62 cycles have passed, releases rx_rst_no, waits for the FIFO to deliver data and discards four words before any error is counted. A reference change discards eight words, because the receive pipeline and the checker still hold bits decided at the old code. A change of more than eight codes first waits 8 clk62 cycles, because a large step of the ladder settles in up to 4.1 cycles. The eye scan applies a delay or reference written to DLY, VREF or SCAN_POINT the same way.
 
 Note that every receive reset restarts the des24 divider and the FIFO, which moves the word boundary. After a delay change outside bring-up (a DLY write, a manual scan, or leaving MANUAL), rx_data_o is not aligned until you run word alignment again. To do so, write TRAIN with bits [14:12] set, then write CTRL.START. The PRBS checker and the ERR registers need no alignment.
 
@@ -154,4 +154,4 @@ The time-outs are short against any scan, so the model can run a short bring-up 
 | `make reset-test` | Icarus, every input driven, reset applied, 32 clk250 cycles | `unknown_outputs = N` and the name of each unknown bit |
 | `make rtl-test` | the lint, the reset test and the unit benches in tb/ | `N passed, M failed` |
 
-The unit benches are the following. test_prbs31 compares every lane of prbs31_gen with a serial LFSR started at m(l·2^27) (10^5 bits on lane 0 and 32768 on the others), checks that INJECT changes bit 0 of one word, and drives the checker with a clean stream, a stream slipped by five bits, one wrong bit (one error in its word and two in the word after next), a stuck-low and a stuck-high pin and a missing word. test_rx_fifo writes a count at five rclk phases, at a 10% slower rclk and with no rclk. test_prbs31_offsets.py checks the generated masks and seeds against a brute-force LFSR and matrix powers, and checks that the committed files match the generator. test_dq_logic runs bring-up on a behavioural loopback (ZQ comparator with different straight and swapped targets, a slicer model with its own trim target a slicer, a passing region of delay and reference codes, and a des24 that starts at a random bit after every receive reset). It checks every code and window, PRBS errors and injection, manual scan points, mission words after alignment, window choice with the wider window first and second, a truncated window, a reference range that ends at code 63 and a coarse step of 32, and every status bit: ZQ open and shorted, a slicer beyond its trim range, DQ stuck low and stuck high, no strobe, a strobe lost during the trim (time-out) and one lane stuck low at alignment.
+The unit benches are the following. test_prbs31 compares every lane of prbs31_gen with a serial LFSR started at m(l·2^27) (10^5 bits on lane 0 and 32768 on the others), checks that INJECT changes bit 0 of one word, and drives the checker with a clean stream, a stream slipped by five bits, one wrong bit (one error in its word and two in the word after next), a stuck-low and a stuck-high pin and a missing word. test_rx_fifo writes a count at five rclk phases, at a 10% slower rclk and with no rclk. test_prbs31_offsets.py checks the generated masks and seeds against a brute-force LFSR and matrix powers, and checks that the committed files match the generator. test_dq_logic runs bring-up on a behavioural loopback (ZQ comparator with different straight and swapped targets, a slicer model with its own trim target a slicer, a passing region of delay and reference codes, and a des24 that starts at a random bit after every receive reset). The insertion step moves the stand-in's passing region 80 codes lower. It checks every code and window, PRBS errors and injection, manual scan points at both insertion steps, mission words after alignment, window choice with the wider window first and second, an inner window at step 0 that needs no second sweep, windows truncated at step 0 with an inner one at step 1, windows truncated at both steps with the wider one at step 1 and at step 0, a reference range that ends at code 63 and a coarse step of 32, and every status bit: ZQ open and shorted, a slicer beyond its trim range, DQ stuck low and stuck high, no strobe, a strobe lost during the trim (time-out) and one lane stuck low at alignment.
