@@ -61,7 +61,7 @@ Vd7 dly7 0 {vdd}
 set noaskquit
 save v(rs_t) v(rs_c) v(dqs) v(e) v(o) v(clk) v(clkb) i(vrx)
 let half = vddc / 2
-tran 2p 18.8n 0 20p
+tran 2p 20.6n 0 20p
 let vin = v(rs_t) - v(rs_c)
 
 * measure the receiver's duty and delay over one period from 4 ns
@@ -116,8 +116,10 @@ echo "dqsamp_delay_ps = $&delay"
 echo "dqsamp_current_ma = $&ima"
 
 * measure clk and tap duty and clk to clkb skew at each code, and at code 132 with the step
-* Each window opens 1.2 ns after a code step, or 3.1 ns after the step is selected, and holds
+* Each window opens 1.2 ns after a code step, or 5.1 ns after the step is selected, and holds
 * one clk pulse, high or low. The strobe period is exactly 2 ns, so one pulse gives the duty.
+* Selecting the step leaves a runt pulse on dqs, and the line delays the next pulse by a
+* different amount (57% duty at ss), so the step window skips both.
 let lowest = 100
 let highest = 0
 let skew = 0
@@ -125,7 +127,7 @@ let from = vector(4)
 let from[0] = 4e-9
 let from[1] = 7.5e-9
 let from[2] = 11e-9
-let from[3] = 16.2e-9
+let from[3] = 18.2e-9
 let n = 0
 while n < 4
   if n = 0

@@ -37,7 +37,7 @@ XM18 m on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 
 * drive the delay line
 XM19 o1 m VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; restores the merged edge
-XM20 o1 m VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38 ; a little over twice XM19, centres the output duty cycle at 50%
+XM20 o1 m VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; over twice XM19, centres the output duty cycle at 50% with the select gates as load
 Cw_o1 o1 VSS 1f ; wire estimate
 
 * select the insertion step
@@ -45,13 +45,14 @@ XMs1 stepb step VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMs2 stepb step VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * delay the strobe by about half a UI
-* The first stage is a NAND with the select, so the chain stays still and costs no power
-* while the step is off. Six long-channel inverters follow, each pair rising and falling
-* once, so their rise and fall errors cancel and the duty cycle holds.
-XMc1 c1 o1 cx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; light load on o1
-XMc2 cx step VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc3 c1 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc4 c1 step VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The first stage is a NOR with the inverted select, so the chain stays still and costs no
+* power while the step is off. Six long-channel inverters follow in pairs, whose rise and fall
+* errors cancel. The NOR's stacked PMOS width balances the rest of the chain, so the step moves
+* the receiver's duty by -1.1 to +0.2% at sf and fs, -40 C.
+XMc1 c1 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; light load on o1
+XMc2 c1 stepb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc3 c1 o1 cx VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; 0.84 um left the step's duty -2.5% at sf, -40 C
+XMc4 cx stepb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNc2 c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel, about 55 ps a stage at tt
 XPc2 c2 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; even rise and fall
 XNc3 c3 c2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -67,15 +68,15 @@ XPc7 c7 c6 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps
 XNc8 c8 c7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; sharp edge into the output stage
 XPc8 c8 c7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* pass o1, or the delayed copy c8, inverted to the delay line
-* The output is an AND-OR-invert gate, so the direct path keeps its two stages.
-XMa1 out o1 nlo1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMa2 nlo1 stepb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMa3 out c8 nlo2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMa4 nlo2 step VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMa5 nhi o1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XMa6 nhi stepb VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XMa7 out c8 nhi VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XMa8 out step nhi VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* pass o1, or the delayed copy c8, to the output inverter
+* Transmission gates pass both edges through an N and a P device alike, so the select adds
+* little duty error at any corner. Stacked select logic here moved the duty by 1 to 1.6% at ss
+* and at sf cold.
+XMt1 o1 stepb x VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low resistance in the direct path
+XMt2 o1 step x VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt3 c8 step x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; smaller, its drains load x while the step is off
+XMt4 c8 stepb x VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM21 out x VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; drives the delay line input stage
+XM22 out x VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; twice XM21 for even edges
 Cw_out out VSS 2f ; wire estimate, about 10 um to the delay line
 .ends

@@ -116,13 +116,16 @@ test, and signoff/pending lists it.
        truncated window misses the eye centre by about 100 ps.
      - medium
      - The strobe insertion delay at ff is set near 0.9 UI modulo one UI,
-       and the trainer prefers a window that touches neither end.
+       and the trainer prefers a window that touches neither end. At tt
+       the 1.485 UI range left both windows truncated, and no fixed
+       insertion delay centres both tt and ff, so dqsamp has a selectable
+       insertion step of about 0.4 UI (a step input beyond the ports of
+       the architecture), which the trainer takes when every window of the
+       first coarse sweep touches an end.
      - The logic bench sweeps the insertion delay over one UI at the ff
-       and tt figures and records the worst centring error (187 ps at ff,
-       97 ps at tt, on truncated windows). At tt both windows of the
-       transistor tables touch an end, and the lane samples 105 ps before
-       its eye centre (rows lane_sample_offset_rise and _fall in
-       signoff/pending, with the remedy).
+       and tt figures and records the worst centring error (138 ps at ff,
+       21 ps at tt, with the measured steps). The lane's rows
+       lane_sample_offset_rise and _fall at every corner.
    * - DR-11
      - The CI time estimate was about half the real cost.
      - medium

@@ -283,16 +283,22 @@ With the receiver at 50%, clk read 55 to 58% at −40 °C and 1.71 V (tt, ss, sf
 - A 50 ps step limit moved the clk duty by up to 1.6% against a 10 ps limit. The deck keeps 20 ps (within 0.2%) and reltol 2e-3 (within 0.15%).
 
 ### No fixed insertion delay centres both tt and ff
-With the lane's clock timed at a 12 ps step, the tt sampling point sat 103 ps before the eye centre. At tt both passing delay windows of the model touched an end of the 1.485 UI range, so the trainer centred the wider truncated one. The link model, run on the tables of the run of commit 6e78e2d with t0 shifted in 50 ps steps, centred tt only for an added delay of +250 to +700 ps and ff only for −170 to +30 ps, and no single delay falls in both. dqsamp now has a select input (step) that routes its output through a NAND and seven inverters, about 415 ps at tt, and the trainer runs the coarse sweep again with the step when every window of the first sweep touches an end. The chain's NAND holds it still while the step is off.
+With the lane's clock timed at a 12 ps step, the tt sampling point sat 103 ps before the eye centre. At tt both passing delay windows of the model touched an end of the 1.485 UI range, so the trainer centred the wider truncated one. The link model, run on the tables of the run of commit 6e78e2d with t0 shifted in 50 ps steps, centred tt only for an added delay of +250 to +700 ps and ff only for −170 to +30 ps, and no single delay falls in both. dqsamp now has a select input (step) that routes its output through a NOR and seven inverters, about 0.4 UI, and the trainer runs the coarse sweep again with the step when every window of the first sweep touches an end.
 
 ### The step's stack node shorted the receiver's bias
-The first netlist with the step gave no output with the step on. Its AND-OR-invert output stage named a stack node nb, which was already the bias node of the receiver's tail mirror, so the step's pull-down tied the bias to ground. The stack nodes are now nlo1, nlo2 and nhi.
+The first netlist with the step gave no output with the step on. Its AND-OR-invert output stage named a stack node nb, which was already the bias node of the receiver's tail mirror, so the step's pull-down tied the bias to ground.
 
-### The output select costs about 50 ps at ff
-The AND-OR-invert stage that replaced the last inverter has stacked devices and twice the drain area on the output, and it loads o1 more. With the same widths as the old inverter the path to tap 0 became 66 ps slower at tt, 83 at ss and 50 at ff. Wider signal devices (2.52/5.04 um with 3.36/6.72 um enables) gave back only 6 ps at ff and loaded o1 half as much again, so the stage keeps the old widths. The model, on the tables of the run of commit 6e78e2d, still trains ff at step 0 on a window clipped by about 5 codes when t0 is 50 ps later, which moves its centre by about 10 ps.
+### Stacked select logic moved the receiver's duty
+The AND-OR-invert output stage that first selected the step had stacked devices on both sides. It moved the receiver's duty by +1.0% at ss (clk 52.4%) and by −1.6% at sf, −40 °C, where clk fell to 46.8% against 47. Transmission gates now pass o1 or the delayed copy to the receiver's original output inverter, and the receiver's duty stays within 49.8 to 50.4% at tt, ss and ff. Tap 0 is still later than before by 68 ps at tt, 102 ps at ss and 47 ps at ff (dqsamp driven alone), because the gate adds its resistance in series. The model, on the tables of the run of commit 6e78e2d, trains ff at step 0 on a window clipped by a few codes when t0 is 50 ps later, which moves its centre by about 10 ps.
+
+### The step's first stage set its duty at the skewed corners
+With a NAND of 0.42 um devices as the chain's first stage, the step moved the receiver's duty by −2.35% at sf, −40 °C, and +0.52% at fs, −40 °C (dqsamp driven alone, step against no step). The other stages come in pairs whose errors cancel, so the first stage sets the balance. A NOR with the inverted select and 1.26 um stacked PMOS gives −1.1 to +0.2%. A NOR with 0.84 um gave −2.5 to −0.9%, and one with 1.5 um −0.3 to +0.7%.
 
 ### The duty bench counted the step's switching edge
-Selecting the step while the receiver's edges were being counted added a ninth edge, because the output select switches between two copies of the strobe that differ at that instant. The step is selected at 13.1 ns, after the count window, and its duty window opens 3.1 ns later, once the new edges have passed the delay line at ss and −40 °C.
+Selecting the step while the receiver's edges were being counted added a ninth edge, because the select switches between two copies of the strobe that differ at that instant. The step is now selected at 13.1 ns, after the count window. Its duty window first opened 3.1 ns later and read 58% at ss: the select leaves a runt pulse, and the delay line delays the next pulse by a different amount (57% duty). The window now opens 5.1 ns after the select.
+
+### The step costs simulation time in every strobe deck
+The chain adds 26 devices to dqsamp, which every strobe deck carries with the step off. One sweep segment at tt, run alone on one thread, took 232 CPU s with the old receiver and 246 s with the first version of the step (NAND chain and AND-OR-invert output).
 
 ## Sweep bench
 
