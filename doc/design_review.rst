@@ -124,7 +124,7 @@ test, and signoff/pending lists it.
        first coarse sweep touches an end.
      - The logic bench sweeps the insertion delay over one UI at the ff
        and tt figures and records the worst centring error (138 ps at ff,
-       21 ps at tt, with the measured steps). The lane's rows
+       21 ps at tt, in the run of commit edecdfe). The lane's rows
        lane_sample_offset_rise and _fall at every corner.
    * - DR-11
      - The CI time estimate was about half the real cost.
@@ -227,9 +227,9 @@ departure is accepted.
        that moves inside a code's timing window, and prints spot_error_ps
        (row strobe_delay_spot_error, at most 0.2 ps). Every bench prints
        cpu_s and .ci/run prints the run's CPU total. In the clean-clone run
-       of commit 6e78e2d the sweep cost 1473 to 1529 CPU s a corner against
-       1200 (sweep_cpu in signoff/pending), and the whole run 194.8 CPU
-       minutes and 1817 s on 8 cores.
+       of commit edecdfe the sweep cost 1651 to 1746 CPU s a corner against
+       1200 (sweep_cpu in signoff/pending), and the whole run 209.6 CPU
+       minutes and 2025 s on 8 cores.
    * - R3-2
      - Only rising strobe edges were measured, and dqsamp's duty followed
        the strobe's common mode (45.6% at its output and 48.0% at clk with
@@ -379,9 +379,11 @@ departure is accepted.
      - A CPU budget for every bench, faults aimed at short benches only.
      - Every bench prints cpu_s, the lane also cpu_s_per_bit, and
        .ci/run prints the run's CPU total. The budgets of the sweep, lane,
-       blocks and crossed configuration are not met (signoff/pending), but
-       a whole run sits at the ceiling: 193.2, 200.4 and 194.8 CPU minutes
-       in three clean-clone runs (cpu_total in signoff/pending).
+       blocks and crossed configuration are not met (signoff/pending). A
+       whole run sat at the ceiling (191.8 to 200.8 CPU minutes in five
+       clean-clone runs) until the strobe receiver gained its insertion
+       step, and took 209.6 CPU minutes at commit edecdfe (cpu_total in
+       signoff/pending).
    * - R4-2
      - The transistor lane would inherit trim codes that cancel offsets
        only the model has.

@@ -22,15 +22,15 @@ def read_trace(path):
         if not words:
             continue
         if words[0] == "#":
-            # "# trained delay D vref V"
-            trained = {words[i]: int(words[i + 1]) for i in (2, 4)}
+            # "# trained delay D vref V step S"
+            trained = {words[i]: int(words[i + 1]) for i in range(2, len(words) - 1, 2)}
             continue
         if words[0] not in scans:
             continue
         codes, errors = scans[words[0]]
         codes.append(int(words[1]))
         errors.append(sum(int(word) for word in words[2:]))
-    if not trained or not scans["delay"][0] or not scans["vref"][0]:
+    if not {"delay", "vref", "step"} <= set(trained) or not scans["delay"][0] or not scans["vref"][0]:
         sys.exit(f"{path}: not a training trace of dqmodel")
     return trained, scans
 
@@ -65,8 +65,8 @@ def main():
         axes.set_ylabel("errors, eight lanes")
         axes.grid(True, alpha=0.3)
         axes.legend(loc="upper right", fontsize=8)
-    left.set_title(f"Delay scan at vref code {trained['vref']}", fontsize=10)
-    right.set_title(f"Reference scan at delay code {trained['delay']}", fontsize=10)
+    left.set_title(f"Delay scan at vref code {trained['vref']}, insertion step {trained['step']}", fontsize=10)
+    right.set_title(f"Reference scan at delay code {trained['delay']}, step {trained['step']}", fontsize=10)
     figure.suptitle(f"Training trace of the logic on the link model ({args.run})", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.output)

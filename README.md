@@ -15,34 +15,35 @@ The logic (rtl/, SystemVerilog) generates and checks PRBS31 on eight lanes, cali
 
 ## Results
 
-Every transistor figure below comes from the schematic netlists, since no block is drawn yet, and every model figure from the link model on tables measured in the same bench run. The figures are from one clean-clone run of `bash .ci/run` of commit 6e78e2d, whose circuits, benches, logic and model this commit keeps, on 8 cores with an empty HOME, read from build/signoff/dqslice/spec/values.csv and each bench's command.log at each corner. In that run the dqslice sign-off ended SIGNOFF OPEN, with only the four flow rows and the two sampling-point rows failing, all of them in signoff/pending, and crossed.toml ended SIGNOFF PASS. The trained codes are those that the logic found on the model in the lane bench.
+Every transistor figure below comes from the schematic netlists, since no block is drawn yet, and every model figure from the link model on tables measured in the same bench run. The figures are from one clean-clone run of `bash .ci/run` of commit edecdfe, whose circuits, benches, logic and model this commit keeps, on 8 cores with an empty HOME, read from build/signoff/dqslice/spec/values.csv and each bench's command.log at each corner. In that run the dqslice sign-off ended SIGNOFF OPEN, with only the four flow rows failing, all of them in signoff/pending, and crossed.toml ended SIGNOFF PASS. The trained codes are those that the logic found on the model in the lane bench. At tt the logic chose the strobe receiver's insertion step, because every delay window without it touched an end of the code range.
 
 | Figure | Source | tt | ss | ff | Requirement |
 |---|---|---|---|---|---|
-| Trained codes: ZQ, reference, delay, trim rising and falling | logic on the model (lane) | 22, 31, 189, 31 and 31 | 35, 31, 102, 32 and 32 | 12, 33, 111, 31 and 31 | |
+| Trained codes: ZQ, reference, delay, insertion step, trim rising and falling | logic on the model (lane) | 22, 31, 123, 1, 31 and 31 | 35, 31, 88, 0, 32 and 32 | 12, 33, 102, 0, 31 and 31 | |
 | PRBS31 bit errors, both aggressors switching | transistors (lane) | 0 | 0 | 0 | 0 |
 | PRBS31 bits compared (of 142 simulated) | transistors (lane) | 128 | 128 | 128 | at least 127 |
-| Eye height at the slicer input | transistors (lane) | 856 mV | 878 mV | 819 mV | at least 350 mV |
+| Eye height at the slicer input | transistors (lane) | 854 mV | 878 mV | 820 mV | at least 350 mV |
 | Eye width at the slicer input | transistors (lane) | 0.993 UI | 0.996 UI | 0.990 UI | at least 0.55 UI |
-| Margin of the rising and falling slicer at their own sampling instants | transistors (lane) | 350, 350 mV | 403, 403 mV | 318, 318 mV | at least 175 mV (own row) |
-| Sampling point from the eye centre, rising and falling slicer | transistors (lane) | −103, −103 ps (missed) | −14, +13 ps | +12, 0 ps | within ±100 ps (own row) |
-| Model eye height against the transistors, same patterns and codes | model and transistors (lane) | 0.44% | 0.42% | 1.17% | within 20% |
+| Margin of the rising and falling slicer at their own sampling instants | transistors (lane) | 352, 352 mV | 403, 402 mV | 318, 318 mV | at least 175 mV (own row) |
+| Sampling point from the eye centre, rising and falling slicer | transistors (lane) | −1.6, −1.5 ps | −12.1, −5.2 ps | +19.6, +9.7 ps | within ±100 ps (own row) |
+| Model eye height against the transistors, same patterns and codes | model and transistors (lane) | 0.70% | 0.46% | 1.10% | within 20% |
 | Energy per data bit, strobe excluded | transistors (lane) | 17.8 pJ | 15.3 pJ | 20.8 pJ | stretch goal 20 pJ |
 | Driver pull-down at the logic's ZQ code | transistors (blocks) | 40.2 ohm | 40.0 ohm | 40.3 ohm | 36 to 44 ohm |
-| Eye height and width after training, worst of eight lanes, 8×10^6 bits | model (blocks) | 857 mV, 0.77 UI (truncated window) | 881 mV, 0.95 UI | 828 mV, 0.97 UI | at least 350 mV and 0.55 UI |
+| Eye height and width after training, worst of eight lanes, 8×10^6 bits | model (blocks) | 859 mV, 0.97 UI | 881 mV, 0.97 UI | 828 mV, 0.95 UI (truncated window) | at least 350 mV and 0.55 UI |
 | Training failures, PRBS errors of the long run | model (blocks) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Width at 1e-12, estimated with the stated noise and jitter | model (blocks) | 0.965 UI | 0.97 UI | 0.97 UI | stretch |
+| Width at 1e-12, estimated with the stated noise and jitter | model (blocks) | 0.965 UI | 0.965 UI | 0.97 UI | stretch |
 | Noise at the slicer input and strobe jitter (rms, from .noise) | transistors (blocks) | 0.091 mV, 0.008 ps | 0.107 mV, 0.012 ps | 0.079 mV, 0.006 ps | |
+| Strobe insertion step, rising and falling clock | transistors (blocks) | 412, 420 ps | 556, 576 ps | 310, 313 ps | |
 | Slicer offset after trim, worst of 16 mismatch samples | transistors (offset) | 2.54 mV | 2.26 mV | 3.01 mV | within ±15 mV |
 | Slicer trim range, largest step | transistors (blocks) | −88.6 to +96.9 mV, 3.37 mV | −74.4 to +79.3 mV, 2.82 mV | −106.3 to +116.8 mV, 3.97 mV | ±60 mV, 4 mV (own rows) |
 | Slicer resolve time for 10 mV at reference codes 0 and 63, kickback | transistors (sarm_resolve) | 386 ps, 3.5 mV | 543 ps, 2.8 mV | 281 ps, 4.1 mV | 600 ps, 5 mV (own rows) |
 | Reference, lowest and highest code; worst output resistance | transistors (blocks) | 54.3% and 90.3%; 1426 ohm | 54.3% and 90.3%; 1773 ohm | 54.3% and 90.3%; 1152 ohm | 55% or less, 90% or more, 64 monotonic steps; 2 kohm (own row) |
 | Far-end width of a one and of a zero | transistors (txser_order) | 990 to 993, 1008 to 1011 ps | 993 to 994, 1006 to 1007 ps | 986 to 987, 1010 to 1013 ps | 1000 ± 25 ps (own rows) |
 | Termination | transistors (rxterm) | 60.0 ohm | 70.0 ohm | 51.2 ohm | 60 ohm ± 20% (own row) |
-| Slicer clock duty, clk to clkb skew | transistors (strobe_duty) | 50.0 to 50.1%, 2.3 ps | 51.4 to 51.5%, 7.5 ps | 49.3 to 49.5%, 1.0 ps | 50 ± 3%, 10 ps (own rows) |
-| Strobe delay range, rising and falling edge | transistors (sweep) | 1485, 1485 ps | 1930, 1926 ps | 1190, 1189 ps | at least 1,000 ps |
-| Largest strobe delay step, rising and falling edge, backward steps | transistors (sweep) | 6.3, 7.1 ps, none | 8.6, 8.7 ps, none | 5.5, 6.3 ps, none | at most 25 ps, none |
-| Stepped sweep against per-code runs at six spot codes | transistors (sweep) | 0.035 ps | 0.146 ps | 0.046 ps | at most 0.2 ps (own row) |
+| Slicer clock duty with and without the insertion step, clk to clkb skew | transistors (strobe_duty) | 49.6 to 49.9%, 3.3 ps | 50.4 to 51.3%, 7.7 ps | 49.2 to 49.6%, 1.3 ps | 50 ± 3%, 10 ps (own rows) |
+| Strobe delay range, rising and falling edge | transistors (sweep) | 1485, 1485 ps | 1929, 1926 ps | 1191, 1189 ps | at least 1,000 ps |
+| Largest strobe delay step, rising and falling edge, backward steps | transistors (sweep) | 6.3, 7.2 ps, none | 8.6, 8.7 ps, none | 5.8, 6.2 ps, none | at most 25 ps, none |
+| Stepped sweep against per-code runs at six spot codes | transistors (sweep) | 0.035 ps | 0.166 ps | 0.045 ps | at most 0.2 ps (own row) |
 | Logic bench failures and cases, unknown outputs after reset | logic on the model, Icarus (logic) | 0 of 16 cases, 0 | | | 0, at least 5, 0 |
 
 The eye rows and the strobe delay rows are judged on the extracted interpolator, which is not drawn yet, so these figures hold for the schematic only. The channel's insertion loss between 50 ohm ports, pads excluded, is 2.00 dB at 500 MHz (`tests/channel_check`), and its pulse response agrees with the inverse transform of its S21 within 0.7% of the peak.
@@ -96,7 +97,7 @@ The test command that CI calls builds everything, runs the tests, runs the whole
 make test && signoff run signoff/dqslice.toml && signoff run signoff/crossed.toml && make pending
 ```
 
-The last whole run (commit 6e78e2d) took 1817 s of wall time and 194.8 CPU minutes on 8 cores, of which the sweep took 1473 to 1529 CPU s a corner, the lane 1198 to 1353 and the blocks bench 346 to 440. .ci/run prints both totals. The same benches took 1795 s and 193.2 CPU minutes at commit 3038743, whose sweep ran at a 10 ps step, and a rerun of that state took 1807 s and 200.4 CPU minutes, so a whole run sits at the 30-minute and 200-CPU-minute marks and varies by a few percent from run to run. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its single long run sets the end of the whole run. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs.
+The last whole run (commit edecdfe) took 2025 s of wall time and 209.6 CPU minutes on 8 cores, of which the sweep took 1651 to 1746 CPU s a corner, the lane 1235 to 1406 and the blocks bench 309 to 382, which is over both the 30-minute and the 200-CPU-minute marks. Before the insertion step, whole runs took 1768 to 1848 s and 191.8 to 200.8 CPU minutes. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its single long run sets the end of the whole run. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice, Verilator, Icarus Verilog, Yosys, a C++17 compiler, Python 3 with matplotlib for the plots, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make pending` prints.
 
@@ -114,7 +115,7 @@ The block checks are plain decks (strobe_duty, sarm_resolve, des24_order, txser_
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, only the sampling point of both slicers at tt (−103 ps against ±100) and the energy stretch row at ff (20.8 pJ against 20) are missed. At tt the model's passing delay windows both touch an end of the code range, so the trainer centres a truncated window and the lane samples early. The CPU budgets of the sweep, lane, blocks bench and crossed configuration are each missed, and a whole run costs about 195 CPU minutes and 30 minutes on 8 cores, at the ceiling of 200 CPU minutes.
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, only the energy stretch row at ff (20.8 pJ against 20) is missed. The CPU budgets of the sweep, lane, blocks bench and crossed configuration are each missed, and a whole run costs about 210 CPU minutes and 34 minutes on 8 cores, over the ceiling of 200 CPU minutes.
 
 ## Files
 

@@ -289,7 +289,7 @@ With the lane's clock timed at a 12 ps step, the tt sampling point sat 103 ps be
 The first netlist with the step gave no output with the step on. Its AND-OR-invert output stage named a stack node nb, which was already the bias node of the receiver's tail mirror, so the step's pull-down tied the bias to ground.
 
 ### Stacked select logic moved the receiver's duty
-The AND-OR-invert output stage that first selected the step had stacked devices on both sides. It moved the receiver's duty by +1.0% at ss (clk 52.4%) and by −1.6% at sf, −40 °C, where clk fell to 46.8% against 47. Transmission gates now pass o1 or the delayed copy to the receiver's original output inverter, and the receiver's duty stays within 49.8 to 50.4% at tt, ss and ff. Tap 0 is still later than before by 68 ps at tt, 102 ps at ss and 47 ps at ff (dqsamp driven alone), because the gate adds its resistance in series. The model, on the tables of the run of commit 6e78e2d, trains ff at step 0 on a window clipped by a few codes when t0 is 50 ps later, which moves its centre by about 10 ps.
+The AND-OR-invert output stage that first selected the step had stacked devices on both sides. It moved the receiver's duty by +1.0% at ss (clk 52.4%) and by −1.6% at sf, −40 °C, where clk fell to 46.8% against 47. Transmission gates now pass o1 or the delayed copy to the receiver's original output inverter. They load o1 more, which raised the receiver's duty by 1.0 to 1.4% at the cold low-supply corners, so the o1 stage's PMOS went from 1.9 to 2.2 um. In the run of commit edecdfe the receiver's duty reads 48.98 to 50.59% over tt, ss, ff and the five crossings (49.96 to 50.24% before the step), and clk stays within 48.7 to 52.3%. Tap 0 is later than before by 73 ps at tt, 108 ps at ss and 51 ps at ff (dqsamp driven alone), because the gate adds its resistance in series. At ff the model then trains on a window clipped at code 0 at both steps and keeps the wider one at step 0, and the lane samples 19.6 ps from the eye centre there.
 
 ### The step's first stage set its duty at the skewed corners
 With a NAND of 0.42 um devices as the chain's first stage, the step moved the receiver's duty by −2.35% at sf, −40 °C, and +0.52% at fs, −40 °C (dqsamp driven alone, step against no step). The other stages come in pairs whose errors cancel, so the first stage sets the balance. A NOR with the inverted select and 1.26 um stacked PMOS gives −1.1 to +0.2%. A NOR with 0.84 um gave −2.5 to −0.9%, and one with 1.5 um −0.3 to +0.7%.
@@ -298,7 +298,7 @@ With a NAND of 0.42 um devices as the chain's first stage, the step moved the re
 Selecting the step while the receiver's edges were being counted added a ninth edge, because the select switches between two copies of the strobe that differ at that instant. The step is now selected at 13.1 ns, after the count window. Its duty window first opened 3.1 ns later and read 58% at ss: the select leaves a runt pulse, and the delay line delays the next pulse by a different amount (57% duty). The window now opens 5.1 ns after the select.
 
 ### The step costs simulation time in every strobe deck
-The chain adds 26 devices to dqsamp, which every strobe deck carries with the step off. One sweep segment at tt, run alone on one thread, took 232 CPU s with the old receiver and 246 s with the first version of the step (NAND chain and AND-OR-invert output).
+The step adds 24 devices to dqsamp, which every strobe deck carries with the step off. One sweep segment at tt, run alone on one thread, took 232 CPU s with the old receiver and 246 s with the first version of the step (NAND chain and AND-OR-invert output).
 
 ## Sweep bench
 
