@@ -382,8 +382,8 @@ departure is accepted.
        blocks and crossed configuration are not met (signoff/pending). A
        whole run sat at the ceiling (191.8 to 200.8 CPU minutes in five
        clean-clone runs) until the strobe receiver gained its insertion
-       step, and took 209.6 CPU minutes at commit edecdfe and 202.9 at
-       commit 06cfa8c (cpu_total in signoff/pending).
+       step, and took 209.6 CPU minutes at commit edecdfe, and 202.9 and
+       241.2 in two runs of the same decks (cpu_total in signoff/pending).
    * - R4-2
      - The transistor lane would inherit trim codes that cancel offsets
        only the model has.

@@ -97,7 +97,7 @@ The test command that CI calls builds everything, runs the tests, runs the whole
 make test && signoff run signoff/dqslice.toml && signoff run signoff/crossed.toml && make pending
 ```
 
-The whole run of commit edecdfe took 2025 s of wall time and 209.6 CPU minutes on 8 cores, of which the sweep took 1651 to 1746 CPU s a corner, the lane 1235 to 1406 and the blocks bench 309 to 382, and a run of commit 06cfa8c, which changed only documents, took 1969 s and 202.9 CPU minutes. Both are over the 30-minute and the 200-CPU-minute marks. Before the insertion step, whole runs took 1768 to 1848 s and 191.8 to 200.8 CPU minutes. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its single long run sets the end of the whole run. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs.
+The whole run of commit edecdfe took 2025 s of wall time and 209.6 CPU minutes on 8 cores, of which the sweep took 1651 to 1746 CPU s a corner, the lane 1235 to 1406 and the blocks bench 309 to 382, and runs of commits 06cfa8c and e36d951, which changed only documents, took 1969 s and 202.9 CPU minutes and 2322 s and 241.2 CPU minutes. Every bench of the last run cost 18 to 25% more CPU time than in the run before it with the same decks, so the figures vary by about a fifth from run to run on this machine. All three are over the 30-minute and the 200-CPU-minute marks. Before the insertion step, whole runs took 1768 to 1848 s and 191.8 to 200.8 CPU minutes. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. In the run of commit edecdfe the sweeps at ss and ff ended last, about 4.5 minutes after the last lane. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice, Verilator, Icarus Verilog, Yosys, a C++17 compiler, Python 3 with matplotlib for the plots, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make pending` prints.
 
@@ -115,7 +115,7 @@ The block checks are plain decks (strobe_duty, sarm_resolve, des24_order, txser_
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, only the energy stretch row at ff (20.8 pJ against 20) is missed. The CPU budgets of the sweep, lane, blocks bench and crossed configuration are each missed, and a whole run costs 203 to 210 CPU minutes and 33 to 34 minutes on 8 cores, over the ceiling of 200 CPU minutes.
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, only the energy stretch row at ff (20.8 pJ against 20) is missed. The CPU budgets of the sweep, lane, blocks bench and crossed configuration are each missed, and a whole run costs 203 to 241 CPU minutes and 33 to 39 minutes on 8 cores, over the ceiling of 200 CPU minutes.
 
 ## Files
 

@@ -283,7 +283,7 @@ With the receiver at 50%, clk read 55 to 58% at −40 °C and 1.71 V (tt, ss, sf
 - A 50 ps step limit moved the clk duty by up to 1.6% against a 10 ps limit. The deck keeps 20 ps (within 0.2%) and reltol 2e-3 (within 0.15%).
 
 ### No fixed insertion delay centres both tt and ff
-With the lane's clock timed at a 12 ps step, the tt sampling point sat 103 ps before the eye centre. At tt both passing delay windows of the model touched an end of the 1.485 UI range, so the trainer centred the wider truncated one. The link model, run on the tables of the run of commit 6e78e2d with t0 shifted in 50 ps steps, centred tt only for an added delay of +250 to +700 ps and ff only for −170 to +30 ps, and no single delay falls in both. dqsamp now has a select input (step) that routes its output through a NOR and seven inverters, about 0.4 UI, and the trainer runs the coarse sweep again with the step when every window of the first sweep touches an end.
+With the lane's clock timed at a 12 ps step, the tt sampling point sat 103 ps before the eye centre. At tt both passing delay windows of the model touched an end of the 1.485 UI range, so the trainer centred the wider truncated one. The link model, run on the tables of the clean-clone run of commit de2f108 with t0 shifted in 50 ps steps, centred tt only for an added delay of +250 to +700 ps and ff only for −170 to +30 ps, and no single delay falls in both. dqsamp now has a select input (step) that routes its output through a NOR and seven inverters, about 0.4 UI, and the trainer runs the coarse sweep again with the step when every window of the first sweep touches an end.
 
 ### The step's stack node shorted the receiver's bias
 The first netlist with the step gave no output with the step on. Its AND-OR-invert output stage named a stack node nb, which was already the bias node of the receiver's tail mirror, so the step's pull-down tied the bias to ground.
