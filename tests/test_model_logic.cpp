@@ -76,6 +76,23 @@ model::CornerTables typical()
     return model::read_typed_figures("tests/cases/logic/tt.txt");
 }
 
+// Link options without noise and with every slicer offset at zero
+model::LinkOptions quiet_options()
+{
+    model::LinkOptions options;
+    options.noise = false;
+    options.slicer_offsets_mv = std::vector<double>(2 * model::byte_lanes, 0.0);
+    return options;
+}
+
+long total(const std::array<long, model::byte_lanes> &errors)
+{
+    long sum = 0;
+    for (const long count : errors)
+        sum += count;
+    return sum;
+}
+
 // Delay code whose rising instant lies nearest the eye centre, half a UI after the crossing, or a time from it
 int centre_code(const model::CornerTables &tables, int step = 0, double from_centre_ps = 0)
 {
@@ -156,10 +173,7 @@ int main()
 
     run("noiseless link at a manual point counts no errors, INJECT three a lane", [&] {
         const auto tables = typical();
-        model::LinkOptions options;
-        options.noise = false;
-        options.slicer_offsets_mv = std::vector<double>(2 * model::byte_lanes, 0.0);
-        model::Link link(tables, options);
+        model::Link link(tables, quiet_options());
         link.power_on();
         link.write(model::reg::scan_words, 64);
 
@@ -186,10 +200,7 @@ int main()
 
     run("a scan point at the insertion step samples the step later", [&] {
         const auto tables = typical();
-        model::LinkOptions options;
-        options.noise = false;
-        options.slicer_offsets_mv = std::vector<double>(2 * model::byte_lanes, 0.0);
-        model::Link link(tables, options);
+        model::Link link(tables, quiet_options());
         link.power_on();
         link.write(model::reg::scan_words, 64);
 
@@ -198,10 +209,7 @@ int main()
         const int stepped = model::insertion_step_bit + centre_code(tables, 1);
         std::printf("  centre code %d at step 1, code %d reaches the crossing with the step\n",
                     stepped % model::delay_codes, code);
-        long without = 0;
-        for (const long count : model::scan_point(link, code, 31))
-            without += count;
-        if (without != 0)
+        if (total(model::scan_point(link, code, 31)) != 0)
             return "code " + std::to_string(code) + " fails without the step";
         const auto clean = model::scan_point(link, stepped, 31);
         if (link.delay() != stepped)
@@ -210,11 +218,7 @@ int main()
             if (clean[static_cast<std::size_t>(lane)] != 0)
                 return "lane " + std::to_string(lane) + " has " + std::to_string(clean[static_cast<std::size_t>(lane)]) +
                        " errors at the step-1 centre";
-        const auto late = model::scan_point(link, model::insertion_step_bit + code, 31);
-        long errors = 0;
-        for (const long count : late)
-            errors += count;
-        if (errors == 0)
+        if (total(model::scan_point(link, model::insertion_step_bit + code, 31)) == 0)
             return "code " + std::to_string(code) + " still passes with the step";
         model::leave_manual(link);
         return std::string();
@@ -226,10 +230,7 @@ int main()
         figures["fall_tau_ps"] = 1;
         figures["xtalk_mv"] = 0;
         const auto sharp = model::tables_from_figures(figures, "sharp tt figures");
-        model::LinkOptions options;
-        options.noise = false;
-        options.slicer_offsets_mv = std::vector<double>(2 * model::byte_lanes, 0.0);
-        model::Link link(sharp, options);
+        model::Link link(sharp, quiet_options());
         link.power_on();
         link.write(model::reg::dly, static_cast<std::uint16_t>(0x8000 | centre_code(sharp)));
         link.write(model::reg::vref, 0x8000 | 31);
