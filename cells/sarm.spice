@@ -9,6 +9,8 @@ XMkbn ckb clk VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 nf=2 ad=0.377 as=0.75
 XMkbp ckb clk VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; same
 XMkn ck ckb VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=5.68 ps=8.52 ; drives the tail and four precharge gates
 XMkp ck ckb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; same
+Cw_ckb ckb VSS 2f ; wire estimate, about 10 um between the two stages
+Cw_ck ck VSS 6f ; wire estimate, about 30 um to the tail and the four precharge gates
 
 * invert static controls
 Xcalb cal VSS VSS VDD VDD calb sky130_fd_sc_hd__inv_1
@@ -47,6 +49,18 @@ XMla5n la5 trim5 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.754 as=0
 XMla5p la5 trim5 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 ; 32 units
 XMlb5n lb5 tb5 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 nf=8 ad=0.754 as=0.9425 pd=7.52 ps=9.4 ; 32 units
 XMlb5p lb5 tb5 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9 ; 32 units
+Cw_la0 la0 VSS 4f ; wire estimate, about 20 um from the driver row into the bank
+Cw_lb0 lb0 VSS 4f ; wire estimate, as Cw_la0
+Cw_la1 la1 VSS 4f ; wire estimate, as Cw_la0
+Cw_lb1 lb1 VSS 4f ; wire estimate, as Cw_la0
+Cw_la2 la2 VSS 4f ; wire estimate, as Cw_la0
+Cw_lb2 lb2 VSS 4f ; wire estimate, as Cw_la0
+Cw_la3 la3 VSS 4f ; wire estimate, as Cw_la0
+Cw_lb3 lb3 VSS 4f ; wire estimate, as Cw_la0
+Cw_la4 la4 VSS 5f ; wire estimate, about 25 um across half the bank
+Cw_lb4 lb4 VSS 5f ; wire estimate, as Cw_la4
+Cw_la5 la5 VSS 6f ; wire estimate, about 30 um along the whole bank
+Cw_lb5 lb5 VSS 6f ; wire estimate, as Cw_la5
 
 * select inputs
 * With cal high both gates see inn. The gn side carries the same switches, one always on
@@ -61,17 +75,24 @@ XMsn1 inn VDD gn VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=1
 XMsn2 inn VSS gn VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; always on, matches XMsp2
 XMsn3 inp VSS gn VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; always off, matches XMsp3
 XMsn4 inp VDD gn VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; always off, matches XMsp4
+Cw_gp gp VSS 2f ; wire estimate, about 10 um from the switches to the pair
+Cw_gn gn VSS 2f ; wire estimate, as Cw_gp
 
 * tail and input pair
 XMt tail ck VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; keeps the tail near ground at the pair's full current
 XM1 xa gp tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 m=1 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; lvt resolves 10 mV in 550 ps at the 0.93 V lowest reference at ss, a 12 um pair kicked the reference 5.5 mV at ff
 XM2 xb gn tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 m=1 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; same as XM1
+Cw_tail tail VSS 2f ; wire estimate, about 10 um joining the pair's sources to the tail
+Cw_xa xa VSS 7f ; wire estimate, about 35 um along the 64-unit bank and to the pair
+Cw_xb xb VSS 7f ; wire estimate, as Cw_xa
 
 * cross-coupled latch
 XM3 ya yb xa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; its offset is divided by the integration gain
 XM4 yb ya xb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XM3
 XM5 ya yb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; restores the high side to VDD
 XM6 yb ya VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XM5
+Cw_ya ya VSS 3f ; wire estimate, about 15 um across the latch, precharge and output inverter
+Cw_yb yb VSS 3f ; wire estimate, as Cw_ya
 
 * precharge
 XMpa ya ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; recovers in well under the 1 ns low phase
@@ -110,6 +131,8 @@ XMian yan ya VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMiap yan ya VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; standard threshold, the kit cells' hvt is slow at ss
 XMibn ybn yb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as XMian
 XMibp ybn yb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XMiap
+Cw_yan yan VSS 2f ; wire estimate, about 10 um to the output latch
+Cw_ybn ybn VSS 2f ; wire estimate, as Cw_yan
 
 * hold decision through precharge
 XMon1 out ybn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nor2 of ybn and outb
@@ -120,4 +143,6 @@ XMbn1 outb yan VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMbn2 outb out VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
 XMbp1 outb yan sob VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XMop1
 XMbp2 sob out VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XMop2
+Cw_out out VSS 5f ; wire estimate, about 25 um to the des24 first rank
+Cw_outb outb VSS 2f ; wire estimate, about 10 um inside the output latch
 .ends sarm
