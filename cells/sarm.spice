@@ -1,6 +1,6 @@
 * StrongARM slicer
-* Trim code 32 (trim5 high, the rest low) gives about zero input offset, within one
-* step at every corner. A higher code raises the threshold, so out needs inp further
+* Trim code 32 (trim5 high, the rest low) gives about zero input offset, within about
+* one step at every corner. A higher code raises the threshold, so out needs inp further
 * above inn, and a lower code lowers it.
 .subckt sarm inp inn cal clk trim0 trim1 trim2 trim3 trim4 trim5 out outb VDD VSS
 
@@ -24,15 +24,17 @@ Xtb5 trim5 VSS VSS VDD VDD tb5 sky130_fd_sc_hd__inv_1
 * drive trim lines
 * The integrating node kicks each line through its capacitors. Driver strength follows
 * the bit weight so that every line recovers equally fast, otherwise the upper bits lose
-* weight and the step from 31 to 32 goes backwards.
-XMla0n la0 trim0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 1 unit
-XMla0p la0 trim0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 unit
-XMlb0n lb0 tb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 1 unit
-XMlb0p lb0 tb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 unit
-XMla1n la1 trim1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 2 units
-XMla1p la1 trim1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 units
-XMlb1n lb1 tb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 2 units
-XMlb1p lb1 tb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 units
+* weight and the step from 31 to 32 goes backwards. Bits 0 and 1 take longer channels
+* for the same strength per unit, because minimum drivers left them up to 7% heavier than
+* the upper bits at hot high supply, where they set the largest step.
+XMla0n la0 trim0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 1 unit, a quarter of bit 2's W/L
+XMla0p la0 trim0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 1 unit, a quarter of bit 2's W/L
+XMlb0n lb0 tb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 1 unit, a quarter of bit 2's W/L
+XMlb0p lb0 tb0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 1 unit, a quarter of bit 2's W/L
+XMla1n la1 trim1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 units, half of bit 2's W/L
+XMla1p la1 trim1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2 units, half of bit 2's W/L
+XMlb1n lb1 tb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 2 units, half of bit 2's W/L
+XMlb1p lb1 tb1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2 units, half of bit 2's W/L
 XMla2n la2 trim2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 4 units
 XMla2p la2 trim2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 4 units
 XMlb2n lb2 tb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 ; 4 units
@@ -103,12 +105,14 @@ XMpd xb ck VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 * load integrating nodes
 * A node of a few fF would make one minimum trim capacitor worth about 10 mV, so each
 * node carries a fixed gate capacitor besides the trim bank.
-XMca VSS xa VSS VSS sky130_fd_pr__nfet_01v8 w=2.9 l=1 m=1 mult=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 ; sets the trim range, about 25 fF
-XMcb VSS xb VSS VSS sky130_fd_pr__nfet_01v8 w=2.9 l=1 m=1 mult=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 ; same as XMca
+XMca VSS xa VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1 m=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; sets the trim range, about 20 fF beside Cw_xa
+XMcb VSS xb VSS VSS sky130_fd_pr__nfet_01v8 w=2.3 l=1 m=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; same as XMca
 
 * trim capacitors
 * Each bit puts its capacitors on xa when high and on xb when low, so the total load and
 * the speed do not change with the code. A capacitor is on while its line is low.
+* The steps grow with the code, so XMcz carries one unit more than the balance at code 32
+* needs. That moves the table down by about one step and leaves equal range both ways.
 XMca0 la0 xa la0 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; unit, one step is two units
 XMcb0 lb0 xb lb0 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; unit
 XMca1 la1 xa la1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 mult=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 2 units
@@ -121,7 +125,7 @@ XMca4 la4 xa la4 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 mult=16 ad=0.174 
 XMcb4 lb4 xb lb4 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 mult=16 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 16 units
 XMca5 la5 xa la5 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=32 mult=32 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 32 units
 XMcb5 lb5 xb lb5 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=32 mult=32 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; 32 units
-XMcz VSS xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; always on, balances the 32 units of xa at code 32
+XMcz VSS xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 mult=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; always on, balances xa at code 32 and centres the range
 
 * buffer latch outputs
 * The inverters keep the latch state off ya and yb, whose load would otherwise depend on
