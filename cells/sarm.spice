@@ -132,21 +132,21 @@ XMcz VSS xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 mult=2 ad=0.174 as=
 * the previous decision and shift the threshold. A strong pull-up makes them switch early,
 * and the high side dips only to about 1.2 V during a decision, above their switching point.
 XMian yan ya VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, for a high switching point
-XMiap yan ya VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; standard threshold, the kit cells' hvt is slow at ss
+XMiap yan ya VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; standard threshold, the kit cells' hvt is slow at ss, 5 um for the wire loads behind it
 XMibn ybn yb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as XMian
-XMibp ybn yb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XMiap
+XMibp ybn yb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; same as XMiap
 Cw_yan yan VSS 2f ; wire estimate, about 10 um to the output latch
 Cw_ybn ybn VSS 2f ; wire estimate, as Cw_yan
 
 * hold decision through precharge
-XMon1 out ybn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nor2 of ybn and outb
-XMon2 out outb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
-XMop1 out ybn so VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series pair drives the des24 flop
-XMop2 so outb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same
-XMbn1 outb yan VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nor2 of yan and out
-XMbn2 outb out VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same
-XMbp1 outb yan sob VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XMop1
-XMbp2 sob out VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XMop2
+XMon1 out ybn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nor2 of ybn and outb, drives out low with its wire
+XMon2 out outb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the state, off the decision path
+XMop1 out ybn so VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; series pair drives the des24 flop through 25 um of wire, 3 um took 97 ps at ss
+XMop2 so outb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; same
+XMbn1 outb yan VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nor2 of yan and out, first stage to out high
+XMbn2 outb out VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the state, off the decision path
+XMbp1 outb yan sob VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; outb has no load outside, so a small pull-up spares yan and out
+XMbp2 sob out VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same as XMbp1
 Cw_out out VSS 5f ; wire estimate, about 25 um to the des24 first rank
 Cw_outb outb VSS 2f ; wire estimate, about 10 um inside the output latch
 .ends sarm
