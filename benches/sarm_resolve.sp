@@ -77,19 +77,44 @@ while run < 2
     alter vlev dc = high
     tran 10p 1.1n
     set tb = $curplot
+
+    * time where each latch difference reaches 50 mV, -1 where it never does
+    * The difference grows until the end of the run once it has started, so the points at or
+    * above 50 mV form the tail of the run. A meas would fail on an undecided probe.
     setplot $ta
     let size = abs(v(xsrise.ya) - v(xsrise.yb))
+    let npts = length(time)
+    let first = npts - mean(size ge 0.05)*npts
     let hit = -1
-    meas tran hit when size=0.05 cross=1
+    if (first > 0)*(first < npts) > 0
+      let share = (0.05 - size[first-1])/(size[first] - size[first-1])
+      let hit = time[first-1] + share*(time[first] - time[first-1])
+    end
     setplot $tb
     let size = abs(v(xsrise.ya) - v(xsrise.yb))
+    let npts = length(time)
+    let first = npts - mean(size ge 0.05)*npts
     let hit = -1
-    meas tran hit when size=0.05 cross=1
+    if (first > 0)*(first < npts) > 0
+      let share = (0.05 - size[first-1])/(size[first] - size[first-1])
+      let hit = time[first-1] + share*(time[first] - time[first-1])
+    end
     setplot const
     let at = {$ta}.hit
     let other = {$tb}.hit
-    if other < at
+
+    * take the earlier of the probes that decided
+    * A probe that lands on the threshold stays undecided for the whole run, and the other
+    * one still brackets the threshold, so only both undecided is an error.
+    if at < 0
       let at = other
+    end
+    if (other > 0)*(other < at) > 0
+      let at = other
+    end
+    if at < 0
+      echo "error: neither probe decided within 1.1 ns"
+      quit 1
     end
     setplot $ta
     let diff = v(xsrise.ya) - v(xsrise.yb)

@@ -94,8 +94,8 @@ while k < 64
   * decide on both sides of the guess and interpolate where the faster one reaches the level
   * Two slicers decide once each, 0.5 mV either side of the guess, and the threshold comes
   * from their latch differences at 0.2 V, which agreed with a bisection on resolved decisions
-  * within 0.04 mV. Steps are 2.5 ps because 5 ps moved single codes by up to 0.85 mV at ff
-  * once the slicer carried wire loads, and 10 ps moved the table by up to 1.4 mV.
+  * within 0.04 mV. Steps are 2.5 ps because 5 ps moved single codes by up to 0.5 mV at ff
+  * once the slicer carried wire loads, enough to turn a 3.6 mV step into 4.4 mV.
   let tries = 0
   let done = 0
   while done < 1
