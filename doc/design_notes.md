@@ -215,6 +215,24 @@ Interpolating the latch difference at 50 mV put the ends of the trim table 1.3 m
 ### The order bench could not see an order fault
 des24_order's 0011 pattern is unchanged by reversal and by a swap of the slicers. It now sends the period-7 pattern 1110010 with a fixed latency, and a scratch copy of des24 with q0 and q3 swapped gave order_errors = 2.
 
+### Trim step above 4 mV at the hot high-supply crossings
+Before any wire estimate, the largest trim step was 4.33 mV at sf_hot_high and 4.31 mV at ff_hot_high. Bits 0 and 1 had the same 0.65 um line drivers as bit 2 for a quarter and a half of its units, so their lines shook off the integrating node's kick faster and carried 5 to 7% more weight per unit than the upper bits when hot. The steps at multiples of four fell to 2.7 to 3.3 mV while the bit-0 steps rose to 4.33 mV. The drivers of bits 0 and 1 now have longer channels (0.55/0.5 and 0.42/0.18 um NMOS) for the W/L per unit of the upper bits, and the steps at multiples of four now come within 0.25 mV of their neighbours at sf_hot_high.
+
+### Halving the trim drivers
+Halving every line driver compressed the hot steps (3.80 mV largest at sf_hot_high, with the range at fs_cold_low unchanged), but the weight of the upper bits then depended on temperature. The step from 31 to 32 read 1.89 mV at sf_hot_high and 2.70 mV at fs_cold_low, so the change was dropped.
+
+### Wire estimates and the trim range
+The wire estimates put 7 fF on each integrating node, which cut the range and every step by about 9% at sf_hot_high. XMca and XMcb went from 2.9 to 2.3 um to give most of it back. The steps grow by about 12% from code 0 to code 63, so the table sat above zero (−64.6 and +70.8 mV at fs_cold_low before any change) and its low end set the range. XMcz now carries two units, which moves the table down by about one step. A third unit, tried with 2.5 um node capacitors, overshot to −64.2 and +59.7 mV at fs_cold_low. The range is now −62.8 to +63.1 mV at fs_cold_low, and the largest step is 3.86 mV at sf_hot_high.
+
+### Wire estimates slowed the decision past 600 ps
+With the wire estimates the slicer resolved 10 mV in 619 ps at ss and 625 ps at ss_cold_low. Node times from a probe run at ss put 97 ps between outb falling and out rising, through the 3 um series PMOS into out's wire and the des24 flop. The series PMOS of out is now 5 um and the pull-up of outb, which drives nothing outside the cell, is 1.5 um, so the larger gates do not load yan and out. The NOR pull-downs on the decision path are 2 um and the output inverters' pull-ups 5 um. The resolve time is now 557 ps at ss and 561 ps at ss_cold_low.
+
+### The trim bench's time step
+With the wire estimates in, the ff table showed a 4.40 mV step from 59 to 60 beside 3.5 mV neighbours, followed by 2.73 mV. A narrower acceptance window in the search gave the same table. A 2.5 ps step smoothed it (3.69 mV largest step), and the 5 ps table differed from it by up to 0.52 mV at single codes. The deck now steps at 2.5 ps, which raises its cost from about 20 to about 33 CPU s a corner.
+
+### A resolve probe on the threshold
+At sf_cold_low the threshold at code 32 now sits 2.0 mV below the reference, where one of the resolve search's ±2 mV probes stayed undecided for the whole run. Its meas failed and the search never settled. The deck now reads each probe's decision time from the waveform without a meas, and takes the other probe's time when one stays undecided. Only two undecided probes are an error. A scratch copy with the transient cut to 0.45 ns exited with status 1 and that error. At code 33 the threshold moved up by 1.85 mV at 0.545 of VDD and by 3.13 mV at 0.905 of VDD, about one trim step. The figures at tt, ss and ff were unchanged.
+
 ## Block tables
 
 ### Deck wiring faults
