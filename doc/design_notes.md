@@ -228,7 +228,7 @@ The wire estimates put 7 fF on each integrating node, which cut the range and ev
 With the wire estimates the slicer resolved 10 mV in 619 ps at ss and 625 ps at ss_cold_low. Node times from a probe run at ss put 97 ps between outb falling and out rising, through the 3 um series PMOS into out's wire and the des24 flop. The series PMOS of out is now 5 um and the pull-up of outb, which drives nothing outside the cell, is 1.5 um, so the larger gates do not load yan and out. The NOR pull-downs on the decision path are 2 um and the output inverters' pull-ups 5 um. The resolve time is now 557 ps at ss and 561 ps at ss_cold_low.
 
 ### The trim bench's time step
-With the wire estimates in, the ff table showed a 4.40 mV step from 59 to 60 beside 3.5 mV neighbours, followed by 2.73 mV. A narrower acceptance window in the search gave the same table. A 2.5 ps step smoothed it (3.69 mV largest step), and the 5 ps table differed from it by up to 0.52 mV at single codes. The deck now steps at 2.5 ps, which raises its cost from about 20 to about 33 CPU s a corner.
+With the wire estimates in, the ff table showed a 4.40 mV step from 59 to 60 beside 3.5 mV neighbours, followed by 2.73 mV. A narrower acceptance window in the search gave the same table. A 2.5 ps step smoothed it (3.69 mV largest step), and the 5 ps table differed from it by up to 0.52 mV at single codes. The deck now steps at 2.5 ps, which raised its cost from 15 to 23 CPU s a corner to 28 to 41 CPU s. A 3.5 ps step gave the same largest step at ff and saved nothing measurable.
 
 ### A resolve probe on the threshold
 At sf_cold_low the threshold at code 32 now sits 2.0 mV below the reference, where one of the resolve search's ±2 mV probes stayed undecided for the whole run. Its meas failed and the search never settled. The deck now reads each probe's decision time from the waveform without a meas, and takes the other probe's time when one stays undecided. Only two undecided probes are an error. A scratch copy with the transient cut to 0.45 ns exited with status 1 and that error. At code 33 the threshold moved up by 1.85 mV at 0.545 of VDD and by 3.13 mV at 0.905 of VDD, about one trim step. The figures at tt, ss and ff were unchanged.
