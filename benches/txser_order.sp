@@ -94,6 +94,13 @@ if distance > 4
   quit 1
 end
 
+* save the pull-up and pull-down currents for the overlap
+save all @m.xdrv.xmup.msky130_fd_pr__pfet_01v8[id]
+save @m.xdrv.xmfix.msky130_fd_pr__nfet_01v8[id] @m.xdrv.xm5.msky130_fd_pr__nfet_01v8[id]
+save @m.xdrv.xm4.msky130_fd_pr__nfet_01v8[id] @m.xdrv.xm3.msky130_fd_pr__nfet_01v8[id]
+save @m.xdrv.xm2.msky130_fd_pr__nfet_01v8[id] @m.xdrv.xm1.msky130_fd_pr__nfet_01v8[id]
+save @m.xdrv.xm0.msky130_fd_pr__nfet_01v8[id]
+
 * bypass only in the transient, since it spoils the operating point at ff
 option bypass=1
 tran 20p 46n
@@ -108,7 +115,7 @@ let ones = 0
 let zeros = 0
 let broken = 0
 
-* find the threshold and the delay to the far end
+* find the delay to the far end
 * The first pin bit of word 2 opens at 12 ns and follows three bits without a
 * transition, so the first crossing after 11 ns belongs to it.
 let vhi = -1
@@ -121,6 +128,30 @@ meas tran tfirst when v(far)=$&thr td=11n cross=1
 let delay = tfirst - 12n
 if vlo <= 0 or vhi <= vlo or tfirst < 0 or delay < 0 or delay > 1.5n
   echo "txser_order: no far-end delay found"
+  let broken = 1
+end
+
+* take the threshold between the settled levels
+* The extremes hold the far-end overshoot, so the levels are read over the last
+* 300 ps of the longest runs instead, three ones from bit 24 and four zeros from bit 27.
+let settledhi = -1
+let settledlo = -1
+let hifrom = 12n + 27n + delay - 400p
+let hito = hifrom + 300p
+let lofrom = 12n + 31n + delay - 400p
+let loto = lofrom + 300p
+meas tran settledhi avg v(far) from=$&hifrom to=$&hito
+meas tran settledlo avg v(far) from=$&lofrom to=$&loto
+if settledlo <= 0 or settledhi <= settledlo or settledhi > vhi or settledlo < vlo
+  echo "txser_order: no settled far-end levels"
+  let broken = 1
+end
+let thr = (settledhi + settledlo) / 2
+let tfirst = -1
+meas tran tfirst when v(far)=$&thr td=11n cross=1
+let delay = tfirst - 12n
+if tfirst < 0 or delay < 0 or delay > 1.5n
+  echo "txser_order: no far-end delay found at the settled threshold"
   let broken = 1
 end
 
@@ -188,6 +219,22 @@ if rise <= 0 or fall <= 0
   let broken = broken + 1
 end
 
+* highest near-end pad voltage
+let padmax = -1
+meas tran padmax max v(pad) from=0 to=46n
+if padmax <= 0
+  let broken = broken + 1
+end
+
+* write the driver currents, each positive in its own conducting sense
+* The PMOS drain current is positive when it flows out of the drain into the pad.
+let pullup = @m.xdrv.xmup.msky130_fd_pr__pfet_01v8[id]
+let pulldown = @m.xdrv.xmfix.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xm5.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xm4.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xm2.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xm0.msky130_fd_pr__nfet_01v8[id]
+let pad = v(pad)
+set wr_singlescale
+set wr_vecnames
+wrdata txser_currents.txt pad pullup pulldown
+
 * supply current over the eight words
 let supply = -1
 meas tran supply avg i(vsup) from=12n to=44n
@@ -217,6 +264,9 @@ echo "far_low_pct = $&low_pct"
 echo "pad_rise_ps = $&rise_ps"
 echo "pad_fall_ps = $&fall_ps"
 echo "txser_supply_ma = $&supply_ma"
+echo "far_high_v = $&settledhi"
+echo "far_low_v = $&settledlo"
+echo "pad_max_v = $&padmax"
 quit 0
 .endc
 .end
