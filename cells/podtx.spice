@@ -2,37 +2,37 @@
 .subckt podtx din zq0 zq1 zq2 zq3 zq4 zq5 pad VDD VSS
 
 * buffer din
-* The middle inverter is slow on purpose. Its rising edge, on a weak PMOS into the lowen
-* inverter, lags more in the cold and at low supply, and that makes up for the later
-* turn-on of the legs under those conditions, so a bit reaches the far end within 25 ps of
-* 1 ns at every corner. Its NMOS width sets the balance of ones against zeros.
+* The middle inverter's PMOS sets the balance of ones against zeros, about 2.8 ps for
+* every 100 nm. Its NMOS is no longer slow on purpose, because a slow falling edge into
+* the lowen inverter made the width follow that inverter's threshold, which moves
+* with the NMOS to PMOS skew.
 XMi1n dinb din VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; light load on the serialiser output
 XMi1p dinb din VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMi2n dind dinb VSS VSS sky130_fd_pr__nfet_01v8 w=0.685 l=0.15 ad=0.1986 as=0.1986 pd=1.95 ps=1.95 ; sets the width of a one at the pad, 2.3 ps for every 10 nm
-XMi2p dind dinb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMi2n dind dinb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMi2p dind dinb VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; sets the width of a one at the pad
 XMi3n lowen dind VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; drives seven NANDs and the pull-up chain
 XMi3p lowen dind VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Cw_lowen lowen VSS 8f ; wire estimate, about 40 um of metal 1 along the gating row
 
 * gate the fixed part and the fingers
-XMgfa nfix lowen nfixs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 ; NAND half of its inverter
-XMgfb nfixs VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 ; held on, matches the finger NANDs
-XMgfp nfix lowen VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
+XMgfa nfix lowen nfixs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 ; NAND half of its inverter
+XMgfb nfixs VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24 ; held on, matches the finger NANDs
+XMgfp nfix lowen VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24
 XMgfq nfix VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
 
-XMg5a n5 lowen n5s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-XMg5b n5s zq5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-XMg5p n5 lowen VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+XMg5a n5 lowen n5s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XMg5b n5s zq5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+XMg5p n5 lowen VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 XMg5q n5 zq5 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 
-XMg4a n4 lowen n4s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-XMg4b n4s zq4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-XMg4p n4 lowen VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+XMg4a n4 lowen n4s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMg4b n4s zq4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+XMg4p n4 lowen VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 XMg4q n4 zq4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 
-XMg3a n3 lowen n3s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg3b n3s zq3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg3p n3 lowen VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg3a n3 lowen n3s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+XMg3b n3s zq3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
+XMg3p n3 lowen VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 XMg3q n3 zq3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XMg2a n2 lowen n2s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,17 +51,18 @@ XMg0p n0 lowen VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMg0q n0 zq0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drive the pull-down gates
-* The final inverters scale with their fingers. Their edges set how long a leg takes to
-* pass the gate voltage where it carries half its current, which moves with temperature
-* and corner, so they are fast rather than small.
-XMdfn gfix nfix VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=15 ; 252 unit gates
-XMdfp gfix nfix VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=14
-XMd5n g5 n5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 m=10 ; 192 unit gates
-XMd5p g5 n5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 m=10
-XMd4n g4 n4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 m=5 ; 96 unit gates
-XMd4p g4 n4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 m=5
-XMd3n g3 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 m=3 ; 48 unit gates
-XMd3p g3 n3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 m=3
+* The final inverters scale with their fingers and are made fast in both directions. A
+* leg switches where its gate passes the NMOS threshold, which falls as the temperature
+* rises, so slow gate edges turned the legs on early and off late when hot and made a one
+* 20 to 30 ps narrower at 125 C than at -40 C. The NANDs are sized to match.
+XMdfn gfix nfix VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=120 ; 252 unit gates, fast release
+XMdfp gfix nfix VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=56
+XMd5n g5 n5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 m=80 ; 192 unit gates
+XMd5p g5 n5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 m=40
+XMd4n g4 n4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 m=40 ; 96 unit gates
+XMd4p g4 n4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 m=20
+XMd3n g3 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 m=24 ; 48 unit gates
+XMd3p g3 n3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3 m=12
 XMd2n g2 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum size from here down
 XMd2p g2 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd1n g1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -77,8 +77,8 @@ XM0 s0 g0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 Cw_zqpin zqpin VSS 20f ; wire estimate, about 100 um to the ball
 
 * divide VDDQ by two
-XRtop VDD half VSS sky130_fd_pr__res_high_po w=1 l=14.2 ; 5 kohm each, 180 uA
-XRbot half VSS VSS sky130_fd_pr__res_high_po w=1 l=14.2
+XRtop VDD half VSS sky130_fd_pr__res_high_po w=1.41 l=20.5 ; 5 kohm each with the heads, 180 uA
+XRbot half VSS VSS sky130_fd_pr__res_high_po w=1.41 l=20.5
 XCref half VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF absorbs the comparator kickback
 
 * buffer swap

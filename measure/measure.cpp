@@ -551,4 +551,91 @@ VrefPick pick_vref(const std::vector<CodeRow> &rows, double target_mv)
     return pick;
 }
 
+// Driver overlap
+
+namespace {
+
+// Refuse a current that never flows or flows mostly backwards
+void check_current(const Waveform &current, double after, const std::string &name)
+{
+    double lowest = 0;
+    double highest = 0;
+    for (std::size_t i = 0; i < current.time.size(); ++i) {
+        if (current.time[i] < after)
+            continue;
+        if (!std::isfinite(current.value[i]))
+            throw InputError("the " + name + " current is not finite");
+        lowest = std::min(lowest, current.value[i]);
+        highest = std::max(highest, current.value[i]);
+    }
+    if (!(highest > 0))
+        throw InputError("the " + name + " current never flows in its conducting sense");
+    if (-lowest > highest)
+        throw InputError("the " + name + " current flows mostly backwards, so its sign is wrong");
+}
+
+}  // namespace
+
+OverlapResult overlap(const Waveform &pad, const Waveform &pullup, const Waveform &pulldown,
+                      double after, double window)
+{
+    if (!std::isfinite(after) || !(window > 0))
+        throw InputError("overlap needs a finite start and a positive window");
+    if (pullup.time != pad.time || pulldown.time != pad.time)
+        throw InputError("the pad voltage and the currents must share one time column");
+    if (pad.time.size() < 2 || pad.time.back() - after < window)
+        throw InputError("the waveform ends before one window after the start");
+    check_current(pullup, after, "pull-up");
+    check_current(pulldown, after, "pull-down");
+
+    // find the pad's rising edges at its mid level
+    double high = -std::numeric_limits<double>::infinity();
+    double low = std::numeric_limits<double>::infinity();
+    for (std::size_t i = 0; i < pad.time.size(); ++i) {
+        if (pad.time[i] < after)
+            continue;
+        high = std::max(high, pad.value[i]);
+        low = std::min(low, pad.value[i]);
+    }
+    if (!(high - low > 0.1))
+        throw InputError("the pad does not switch after the start");
+    std::vector<double> edges;
+    for (double edge : rising_crossings(pad, (high + low) / 2))
+        if (edge - window / 2 >= after && edge + window / 2 <= pad.time.back())
+            edges.push_back(edge);
+    if (edges.empty())
+        throw InputError("no whole window around a rising pad edge");
+
+    // integrate min(pull-up, pull-down) across each edge
+    auto both = [&](double t) {
+        return std::min(std::max(pullup.at(t), 0.0), std::max(pulldown.at(t), 0.0));
+    };
+    OverlapResult worst;
+    worst.charge = -1;
+    for (double edge : edges) {
+        const double start = edge - window / 2;
+        const double stop = edge + window / 2;
+        std::vector<double> times{start};
+        for (double t : pad.time)
+            if (t > start && t < stop)
+                times.push_back(t);
+        times.push_back(stop);
+        double charge = 0;
+        double peak = 0;
+        for (std::size_t i = 1; i < times.size(); ++i) {
+            const double before = both(times[i - 1]);
+            const double now = both(times[i]);
+            charge += (before + now) / 2 * (times[i] - times[i - 1]);
+            peak = std::max({peak, before, now});
+        }
+        if (charge > worst.charge) {
+            worst.charge = charge;
+            worst.peak = peak;
+            worst.edge_time = edge;
+        }
+    }
+    worst.edges = static_cast<long>(edges.size());
+    return worst;
+}
+
 }  // namespace measure

@@ -146,4 +146,15 @@ struct VrefPick {
 
 VrefPick pick_vref(const std::vector<CodeRow> &rows, double target_mv);
 
+// Driver overlap
+struct OverlapResult {
+    double charge = 0;     // C, worst rising edge
+    double peak = 0;       // A, largest overlap current of that edge
+    double edge_time = 0;  // s, mid-level pad crossing of that edge
+    long edges = 0;
+};
+
+OverlapResult overlap(const Waveform &pad, const Waveform &pullup, const Waveform &pulldown,
+                      double after, double window);
+
 }  // namespace measure

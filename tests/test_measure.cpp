@@ -3,6 +3,7 @@
 #include "measure.hpp"
 #include "prbs31.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <functional>
@@ -239,6 +240,64 @@ std::vector<measure::CodeRow> ladder(bool descending)
         rows.push_back({code, 1.8 * (0.545 + 0.00571 * step)});
     }
     return rows;
+}
+
+// Piecewise-linear driver waveforms on a 1 ps step
+
+using Corners = std::vector<std::pair<double, double>>;
+
+measure::Waveform piecewise(const Corners &corners, double stop)
+{
+    measure::Waveform wave;
+    const long points = std::lround(stop / 1e-12) + 1;
+    std::size_t next = 1;
+    for (long i = 0; i < points; ++i) {
+        const double t = i * 1e-12;
+        while (next + 1 < corners.size() && corners[next].first <= t)
+            ++next;
+        const auto &a = corners[next - 1];
+        const auto &b = corners[next];
+        const double fraction = std::clamp((t - a.first) / (b.first - a.first), 0.0, 1.0);
+        wave.time.push_back(t);
+        wave.value.push_back(a.second + (b.second - a.second) * fraction);
+    }
+    return wave;
+}
+
+// A rising pad edge at each time, the pull-down falling from 14 mA across it while the
+// pull-up rises to its own peak, so the overlap is 0.7 pC at a 14 mA peak and 0.4667 pC
+// at 7 mA. Each falling edge carries a larger overlap of 0.8235 pC, which the measure
+// must leave out.
+struct Driver {
+    measure::Waveform pad;
+    measure::Waveform pullup;
+    measure::Waveform pulldown;
+};
+
+Driver driver(const std::vector<std::pair<double, double>> &rises, double stop)
+{
+    Corners pad{{0, 0.9}};
+    Corners up{{0, 0}};
+    Corners down{{0, 14e-3}};
+    for (const auto &rise : rises) {
+        const double t = rise.first;
+        const double peak = rise.second;
+        pad.insert(pad.end(), {{t - 50e-12, 0.9}, {t + 50e-12, 1.8}, {t + 1.95e-9, 1.8}, {t + 2.05e-9, 0.9}});
+        up.insert(up.end(), {{t - 100e-12, 0}, {t + 100e-12, peak}, {t + 300e-12, 0},
+                             {t + 1.8e-9, 0}, {t + 1.9e-9, 20e-3}, {t + 2.1e-9, 0}});
+        down.insert(down.end(), {{t - 100e-12, 14e-3}, {t + 100e-12, 0}, {t + 1.9e-9, 0}, {t + 2.1e-9, 14e-3}});
+    }
+    pad.push_back({stop, 0.9});
+    up.push_back({stop, 0});
+    down.push_back({stop, 14e-3});
+    return {piecewise(pad, stop), piecewise(up, stop), piecewise(down, stop)};
+}
+
+measure::Waveform negated(measure::Waveform wave)
+{
+    for (auto &value : wave.value)
+        value = -value;
+    return wave;
 }
 
 }  // namespace
@@ -760,6 +819,68 @@ int main(int argc, char **argv)
 
     run("pick-vref: an empty table is refused", [&] {
         return refused([] { measure::pick_vref({}, 1350); });
+    });
+
+    // Driver overlap
+    run("overlap: one rising edge gives its known charge and leaves the falling edge out", [&] {
+        const auto wave = driver({{2e-9, 14e-3}}, 6e-9);
+        const auto result = measure::overlap(wave.pad, wave.pullup, wave.pulldown, 0.5e-9, 1e-9);
+        std::printf("     %.4f pC, peak %.3f mA at %.3f ns, %ld edges\n", result.charge * 1e12,
+                    result.peak * 1e3, result.edge_time * 1e9, result.edges);
+        return first_problem({near("pC", result.charge * 1e12, 0.7, 0.003),
+                              near("peak mA", result.peak * 1e3, 7.0, 0.01),
+                              near("edge ns", result.edge_time * 1e9, 2.0, 0.001),
+                              exact("edges", result.edges, 1)});
+    });
+
+    run("overlap: the worst rising edge wins in both orders", [&] {
+        const auto first = driver({{2e-9, 14e-3}, {6e-9, 7e-3}}, 10e-9);
+        const auto second = driver({{2e-9, 7e-3}, {6e-9, 14e-3}}, 10e-9);
+        const auto a = measure::overlap(first.pad, first.pullup, first.pulldown, 0.5e-9, 1e-9);
+        const auto b = measure::overlap(second.pad, second.pullup, second.pulldown, 0.5e-9, 1e-9);
+        std::printf("     big edge first %.4f pC at %.3f ns, small edge first %.4f pC at %.3f ns\n",
+                    a.charge * 1e12, a.edge_time * 1e9, b.charge * 1e12, b.edge_time * 1e9);
+        return first_problem({near("pC, big first", a.charge * 1e12, 0.7, 0.003),
+                              near("edge ns, big first", a.edge_time * 1e9, 2.0, 0.001),
+                              near("pC, small first", b.charge * 1e12, 0.7, 0.003),
+                              near("edge ns, small first", b.edge_time * 1e9, 6.0, 0.001),
+                              exact("edges", b.edges, 2)});
+    });
+
+    run("overlap: the smaller edge alone gives its own charge", [&] {
+        const auto wave = driver({{2e-9, 7e-3}}, 6e-9);
+        const auto result = measure::overlap(wave.pad, wave.pullup, wave.pulldown, 0.5e-9, 1e-9);
+        return near("pC", result.charge * 1e12, 0.4667, 0.003);
+    });
+
+    run("overlap: a current of the wrong sign is refused", [&] {
+        const auto wave = driver({{2e-9, 14e-3}}, 6e-9);
+        return first_problem(
+            {refused([&] { measure::overlap(wave.pad, negated(wave.pullup), wave.pulldown, 0.5e-9, 1e-9); }),
+             refused([&] { measure::overlap(wave.pad, wave.pullup, negated(wave.pulldown), 0.5e-9, 1e-9); })});
+    });
+
+    run("overlap: a flat pad, unequal time columns, no whole window and bad settings are refused", [&] {
+        const auto wave = driver({{2e-9, 14e-3}}, 6e-9);
+        auto flat = wave.pad;
+        for (auto &value : flat.value)
+            value = 1.8;
+        auto shifted = wave.pullup;
+        shifted.time.back() += 1e-12;
+        return first_problem(
+            {refused([&] { measure::overlap(flat, wave.pullup, wave.pulldown, 0.5e-9, 1e-9); }),
+             refused([&] { measure::overlap(wave.pad, shifted, wave.pulldown, 0.5e-9, 1e-9); }),
+             refused([&] { measure::overlap(wave.pad, wave.pullup, wave.pulldown, 1.8e-9, 1e-9); }),
+             refused([&] { measure::overlap(wave.pad, wave.pullup, wave.pulldown, 0.5e-9, 0); })});
+    });
+
+    run("overlap: a missing file, a garbled row and a missing column are refused", [&] {
+        const std::string text = "time pad pullup pulldown\n0 0.9 0 0.014\n1e-12 0.9 oops 0.014\n";
+        const auto good = measure::parse_table("time pad pullup pulldown\n0 0.9 0 0.014\n1e-12 0.9 0 0.014\n",
+                                               "inline");
+        return first_problem({refused([] { measure::read_table(cases + "/no_such_currents.txt"); }),
+                              refused([&] { measure::parse_table(text, "inline"); }),
+                              refused([&] { good.column("pullup_current"); })});
     });
 
     return check::summary();

@@ -22,7 +22,8 @@ const char *usage =
     "                --aperture TA --threshold-mv X [--data NAME] [--reference NAME]\n"
     "  dqmeas pick-delay --table FILE --t0 T0PS --ui-ps U [--margin-codes M]\n"
     "  dqmeas pick-vref --table FILE --target-mv V\n"
-    "Times of deser, eye and margin are in the units of the waveform's time column (seconds).\n";
+    "  dqmeas overlap --wave FILE --after T --window W [--pad NAME] [--up NAME] [--down NAME]\n"
+    "Times of deser, eye, margin and overlap are in the units of the waveform's time column (seconds).\n";
 
 void print_bits(const measure::Bits &bits)
 {
@@ -188,6 +189,27 @@ int run_pick_vref(const measure::Options &options)
     return 0;
 }
 
+int run_overlap(const measure::Options &options)
+{
+    const auto table = measure::read_table(options.text("wave"));
+    if (table.names.empty())
+        throw measure::InputError("overlap needs a header line of names in the waveform");
+    const auto pad = measure::waveform(table, table.column(options.text_or("pad", "pad")));
+    const auto pullup = measure::waveform(table, table.column(options.text_or("up", "pullup")));
+    const auto pulldown = measure::waveform(table, table.column(options.text_or("down", "pulldown")));
+    const double after = options.number("after");
+    const double window = options.number("window");
+    std::cerr << "dqmeas overlap: " << pad.time.size() << " points from " << after << " s, "
+              << window << " s around each rising edge\n";
+
+    const auto result = measure::overlap(pad, pullup, pulldown, after, window);
+    std::printf("overlap_pc = %.4f\n", result.charge * 1e12);
+    std::printf("overlap_peak_ma = %.3f\n", result.peak * 1e3);
+    std::printf("overlap_edge_ns = %.3f\n", result.edge_time * 1e9);
+    std::printf("overlap_edges = %ld\n", result.edges);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv)
@@ -215,6 +237,8 @@ int main(int argc, char **argv)
             return run_pick_delay(measure::Options(argc, argv, {"table", "t0", "ui-ps", "margin-codes"}));
         if (command == "pick-vref")
             return run_pick_vref(measure::Options(argc, argv, {"table", "target-mv"}));
+        if (command == "overlap")
+            return run_overlap(measure::Options(argc, argv, {"wave", "after", "window", "pad", "up", "down"}));
         std::cerr << "dqmeas: unknown command " << command << "\n" << usage;
         return 2;
     } catch (const std::exception &error) {
