@@ -9,7 +9,7 @@
 XMi1n dinb din VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; light load on the serialiser output
 XMi1p dinb din VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMi2n dind dinb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMi2p dind dinb VDD VDD sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98 ; sets the width of a one at the pad
+XMi2p dind dinb VDD VDD sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18 ; sets the width of a one at the pad
 XMi3n lowen dind VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; drives seven NANDs and the pull-up chain
 XMi3p lowen dind VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Cw_lowen lowen VSS 8f ; wire estimate, about 40 um of metal 1 along the gating row
@@ -96,11 +96,12 @@ XM0 s0 g0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 * pull-up
 * The pull-up follows lowen through two inverters, as the pull-down gates do, so it turns
 * on as the legs release and the rising edge no longer waits for the termination. Its
-* gate rises through a strong PMOS, which turns it off before the legs take hold.
+* gate's rise couples through the PMOS gate-drain capacitance and lifts the pad above
+* VDDQ at the start of every falling edge, so the turn-off is no stronger than needed.
 XMu1n pb lowen VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fast fall, fast turn-off
 XMu1p pb lowen VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMu2n gp pb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 ; turn-on, sets when the pull-up takes over
-XMu2p gp pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 ; turn-off, twice the turn-on
+XMu2p gp pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 ; turn-off, slow enough to keep the pad kick 15 mV under 1.95 V
 Cw_gp gp VSS 10f ; wire estimate, about 50 um along the pull-up row
 XMup pad gp VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=16 ; 88 um give about 49 ohm at 0.75 VDDQ
 
