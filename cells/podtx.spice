@@ -101,7 +101,7 @@ XM0 s0 g0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 XMu1n pb lowen VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fast fall, fast turn-off
 XMu1p pb lowen VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMu2n gp pb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 ; turn-on, sets when the pull-up takes over
-XMu2p gp pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 ; turn-off, slow enough to keep the pad kick 15 mV under 1.95 V
+XMu2p gp pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 ; turn-off, weak enough to keep the pad kick 14 mV under 1.95 V
 Cw_gp gp VSS 10f ; wire estimate, about 50 um along the pull-up row
 XMup pad gp VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=16 ; 88 um give about 49 ohm at 0.75 VDDQ
 

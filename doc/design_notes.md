@@ -182,6 +182,26 @@ With `.options bypass=1` the ZQ search read 31.8 ohm at code 0 at ff, with half-
 ### Control-language precedence
 In ngspice, `let x = a / b > 40` parses the comparison first. The benches compute the value, then compare it.
 
+### The width threshold sat on the far-end overshoot
+txser_order took its threshold halfway between the far-end maximum and minimum, and the maximum holds 35 to 43 mV of overshoot, so every rising crossing came late and ones read narrow. The threshold is now halfway between the settled levels, the means over the last 300 ps of the three ones from bit 24 and of the four zeros from bit 27. At commit 32f9f15, before any circuit change, a one then measured 961.2 ps at sf, 125 °C, 1.89 V and 1027.6 ps at fs, −40 °C, 1.71 V. sf_hot_high, ff_hot_high_rc and ff_hot_high missed 975 ps for a one and 1025 ps for a zero, and fs_cold_low, which had passed, missed both the other way.
+
+### Ones narrowed when hot and at slow NMOS
+Node probes at sf_hot_high and fs_cold_low showed two causes. The leg gates took 90 to 110 ps to swing, and a leg switches where its gate passes the NMOS threshold, which falls as the temperature rises, so hot legs turned on early and off late. The deliberately slow middle inverter fed a slow falling edge into the lowen inverter, whose threshold follows the NMOS to PMOS skew. Three repairs were tried first, each at sf_hot_high and fs_cold_low, where a one measured 961 and 1025 ps:
+- A later pull-up, through a weaker turn-on NMOS or a poly resistor in series with it, moved both corners by −12 to −58 ps with at most 7 ps between them. It removed the overlap but not the spread.
+- A delayed turn-on of the legs, through a third NAND input fed from lowen by two or four inverters or by an RC, widened the ones by 160 to 320 ps, but by 30 to 45 ps more at fs_cold_low than at sf_hot_high, because gate delays are longest in the cold at low supply.
+- Leg-gate NMOS drivers eight times and PMOS drivers twice their old size, with a fast middle inverter, brought both corners to 994 to 1004 ps. The zero then started through the two-high NAND stack into much larger inverters, which was slow at slow corners, and ss_rc_low read 1052 ps and ff_rc_high 971 ps.
+
+Fix: the NAND devices are four times, the final NMOS eight times and the final PMOS four times their old size, so the legs switch fast in both directions, and the middle inverter is 1.5/3.8 um, whose PMOS sets the balance at about 2.8 ps for every 100 nm. At commit d14f19b a one measures 986.2 to 1014.5 ps and a zero 985.5 to 1012.2 ps over tt, ss, ff and the 13 crossings, with no order error.
+
+### Overlap charge of a rising edge
+txser_order writes the pad voltage, the pull-up drain current and the sum of the seven leg drain currents, and `dqmeas overlap` integrates the smaller of the two currents over 1 ns around each rising pad crossing after 11 ns and keeps the worst edge. At commit 32f9f15 the worst edge carried 0.10 to 0.75 pC, above 0.5 pC at ss, ss_rc_low and the five 125 °C, 1.89 V crossings (0.746 pC at fs_hot_high). With fast leg release the legs let go before the pull-up takes over, and at commit d14f19b the worst is 0.17 pC (tt).
+
+### Pull-up gate kick measured again
+The note above gives the kick as 26 mV. Measured in txser_order at commit 32f9f15, the near-end pad rose 43 to 60 mV above VDDQ at the start of a falling edge, to 1.9501 V at fs_hot_high and 1.9496 V at ff_rc_high against the 1.95 V drain rating of the off legs. Faster legs alone left 1.944 V at ff. The pull-up's turn-off PMOS went from 16 to 10 um, which delays its turn-off a little and widened the ones by about 12 ps at ff, taken back by the middle inverter. At commit d14f19b the pad peaks at 1.9276 to 1.9360 V at the 1.89 V corners (fs_hot_high highest) and 1.8417 V at tt.
+
+### zqleg divider at a kit width
+XRtop and XRbot were res_high_po at w = 1 um, which the kit does not offer. They are now 1.41 by 20.5 um, 4994 ohm each against 4988 ohm before (tt, one resistor across 1.8 V, heads included). txser_order's ZQ code comes from its own copy of podtx, so it cannot move with zqleg, and the blocks bench at tt settles on code 22 (24 straight, 20 swapped), the code of the last recorded run.
+
 ## Reference and termination repairs
 
 ### 12.6 kohm at the worst code at ss, −40 °C, 1.71 V
