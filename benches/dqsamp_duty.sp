@@ -69,6 +69,9 @@ let r1 = -1
 let f1 = -1
 let r2 = -1
 meas tran r1 when v(dqs)=$&half rise=1 td=4n > /dev/null
+if r1 > 0 and r1 < 4.02e-9
+  meas tran r1 when v(dqs)=$&half rise=1 td=3.7n > /dev/null
+end
 meas tran f1 when v(dqs)=$&half fall=1 td=$&r1 > /dev/null
 meas tran r2 when v(dqs)=$&half rise=1 td=$&f1 > /dev/null
 
@@ -149,8 +152,20 @@ while n < 4
   let window = from[n]
   let cr = -1
   let cf = -1
+  let early = window - 300e-12
+  let near = window + 20e-12
   meas tran cr when v(clk)=$&half rise=1 td=$&window > /dev/null
   meas tran cf when v(clk)=$&half fall=1 td=$&window > /dev/null
+
+  * time an edge that straddles the window start again from earlier
+  * A meas whose td falls inside an edge interpolates across td and can return a crossing
+  * 25 ps early, so such an edge is timed again from 300 ps before the window.
+  if cr > 0 and cr < near
+    meas tran cr when v(clk)=$&half rise=1 td=$&early > /dev/null
+  end
+  if cf > 0 and cf < near
+    meas tran cf when v(clk)=$&half fall=1 td=$&early > /dev/null
+  end
   if cr < 0 or cf < 0 or cr > window + 2.3e-9 or cf > window + 2.3e-9
     echo "error: clk does not toggle at code $cname"
     quit 1
@@ -163,6 +178,12 @@ while n < 4
   let ef = -1
   meas tran er when v($tap)=$&half rise=1 td=$&window > /dev/null
   meas tran ef when v($tap)=$&half fall=1 td=$&window > /dev/null
+  if er > 0 and er < near
+    meas tran er when v($tap)=$&half rise=1 td=$&early > /dev/null
+  end
+  if ef > 0 and ef < near
+    meas tran ef when v($tap)=$&half fall=1 td=$&early > /dev/null
+  end
   if er < 0 or ef < 0
     echo "error: the selected tap does not toggle at code $cname"
     quit 1
