@@ -4,7 +4,7 @@
 * bias the tail
 XRb VDD nb VSS sky130_fd_pr__res_high_po w=0.35 l=20 ; about 21 kohm, near 36 uA into the reference at tt
 XMb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long channel for a steady mirror
-XMt tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6 ; six times the reference, about 210 uA at tt
+XMt tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6 mult=6 ; six times the reference, about 200 uA at tt
 
 * compare inp with inn
 XM1 xa inp tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; standard threshold, so the pair stays out of triode at a 1.34 V common mode and -40 C
