@@ -300,6 +300,29 @@ Selecting the step while the receiver's edges were being counted added a ninth e
 ### The step costs simulation time in every strobe deck
 The step adds 24 devices to dqsamp, which every strobe deck carries with the step off. One sweep segment at tt, run alone on one thread, took 232 CPU s with the old receiver and 246 s with the first version of the step (NAND chain and AND-OR-invert output).
 
+### The receiver's mirrors spread the clock duty under mismatch
+Over 8 fixed-seed mismatch samples the slicer clock's duty read 46.93 to 51.43% at tt and 46.30 to 53.11% at ss, against 47 to 53%, and the receiver's own output duty spread with a sigma of 1.0% at tt and 1.3% at ss. The kit scales the threshold mismatch of an nfet_01v8 up by as much as 2.4 times for small devices, so the 1/0.15 um NMOS mirrors had a sigma of 20 mV and the 0.5/0.15 um merge NMOS 44 mV. A run for each device with a 10 mV source in series with its gate, scaled by that device's sigma, gave a predicted receiver share of 1.4% at the clock, most of it from the four NMOS mirrors (0.37 to 0.84% each) and the six PMOS mirrors (0.14 to 0.32% each). The mirrors now carry three times the current (tail about 200 uA at tt) in 8/0.15 um PMOS and 4/0.2 um NMOS devices, and the merge devices are twice as wide. The predicted share fell to 0.58% at tt, and the receiver's measured spread to 0.34% at tt and 0.54% at ss. The receiver draws 0.57 mA at tt instead of 0.24 mA, and its delay fell from 368 to 325 ps at tt and from 488 to 437 ps at ss.
+
+Longer PMOS mirrors were tried first. At 4/0.25 um the PMOS threshold at sf, −40 °C rose from 0.88 to 1.09 V, which starved the input pair, and low-threshold PMOS at 4/0.35 um slowed op and on so far that the predicted share fell only from 1.41 to 1.33% while the delay rose to 558 ps.
+
+### The path behind the receiver spreads the duty as much
+With the resized receiver the samples still spread the clock by a sigma of 0.8% at tt and 1.2% at ss, because dline, tapmux and interp add their own mismatch. In the ss sample 1 the receiver's output duty sat 0.71% above nominal and the clock at code 136 sat 2.70% above nominal, so the path behind the receiver added about 2%. Its share is largest at ss, where the nominal clock duty is also highest (50.0 to 51.2%), and smallest at sf, −40 °C, where the clock duty is lowest. The output inverter's PMOS (XM20) went from 2.2 to 2.5 um, which lowers the receiver's duty by about 0.6% at every corner, so the margins at ss and at sf, −40 °C, are about equal in units of each corner's spread. With 2.2 um the ss sample 1 read 53.34%. A third more current with a 1.26/3.3 um o1 inverter and a 2.52/5.04 um output inverter did not narrow the ss spread (53.74%).
+
+### The receiver's input pair sat in triode in the cold
+At sf, −40 °C, 1.71 V and a 1.3 V common mode the low-threshold pair had a drain-source voltage of 0.04 V against a Vdsat of 0.10 V, because the diode loads took 1.15 V of gate drive, and at a 78.5% common mode with ±100 mV of differential input the receiver gave no edge. The pair is now standard-threshold NMOS, whose larger gate-source voltage lifts the pair drains away from the tail. At 73.5 and 78.5% common mode the pair keeps 0.13 to 0.52 V against a Vdsat of 0.07 to 0.11 V at the five cold and low-supply corners, and the tail keeps 0.34 to 0.57 V against 0.22 to 0.36 V. The small-swing deck reads 49.6 to 50.7% at ±100 mV there.
+
+### The duty deck timed an edge before its window
+At tt one sample read a clock skew of 24.5 ps at code 128, where the waveform showed about 1 ps. The window opened at 4 ns while clk was falling, and a meas whose td falls inside an edge interpolates across td and returned a crossing 25 ps early (3.989 ns against 4.014 ns). An edge found within 20 ps of a window start is now timed again from 300 ps before the window, in the duty deck and in the small-swing deck.
+
+### Clock skew under mismatch at sf, −40 °C
+At sf, −40 °C, 1.71 V the nominal clk to clkb skew is 8.5 to 8.9 ps, set in interp, and the worst of 8 samples read 9.92, 9.98 and 10.13 ps with the three receiver variants tried here (10.13 ps with the final one), against 10 ps. The skew comes from the clk and clkb splitting stages of interp, which are not part of the receiver.
+
+### Clock duty under mismatch at fs, −40 °C
+The duty samples run at tt, ss and sf, −40 °C. At fs, −40 °C, 1.71 V, where no row has samples, 8 samples of the final receiver read 49.67 to 54.26% (two above 53%). The receiver's output duty there is 49.70% nominal with a sigma of 0.54%, and the clock already reads 51.36 to 52.68% nominal, because interp raises the duty from its inputs by 2.9 to 3.0% at this corner.
+
+### The small-swing deck ran out of time
+The first small-swing deck stopped at 10.6 ns, and the receivers' seventh edge, 6 ns after the first rising edge past 4 ns, fell after the end, so both receivers failed as missing an edge. The transient now runs to 11.4 ns.
+
 ## Sweep bench
 
 ### A code step every strobe period failed at ss
