@@ -306,7 +306,7 @@ Over 8 fixed-seed mismatch samples the slicer clock's duty read 46.93 to 51.43% 
 Longer PMOS mirrors were tried first. At 4/0.25 um the PMOS threshold at sf, −40 °C rose from 0.88 to 1.09 V, which starved the input pair, and low-threshold PMOS at 4/0.35 um slowed op and on so far that the predicted share fell only from 1.41 to 1.33% while the delay rose to 558 ps.
 
 ### The path behind the receiver spreads the duty as much
-With the resized receiver the samples still spread the clock by a sigma of 0.8% at tt and 1.2% at ss, because dline, tapmux and interp add their own mismatch. In the ss sample 1 the receiver's output duty sat 0.71% above nominal and the clock at code 136 sat 2.70% above nominal, so the path behind the receiver added about 2%. Its share is largest at ss, where the nominal clock duty is also highest (50.0 to 51.2%), and smallest at sf, −40 °C, where the clock duty is lowest. The output inverter's PMOS (XM20) went from 2.2 to 2.5 um, which lowers the receiver's duty by about 0.6% at every corner, so the margins at ss and at sf, −40 °C, are about equal in units of each corner's spread. With 2.2 um the ss sample 1 read 53.34%. A third more current with a 1.26/3.3 um o1 inverter and a 2.52/5.04 um output inverter did not narrow the ss spread (53.74%).
+With the resized receiver the samples still spread the clock by a sigma of 0.8% at tt and 1.2% at ss, because dline, tapmux and interp add their own mismatch. In the ss sample 1 the receiver's output duty sat 0.71% above nominal and the clock at code 136 sat 2.70% above nominal, so the path behind the receiver added about 2%. Its share is largest at ss, where the nominal clock duty is also highest (50.0 to 51.2%), and smaller at sf, −40 °C, where the clock duty is lowest of the cold corners. The output inverter's PMOS (XM20) went from 2.2 to 2.5 um, which lowers the receiver's duty by 0.5 to 0.6%, so the margins at ss and at sf, −40 °C, are about equal in units of each corner's spread. With 2.2 um the ss sample 1 read 53.34%. The change also lowers the nominal clock duty at sf, 125 °C, 1.89 V, which has no samples, from 48.01 to 47.74%. A third more current with a 1.26/3.3 um o1 inverter and a 2.52/5.04 um output inverter did not narrow the ss spread (53.74%).
 
 ### The receiver's input pair sat in triode in the cold
 At sf, −40 °C, 1.71 V and a 1.3 V common mode the low-threshold pair had a drain-source voltage of 0.04 V against a Vdsat of 0.10 V, because the diode loads took 1.15 V of gate drive, and at a 78.5% common mode with ±100 mV of differential input the receiver gave no edge. The pair is now standard-threshold NMOS, whose larger gate-source voltage lifts the pair drains away from the tail. At 73.5 and 78.5% common mode the pair keeps 0.13 to 0.52 V against a Vdsat of 0.07 to 0.11 V at the five cold and low-supply corners, and the tail keeps 0.34 to 0.57 V against 0.22 to 0.36 V. The small-swing deck reads 49.6 to 50.7% at ±100 mV there.
