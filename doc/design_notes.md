@@ -317,8 +317,8 @@ At tt one sample read a clock skew of 24.5 ps at code 128, where the waveform sh
 ### Clock skew under mismatch at sf, −40 °C
 At sf, −40 °C, 1.71 V the nominal clk to clkb skew is 8.5 to 8.9 ps, set in interp, and the worst of 8 samples read 9.92, 9.98 and 10.13 ps with the three receiver variants tried here (10.13 ps with the final one), against 10 ps. The skew comes from the clk and clkb splitting stages of interp, which are not part of the receiver.
 
-### Clock duty under mismatch at fs, −40 °C
-The duty samples run at tt, ss and sf, −40 °C. At fs, −40 °C, 1.71 V, where no row has samples, 8 samples of the final receiver read 49.67 to 54.26% (two above 53%). The receiver's output duty there is 49.70% nominal with a sigma of 0.54%, and the clock already reads 51.36 to 52.68% nominal, because interp raises the duty from its inputs by 2.9 to 3.0% at this corner.
+### Clock duty under mismatch at the skewed crossings
+The duty samples run at tt, ss and sf, −40 °C. At two skewed crossings where no row has samples, 8 samples of the final receiver leave 47 to 53%. At fs, −40 °C, 1.71 V they read 49.67 to 54.26% (two above 53%). The receiver's output duty there is 49.70% nominal with a sigma of 0.54%, and the clock already reads 51.36 to 52.68% nominal, because interp raises the duty from its inputs by 2.9 to 3.0% at this corner. At sf, 125 °C, 1.89 V they read 46.70 to 49.26% (two below 47%), with the receiver at 48.95% nominal and a sigma of 0.27%, and the clock at 47.74 to 47.99% nominal. The two corners pull the receiver's duty in opposite directions, so no fixed setting of the output inverter centres both. A duty corrector that senses clk, or a receiver stage whose duty moves with the N to P strength ratio against the path behind it, would be needed.
 
 ### The small-swing deck ran out of time
 The first small-swing deck stopped at 10.6 ns, and the receivers' seventh edge, 6 ns after the first rising edge past 4 ns, fell after the end, so both receivers failed as missing an edge. The transient now runs to 11.4 ns.
