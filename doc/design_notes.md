@@ -361,6 +361,20 @@ The duty samples run at tt, ss and sf, −40 °C. At two skewed crossings where 
 ### The small-swing deck ran out of time
 The first small-swing deck stopped at 10.6 ns, and the receivers' seventh edge, 6 ns after the first rising edge past 4 ns, fell after the end, so both receivers failed as missing an edge. The transient now runs to 11.4 ns.
 
+### The output keepers set the clock skew at the skewed and slow corners
+The keeper pair between clk and clkb (0.84/1.68 um) left a nominal skew of 8.88 ps at sf, −40 °C, 1.71 V and 5.3 to 10.0 ps over 8 samples there, with the resized receiver and driver. Changing the keepers moved the skew at sf and at ss in opposite directions, because a keeper NMOS fights the falling edge of the side it holds, and at sf the NMOS is strong against the slow PMOS drivers. Worst nominal skew and worst of 8 samples, ss against sf, −40 °C:
+
+| Keeper NMOS/PMOS (um) | ss nominal | ss samples | sf, −40 °C nominal | sf, −40 °C samples |
+|---|---|---|---|---|
+| 0.84/1.68 (before) | 7.38 ps | 9.23 ps | 8.88 ps | 10.01 ps |
+| 1.26/2.52 | not run | not run | 15.80 ps | 16.27 ps |
+| 0.55/1.1 | 9.53 ps | 12.23 ps | 2.29 ps | 4.43 ps |
+| 0.7/1.4 | 8.53 ps | 10.73 ps | not read | 7.49 ps |
+| 0.55/1.68 | 10.50 ps | 12.93 ps | not read | 5.00 ps |
+| 0.77/1.0 (kept) | 7.27 ps | 9.37 ps | 6.65 ps | 8.35 ps |
+
+With 0.77/1.0 um the nominal skew is at most 7.27 ps at tt, ss, ff and every crossed corner (7.20 ps at ss_rc_low, 6.07 ps at fs_hot_high), and the duty moved by less than 0.2%. The duty samples at fs, −40 °C and sf, 125 °C, 1.89 V still leave 47 to 53% (49.52 to 54.06% and 46.80 to 48.83%), because those come from interp's duty shift, not from the skew.
+
 ## Sweep bench
 
 ### A code step every strobe period failed at ss
