@@ -283,7 +283,7 @@ departure is accepted.
      - The pull-up turns on soon after the pull-down releases.
      - Bench txser_order drives txser and podtx into the channel and
        rxterm, and rows tx_one_width_min/max and tx_zero_width_min/max
-       (975 to 1025 ps) hold it at tt, ss, ff and five crossed corners.
+       (975 to 1025 ps) hold it at tt, ss, ff and the 13 crossed corners.
    * - R3-7
      - At a fixed code the pull-down moves about 0.09% a kelvin, so one
        calibration leaves 34.3 to 46.0 ohm over the temperature range.
@@ -371,7 +371,7 @@ departure is accepted.
      - low
      - A trim range of at least ±60 mV at every corner and crossing.
      - Rows slicer_trim_low and _high (±60 mV) on sarm_trim at the
-       five crossed device corners.
+       five crossed device corners and at sf_hot_high and ff_hot_high.
    * - R4-1
      - Scaled from the measured run, the whole specification needed 186 to
        278 CPU minutes against a ceiling of 200.
@@ -417,3 +417,124 @@ departure is accepted.
        corner, each naming its run.
      - tests/cases/logic holds the typed figures of tt, ss and ff, each
        naming its run, and the logic bench builds its channel from them.
+
+Review of the trained slice
+---------------------------
+
+After the slice trained itself, the logic and model, the mended cells at
+crossed corners and the lane bench were read by one reviewer each, who ran
+short decks of their own at 19 conditions inside the specification's range,
+and a fourth measured where CI's CPU time goes. That gave R5-1 to R5-15. A
+reading of the repairs plan against the specification, the locked limits
+and the netlists, with nothing simulated, gave R6-1 to R6-5. The table
+below holds the findings on the driver, the strobe receiver and the slicer.
+The findings on training, the energy figure, the lane bench and CI's cost
+(R5-3 to R5-5, R5-7 to R5-11, R5-15, R6-1 and R6-5) are not repaired yet
+and are not in the table. No limit of the specification was eased.
+
+The driver's repair departs from the two fixes that the plan names (a
+pull-up that tracks the PMOS through a replica, or a delayed pull-down
+turn-on). A delayed turn-on widened the ones 30 to 45 ps more at fs,
+-40 °C than at sf, 125 °C, and a later pull-up moved every corner alike.
+The ones had narrowed because slow leg gates let a hot leg turn on early and
+off late, so the leg gates are now driven fast in both directions. The
+pull-up is neither earlier nor under the ZQ code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R5-1
+     - A one at the far end was 957.6 ps at sf, 1.89 V, 125 °C and 961.3
+       ps at ff, 1.89 V, 125 °C with high resistors, against 1000 ± 25 ps,
+       and the bench's threshold sat on the far-end overshoot.
+     - medium
+     - txser_order's threshold lies between the settled far-end levels.
+       The leg-gate NANDs and inverters of podtx are four to eight times
+       larger, so the legs switch fast in both directions, and the middle
+       inverter sets the balance.
+     - Rows tx_order and tx_one_width_min/max and tx_zero_width_min/max
+       on txser_order at tt, ss and ff and at the 13 crossed corners,
+       among them sf_room, sf_hot_high, fs_hot_high, tt_hot_high,
+       ff_hot_high, ff_hot_high_rc and ss_rc_low.
+   * - R5-2
+     - Over 8 mismatch samples the slicer clock's duty read 46.9 to 51.4%
+       at tt, 46.3 to 53.1% at ss and 46.4 to 51.5% at sf, -40 °C, 1.71 V.
+     - medium
+     - dqsamp's mirrors carry three times the current in 8/0.15 um PMOS and
+       4/0.2 um NMOS devices, its merge devices are twice as wide, and
+       interp's output keepers are 0.77/1 um, which brought the skew under
+       mismatch back inside 10 ps at sf, -40 °C without losing ss.
+     - Rows strobe_clk_duty_low_mismatch, strobe_clk_duty_high_mismatch
+       and strobe_clk_skew_mismatch over 8 fixed-seed samples at tt and ss
+       (dqslice) and sf_cold_low (crossed). Samples at fs_cold_low and
+       sf_hot_high still leave 47 to 53% (strobe_duty_mismatch_skewed in
+       signoff/pending).
+   * - R5-6
+     - sarm carried no wire estimate. With modest estimates the trim range
+       reached -60.1 mV at fs, -40 °C, 1.71 V and the resolve time 574 ps
+       at ss, and the hot high-supply crossings had a 4.33 mV trim step.
+     - medium
+     - Wire estimates on every internal node of sarm, trim-line drivers of
+       equal strength per unit, one more balancing unit on xb, smaller node
+       capacitors and a faster output latch.
+     - Rows slicer_trim_low/high/step/monotonic on the blocks bench at tt,
+       ss and ff and on sarm_trim at seven crossed corners, and
+       slicer_resolve, slicer_capture and slicer_kickback on sarm_resolve
+       at tt, ss, ff and five crossed corners.
+   * - R5-12
+     - The pull-up to pull-down overlap (up to 0.71 pC a rising edge) and
+       the pad's kick above VDDQ (54 to 63 mV) had no figure.
+     - low
+     - txser_order writes the pull-up and leg currents, and
+       ``dqmeas overlap`` integrates the smaller of the two around every
+       rising pad crossing. The deck prints the pad's highest voltage.
+     - Rows tx_overlap_charge (at most 0.5 pC) and tx_pad_max (at most
+       1.95 V) at tt, ss, ff and the 13 crossed corners.
+       tests/test_measure.cpp holds the overlap measurement's known-answer
+       and bad-input cases.
+   * - R5-13
+     - At sf, -40 °C, 1.71 V the strobe receiver's input pair ran in
+       triode at a 1.3 V common mode and failed at ±50 mV.
+     - low
+     - A standard-threshold input pair, whose gate-source voltage lifts the
+       pair's drains away from the tail.
+     - Bench strobe_sense drives the receiver with ±100 mV at 73.5% and
+       78.5% of VDDQ. Rows strobe_sense_toggles, strobe_sense_duty_low and
+       strobe_sense_duty_high at sf_cold_low.
+   * - R5-14
+     - zqleg's divider resistors were res_high_po at w = 1 um, not a kit
+       width.
+     - low
+     - 1.41 by 20.5 um, 4994 ohm each.
+     - None beyond the netlist. The blocks bench's ZQ code and
+       driver_impedance row.
+   * - R6-2
+     - A receiver resized only for tt and ss could still fail at sf,
+       -40 °C, 1.71 V, where the clock duty is lowest.
+     - medium
+     - The duty samples run at sf_cold_low too.
+     - The three mismatch rows at sf_cold_low in the crossed
+       configuration.
+   * - R6-3
+     - 1.89 V plus a 90 mV overshoot budget is above the 1.95 V drain
+       rating of the off legs, and the overlap reached 0.71 pC at fs,
+       1.89 V, 125 °C, a crossing not in the list.
+     - medium
+     - The pad must stay at or under 1.95 V. The pull-up's turn-off is
+       weaker, which cut the kick, and the ones were not widened by an
+       earlier pull-up.
+     - Rows tx_pad_max and tx_overlap_charge at every 1.89 V corner,
+       fs_hot_high among them.
+   * - R6-4
+     - A pull-up under the ZQ code would follow the resistor corner, about
+       18% weaker at ss_rc_low and 24% stronger at ff_rc_high.
+     - medium
+     - No pull-up under the ZQ code. The PMOS pull-up keeps its own
+       size, and the widths hold through the fast legs.
+     - The width rows at ss_rc_low, ff_rc_high and ff_hot_high_rc.

@@ -111,7 +111,9 @@ The strobe delay interpolates between an even and an odd tap of the delay line w
 
 sim/lane.py serves as three command benches of signoff/dqslice.toml. As `blocks` it measures the model's tables at the corner (ZQ and pull-down tables, the reference, the trim table of the slicer, 33 tap delays and one interpolator sweep for both strobe edges, t0 through the transmitter, channel and strobe path, the strobe receiver's insertion step, the through and crosstalk step responses, noise and jitter from .noise runs, and the reference's settling), then runs `build/bin/dqmodel train`, which brings the Verilated logic up on the model and runs 8×10^6 PRBS31 bits on eight lanes, and reads the pull-down at the ZQ code that the logic found. As `sweep` it runs the 256-code delay table for both strobe edges in four stepped segments side by side, with per-code spot runs as a check. As `lane` it measures its own tables, trains on the model, and runs the whole transistor deck benches/lane.sp on the trained codes, with each slicer on its own trim bus and the bench aggressors timed from the data's pad crossing. It compares the des24 bits with the bits sent by a latency search, counts ones on both sides, prints each slicer's threshold, its margin at its own sampling instants and its offset from the eye centre, and compares the transistor eye with the model's waveform for the same patterns and codes.
 
-The block checks are plain decks (strobe_duty, sarm_resolve, des24_order, txser_order, rxterm), the offset deck trims both slicers of one mismatch sample with the logic's search, and the logic bench (tb/logic_bench.sh) runs the logic on the model with typed figures of each corner in tests/cases/logic and the Icarus reset test. signoff/crossed.toml runs the short block decks at crossed corners: slow, typical, sf and fs devices at −40 °C and 1.71 V, fast devices at 125 °C and 1.71 V, and the passives against the devices.
+The block checks are plain decks (strobe_duty, sarm_resolve, des24_order, txser_order, rxterm), the offset deck trims both slicers of one mismatch sample with the logic's search, and the logic bench (tb/logic_bench.sh) runs the logic on the model with typed figures of each corner in tests/cases/logic and the Icarus reset test. txser_order writes the driver's pull-up and leg currents, and `build/bin/dqmeas overlap` reads them after each run to print the overlap charge of the worst rising edge. The strobe duty deck also runs over 8 fixed-seed mismatch samples at tt and ss.
+
+signoff/crossed.toml runs the short block decks at crossed corners: slow, typical, sf and fs devices at −40 °C and 1.71 V, fast devices at 125 °C and 1.71 V, sf devices at 25 °C and 1.8 V, sf, fs, tt and ff devices at 125 °C and 1.89 V (ff with low and with high passives), and the passives against the devices at ff, −40 °C and ss, 125 °C. The driver's rows hold at all thirteen, and the strobe duty samples run at sf, −40 °C, 1.71 V, where a small-swing deck (strobe_sense) also drives the strobe receiver with ±100 mV.
 
 ## Open items
 

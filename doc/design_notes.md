@@ -392,6 +392,9 @@ The stepped tables differed from the per-code runs by up to 0.28 ps at tt (codes
 ### wrdata repeated a time value
 The default 9 digits repeated a time near 130 ns. The deck sets numdgt=12, and the reader accepts a repeated time but fails on a backward one.
 
+### The spot check missed at ss after the receiver was resized
+With the resized strobe receiver the stepped sweep and the per-code run of code 7 differed by 0.287 ps on the falling edge at ss, against the 0.2 ps row and 0.146 ps before. Code 7 is timed on the first two edges after its code step. A 10 ps step limit gave 0.275 ps and interp's earlier keepers 0.309 ps, so neither the time step nor the keepers are the cause. A 100 ps select slack brought it to 0.154 ps, but most codes then waited for warm-up edges and the sweep at ss took 1752 CPU s instead of 877 s. A separate 80 ps lead before each select step gave 0.341 ps. None was kept, and the row stands in signoff/pending.
+
 ## Lane bench
 
 ### The aggressors still switched a third of a UI early
