@@ -225,11 +225,13 @@ departure is accepted.
        64-code segments and six per-code spot runs side by side, fails on a
        clk or clkb edge count that differs from the strobe's and on a select
        that moves inside a code's timing window, and prints spot_error_ps
-       (row strobe_delay_spot_error, at most 0.2 ps). Every bench prints
-       cpu_s and .ci/run prints the run's CPU total. In the clean-clone run
-       of commit edecdfe the sweep cost 1651 to 1746 CPU s a corner against
-       1200 (sweep_cpu in signoff/pending), and the whole run 209.6 CPU
-       minutes and 2025 s on 8 cores.
+       (row strobe_delay_spot_error, at most 0.2 ps, pending at ss since
+       the receiver was resized). Every bench prints cpu_s and .ci/run
+       prints the run's CPU total. In the clean-clone run of commit 4d9eecc
+       the sweep cost 1013 to 1167 CPU s a corner against 1200, and the
+       whole run 150.9 CPU minutes and 1335 s on 8 cores. The run of commit
+       edecdfe, on a more loaded machine, had cost 1651 to 1746 CPU s a
+       corner and 209.6 CPU minutes.
    * - R3-2
      - Only rising strobe edges were measured, and dqsamp's duty followed
        the strobe's common mode (45.6% at its output and 48.0% at clk with
@@ -378,12 +380,14 @@ departure is accepted.
      - high
      - A CPU budget for every bench, faults aimed at short benches only.
      - Every bench prints cpu_s, the lane also cpu_s_per_bit, and
-       .ci/run prints the run's CPU total. The budgets of the sweep, lane,
-       blocks and crossed configuration are not met (signoff/pending). A
+       .ci/run prints the run's CPU total. In the run of commit 4d9eecc
+       the budgets of the lane, of blocks at ff and of the crossed line are
+       not met (signoff/pending), and the sweep's is. A
        whole run sat at the ceiling (191.8 to 200.8 CPU minutes in five
        clean-clone runs) until the strobe receiver gained its insertion
        step, and took 209.6 CPU minutes at commit edecdfe, and 202.9 and
-       241.2 in two runs of the same decks (cpu_total in signoff/pending).
+       241.2 in two runs of the same decks. The run of commit 4d9eecc took
+       150.9 CPU minutes and 1335 s (cpu_total in signoff/pending).
    * - R4-2
      - The transistor lane would inherit trim codes that cancel offsets
        only the model has.

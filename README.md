@@ -15,42 +15,46 @@ The logic (rtl/, SystemVerilog) generates and checks PRBS31 on eight lanes, cali
 
 ## Results
 
-Every transistor figure below comes from the schematic netlists, since no block is drawn yet, and every model figure from the link model on tables measured in the same bench run. The figures are from one clean-clone run of `bash .ci/run` of commit edecdfe, whose circuits, benches, logic and model this commit keeps, on 8 cores with an empty HOME, read from build/signoff/dqslice/spec/values.csv and each bench's command.log at each corner. In that run the dqslice sign-off ended SIGNOFF OPEN, with only the four flow rows failing, all of them in signoff/pending, and crossed.toml ended SIGNOFF PASS. The trained codes are those that the logic found on the model in the lane bench. At tt the logic chose the strobe receiver's insertion step, because every delay window without it touched an end of the code range.
+Every transistor figure below comes from the schematic netlists, since no block is drawn yet, and every model figure from the link model on tables measured in the same bench run. The figures are from one clean-clone run of `bash .ci/run` of commit 4d9eecc on 8 cores with an empty HOME, read from build/signoff/dqslice/spec/values.csv, build/signoff/crossed/spec/values.csv and each bench's command.log at each corner. In that run the dqslice sign-off ended SIGNOFF OPEN, with only the four flow rows and the sweep's spot row at ss failing, all of them in signoff/pending, and crossed.toml ended SIGNOFF PASS. The trained codes are those that the logic found on the model in the lane bench. At tt the logic chose the strobe receiver's insertion step, because every delay window without it touched an end of the code range.
 
 | Figure | Source | tt | ss | ff | Requirement |
 |---|---|---|---|---|---|
-| Trained codes: ZQ, reference, delay, insertion step, trim rising and falling | logic on the model (lane) | 22, 31, 123, 1, 31 and 31 | 35, 31, 88, 0, 32 and 32 | 12, 33, 102, 0, 31 and 31 | |
+| Trained codes: ZQ, reference, delay, insertion step, trim rising and falling | logic on the model (lane) | 22, 31, 128, 1, 32 and 32 | 35, 31, 93, 0, 33 and 33 | 12, 33, 105, 0, 32 and 32 | |
 | PRBS31 bit errors, both aggressors switching | transistors (lane) | 0 | 0 | 0 | 0 |
 | PRBS31 bits compared (of 142 simulated) | transistors (lane) | 128 | 128 | 128 | at least 127 |
 | Eye height at the slicer input | transistors (lane) | 854 mV | 878 mV | 820 mV | at least 350 mV |
-| Eye width at the slicer input | transistors (lane) | 0.993 UI | 0.996 UI | 0.990 UI | at least 0.55 UI |
-| Margin of the rising and falling slicer at their own sampling instants | transistors (lane) | 352, 352 mV | 403, 402 mV | 318, 318 mV | at least 175 mV (own row) |
-| Sampling point from the eye centre, rising and falling slicer | transistors (lane) | −1.6, −1.5 ps | −12.1, −5.2 ps | +19.6, +9.7 ps | within ±100 ps (own row) |
-| Model eye height against the transistors, same patterns and codes | model and transistors (lane) | 0.70% | 0.46% | 1.10% | within 20% |
-| Energy per data bit, strobe excluded | transistors (lane) | 17.8 pJ | 15.3 pJ | 20.8 pJ | stretch goal 20 pJ |
+| Eye width at the slicer input | transistors (lane) | 0.992 UI | 0.992 UI | 0.995 UI | at least 0.55 UI |
+| Margin of the rising and falling slicer at their own sampling instants | transistors (lane) | 351, 351 mV | 403, 403 mV | 317, 317 mV | at least 175 mV (own row) |
+| Sampling point from the eye centre, rising and falling slicer | transistors (lane) | −0.9, −4.7 ps | −6.8, −14.4 ps | +10.0, −2.1 ps | within ±100 ps (own row) |
+| Model eye height against the transistors, same patterns and codes | model and transistors (lane) | 0.71% | 0.37% | 1.03% | within 20% |
+| Energy per data bit, strobe excluded | transistors (lane) | 18.1 pJ | 15.6 pJ | 21.0 pJ | stretch goal 20 pJ |
 | Driver pull-down at the logic's ZQ code | transistors (blocks) | 40.2 ohm | 40.0 ohm | 40.3 ohm | 36 to 44 ohm |
-| Eye height and width after training, worst of eight lanes, 8×10^6 bits | model (blocks) | 859 mV, 0.97 UI | 881 mV, 0.97 UI | 828 mV, 0.95 UI (truncated window) | at least 350 mV and 0.55 UI |
+| Eye height and width after training, worst of eight lanes, 8×10^6 bits | model (blocks) | 859 mV, 0.98 UI | 880 mV, 0.98 UI | 828 mV, 0.96 UI | at least 350 mV and 0.55 UI |
 | Training failures, PRBS errors of the long run | model (blocks) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Width at 1e-12, estimated with the stated noise and jitter | model (blocks) | 0.965 UI | 0.965 UI | 0.97 UI | stretch |
-| Noise at the slicer input and strobe jitter (rms, from .noise) | transistors (blocks) | 0.091 mV, 0.008 ps | 0.107 mV, 0.012 ps | 0.079 mV, 0.006 ps | |
-| Strobe insertion step, rising and falling clock | transistors (blocks) | 412, 420 ps | 556, 576 ps | 310, 313 ps | |
-| Slicer offset after trim, worst of 16 mismatch samples | transistors (offset) | 2.54 mV | 2.26 mV | 3.01 mV | within ±15 mV |
-| Slicer trim range, largest step | transistors (blocks) | −88.6 to +96.9 mV, 3.37 mV | −74.4 to +79.3 mV, 2.82 mV | −106.3 to +116.8 mV, 3.97 mV | ±60 mV, 4 mV (own rows) |
-| Slicer resolve time for 10 mV at reference codes 0 and 63, kickback | transistors (sarm_resolve) | 386 ps, 3.5 mV | 543 ps, 2.8 mV | 281 ps, 4.1 mV | 600 ps, 5 mV (own rows) |
+| Width at 1e-12, estimated with the stated noise and jitter | model (blocks) | 0.97 UI | 0.98 UI | 0.96 UI | stretch |
+| Noise at the slicer input and strobe jitter (rms, from .noise) | transistors (blocks) | 0.091 mV, 0.006 ps | 0.107 mV, 0.008 ps | 0.079 mV, 0.004 ps | |
+| Strobe insertion step, rising and falling clock | transistors (blocks) | 415, 427 ps | 556, 583 ps | 313, 318 ps | |
+| Slicer offset after trim, worst of 16 mismatch samples | transistors (offset) | 2.83 mV | −2.20 mV | 4.68 mV | within ±15 mV |
+| Slicer trim range, largest step | transistors (blocks) | −86.6 to +87.3 mV, 3.06 mV | −73.3 to +72.2 mV, 2.55 mV | −103.3 to +104.7 mV, 3.68 mV | ±60 mV, 4 mV (own rows) |
+| Slicer resolve time for 10 mV at reference codes 0 and 63, kickback | transistors (sarm_resolve) | 395 ps, 3.6 mV | 557 ps, 2.8 mV | 294 ps, 4.2 mV | 600 ps, 5 mV (own rows) |
 | Reference, lowest and highest code; worst output resistance | transistors (blocks) | 54.3% and 90.3%; 1426 ohm | 54.3% and 90.3%; 1773 ohm | 54.3% and 90.3%; 1152 ohm | 55% or less, 90% or more, 64 monotonic steps; 2 kohm (own row) |
-| Far-end width of a one and of a zero | transistors (txser_order) | 990 to 993, 1008 to 1011 ps | 993 to 994, 1006 to 1007 ps | 986 to 987, 1010 to 1013 ps | 1000 ± 25 ps (own rows) |
+| Far-end width of a one and of a zero | transistors (txser_order) | 992.9 to 994.7, 1005.4 to 1006.8 ps | 996.1 to 996.9, 1002.8 to 1003.9 ps | 1002.7 to 1003.3, 996.4 to 997.0 ps | 1000 ± 25 ps (own rows) |
+| Pull-up to pull-down overlap of the worst rising edge, near-end pad peak | transistors (txser_order) | 0.170 pC, 1.842 V | 0.019 pC, 1.754 V | 0.155 pC, 1.928 V | 0.5 pC, 1.95 V (own rows) |
 | Termination | transistors (rxterm) | 60.0 ohm | 70.0 ohm | 51.2 ohm | 60 ohm ± 20% (own row) |
-| Slicer clock duty with and without the insertion step, clk to clkb skew | transistors (strobe_duty) | 49.6 to 49.9%, 3.3 ps | 50.4 to 51.3%, 7.7 ps | 49.2 to 49.6%, 1.3 ps | 50 ± 3%, 10 ps (own rows) |
-| Strobe delay range, rising and falling edge | transistors (sweep) | 1485, 1485 ps | 1929, 1926 ps | 1191, 1189 ps | at least 1,000 ps |
-| Largest strobe delay step, rising and falling edge, backward steps | transistors (sweep) | 6.3, 7.2 ps, none | 8.6, 8.7 ps, none | 5.8, 6.2 ps, none | at most 25 ps, none |
-| Stepped sweep against per-code runs at six spot codes | transistors (sweep) | 0.035 ps | 0.166 ps | 0.045 ps | at most 0.2 ps (own row) |
+| Slicer clock duty with and without the insertion step, clk to clkb skew | transistors (strobe_duty) | 49.2 to 49.9%, 2.7 ps | 49.9 to 51.1%, 7.3 ps | 49.0 to 49.5%, 1.1 ps | 50 ± 3%, 10 ps (own rows) |
+| The same over 8 fixed-seed mismatch samples | transistors (strobe_duty) | 48.1 to 51.1%, 4.6 ps | 48.2 to 52.8%, 9.4 ps | not run | 50 ± 3%, 10 ps (own rows) |
+| Strobe delay range, rising and falling edge | transistors (sweep) | 1485, 1485 ps | 1929, 1925 ps | 1190, 1189 ps | at least 1,000 ps |
+| Largest strobe delay step, rising and falling edge, backward steps | transistors (sweep) | 6.4, 7.1 ps, none | 8.6, 8.7 ps, none | 5.5, 6.3 ps, none | at most 25 ps, none |
+| Stepped sweep against per-code runs at six spot codes | transistors (sweep) | 0.036 ps | 0.287 ps (missed, pending) | 0.042 ps | at most 0.2 ps (own row) |
 | Logic bench failures and cases, unknown outputs after reset | logic on the model, Icarus (logic) | 0 of 16 cases, 0 | | | 0, at least 5, 0 |
+
+In the same run the crossed configuration held its rows at 13 corners. A one at the far end measured 986.2 to 1014.5 ps and a zero 985.5 to 1012.2 ps, the overlap charge was at most 0.155 pC and the near-end pad peaked at 1.936 V (fs, 125 °C, 1.89 V). The slicer's trim range was narrowest at fs, −40 °C, 1.71 V (−62.7 to +63.1 mV), its largest step 3.86 mV at sf, 125 °C, 1.89 V, and its resolve time at most 561 ps (ss, −40 °C, 1.71 V). At the five device crossings the slicer clock duty read 48.7 to 52.5% with a skew of at most 6.7 ps, over 8 mismatch samples at sf, −40 °C, 1.71 V it read 47.3 to 51.2% with at most 8.3 ps, and the strobe receiver gave 50.5 to 50.7% at ±100 mV there.
 
 The eye rows and the strobe delay rows are judged on the extracted interpolator, which is not drawn yet, so these figures hold for the schematic only. The channel's insertion loss between 50 ohm ports, pads excluded, is 2.00 dB at 500 MHz (`tests/channel_check`), and its pulse response agrees with the inverse transform of its S21 within 0.7% of the peak.
 
 The model's noise and jitter are Gaussian with the sigmas of the .noise runs at the corner. The noise is taken at the slicer input and stops at the slicer's gates, because a clocked slicer has no small-signal operating point, and the jitter is the noise at the strobe receiver's pins divided by the strobe's slew there, so the receiver, delay line and interpolator add none. Both are well under 1 mV and 1 ps, so the model's error-free long run proves no low error rate by itself.
 
-The whole table, open rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`, and the crossed corners' table in build/signoff/crossed/spec/table.md. doc/plots holds the channel loss (channel_loss.png), the lane's eye at tt (eye_tt.png) and the training trace at tt (training_trace.png), each with the script that drew it.
+The whole table, open rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`, and the crossed corners' table in build/signoff/crossed/spec/table.md. doc/plots holds the channel loss (channel_loss.png), the lane's eye at tt (eye_tt.png) and the training trace at tt (training_trace.png), each with the script that drew it. The eye and the training trace were redrawn by `make plots` from `make lane` and `make blocks` runs at tt of the circuits of commit 4d9eecc, which gave the same lane and blocks figures at tt as the clean-clone run.
 
 ## Registers
 
@@ -97,7 +101,7 @@ The test command that CI calls builds everything, runs the tests, runs the whole
 make test && signoff run signoff/dqslice.toml && signoff run signoff/crossed.toml && make pending
 ```
 
-The whole run of commit edecdfe took 2025 s of wall time and 209.6 CPU minutes on 8 cores, of which the sweep took 1651 to 1746 CPU s a corner, the lane 1235 to 1406 and the blocks bench 309 to 382, and runs of commits 06cfa8c and e36d951, which changed only documents, took 1969 s and 202.9 CPU minutes and 2322 s and 241.2 CPU minutes. Every bench of the last run cost 18 to 25% more CPU time than in the run before it with the same decks, so the figures vary by about a fifth from run to run on this machine. All three are over the 30-minute and the 200-CPU-minute marks. Before the insertion step, whole runs took 1768 to 1848 s and 191.8 to 200.8 CPU minutes. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. In the run of commit edecdfe the sweeps at ss and ff ended last, about 4.5 minutes after the last lane. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs.
+The whole run of commit 4d9eecc took 1335 s of wall time and 150.9 CPU minutes on 8 cores, with a load average of up to 10.2 (6.9 on average over 30-second samples). Of that, the sweep took 1013 to 1167 CPU s a corner, the lane 867 to 956 and the blocks bench 213 to 245, and the duty deck's 16 mismatch samples at tt and ss took 415 CPU s. The crossed configuration alone took 18.9 CPU minutes and 150 s in a clean clone of commit 7882c64, whose decks commit 4d9eecc keeps. Runs of older decks cost 202.9 to 264.7 CPU minutes and 1969 to 2464 s on a more loaded machine, where every bench took 18 to 25% more CPU time from one run to the next with the same decks, so a budget is read together with the load. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice, Verilator, Icarus Verilog, Yosys, a C++17 compiler, Python 3 with matplotlib for the plots, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make pending` prints.
 
@@ -117,7 +121,7 @@ signoff/crossed.toml runs the short block decks at crossed corners: slow, typica
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, only the energy stretch row at ff (20.8 pJ against 20) is missed. The CPU budgets of the sweep, lane, blocks bench and crossed configuration are each missed, and a whole run costs 203 to 241 CPU minutes and 33 to 39 minutes on 8 cores, over the ceiling of 200 CPU minutes.
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, the sweep's spot comparison at ss (0.287 ps against 0.2) and the energy stretch row at ff (21.0 pJ against 20) are missed. Over 8 mismatch samples the slicer clock's duty leaves 50 ± 3% at fs, −40 °C, 1.71 V (up to 54.1%) and at sf, 125 °C, 1.89 V (down to 46.8%), two crossings where no row holds samples. In the run of commit 4d9eecc the CPU budgets of the lane, of the blocks bench at ff and of the crossed configuration with its duty samples are missed, and the whole run is 0.9 CPU minutes over the aim of 150.
 
 ## Files
 
