@@ -101,7 +101,7 @@ The test command that CI calls builds everything, runs the tests, runs the whole
 make test && signoff run signoff/dqslice.toml && signoff run signoff/crossed.toml && make pending
 ```
 
-The whole run of commit 4d9eecc took 1335 s of wall time and 150.9 CPU minutes on 8 cores, with a load average of up to 10.2 (6.9 on average over 30-second samples). Of that, the sweep took 1013 to 1167 CPU s a corner, the lane 867 to 956 and the blocks bench 213 to 245, and the duty deck's 16 mismatch samples at tt and ss took 415 CPU s. The crossed configuration alone took 18.9 CPU minutes and 150 s in a clean clone of commit 7882c64, whose decks commit 4d9eecc keeps. Runs of older decks cost 202.9 to 264.7 CPU minutes and 1969 to 2464 s on a more loaded machine, where every bench took 18 to 25% more CPU time from one run to the next with the same decks, so a budget is read together with the load. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs.
+The whole run of commit 4d9eecc took 1335 s of wall time and 150.9 CPU minutes on 8 cores, with a load average of up to 10.2 (6.9 on average over 30-second samples). Of that, the sweep took 1013 to 1167 CPU s a corner, the lane 867 to 956 and the blocks bench 213 to 245, and the duty deck's 16 mismatch samples at tt and ss took 415 CPU s. The crossed configuration alone took 18.9 CPU minutes and 150 s in a clean clone of commit 7882c64, whose decks commit 4d9eecc keeps. A second clean-clone run, of commit 19306a0, which changed only documents, gave the same figures in 1325 s and 144.1 CPU minutes, with the lane at 795 to 887 CPU s a corner and the blocks bench at 181 to 229. Runs of older decks cost 202.9 to 264.7 CPU minutes and 1969 to 2464 s on a more loaded machine, where every bench took 18 to 25% more CPU time from one run to the next with the same decks, so a budget is read together with the load. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice, Verilator, Icarus Verilog, Yosys, a C++17 compiler, Python 3 with matplotlib for the plots, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make pending` prints.
 
@@ -121,7 +121,7 @@ signoff/crossed.toml runs the short block decks at crossed corners: slow, typica
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, the sweep's spot comparison at ss (0.287 ps against 0.2) and the energy stretch row at ff (21.0 pJ against 20) are missed. Over 8 mismatch samples the slicer clock's duty leaves 50 ± 3% at fs, −40 °C, 1.71 V (up to 54.1%) and at sf, 125 °C, 1.89 V (down to 46.8%), two crossings where no row holds samples. In the run of commit 4d9eecc the CPU budgets of the lane, of the blocks bench at ff and of the crossed configuration with its duty samples are missed, and the whole run is 0.9 CPU minutes over the aim of 150.
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, the sweep's spot comparison at ss (0.287 ps against 0.2) and the energy stretch row at ff (21.0 pJ against 20) are missed. Over 8 mismatch samples the slicer clock's duty leaves 50 ± 3% at fs, −40 °C, 1.71 V (up to 54.1%) and at sf, 125 °C, 1.89 V (down to 46.8%), two crossings where no row holds samples. In the run of commit 4d9eecc the CPU budgets of the lane, of the blocks bench at ff and of the crossed configuration with its duty samples are missed, and the whole run is 0.9 CPU minutes over the aim of 150. In the run of commit 19306a0 only the lane's and the crossed configuration's are missed.
 
 ## Files
 
