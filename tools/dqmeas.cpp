@@ -118,13 +118,26 @@ int run_eye(const measure::Options &options)
     return 0;
 }
 
+// read a waveform whose columns are found by name
+measure::Table named_table(const measure::Options &options, const std::string &command)
+{
+    auto table = measure::read_table(options.text("wave"));
+    if (table.names.empty())
+        throw measure::InputError(command + " needs a header line of names in the waveform");
+    return table;
+}
+
+measure::Waveform named_column(const measure::Table &table, const measure::Options &options,
+                               const std::string &key, const std::string &fallback)
+{
+    return measure::waveform(table, table.column(options.text_or(key, fallback)));
+}
+
 int run_margin(const measure::Options &options)
 {
-    const auto table = measure::read_table(options.text("wave"));
-    if (table.names.empty())
-        throw measure::InputError("margin needs a header line of names in the waveform");
-    const auto data = measure::waveform(table, table.column(options.text_or("data", "v(rx_dq)")));
-    const auto reference = measure::waveform(table, table.column(options.text_or("reference", "v(vref)")));
+    const auto table = named_table(options, "margin");
+    const auto data = named_column(table, options, "data", "v(rx_dq)");
+    const auto reference = named_column(table, options, "reference", "v(vref)");
     const auto clock = measure::waveform(table, table.column(options.text("clock")));
     const auto bits = measure::read_bits(options.text("bits"));
     const double vdd = options.number("vdd");
@@ -191,12 +204,10 @@ int run_pick_vref(const measure::Options &options)
 
 int run_overlap(const measure::Options &options)
 {
-    const auto table = measure::read_table(options.text("wave"));
-    if (table.names.empty())
-        throw measure::InputError("overlap needs a header line of names in the waveform");
-    const auto pad = measure::waveform(table, table.column(options.text_or("pad", "pad")));
-    const auto pullup = measure::waveform(table, table.column(options.text_or("up", "pullup")));
-    const auto pulldown = measure::waveform(table, table.column(options.text_or("down", "pulldown")));
+    const auto table = named_table(options, "overlap");
+    const auto pad = named_column(table, options, "pad", "pad");
+    const auto pullup = named_column(table, options, "up", "pullup");
+    const auto pulldown = named_column(table, options, "down", "pulldown");
     const double after = options.number("after");
     const double window = options.number("window");
     std::cerr << "dqmeas overlap: " << pad.time.size() << " points from " << after << " s, "
