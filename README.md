@@ -121,7 +121,7 @@ signoff/crossed.toml runs the short block decks at crossed corners: slow, typica
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, the sweep's spot comparison at ss (0.287 ps against 0.2) and the energy stretch row at ff (21.0 pJ against 20) are missed. Over 8 mismatch samples the slicer clock's duty leaves 50 ± 3% at fs, −40 °C, 1.71 V (up to 54.1%) and at sf, 125 °C, 1.89 V (down to 46.8%), two crossings where no row holds samples. In the run of commit 4d9eecc the CPU budgets of the lane, of the blocks bench at ff and of the crossed configuration with its duty samples are missed, and the whole run is 0.9 CPU minutes over the aim of 150. In the run of commit 19306a0 only the lane's and the crossed configuration's are missed.
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, the sweep's spot comparison at ss (0.287 ps against 0.2) and the energy stretch row at ff (21.0 pJ against 20) are missed. Over 8 mismatch samples the slicer clock's duty leaves 50 ± 3% at fs, −40 °C, 1.71 V (up to 54.1%) and at sf, 125 °C, 1.89 V (down to 46.8%), two crossings where no row holds samples. In the run of commit 4d9eecc the CPU budgets of the lane, of the blocks bench at ff and of the crossed configuration with its duty samples are missed, and the whole run is 0.9 CPU minutes over the aim of 150. In the run of commit 19306a0 only the lane's and the crossed configuration's are missed, and a run of commit a189814 with the same decks took 146.0 CPU minutes and 1322 s, with the blocks bench at 257 to 307 CPU s a corner.
 
 ## Files
 
