@@ -10,12 +10,18 @@ CODES = 256
 SEGMENTS = 4
 PROCESSES = 4
 
-# Per-code runs, some followed by code steps that time the selects. The steps from 119 and 247
-# carry the longest ripples of the even tap adder, and the steps down only get there.
-SPOTS = {0: list(range(1, 9)), 7: [], 8: list(range(9, 17)), 127: [128, 119, 120], 128: [], 255: [247, 248]}
+# Per-code runs, some followed by code steps that time the selects. Every spot code lies inside
+# its segment, so the stepped run reaches it by a code step. The probes from 96 and 8 cover
+# every fine step of an even and an odd tap pair, the steps from 119 and 247 carry the longest
+# ripples of the even tap adder, and the steps down only get there.
+SPOTS = {7: [], 8: list(range(9, 17)), 100: list(range(96, 105)), 191: [119, 120], 200: [], 255: [247, 248]}
 SPOT_TAIL = 4.5e-9
 SPOT_FOLLOW = 4
 PROBE_TIME = {"fine": 0.6e-9, "coarse": 1.2e-9, None: 2e-9}
+
+# A spot run without probes ends once its last edge can have left clk. The bound is the delay at
+# ss with a quarter to spare, from 2.1 ns at code 0 to SPOT_TAIL at code 255.
+QUIET_TAIL_CODE0 = 2.1e-9
 
 # strobe pair as in the block benches
 FIRST_EDGE = 0.1e-9
@@ -160,9 +166,19 @@ def plan(codes, timing):
     return edges, timed, firsts, switches, edges[-1] + timing.after(codes[-1]) + FLUSH
 
 
+def quiet_tail(code):
+    return QUIET_TAIL_CODE0 + (SPOT_TAIL - QUIET_TAIL_CODE0) * code / (CODES - 1)
+
+
 def spot_plan(code, probes):
     # Four more edges follow the timed ones, as the steady train of a segment does for any
     # delay under 4 ns. The probe steps follow once every edge is out, each given time to settle.
+    # Without probes only the edges that can reach a timed edge follow, as guard edges do in a
+    # segment, and the run stops at the quiet tail.
+    if not probes:
+        follow = guard_edges(quiet_tail(code))
+        edges = [FIRST_EDGE + index * UI for index in range(WARMUP_EDGES + 2 + follow)]
+        return edges, [WARMUP_EDGES], [0], [], edges[-1] + quiet_tail(code)
     edges = [FIRST_EDGE + index * UI for index in range(WARMUP_EDGES + 2 + SPOT_FOLLOW)]
     switches, time = [], edges[-1] + SPOT_TAIL
     for previous, probe in zip([code] + probes, probes):
@@ -355,6 +371,21 @@ def run_spot(runner, code):
     return result
 
 
+def segment_codes():
+    size = CODES // SEGMENTS
+    return [list(range(first, first + size)) for first in range(0, CODES, size)]
+
+
+def check_spots(spots):
+    # A code that starts a segment sees the same stimulus in both runs and cannot differ.
+    starts = {codes[0] for codes in segment_codes()}
+    for code in spots:
+        if not 0 <= code < CODES:
+            raise BenchError(f"spot code {code} is not in the tables")
+        if code in starts:
+            raise BenchError(f"spot code {code} starts a segment")
+
+
 def run_all(jobs):
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         futures = [pool.submit(job) for job in jobs]
@@ -368,6 +399,7 @@ def spot_timing(spots):
 
 
 def sweep(runner):
+    check_spots(SPOTS)
     spots = dict(zip(SPOTS, run_all([lambda code=code: run_spot(runner, code) for code in SPOTS])))
     for code, result in spots.items():
         say(f"{runner.corner} spot code {code}: rising {result['rise'][0]:.2f} ps, falling {result['fall'][0]:.2f} ps")
@@ -375,8 +407,7 @@ def sweep(runner):
     for name, (first, settle) in (("fine", timing.fine), ("coarse", timing.kinds["coarse"])):
         say(f"{runner.corner} {name} code steps move the selects {first * 1e12:.0f} to {settle * 1e12:.0f} ps after the step")
 
-    size = CODES // SEGMENTS
-    segments = [list(range(first, first + size)) for first in range(0, CODES, size)]
+    segments = segment_codes()
     plans = [plan(codes, timing) for codes in segments]
     for codes, (edges, _, _, _, stop) in zip(segments, plans):
         say(f"{runner.corner} segment from code {codes[0]}: {len(edges)} strobe edges, {stop * 1e9:.1f} ns")

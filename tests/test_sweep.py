@@ -266,6 +266,45 @@ def probe_known():
     expect(sweep.step_kind(255, 247) is None, "a step down is no segment step")
 
 
+def quiet_spots():
+    # code 7 keeps two edges after its timed pair and code 200 four, and both stop at the tail
+    near(sweep.quiet_tail(0), 2.1e-9, 1e-18, "tail at code 0")
+    near(sweep.quiet_tail(255), sweep.SPOT_TAIL, 1e-18, "tail at code 255")
+    near(sweep.quiet_tail(100), 2.1e-9 + 2.4e-9 * 100 / 255, 1e-18, "tail between the ends")
+    edges, timed, firsts, switches, stop = sweep.spot_plan(7, [])
+    expect(len(edges) == 6 and timed == [2] and firsts == [0] and switches == [], f"{len(edges)} edges at code 7")
+    near(stop - edges[-1], sweep.quiet_tail(7), 1e-18, "code 7 stops at its tail")
+    expect(stop < 8e-9, f"code 7 still runs to {stop * 1e9:.2f} ns")
+    edges, timed, firsts, switches, stop = sweep.spot_plan(200, [])
+    expect(len(edges) == 8 and switches == [], f"{len(edges)} edges at code 200")
+    near(stop - edges[-1], sweep.quiet_tail(200), 1e-18, "code 200 stops at its tail")
+
+
+def spot_codes():
+    starts = [codes[0] for codes in sweep.segment_codes()]
+    expect(starts == [0, 64, 128, 192], f"segments start at {starts}")
+    every = [code for codes in sweep.segment_codes() for code in codes]
+    expect(every == list(range(256)), "segments do not hold every code once")
+    sweep.check_spots(sweep.SPOTS)
+    expect(not set(sweep.SPOTS) & set(starts), f"spot codes {sorted(sweep.SPOTS)} include a segment start")
+    for start in starts:
+        expect(raises(lambda: sweep.check_spots({7: [], start: [], 255: []}), "starts a segment"),
+               f"spot code {start} accepted")
+    expect(raises(lambda: sweep.check_spots({7: [], 256: []}), "not in the tables"), "spot code 256 accepted")
+    expect(raises(lambda: sweep.check_spots({-1: []}), "not in the tables"), "spot code -1 accepted")
+
+
+def probe_cover():
+    # the probes must time every fine step of both tap parities and the longest adder ripples
+    steps = [step for code, probes in sweep.SPOTS.items() for step in zip([code] + probes, probes)]
+    kinds = {sweep.step_kind(*step) for step in steps}
+    fine = {(fine, fine + 1, parity) for fine in range(7) for parity in (0, 1)}
+    expect(fine <= kinds, f"fine steps not probed: {sorted(fine - kinds)}")
+    expect({(119, 120), (247, 248)} <= set(steps), "the steps from 119 and 247 are not probed")
+    coarse = [step for step in steps if sweep.step_kind(*step) == "coarse"]
+    expect(all(a // 64 == b // 64 for a, b in coarse), f"a coarse probe crosses a segment: {coarse}")
+
+
 def deck_selects():
     # every enable gate of tapmux and every unit select of interp is watched by the deck
     root = pathlib.Path(__file__).resolve().parent.parent
@@ -311,6 +350,8 @@ for name, function in [("crossing times", crossing_times), ("known delays", know
                        ("spot comparison", spot_known), ("delay estimate", estimate_known),
                        ("code step timing", timing_model), ("code sources", code_sources),
                        ("strobe sources", strobe_sources), ("probe latency", probe_known),
+                       ("quiet spot runs", quiet_spots), ("spot codes inside segments", spot_codes),
+                       ("probes cover the segment steps", probe_cover),
                        ("deck watches every select", deck_selects),
                        ("waveform inputs", wave_inputs)]:
     case(name, function)
