@@ -1,14 +1,15 @@
 * podtx pull-down table
 
-.param code=0
 Vsup VDD 0 {vdd}
 Vdin din 0 0
-Vz0 z0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vz1 z1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vz2 z2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vz3 z3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vz4 z4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vz5 z5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+
+* ZQ code bits, set by alter in the loop
+Vz0 z0 0 0
+Vz1 z1 0 0
+Vz2 z2 0 0
+Vz3 z3 0 0
+Vz4 z4 0 0
+Vz5 z5 0 0
 
 * driver with the pad held at VDDQ/2
 Vpad pad 0 {vdd/2}
@@ -23,12 +24,23 @@ Xterm far VDD 0 rxterm
 set noaskquit
 echo "ron_table: 64 codes, pad at VDDQ/2"
 echo "code ohm" > ron.txt
+let vddc = @vsup[dc]
 let ron = vector(64)
 let failed = 0
 let code = 0
 while code < 64
-  alterparam code = $&code
-  reset
+  let b0 = (code - 2 * floor(code / 2)) * vddc
+  let b1 = (floor(code / 2) - 2 * floor(code / 4)) * vddc
+  let b2 = (floor(code / 4) - 2 * floor(code / 8)) * vddc
+  let b3 = (floor(code / 8) - 2 * floor(code / 16)) * vddc
+  let b4 = (floor(code / 16) - 2 * floor(code / 32)) * vddc
+  let b5 = floor(code / 32) * vddc
+  alter vz0 dc = $&b0
+  alter vz1 dc = $&b1
+  alter vz2 dc = $&b2
+  alter vz3 dc = $&b3
+  alter vz4 dc = $&b4
+  alter vz5 dc = $&b5
   op
   let ohm = v(pad) / (-i(vpad))
   if ohm < 10 or ohm > 1000
@@ -66,7 +78,7 @@ end
 let first = ron[0]
 let last = ron[63]
 
-* keep the figures as variables, since reset starts a new plot
+* keep the figures as variables, since every op starts a new plot
 set first = $&first
 set last = $&last
 set worst = $&worst
@@ -75,8 +87,19 @@ set best = $&best
 set failed = $&failed
 
 * low level at the receiver pin, code nearest 40 ohm
-alterparam code = $best
-reset
+let best = $best
+let b0 = (best - 2 * floor(best / 2)) * vddc
+let b1 = (floor(best / 2) - 2 * floor(best / 4)) * vddc
+let b2 = (floor(best / 4) - 2 * floor(best / 8)) * vddc
+let b3 = (floor(best / 8) - 2 * floor(best / 16)) * vddc
+let b4 = (floor(best / 16) - 2 * floor(best / 32)) * vddc
+let b5 = floor(best / 32) * vddc
+alter vz0 dc = $&b0
+alter vz1 dc = $&b1
+alter vz2 dc = $&b2
+alter vz3 dc = $&b3
+alter vz4 dc = $&b4
+alter vz5 dc = $&b5
 op
 let low_pct = 100 * v(far) / v(VDD)
 let low_ma = 1000 * (v(far) - v(near)) / 25
