@@ -15,13 +15,11 @@ PROCESSES = 4
 # every fine step of an even and an odd tap pair, the steps from 119 and 247 carry the longest
 # ripples of the even tap adder, and the steps down only get there.
 SPOTS = {7: [], 8: list(range(9, 17)), 100: list(range(96, 105)), 191: [119, 120], 200: [], 255: [247, 248]}
-SPOT_TAIL = 4.5e-9
-SPOT_FOLLOW = 4
 PROBE_TIME = {"fine": 0.6e-9, "coarse": 1.2e-9, None: 2e-9}
 
-# A spot run without probes ends once its last edge can have left clk. The bound is the delay at
-# ss with a quarter to spare, from 2.1 ns at code 0 to SPOT_TAIL at code 255.
-QUIET_TAIL_CODE0 = 2.1e-9
+# A spot run's probes or its end come once its last edge can have left clk. The bound is the
+# delay at ss with a quarter to spare, from 2.1 ns at code 0 to 4.5 ns at code 255.
+SPOT_TAIL = (2.1e-9, 4.5e-9)
 
 # strobe pair as in the block benches
 FIRST_EDGE = 0.1e-9
@@ -166,21 +164,17 @@ def plan(codes, timing):
     return edges, timed, firsts, switches, edges[-1] + timing.after(codes[-1]) + FLUSH
 
 
-def quiet_tail(code):
-    return QUIET_TAIL_CODE0 + (SPOT_TAIL - QUIET_TAIL_CODE0) * code / (CODES - 1)
+def spot_tail(code):
+    low, high = SPOT_TAIL
+    return low + (high - low) * code / (CODES - 1)
 
 
 def spot_plan(code, probes):
-    # Four more edges follow the timed ones, as the steady train of a segment does for any
-    # delay under 4 ns. The probe steps follow once every edge is out, each given time to settle.
-    # Without probes only the edges that can reach a timed edge follow, as guard edges do in a
-    # segment, and the run stops at the quiet tail.
-    if not probes:
-        follow = guard_edges(quiet_tail(code))
-        edges = [FIRST_EDGE + index * UI for index in range(WARMUP_EDGES + 2 + follow)]
-        return edges, [WARMUP_EDGES], [0], [], edges[-1] + quiet_tail(code)
-    edges = [FIRST_EDGE + index * UI for index in range(WARMUP_EDGES + 2 + SPOT_FOLLOW)]
-    switches, time = [], edges[-1] + SPOT_TAIL
+    # The edges that can reach a timed edge follow it, as the guard edges of a segment do. The
+    # probe steps come once every edge is out, each given time to settle.
+    tail = spot_tail(code)
+    edges = [FIRST_EDGE + index * UI for index in range(WARMUP_EDGES + 2 + guard_edges(tail))]
+    switches, time = [], edges[-1] + tail
     for previous, probe in zip([code] + probes, probes):
         switches.append(time)
         kind = step_kind(previous, probe)

@@ -256,9 +256,9 @@ def probe_known():
     expect(raises(lambda: sweep.probe_latencies(early, [5e-9], 6e-9), "ahead"), "select moving early accepted")
     expect(sweep.step_kind(7, 8) == "coarse" and sweep.step_kind(9, 10) == (1, 2, 1), "step kinds")
     edges, timed, firsts, switches, stop = sweep.spot_plan(6, [7, 8, 9])
-    expect(len(edges) == 4 + sweep.SPOT_FOLLOW and timed == [2] and firsts == [0], "spot edges")
+    expect(len(edges) == 6 and timed == [2] and firsts == [0], "spot edges")
     steps = [b - a for a, b in zip(switches, switches[1:] + [stop])]
-    near(switches[0] - edges[-1], sweep.SPOT_TAIL, 1e-18, "first probe after the tail")
+    near(switches[0] - edges[-1], sweep.spot_tail(6), 1e-18, "first probe after the tail")
     for got, want in zip(steps, [sweep.PROBE_TIME["fine"], sweep.PROBE_TIME["coarse"], sweep.PROBE_TIME["fine"]]):
         near(got, want, 1e-18, "probe spacing")
     edges, timed, firsts, switches, stop = sweep.spot_plan(255, [247, 248])
@@ -268,16 +268,19 @@ def probe_known():
 
 def quiet_spots():
     # code 7 keeps two edges after its timed pair and code 200 four, and both stop at the tail
-    near(sweep.quiet_tail(0), 2.1e-9, 1e-18, "tail at code 0")
-    near(sweep.quiet_tail(255), sweep.SPOT_TAIL, 1e-18, "tail at code 255")
-    near(sweep.quiet_tail(100), 2.1e-9 + 2.4e-9 * 100 / 255, 1e-18, "tail between the ends")
+    near(sweep.spot_tail(0), 2.1e-9, 1e-18, "tail at code 0")
+    near(sweep.spot_tail(255), 4.5e-9, 1e-18, "tail at code 255")
+    near(sweep.spot_tail(100), 2.1e-9 + 2.4e-9 * 100 / 255, 1e-18, "tail between the ends")
     edges, timed, firsts, switches, stop = sweep.spot_plan(7, [])
     expect(len(edges) == 6 and timed == [2] and firsts == [0] and switches == [], f"{len(edges)} edges at code 7")
-    near(stop - edges[-1], sweep.quiet_tail(7), 1e-18, "code 7 stops at its tail")
+    near(stop - edges[-1], sweep.spot_tail(7), 1e-18, "code 7 stops at its tail")
     expect(stop < 8e-9, f"code 7 still runs to {stop * 1e9:.2f} ns")
     edges, timed, firsts, switches, stop = sweep.spot_plan(200, [])
     expect(len(edges) == 8 and switches == [], f"{len(edges)} edges at code 200")
-    near(stop - edges[-1], sweep.quiet_tail(200), 1e-18, "code 200 stops at its tail")
+    near(stop - edges[-1], sweep.spot_tail(200), 1e-18, "code 200 stops at its tail")
+    edges, timed, firsts, switches, stop = sweep.spot_plan(255, [247, 248])
+    expect(len(edges) == 8, f"{len(edges)} edges at code 255")
+    near(switches[0] - edges[-1], 4.5e-9, 1e-18, "probes of code 255 after 4.5 ns")
 
 
 def spot_codes():
