@@ -27,6 +27,11 @@ STROBE_RAMP = 150e-12
 STROBE_LOW = 0.95
 WARMUP_EDGES = 2
 
+# The first edges after the operating point run late for longer than those after a pause. At ss
+# the falling delay of code 0 still moved 1.36 ps from the third edge to the fifth, so the first
+# code of a run is timed after four edges.
+START_EDGES = 4
+
 CODE_RAMP = 100e-12
 SLACK = 50e-12
 COARSE_MARGIN = 0.3e-9
@@ -156,7 +161,7 @@ def plan(codes, timing):
             start = last + UI + pause
             switches.append(done + SLACK - first)
         firsts.append(len(edges))
-        count = 2 + (WARMUP_EDGES if fresh else 0)
+        count = 2 + (START_EDGES if n == 0 else WARMUP_EDGES if fresh else 0)
         edges += [start + index * UI for index in range(count)]
         timed.append(len(edges) - 2)
     last = edges[-1]
@@ -173,13 +178,13 @@ def spot_plan(code, probes):
     # The edges that can reach a timed edge follow it, as the guard edges of a segment do. The
     # probe steps come once every edge is out, each given time to settle.
     tail = spot_tail(code)
-    edges = [FIRST_EDGE + index * UI for index in range(WARMUP_EDGES + 2 + guard_edges(tail))]
+    edges = [FIRST_EDGE + index * UI for index in range(START_EDGES + 2 + guard_edges(tail))]
     switches, time = [], edges[-1] + tail
     for previous, probe in zip([code] + probes, probes):
         switches.append(time)
         kind = step_kind(previous, probe)
         time += PROBE_TIME[kind if kind in (None, "coarse") else "fine"]
-    return edges, [WARMUP_EDGES], [0], switches, time
+    return edges, [START_EDGES], [0], switches, time
 
 
 def sources_text(vdd, codes, edges, switches, stop):

@@ -166,14 +166,15 @@ def timing_model():
     expect(timing.latency(6, 7) == (50e-12, 260e-12), "unprobed kind takes every fine step's span")
     codes = list(range(5, 11))
     edges, timed, firsts, switches, stop = sweep.plan(codes, timing)
-    # Fine steps fit in the 1 UI gap. Code 7 keeps toggling for two more edges (its delay is
-    # 1.07 ns), the strobe pauses, and code 8 gets two edges ahead of its own.
-    expect(len(edges) == 2 + 2 * 6 + 2 + 2 + 2, f"{len(edges)} edges")
-    expect(timed == [2, 4, 6, 12, 14, 16], f"timed edges {timed}")
-    expect(firsts == [0, 4, 6, 10, 14, 16], f"first edges {firsts}")
+    # Code 5 gets four edges ahead of its own and fine steps fit in the 1 UI gap. Code 7 keeps
+    # toggling for two more edges (its delay is 1.07 ns), the strobe pauses, and code 8 gets two
+    # edges ahead of its own.
+    expect(len(edges) == 4 + 2 * 6 + 2 + 2 + 2, f"{len(edges)} edges")
+    expect(timed == [4, 6, 8, 14, 16, 18], f"timed edges {timed}")
+    expect(firsts == [0, 6, 8, 12, 16, 18], f"first edges {firsts}")
     pause = 0.62e-9 + sweep.COARSE_MARGIN + 2 * sweep.SLACK - (1e-9 + 0.64e-9 - 1.07e-9)
-    near(edges[10] - edges[9], 1e-9 + pause, 1e-15, "pause before code 8")
-    expect(all(abs(b - a - 1e-9) < 1e-15 for a, b in zip(edges[:10], edges[1:10])), "steady edges up to the pause")
+    near(edges[12] - edges[11], 1e-9 + pause, 1e-15, "pause before code 8")
+    expect(all(abs(b - a - 1e-9) < 1e-15 for a, b in zip(edges[:12], edges[1:12])), "steady edges up to the pause")
     for n, switch in enumerate(switches, start=1):
         done = edges[firsts[n] - 1] + timing.after(codes[n - 1])
         due = edges[firsts[n]] + timing.before(codes[n])
@@ -256,7 +257,7 @@ def probe_known():
     expect(raises(lambda: sweep.probe_latencies(early, [5e-9], 6e-9), "ahead"), "select moving early accepted")
     expect(sweep.step_kind(7, 8) == "coarse" and sweep.step_kind(9, 10) == (1, 2, 1), "step kinds")
     edges, timed, firsts, switches, stop = sweep.spot_plan(6, [7, 8, 9])
-    expect(len(edges) == 6 and timed == [2] and firsts == [0], "spot edges")
+    expect(len(edges) == 8 and timed == [4] and firsts == [0], "spot edges")
     steps = [b - a for a, b in zip(switches, switches[1:] + [stop])]
     near(switches[0] - edges[-1], sweep.spot_tail(6), 1e-18, "first probe after the tail")
     for got, want in zip(steps, [sweep.PROBE_TIME["fine"], sweep.PROBE_TIME["coarse"], sweep.PROBE_TIME["fine"]]):
@@ -272,14 +273,14 @@ def quiet_spots():
     near(sweep.spot_tail(255), 4.5e-9, 1e-18, "tail at code 255")
     near(sweep.spot_tail(100), 2.1e-9 + 2.4e-9 * 100 / 255, 1e-18, "tail between the ends")
     edges, timed, firsts, switches, stop = sweep.spot_plan(7, [])
-    expect(len(edges) == 6 and timed == [2] and firsts == [0] and switches == [], f"{len(edges)} edges at code 7")
+    expect(len(edges) == 8 and timed == [4] and firsts == [0] and switches == [], f"{len(edges)} edges at code 7")
     near(stop - edges[-1], sweep.spot_tail(7), 1e-18, "code 7 stops at its tail")
-    expect(stop < 8e-9, f"code 7 still runs to {stop * 1e9:.2f} ns")
+    expect(stop < 10e-9, f"code 7 still runs to {stop * 1e9:.2f} ns")
     edges, timed, firsts, switches, stop = sweep.spot_plan(200, [])
-    expect(len(edges) == 8 and switches == [], f"{len(edges)} edges at code 200")
+    expect(len(edges) == 10 and switches == [], f"{len(edges)} edges at code 200")
     near(stop - edges[-1], sweep.spot_tail(200), 1e-18, "code 200 stops at its tail")
     edges, timed, firsts, switches, stop = sweep.spot_plan(255, [247, 248])
-    expect(len(edges) == 8, f"{len(edges)} edges at code 255")
+    expect(len(edges) == 10, f"{len(edges)} edges at code 255")
     near(switches[0] - edges[-1], 4.5e-9, 1e-18, "probes of code 255 after 4.5 ns")
 
 
