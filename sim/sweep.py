@@ -29,8 +29,10 @@ WARMUP_EDGES = 2
 
 # The first edges after the operating point run late for longer than those after a pause. At ss
 # the falling delay of code 0 still moved 1.36 ps from the third edge to the fifth, so the first
-# code of a run is timed after four edges.
-START_EDGES = 4
+# code of a run is timed after five edges. The count is odd so that every timed pair starts on a
+# rising edge: the first edge after a code step reads a little off, a falling one by up to 0.31 ps
+# at tt and a rising one by 0.03 ps.
+START_EDGES = 5
 
 CODE_RAMP = 100e-12
 SLACK = 50e-12
@@ -131,13 +133,13 @@ class Timing:
 def guard_edges(delay):
     # Only the edges that enter the line before a timed edge has left it can move its delay.
     # Take those, with a margin for the interpolated delay, rounded up to an even count so
-    # that the pair ends high, and never fewer than two.
+    # that the strobe keeps its phase, and never fewer than two.
     inside = math.floor((delay + GUARD_MARGIN) / UI)
     return max(2, 2 * math.ceil(inside / 2))
 
 
 def plan(codes, timing):
-    # Every code is timed on a falling and then a rising strobe edge 1 UI apart, and its step
+    # Every code is timed on a rising and then a falling strobe edge 1 UI apart, and its step
     # comes as soon as the previous code's edges are out, so that the selects have settled well
     # before the next edge enters the tapmux. The delay of an edge depends on the edges that follow it into
     # the line, so a timed pair needs a steady train of edges on both sides. Where the selects
@@ -277,17 +279,21 @@ def select_windows(wave, edges, groups):
 
 def segment_delays(wave, vdd, timed, firsts, count):
     # Code n owns the edges from firsts[n] up to the next code's first, and it is timed on edges
-    # timed[n] (falling) and timed[n] + 1 (rising).
+    # timed[n] and timed[n] + 1, of either order. Strobe edges fall at even indices.
     edges = edge_table(wave, vdd)
     strobe = edges["strobe"]
     if len(strobe) != count:
         raise BenchError(f"the strobe has {len(strobe)} edges, {count} expected")
-    rise = [(edges["clk"][falling + 1] - strobe[falling + 1]) * 1e12 for falling in timed]
-    fall = [(edges["clkb"][falling] - strobe[falling]) * 1e12 for falling in timed]
+    if any(not 0 <= first < count - 1 for first in timed):
+        raise BenchError("a timed pair lies outside the strobe's edges")
+    rising = [first if first % 2 else first + 1 for first in timed]
+    falling = [first + 1 if first % 2 else first for first in timed]
+    rise = [(edges["clk"][index] - strobe[index]) * 1e12 for index in rising]
+    fall = [(edges["clkb"][index] - strobe[index]) * 1e12 for index in falling]
     groups = list(zip(firsts, [first - 1 for first in firsts[1:]] + [count - 1]))
     windows, gaps, moving = select_windows(wave, edges, groups)
-    after = [max(edges["clk"][falling + 1], edges["clkb"][falling + 1]) - strobe[falling + 1] for falling in timed]
-    before = [min(edges["e"][falling], edges["o"][falling]) - strobe[falling] for falling in timed]
+    after = [max(edges["clk"][first + 1], edges["clkb"][first + 1]) - strobe[first + 1] for first in timed]
+    before = [min(edges["e"][first], edges["o"][first]) - strobe[first] for first in timed]
     return {"rise": rise, "fall": fall, "after": after, "before": before, "gaps": gaps,
             "moving": moving, "end": windows[-1][1]}
 

@@ -80,14 +80,28 @@ def known_delays():
 
 
 def swapped_delays():
-    # the falling table must not take the rising delays, nor the reverse
+    # the falling table must not take the rising delays, nor the reverse, in either pair order
     strobe = [0.1e-9 + index * 1e-9 for index in range(4)]
-    result = sweep.segment_delays(make_wave(strobe, 1200.0, 1800.0, input_ps=900.0), VDD, [2], [0], 4)
-    near(result["rise"][0], 1200.0, 0.01, "rising delay")
-    near(result["fall"][0], 1800.0, 0.01, "falling delay")
-    result = sweep.segment_delays(make_wave(strobe, 1800.0, 1200.0, input_ps=900.0), VDD, [2], [0], 4)
-    near(result["rise"][0], 1800.0, 0.01, "rising delay")
-    near(result["fall"][0], 1200.0, 0.01, "falling delay")
+    for first in (1, 2):
+        result = sweep.segment_delays(make_wave(strobe, 1200.0, 1800.0, input_ps=900.0), VDD, [first], [0], 4)
+        near(result["rise"][0], 1200.0, 0.01, f"rising delay, pair from edge {first}")
+        near(result["fall"][0], 1800.0, 0.01, f"falling delay, pair from edge {first}")
+        result = sweep.segment_delays(make_wave(strobe, 1800.0, 1200.0, input_ps=900.0), VDD, [first], [0], 4)
+        near(result["rise"][0], 1800.0, 0.01, f"rising delay, pair from edge {first}")
+        near(result["fall"][0], 1200.0, 0.01, f"falling delay, pair from edge {first}")
+
+
+def pair_order():
+    # a rising-first pair takes the falling delay from the edge after its rising one
+    strobe = [0.1e-9 + index * 1e-9 for index in range(5)]
+    wave = make_wave(strobe, 700.0, 400.0, input_ps=200.0)
+    result = sweep.segment_delays(wave, VDD, [3], [0], 5)
+    near(result["rise"][0], 700.0, 0.01, "rising delay from edge 3")
+    near(result["fall"][0], 400.0, 0.01, "falling delay from edge 4")
+    near(result["after"][0], 0.4e-9, 1e-15, "pair leaves clkb on edge 4")
+    near(result["before"][0], 0.2e-9, 1e-15, "pair enters e on edge 3")
+    expect(raises(lambda: sweep.segment_delays(wave, VDD, [4], [0], 5), "outside"), "pair beyond the last edge accepted")
+    expect(raises(lambda: sweep.segment_delays(wave, VDD, [-1], [0], 5), "outside"), "pair before the first edge accepted")
 
 
 def window_check():
@@ -166,15 +180,15 @@ def timing_model():
     expect(timing.latency(6, 7) == (50e-12, 260e-12), "unprobed kind takes every fine step's span")
     codes = list(range(5, 11))
     edges, timed, firsts, switches, stop = sweep.plan(codes, timing)
-    # Code 5 gets four edges ahead of its own and fine steps fit in the 1 UI gap. Code 7 keeps
-    # toggling for two more edges (its delay is 1.07 ns), the strobe pauses, and code 8 gets two
-    # edges ahead of its own.
-    expect(len(edges) == 4 + 2 * 6 + 2 + 2 + 2, f"{len(edges)} edges")
-    expect(timed == [4, 6, 8, 14, 16, 18], f"timed edges {timed}")
-    expect(firsts == [0, 6, 8, 12, 16, 18], f"first edges {firsts}")
+    # Code 5 gets five edges ahead of its own, so every pair starts on a rising edge, and fine
+    # steps fit in the 1 UI gap. Code 7 keeps toggling for two more edges (its delay is 1.07 ns),
+    # the strobe pauses, and code 8 gets two edges ahead of its own.
+    expect(len(edges) == 5 + 2 * 6 + 2 + 2 + 2, f"{len(edges)} edges")
+    expect(timed == [5, 7, 9, 15, 17, 19], f"timed edges {timed}")
+    expect(firsts == [0, 7, 9, 13, 17, 19], f"first edges {firsts}")
     pause = 0.62e-9 + sweep.COARSE_MARGIN + 2 * sweep.SLACK - (1e-9 + 0.64e-9 - 1.07e-9)
-    near(edges[12] - edges[11], 1e-9 + pause, 1e-15, "pause before code 8")
-    expect(all(abs(b - a - 1e-9) < 1e-15 for a, b in zip(edges[:12], edges[1:12])), "steady edges up to the pause")
+    near(edges[13] - edges[12], 1e-9 + pause, 1e-15, "pause before code 8")
+    expect(all(abs(b - a - 1e-9) < 1e-15 for a, b in zip(edges[:13], edges[1:13])), "steady edges up to the pause")
     for n, switch in enumerate(switches, start=1):
         done = edges[firsts[n] - 1] + timing.after(codes[n - 1])
         due = edges[firsts[n]] + timing.before(codes[n])
@@ -257,7 +271,7 @@ def probe_known():
     expect(raises(lambda: sweep.probe_latencies(early, [5e-9], 6e-9), "ahead"), "select moving early accepted")
     expect(sweep.step_kind(7, 8) == "coarse" and sweep.step_kind(9, 10) == (1, 2, 1), "step kinds")
     edges, timed, firsts, switches, stop = sweep.spot_plan(6, [7, 8, 9])
-    expect(len(edges) == 8 and timed == [4] and firsts == [0], "spot edges")
+    expect(len(edges) == 9 and timed == [5] and firsts == [0], "spot edges")
     steps = [b - a for a, b in zip(switches, switches[1:] + [stop])]
     near(switches[0] - edges[-1], sweep.spot_tail(6), 1e-18, "first probe after the tail")
     for got, want in zip(steps, [sweep.PROBE_TIME["fine"], sweep.PROBE_TIME["coarse"], sweep.PROBE_TIME["fine"]]):
@@ -273,14 +287,14 @@ def quiet_spots():
     near(sweep.spot_tail(255), 4.5e-9, 1e-18, "tail at code 255")
     near(sweep.spot_tail(100), 2.1e-9 + 2.4e-9 * 100 / 255, 1e-18, "tail between the ends")
     edges, timed, firsts, switches, stop = sweep.spot_plan(7, [])
-    expect(len(edges) == 8 and timed == [4] and firsts == [0] and switches == [], f"{len(edges)} edges at code 7")
+    expect(len(edges) == 9 and timed == [5] and firsts == [0] and switches == [], f"{len(edges)} edges at code 7")
     near(stop - edges[-1], sweep.spot_tail(7), 1e-18, "code 7 stops at its tail")
-    expect(stop < 10e-9, f"code 7 still runs to {stop * 1e9:.2f} ns")
+    expect(stop < 10.5e-9, f"code 7 still runs to {stop * 1e9:.2f} ns")
     edges, timed, firsts, switches, stop = sweep.spot_plan(200, [])
-    expect(len(edges) == 10 and switches == [], f"{len(edges)} edges at code 200")
+    expect(len(edges) == 11 and switches == [], f"{len(edges)} edges at code 200")
     near(stop - edges[-1], sweep.spot_tail(200), 1e-18, "code 200 stops at its tail")
     edges, timed, firsts, switches, stop = sweep.spot_plan(255, [247, 248])
-    expect(len(edges) == 10, f"{len(edges)} edges at code 255")
+    expect(len(edges) == 11, f"{len(edges)} edges at code 255")
     near(switches[0] - edges[-1], 4.5e-9, 1e-18, "probes of code 255 after 4.5 ns")
 
 
@@ -349,7 +363,8 @@ def wave_inputs():
 
 
 for name, function in [("crossing times", crossing_times), ("known delays", known_delays),
-                       ("rising and falling kept apart", swapped_delays), ("select windows", window_check),
+                       ("rising and falling kept apart", swapped_delays), ("rising-first pairs", pair_order),
+                       ("select windows", window_check),
                        ("edge counts", edge_counts), ("table figures", figures_known),
                        ("spot comparison", spot_known), ("delay estimate", estimate_known),
                        ("code step timing", timing_model), ("code sources", code_sources),
