@@ -28,11 +28,11 @@ STROBE_LOW = 0.95
 WARMUP_EDGES = 2
 
 # The first edges after the operating point run late for longer than those after a pause. At ss
-# the falling delay of code 0 still moved 1.36 ps from the third edge to the fifth, so the first
-# code of a run is timed after five edges. The count is odd so that every timed pair starts on a
-# rising edge: the first edge after a code step reads a little off, a falling one by up to 0.31 ps
-# at tt and a rising one by 0.03 ps.
-START_EDGES = 5
+# the falling delay of code 0 moved 1.36 ps from the third edge to the fifth, and the fourth and
+# later edges agree within 0.01 ps, so the first code of a run is timed after three edges. The
+# count is odd so that every timed pair starts on a rising edge: the first edge after a code step
+# reads a little off, a falling one by up to 0.31 ps at tt and a rising one by 0.03 ps.
+START_EDGES = 3
 
 CODE_RAMP = 100e-12
 SLACK = 50e-12

@@ -180,15 +180,15 @@ def timing_model():
     expect(timing.latency(6, 7) == (50e-12, 260e-12), "unprobed kind takes every fine step's span")
     codes = list(range(5, 11))
     edges, timed, firsts, switches, stop = sweep.plan(codes, timing)
-    # Code 5 gets five edges ahead of its own, so every pair starts on a rising edge, and fine
+    # Code 5 gets three edges ahead of its own, so every pair starts on a rising edge, and fine
     # steps fit in the 1 UI gap. Code 7 keeps toggling for two more edges (its delay is 1.07 ns),
     # the strobe pauses, and code 8 gets two edges ahead of its own.
-    expect(len(edges) == 5 + 2 * 6 + 2 + 2 + 2, f"{len(edges)} edges")
-    expect(timed == [5, 7, 9, 15, 17, 19], f"timed edges {timed}")
-    expect(firsts == [0, 7, 9, 13, 17, 19], f"first edges {firsts}")
+    expect(len(edges) == 3 + 2 * 6 + 2 + 2 + 2, f"{len(edges)} edges")
+    expect(timed == [3, 5, 7, 13, 15, 17], f"timed edges {timed}")
+    expect(firsts == [0, 5, 7, 11, 15, 17], f"first edges {firsts}")
     pause = 0.62e-9 + sweep.COARSE_MARGIN + 2 * sweep.SLACK - (1e-9 + 0.64e-9 - 1.07e-9)
-    near(edges[13] - edges[12], 1e-9 + pause, 1e-15, "pause before code 8")
-    expect(all(abs(b - a - 1e-9) < 1e-15 for a, b in zip(edges[:13], edges[1:13])), "steady edges up to the pause")
+    near(edges[11] - edges[10], 1e-9 + pause, 1e-15, "pause before code 8")
+    expect(all(abs(b - a - 1e-9) < 1e-15 for a, b in zip(edges[:11], edges[1:11])), "steady edges up to the pause")
     for n, switch in enumerate(switches, start=1):
         done = edges[firsts[n] - 1] + timing.after(codes[n - 1])
         due = edges[firsts[n]] + timing.before(codes[n])
@@ -271,7 +271,7 @@ def probe_known():
     expect(raises(lambda: sweep.probe_latencies(early, [5e-9], 6e-9), "ahead"), "select moving early accepted")
     expect(sweep.step_kind(7, 8) == "coarse" and sweep.step_kind(9, 10) == (1, 2, 1), "step kinds")
     edges, timed, firsts, switches, stop = sweep.spot_plan(6, [7, 8, 9])
-    expect(len(edges) == 9 and timed == [5] and firsts == [0], "spot edges")
+    expect(len(edges) == 7 and timed == [3] and firsts == [0], "spot edges")
     steps = [b - a for a, b in zip(switches, switches[1:] + [stop])]
     near(switches[0] - edges[-1], sweep.spot_tail(6), 1e-18, "first probe after the tail")
     for got, want in zip(steps, [sweep.PROBE_TIME["fine"], sweep.PROBE_TIME["coarse"], sweep.PROBE_TIME["fine"]]):
@@ -287,14 +287,14 @@ def quiet_spots():
     near(sweep.spot_tail(255), 4.5e-9, 1e-18, "tail at code 255")
     near(sweep.spot_tail(100), 2.1e-9 + 2.4e-9 * 100 / 255, 1e-18, "tail between the ends")
     edges, timed, firsts, switches, stop = sweep.spot_plan(7, [])
-    expect(len(edges) == 9 and timed == [5] and firsts == [0] and switches == [], f"{len(edges)} edges at code 7")
+    expect(len(edges) == 7 and timed == [3] and firsts == [0] and switches == [], f"{len(edges)} edges at code 7")
     near(stop - edges[-1], sweep.spot_tail(7), 1e-18, "code 7 stops at its tail")
-    expect(stop < 10.5e-9, f"code 7 still runs to {stop * 1e9:.2f} ns")
+    expect(stop < 9e-9, f"code 7 still runs to {stop * 1e9:.2f} ns")
     edges, timed, firsts, switches, stop = sweep.spot_plan(200, [])
-    expect(len(edges) == 11 and switches == [], f"{len(edges)} edges at code 200")
+    expect(len(edges) == 9 and switches == [], f"{len(edges)} edges at code 200")
     near(stop - edges[-1], sweep.spot_tail(200), 1e-18, "code 200 stops at its tail")
     edges, timed, firsts, switches, stop = sweep.spot_plan(255, [247, 248])
-    expect(len(edges) == 11, f"{len(edges)} edges at code 255")
+    expect(len(edges) == 9, f"{len(edges)} edges at code 255")
     near(switches[0] - edges[-1], 4.5e-9, 1e-18, "probes of code 255 after 4.5 ns")
 
 
