@@ -272,6 +272,9 @@ With `.options bypass=1` in taps.sp at ff (−40 °C, 1.89 V) the strobe receive
 ### Re-parsing the ZQ leg cost 24 s
 alterparam and reset at every code re-parsed the circuit, 24 s for 64 operating points. Altering the sources in place takes 6 s.
 
+### Re-parsing the pull-down table
+ron_table stepped its 64 ZQ codes with alterparam and reset, so the deck was parsed again at every code. It now alters the six code sources and runs an operating point at each code. The table and every figure that the deck prints came out the same to the printed digits at tt, ss and ff. Run alone with a load average near 4, the deck took 1.7 CPU s at tt instead of 9.4 s, 2.2 instead of 8.6 s at ss and 5.2 instead of 12.0 s at ff. In the blocks bench at tt it took 2.9 CPU s, and tables/ron.txt was the same file as before, byte for byte.
+
 ## Logic
 
 ### Word alignment was lost after a receive reset
@@ -394,6 +397,21 @@ The default 9 digits repeated a time near 130 ns. The deck sets numdgt=12, and t
 
 ### The spot check missed at ss after the receiver was resized
 With the resized strobe receiver the stepped sweep and the per-code run of code 7 differed by 0.287 ps on the falling edge at ss, against the 0.2 ps row and 0.146 ps before. Code 7 is timed on the first two edges after its code step. A 10 ps step limit gave 0.275 ps and interp's earlier keepers 0.309 ps, so neither the time step nor the keepers are the cause. A 100 ps select slack brought it to 0.154 ps, but most codes then waited for warm-up edges and the sweep at ss took 1752 CPU s instead of 877 s. A separate 80 ps lead before each select step gave 0.341 ps. None was kept, and the row stands in signoff/pending.
+
+### Spot codes at segment starts could not fail
+Codes 0 and 128 started their segments, so the stepped and the per-code runs saw the same stimulus and agreed to 0.000 ps at every corner (design review R5-8). The spot codes are now 7, 8, 100, 191, 200 and 255, and the bench stops before any simulation if a spot code starts a segment. Each is reached inside its segment by a code step. The step from 7 to 8 crosses a tap boundary, 100 follows a fine step in an even tap pair, 200 follows a coarse step and its pause, and 191 and 255 end their segments. The probes now run from 8 (every fine step of an odd tap pair, and 15 to 16), from 100 down to 96 and up to 104 (every fine step of an even tap pair, and 103 to 104), from 191 down to 119 (119 to 120) and from 255 down to 247 (247 to 248). The step from 127 to 128 is no longer probed, because it never occurs inside a segment and settled sooner than 119 to 120 at ss (693 against 997 ps).
+
+### Spot runs kept edges and tails they did not need
+Every spot run kept four edges after its timed pair and waited 4.5 ns after the last one, whatever its code. Only edges that enter the line before a timed edge has left it can move its delay, so a spot run now keeps the guard edges of a delay bound, and ends or starts its probes that bound after its last edge. The bound is the delay at ss with a quarter to spare, from 2.1 ns at code 0 to 4.5 ns at code 255. At ss both edges of all six spot codes read the same to 0.0001 ps as with the old plan, and the probe latencies moved by at most 10 ps, about one time step. The six spot runs simulated 88.8 ns before and 77.6 ns after.
+
+### The first code of a run was timed too early
+With the new spot codes the spot check still missed at ss, by 0.292 ps on the falling edge of code 7 (commit cccbbc4). The per-code run timed the third and fourth edges after the operating point, and at ss the falling delay of code 7 still moved 0.17 ps from the third edge to the fifth (1.36 ps for code 0), where the stepped run read the settled value. The same error sat in code 0 of every falling table at ss. With four edges ahead of the first code of every spot run and segment (commit 50e1743), the spot error fell to 0.131 ps at ss, and code 0 of the falling table moved by 1.37 ps.
+
+### The first falling edge after a code step read late
+At tt the check then missed by 0.202 ps, because code 100's falling edge read 0.206 ps later in the stepped run than in its own run. A short stepped run of codes 97 to 101 with four edges a code showed that only the first edge after a code step is off. A falling first edge read 0.14 to 0.31 ps late at tt and up to 0.14 ps early at ss, and a rising first edge 0.03 ps late at tt and up to 0.06 ps early at ss. Every code is now timed rising edge first, which costs nothing but an odd number of edges ahead of the first code. Four edges a code, with the first two untimed, would have removed the error too, but at about half the sweep's CPU time again. For codes 0, 7 and 8 the fourth and later edges after the operating point agree within 0.01 ps at tt, ss and ff, so the first code of a run is now timed after three edges. That adds one edge to each spot run and segment against the old plan, and the six spot runs now simulate 83.6 ns. At commit 0f259fa the spot error is 0.085 ps at ss, 0.035 ps at tt and 0.041 ps at ff, and against five start edges no code of the ss tables moved by more than 0.005 ps.
+
+### Codes outside the spot list at ff
+At ff the new plan moved the falling table by 0.1 to 0.4 ps at most fine-step codes and by up to 1.44 ps at code 211 against the old one. Per-code runs of the codes that moved most differed from the stepped table of commit 0f259fa by up to 1.06 ps (rising edge of 209), 0.76 ps (rising edge of 210), 0.50 ps (falling edge of 211) and 0.40 ps (rising edges of 28 and 29), so the spot row does not bound the error at every code. These differences come from the time step. With a 6 ps limit instead of 12 ps the per-code delay of code 210 moved by 7.5 ps and that of code 28 by 3.4 ps, and a short stepped run of codes 208 to 212 then agreed with the per-code runs within 0.07 ps, where at 12 ps it differed by up to 1.2 ps. A 6 ps limit doubles the time points and would take the sweep to about twice its CPU budget, so the sweep stays at 12 ps. The delay rows keep a wide margin over this error (range 1190 ps against 1000, largest step 6.3 ps against 25, smallest step 2.75 ps at ff).
 
 ## Lane bench
 
