@@ -411,7 +411,7 @@ With the new spot codes the spot check still missed at ss, by 0.292 ps on the fa
 At tt the check then missed by 0.202 ps, because code 100's falling edge read 0.206 ps later in the stepped run than in its own run. A short stepped run of codes 97 to 101 with four edges a code showed that only the first edge after a code step is off. A falling first edge read 0.14 to 0.31 ps late at tt and up to 0.14 ps early at ss, and a rising first edge 0.03 ps late at tt and up to 0.06 ps early at ss. Every code is now timed rising edge first, which costs nothing but an odd number of edges ahead of the first code. Four edges a code, with the first two untimed, would have removed the error too, but at about half the sweep's CPU time again. For codes 0, 7 and 8 the fourth and later edges after the operating point agree within 0.01 ps at tt, ss and ff, so the first code of a run is now timed after three edges. That adds one edge to each spot run and segment against the old plan, and the six spot runs now simulate 83.6 ns. At commit 0f259fa the spot error is 0.085 ps at ss, 0.035 ps at tt and 0.041 ps at ff, and against five start edges no code of the ss tables moved by more than 0.005 ps.
 
 ### Codes outside the spot list at ff
-At ff the new plan moved the falling table by 0.1 to 0.4 ps at most fine-step codes and by up to 1.44 ps at code 211 against the old one. Per-code runs of the codes that moved most differed from the stepped table of commit 0f259fa by up to 1.06 ps (rising edge of 209), 0.76 ps (rising edge of 210), 0.50 ps (falling edge of 211) and 0.40 ps (rising edges of 28 and 29), so the spot row does not bound the error at every code. These differences come from the time step. With a 6 ps limit instead of 12 ps the per-code delay of code 210 moved by 7.5 ps and that of code 28 by 3.4 ps, and a short stepped run of codes 208 to 212 then agreed with the per-code runs within 0.07 ps, where at 12 ps it differed by up to 1.2 ps. A 6 ps limit doubles the time points and would take the sweep to about twice its CPU budget, so the sweep stays at 12 ps. The delay rows keep a wide margin over this error (range 1190 ps against 1000, largest step 6.3 ps against 25, smallest step 2.75 ps at ff).
+At ff the new plan moved the falling table by 0.1 to 0.4 ps at most fine-step codes and by up to 1.44 ps at code 211 against the old one. Per-code runs of the codes that moved most differed from the stepped table of commit 0f259fa by up to 1.06 ps (rising edge of 209), 0.76 ps (rising edge of 210), 0.50 ps (falling edge of 211) and 0.40 ps (rising edges of 28 and 29), so the spot row does not bound the error at every code. These differences come from the time step. With a 6 ps limit instead of 12 ps the per-code delay of code 210 moved by 7.5 ps and that of code 28 by 3.4 ps, and a short stepped run of codes 208 to 212 then agreed with the per-code runs within 0.07 ps, where at 12 ps it differed by up to 1.2 ps. A 6 ps limit doubles the time points, which would take the sweep well past its budget of 20 CPU minutes a corner, so the sweep stays at 12 ps. The delay rows keep a wide margin over this error (range 1190 ps against 1000, largest step 6.3 ps against 25, smallest step 2.75 ps at ff).
 
 ## Lane bench
 
