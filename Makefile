@@ -13,7 +13,7 @@ CONFIG := signoff/dqslice.toml
 # targets that the logic and the model add
 BUILD_EXTRA :=
 
-.PHONY: all build test lane blocks sweep signoff check pending plots clean
+.PHONY: all build test lane blocks sweep training-crossings signoff check pending plots clean
 
 all: build
 
@@ -43,6 +43,10 @@ blocks: build
 
 sweep: build
 	signoff sim $(CONFIG) sweep --corner tt
+
+# blocks bench at two fast hot crossings, one after the other, with a record of its figures
+training-crossings: build
+	python3 tb/training_crossings.py
 
 # whole sign-off of every configuration, then the open items
 signoff: build

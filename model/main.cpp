@@ -217,6 +217,7 @@ int train(const measure::Options &options)
     figure("model_eye_width_truncated", width.truncated);
     figure("margin_width_ui_1e12", margin.width_ui);
     figure("training_failures", failures);
+    figure("training_truncated", (trained.status >> model::status_bit::truncated) & 1u);
     figure("bringup_status", trained.status);
     figure("model_errors", static_cast<double>(errors));
     figure("model_bits", static_cast<double>(counted));

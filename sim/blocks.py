@@ -9,7 +9,7 @@ DQMODEL = ROOT / "build" / "bin" / "dqmodel"
 MODEL_SEED = 1
 
 MODEL_FIGURES = ["zq_code", "vref_code", "delay_code", "trim_rise_code", "trim_fall_code",
-                 "model_eye_height_mv", "model_eye_width_ui", "training_failures", "model_errors",
+                 "model_eye_height_mv", "model_eye_width_ui", "training_failures", "training_truncated", "model_errors",
                  "model_bits", "noise_mv", "jitter_ps", "slicer_offset_sigma_mv", "zq_offset_mv"]
 VREF_FIGURES = ["vref_low_pct", "vref_high_pct", "vref_levels", "vref_backward_steps"]
 

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+# Training at the fast hot crossings
+
+import datetime
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/crossed.toml"
+CORNERS = ["ff_hot_high", "ff_hot_low"]
+RUN_FOLDER = ROOT / "build" / "signoff" / "crossed.sim.blocks" / "spec" / "blocks"
+KEEP = ROOT / "build" / "training_crossings"
+RECORD = ROOT / "doc" / "training_crossings.md"
+GENERATOR = ROOT / "tb" / "typed_figures.py"
+
+FIGURES = [
+    ("training_failures", "training failures", "steps"),
+    ("training_truncated", "truncated window flag", ""),
+    ("bringup_status", "STATUS register", ""),
+    ("zq_code", "ZQ code", ""),
+    ("vref_code", "reference code", ""),
+    ("delay_code", "delay code", ""),
+    ("insertion_step", "insertion step in use", ""),
+    ("trim_rise_code", "trim code, rising slicer", ""),
+    ("trim_fall_code", "trim code, falling slicer", ""),
+    ("insertion_step_rise_ps", "insertion step, rising clock", "ps"),
+    ("delay_rise_range_ps", "delay range, rising clock", "ps"),
+    ("model_eye_height_mv", "eye height after training", "mV"),
+    ("model_eye_width_ui", "eye width after training", "UI"),
+    ("model_eye_width_truncated", "width scan reached a code end", ""),
+    ("model_errors", "PRBS errors of the long run", "bits"),
+    ("model_bits", "PRBS bits of the long run", "bits"),
+    ("ron_pulldown_ohm", "pull-down at the ZQ code", "ohm"),
+    ("model_cpu_s", "model CPU time", "s"),
+    ("cpu_s", "bench CPU time", "s"),
+]
+
+
+def git(*arguments):
+    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 else "unknown"
+
+
+def figures_of(text):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return found
+
+
+def run_corner(corner):
+    print(f"training crossings: signoff sim {CONFIG} blocks --corner {corner}", flush=True)
+    log = KEEP / f"{corner}.log"
+    with log.open("w") as out:
+        result = subprocess.run(["signoff", "sim", CONFIG, "blocks", "--corner", corner],
+                                cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    found = figures_of(text)
+    print(f"training crossings: {corner} exit status {result.returncode}, "
+          f"{len(found)} figures, log in {log.relative_to(ROOT)}", flush=True)
+
+    # keep the tables, which the next run would empty, and regenerate the typed figures from them
+    tables = RUN_FOLDER / corner / "tables"
+    kept = KEEP / corner / "tables"
+    typed = "not written, the run left no tables"
+    if tables.is_dir():
+        if kept.exists():
+            shutil.rmtree(kept)
+        shutil.copytree(tables, kept)
+        source = f"make training-crossings at commit {git('rev-parse', '--short', 'HEAD')}, corner {corner}"
+        generated = subprocess.run([sys.executable, str(GENERATOR), "--tables", str(kept), "--corner", corner,
+                                    "--run", source, "--out", str(ROOT / "tests" / "cases" / "logic" / f"{corner}.txt")],
+                                   cwd=ROOT, capture_output=True, text=True)
+        print(generated.stdout + generated.stderr, end="", flush=True)
+        typed = "written" if generated.returncode == 0 else f"failed: {generated.stderr.strip()}"
+    return result.returncode, found, typed
+
+
+def record_lines(corner, status, found, typed):
+    lines = [f"## {corner}", "",
+             f"Exit status {status}. Typed figures in tests/cases/logic/{corner}.txt: {typed}.", "",
+             "| Figure | Name | Value |", "|---|---|---|"]
+    for name, words, unit in FIGURES:
+        value = f"{found[name]:.6g} {unit}".strip() if name in found else "missing"
+        lines.append(f"| {words} | {name} | {value} |")
+    failures = [line.strip() for line in (KEEP / f"{corner}.log").read_text().splitlines()
+                if re.search(r"failed|error|FAIL", line)]
+    if failures:
+        lines += ["", "Failure lines of the log:", ""] + [f"    {line}" for line in failures[:20]]
+    return lines + [""]
+
+
+def main():
+    KEEP.mkdir(parents=True, exist_ok=True)
+    commit = git("rev-parse", "--short", "HEAD")
+    dirty = git("status", "--porcelain", "--untracked-files=no")
+    state = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+    lines = ["# Training at the fast hot crossings", "",
+             f"Written by `make training-crossings`, which ran the blocks bench of {CONFIG} at "
+             f"{' and '.join(CORNERS)} one after the other, from {state}, started {started}. "
+             "Each corner's tables train the logic on the model as in the blocks bench at tt, ss and ff, "
+             "and the logic bench checks bring-up on the typed figures generated from them.", ""]
+    worst = 0
+    for corner in CORNERS:
+        status, found, typed = run_corner(corner)
+        lines += record_lines(corner, status, found, typed)
+        failed = status != 0 or found.get("training_failures", 1) != 0
+        worst = max(worst, 1 if failed else 0)
+    RECORD.write_text("\n".join(lines))
+    print(f"training crossings: recorded in {RECORD.relative_to(ROOT)}", flush=True)
+    return worst
+
+
+if __name__ == "__main__":
+    sys.exit(main())
