@@ -101,25 +101,8 @@ void Link::sample_outputs()
 
     reference_.set_code(logic_->vref_o, now_ps_);
 
-    // a new delay code or step moves the next strobe edge, and can leave a runt clock
-    if (delay() != strobe_.code()) {
-        strobe_.set_code(delay());
-        ++code_changes_;
-        if (!des_.reset())
-            ++unprotected_changes_;
-        if (options_.strobe) {
-            if (options_.runt_at_code_change) {
-                ++runts_;
-                des_.clock_rise();
-                des_.clock_fall();
-                if (!des_.reset()) {
-                    logic_->rclk_i = des_.rclk();
-                    evaluate();
-                }
-            }
-            next_strobe();
-        }
-    }
+    if (delay() != strobe_.code())
+        change_delay(delay());
 
     // one comparator decision a rising edge of zq_clk
     const bool zq_clock = logic_->zq_clk_o;
@@ -137,6 +120,42 @@ void Link::sample_outputs()
             hook_();
     }
     clk62_last_ = clk62_now;
+}
+
+// A new delay code or step moves the next strobe edge, and can leave a runt clock, which des24
+// ignores while it is held in reset
+void Link::change_delay(int delay)
+{
+    strobe_.set_code(delay);
+    ++code_changes_;
+    if (!des_.reset())
+        ++unprotected_changes_;
+    if (!options_.strobe)
+        return;
+    if (options_.runt_at_code_change) {
+        ++runts_;
+        des_.clock_rise();
+        des_.clock_fall();
+        if (!des_.reset()) {
+            ++runts_applied_;
+            logic_->rclk_i = des_.rclk();
+            evaluate();
+        }
+    }
+    next_strobe();
+}
+
+void Link::glitch_delay(int delay)
+{
+    change_delay(delay);
+    const long until = half_cycles_ + 1;
+    while (half_cycles_ < until) {
+        const double clock_ps = static_cast<double>(half_cycles_ + 1) * clk250_half_ps;
+        if (edge_ps_ < clock_ps)
+            strobe_edge();
+        else
+            clk250_edge();
+    }
 }
 
 void Link::next_strobe()

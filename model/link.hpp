@@ -90,7 +90,12 @@ public:
     const Opening &opening(int lane, Edge edge) const { return openings_[static_cast<std::size_t>(2 * lane + (edge == Edge::fall))]; }
     long code_changes() const { return code_changes_; }
     long runts() const { return runts_; }
+    long runts_applied() const { return runts_applied_; }
     long unprotected_changes() const { return unprotected_changes_; }
+
+    // Pass the strobe through another delay for one clk250 half cycle behind the logic's back, as a
+    // code whose bits settle at different times would; the logic's code returns at the next edge
+    void glitch_delay(int delay);
 
 private:
     void evaluate();
@@ -98,6 +103,7 @@ private:
     void strobe_edge();
     void sample_outputs();
     void next_strobe();
+    void change_delay(int delay);
 
     const CornerTables &tables_;
     LinkOptions options_;
@@ -128,6 +134,7 @@ private:
     std::vector<Opening> openings_;
     long code_changes_ = 0;
     long runts_ = 0;
+    long runts_applied_ = 0;
     long unprotected_changes_ = 0;
     std::function<void()> hook_;
 };

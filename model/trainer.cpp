@@ -112,4 +112,12 @@ PrbsRun prbs_run(Link &link, long words)
     return run;
 }
 
+long prbs_total(const PrbsRun &run)
+{
+    long errors = 0;
+    for (const long count : run.errors)
+        errors += count;
+    return errors;
+}
+
 }  // namespace model

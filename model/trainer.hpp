@@ -96,5 +96,6 @@ struct PrbsRun {
     std::array<long, byte_lanes> words{};
 };
 PrbsRun prbs_run(Link &link, long words);
+long prbs_total(const PrbsRun &run);
 
 }  // namespace model

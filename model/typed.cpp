@@ -82,7 +82,7 @@ CornerTables tables_from_figures(const std::map<std::string, double> &figures, c
     const double vref_low = figure("vref_low_pct") / 100 * vdd_mv;
     const double vref_high = figure("vref_high_pct") / 100 * vdd_mv;
     const double trim_step = figure("trim_step_mv");
-    const double offset = figure("slicer_offset_mv");
+    const double offset = (figure("slicer_offset_rise_mv") + figure("slicer_offset_fall_mv")) / 2;
     const double zq_slope = figure("zq_slope_mv");
     const double zq_code = figure("zq_code");
     const double ron = figure("ron_ohm");

@@ -25,6 +25,7 @@ constexpr long bench_scan_words = 64;
 constexpr long bringup_limit = 200000;
 constexpr long prbs_words = 2000;
 constexpr double centring_limit_ui = 0.2;
+constexpr int sweep_points = 50;
 
 int failures = 0;
 int cases = 0;
@@ -74,8 +75,13 @@ private:
     int misses_ = 0;
 };
 
+// Cases whose names start with this prefix, all of them when it is empty
+std::string only;
+
 void run_case(const std::string &name, const std::function<void(Case &)> &body)
 {
+    if (name.rfind(only, 0) != 0)
+        return;
     Case bench_case(name);
     try {
         body(bench_case);
@@ -140,39 +146,46 @@ double centring_error_ps(const model::CornerTables &tables, int delay, double sh
     return error;
 }
 
-// Normal bring-up and a PRBS run with noise and jitter, giving the centring error
-double normal_bringup(Case &bench_case, const model::CornerTables &tables, double shift_ps, bool full)
+// Bring-up with noise and jitter, giving the centring error; a full run also checks the codes and runs PRBS
+struct Trained {
+    double error_ps = 0;
+    bool truncated = false;
+};
+
+Trained normal_bringup(Case &bench_case, const model::CornerTables &tables, double shift_ps, bool full)
 {
     model::LinkOptions options;
     options.insertion_shift_ps = shift_ps;
     Setup setup(tables, options);
     auto &link = setup.link;
     const auto trained = model::run_bringup(link, bringup_limit);
-    bench_case.note(text("done after %ld cycles, status 0x%04x, zq %d (%d, %d), vref %d, delay %d at step %d, window %d to %d",
+    bench_case.note(text("done after %ld cycles, status 0x%04x, zq %d (%d, %d), vref %d, delay %d at step %d, "
+                         "coarse window %d to %d, window %d to %d",
                          trained.cycles, trained.status, trained.zq_code, trained.zq_straight, trained.zq_swapped,
-                         trained.vref_code, trained.delay_code, trained.insertion_step, trained.window_first,
-                         trained.window_last));
+                         trained.vref_code, trained.delay_code, trained.insertion_step, trained.coarse_first,
+                         trained.coarse_last, trained.window_first, trained.window_last));
     bench_case.check(trained.finished && trained.step == 7, text("bring-up ended at step %d", trained.step));
     bench_case.check(model::training_failures(trained.status) == 0, text("status 0x%04x", trained.status));
 
     // sampling point against the eye centre
-    const double error = centring_error_ps(tables, trained.delay(), shift_ps);
-    worst_centring_ps = std::max(worst_centring_ps, std::fabs(error));
-    bench_case.note(text("centring error %.0f ps%s", error, has(trained.status, model::status_bit::truncated) ? ", truncated window" : ""));
-    bench_case.check(std::fabs(error) <= centring_limit_ui * tables.ui_ps, text("centring error %.0f ps", error));
+    Trained result;
+    result.error_ps = centring_error_ps(tables, trained.delay(), shift_ps);
+    result.truncated = has(trained.status, model::status_bit::truncated);
+    bench_case.note(text("centring error %.0f ps%s", result.error_ps, result.truncated ? ", truncated window" : ""));
+    bench_case.check(std::fabs(result.error_ps) <= centring_limit_ui * tables.ui_ps, text("centring error %.0f ps", result.error_ps));
+    if (!full)
+        return result;
 
-    if (full) {
-        const int zq = expected_zq(tables);
-        bench_case.check(std::abs(trained.zq_code - zq) <= 1, text("ZQ code %d, expected %d", trained.zq_code, zq));
+    const int zq = expected_zq(tables);
+    bench_case.check(std::abs(trained.zq_code - zq) <= 1, text("ZQ code %d, expected %d", trained.zq_code, zq));
 
-        // every slicer's threshold within a trim step and two noise sigmas of zero
-        const double bound = largest_trim_step(tables) + 2 * tables.noise_mv;
-        for (int slicer = 0; slicer < 2 * model::byte_lanes; ++slicer) {
-            const double residual = model::slicer_threshold(
-                tables, link.slicers().offsets()[static_cast<std::size_t>(slicer)], trained.trim[static_cast<std::size_t>(slicer)]);
-            bench_case.check(std::fabs(residual) <= bound,
-                             text("slicer %d keeps %.1f mV at trim code %d", slicer, residual, trained.trim[static_cast<std::size_t>(slicer)]));
-        }
+    // every slicer's threshold within a trim step and two noise sigmas of zero
+    const double bound = largest_trim_step(tables) + 2 * tables.noise_mv;
+    for (int slicer = 0; slicer < 2 * model::byte_lanes; ++slicer) {
+        const double residual = model::slicer_threshold(
+            tables, link.slicers().offsets()[static_cast<std::size_t>(slicer)], trained.trim[static_cast<std::size_t>(slicer)]);
+        bench_case.check(std::fabs(residual) <= bound,
+                         text("slicer %d keeps %.1f mV at trim code %d", slicer, residual, trained.trim[static_cast<std::size_t>(slicer)]));
     }
 
     model::leave_manual(link);
@@ -181,7 +194,7 @@ double normal_bringup(Case &bench_case, const model::CornerTables &tables, doubl
     for (const long count : run.errors)
         errors += count;
     bench_case.check(errors == 0, text("%ld PRBS errors over %ld words a lane", errors, prbs_words));
-    return error;
+    return result;
 }
 
 }  // namespace
@@ -189,10 +202,14 @@ double normal_bringup(Case &bench_case, const model::CornerTables &tables, doubl
 int main(int argc, char **argv)
 {
     const std::string folder = argc > 1 ? argv[1] : "tests/cases/logic";
+    only = argc > 2 ? argv[2] : "";
     std::map<std::string, model::CornerTables> corners;
+    std::map<std::string, model::CornerTables> crossings;
     try {
         for (const char *name : {"tt", "ss", "ff"})
             corners.emplace(name, model::read_typed_figures(folder + "/" + name + ".txt"));
+        for (const char *name : {"ff_hot_high", "ff_hot_low"})
+            crossings.emplace(name, model::read_typed_figures(folder + "/" + name + ".txt"));
     } catch (const std::exception &error) {
         std::printf("logic bench cannot start: %s\n", error.what());
         return 1;
@@ -202,6 +219,13 @@ int main(int argc, char **argv)
     // normal bring-up at each corner's figures
     for (const auto &[name, tables] : corners)
         run_case("bringup_" + name, [&, &tables = tables](Case &bench_case) { normal_bringup(bench_case, tables, 0, true); });
+
+    // normal bring-up at the fast hot crossings, where a truncated window is counted apart from failures
+    int crossing_truncated = 0;
+    for (const auto &[name, tables] : crossings)
+        run_case("bringup_" + name, [&, &tables = tables](Case &bench_case) {
+            crossing_truncated += normal_bringup(bench_case, tables, 0, true).truncated ? 1 : 0;
+        });
 
     // ZQ pin open and shorted, each flagged with the nominal code kept
     for (const auto pin : {model::ZqPin::open, model::ZqPin::shorted}) {
@@ -267,8 +291,10 @@ int main(int argc, char **argv)
         Setup setup(typical, options);
         auto &link = setup.link;
         const auto trained = model::run_bringup(link, bringup_limit);
-        bench_case.note(text("%ld code changes, %ld runts, status 0x%04x", link.code_changes(), link.runts(), trained.status));
+        bench_case.note(text("%ld code changes, %ld runts counted, %ld applied, status 0x%04x", link.code_changes(),
+                             link.runts(), link.runts_applied(), trained.status));
         bench_case.check(link.runts() > 50, "too few code changes to test");
+        bench_case.check(link.runts_applied() == 0, text("%ld runts reached des24 and the FIFO", link.runts_applied()));
         bench_case.check(link.unprotected_changes() == 0,
                          text("%ld delay changes outside the receive reset", link.unprotected_changes()));
         bench_case.check(trained.finished && model::training_failures(trained.status) == 0, text("status 0x%04x", trained.status));
@@ -280,16 +306,53 @@ int main(int argc, char **argv)
         bench_case.check(errors == 0, text("%ld PRBS errors after the slips", errors));
     });
 
+    // A delay code that passes another code outside the receive reset clocks des24 and the FIFO
+    // with runts. Expected: both runts reach them, the received bits slip, and the checker counts
+    // a burst of errors while it locks again, then none.
+    run_case("runt_unprotected", [&](Case &bench_case) {
+        model::LinkOptions options;
+        options.runt_at_code_change = true;
+        Setup setup(typical, options);
+        auto &link = setup.link;
+        const auto trained = model::run_bringup(link, bringup_limit);
+        bench_case.check(trained.finished && model::training_failures(trained.status) == 0, text("status 0x%04x", trained.status));
+        model::leave_manual(link);
+        const long before = model::prbs_total(model::prbs_run(link, prbs_words));
+        const long applied = link.runts_applied();
+
+        // pass through the code with bit 2 flipped for half a clk250 cycle
+        link.write(model::reg::ctrl, model::reg::clear);
+        link.glitch_delay(trained.delay() ^ 4);
+        link.clk62(prbs_words);
+        long burst = 0;
+        for (int lane = 0; lane < model::byte_lanes; ++lane)
+            burst += link.read(model::reg::err + lane);
+        const long after = model::prbs_total(model::prbs_run(link, prbs_words));
+        bench_case.note(text("runts counted %ld, applied %ld before the glitch and %ld after it, %ld unprotected changes; "
+                             "PRBS errors %ld before, %ld in the glitch's run, %ld after",
+                             link.runts(), applied, link.runts_applied(), link.unprotected_changes(), before, burst, after));
+        bench_case.check(applied == 0, text("%ld runts applied during bring-up", applied));
+        bench_case.check(link.runts_applied() == 2 && link.unprotected_changes() == 2,
+                         text("%ld runts applied and %ld unprotected changes, 2 expected", link.runts_applied(), link.unprotected_changes()));
+        bench_case.check(before == 0 && after == 0, "PRBS errors away from the glitch");
+        bench_case.check(burst > 0, "the runts left no error, so the hazard is not modelled");
+    });
+
     // truncated windows, with the insertion delay swept over one UI at ff and tt
     for (const char *name : {"ff", "tt"}) {
         const auto &tables = corners.at(name);
         run_case(std::string("insertion_sweep_") + name, [&](Case &bench_case) {
             double worst = 0;
-            for (int tenth = 0; tenth < 10; ++tenth) {
-                bench_case.note(text("shift %.1f UI", tenth / 10.0));
-                worst = std::max(worst, std::fabs(normal_bringup(bench_case, tables, tenth * tables.ui_ps / 10, false)));
+            int truncated = 0;
+            for (int point = 0; point < sweep_points; ++point) {
+                const double shift = static_cast<double>(point) / sweep_points;
+                bench_case.note(text("shift %.2f UI", shift));
+                const Trained trained = normal_bringup(bench_case, tables, shift * tables.ui_ps, false);
+                worst = std::max(worst, std::fabs(trained.error_ps));
+                truncated += trained.truncated ? 1 : 0;
             }
-            bench_case.note(text("worst centring error over the sweep at %s: %.0f ps", name, worst));
+            worst_centring_ps = std::max(worst_centring_ps, worst);
+            bench_case.note(text("worst centring error over %d phases at %s: %.0f ps, %d truncated", sweep_points, name, worst, truncated));
         });
     }
 
@@ -447,7 +510,8 @@ int main(int argc, char **argv)
         bench_case.check(below + above > 0, "a 1 us ladder shows no error, so the case cannot fail");
     });
 
-    std::printf("worst_centring_error_ps = %.0f\n", worst_centring_ps);
+    std::printf("worst_centring_error_ps = %.1f\n", worst_centring_ps);
+    std::printf("crossing_truncated = %d\n", crossing_truncated);
     std::printf("failures = %d\n", failures);
     std::printf("cases = %d\n", cases);
     std::printf("cpu_s = %.1f\n", cpu_seconds());

@@ -62,21 +62,27 @@ def run_corner(corner):
     with log.open("w") as out:
         result = subprocess.run(["signoff", "sim", CONFIG, "blocks", "--corner", corner],
                                 cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    found = figures_of(text)
-    print(f"training crossings: {corner} exit status {result.returncode}, "
-          f"{len(found)} figures, log in {log.relative_to(ROOT)}", flush=True)
 
-    # keep the tables, which the next run would empty, and regenerate the typed figures from them
-    tables = RUN_FOLDER / corner / "tables"
-    kept = KEEP / corner / "tables"
+    # keep the bench's own log and tables, which the next run would empty
+    run = RUN_FOLDER / corner
+    kept = KEEP / corner
+    if kept.exists():
+        shutil.rmtree(kept)
+    kept.mkdir(parents=True)
+    found = {}
+    if (run / "command.log").is_file():
+        shutil.copy(run / "command.log", kept / "command.log")
+        found = figures_of((kept / "command.log").read_text())
+    print(f"training crossings: {corner} exit status {result.returncode}, {len(found)} figures, "
+          f"logs in {log.relative_to(ROOT)} and {(kept / 'command.log').relative_to(ROOT)}", flush=True)
+
+    # regenerate the typed figures from the tables
+    tables = run / "tables"
     typed = "not written, the run left no tables"
     if tables.is_dir():
-        if kept.exists():
-            shutil.rmtree(kept)
-        shutil.copytree(tables, kept)
-        source = f"make training-crossings at commit {git('rev-parse', '--short', 'HEAD')}, corner {corner}"
-        generated = subprocess.run([sys.executable, str(GENERATOR), "--tables", str(kept), "--corner", corner,
+        shutil.copytree(tables, kept / "tables")
+        source = f"the blocks bench at {corner} run by make training-crossings at commit {git('rev-parse', '--short', 'HEAD')}"
+        generated = subprocess.run([sys.executable, str(GENERATOR), "--tables", str(kept / "tables"), "--corner", corner,
                                     "--run", source, "--out", str(ROOT / "tests" / "cases" / "logic" / f"{corner}.txt")],
                                    cwd=ROOT, capture_output=True, text=True)
         print(generated.stdout + generated.stderr, end="", flush=True)
@@ -91,7 +97,8 @@ def record_lines(corner, status, found, typed):
     for name, words, unit in FIGURES:
         value = f"{found[name]:.6g} {unit}".strip() if name in found else "missing"
         lines.append(f"| {words} | {name} | {value} |")
-    failures = [line.strip() for line in (KEEP / f"{corner}.log").read_text().splitlines()
+    logs = [KEEP / f"{corner}.log", KEEP / corner / "command.log"]
+    failures = [line.strip() for path in logs if path.is_file() for line in path.read_text().splitlines()
                 if re.search(r"failed|error|FAIL", line)]
     if failures:
         lines += ["", "Failure lines of the log:", ""] + [f"    {line}" for line in failures[:20]]

@@ -40,7 +40,7 @@ std::map<std::string, double> figures()
             {"zq_code", 28}, {"level_low_mv", 1000}, {"level_high_mv", 1800},
             {"channel_delay_ps", 300}, {"rise_tau_ps", 100}, {"fall_tau_ps", 150},
             {"xtalk_mv", 8}, {"xtalk_tau_ps", 80}, {"tap_ps", 50}, {"vref_low_pct", 54.5},
-            {"vref_high_pct", 90.5}, {"trim_step_mv", 2}, {"slicer_offset_mv", 3},
+            {"vref_high_pct", 90.5}, {"trim_step_mv", 2}, {"slicer_offset_rise_mv", 2}, {"slicer_offset_fall_mv", 4},
             {"zq_slope_mv", 4}, {"ron_ohm", 40}};
 }
 
