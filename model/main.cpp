@@ -23,7 +23,7 @@ namespace {
 
 const char *usage =
     "usage:\n"
-    "  dqmodel train --tables DIR [--seed N] [--bits N] [--trace FILE]\n"
+    "  dqmodel train --tables DIR [--seed N] [--bits N] [--trace FILE] [--shift-ps S]\n"
     "  dqmodel wave --tables DIR --bits FILE --left FILE --right FILE --step-ps S --out FILE\n";
 
 constexpr long default_bits = 8000000;
@@ -145,6 +145,7 @@ int train(const measure::Options &options)
     model::LinkOptions link_options;
     link_options.seed = options.has("seed") ? static_cast<std::uint64_t>(options.count("seed")) : 1;
     const long bits = options.has("bits") ? options.count("bits") : default_bits;
+    link_options.insertion_shift_ps = options.has("shift-ps") ? options.number("shift-ps") : 0.0;
 
     model::Link link(tables, link_options);
     std::printf("model of %s: noise %.3g mV, jitter %.3g ps, seed %llu\n", tables.source.c_str(),
@@ -253,7 +254,7 @@ int main(int argc, char **argv)
     const std::string command = argv[1];
     try {
         if (command == "train")
-            return train(measure::Options(argc, argv, {"tables", "seed", "bits", "trace"}));
+            return train(measure::Options(argc, argv, {"tables", "seed", "bits", "trace", "shift-ps"}));
         if (command == "wave")
             return wave(measure::Options(argc, argv, {"tables", "bits", "left", "right", "step-ps", "out"}));
     } catch (const std::exception &error) {

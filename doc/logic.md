@@ -123,7 +123,7 @@ Write CTRL.START to run bring-up. done_o falls at once and rises when bring-up e
 
 1. ZQ calibration runs a 6-bit successive approximation from code 32, with zq_swap_o low and then high. Each decision sets the trial code, waits 16 clk62 cycles, gives zq_clk_o one rising edge and reads zq_cmp_i through the synchroniser four cycles later. The code is the mean of the two pass codes, rounded up.
 2. Slicer trim sets cal_o, restarts the receive path and runs a 6-bit successive approximation on all 16 slicers at once. At each trial code it waits four cycles, discards eight words and then counts 64 decisions of each slicer (q0 and q2 for the rising slicer, q1 and q3 for the falling one, eight words). The trial code is kept when more than 32 of them are 1, because the threshold is then below the reference.
-3. The coarse delay sweep clears cal_o, sets the reference to TRAIN[5:0] and counts SCAN_WORDS words at delay codes 0, 4, 8 and so on to 252 (with the reset step of 4 codes) with the insertion step off. A point passes when no lane has an error. The chosen window is the widest run of passing points that touches neither the first nor the last point. If every run touches an end, the sweep runs again with the insertion step on, which delays the strobe by about half a UI, and the choice then spans both sweeps: a window that touches no end first, then the widest. If the chosen window still touches an end, TRUNCATED is set. Among runs of equal width the first is kept, so the insertion step stays off on a tie. The insertion step of the chosen window holds for the rest of the training.
+3. The coarse delay sweep clears cal_o, sets the reference to TRAIN[5:0] and counts SCAN_WORDS words at delay codes 0, 4, 8 and so on to 252 (with the reset step of 4 codes) with the insertion step off. A point passes when no lane has an error. The chosen window is the widest run of passing points that touches neither the first nor the last point. If every run touches an end, the sweep runs again with the insertion step on, which delays the strobe by about half a UI, and the choice then spans both sweeps: a window that touches no end first, then the widest. If the chosen window still touches an end, TRUNCATED is set, and the widest truncated run is centred, which samples half the widest seen width from its visible edge (see Truncated windows below). Among runs of equal width the first is kept, so the insertion step stays off on a tie. The insertion step of the chosen window holds for the rest of the training.
 4. The reference sweep counts at the centre of that window at every reference code from 0 to 63 and takes the centre of the widest passing range, which may end at code 0 or 63.
 5. The fine delay sweep counts at every delay code from one coarse step below to one coarse step above the coarse window (within 0 to 255) at that reference and insertion step. The window is chosen as in the coarse sweep, against the ends 0 and 255, and its centre is the trained delay code.
 6. Word alignment sends the framing word 0x0F35 on every lane and tries slips 0 to 15 in turn. A lane takes the first slip at which two successive received words equal the framing word. PRBS then runs for 16 words before done_o rises, so that the checkers have locked when the ERR registers start counting.
@@ -131,6 +131,22 @@ Write CTRL.START to run bring-up. done_o falls at once and rises when bring-up e
 Centres are rounded down. Every delay change, of the code or of the insertion step, asserts rx_rst_no, moves dly_o one cycle later, waits until 16 clk62 cycles have passed, releases rx_rst_no, waits for the FIFO to deliver data and discards four words before any error is counted. A reference change discards eight words, because the receive pipeline and the checker still hold bits decided at the old code. A change of more than eight codes first waits 8 clk62 cycles, because a large step of the ladder settles in up to 4.1 cycles. The eye scan applies a delay or reference written to DLY, VREF or SCAN_POINT the same way.
 
 Note that every receive reset restarts the des24 divider and the FIFO, which moves the word boundary. After a delay change outside bring-up (a DLY write, a manual scan, or leaving MANUAL), rx_data_o is not aligned until you run word alignment again. To do so, write TRAIN with bits [14:12] set, then write CTRL.START. The PRBS checker and the ERR registers need no alignment.
+
+### Truncated windows
+
+At the fast corner the delay range R is only about 1.19 UI against a passing window W of about 0.96 UI, so one setting holds a whole window for only R − W of the insertion phases. With today's insertion step s of 0.31 UI at ff, every window is truncated at both settings for 29 of the logic bench's 50 phases there. The trainer then keeps the widest truncated run of either sweep and centres it.
+
+Placing the two sweeps in one delay scale gives nothing more. The eye and its gap tile the UI, so a sweep whose runs are all truncated holds exactly one gap. An edge seen in both sweeps gives the step in codes, but then the two views of every eye are nested, and the wider view is already one of the runs. An eye whose opening lies in one sweep and whose closing lies in the other must open before the step and close after the range, and then no edge at all lies in both sweeps, so the step in codes is unknown. The widest truncated run is therefore the widest width seen, and its centre is the sample half that width from its visible edge. The eye is wider than that by an unknown amount, because nothing in the two sweeps gives the codes of a UI.
+
+The worst centring error over the insertion phases is max((W − R + s)/4, (W + 1 − R − s)/4) UI. The table gives it for the typed figures of the clean-clone blocks runs (W is 0.96 UI at ff and 0.98 UI at tt), beside the worst that the logic bench measured over 50 phases. The bench reads up to 8 ps more, from the coarse step of four codes and the eye's own asymmetry.
+
+| Corner | R | s | Expected | Logic bench |
+|---|---|---|---|---|
+| ff, today's step | 1.19 UI | 0.31 UI | 116 ps | 121 ps |
+| ff, a 500 ps step | 1.19 UI | 0.50 UI | 69 ps | 72 ps |
+| tt | 1.49 UI | 0.41 UI | 21 ps | 29 ps |
+
+A smaller error at ff needs the number of codes in a UI, which a delay calibrated against the strobe period would give.
 
 ### Eye scan by register
 
@@ -153,5 +169,11 @@ The time-outs are short against any scan, so the model can run a short bring-up 
 | `make rtl-lint` | `verilator --lint-only -Wall` on dq_logic, no waivers | the Verilator report |
 | `make reset-test` | Icarus, every input driven, reset applied, 32 clk250 cycles | `unknown_outputs = N` and the name of each unknown bit |
 | `make rtl-test` | the lint, the reset test and the unit benches in tb/ | `N passed, M failed` |
+| `bash tb/logic_bench.sh` | the logic on the link model with the typed figures in tests/cases/logic, and the reset test | `failures`, `cases`, `worst_centring_error_ps`, `crossing_truncated`, `unknown_outputs` |
+| `make training-crossings` | the blocks bench of the crossed configuration at ff_hot_high and ff_hot_low, one after the other | a record of each run in doc/training_crossings.md, and typed figures of both |
 
 The unit benches are the following. test_prbs31 compares every lane of prbs31_gen with a serial LFSR started at m(l·2^27) (10^5 bits on lane 0 and 32768 on the others), checks that INJECT changes bit 0 of one word, and drives the checker with a clean stream, a stream slipped by five bits, one wrong bit (one error in its word and two in the word after next), a stuck-low and a stuck-high pin and a missing word. test_rx_fifo writes a count at five rclk phases, at a 10% slower rclk and with no rclk. test_prbs31_offsets.py checks the generated masks and seeds against a brute-force LFSR and matrix powers, and checks that the committed files match the generator. test_dq_logic runs bring-up on a behavioural loopback (ZQ comparator with different straight and swapped targets, a slicer model with its own trim target a slicer, a passing region of delay and reference codes, and a des24 that starts at a random bit after every receive reset). The insertion step moves the stand-in's passing region 80 codes lower. It checks every code and window, PRBS errors and injection, manual scan points at both insertion steps, mission words after alignment, window choice with the wider window first and second, an inner window at step 0 that needs no second sweep, windows truncated at step 0 with an inner one at step 1, windows truncated at both steps with the wider one at step 1 and at step 0, a reference range that ends at code 63 and a coarse step of 32, and every status bit: ZQ open and shorted, a slicer beyond its trim range, DQ stuck low and stuck high, no strobe, a strobe lost during the trim (time-out) and one lane stuck low at alignment.
+
+The logic bench brings the byte up on typed figures of tt, ss, ff and the two fast hot crossings, with the codes, trims, centring and a PRBS run checked at each. A training failure counts as a failure, while a truncated window does not, and `crossing_truncated` counts the crossing cases that ended truncated. The insertion sweep moves the strobe insertion delay over one UI in 50 steps at ff and at tt, and `worst_centring_error_ps` is the worst distance of the trained rising instant from the noiseless eye centre over both sweeps. The delay_slip case puts a runt clock at every delay change and checks that the receive reset keeps every one of them from des24 and the FIFO (runts counted, none applied). The runt_unprotected case passes the strobe through another code for half a clk250 cycle behind the logic's back, so that two runts reach des24 and the FIFO, and expects a burst of PRBS errors and none before or after it.
+
+Each typed figures file is written by `python3 tb/typed_figures.py` from the tables folder of one blocks run, and its header and every figure name that run. The generator reads trim_rise.txt and trim_fall.txt where the run has them, and trim.txt for both slicers otherwise.
