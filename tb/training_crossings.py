@@ -44,10 +44,13 @@ def git(*arguments):
     return result.stdout.strip() if result.returncode == 0 else "unknown"
 
 
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
 def figures_of(text):
     found = {}
     for line in text.splitlines():
-        match = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        match = FIGURE_LINE.match(line)
         if match:
             try:
                 found[match.group(1)] = float(match.group(2))
@@ -99,7 +102,7 @@ def record_lines(corner, status, found, typed):
         lines.append(f"| {words} | {name} | {value} |")
     logs = [KEEP / f"{corner}.log", KEEP / corner / "command.log"]
     failures = [line.strip() for path in logs if path.is_file() for line in path.read_text().splitlines()
-                if re.search(r"failed|error|FAIL", line)]
+                if re.search(r"failed|error|FAIL", line) and not FIGURE_LINE.match(line)]
     if failures:
         lines += ["", "Failure lines of the log:", ""] + [f"    {line}" for line in failures[:20]]
     return lines + [""]
