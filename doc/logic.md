@@ -174,6 +174,6 @@ The time-outs are short against any scan, so the model can run a short bring-up 
 
 The unit benches are the following. test_prbs31 compares every lane of prbs31_gen with a serial LFSR started at m(l·2^27) (10^5 bits on lane 0 and 32768 on the others), checks that INJECT changes bit 0 of one word, and drives the checker with a clean stream, a stream slipped by five bits, one wrong bit (one error in its word and two in the word after next), a stuck-low and a stuck-high pin and a missing word. test_rx_fifo writes a count at five rclk phases, at a 10% slower rclk and with no rclk. test_prbs31_offsets.py checks the generated masks and seeds against a brute-force LFSR and matrix powers, and checks that the committed files match the generator. test_dq_logic runs bring-up on a behavioural loopback (ZQ comparator with different straight and swapped targets, a slicer model with its own trim target a slicer, a passing region of delay and reference codes, and a des24 that starts at a random bit after every receive reset). The insertion step moves the stand-in's passing region 80 codes lower. It checks every code and window, PRBS errors and injection, manual scan points at both insertion steps, mission words after alignment, window choice with the wider window first and second, an inner window at step 0 that needs no second sweep, windows truncated at step 0 with an inner one at step 1, windows truncated at both steps with the wider one at step 1 and at step 0, a reference range that ends at code 63 and a coarse step of 32, and every status bit: ZQ open and shorted, a slicer beyond its trim range, DQ stuck low and stuck high, no strobe, a strobe lost during the trim (time-out) and one lane stuck low at alignment.
 
-The logic bench brings the byte up on typed figures of tt, ss, ff and the two fast hot crossings, with the codes, trims, centring and a PRBS run checked at each. A training failure counts as a failure, while a truncated window does not, and `crossing_truncated` counts the crossing cases that ended truncated. The insertion sweep moves the strobe insertion delay over one UI in 50 steps at ff and at tt, and `worst_centring_error_ps` is the worst distance of the trained rising instant from the noiseless eye centre over both sweeps. The delay_slip case puts a runt clock at every delay change and checks that the receive reset keeps every one of them from des24 and the FIFO (runts counted, none applied). The runt_unprotected case passes the strobe through another code for half a clk250 cycle behind the logic's back, so that two runts reach des24 and the FIFO, and expects a burst of PRBS errors and none before or after it.
+The logic bench brings the byte up on typed figures of tt, ss, ff and the two fast hot crossings, with the codes, trims, centring and a PRBS run checked at each. A training failure counts as a failure, while a truncated window does not, and `crossing_truncated` counts the crossing cases that ended truncated. The insertion sweep moves the strobe insertion delay over one UI in 50 steps at ff and at tt, and `worst_centring_error_ps` is the worst distance of the trained rising instant from the noiseless eye centre over both sweeps. The delay_slip case puts a runt clock at every delay change and checks that the receive reset keeps every one of them from des24 and the FIFO (runts counted, none applied). The runt_unprotected case passes the strobe through another code for half a clk250 cycle behind the logic's back, so that two runts reach des24 and the FIFO, and expects a burst of PRBS errors and none before or after it. While you work, `build/bin/logic_bench tests/cases/logic PREFIX` runs only the cases whose names start with PREFIX.
 
 Each typed figures file is written by `python3 tb/typed_figures.py` from the tables folder of one blocks run, and its header and every figure name that run. The generator reads trim_rise.txt and trim_fall.txt where the run has them, and trim.txt for both slicers otherwise.
