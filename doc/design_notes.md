@@ -292,10 +292,10 @@ The first reset reference code (45, 80% of VDDQ) assumed a low level near 60% of
 - A reset that starts low in a declaration never gives a falling edge, so the benches raise resets first and then drop them.
 
 ### Combining the two coarse sweeps adds no width
-The plan was to place both eye edges in one delay scale when every window is truncated at both settings, from the shift of an edge seen in both sweeps. Worked through, this never adds width. The eye and its gap tile the UI, so each all-truncated sweep holds one gap. Where an edge is common to both sweeps the two views of each eye are nested, and where an eye's opening and closing fall in different sweeps no edge is common, so the step in codes is unknown. A scan of the geometry over 4000 phases at ranges of 1.19 to 1.49 UI and steps of 0.31 to 0.5 UI found no phase with a common edge where the joint view was wider than the widest single run. The trainer already centres the widest truncated run, which is the half-widest-width rule, so bring-up is unchanged (11072 sky130hd cells for dq_logic, as before). On the typed ff figures of the a189814 run the 50-phase sweep gives 121 ps at the 313 ps step and 72 ps with a 500 ps step, against 116 and 69 ps expected.
+The plan was to place both eye edges in one delay scale when every window is truncated at both settings, from the shift of an edge seen in both sweeps. Worked through, this never adds width. The eye and its gap tile the UI, so each all-truncated sweep holds one gap. Where an edge is common to both sweeps the two views of each eye are nested, and where an eye's opening and closing fall in different sweeps no edge is common, so the step in codes is unknown. A scan of the geometry (doc/truncated_windows.py, 4000 phases at each of ff with both steps, ff_hot_high and tt) found no phase with a common edge where the joint view was wider than the widest single run, and its worst error of the widest-run rule equals the expected figure in every case. The trainer already centres the widest truncated run, which is the half-widest-width rule, so bring-up is unchanged (11072 sky130hd cells for dq_logic, as before). On the typed ff figures of the a189814 run the 50-phase sweep gives 121 ps at the 313 ps step and 72 ps with a 500 ps step, against 116 and 69 ps expected.
 
 ### The logic centring row misses at today's insertion step
-logic_centring (75 ps) reads 121.3 ps on the typed ff figures, whose insertion step is 313 ps (0.31 UI). Three attempts were recorded. First, the combined sweeps above, which cannot change the figure. Second, a finer coarse sweep, which can remove at most the 5 ps that the 4-code coarse step adds, because the 116 ps is set by the range, the window and the step. TRAIN holds no coarse step below 4 codes, so this rests on the analysis. Third, on the same geometry scan, an eye width estimate between the widest seen width and the code range less the gap, since the range exceeds one UI. Its midpoint gives 47 ps at ff but 121 ps at tt, whose range is 1.49 UI, and a quarter of the way gives 63 ps at ff and 61 ps at tt against 21 ps with the present rule. It trades the tt centring for ff with a constant fitted to this bench, so it was not built. With a 500 ps step (a scratch copy of the ff figures) the row reads 72.4 ps, but with 490, 510, 480 and 520 ps it reads 83, 78, 83 and 83 ps. The expected figure rises by a quarter of the step's distance from 0.5 UI (74 ps at 480 ps), and the 0.02 UI phase grid can read up to 5 ps under the true worst, so 72.4 ps at 500 ps owes something to where the grid falls. For a whole window at ff the bench reads 5 to 9 ps, which comes from the two slicers. A point passes only when both pass, and at ff the falling slicer's t0 is 15 ps shorter than the rising one's, so the joint window's centre sits late on the rising slicer's own eye, which the bench measures. With equal t0 in a scratch copy, whole windows read 0 to 3 ps and the worst stays at 72 ps. The row therefore holds at ff only for a step very near 500 ps.
+logic_centring (75 ps) reads 121.3 ps on the typed ff figures, whose insertion step is 313 ps (0.31 UI). Three attempts were recorded. First, the combined sweeps above, which cannot change the figure. Second, a finer coarse sweep, which can remove at most the 5 ps that the 4-code coarse step adds, because the 116 ps is set by the range, the window and the step. TRAIN holds no coarse step below 4 codes, so this rests on the analysis. Third, on a variant of that scan, an eye width estimate between the widest seen width and the code range less the gap, since the range exceeds one UI. Its midpoint gives 47 ps at ff but 121 ps at tt, whose range is 1.49 UI, and a quarter of the way gives 63 ps at ff and 61 ps at tt against 21 ps with the present rule. It trades the tt centring for ff with a constant fitted to this bench, so it was not built. With a 500 ps step (a scratch copy of the ff figures) the row reads 72.4 ps, but with 490, 510, 480 and 520 ps it reads 83, 78, 83 and 83 ps. The expected figure rises by a quarter of the step's distance from 0.5 UI (74 ps at 480 ps), and the 0.02 UI phase grid can read up to 5 ps under the true worst, so 72.4 ps at 500 ps owes something to where the grid falls. For a whole window at ff the bench reads 5 to 9 ps, which comes from the two slicers. A point passes only when both pass, and at ff the falling slicer's t0 is 15 ps shorter than the rising one's, so the joint window's centre sits late on the rising slicer's own eye, which the bench measures. With equal t0 in a scratch copy, whole windows read 0 to 3 ps and the worst stays at 72 ps. The row therefore holds at ff only for a step very near 500 ps.
 
 ### The crossing record lost its first corner
 The first `make training-crossings` recorded no figures. signoff sim prints a one-line summary, not the bench's figures, and it empties the bench's folder at the next corner, so ff_hot_high's own log was gone when the script read it. The script now copies each corner's command.log and tables before it starts the next corner and reads the figures from the copy. Its failure lines also matched figure names such as model_errors, so figure lines are now left out of them.

@@ -146,7 +146,7 @@ The worst centring error over the insertion phases is max((W − R + s)/4, (W + 
 | ff, a 500 ps step | 1.19 UI | 0.50 UI | 69 ps | 72 ps |
 | tt | 1.49 UI | 0.41 UI | 21 ps | 29 ps |
 
-A smaller error at ff needs the number of codes in a UI, which a delay calibrated against the strobe period would give.
+`python3 doc/truncated_windows.py` scans the geometry of the two settings and prints these figures for exact windows. A smaller error at ff needs the number of codes in a UI, which a delay calibrated against the strobe period would give.
 
 ### Eye scan by register
 
