@@ -138,7 +138,7 @@ At the fast corner the delay range R is only about 1.19 UI against a passing win
 
 Placing the two sweeps in one delay scale gives nothing more. The eye and its gap tile the UI, so a sweep whose runs are all truncated holds exactly one gap. An edge seen in both sweeps gives the step in codes, but then the two views of every eye are nested, and the wider view is already one of the runs. An eye whose opening lies in one sweep and whose closing lies in the other must open before the step and close after the range, and then no edge at all lies in both sweeps, so the step in codes is unknown. The widest truncated run is therefore the widest width seen, and its centre is the sample half that width from its visible edge. The eye is wider than that by an unknown amount, because nothing in the two sweeps gives the codes of a UI.
 
-The worst centring error over the insertion phases is max((W − R + s)/4, (W + 1 − R − s)/4) UI. The table gives it for the typed figures of the clean-clone blocks runs (W is 0.96 UI at ff and 0.98 UI at tt), beside the worst that the logic bench measured over 50 phases. The bench reads up to 8 ps more, from the coarse step of four codes and the eye's own asymmetry.
+The worst centring error over the insertion phases is max((W − R + s)/4, (W + 1 − R − s)/4) UI. The table gives it for the typed figures of the clean-clone blocks runs (W is 0.96 UI at ff and 0.98 UI at tt), beside the worst that the logic bench measured over 50 phases. The bench reads up to 8 ps more, from the coarse step of four codes and from the two slicers' different t0, because a point passes only when both slicers pass while the bench measures the rising slicer's instant. The figure grows fast as the step leaves 0.5 UI, and at ff a step of 490 or 510 ps reads 83 or 78 ps.
 
 | Corner | R | s | Expected | Logic bench |
 |---|---|---|---|---|
