@@ -3,21 +3,38 @@
 * supply and reference behind the ladder impedance, one for each slicer
 Vdd vdd 0 {vdd}
 Vref vr 0 {0.75*vdd}
-Rrefa vr inna 2k
-Crefa inna 0 2p
-Rrefb vr innb 2k
-Crefb innb 0 2p
+Rrefra vr inra 2k
+Crefra inra 0 2p
+Rrefrb vr inrb 2k
+Crefrb inrb 0 2p
+Rreffa vr infa 2k
+Creffa infa 0 2p
+Rreffb vr infb 2k
+Creffb infb 0 2p
 
-* data through 50 ohm, just below and just above the threshold
-Vdata data 0 {0.75*vdd}
-Rdata data inpa 50
-Vdatb datb 0 {0.75*vdd}
-Rdatb datb inpb 50
+* data through 50 ohm, just below and just above each edge's threshold
+Vdra dra 0 {0.75*vdd}
+Rdra dra inpra 50
+Vdrb drb 0 {0.75*vdd}
+Rdrb drb inprb 50
+Vdfa dfa 0 {0.75*vdd}
+Rdfa dfa inpfa 50
+Vdfb dfb 0 {0.75*vdd}
+Rdfb dfb inpfb 50
 
-* strobe rising 50 ps after the precharged start
-Vclk ck0 0 PULSE(0 {vdd} 50p 60p 60p 1.94n 4n)
-Rclka ck0 clka 50
-Rclkb ck0 clkb 50
+* tap edges into two interpolators, rising into one and falling into the other
+* Each pair of slicers then fires on the rising edge of its own lane clock at the same
+* time, clk from the first interpolator and clkb from the second.
+Vtr tr 0 PULSE(0 {vdd} 50p 60p 60p 1.94n 4n)
+Rtr tr tapr 50
+Vtf tf 0 PULSE({vdd} 0 50p 60p 60p 1.94n 4n)
+Rtf tf tapf 50
+Xir tapr tapr vdd vdd vdd vdd vdd vdd vdd vdd clk clkr vdd 0 interp
+Xif tapf tapf vdd vdd vdd vdd vdd vdd vdd vdd clkf clkb vdd 0 interp
+
+* the idle outputs carry one slicer's clock input, as in the lane
+Cidler clkr 0 10f
+Cidlef clkf 0 10f
 
 * trim code
 Vt0 trim0 0 0
@@ -27,15 +44,22 @@ Vt3 trim3 0 0
 Vt4 trim4 0 0
 Vt5 trim5 0 {vdd}
 
-Xa inpa inna 0 clka trim0 trim1 trim2 trim3 trim4 trim5 outa outba vdd 0 sarm
-Xb inpb innb 0 clkb trim0 trim1 trim2 trim3 trim4 trim5 outb outbb vdd 0 sarm
+Xra inpra inra 0 clk trim0 trim1 trim2 trim3 trim4 trim5 outra outbra vdd 0 sarm
+Xrb inprb inrb 0 clk trim0 trim1 trim2 trim3 trim4 trim5 outrb outbrb vdd 0 sarm
+Xfa inpfa infa 0 clkb trim0 trim1 trim2 trim3 trim4 trim5 outfa outbfa vdd 0 sarm
+Xfb inpfb infb 0 clkb trim0 trim1 trim2 trim3 trim4 trim5 outfb outbfb vdd 0 sarm
 
 * des24 first-rank flops as load
-Xloada 0 outa vdd 0 0 vdd vdd qa sky130_fd_sc_hd__dfrtn_1
-Xloadb 0 outb vdd 0 0 vdd vdd qb sky130_fd_sc_hd__dfrtn_1
+Xloadra 0 outra vdd 0 0 vdd vdd qra sky130_fd_sc_hd__dfrtn_1
+Xloadrb 0 outrb vdd 0 0 vdd vdd qrb sky130_fd_sc_hd__dfrtn_1
+Xloadfa 0 outfa vdd 0 0 vdd vdd qfa sky130_fd_sc_hd__dfrtp_1
+Xloadfb 0 outfb vdd 0 0 vdd vdd qfb sky130_fd_sc_hd__dfrtp_1
+
+* KLU gave the same thresholds within 0.1 uV for a tenth less CPU time
+.options klu
 
 .control
-save xa.ya xa.yb xb.ya xb.yb vdd vr
+save xra.ya xra.yb xrb.ya xrb.yb xfa.ya xfa.yb xfb.ya xfb.yb vdd vr
 op
 setplot const
 let vsup = op1.v(vdd)
@@ -52,7 +76,8 @@ while k < 32
   let k = k + 1
 end
 
-let threshold = vector(64)*0
+let rise = vector(64)*0
+let fall = vector(64)*0
 let runs = 0
 let failed = 0
 let span = 0.5e-3
@@ -77,118 +102,200 @@ while k < 64
   alter vt5 dc = b5*vsup
 
   * guess from the last two codes of the same direction
-  let guess = 0
+  let guessr = 0
+  let guessf = 0
   if k = 1
-    let guess = threshold[32] + 3e-3
+    let guessr = rise[32] + 3e-3
+    let guessf = fall[32] + 3e-3
   end
   if k = 32
-    let guess = threshold[32] - 3e-3
+    let guessr = rise[32] - 3e-3
+    let guessf = fall[32] - 3e-3
   end
   if k = 33
-    let guess = 2*threshold[31] - threshold[32]
+    let guessr = 2*rise[31] - rise[32]
+    let guessf = 2*fall[31] - fall[32]
   end
   if (k > 1)*(k ne 32)*(k ne 33) > 0
-    let guess = 2*threshold[order[k-1]] - threshold[order[k-2]]
+    let guessr = 2*rise[order[k-1]] - rise[order[k-2]]
+    let guessf = 2*fall[order[k-1]] - fall[order[k-2]]
   end
 
-  * decide on both sides of the guess and interpolate where the faster one reaches the level
-  * Two slicers decide once each, 0.5 mV either side of the guess, and the threshold comes
-  * from their latch differences at 0.2 V, which agreed with a bisection on resolved decisions
-  * within 0.04 mV. Steps are 2.5 ps because 5 ps moved single codes by up to 0.5 mV at ff
-  * once the slicer carried wire loads, enough to turn a 3.6 mV step into 4.4 mV.
+  * decide on both sides of each guess and interpolate where the faster one reaches the level
+  * Two slicers of a pair decide once each, 0.5 mV either side of the guess, and the threshold
+  * comes from their latch differences at 0.2 V, which agreed with a bisection on resolved
+  * decisions within 0.04 mV. Steps are 2.5 ps because 5 ps moved single codes by up to
+  * 0.5 mV at ff once the slicer carried wire loads.
   let tries = 0
-  let done = 0
-  while done < 1
-    let low = vcm + guess - span
-    let high = vcm + guess + span
-    alter vdata dc = low
-    alter vdatb dc = high
+  let doner = 0
+  let donef = 0
+  while doner + donef < 2
+    alter vdra dc = vcm + guessr - span
+    alter vdrb dc = vcm + guessr + span
+    alter vdfa dc = vcm + guessf - span
+    alter vdfb dc = vcm + guessf + span
     tran 2.5p $&stop
     set tp = $curplot
     let runs = runs + 1
     let tries = tries + 1
-    let da = v(xa.ya) - v(xa.yb)
-    let db = v(xb.ya) - v(xb.yb)
+    let npts = length(time)
+
+    * rising pair on clk
+    let da = v(xra.ya) - v(xra.yb)
+    let db = v(xrb.ya) - v(xrb.yb)
     let faster = abs(da)
     let faster = (abs(db) gt faster)*abs(db) + (abs(db) le faster)*faster
-    let npts = length(time)
     let first = npts - mean(faster ge level)*npts
-    let crossed = 0
+    let crossr = 0
     if (first > 0)*(first < npts) > 0
-      let crossed = (faster[first] ge level)*(faster[first-1] lt level)
+      let crossr = (faster[first] ge level)*(faster[first-1] lt level)
     end
-    if crossed < 1
-      setplot const
-      destroy $tp
-      echo "error: code $&code unresolved in $&stop s"
-      let failed = failed + 1
-      let done = 1
-    else
-      * interpolate both differences where the faster one reaches the level
+    let atr = 0
+    let dlar = 0
+    let dlbr = 0
+    if crossr > 0
       let share = (level - faster[first-1])/(faster[first] - faster[first-1])
-      let at = time[first-1] + share*(time[first] - time[first-1])
-      let dla = da[first-1] + share*(da[first] - da[first-1])
-      let dlb = db[first-1] + share*(db[first] - db[first-1])
-      setplot const
-      let at = {$tp}.at
-      let dla = {$tp}.dla
-      let dlb = {$tp}.dlb
-      destroy $tp
-      let root = guess - span - dla*2*span/(dlb - dla)
-      if dlb - dla > 0
+      let atr = time[first-1] + share*(time[first] - time[first-1])
+      let dlar = da[first-1] + share*(da[first] - da[first-1])
+      let dlbr = db[first-1] + share*(db[first] - db[first-1])
+    end
+
+    * falling pair on clkb
+    let da = v(xfa.ya) - v(xfa.yb)
+    let db = v(xfb.ya) - v(xfb.yb)
+    let faster = abs(da)
+    let faster = (abs(db) gt faster)*abs(db) + (abs(db) le faster)*faster
+    let first = npts - mean(faster ge level)*npts
+    let crossf = 0
+    if (first > 0)*(first < npts) > 0
+      let crossf = (faster[first] ge level)*(faster[first-1] lt level)
+    end
+    let atf = 0
+    let dlaf = 0
+    let dlbf = 0
+    if crossf > 0
+      let share = (level - faster[first-1])/(faster[first] - faster[first-1])
+      let atf = time[first-1] + share*(time[first] - time[first-1])
+      let dlaf = da[first-1] + share*(da[first] - da[first-1])
+      let dlbf = db[first-1] + share*(db[first] - db[first-1])
+    end
+
+    setplot const
+    let crossr = {$tp}.crossr
+    let crossf = {$tp}.crossf
+    let atr = {$tp}.atr
+    let atf = {$tp}.atf
+    let dlar = {$tp}.dlar
+    let dlbr = {$tp}.dlbr
+    let dlaf = {$tp}.dlaf
+    let dlbf = {$tp}.dlbf
+    destroy $tp
+
+    if crossr*crossf < 1
+      echo "error: code $&code unresolved in $&stop s (rising $&crossr, falling $&crossf)"
+      let failed = failed + 1
+      let doner = 1
+      let donef = 1
+    else
+      * take each pair's root, or move its guess there and decide again
+      let rootr = guessr - span - dlar*2*span/(dlbr - dlar)
+      let rootf = guessf - span - dlaf*2*span/(dlbf - dlaf)
+      if (dlbr - dlar gt 0) + (dlbf - dlaf gt 0) > 0
         echo "error: code $&code decides the wrong way"
         let failed = failed + 1
-        let done = 1
+        let doner = 1
+        let donef = 1
       end
-      if abs(root - guess) < 2*span
-        let threshold[code] = root
-        let done = 1
-        let stop = at + 100e-12
+      if abs(rootr - guessr) < 2*span
+        let rise[code] = rootr
+        let doner = 1
       else
-        let guess = root
+        let doner = 0
+      end
+      let guessr = rootr
+      if abs(rootf - guessf) < 2*span
+        let fall[code] = rootf
+        let donef = 1
+      else
+        let donef = 0
+      end
+      let guessf = rootf
+      let latest = (atr gt atf)*atr + (atr le atf)*atf
+      if doner + donef > 1
+        let stop = latest + 100e-12
       end
     end
     if tries > 5
       echo "error: code $&code did not settle"
       let failed = failed + 1
-      let done = 1
+      let doner = 1
+      let donef = 1
     end
   end
   let k = k + 1
 end
 
-* write the table and measure its steps
-let mv = 1000*threshold
-echo "* code mv" > trim.txt
-let stepmax = 0
-let backward = 0
+* write both tables and measure their steps
+let mvr = 1000*rise
+let mvf = 1000*fall
+echo "* code mv" > trim_rise.txt
+echo "* code mv" > trim_fall.txt
+let stepr = 0
+let stepf = 0
+let backr = 0
+let backf = 0
 let code = 0
 while code < 64
-  let value = mv[code]
-  echo "$&code $&value" >> trim.txt
+  let valuer = mvr[code]
+  let valuef = mvf[code]
+  echo "$&code $&valuer" >> trim_rise.txt
+  echo "$&code $&valuef" >> trim_fall.txt
   if code > 0
-    let delta = mv[code] - mv[code-1]
-    if abs(delta) > stepmax
-      let stepmax = abs(delta)
+    let deltar = mvr[code] - mvr[code-1]
+    let deltaf = mvf[code] - mvf[code-1]
+    if abs(deltar) > stepr
+      let stepr = abs(deltar)
     end
-    if delta < 0
-      let backward = backward + 1
+    if abs(deltaf) > stepf
+      let stepf = abs(deltaf)
+    end
+    if deltar < 0
+      let backr = backr + 1
+    end
+    if deltaf < 0
+      let backf = backf + 1
     end
   end
   let code = code + 1
 end
 
-* report
+* report each slicer, then the worse of the two for the rows
 if failed > 0
   echo "error: $&failed codes have no threshold"
   quit 1
 end
-let low = mv[0]
-let high = mv[63]
-let zero = mv[32]
+let lowr = mvr[0]
+let lowf = mvf[0]
+let highr = mvr[63]
+let highf = mvf[63]
+let zeror = mvr[32]
+let zerof = mvf[32]
+let low = (lowr gt lowf)*lowr + (lowr le lowf)*lowf
+let high = (highr lt highf)*highr + (highr ge highf)*highf
+let stepmax = (stepr gt stepf)*stepr + (stepr le stepf)*stepf
+let backward = (backr gt backf)*backr + (backr le backf)*backf
+echo "trim_rise_low_mv = $&lowr"
+echo "trim_rise_high_mv = $&highr"
+echo "trim_rise_zero_mv = $&zeror"
+echo "trim_rise_max_step_mv = $&stepr"
+echo "trim_rise_backward_steps = $&backr"
+echo "trim_fall_low_mv = $&lowf"
+echo "trim_fall_high_mv = $&highf"
+echo "trim_fall_zero_mv = $&zerof"
+echo "trim_fall_max_step_mv = $&stepf"
+echo "trim_fall_backward_steps = $&backf"
 echo "trim_low_mv = $&low"
 echo "trim_high_mv = $&high"
-echo "trim_zero_mv = $&zero"
 echo "trim_max_step_mv = $&stepmax"
 echo "trim_backward_steps = $&backward"
 echo "trim_runs = $&runs"

@@ -23,6 +23,7 @@ namespace {
 
 const char *usage =
     "usage:\n"
+    "  dqmodel zq --tables DIR [--seed N]\n"
     "  dqmodel train --tables DIR [--seed N] [--bits N] [--trace FILE]\n"
     "  dqmodel wave --tables DIR --bits FILE --left FILE --right FILE --step-ps S --out FILE\n";
 
@@ -194,7 +195,7 @@ int train(const measure::Options &options)
     // stretch estimate of the width at 1e-12 from the noiseless model at the trained codes
     std::vector<double> thresholds;
     for (int slicer = 0; slicer < 2 * model::byte_lanes; ++slicer)
-        thresholds.push_back(model::slicer_threshold(tables, link.slicers().offsets()[static_cast<std::size_t>(slicer)],
+        thresholds.push_back(model::slicer_threshold(tables, slicer, link.slicers().offsets()[static_cast<std::size_t>(slicer)],
                                                      trained.trim[static_cast<std::size_t>(slicer)]));
     const auto margin = model::margin_width(tables, trained.delay(), trained.vref_code, thresholds,
                                             model::q_1e12, margin_bits);
@@ -229,6 +230,40 @@ int train(const measure::Options &options)
     return 0;
 }
 
+// The ZQ step of bring-up alone, on the same comparator offset as train with the same seed, so
+// that the step, t0 and noise decks can run at the code that the logic will find
+int zq(const measure::Options &options)
+{
+    const model::CornerTables tables = model::read_zq_tables(options.text("tables"));
+    model::LinkOptions link_options;
+    link_options.seed = options.has("seed") ? static_cast<std::uint64_t>(options.count("seed")) : 1;
+    link_options.strobe = false;
+
+    model::Link link(tables, link_options);
+    std::printf("ZQ step on %s, seed %llu\n", tables.source.c_str(),
+                static_cast<unsigned long long>(link_options.seed));
+    std::fflush(stdout);
+    link.power_on();
+
+    // skip trim, training and word alignment
+    link.write(model::reg::train, static_cast<std::uint16_t>(link.read(model::reg::train) | model::reg::skip_after_zq));
+    const model::Bringup found = model::run_bringup(link, bringup_cycle_limit);
+    int failures = model::training_failures(found.status);
+    if (!found.finished)
+        failures += 1;
+    std::printf("ZQ step %s after %ld clk62 cycles, status 0x%04x\n", found.finished ? "finished" : "timed out",
+                found.cycles, found.status);
+
+    figure("zq_code", found.zq_code);
+    figure("zq_code_straight", found.zq_straight);
+    figure("zq_code_swapped", found.zq_swapped);
+    figure("zq_offset_mv", link.zq_comparator().offset_mv());
+    figure("zq_failures", failures);
+    figure("ron_pulldown_ohm", tables.ron.at(found.zq_code));
+    figure("cpu_s", cpu_seconds());
+    return failures == 0 ? 0 : 1;
+}
+
 int wave(const measure::Options &options)
 {
     const model::CornerTables tables = model::read_tables(options.text("tables"));
@@ -251,6 +286,8 @@ int main(int argc, char **argv)
     }
     const std::string command = argv[1];
     try {
+        if (command == "zq")
+            return zq(measure::Options(argc, argv, {"tables", "seed"}));
         if (command == "train")
             return train(measure::Options(argc, argv, {"tables", "seed", "bits", "trace"}));
         if (command == "wave")

@@ -39,15 +39,16 @@ std::vector<double> slicer_offsets(const CornerTables &tables, int lanes, std::u
     for (auto &offset : offsets)
         offset = draw(random);
 
-    // lane 0 carries the transistor slicer's own offset, so its trim codes suit the transistor lane
-    offsets[0] = tables.trim.at(trim_zero_code);
-    offsets[1] = tables.trim.at(trim_zero_code);
+    // lane 0 carries the transistor slicers' own offsets, so its trim codes suit the transistor lane
+    offsets[0] = tables.trim(0).at(trim_zero_code);
+    offsets[1] = tables.trim(1).at(trim_zero_code);
     return offsets;
 }
 
-double slicer_threshold(const CornerTables &tables, double offset_mv, int trim_code)
+double slicer_threshold(const CornerTables &tables, int slicer, double offset_mv, int trim_code)
 {
-    return tables.trim.at(trim_code) - tables.trim.at(trim_zero_code) + offset_mv;
+    const CodeTable &trim = tables.trim(slicer);
+    return trim.at(trim_code) - trim.at(trim_zero_code) + offset_mv;
 }
 
 Slicers::Slicers(const CornerTables &tables, std::vector<double> offsets, std::uint64_t seed)
@@ -64,7 +65,7 @@ int Slicers::decide(int slicer, double input_mv, double vref_mv, int trim_code, 
     const double noise = noise_on_ && tables_.noise_mv > 0 ? noise_(random_) : 0.0;
     if (noisy_mv)
         *noisy_mv = input_mv - noise;
-    const double threshold = slicer_threshold(tables_, offsets_[static_cast<std::size_t>(slicer)], trim_code);
+    const double threshold = slicer_threshold(tables_, slicer, offsets_[static_cast<std::size_t>(slicer)], trim_code);
     return difference - noise > threshold ? 1 : 0;
 }
 

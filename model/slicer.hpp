@@ -36,8 +36,8 @@ private:
 // Untrimmed input offset of each of the byte's sixteen slicers, slicer s = 2l + edge
 std::vector<double> slicer_offsets(const CornerTables &tables, int lanes, std::uint64_t seed);
 
-// Threshold against vref of slicer s at a trim code, noise excluded
-double slicer_threshold(const CornerTables &tables, double offset_mv, int trim_code);
+// Threshold against vref of slicer s at a trim code, on the trim table of its own edge, noise excluded
+double slicer_threshold(const CornerTables &tables, int slicer, double offset_mv, int trim_code);
 
 // One slicer decision, input and reference in mV
 class Slicers {

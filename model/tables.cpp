@@ -2,6 +2,7 @@
 #include "tables.hpp"
 
 #include "measure.hpp"
+#include "typed.hpp"
 
 #include <cerrno>
 #include <cmath>
@@ -164,7 +165,7 @@ void check_tables(const CornerTables &tables)
         throw InputError(where + ": the rising step must start below the falling one");
     if (tables.delay_rise.codes() != delay_codes || tables.delay_fall.codes() != delay_codes)
         throw InputError(where + ": the delay tables need 256 codes");
-    for (const CodeTable *table : {&tables.vref, &tables.trim, &tables.zq, &tables.ron})
+    for (const CodeTable *table : {&tables.vref, &tables.trim_rise, &tables.trim_fall, &tables.zq, &tables.ron})
         if (table->codes() != six_bit_codes)
             throw InputError(where + ": a 6-bit table needs 64 codes");
 }
@@ -219,10 +220,38 @@ CornerTables read_tables(const std::string &folder)
     tables.delay_rise = read_code_table(path("delay_rise.txt"), delay_codes);
     tables.delay_fall = read_code_table(path("delay_fall.txt"), delay_codes);
     tables.vref = read_code_table(path("vref.txt"), six_bit_codes);
-    tables.trim = read_code_table(path("trim.txt"), six_bit_codes);
+    tables.trim_rise = read_code_table(path("trim_rise.txt"), six_bit_codes);
+    tables.trim_fall = read_code_table(path("trim_fall.txt"), six_bit_codes);
     tables.zq = read_code_table(path("zq.txt"), six_bit_codes);
     tables.ron = read_code_table(path("ron.txt"), six_bit_codes);
 
+    check_tables(tables);
+    return tables;
+}
+
+CornerTables read_zq_tables(const std::string &folder)
+{
+    if (!std::filesystem::is_directory(folder))
+        throw InputError("no table folder " + folder);
+    const auto path = [&](const char *name) { return (std::filesystem::path(folder) / name).string(); };
+    const std::string corner = path("corner.txt");
+    const auto figures = read_figures(corner);
+    const double vdd = find_figure(figures, "vdd_v", corner);
+    const double ui = find_figure(figures, "ui_ps", corner);
+
+    // stand-ins of the typical corner's size for every table that the ZQ step never reads
+    const std::map<std::string, double> stand_in = {
+        {"vdd_v", vdd}, {"ui_ps", ui}, {"t0_rise_ps", 2 * ui}, {"t0_fall_ps", 2 * ui},
+        {"insertion_step_rise_ps", ui / 2}, {"insertion_step_fall_ps", ui / 2}, {"noise_mv", 0},
+        {"jitter_ps", 0}, {"vref_settle_ns", 20}, {"pad_delay_ps", ui / 2}, {"zq_code", 32},
+        {"level_low_mv", 500 * vdd}, {"level_high_mv", 1000 * vdd}, {"channel_delay_ps", ui / 2},
+        {"rise_tau_ps", ui / 10}, {"fall_tau_ps", ui / 10}, {"xtalk_mv", 0}, {"xtalk_tau_ps", ui / 10},
+        {"tap_ps", ui / 20}, {"vref_low_pct", 55}, {"vref_high_pct", 90}, {"trim_step_mv", 3},
+        {"slicer_offset_rise_mv", 0}, {"slicer_offset_fall_mv", 0}, {"zq_slope_mv", 6}, {"ron_ohm", 40}};
+    CornerTables tables = tables_from_figures(stand_in, folder + " (ZQ step)");
+
+    tables.zq = read_code_table(path("zq.txt"), six_bit_codes);
+    tables.ron = read_code_table(path("ron.txt"), six_bit_codes);
     check_tables(tables);
     return tables;
 }
@@ -272,7 +301,8 @@ void write_tables(const CornerTables &tables, const std::string &folder)
     // code tables
     const std::tuple<const char *, const char *, const CodeTable *> codes[] = {
         {"delay_rise.txt", "ps", &tables.delay_rise}, {"delay_fall.txt", "ps", &tables.delay_fall},
-        {"vref.txt", "mv", &tables.vref}, {"trim.txt", "mv", &tables.trim},
+        {"vref.txt", "mv", &tables.vref}, {"trim_rise.txt", "mv", &tables.trim_rise},
+        {"trim_fall.txt", "mv", &tables.trim_fall},
         {"zq.txt", "mv", &tables.zq}, {"ron.txt", "ohm", &tables.ron}};
     for (const auto &[name, unit, table] : codes) {
         auto file = open(name);

@@ -52,12 +52,16 @@ struct CornerTables {
     CodeTable delay_rise;
     CodeTable delay_fall;
     CodeTable vref;
-    CodeTable trim;
+    CodeTable trim_rise;
+    CodeTable trim_fall;
     CodeTable zq;
     CodeTable ron;
 
     double level_low_mv() const { return step_rise.front(); }
     double level_high_mv() const { return step_fall.front(); }
+
+    // Slicer s = 2l + edge sits on the trim table of its own strobe edge
+    const CodeTable &trim(int slicer) const { return slicer % 2 ? trim_fall : trim_rise; }
 };
 
 constexpr int delay_codes = 256;
@@ -78,6 +82,10 @@ std::map<std::string, double> read_figures(const std::string &path);
 Response read_response(const std::string &path, double ui_ps);
 CodeTable read_code_table(const std::string &path, int codes);
 CornerTables read_tables(const std::string &folder);
+
+// The supply and the ZQ and pull-down tables of a folder, all that the ZQ step reads, with
+// first-order stand-ins for the rest so that a Link can be built before they are measured
+CornerTables read_zq_tables(const std::string &folder);
 
 // Corner figures by name, shared by the table folder and the typed figures
 double find_figure(const std::map<std::string, double> &figures, const std::string &name,

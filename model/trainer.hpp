@@ -37,6 +37,7 @@ constexpr std::uint16_t count = 1u << 3;
 constexpr std::uint16_t clear = 1u << 4;
 constexpr std::uint16_t override_bit = 1u << 15;
 constexpr std::uint16_t scan_point_step = 1u << 14;
+constexpr std::uint16_t skip_after_zq = 0xe000;  // TRAIN: skip trim, training and word alignment
 
 constexpr std::uint16_t state_done = 1u << 0;
 constexpr std::uint16_t state_busy = 1u << 1;

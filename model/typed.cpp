@@ -82,13 +82,15 @@ CornerTables tables_from_figures(const std::map<std::string, double> &figures, c
     const double vref_low = figure("vref_low_pct") / 100 * vdd_mv;
     const double vref_high = figure("vref_high_pct") / 100 * vdd_mv;
     const double trim_step = figure("trim_step_mv");
-    const double offset = figure("slicer_offset_mv");
+    const double offset_rise = figure("slicer_offset_rise_mv");
+    const double offset_fall = figure("slicer_offset_fall_mv");
     const double zq_slope = figure("zq_slope_mv");
     const double zq_code = figure("zq_code");
     const double ron = figure("ron_ohm");
     for (int code = 0; code < six_bit_codes; ++code) {
         tables.vref.value.push_back(vref_low + (vref_high - vref_low) * code / (six_bit_codes - 1.0));
-        tables.trim.value.push_back(offset + trim_step * (code - trim_zero_code));
+        tables.trim_rise.value.push_back(offset_rise + trim_step * (code - trim_zero_code));
+        tables.trim_fall.value.push_back(offset_fall + trim_step * (code - trim_zero_code));
 
         // the comparator input falls as the replica leg strengthens; half a code puts zero between codes
         tables.zq.value.push_back(zq_slope * (zq_code + 0.5 - code));

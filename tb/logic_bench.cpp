@@ -121,8 +121,9 @@ int expected_zq(const model::CornerTables &tables)
 double largest_trim_step(const model::CornerTables &tables)
 {
     double step = 0;
-    for (int code = 1; code < model::six_bit_codes; ++code)
-        step = std::max(step, std::fabs(tables.trim.at(code) - tables.trim.at(code - 1)));
+    for (const auto *trim : {&tables.trim_rise, &tables.trim_fall})
+        for (int code = 1; code < model::six_bit_codes; ++code)
+            step = std::max(step, std::fabs(trim->at(code) - trim->at(code - 1)));
     return step;
 }
 
@@ -169,7 +170,7 @@ double normal_bringup(Case &bench_case, const model::CornerTables &tables, doubl
         const double bound = largest_trim_step(tables) + 2 * tables.noise_mv;
         for (int slicer = 0; slicer < 2 * model::byte_lanes; ++slicer) {
             const double residual = model::slicer_threshold(
-                tables, link.slicers().offsets()[static_cast<std::size_t>(slicer)], trained.trim[static_cast<std::size_t>(slicer)]);
+                tables, slicer, link.slicers().offsets()[static_cast<std::size_t>(slicer)], trained.trim[static_cast<std::size_t>(slicer)]);
             bench_case.check(std::fabs(residual) <= bound,
                              text("slicer %d keeps %.1f mV at trim code %d", slicer, residual, trained.trim[static_cast<std::size_t>(slicer)]));
         }

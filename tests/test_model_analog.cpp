@@ -40,7 +40,8 @@ std::map<std::string, double> figures()
             {"zq_code", 28}, {"level_low_mv", 1000}, {"level_high_mv", 1800},
             {"channel_delay_ps", 300}, {"rise_tau_ps", 100}, {"fall_tau_ps", 150},
             {"xtalk_mv", 8}, {"xtalk_tau_ps", 80}, {"tap_ps", 50}, {"vref_low_pct", 54.5},
-            {"vref_high_pct", 90.5}, {"trim_step_mv", 2}, {"slicer_offset_mv", 3},
+            {"vref_high_pct", 90.5}, {"trim_step_mv", 2}, {"slicer_offset_rise_mv", 3},
+            {"slicer_offset_fall_mv", -4},
             {"zq_slope_mv", 4}, {"ron_ohm", 40}};
 }
 
@@ -214,7 +215,24 @@ int main()
             return std::string("a 5 mV offset does not hold 4 mV at 0");
         if (slicers.decide(1, vref + 4, vref, 31, false) != 1)
             return std::string("code 31 (3 mV of threshold) does not pass 4 mV");
-        return differs("threshold", model::slicer_threshold(tables, 5, 20), -19, 1e-9);
+        return differs("threshold", model::slicer_threshold(tables, 0, 5, 20), -19, 1e-9);
+    });
+
+    run("each slicer's threshold follows the trim table of its own edge", [&] {
+        // the falling table is three times as steep, so code 35 lifts slicer 1 by 18 mV and slicer 0 by 6
+        auto steep = known();
+        for (int code = 0; code < model::six_bit_codes; ++code)
+            steep.trim_fall.value[static_cast<std::size_t>(code)] = -4 + 6.0 * (code - model::trim_zero_code);
+        const double rise = model::slicer_threshold(steep, 0, 0, 35);
+        const double fall = model::slicer_threshold(steep, 1, 0, 35);
+        const double odd_lane = model::slicer_threshold(steep, 7, 0, 35);
+        std::printf("  code 35: rising %.1f mV, falling %.1f mV, slicer 7 %.1f mV\n", rise, fall, odd_lane);
+        auto problem = differs("rising slicer", rise, 6, 1e-9);
+        if (problem.empty())
+            problem = differs("falling slicer", fall, 18, 1e-9);
+        if (problem.empty())
+            problem = differs("slicer 7, a falling one", odd_lane, 18, 1e-9);
+        return problem;
     });
 
     run("cal ties the slicer to its own offset", [&] {
@@ -227,10 +245,10 @@ int main()
         return std::string();
     });
 
-    run("lane 0 carries the transistor offset, others the drawn sigma", [&] {
+    run("lane 0 carries the transistor offsets, others the drawn sigma", [&] {
         const auto offsets = model::slicer_offsets(tables, 8, 5);
-        if (offsets[0] != 3 || offsets[1] != 3)
-            return std::string("lane 0 does not carry trim.txt at code 32");
+        if (offsets[0] != 3 || offsets[1] != -4)
+            return std::string("lane 0 does not carry trim_rise.txt and trim_fall.txt at code 32");
         double sum = 0;
         const auto many = model::slicer_offsets(tables, 2000, 5);
         for (std::size_t k = 2; k < many.size(); ++k)
@@ -402,10 +420,61 @@ int main()
             edit_line(folder + "/step_rise.txt", 3000, "");
         problem += expect_failure(folder, "step with a 7 ps gap");
         reset();
-        edit_line(folder + "/trim.txt", 5, "4 1.0 2.0");
-        problem += expect_failure(folder, "trim row with three columns");
+        edit_line(folder + "/trim_rise.txt", 5, "4 1.0 2.0");
+        problem += expect_failure(folder, "rising trim row with three columns");
+        reset();
+        std::filesystem::remove(folder + "/trim_fall.txt");
+        problem += expect_failure(folder, "missing falling trim table");
         std::filesystem::remove_all(folder);
         problem += expect_failure(folder, "missing folder");
+        return problem;
+    });
+
+    run("the ZQ step reads the supply and the ZQ and pull-down tables alone", [&] {
+        const auto folder = temporary_folder("zq");
+        model::write_tables(tables, folder);
+        for (const char *name : {"step_rise.txt", "delay_rise.txt", "vref.txt", "trim_rise.txt", "trim_fall.txt"})
+            std::filesystem::remove(folder + "/" + name);
+        edit_figure(folder + "/corner.txt", "t0_rise_ps", "");
+        const auto read = model::read_zq_tables(folder);
+        auto problem = differs("zq at code 10", read.zq.at(10), tables.zq.at(10), 1e-6);
+        if (problem.empty())
+            problem = differs("ron at code 50", read.ron.at(50), tables.ron.at(50), 1e-6);
+        if (problem.empty())
+            problem = differs("vdd", read.vdd_v, 1.8, 1e-12);
+        std::filesystem::remove_all(folder);
+        return problem;
+    });
+
+    run("the ZQ step fails on a missing or garbled table", [&] {
+        const auto folder = temporary_folder("zq_bad");
+        const auto refused = [&](const std::string &what) {
+            try {
+                model::read_zq_tables(folder);
+            } catch (const measure::InputError &error) {
+                std::printf("  %s: %s\n", what.c_str(), error.what());
+                return std::string();
+            }
+            return what + " was read without an error";
+        };
+        std::string problem;
+        model::write_tables(tables, folder);
+        std::filesystem::remove(folder + "/zq.txt");
+        problem += refused("missing zq.txt");
+        model::write_tables(tables, folder);
+        edit_line(folder + "/zq.txt", 12, "10 4.5mv");
+        problem += refused("garbled zq row");
+        model::write_tables(tables, folder);
+        edit_line(folder + "/zq.txt", 65, "");
+        problem += refused("63-row zq table");
+        model::write_tables(tables, folder);
+        std::filesystem::remove(folder + "/ron.txt");
+        problem += refused("missing ron.txt");
+        model::write_tables(tables, folder);
+        edit_figure(folder + "/corner.txt", "vdd_v", "");
+        problem += refused("corner.txt without vdd_v");
+        std::filesystem::remove_all(folder);
+        problem += refused("missing folder");
         return problem;
     });
 

@@ -85,6 +85,15 @@ model::LinkOptions quiet_options()
     return options;
 }
 
+// Typical figures with the lane-0 slicers 20 mV above and 15 mV below the reference at code 32
+model::CornerTables unequal_trims()
+{
+    auto figures = model::read_figures("tests/cases/logic/tt.txt");
+    figures["slicer_offset_rise_mv"] = 20;
+    figures["slicer_offset_fall_mv"] = -15;
+    return model::tables_from_figures(figures, "tt figures with unequal slicer offsets");
+}
+
 long total(const std::array<long, model::byte_lanes> &errors)
 {
     long sum = 0;
@@ -249,6 +258,65 @@ int main()
                     return "lane " + std::to_string(lane) + " opens " + std::to_string(opening.height()) + " mV";
             }
         return std::string();
+    });
+
+    run("each trained trim code cancels its own slicer's offset", [&] {
+        const auto tables = unequal_trims();
+        model::LinkOptions options;
+        options.noise = false;
+        model::Link link(tables, options);
+        link.power_on();
+
+        // ZQ and trim only, so the codes come straight from each slicer's own search
+        link.write(model::reg::train, static_cast<std::uint16_t>(link.read(model::reg::train) | 0xc000));
+        const auto trained = model::run_bringup(link, 400000);
+        const double step = tables.trim_rise.at(33) - tables.trim_rise.at(32);
+        const double rise = model::slicer_threshold(tables, 0, link.slicers().offsets()[0], trained.trim[0]);
+        const double fall = model::slicer_threshold(tables, 1, link.slicers().offsets()[1], trained.trim[1]);
+        const double crossed = model::slicer_threshold(tables, 1, link.slicers().offsets()[1], trained.trim[0]);
+        std::printf("  offsets %+.1f and %+.1f mV: rising code %d leaves %+.2f mV, falling code %d leaves %+.2f mV,"
+                    " the rising code on the falling slicer %+.2f mV\n", link.slicers().offsets()[0],
+                    link.slicers().offsets()[1], trained.trim[0], rise, trained.trim[1], fall, crossed);
+        if (!trained.finished || model::training_failures(trained.status) != 0)
+            return "bring-up ended with status " + std::to_string(trained.status);
+        if (trained.trim[0] == trained.trim[1])
+            return "both slicers trained to code " + std::to_string(trained.trim[0]);
+        if (std::fabs(rise) > step || std::fabs(fall) > step)
+            return std::string("a slicer keeps more than a trim step of offset");
+        if (std::fabs(crossed) < 5 * step)
+            return std::string("the rising code would also suit the falling slicer, so the case cannot see a swap");
+        return std::string();
+    });
+
+    run("a TRIM override with unequal codes reaches the slicer of each field", [&] {
+        // rising code 0 puts its slicer 940 mV low, so it decides 1 at every bit; falling code 63
+        // puts its slicer 915 mV high, so it decides 0; des24 carries the rising slicer in q0 and q2
+        auto figures = model::read_figures("tests/cases/logic/tt.txt");
+        figures["trim_step_mv"] = 30;
+        figures["slicer_offset_rise_mv"] = 20;
+        figures["slicer_offset_fall_mv"] = -15;
+        const auto tables = model::tables_from_figures(figures, "tt figures with a 30 mV trim step");
+        model::Link link(tables, quiet_options());
+        link.power_on();
+        link.write(model::reg::dly, static_cast<std::uint16_t>(0x8000 | centre_code(tables)));
+        link.write(model::reg::vref, 0x8000 | 31);
+        std::string problem;
+        for (const auto &[rise, fall] : {std::make_pair(0, 63), std::make_pair(63, 0)}) {
+            link.write(model::reg::trim, static_cast<std::uint16_t>(0x8000 | (fall << 8) | rise));
+            link.clk62(100);
+            const int word = link.rx_word(0);
+            const int expected = rise == 0 ? 0x5555 : 0xaaaa;
+            std::printf("  TRIM_0 rising %d, falling %d: ports %d and %d, lane 0 receives 0x%04x\n", rise, fall,
+                        link.trim_code(0), link.trim_code(1), word);
+            if (link.trim_code(0) != rise || link.trim_code(1) != fall)
+                problem += "TRIM_0 drives codes " + std::to_string(link.trim_code(0)) + " and " +
+                           std::to_string(link.trim_code(1)) + "; ";
+            if (word != expected)
+                problem += "lane 0 receives " + std::to_string(word) + ", expected " + std::to_string(expected) + "; ";
+            if (link.trim_code(2) != 32 || link.trim_code(3) != 32)
+                problem += "TRIM_0 moved lane 1's codes; ";
+        }
+        return problem;
     });
 
     return check::summary();
