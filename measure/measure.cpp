@@ -5,6 +5,7 @@
 #include <cctype>
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -636,6 +637,79 @@ OverlapResult overlap(const Waveform &pad, const Waveform &pullup, const Wavefor
     }
     worst.edges = static_cast<long>(edges.size());
     return worst;
+}
+
+// Supply energy per bit
+
+namespace {
+
+// Integral of a waveform from a to b, trapezoids between its own samples
+double integral(const Waveform &wave, double a, double b)
+{
+    const auto first = std::upper_bound(wave.time.begin(), wave.time.end(), a);
+    const auto last = std::lower_bound(wave.time.begin(), wave.time.end(), b);
+    double sum = 0;
+    double t = a;
+    double v = wave.at(a);
+    for (auto it = first; it != last; ++it) {
+        const std::size_t i = static_cast<std::size_t>(it - wave.time.begin());
+        sum += (v + wave.value[i]) / 2 * (wave.time[i] - t);
+        t = wave.time[i];
+        v = wave.value[i];
+    }
+    return sum + (v + wave.at(b)) / 2 * (b - t);
+}
+
+}  // namespace
+
+EnergyResult slot_energy(const Waveform &current, const Bits &bits, const EnergySettings &settings)
+{
+    if (!(settings.ui > 0) || !std::isfinite(settings.t0) || !(settings.vdd > 0))
+        throw InputError("the unit interval and vdd must be positive and t0 finite");
+    if (settings.from < 0 || settings.to <= settings.from ||
+        settings.to > static_cast<long>(bits.size()))
+        throw InputError("the bit window [" + std::to_string(settings.from) + ", " +
+                         std::to_string(settings.to) + ") is not inside the " +
+                         std::to_string(bits.size()) + " sent bits");
+    if (current.time.size() < 2)
+        throw InputError("the supply current needs at least two rows");
+    for (double value : current.value)
+        if (!std::isfinite(value))
+            throw InputError("the supply current is not finite");
+    const double start = settings.t0 + static_cast<double>(settings.from) * settings.ui;
+    const double stop = settings.t0 + static_cast<double>(settings.to) * settings.ui;
+    if (start < current.time.front() || stop > current.time.back()) {
+        char text[200];
+        std::snprintf(text, sizeof text, "the supply current covers %.4g to %.4g s, not the slots from %.4g to %.4g s",
+                      current.time.front(), current.time.back(), start, stop);
+        throw InputError(text);
+    }
+
+    // charge delivered in each bit's slot, summed apart over zeros and ones
+    EnergyResult result;
+    double zero_sum = 0;
+    double one_sum = 0;
+    for (long n = settings.from; n < settings.to; ++n) {
+        const double slot = settings.t0 + static_cast<double>(n) * settings.ui;
+        const double charge = -integral(current, slot, slot + settings.ui);
+        if (bits[static_cast<std::size_t>(n)]) {
+            one_sum += charge;
+            ++result.ones;
+        } else {
+            zero_sum += charge;
+            ++result.zeros;
+        }
+    }
+    if (result.zeros == 0 || result.ones == 0)
+        throw InputError("the bit window holds " + std::to_string(result.zeros) + " zeros and " +
+                         std::to_string(result.ones) + " ones, so it cannot weigh them equally");
+    result.zero_charge = zero_sum / static_cast<double>(result.zeros);
+    result.one_charge = one_sum / static_cast<double>(result.ones);
+    if (!(result.zero_charge + result.one_charge > 0))
+        throw InputError("the supply takes charge in over the window, so the current's sign is wrong");
+    result.zero_density = static_cast<double>(result.zeros) / static_cast<double>(settings.to - settings.from);
+    result.energy = settings.vdd * (result.zero_charge + result.one_charge) / 2;
+    return result;
 }
 
 }  // namespace measure

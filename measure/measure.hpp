@@ -157,4 +157,25 @@ struct OverlapResult {
 OverlapResult overlap(const Waveform &pad, const Waveform &pullup, const Waveform &pulldown,
                       double after, double window);
 
+// Supply energy per bit at 50% zero density
+struct EnergySettings {
+    double ui = 0;     // s
+    double t0 = 0;     // s, start of the slot of bit 0
+    long from = 0;     // first bit of the window
+    long to = 0;       // one past the last bit
+    double vdd = 0;    // V
+};
+
+struct EnergyResult {
+    double energy = 0;       // J per bit, the mean of the zero and one averages times vdd
+    double zero_charge = 0;  // C, mean charge of a zero's slot
+    double one_charge = 0;   // C, mean charge of a one's slot
+    double zero_density = 0;
+    long zeros = 0;
+    long ones = 0;
+};
+
+// current is the supply source's branch current, which is negative while it delivers
+EnergyResult slot_energy(const Waveform &current, const Bits &bits, const EnergySettings &settings);
+
 }  // namespace measure

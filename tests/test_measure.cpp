@@ -293,6 +293,44 @@ Driver driver(const std::vector<std::pair<double, double>> &rises, double stop)
     return {piecewise(pad, stop), piecewise(up, stop), piecewise(down, stop)};
 }
 
+// Supply current of a POD lane, 14 mA in a zero's slot and 2 mA in a one's, delivered by
+// the source and so negative, with each slot starting at t0 + n UI and 1 ps transitions
+constexpr double zero_current = 14e-3;
+constexpr double one_current = 2e-3;
+constexpr double slot_t0 = 4.63e-9;
+
+measure::Waveform supply(const measure::Bits &bits)
+{
+    Corners corners{{0, -(bits[0] ? one_current : zero_current)}};
+    for (std::size_t n = 1; n < bits.size(); ++n) {
+        const double boundary = slot_t0 + static_cast<double>(n) * 1e-9;
+        corners.push_back({boundary, -(bits[n - 1] ? one_current : zero_current)});
+        corners.push_back({boundary + 1e-12, -(bits[n] ? one_current : zero_current)});
+    }
+    const double stop = slot_t0 + static_cast<double>(bits.size()) * 1e-9;
+    corners.push_back({stop, corners.back().second});
+    return piecewise(corners, stop);
+}
+
+measure::Bits repeated(const std::string &period, std::size_t count)
+{
+    measure::Bits bits;
+    for (std::size_t n = 0; n < count; ++n)
+        bits.push_back(static_cast<std::uint8_t>(period[n % period.size()] - '0'));
+    return bits;
+}
+
+measure::EnergySettings energy_window()
+{
+    measure::EnergySettings settings;
+    settings.ui = 1e-9;
+    settings.t0 = slot_t0;
+    settings.from = 8;
+    settings.to = 48;
+    settings.vdd = 1.8;
+    return settings;
+}
+
 measure::Waveform negated(measure::Waveform wave)
 {
     for (auto &value : wave.value)
@@ -881,6 +919,65 @@ int main(int argc, char **argv)
         return first_problem({refused([] { measure::read_table(cases + "/no_such_currents.txt"); }),
                               refused([&] { measure::parse_table(text, "inline"); }),
                               refused([&] { good.column("pullup_current"); })});
+    });
+
+    // Supply energy at 50% zero density
+    run("energy: three ones to a zero weigh the zero charge and the one charge equally", [&] {
+        const auto bits = repeated("1110", 56);
+        const auto result = measure::slot_energy(supply(bits), bits, energy_window());
+        std::printf("     %.4f pJ, zeros %.4f pC, ones %.4f pC, density %.3f\n", result.energy * 1e12,
+                    result.zero_charge * 1e12, result.one_charge * 1e12, result.zero_density);
+        return first_problem({near("pJ", result.energy * 1e12, 14.4, 0.05),
+                              near("zero pC", result.zero_charge * 1e12, 14.0, 0.02),
+                              near("one pC", result.one_charge * 1e12, 2.0, 0.02),
+                              near("zero density", result.zero_density, 0.25, 1e-12),
+                              exact("zeros", result.zeros, 10), exact("ones", result.ones, 30)});
+    });
+
+    run("energy: three zeros to a one give the same energy", [&] {
+        const auto bits = repeated("0001", 56);
+        const auto result = measure::slot_energy(supply(bits), bits, energy_window());
+        std::printf("     %.4f pJ, zeros %.4f pC, ones %.4f pC, density %.3f\n", result.energy * 1e12,
+                    result.zero_charge * 1e12, result.one_charge * 1e12, result.zero_density);
+        return first_problem({near("pJ", result.energy * 1e12, 14.4, 0.05),
+                              near("zero pC", result.zero_charge * 1e12, 14.0, 0.02),
+                              near("one pC", result.one_charge * 1e12, 2.0, 0.02),
+                              near("zero density", result.zero_density, 0.75, 1e-12),
+                              exact("zeros", result.zeros, 30), exact("ones", result.ones, 10)});
+    });
+
+    run("energy: slots half a UI late mix the bits and miss the known answer", [&] {
+        const auto bits = repeated("1110", 56);
+        auto late = energy_window();
+        late.t0 += 0.5e-9;
+        const auto result = measure::slot_energy(supply(bits), bits, late);
+        std::printf("     %.4f pJ, zeros %.4f pC, ones %.4f pC\n", result.energy * 1e12,
+                    result.zero_charge * 1e12, result.one_charge * 1e12);
+        if (std::fabs(result.energy * 1e12 - 14.4) < 1.0)
+            return std::string("half a UI of slot shift stays within 1 pJ of the known answer");
+        return near("zero pC", result.zero_charge * 1e12, 8.0, 0.02);
+    });
+
+    run("energy: a window of ones alone, a window past the samples and a charging supply are refused", [&] {
+        const auto bits = repeated("1110", 56);
+        const auto ones = repeated("1", 56);
+        auto past = energy_window();
+        past.to = 56;
+        past.t0 += 1e-9;
+        auto zero_vdd = energy_window();
+        zero_vdd.vdd = 0;
+        return first_problem({refused([&] { measure::slot_energy(supply(ones), ones, energy_window()); }),
+                              refused([&] { measure::slot_energy(supply(bits), bits, past); }),
+                              refused([&] { measure::slot_energy(negated(supply(bits)), bits, energy_window()); }),
+                              refused([&] { measure::slot_energy(supply(bits), bits, zero_vdd); })});
+    });
+
+    run("energy: a missing file, a garbled row and a missing column are refused", [&] {
+        const auto good = measure::parse_table("window_time i_vdq\n0 -0.014\n1e-12 -0.014\n", "inline");
+        return first_problem({refused([] { measure::read_table(cases + "/no_such_supply.txt"); }),
+                              refused([] { measure::parse_table("window_time i_vdq\n0 -0.014\n1e-12 -1.4e-2x\n",
+                                                                "inline"); }),
+                              refused([&] { good.column("i_vdd"); })});
     });
 
     return check::summary();

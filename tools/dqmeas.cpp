@@ -23,7 +23,8 @@ const char *usage =
     "  dqmeas pick-delay --table FILE --t0 T0PS --ui-ps U [--margin-codes M]\n"
     "  dqmeas pick-vref --table FILE --target-mv V\n"
     "  dqmeas overlap --wave FILE --after T --window W [--pad NAME] [--up NAME] [--down NAME]\n"
-    "Times of deser, eye, margin and overlap are in the units of the waveform's time column (seconds).\n";
+    "  dqmeas energy --wave FILE --bits FILE --ui U --t0 T0 --from A --to B --vdd V [--column NAME]\n"
+    "Times of deser, eye, margin, overlap and energy are in the units of the waveform's time column (seconds).\n";
 
 void print_bits(const measure::Bits &bits)
 {
@@ -221,6 +222,39 @@ int run_overlap(const measure::Options &options)
     return 0;
 }
 
+int run_energy(const measure::Options &options)
+{
+    const auto table = measure::read_table(options.text("wave"));
+    std::size_t column = 1;
+    if (options.has("column")) {
+        if (table.names.empty())
+            throw measure::InputError("--column needs a header line of names in the waveform");
+        column = table.column(options.text("column"));
+    } else if (table.columns.size() != 2) {
+        throw measure::InputError("the waveform has " + std::to_string(table.columns.size()) +
+                                  " columns, so name the supply current with --column");
+    }
+    const auto current = measure::waveform(table, column);
+    const auto bits = measure::read_bits(options.text("bits"));
+
+    measure::EnergySettings settings;
+    settings.ui = options.number("ui");
+    settings.t0 = options.number("t0");
+    settings.from = options.integer("from");
+    settings.to = options.integer("to");
+    settings.vdd = options.number("vdd");
+    std::cerr << "dqmeas energy: " << current.time.size() << " points, slots of bits " << settings.from
+              << " to " << settings.to << " from " << settings.t0 << " s\n";
+
+    const auto result = measure::slot_energy(current, bits, settings);
+    std::printf("energy_pj_per_bit = %.4f\n", result.energy * 1e12);
+    std::printf("energy_zero_density = %.4f\n", result.zero_density);
+    std::printf("energy_zero_pc = %.4f\n", result.zero_charge * 1e12);
+    std::printf("energy_one_pc = %.4f\n", result.one_charge * 1e12);
+    std::printf("energy_bits = %ld\n", result.zeros + result.ones);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char **argv)
@@ -250,6 +284,9 @@ int main(int argc, char **argv)
             return run_pick_vref(measure::Options(argc, argv, {"table", "target-mv"}));
         if (command == "overlap")
             return run_overlap(measure::Options(argc, argv, {"wave", "after", "window", "pad", "up", "down"}));
+        if (command == "energy")
+            return run_energy(measure::Options(argc, argv,
+                                               {"wave", "bits", "ui", "t0", "from", "to", "vdd", "column"}));
         std::cerr << "dqmeas: unknown command " << command << "\n" << usage;
         return 2;
     } catch (const std::exception &error) {
