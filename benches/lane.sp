@@ -154,7 +154,7 @@ Crclk rclk 0 20f
 .options klu bypass=1 trtol=15
 .tran 12p {tstop}
 
-.meas tran idq avg i(vdq) from={tfrom} to={tstop}
+.csparam supply_from = {tfrom}
 
 .control
 set wr_singlescale
@@ -165,6 +165,17 @@ run
 wrdata lane_rx.txt v(rx_dq) v(vref) v(clk) v(clkb)
 wrdata lane_des.txt v(rclk) v(q0) v(q1) v(q2) v(q3)
 wrdata lane_pad.txt v(dq) v(agl) v(agr)
+
+* write the data supply's current from the end of the settling bits, for the energy of each bit slot
+* setscale moves every later write onto the cut time axis, so this write comes last.
+let points = length(time)
+let first = floor(points - mean(time ge supply_from)*points) - 1
+let first = (first gt 0)*first
+let last = points - 1
+let i_vdq = vdq#branch[first,last]
+let window_time = time[first,last]
+setscale window_time
+wrdata lane_supply.txt i_vdq
 quit
 .endc
 .end

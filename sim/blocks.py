@@ -3,10 +3,9 @@
 import subprocess
 
 from spice import ROOT, BenchError, figures_of, need, say
-from tables import unit_pairs, write_tables
+from tables import MODEL_SEED, unit_pairs, write_tables
 
 DQMODEL = ROOT / "build" / "bin" / "dqmodel"
-MODEL_SEED = 1
 
 MODEL_FIGURES = ["zq_code", "vref_code", "delay_code", "trim_rise_code", "trim_fall_code",
                  "model_eye_height_mv", "model_eye_width_ui", "training_failures", "model_errors",

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # DQ slice block and lane benches
 
+import math
 import subprocess
 import sys
 
 from spice import ROOT, UI, BenchError, Runner, bits_of, cpu_seconds, figures_of, need, pwl, read_pairs, say
-from tables import read_corner, write_tables
+from tables import MODEL_SEED, TRIM_EDGES, read_corner, write_tables
 from blocks import blocks
 from sweep import sweep
 
@@ -15,7 +16,7 @@ FIRST_BIT = 4e-9
 RESET_RELEASE = 8e-9
 AGGRESSOR_EDGE = 100e-12
 SUPPLY_SETTLE_BITS = 12
-LANE_BITS = 142
+LANE_BITS = 144
 COMPARE_SETTLE = 8
 MODEL_STEP_PS = 5
 STREAM_FILES = {"victim": "sent.txt", "left": "left.txt", "right": "right.txt", "strobe_left": "strobe_left.txt"}
@@ -25,6 +26,8 @@ CODE_BUSES = (("zq", "zqb", 6), ("vref", "vcb", 6), ("trim_rise", "trrb", 6), ("
 
 def word_source(name, node, bits, lane_bit, vdd):
     # bit k of word w is launched 0.8 ns after ph0 of cycle w
+    if not bits or len(bits) % 4:
+        raise BenchError(f"{len(bits)} bits are not a whole number of 4-bit words")
     points = [(0.0, vdd * bits[lane_bit])]
     for word in range(1, len(bits) // 4):
         value = bits[4 * word + lane_bit]
@@ -146,8 +149,26 @@ def pad_skew_ps(times, victim, aggressor):
     return 1e12 * sum(skews) / len(skews)
 
 
-def energy_pj_per_bit(supply_current, vdd):
-    return abs(supply_current) * vdd * UI * 1e12
+def energy_window(window, bit_count, pad_delay):
+    # Compared bits whose slots lie wholly inside the written supply current, which starts
+    # with the settling bits' end and stops with the run.
+    first = max(window[0], SUPPLY_SETTLE_BITS)
+    last = min(window[1], bit_count - math.ceil(pad_delay / UI))
+    if last - first < 16:
+        raise BenchError(f"only bits {first} to {last} of the compared window have whole supply slots")
+    return first, last
+
+
+def energy_figures(runner, folder, window, bit_count, pad_delay):
+    # Slot n of the supply current starts at the data's pad crossing into bit n, FIRST_BIT +
+    # n UI + pad_delay, because the driver and the termination draw a bit's current while the
+    # pad holds it, and the serialiser's switching charge falls just before that crossing.
+    first, last = energy_window(window, bit_count, pad_delay)
+    found = figures_of(runner.measure(
+        "energy", "--wave", folder / "lane_supply.txt", "--bits", folder / "sent.txt", "--ui", UI,
+        "--t0", FIRST_BIT + pad_delay, "--from", first, "--to", last, "--vdd", runner.vdd, "--column", "i_vdq"))
+    names = ["energy_pj_per_bit", "energy_zero_density", "energy_zero_pc", "energy_one_pc", "energy_bits"]
+    return dict(zip(names, need(found, names, "energy")))
 
 
 def threshold_mv(trim_rows, code):
@@ -160,7 +181,7 @@ def threshold_mv(trim_rows, code):
 
 def corner_facts(tables):
     facts = read_corner(tables / "corner.txt")
-    need(facts, ["vdd_v", "ui_ps", "t0_rise_ps", "t0_fall_ps", "pad_delay_ps"], "corner.txt")
+    need(facts, ["vdd_v", "ui_ps", "t0_rise_ps", "t0_fall_ps", "pad_delay_ps", "zq_code_bench"], "corner.txt")
     return facts
 
 
@@ -175,12 +196,19 @@ def run_model(*args):
 
 def lane_codes(tables):
     # the codes that the logic found on the model of this corner
-    found = figures_of(run_model("train", "--tables", tables, "--seed", 1))
+    found = figures_of(run_model("train", "--tables", tables, "--seed", MODEL_SEED))
     names = ["zq_code", "vref_code", "delay_code", "trim_rise_code", "trim_fall_code", "insertion_step"]
     values = need(found, names, "dqmodel train")
     codes = {name[:-5]: value for name, value in zip(names[:-1], values[:-1])}
     codes["step"] = values[-1]
     return codes
+
+
+def same_zq(tables_code, lane_code):
+    # the model's tables must have run at the ZQ code that the transistor lane runs at
+    if tables_code != lane_code:
+        raise BenchError(f"the tables ran at ZQ code {tables_code:g} but the logic trained the lane at"
+                         f" {lane_code:g}, so the model and the transistors would not share the ZQ code")
 
 
 def compared_window(compared):
@@ -191,10 +219,10 @@ def compared_window(compared):
 
 
 def slicer_observations(runner, folder, window, codes, trim_rows, aperture_ps):
-    # each slicer at its own clock edges, with the threshold of its own trim code
+    # each slicer at its own clock edges, with the threshold of its own trim code on its own table
     out = {}
     for edge, clock in (("rise", "v(clk)"), ("fall", "v(clkb)")):
-        threshold = threshold_mv(trim_rows, codes[f"trim_{edge}"])
+        threshold = threshold_mv(trim_rows[edge], codes[f"trim_{edge}"])
         found = figures_of(runner.measure(
             "margin", "--wave", folder / "lane_rx.txt", "--bits", folder / "sent.txt", "--ui", UI,
             "--t0", FIRST_BIT, "--from", window[0], "--to", window[1], "--clock", clock,
@@ -236,15 +264,17 @@ def lane(runner):
 
 def transistor_lane(runner, tables, facts):
     corner = corner_facts(tables)
-    trim_rows = read_pairs(tables / "trim.txt")
+    trim_rows = {edge: read_pairs(tables / f"trim_{edge}.txt") for edge in TRIM_EDGES}
     (window_ps,) = need(facts, ["sarm_aperture_ps"], "the table run")
     codes = lane_codes(tables)
-    say(f"{runner.corner} codes: " + ", ".join(f"{name} {code}" for name, code in codes.items()))
+    say(f"{runner.corner} codes: " + ", ".join(f"{name} {code:g}" for name, code in codes.items()))
+    say(f"{runner.corner} ZQ code of the tables {corner['zq_code_bench']:g}, of the lane {codes['zq']:g}")
+    same_zq(corner["zq_code_bench"], codes["zq"])
 
     # run the whole transistor lane
-    folder, found, spent = run_lane(runner, codes, corner["pad_delay_ps"] * 1e-12)
-    (idq,) = need(found, ["idq"], "lane")
-    out = {"lane_bits": LANE_BITS, "cpu_s_per_bit": spent / LANE_BITS}
+    pad_delay = corner["pad_delay_ps"] * 1e-12
+    folder, _, spent = run_lane(runner, codes, pad_delay)
+    out = {"lane_bits": LANE_BITS, "cpu_s_per_bit": spent / LANE_BITS, "tables_zq_code": corner["zq_code_bench"]}
 
     # compare the deserialised bits with those sent
     received = runner.measure("deser", "--wave", folder / "lane_des.txt", "--vdd", runner.vdd,
@@ -271,7 +301,8 @@ def transistor_lane(runner, tables, facts):
     out["model_eye_height_mv"] = model_eye(runner, tables, folder, window)
     out["model_eye_error_pct"] = eye_error_pct(out["model_eye_height_mv"], out["eye_height_mv"])
 
-    out["energy_pj_per_bit"] = energy_pj_per_bit(idq, runner.vdd)
+    # supply energy of a data bit at 50% zero density
+    out.update(energy_figures(runner, folder, window, LANE_BITS, pad_delay))
     out.update({f"{name}_code": code for name, code in codes.items()})
     out.update({"pad_delay_ps": corner["pad_delay_ps"], "aperture_ps": window_ps,
                 "window_first_bit": window[0], "window_last_bit": window[1]})

@@ -2,12 +2,16 @@
 
 import bisect
 import os
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
-from spice import ROOT, BenchError, code_params, looks_numeric, need, read_pairs, read_table, say
+from spice import ROOT, BenchError, code_params, figures_of, looks_numeric, need, read_pairs, read_table, say
 
 UI_PS = 1000.0
 DECK_WORKERS = 3
+DQMODEL = ROOT / "build" / "bin" / "dqmodel"
+MODEL_SEED = 1
+TRIM_EDGES = ("rise", "fall")
 STEP_PS = 5.0
 BEFORE_UI = 3
 AFTER_UI = 9
@@ -312,45 +316,57 @@ def read_corner(path):
     return values
 
 
-def ideal_zq_code(rows):
-    # first code at which the replica leg pulls zqpin below VDDQ/2, the comparator's zero
-    for code, diff in rows:
-        if diff <= 0:
-            return code
-    raise BenchError("the ZQ difference never changes sign over the 64 codes")
+def zq_step(folder, seed=MODEL_SEED):
+    # the logic's ZQ calibration on the model, from zq.txt, ron.txt and the supply in corner.txt
+    if not DQMODEL.exists():
+        raise BenchError(f"{DQMODEL} is missing; run make build first")
+    result = subprocess.run([str(DQMODEL), "zq", "--tables", str(folder), "--seed", str(seed)],
+                            capture_output=True, text=True)
+    (folder.parent / "zq_step.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"dqmodel zq failed with exit code {result.returncode}: {result.stderr.strip()[-300:]}"
+                         f" (see {folder.parent / 'zq_step.log'})")
+    found = figures_of(result.stdout)
+    code, straight, swapped = need(found, ["zq_code", "zq_code_straight", "zq_code_swapped"], "dqmodel zq")
+    if code != int(code) or not 0 <= code < 64:
+        raise BenchError(f"dqmodel zq gave ZQ code {code}, not a 6-bit code")
+    return int(code), int(straight), int(swapped)
 
 
-def run_decks(runner, jobs):
-    # independent decks side by side; each name maps to a bench or (bench, zq code)
-    def one(job):
-        return runner.bench(job) if isinstance(job, str) else with_zq(runner, *job)
-    names = list(jobs)
-    with ThreadPoolExecutor(max_workers=min(DECK_WORKERS, os.cpu_count() or 1)) as pool:
-        results = list(pool.map(one, [jobs[name] for name in names]))
-    return dict(zip(names, results))
+def deck_job(runner, job):
+    # a bench by name, or (bench, zq code) for a deck driven at that code
+    return runner.bench(job) if isinstance(job, str) else with_zq(runner, *job)
 
 
 def write_tables(runner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     out = {}
 
-    # run the decks that need no ZQ code, then those driven at the replica's code
-    first = run_decks(runner, {name: name for name in (
-        "taps", "sarm_trim", "ron_table", "zq_table", "sarm_aperture", "vref_settle", "vref_codes", "noise_strobe",
-        "strobe_step")})
-    zq_folder, _ = first["zq_table"]
-    zq = unit_pairs(zq_folder / "zq.txt", 64, {"mv": 1.0})
-    zq_bench = ideal_zq_code(zq)
-    say(f"{runner.corner} tables: ZQ code {zq_bench} for the step responses")
-    second = run_decks(runner, {name: (name, zq_bench) for name in ("strobe_t0", "steps", "noise_rx")})
+    # The ZQ step of bring-up runs on the model as soon as the ZQ and pull-down tables are
+    # in, and the step, t0 and noise decks then run at the code that it found, so that the
+    # model's tables and the transistor lane share the logic's ZQ code.
+    first_names = ("zq_table", "ron_table", "taps", "sarm_trim", "sarm_aperture", "vref_settle", "vref_codes",
+                   "noise_strobe", "strobe_step")
+    with ThreadPoolExecutor(max_workers=min(DECK_WORKERS, os.cpu_count() or 1)) as pool:
+        pending = {name: pool.submit(deck_job, runner, name) for name in first_names}
 
-    # driver and ZQ tables
-    ron_folder, found = first["ron_table"]
-    out.update(found)
-    ron = unit_pairs(ron_folder / "ron.txt", 64, {"ohm": 1.0})
-    write_rows(folder / "ron.txt", "code ohm", ron, True)
-    write_rows(folder / "zq.txt", "code mv", zq, True)
-    out["zq_code_bench"] = zq_bench
+        # driver and ZQ tables, then the ZQ step
+        zq_folder, _ = pending["zq_table"].result()
+        ron_folder, found = pending["ron_table"].result()
+        out.update(found)
+        zq = unit_pairs(zq_folder / "zq.txt", 64, {"mv": 1.0})
+        ron = unit_pairs(ron_folder / "ron.txt", 64, {"ohm": 1.0})
+        write_rows(folder / "zq.txt", "code mv", zq, True)
+        write_rows(folder / "ron.txt", "code ohm", ron, True)
+        (folder / "corner.txt").write_text(f"name value\nvdd_v {runner.vdd:.6g}\nui_ps {UI_PS:.6g}\n")
+        zq_code, straight, swapped = zq_step(folder)
+        say(f"{runner.corner} tables: the logic's ZQ step found code {zq_code} (passes {straight} and {swapped}),"
+            f" so the step, t0 and noise decks run there")
+        out.update({"tables_zq_code": zq_code, "zq_step_straight": straight, "zq_step_swapped": swapped})
+        for name in ("strobe_t0", "steps", "noise_rx"):
+            pending[name] = pool.submit(deck_job, runner, (name, zq_code))
+        first = {name: pending[name].result() for name in first_names}
+        second = {name: pending[name].result() for name in ("strobe_t0", "steps", "noise_rx")}
 
     # reference
     vref_folder, found = first["vref_codes"]
@@ -364,11 +380,12 @@ def write_tables(runner, folder):
         settle_time(times, wave["v(vref)"], VREF_FALL_NS * 1e-9, (VREF_FALL_NS + VREF_SEGMENT_NS) * 1e-9, band),
         settle_time(times, wave["v(vref)"], VREF_RISE_NS * 1e-9, (VREF_RISE_NS + VREF_SEGMENT_NS) * 1e-9, band))
 
-    # slicer trim
+    # slicer trim, each slicer on its own clock
     trim_folder, found = first["sarm_trim"]
     out.update(found)
-    trim = unit_pairs(trim_folder / "trim.txt", 64, {"mv": 1.0})
-    write_rows(folder / "trim.txt", "code mv", trim, True)
+    for edge in TRIM_EDGES:
+        trim = unit_pairs(trim_folder / f"trim_{edge}.txt", 64, {"mv": 1.0})
+        write_rows(folder / f"trim_{edge}.txt", "code mv", trim, True)
 
     # strobe delay tables
     taps_folder, _ = first["taps"]
@@ -407,7 +424,7 @@ def write_tables(runner, folder):
     slew = min(timing["pin_slew_rise_v_per_ns"], timing["pin_slew_fall_v_per_ns"])
     out["jitter_ps"] = jitter_ps(pin_noise, slew)
 
-    values = dict(out, vdd_v=runner.vdd, ui_ps=UI_PS)
+    values = dict(out, vdd_v=runner.vdd, ui_ps=UI_PS, zq_code_bench=zq_code)
     (folder / "corner.txt").write_text(corner_text(values))
     say(f"{runner.corner} tables: written to {folder}")
     return out

@@ -67,6 +67,17 @@ def word_timing():
     expect(len(points) == 5, f"{len(points)} points, expected 5")
 
 
+def whole_words():
+    expect(lane.LANE_BITS % 4 == 0, f"the lane runs {lane.LANE_BITS} bits, not whole words")
+    for count in (11, 142, 0):
+        expect(raises(lambda: lane.word_source("Vd0", "d0s", [1, 0] * (count // 2) + [1] * (count % 2), 0, 1.8),
+                      "whole number"), f"{count} bits accepted")
+    streams = {"victim": [0, 1] * 7 + [0], "left": [1] * 15, "right": [0] * 15, "strobe_left": [1, 0] * 7 + [1]}
+    codes = {"zq": 28, "vref": 38, "trim_rise": 27, "trim_fall": 36, "delay": 141, "step": 1}
+    expect(raises(lambda: lane.lane_sources(FakeRunner(), streams, codes, 265e-12), "whole number"),
+           "a partial last word accepted by the deck sources")
+
+
 def figures_parse():
     text = "idq                 =  -1.250000e-02\nclk_rise = 1.5e-07 targ= 2\nTotal elapsed time (seconds) = 3\n"
     found = spice.figures_of(text)
@@ -216,9 +227,34 @@ def window_bookkeeping():
     expect(lane.compared_window({"latency_bits": -10, "bits": 130}) == (0, 130), "negative latency past the settle")
 
 
-def energy_known():
-    expect(abs(lane.energy_pj_per_bit(-7.5e-3, 1.8) - 13.5) < 1e-9, "7.5 mA at 1.8 V over 1 ns")
-    expect(abs(lane.energy_pj_per_bit(7.5e-3, 1.71) - 12.825) < 1e-9, "sign of the current")
+def energy_slots():
+    # the compared window, cut to the settled supply and to slots that end before the run does
+    expect(lane.energy_window((13, 141), 144, 630e-12) == (13, 141), "a window inside the supply kept")
+    expect(lane.energy_window((5, 144), 144, 630e-12) == (lane.SUPPLY_SETTLE_BITS, 143), "window cut at both ends")
+    expect(lane.energy_window((13, 141), 144, 1.2e-9) == (13, 141), "a long pad delay")
+    expect(lane.energy_window((13, 144), 144, 1.2e-9) == (13, 142), "a pad delay over one UI loses two slots")
+    expect(raises(lambda: lane.energy_window((130, 144), 144, 630e-12)), "a window of a few slots accepted")
+
+    def printed(args):
+        return ("energy_pj_per_bit = 16.25\nenergy_zero_density = 0.5078\nenergy_zero_pc = 15.9\n"
+                "energy_one_pc = 2.15\nenergy_bits = 128\n")
+    runner = FakeRunner(printed)
+    found = lane.energy_figures(runner, pathlib.Path("run"), (13, 141), 144, 630e-12)
+    expect(found["energy_pj_per_bit"] == 16.25 and found["energy_zero_density"] == 0.5078, f"{found}")
+    options = dict(zip(runner.calls[0][1::2], runner.calls[0][2::2]))
+    near_t0 = abs(float(options["--t0"]) - (lane.FIRST_BIT + 630e-12)) < 1e-18
+    expect(near_t0, f"slots start at {options['--t0']}, expected the pad crossing of bit 0")
+    expect((options["--from"], options["--to"]) == ("13", "141"), "slot window")
+    expect(options["--wave"].endswith("lane_supply.txt") and options["--column"] == "i_vdq", "supply file")
+    missing = FakeRunner(lambda args: "energy_pj_per_bit = 16.25\n")
+    expect(raises(lambda: lane.energy_figures(missing, pathlib.Path("run"), (13, 141), 144, 630e-12)),
+           "missing zero density accepted")
+
+
+def zq_agreement():
+    lane.same_zq(22.0, 22)
+    expect(raises(lambda: lane.same_zq(23.0, 22), "ZQ code 23 but the logic trained the lane at 22"),
+           "different ZQ codes accepted")
 
 
 def eye_error_known():
@@ -242,11 +278,12 @@ def slicer_bookkeeping():
         return (f"margin_mv = {base + float(options['--threshold-mv'])}\n"
                 f"sample_offset_ps = {-base / 4}\naperture = {options['--aperture']}\n")
     runner = FakeRunner(printed)
-    rows = [(code, 2.0 * (code - 32)) for code in range(64)]
+    rows = {"rise": [(code, 2.0 * (code - 32)) for code in range(64)],
+            "fall": [(code, 3.0 * (code - 32) + 1.0) for code in range(64)]}
     codes = {"trim_rise": 30, "trim_fall": 37}
     out = lane.slicer_observations(runner, pathlib.Path("run"), (13, 143), codes, rows, 41.0)
     expected = {"threshold_rise_mv": -4.0, "margin_rise_mv": 96.0, "sample_offset_rise_ps": -25.0,
-                "threshold_fall_mv": 10.0, "margin_fall_mv": 210.0, "sample_offset_fall_ps": -50.0}
+                "threshold_fall_mv": 16.0, "margin_fall_mv": 216.0, "sample_offset_fall_ps": -50.0}
     expect(out == expected, f"{out}")
     for call in runner.calls:
         options = dict(zip(call[1::2], call[2::2]))
@@ -262,12 +299,15 @@ def corner_file():
         folder = pathlib.Path(folder)
         path = folder / "corner.txt"
         expect(raises(lambda: lane.corner_facts(folder)), "missing file accepted")
-        good = "vdd_v 1.8\nui_ps 1000\nt0_rise_ps 812.5\nt0_fall_ps 1310\npad_delay_ps 265.25\n"
+        good = "vdd_v 1.8\nui_ps 1000\nt0_rise_ps 812.5\nt0_fall_ps 1310\npad_delay_ps 265.25\nzq_code_bench 22\n"
         path.write_text("name value\n" + good)
         facts = lane.corner_facts(folder)
         expect(facts["pad_delay_ps"] == 265.25 and facts["t0_fall_ps"] == 1310, f"{facts}")
+        expect(facts["zq_code_bench"] == 22, f"{facts}")
         path.write_text(good.replace("pad_delay_ps 265.25\n", ""))
         expect(raises(lambda: lane.corner_facts(folder)), "missing pad delay accepted")
+        path.write_text(good.replace("zq_code_bench 22\n", ""))
+        expect(raises(lambda: lane.corner_facts(folder)), "missing ZQ code of the tables accepted")
         path.write_text(good + "noise_mv 1.2x\n")
         expect(raises(lambda: lane.corner_facts(folder)), "garbled value accepted")
         path.write_text(good + "noise_mv 1.2 3\n")
@@ -339,6 +379,31 @@ def model_codes():
         expect(raises(lambda: lane.lane_codes(pathlib.Path("tables"))), "missing trim_fall_code accepted")
     finally:
         lane.run_model = saved
+
+
+def lane_refuses_other_zq():
+    # the tables ran at code 23 and the logic trained at 22: no transistor run, and both codes named
+    with tempfile.TemporaryDirectory() as scratch:
+        tables_folder = pathlib.Path(scratch)
+        (tables_folder / "corner.txt").write_text("name value\nvdd_v 1.8\nui_ps 1000\nt0_rise_ps 812.5\n"
+                                                  "t0_fall_ps 1310\npad_delay_ps 630\nzq_code_bench 23\n")
+        for edge in ("rise", "fall"):
+            (tables_folder / f"trim_{edge}.txt").write_text("code mv\n" + "".join(
+                f"{code} {3.0 * (code - 32)}\n" for code in range(64)))
+        saved = lane.lane_codes, lane.run_lane
+        ran = []
+        try:
+            lane.lane_codes = lambda tables: {"zq": 22, "vref": 31, "delay": 128, "trim_rise": 32, "trim_fall": 32,
+                                              "step": 1}
+            lane.run_lane = lambda *args: ran.append(args)
+
+            class Corner:
+                corner = "tt"
+            expect(raises(lambda: lane.transistor_lane(Corner(), tables_folder, {"sarm_aperture_ps": 40.0}),
+                          "ZQ code 23 but the logic trained the lane at 22"), "a different ZQ code accepted")
+            expect(not ran, "the transistor lane ran before the ZQ codes were compared")
+        finally:
+            lane.lane_codes, lane.run_lane = saved
 
 
 def process_cpu():
@@ -436,13 +501,16 @@ for name, function in [("code-0 delay and relative table", lane_delay_known),
                        ("interpolator sweep off a tap boundary", lane_delay_refuses),
                        ("delay table linear", delay_linear), ("delay table shape", delay_shape),
                        ("delay table refuses bad sweeps", delay_refuses),
-                       ("word source timing", word_timing), ("figure lines", figures_parse),
+                       ("word source timing", word_timing), ("whole words only", whole_words),
+                       ("figure lines", figures_parse),
                        ("crosstalk peaks in both directions", crosstalk_peaks),
                        ("table inputs", table_inputs),
                        ("aggressor edges on the pad crossing", aggressor_timing),
                        ("code bits of each bus", code_bits), ("deck code nets", deck_nets),
                        ("deck sources", deck_sources), ("run timing", run_timing),
-                       ("compared window", window_bookkeeping), ("energy per bit", energy_known),
+                       ("compared window", window_bookkeeping), ("energy slots", energy_slots),
+                       ("ZQ codes of the tables and the lane", zq_agreement),
+                       ("the lane refuses another ZQ code", lane_refuses_other_zq),
                        ("model eye error", eye_error_known), ("trim thresholds", trim_thresholds),
                        ("slicer figures", slicer_bookkeeping), ("corner file", corner_file),
                        ("codes from the model", model_codes),

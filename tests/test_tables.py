@@ -188,10 +188,58 @@ def jitter_units():
     expect(raises(lambda: tables.jitter_ps(2.0, 0.0)), "zero slew accepted")
 
 
-def zq_zero():
-    rows = [(code, 30.0 - code) for code in range(64)]
-    expect(tables.ideal_zq_code(rows) == 30, "first code at or below zero")
-    expect(raises(lambda: tables.ideal_zq_code([(code, 5.0) for code in range(64)])), "no sign change accepted")
+def zq_folder(folder, crossing):
+    # zq.txt falls 6.5 mV a code through zero at the given crossing, as the replica leg strengthens
+    folder.mkdir()
+    tables.write_rows(folder / "zq.txt", "code mv", [(code, 6.5 * (crossing - code)) for code in range(64)], True)
+    tables.write_rows(folder / "ron.txt", "code ohm", [(code, 2520.0 / (36 + code)) for code in range(64)], True)
+    (folder / "corner.txt").write_text("name value\nvdd_v 1.8\nui_ps 1000\n")
+    return folder
+
+
+def zq_known():
+    # The logic's straight and swapped passes on the model straddle the seed's comparator
+    # offset, and their mean lands on the last code above the zero crossing.
+    with tempfile.TemporaryDirectory() as name:
+        for index, (crossing, known) in enumerate(((30.5, 30), (17.5, 17), (44.5, 44))):
+            folder = zq_folder(pathlib.Path(name) / f"zq{index}", crossing)
+            code, straight, swapped = tables.zq_step(folder)
+            print(f"     zero between {crossing - 0.5:g} and {crossing + 0.5:g}: code {code}, passes {straight}"
+                  f" and {swapped}")
+            expect(code == known, f"ZQ code {code}, expected {known}")
+            expect(straight != swapped, "the passes agree, so the comparator offset was not drawn")
+
+
+def zq_refuses():
+    with tempfile.TemporaryDirectory() as name:
+        root = pathlib.Path(name)
+        folder = zq_folder(root / "missing", 30.5)
+        (folder / "zq.txt").unlink()
+        expect(raises(lambda: tables.zq_step(folder), "dqmodel zq failed"), "missing zq.txt accepted")
+        folder = zq_folder(root / "garbled", 30.5)
+        (folder / "zq.txt").write_text((folder / "zq.txt").read_text().replace("\n12 ", "\n12 x"))
+        expect(raises(lambda: tables.zq_step(folder), "dqmodel zq failed"), "garbled zq.txt accepted")
+        folder = zq_folder(root / "short", 30.5)
+        (folder / "zq.txt").write_text("".join((folder / "zq.txt").read_text().splitlines(True)[:-1]))
+        expect(raises(lambda: tables.zq_step(folder), "dqmodel zq failed"), "63-code zq.txt accepted")
+        folder = zq_folder(root / "open", 70.5)
+        expect(raises(lambda: tables.zq_step(folder), "dqmodel zq failed"), "a ZQ search stuck at an end accepted")
+
+        # a stand-in for dqmodel that prints too little, or a code out of range
+        script = root / "dqmodel"
+        saved = tables.DQMODEL
+        try:
+            tables.DQMODEL = script
+            script.write_text("#!/bin/sh\necho 'zq_code = 22'\n")
+            script.chmod(0o755)
+            expect(raises(lambda: tables.zq_step(folder), "zq_code_straight"), "missing passes accepted")
+            script.write_text("#!/bin/sh\necho 'zq_code = 64'\necho 'zq_code_straight = 60'\n"
+                              "echo 'zq_code_swapped = 63'\n")
+            expect(raises(lambda: tables.zq_step(folder), "6-bit"), "code 64 accepted")
+            script.unlink()
+            expect(raises(lambda: tables.zq_step(folder), "missing"), "missing model accepted")
+        finally:
+            tables.DQMODEL = saved
 
 
 # files
@@ -283,7 +331,8 @@ for name, function in [("delay table linear", delay_linear), ("code-0 delay", de
                        ("crossings and slopes", crossings), ("t0 of both slicers", strobe_known),
                        ("insertion step", insertion_step),
                        ("step and crosstalk tables", step_known), ("reference settling", settling),
-                       ("jitter units", jitter_units), ("ZQ comparator zero", zq_zero),
+                       ("jitter units", jitter_units), ("ZQ step on the model", zq_known),
+                       ("ZQ step refuses bad tables", zq_refuses),
                        ("table files", files), ("model figures", model_figures)]:
     case(name, function)
 
