@@ -345,7 +345,7 @@ def write_tables(runner, folder):
     # The ZQ step of bring-up runs on the model as soon as the ZQ and pull-down tables are
     # in, and the step, t0 and noise decks then run at the code that it found, so that the
     # model's tables and the transistor lane share the logic's ZQ code.
-    first_names = ("zq_table", "ron_table", "taps", "sarm_trim", "sarm_aperture", "vref_settle", "vref_codes",
+    first_names = ("zq_table", "ron_table", "sarm_trim", "taps", "sarm_aperture", "vref_settle", "vref_codes",
                    "noise_strobe", "strobe_step")
     with ThreadPoolExecutor(max_workers=min(DECK_WORKERS, os.cpu_count() or 1)) as pool:
         pending = {name: pool.submit(deck_job, runner, name) for name in first_names}

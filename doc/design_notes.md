@@ -409,8 +409,12 @@ Scratch runs of the first 40 bits at tt, outside CI, compared the slicer clock e
 ### Where the lane's time goes
 With the strobe path replaced by ideal clocks in a scratch deck the Newton iterations barely changed (4460 against 4967 over 16 bits) but the analysis time fell from 131 to 41 s, so the strobe path's devices take about two thirds of each iteration. Bypass saved 26%. reltol=2e-3 moved the slicer-input crossings by 27 ps, trtol=10 by 15 ps and chgtol=5e-14 by 22 ps, Gear integration took 34% more iterations, and a larger abstol changed nothing, so none of those is used.
 
-### Per-slicer trim tables cost seven times the single table
-With each slicer pair clocked by its own interpolator output (clk from one interp driven by a rising tap edge, clkb from a second driven by a falling one, so that both pairs decide in the same run), a search step took 3.2 CPU s against about 0.45 s for the single pair on an ideal clock, and the whole deck about 5 minutes of wall time at fs, −40 °C, 1.71 V. The four slicers alone, on ideal clocks, took 1.4 s a step, and the interpolators' delay stretches each run from about 0.55 to 0.96 ns. KLU gave the same thresholds within 0.1 uV for a tenth less CPU time, so the deck uses it. The rising and falling tables agree within 0.02 mV there (−62.74 and −62.75 mV at code 0, +63.06 mV at code 63), because only the clock edge differs between the two slicers of the schematic.
+### Per-slicer trim tables cost five times the single table
+With each slicer pair clocked by its own interpolator output (clk from one interp driven by a rising tap edge, clkb from a second driven by a falling one, so that both pairs decide in the same run), the trim deck took 153, 209 and 207 CPU s at tt, ss and ff against 28 to 41 s for the single pair on an ideal clock. A search step costs about 2.9 CPU s against 0.45 s, because the four slicers alone take 1.4 s a step and the interpolators add their devices and stretch each run from about 0.55 to 0.96 ns. The tables of the two slicers agree within 0.1 mV at every corner run, because only the clock edge differs between the two slicers of the schematic. Attempts on scratch copies at fs, −40 °C, 1.71 V, eight search steps each:
+- KLU gave the same thresholds within 0.1 uV for a tenth less CPU time, so the deck uses it.
+- `bypass=1` moved the falling thresholds by up to 0.66 mV, so it was dropped.
+- Recording both edges once and playing them back from pwl sources, with the interpolators held still and cut off, cost 4.6 CPU s a step with every recorded point, because each corner of a pwl is a breakpoint, and 2.5 s with 10 ps pieces, which moved the thresholds by up to 0.022 mV. It was dropped.
+- Four slicers on ideal clocks give the two tables identical by symmetry, so they measure nothing of their own clocks.
 
 ### The supply current reached the script through a cut vector
 A `.meas` result is not a vector that a control block can use, so the deck could not read tfrom from its own parameter. `.csparam supply_from = {tfrom}` passes it, and the supply current is written only from that time, as a slice of vdq#branch under `setscale`. Because setscale moves every later write onto the cut time axis, the supply is written last.
