@@ -12,6 +12,11 @@ DECK_WORKERS = 3
 DQMODEL = ROOT / "build" / "bin" / "dqmodel"
 MODEL_SEED = 1
 TRIM_EDGES = ("rise", "fall")
+
+# decks of the table run, the trim deck early because it is the longest, and those at the ZQ code
+FIRST_DECKS = ("zq_table", "ron_table", "sarm_trim", "taps", "sarm_aperture", "vref_settle", "vref_codes",
+               "noise_strobe", "strobe_step")
+ZQ_DECKS = ("strobe_t0", "steps", "noise_rx")
 STEP_PS = 5.0
 BEFORE_UI = 3
 AFTER_UI = 9
@@ -338,6 +343,23 @@ def deck_job(runner, job):
     return runner.bench(job) if isinstance(job, str) else with_zq(runner, *job)
 
 
+def zq_tables(runner, folder, pending, out):
+    # driver and ZQ tables into the folder, then the logic's ZQ step on them
+    zq_folder, _ = pending["zq_table"].result()
+    ron_folder, found = pending["ron_table"].result()
+    out.update(found)
+    zq = unit_pairs(zq_folder / "zq.txt", 64, {"mv": 1.0})
+    ron = unit_pairs(ron_folder / "ron.txt", 64, {"ohm": 1.0})
+    write_rows(folder / "zq.txt", "code mv", zq, True)
+    write_rows(folder / "ron.txt", "code ohm", ron, True)
+    (folder / "corner.txt").write_text(f"name value\nvdd_v {runner.vdd:.6g}\nui_ps {UI_PS:.6g}\n")
+    zq_code, straight, swapped = zq_step(folder)
+    say(f"{runner.corner} tables: the logic's ZQ step found code {zq_code} (passes {straight} and {swapped}),"
+        f" so the step, t0 and noise decks run there")
+    out.update({"tables_zq_code": zq_code, "zq_step_straight": straight, "zq_step_swapped": swapped})
+    return zq_code
+
+
 def write_tables(runner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     out = {}
@@ -345,35 +367,24 @@ def write_tables(runner, folder):
     # The ZQ step of bring-up runs on the model as soon as the ZQ and pull-down tables are
     # in, and the step, t0 and noise decks then run at the code that it found, so that the
     # model's tables and the transistor lane share the logic's ZQ code.
-    first_names = ("zq_table", "ron_table", "sarm_trim", "taps", "sarm_aperture", "vref_settle", "vref_codes",
-                   "noise_strobe", "strobe_step")
     with ThreadPoolExecutor(max_workers=min(DECK_WORKERS, os.cpu_count() or 1)) as pool:
-        pending = {name: pool.submit(deck_job, runner, name) for name in first_names}
-
-        # driver and ZQ tables, then the ZQ step
-        zq_folder, _ = pending["zq_table"].result()
-        ron_folder, found = pending["ron_table"].result()
-        out.update(found)
-        zq = unit_pairs(zq_folder / "zq.txt", 64, {"mv": 1.0})
-        ron = unit_pairs(ron_folder / "ron.txt", 64, {"ohm": 1.0})
-        write_rows(folder / "zq.txt", "code mv", zq, True)
-        write_rows(folder / "ron.txt", "code ohm", ron, True)
-        (folder / "corner.txt").write_text(f"name value\nvdd_v {runner.vdd:.6g}\nui_ps {UI_PS:.6g}\n")
-        zq_code, straight, swapped = zq_step(folder)
-        say(f"{runner.corner} tables: the logic's ZQ step found code {zq_code} (passes {straight} and {swapped}),"
-            f" so the step, t0 and noise decks run there")
-        out.update({"tables_zq_code": zq_code, "zq_step_straight": straight, "zq_step_swapped": swapped})
-        for name in ("strobe_t0", "steps", "noise_rx"):
-            pending[name] = pool.submit(deck_job, runner, (name, zq_code))
-        first = {name: pending[name].result() for name in first_names}
-        second = {name: pending[name].result() for name in ("strobe_t0", "steps", "noise_rx")}
+        pending = {name: pool.submit(deck_job, runner, name) for name in FIRST_DECKS}
+        try:
+            zq_code = zq_tables(runner, folder, pending, out)
+            for name in ZQ_DECKS:
+                pending[name] = pool.submit(deck_job, runner, (name, zq_code))
+            decks = {name: future.result() for name, future in pending.items()}
+        except BaseException:
+            # drop the decks that have not started, since the tables cannot be finished
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
 
     # reference
-    vref_folder, found = first["vref_codes"]
+    vref_folder, found = decks["vref_codes"]
     out.update({k: v for k, v in found.items() if k.startswith("vref_")})
     vref = unit_pairs(vref_folder / "vref.txt", 64, {"volts": 1000.0, "mv": 1.0})
     write_rows(folder / "vref.txt", "code mv", vref, True)
-    settle_folder, _ = first["vref_settle"]
+    settle_folder, _ = decks["vref_settle"]
     times, wave = read_wave(settle_folder / "vref_step.txt", ["v(vref)"])
     band = (vref[63][1] - vref[0][1]) / 63 / 2 * 1e-3
     out["vref_settle_ns"] = 1e9 * max(
@@ -381,14 +392,14 @@ def write_tables(runner, folder):
         settle_time(times, wave["v(vref)"], VREF_RISE_NS * 1e-9, (VREF_RISE_NS + VREF_SEGMENT_NS) * 1e-9, band))
 
     # slicer trim, each slicer on its own clock
-    trim_folder, found = first["sarm_trim"]
+    trim_folder, found = decks["sarm_trim"]
     out.update(found)
     for edge in TRIM_EDGES:
         trim = unit_pairs(trim_folder / f"trim_{edge}.txt", 64, {"mv": 1.0})
         write_rows(folder / f"trim_{edge}.txt", "code mv", trim, True)
 
     # strobe delay tables
-    taps_folder, _ = first["taps"]
+    taps_folder, _ = decks["taps"]
     taps = {"rise": read_table(taps_folder / "taps.txt", 33), "fall": read_table(taps_folder / "taps_fall.txt", 33)}
     fine = {"rise": read_pairs(taps_folder / "interp.txt"), "fall": read_pairs(taps_folder / "interp_fall.txt")}
     delays = delay_tables(taps, fine)
@@ -397,19 +408,19 @@ def write_tables(runner, folder):
     out.update(delays)
 
     # t0 through the transmitter, channel and strobe path
-    _, found = first["sarm_aperture"]
+    _, found = decks["sarm_aperture"]
     window_ps = need(found, ["sarm_aperture_ps"], "sarm_aperture")[0]
     out["sarm_aperture_ps"] = window_ps
-    strobe_folder, _ = second["strobe_t0"]
+    strobe_folder, _ = decks["strobe_t0"]
     times, wave = read_wave(strobe_folder / "strobe.txt",
                             ["v(dqs_t)", "v(dqs_c)", "v(rs_t)", "v(rs_c)", "v(clk)", "v(clkb)"])
     timing = strobe_timing(times, wave, runner.vdd, window_ps)
     out.update(timing)
-    _, found = first["strobe_step"]
+    _, found = decks["strobe_step"]
     out.update(insertion_step(found))
 
     # step responses
-    steps_folder, _ = second["steps"]
+    steps_folder, _ = decks["steps"]
     times, wave = read_wave(steps_folder / "steps.txt", ["v(rx_dq)", "v(pc)"])
     tables, figures = step_tables(times, wave)
     for name, rows in tables.items():
@@ -417,9 +428,9 @@ def write_tables(runner, folder):
     out.update(figures)
 
     # noise at the slicer input, and jitter from the noise and slew at the strobe pins
-    _, found = second["noise_rx"]
+    _, found = decks["noise_rx"]
     out["noise_mv"] = max(need(found, ["noise_low_mv", "noise_high_mv"], "noise_rx"))
-    _, found = first["noise_strobe"]
+    _, found = decks["noise_strobe"]
     pin_noise = need(found, ["strobe_pin_noise_mv"], "noise_strobe")[0]
     slew = min(timing["pin_slew_rise_v_per_ns"], timing["pin_slew_fall_v_per_ns"])
     out["jitter_ps"] = jitter_ps(pin_noise, slew)

@@ -242,6 +242,37 @@ def zq_refuses():
             tables.DQMODEL = saved
 
 
+def table_run_stops():
+    # a ZQ table that fails stops the run, and the decks that have not started never start
+    import threading
+    import time
+
+    class Runner:
+        corner = "tt"
+        vdd = 1.8
+
+        def __init__(self):
+            self.started = []
+            self.lock = threading.Lock()
+
+        def bench(self, name):
+            with self.lock:
+                self.started.append(name)
+            if name == "zq_table":
+                raise tables.BenchError("ngspice failed in zq_table")
+            time.sleep(0.3)
+            return pathlib.Path(name), {}
+
+    runner = Runner()
+    with tempfile.TemporaryDirectory() as name:
+        expect(raises(lambda: tables.write_tables(runner, pathlib.Path(name) / "tables"), "zq_table"),
+               "a failed ZQ table accepted")
+    print(f"     started {', '.join(runner.started)}")
+    expect(len(runner.started) <= tables.DECK_WORKERS + 1,
+           f"{len(runner.started)} of {len(tables.FIRST_DECKS)} decks started after the ZQ table failed")
+    expect(not set(runner.started) & set(tables.ZQ_DECKS), "a deck at the ZQ code started without a ZQ code")
+
+
 # files
 
 def files():
@@ -333,6 +364,7 @@ for name, function in [("delay table linear", delay_linear), ("code-0 delay", de
                        ("step and crosstalk tables", step_known), ("reference settling", settling),
                        ("jitter units", jitter_units), ("ZQ step on the model", zq_known),
                        ("ZQ step refuses bad tables", zq_refuses),
+                       ("a failed ZQ table stops the table run", table_run_stops),
                        ("table files", files), ("model figures", model_figures)]:
     case(name, function)
 
