@@ -2,12 +2,21 @@
 
 import bisect
 import os
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
-from spice import ROOT, BenchError, code_params, looks_numeric, need, read_pairs, read_table, say
+from spice import ROOT, BenchError, code_params, figures_of, looks_numeric, need, read_pairs, read_table, say
 
 UI_PS = 1000.0
 DECK_WORKERS = 3
+DQMODEL = ROOT / "build" / "bin" / "dqmodel"
+MODEL_SEED = 1
+TRIM_EDGES = ("rise", "fall")
+
+# decks of the table run, the trim deck early because it is the longest, and those at the ZQ code
+FIRST_DECKS = ("zq_table", "ron_table", "sarm_trim", "taps", "sarm_aperture", "vref_settle", "vref_codes",
+               "noise_strobe", "strobe_step")
+ZQ_DECKS = ("strobe_t0", "steps", "noise_rx")
 STEP_PS = 5.0
 BEFORE_UI = 3
 AFTER_UI = 9
@@ -312,66 +321,85 @@ def read_corner(path):
     return values
 
 
-def ideal_zq_code(rows):
-    # first code at which the replica leg pulls zqpin below VDDQ/2, the comparator's zero
-    for code, diff in rows:
-        if diff <= 0:
-            return code
-    raise BenchError("the ZQ difference never changes sign over the 64 codes")
+def zq_step(folder, seed=MODEL_SEED):
+    # the logic's ZQ calibration on the model, from zq.txt, ron.txt and the supply in corner.txt
+    if not DQMODEL.exists():
+        raise BenchError(f"{DQMODEL} is missing; run make build first")
+    result = subprocess.run([str(DQMODEL), "zq", "--tables", str(folder), "--seed", str(seed)],
+                            capture_output=True, text=True)
+    (folder.parent / "zq_step.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"dqmodel zq failed with exit code {result.returncode}: {result.stderr.strip()[-300:]}"
+                         f" (see {folder.parent / 'zq_step.log'})")
+    found = figures_of(result.stdout)
+    code, straight, swapped = need(found, ["zq_code", "zq_code_straight", "zq_code_swapped"], "dqmodel zq")
+    if code != int(code) or not 0 <= code < 64:
+        raise BenchError(f"dqmodel zq gave ZQ code {code}, not a 6-bit code")
+    return int(code), int(straight), int(swapped)
 
 
-def run_decks(runner, jobs):
-    # independent decks side by side; each name maps to a bench or (bench, zq code)
-    def one(job):
-        return runner.bench(job) if isinstance(job, str) else with_zq(runner, *job)
-    names = list(jobs)
-    with ThreadPoolExecutor(max_workers=min(DECK_WORKERS, os.cpu_count() or 1)) as pool:
-        results = list(pool.map(one, [jobs[name] for name in names]))
-    return dict(zip(names, results))
+def deck_job(runner, job):
+    # a bench by name, or (bench, zq code) for a deck driven at that code
+    return runner.bench(job) if isinstance(job, str) else with_zq(runner, *job)
+
+
+def zq_tables(runner, folder, pending, out):
+    # driver and ZQ tables into the folder, then the logic's ZQ step on them
+    zq_folder, _ = pending["zq_table"].result()
+    ron_folder, found = pending["ron_table"].result()
+    out.update(found)
+    zq = unit_pairs(zq_folder / "zq.txt", 64, {"mv": 1.0})
+    ron = unit_pairs(ron_folder / "ron.txt", 64, {"ohm": 1.0})
+    write_rows(folder / "zq.txt", "code mv", zq, True)
+    write_rows(folder / "ron.txt", "code ohm", ron, True)
+    (folder / "corner.txt").write_text(f"name value\nvdd_v {runner.vdd:.6g}\nui_ps {UI_PS:.6g}\n")
+    zq_code, straight, swapped = zq_step(folder)
+    say(f"{runner.corner} tables: the logic's ZQ step found code {zq_code} (passes {straight} and {swapped}),"
+        f" so the step, t0 and noise decks run there")
+    out.update({"tables_zq_code": zq_code, "zq_step_straight": straight, "zq_step_swapped": swapped})
+    return zq_code
 
 
 def write_tables(runner, folder):
     folder.mkdir(parents=True, exist_ok=True)
     out = {}
 
-    # run the decks that need no ZQ code, then those driven at the replica's code
-    first = run_decks(runner, {name: name for name in (
-        "taps", "sarm_trim", "ron_table", "zq_table", "sarm_aperture", "vref_settle", "vref_codes", "noise_strobe",
-        "strobe_step")})
-    zq_folder, _ = first["zq_table"]
-    zq = unit_pairs(zq_folder / "zq.txt", 64, {"mv": 1.0})
-    zq_bench = ideal_zq_code(zq)
-    say(f"{runner.corner} tables: ZQ code {zq_bench} for the step responses")
-    second = run_decks(runner, {name: (name, zq_bench) for name in ("strobe_t0", "steps", "noise_rx")})
-
-    # driver and ZQ tables
-    ron_folder, found = first["ron_table"]
-    out.update(found)
-    ron = unit_pairs(ron_folder / "ron.txt", 64, {"ohm": 1.0})
-    write_rows(folder / "ron.txt", "code ohm", ron, True)
-    write_rows(folder / "zq.txt", "code mv", zq, True)
-    out["zq_code_bench"] = zq_bench
+    # The ZQ step of bring-up runs on the model as soon as the ZQ and pull-down tables are
+    # in, and the step, t0 and noise decks then run at the code that it found, so that the
+    # model's tables and the transistor lane share the logic's ZQ code.
+    with ThreadPoolExecutor(max_workers=min(DECK_WORKERS, os.cpu_count() or 1)) as pool:
+        pending = {name: pool.submit(deck_job, runner, name) for name in FIRST_DECKS}
+        try:
+            zq_code = zq_tables(runner, folder, pending, out)
+            for name in ZQ_DECKS:
+                pending[name] = pool.submit(deck_job, runner, (name, zq_code))
+            decks = {name: future.result() for name, future in pending.items()}
+        except BaseException:
+            # drop the decks that have not started, since the tables cannot be finished
+            pool.shutdown(wait=False, cancel_futures=True)
+            raise
 
     # reference
-    vref_folder, found = first["vref_codes"]
+    vref_folder, found = decks["vref_codes"]
     out.update({k: v for k, v in found.items() if k.startswith("vref_")})
     vref = unit_pairs(vref_folder / "vref.txt", 64, {"volts": 1000.0, "mv": 1.0})
     write_rows(folder / "vref.txt", "code mv", vref, True)
-    settle_folder, _ = first["vref_settle"]
+    settle_folder, _ = decks["vref_settle"]
     times, wave = read_wave(settle_folder / "vref_step.txt", ["v(vref)"])
     band = (vref[63][1] - vref[0][1]) / 63 / 2 * 1e-3
     out["vref_settle_ns"] = 1e9 * max(
         settle_time(times, wave["v(vref)"], VREF_FALL_NS * 1e-9, (VREF_FALL_NS + VREF_SEGMENT_NS) * 1e-9, band),
         settle_time(times, wave["v(vref)"], VREF_RISE_NS * 1e-9, (VREF_RISE_NS + VREF_SEGMENT_NS) * 1e-9, band))
 
-    # slicer trim
-    trim_folder, found = first["sarm_trim"]
+    # slicer trim, each slicer on its own clock
+    trim_folder, found = decks["sarm_trim"]
     out.update(found)
-    trim = unit_pairs(trim_folder / "trim.txt", 64, {"mv": 1.0})
-    write_rows(folder / "trim.txt", "code mv", trim, True)
+    for edge in TRIM_EDGES:
+        trim = unit_pairs(trim_folder / f"trim_{edge}.txt", 64, {"mv": 1.0})
+        write_rows(folder / f"trim_{edge}.txt", "code mv", trim, True)
 
     # strobe delay tables
-    taps_folder, _ = first["taps"]
+    taps_folder, _ = decks["taps"]
     taps = {"rise": read_table(taps_folder / "taps.txt", 33), "fall": read_table(taps_folder / "taps_fall.txt", 33)}
     fine = {"rise": read_pairs(taps_folder / "interp.txt"), "fall": read_pairs(taps_folder / "interp_fall.txt")}
     delays = delay_tables(taps, fine)
@@ -380,19 +408,19 @@ def write_tables(runner, folder):
     out.update(delays)
 
     # t0 through the transmitter, channel and strobe path
-    _, found = first["sarm_aperture"]
+    _, found = decks["sarm_aperture"]
     window_ps = need(found, ["sarm_aperture_ps"], "sarm_aperture")[0]
     out["sarm_aperture_ps"] = window_ps
-    strobe_folder, _ = second["strobe_t0"]
+    strobe_folder, _ = decks["strobe_t0"]
     times, wave = read_wave(strobe_folder / "strobe.txt",
                             ["v(dqs_t)", "v(dqs_c)", "v(rs_t)", "v(rs_c)", "v(clk)", "v(clkb)"])
     timing = strobe_timing(times, wave, runner.vdd, window_ps)
     out.update(timing)
-    _, found = first["strobe_step"]
+    _, found = decks["strobe_step"]
     out.update(insertion_step(found))
 
     # step responses
-    steps_folder, _ = second["steps"]
+    steps_folder, _ = decks["steps"]
     times, wave = read_wave(steps_folder / "steps.txt", ["v(rx_dq)", "v(pc)"])
     tables, figures = step_tables(times, wave)
     for name, rows in tables.items():
@@ -400,14 +428,14 @@ def write_tables(runner, folder):
     out.update(figures)
 
     # noise at the slicer input, and jitter from the noise and slew at the strobe pins
-    _, found = second["noise_rx"]
+    _, found = decks["noise_rx"]
     out["noise_mv"] = max(need(found, ["noise_low_mv", "noise_high_mv"], "noise_rx"))
-    _, found = first["noise_strobe"]
+    _, found = decks["noise_strobe"]
     pin_noise = need(found, ["strobe_pin_noise_mv"], "noise_strobe")[0]
     slew = min(timing["pin_slew_rise_v_per_ns"], timing["pin_slew_fall_v_per_ns"])
     out["jitter_ps"] = jitter_ps(pin_noise, slew)
 
-    values = dict(out, vdd_v=runner.vdd, ui_ps=UI_PS)
+    values = dict(out, vdd_v=runner.vdd, ui_ps=UI_PS, zq_code_bench=zq_code)
     (folder / "corner.txt").write_text(corner_text(values))
     say(f"{runner.corner} tables: written to {folder}")
     return out
