@@ -26,7 +26,9 @@ Cb0 b0 0 5f
 .control
 set noaskquit
 save v(a0) v(b0)
-tran 2p 4.6n 0 20p
+* Run to 5.2 ns, so that a step of a whole UI after tap 0's rising edge near 3.8 ns at ss
+* still lands inside the transient.
+tran 2p 5.2n 0 20p
 let half = vddc / 2
 
 * time tap 0 of both lines after 2 ns
