@@ -50,26 +50,26 @@ XMs2 stepb step VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * delay the strobe by about half a UI
 * The first stage is a NOR with the inverted select, so the chain stays still and costs no
 * power while the step is off. Six long-channel inverters follow in pairs, whose rise and fall
-* errors cancel. Their weak pull-ups set most of the delay, because a PMOS edge slows less from
-* ff to ss than an NMOS edge. The step reads 511 to 513 ps at ff and 841 to 862 ps at ss, where
-* four more balanced stages gave 472 to 478 and 848 to 876 ps. It is longest at ss, -40 C,
-* 1.71 V (900 ps), because the weak PMOS loses gate drive in the cold.
-XMc1 c1 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; light load on o1
-XMc2 c1 stepb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc3 c1 o1 cx VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; 0.84 um left the step's duty -2.5% at sf, -40 C
-XMc4 cx stepb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNc2 c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 ps a falling edge at tt
-XPc2 c2 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, about 125 ps a rising edge at tt
-XNc3 c3 c2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPc3 c3 c2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNc4 c4 c3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPc4 c4 c3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNc5 c5 c4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPc5 c5 c4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNc6 c6 c5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPc6 c6 c5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNc7 c7 c6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.25 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 ; wider for the output stage's gates
-XPc7 c7 c6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.58 l=0.4 ad=0.1682 as=0.1682 pd=1.74 ps=1.74 ; sets the balance of rise and fall, 0.55 to 0.63 um moved it by 19 to 41 ps
+* errors cancel. Their 0.36 um channels put the step at 489 to 501 ps at ff and 838 to 852 ps at
+* ss, and their width keeps the step's mismatch below that of the earlier 0.42/0.25 um chain.
+* The NOR is sized to that load, so the step lengthens the high time at tap 0 by 6 to 18 ps
+* at every corner.
+XMc1 c1 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the earlier width for the wider chain, which moved the clock duty without the step by at most 0.2%
+XMc2 c1 stepb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMc3 c1 o1 cx VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; sets the balance of rise and fall, 2.1 and 2.3 um gave 10 and 18 ps at ss
+XMc4 cx stepb VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XNc2 c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.36 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long channel, wide for matching
+XPc2 c2 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.36 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; even rise and fall
+XNc3 c3 c2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.36 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPc3 c3 c2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.36 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNc4 c4 c3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.36 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPc4 c4 c3 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.36 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNc5 c5 c4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.36 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPc5 c5 c4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.36 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNc6 c6 c5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.36 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPc6 c6 c5 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.36 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNc7 c7 c6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.36 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPc7 c7 c6 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.36 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNc8 c8 c7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; sharp edge into the output stage
 XPc8 c8 c7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
