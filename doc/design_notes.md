@@ -375,6 +375,20 @@ The keeper pair between clk and clkb (0.84/1.68 um) left a nominal skew of 8.88 
 
 With 0.77/1.0 um the nominal skew is at most 7.27 ps at tt, ss, ff and every crossed corner (7.20 ps at ss_rc_low, 6.07 ps at fs_hot_high), and the duty moved by less than 0.2%. The duty samples at fs, −40 °C and sf, 125 °C, 1.89 V still leave 47 to 53% (49.52 to 54.06% and 46.80 to 48.83%), because those come from interp's duty shift, not from the skew.
 
+### The insertion step was 0.31 UI at ff
+The step read 313 to 318 ps at ff, where training depends on it most, against 556 to 583 ps at ss. It must reach 480 to 520 ps at ff and stay well under one UI at ss, but the chain of six 0.42/1 um stages at 0.25 um grew by a factor of 1.8 from ff to ss. The chain now has six 0.84/2 um stages at 0.36 um behind a NOR of twice the earlier width, and the strobe step deck reads 489 and 501 ps (rising and falling clock) at ff, 642 and 654 ps at tt and 838 and 852 ps at ss. Over the sixteen corners of both configurations the step spans 489 to 852 ps, 1.74 times, against 1.87 times before, and it lengthens the high time at tap 0 by 5.7 to 18.2 ps, against −6.3 to +27.8 ps before. The deck ran to 4.6 ns, so a step of more than about 800 ps after tap 0's rising edge at 3.8 ns at ss had no edge to time, and it now runs to 5.2 ns.
+
+The step also carries the mismatch of every device in its path into the clock duty at code 132 with the step. The spread of the high time through the chain over 24 mismatch samples of the step deck at ss had a sigma of 14.0 ps before and has 9.8 ps now. The chains tried on the way:
+
+| Chain | ff | ss | Result |
+|---|---|---|---|
+| ten 0.42/1 um stages at 0.25 um | 472, 478 ps | 848, 876 ps | short of 480 ps at ff |
+| ten 0.42/1 um stages at 0.255 um | 487, 489 ps | 871, 898 ps | one of 8 samples at ss read 53.86% with the step, and the chain's sigma rose to 17.2 ps. Added devices also change the mismatch draws of every device after them. |
+| six stages with weak 0.42/0.4 um pull-ups | 513, 511 ps | 841, 862 ps | spread only 1.64 to 1.69 times from ff to ss, because a PMOS edge slows less than an NMOS edge, but at ss, −40 °C, 1.71 V it read 900 ps, and the slow edges turned threshold mismatch into timing (47.28% with the step over 8 samples at sf, −40 °C, against 48.11% before) |
+| six 0.84/2 um stages at 0.35 um behind the old NOR | 511, 503 ps | 848, 871 ps | the NOR's slow edge into the wider first stage made the high time at tap 0 corner-dependent (−13.7 ps at sf, −40 °C, +23.1 ps at ss), and 0.1 um of its PMOS moved it by 10 to 17 ps |
+
+The larger NOR loads o1 more and moved the clock duty without the step by at most 0.2% at tt, ss, ff and the three skewed crossings. Over 8 samples the clock duty reads 48.00 to 51.17% at tt, 48.11 to 52.49% at ss and 47.71 to 51.27% at sf, −40 °C, 1.71 V. At the two skewed crossings without a sample row it reads 49.70 to 53.86% at fs, −40 °C, 1.71 V (49.52 to 54.06% before) and 46.73 to 48.70% at sf, 125 °C, 1.89 V (46.80 to 48.83% before), where the lowest sample is at code 128 without the step.
+
 ## Sweep bench
 
 ### A code step every strobe period failed at ss
