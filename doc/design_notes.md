@@ -378,6 +378,8 @@ With 0.77/1.0 um the nominal skew is at most 7.27 ps at tt, ss, ff and every cro
 ### The insertion step was 0.31 UI at ff
 The step read 313 to 318 ps at ff, where training depends on it most, against 556 to 583 ps at ss. It must reach 480 to 520 ps at ff and stay well under one UI at ss, but the chain of six 0.42/1 um stages at 0.25 um grew by a factor of 1.8 from ff to ss. The chain now has six 0.84/2 um stages at 0.36 um behind a NOR of twice the earlier width, and the strobe step deck reads 489 and 501 ps (rising and falling clock) at ff, 642 and 654 ps at tt and 838 and 852 ps at ss. Over the sixteen corners of both configurations the step spans 489 to 852 ps, 1.74 times, against 1.87 times before, and it lengthens the high time at tap 0 by 5.7 to 18.2 ps, against −6.3 to +27.8 ps before. The deck ran to 4.6 ns, so a step of more than about 800 ps after tap 0's rising edge at 3.8 ns at ss had no edge to time, and it now runs to 5.2 ns.
 
+In the blocks bench the model at tt now trains on a window that touches neither end of the range with the step on (delay code 89), where it centred a truncated window before (code 128, status TRUNCATED). At ss and ff the trained codes moved by at most one code, and t0 moved by 3.4 to 5.8 ps because the larger NOR loads o1.
+
 The step also carries the mismatch of every device in its path into the clock duty at code 132 with the step. The spread of the high time through the chain over 24 mismatch samples of the step deck at ss had a sigma of 14.0 ps before and has 9.8 ps now. The chains tried on the way:
 
 | Chain | ff | ss | Result |
