@@ -1,6 +1,6 @@
 # Training at the fast hot crossings
 
-Written by `make training-crossings`, which ran the blocks bench of signoff/crossed.toml at ff_hot_high and ff_hot_low one after the other, from commit 9d771ed, started 2026-12-21 06:40 UTC. Each corner's tables train the logic on the model as in the blocks bench at tt, ss and ff, and the logic bench checks bring-up on the typed figures generated from them.
+Written by `make training-crossings`, which ran the blocks bench of signoff/crossed.toml at ff_hot_high and ff_hot_low one after the other, from commit 596bfa6, started 2026-12-21 07:32 UTC. Each corner's tables train the logic on the model as in the blocks bench at tt, ss and ff, and the logic bench checks bring-up on the typed figures generated from them.
 
 ## ff_hot_high
 
@@ -13,20 +13,20 @@ Exit status 0. Typed figures in tests/cases/logic/ff_hot_high.txt: written.
 | STATUS register | bringup_status | 32 |
 | ZQ code | zq_code | 19 |
 | reference code | vref_code | 32 |
-| delay code | delay_code | 86 |
-| insertion step in use | insertion_step | 0 |
+| delay code | delay_code | 160 |
+| insertion step in use | insertion_step | 1 |
 | trim code, rising slicer | trim_rise_code | 32 |
 | trim code, falling slicer | trim_fall_code | 32 |
-| insertion step, rising clock | insertion_step_rise_ps | 345.088 ps |
-| delay range, rising clock | delay_rise_range_ps | 1288.52 ps |
-| eye height after training | model_eye_height_mv | 846.68 mV |
-| eye width after training | model_eye_width_ui | 0.870637 UI |
+| insertion step, rising clock | insertion_step_rise_ps | 572.183 ps |
+| delay range, rising clock | delay_rise_range_ps | 1288.53 ps |
+| eye height after training | model_eye_height_mv | 846.601 mV |
+| eye width after training | model_eye_width_ui | 0.953956 UI |
 | width scan reached a code end | model_eye_width_truncated | 1 |
 | PRBS errors of the long run | model_errors | 0 bits |
 | PRBS bits of the long run | model_bits | 8.00102e+06 bits |
 | pull-down at the ZQ code | ron_pulldown_ohm | 39.8742 ohm |
-| model CPU time | model_cpu_s | 8.01792 s |
-| bench CPU time | cpu_s | 154.5 s |
+| model CPU time | model_cpu_s | 11.6373 s |
+| bench CPU time | cpu_s | 410 s |
 
 ## ff_hot_low
 
@@ -39,17 +39,17 @@ Exit status 0. Typed figures in tests/cases/logic/ff_hot_low.txt: written.
 | STATUS register | bringup_status | 0 |
 | ZQ code | zq_code | 19 |
 | reference code | vref_code | 32 |
-| delay code | delay_code | 143 |
+| delay code | delay_code | 95 |
 | insertion step in use | insertion_step | 1 |
 | trim code, rising slicer | trim_rise_code | 32 |
 | trim code, falling slicer | trim_fall_code | 32 |
-| insertion step, rising clock | insertion_step_rise_ps | 397.172 ps |
-| delay range, rising clock | delay_rise_range_ps | 1458.78 ps |
-| eye height after training | model_eye_height_mv | 765.936 mV |
-| eye width after training | model_eye_width_ui | 0.972827 UI |
+| insertion step, rising clock | insertion_step_rise_ps | 666.747 ps |
+| delay range, rising clock | delay_rise_range_ps | 1459.04 ps |
+| eye height after training | model_eye_height_mv | 763.629 mV |
+| eye width after training | model_eye_width_ui | 0.960335 UI |
 | width scan reached a code end | model_eye_width_truncated | 0 |
 | PRBS errors of the long run | model_errors | 0 bits |
 | PRBS bits of the long run | model_bits | 8.00102e+06 bits |
 | pull-down at the ZQ code | ron_pulldown_ohm | 40.1682 ohm |
-| model CPU time | model_cpu_s | 10.0182 s |
-| bench CPU time | cpu_s | 178.4 s |
+| model CPU time | model_cpu_s | 11.1058 s |
+| bench CPU time | cpu_s | 440 s |
