@@ -431,10 +431,8 @@ short decks of their own at 19 conditions inside the specification's range,
 and a fourth measured where CI's CPU time goes. That gave R5-1 to R5-15. A
 reading of the repairs plan against the specification, the locked limits
 and the netlists, with nothing simulated, gave R6-1 to R6-5. The table
-below holds the findings on the driver, the strobe receiver and the slicer.
-The findings on training, the energy figure, the lane bench and CI's cost
-(R5-3 to R5-5, R5-7 to R5-11, R5-15, R6-1 and R6-5) are not repaired yet
-and are not in the table. No limit of the specification was eased.
+below holds every finding with its repair. No limit of the specification
+was eased.
 
 The driver's repair departs from the two fixes that the plan names (a
 pull-up that tracks the PMOS through a replica, or a delayed pull-down
@@ -443,6 +441,17 @@ turn-on). A delayed turn-on widened the ones 30 to 45 ps more at fs,
 The ones had narrowed because slow leg gates let a hot leg turn on early and
 off late, so the leg gates are now driven fast in both directions. The
 pull-up is neither earlier nor under the ZQ code.
+
+Strobe training at ff takes the other of the two repairs that the plan
+offers. Combining the sweeps with and without the insertion step was worked
+through and adds no width: where an edge is common to both sweeps, the two
+views of each eye are nested, and where an eye opens in one sweep and closes
+in the other, no edge is common, so the step in codes is unknown. A scan of
+4000 insertion phases (``python3 doc/truncated_windows.py``) found no phase
+where the joint view was wider than the widest single run. The trainer
+already centres the widest truncated run, which is the half-width rule, so
+the repair is the insertion step of about half a UI at ff. The centring row
+is missed by 0.9 ps at ff and stays pending with its attempts.
 
 .. list-table::
    :header-rows: 1
@@ -479,6 +488,49 @@ pull-up is neither earlier nor under the ZQ code.
        (dqslice) and sf_cold_low (crossed). Samples at fs_cold_low and
        sf_hot_high still leave 47 to 53% (strobe_duty_mismatch_skewed in
        signoff/pending).
+   * - R5-3
+     - At ff the logic bench's insertion sweep found truncated windows at 5
+       of 10 phases and a worst centring error of 138 ps, with an insertion
+       step of 313 ps (0.31 UI). Training at the crossings was checked
+       nowhere, and the truncated flag was no figure.
+     - medium
+     - dqsamp's step chain has six 0.84/2 um inverters at L = 0.36 um behind
+       a larger NOR, which gives 489 and 501 ps at ff, 642 and 654 ps at tt
+       and 838 and 852 ps at ss (rising and falling clock). ``dqmodel
+       train`` and the blocks bench print training_truncated, and ``make
+       training-crossings`` runs the blocks bench at ff_hot_high and
+       ff_hot_low and records the result in doc/training_crossings.md.
+     - Row logic_centring (at most 75 ps) on the logic bench's 50-phase
+       insertion sweep at ff and tt: 75.9 ps at ff and 48 ps at tt,
+       pending with four attempts. Cases bringup_ff_hot_high and
+       bringup_ff_hot_low on the typed figures of the crossing runs of
+       commit 596bfa6, training failures counted as failures and
+       crossing_truncated printed (1, at ff_hot_high).
+   * - R5-4
+     - The lane averaged the supply current over a window of 73 zeros in
+       130 bits, and a POD driver draws termination current only on zeros.
+     - medium
+     - ``dqmeas energy`` integrates the supply charge of every bit slot,
+       each slot starting at the data's pad crossing, averages the zero
+       bits and the one bits apart and takes the mean of the two. The lane
+       prints the window's zero density beside the energy.
+     - tests/test_measure.cpp: known answers on the 3:1 patterns 1110 and
+       0001 (14.40 pJ), slots half a UI late that miss it, and missing or
+       garbled input. Stretch row energy_per_bit at tt, ss and ff:
+       16.48, 14.21 and 19.07 pJ at tt, ss and ff, with zero densities of 0.56 in the windows in the clean-clone run of commit a303158.
+   * - R5-5
+     - The step, t0 and noise decks ran at a ZQ code that the bench script
+       picked, one above the code that the logic found and the transistor
+       lane used.
+     - medium
+     - The table run does the ZQ step of bring-up on the model first
+       (``dqmodel zq``, with the seed of the training run), then measures
+       strobe_t0, steps and noise_rx at the code it found.
+     - The lane prints tables_zq_code beside zq_code and stops before the
+       transistor run when they differ (tests/test_lane.py).
+       tests/test_tables.py runs ``dqmodel zq`` on tables whose zero lies
+       at 30.5, 17.5 and 44.5. The model's eye error against the
+       transistors read 0.20, 0.22 and 0.34% at tt, ss and ff in the run of commit a303158.
    * - R5-6
      - sarm carried no wire estimate. With modest estimates the trim range
        reached -60.1 mV at fs, -40 °C, 1.71 V and the resolve time 574 ps
@@ -491,6 +543,57 @@ pull-up is neither earlier nor under the ZQ code.
        ss and ff and on sarm_trim at seven crossed corners, and
        slicer_resolve, slicer_capture and slicer_kickback on sarm_resolve
        at tt, ss, ff and five crossed corners.
+   * - R5-7
+     - Both model slicers of lane 0 carried one offset from a single-slicer
+       trim table, so a swapped or shared trim bus could not show.
+     - low
+     - sarm_trim measures a table for each slicer on its own clock, the
+       rising pair on clk and the falling pair on clkb, each from an interp
+       cell, and the model gives every slicer the table of its own edge.
+     - tests/test_model_logic.cpp trains slicers with offsets of +20 and
+       -15 mV to codes 24 and 37 and drives a TRIM override with unequal
+       codes to the right slicer. The two transistor tables agree within
+       0.1 mV at every corner, so the lane's two trained codes are still
+       equal and only the unit tests would show a swapped bus. The deck
+       costs about five times as much as before (CPU figures in
+       signoff/pending).
+   * - R5-8
+     - Codes 0 and 128 started their segments, so the stepped and the
+       per-code runs saw the same stimulus and could not differ.
+     - low
+     - The spot codes are 7, 8, 100, 191, 200 and 255, each reached by a
+       code step inside its segment. Every run times three edges before
+       its first code, and every code is timed rising edge first.
+     - tests/test_sweep.py fails on a spot list that starts a segment. Row
+       strobe_delay_spot_error: 0.034, 0.079 and 0.044 ps at tt, ss and ff in the run of commit
+       a303158. Per-code runs at codes that are not spot codes still
+       differ by up to 1.06 ps at ff, a time-step effect listed in
+       signoff/pending.
+   * - R5-9
+     - The lane's 142 bits were not whole words, and lane_levels.sp ran
+       nowhere.
+     - low
+     - The lane runs 144 bits, its word source refuses a partial word, and
+       lane_levels.sp is removed.
+     - tests/test_lane.py.
+   * - R5-10
+     - The logic bench's typed figures came from circuits before the
+       driver and reference repairs, and most named no run.
+     - low
+     - tb/typed_figures.py writes them from one blocks run's tables, every
+       figure naming the run. The committed files come from the blocks runs
+       of commit 596bfa6 at tt, ss, ff, ff_hot_high and ff_hot_low.
+     - tests/test_typed_figures.py: known answers for the edge fits, the
+       tap and the ZQ zero, and missing or garbled tables.
+   * - R5-11
+     - The model counted a runt at every code change, but des24 ignores
+       clocks in reset, so no runt was ever applied.
+     - low
+     - The model counts the runts that reach des24 and the FIFO apart from
+       the code changes.
+     - Logic bench case runt_unprotected: a DLY override outside the
+       receive reset applies 2 runts and the run after it counts 142 PRBS
+       errors. Case delay_slip applies none.
    * - R5-12
      - The pull-up to pull-down overlap (up to 0.71 pC a rising edge) and
        the pad's kick above VDDQ (54 to 63 mV) had no figure.
@@ -518,6 +621,27 @@ pull-up is neither earlier nor under the ZQ code.
      - 1.41 by 20.5 um, 4994 ohm each.
      - None beyond the netlist. The blocks bench's ZQ code and
        driver_impedance row.
+   * - R5-15
+     - The same decks cost 127 to 241 CPU minutes from one run to the next.
+     - medium
+     - Budgets are recorded with each run's figures and load, and stay
+       pending after three attempts. ron_table steps its code with
+       ``alter`` (10.4 to 2.9 CPU s at tt), and spot runs without probes
+       end once their edges are out (140 to 106 CPU s for all six at tt).
+     - .ci/run prints its wall and CPU time and every bench its cpu_s.
+       The run of commit a303158 took 2117 s and 235.0 CPU minutes at a
+       load average of up to 10.1, over the ceiling of 200, after which the
+       crossed configuration's trim rows moved to a one-clock range deck.
+   * - R6-1
+     - With two delay settings no trainer meets 50 ps at ff; about 70 ps
+       is the best at a step of half a UI.
+     - high
+     - The insertion step of about half a UI at ff (R5-3); the combined
+       sweeps add nothing, as the paragraph above says.
+     - Row logic_centring at 75 ps: 75.9 ps, of which about 7.5 ps comes
+       from the falling slicer's t0 sitting 15 ps before the rising one's.
+       Moving the typed ff step from 484 to 516 ps reads 76 ps at every
+       value.
    * - R6-2
      - A receiver resized only for tt and ss could still fail at sf,
        -40 °C, 1.71 V, where the clock duty is lowest.
@@ -542,3 +666,10 @@ pull-up is neither earlier nor under the ZQ code.
      - No pull-up under the ZQ code. The PMOS pull-up keeps its own
        size, and the widths hold through the fast legs.
      - The width rows at ss_rc_low, ff_rc_high and ff_hot_high_rc.
+   * - R6-5
+     - The new rows add about 27 CPU minutes to CI with no budget line.
+     - medium
+     - The blocks bench at the crossings runs from a make target, not in
+       CI, and the duty samples, crossings and small-swing deck have their
+       line in the budget table.
+     - signoff/pending records each budget with its run and load.

@@ -5,10 +5,10 @@ import sys
 
 PHASES = 4000
 CASES = [  # range R, step s, window W, all in UI
-    ("ff, today's step", 1.187, 0.3126, 0.963),
-    ("ff, a 500 ps step", 1.187, 0.5, 0.963),
-    ("ff_hot_high", 1.289, 0.345, 0.95),
-    ("tt", 1.486, 0.4145, 0.983),
+    ("ff, the former 313 ps step", 1.187, 0.3126, 0.963),
+    ("ff, the 489 ps step", 1.190, 0.4888, 0.959),
+    ("ff_hot_high", 1.289, 0.5722, 0.95),
+    ("tt", 1.486, 0.6417, 0.973),
 ]
 
 

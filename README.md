@@ -15,46 +15,49 @@ The logic (rtl/, SystemVerilog) generates and checks PRBS31 on eight lanes, cali
 
 ## Results
 
-Every transistor figure below comes from the schematic netlists, since no block is drawn yet, and every model figure from the link model on tables measured in the same bench run. The figures are from one clean-clone run of `bash .ci/run` of commit 4d9eecc on 8 cores with an empty HOME, read from build/signoff/dqslice/spec/values.csv, build/signoff/crossed/spec/values.csv and each bench's command.log at each corner. In that run the dqslice sign-off ended SIGNOFF OPEN, with only the four flow rows and the sweep's spot row at ss failing, all of them in signoff/pending, and crossed.toml ended SIGNOFF PASS. The trained codes are those that the logic found on the model in the lane bench. At tt the logic chose the strobe receiver's insertion step, because every delay window without it touched an end of the code range.
+Every transistor figure below comes from the schematic netlists, since no block is drawn yet, and every model figure from the link model on tables measured in the same bench run. The figures are from one clean-clone run of `bash .ci/run` of commit a303158 on 8 cores with an empty HOME, read from build/signoff/dqslice/spec/values.csv, build/signoff/crossed/spec/values.csv and each bench's command.log at each corner. In that run the dqslice sign-off ended SIGNOFF OPEN, with only the four flow rows and the logic bench's centring row failing, all of them in signoff/pending, and crossed.toml ended SIGNOFF PASS. The trained codes are those that the logic found on the model in the lane bench, and the step, t0 and noise tables were measured at the ZQ code that the logic found first. At tt the logic chose the strobe receiver's insertion step, because every delay window without it touched an end of the code range.
 
 | Figure | Source | tt | ss | ff | Requirement |
 |---|---|---|---|---|---|
-| Trained codes: ZQ, reference, delay, insertion step, trim rising and falling | logic on the model (lane) | 22, 31, 128, 1, 32 and 32 | 35, 31, 93, 0, 33 and 33 | 12, 33, 105, 0, 32 and 32 | |
+| Trained codes: ZQ, reference, delay, insertion step, trim rising and falling | logic on the model (lane) | 22, 31, 88, 1, 32 and 32 | 35, 31, 93, 0, 33 and 33 | 12, 34, 104, 0, 32 and 32 | |
 | PRBS31 bit errors, both aggressors switching | transistors (lane) | 0 | 0 | 0 | 0 |
-| PRBS31 bits compared (of 142 simulated) | transistors (lane) | 128 | 128 | 128 | at least 127 |
-| Eye height at the slicer input | transistors (lane) | 854 mV | 878 mV | 820 mV | at least 350 mV |
+| PRBS31 bits compared (of 144 simulated) | transistors (lane) | 128 | 128 | 128 | at least 127 |
+| Eye height at the slicer input | transistors (lane) | 854 mV | 878 mV | 821 mV | at least 350 mV |
 | Eye width at the slicer input | transistors (lane) | 0.992 UI | 0.992 UI | 0.995 UI | at least 0.55 UI |
-| Margin of the rising and falling slicer at their own sampling instants | transistors (lane) | 351, 351 mV | 403, 403 mV | 317, 317 mV | at least 175 mV (own row) |
-| Sampling point from the eye centre, rising and falling slicer | transistors (lane) | −0.9, −4.7 ps | −6.8, −14.4 ps | +10.0, −2.1 ps | within ±100 ps (own row) |
-| Model eye height against the transistors, same patterns and codes | model and transistors (lane) | 0.71% | 0.37% | 1.03% | within 20% |
-| Energy per data bit, strobe excluded | transistors (lane) | 18.1 pJ | 15.6 pJ | 21.0 pJ | stretch goal 20 pJ |
+| Margin of the rising and falling slicer at their own sampling instants | transistors (lane) | 351, 351 mV | 403, 403 mV | 327, 327 mV | at least 175 mV (own row) |
+| Sampling point from the eye centre, rising and falling slicer | transistors (lane) | −3.4, −1.8 ps | −1.3, −10.2 ps | +8.9, −2.0 ps | within ±100 ps (own row) |
+| Model eye height against the transistors, same patterns and codes | model and transistors (lane) | 0.20% | 0.22% | 0.34% | within 20% |
+| Energy per data bit at 50% zeros, strobe excluded (the window held 56% zeros) | transistors (lane) | 16.5 pJ | 14.2 pJ | 19.1 pJ | stretch goal 20 pJ |
 | Driver pull-down at the logic's ZQ code | transistors (blocks) | 40.2 ohm | 40.0 ohm | 40.3 ohm | 36 to 44 ohm |
-| Eye height and width after training, worst of eight lanes, 8×10^6 bits | model (blocks) | 859 mV, 0.98 UI | 880 mV, 0.98 UI | 828 mV, 0.96 UI | at least 350 mV and 0.55 UI |
+| Eye height and width after training, worst of eight lanes, 8×10^6 bits | model (blocks) | 854 mV, 0.97 UI | 879 mV, 0.97 UI | 823 mV, 0.96 UI | at least 350 mV and 0.55 UI |
 | Training failures, PRBS errors of the long run | model (blocks) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Width at 1e-12, estimated with the stated noise and jitter | model (blocks) | 0.97 UI | 0.98 UI | 0.96 UI | stretch |
+| Width at 1e-12, estimated with the stated noise and jitter | model (blocks) | 0.97 UI | 0.975 UI | 0.96 UI | stretch |
 | Noise at the slicer input and strobe jitter (rms, from .noise) | transistors (blocks) | 0.091 mV, 0.006 ps | 0.107 mV, 0.008 ps | 0.079 mV, 0.004 ps | |
-| Strobe insertion step, rising and falling clock | transistors (blocks) | 415, 427 ps | 556, 583 ps | 313, 318 ps | |
+| Strobe insertion step, rising and falling clock | transistors (blocks) | 642, 654 ps | 838, 852 ps | 489, 501 ps | near half a UI at ff |
 | Slicer offset after trim, worst of 16 mismatch samples | transistors (offset) | 2.83 mV | −2.20 mV | 4.68 mV | within ±15 mV |
-| Slicer trim range, largest step | transistors (blocks) | −86.6 to +87.3 mV, 3.06 mV | −73.3 to +72.2 mV, 2.55 mV | −103.3 to +104.7 mV, 3.68 mV | ±60 mV, 4 mV (own rows) |
+| Slicer trim range, largest step, worse of the two slicers' own tables | transistors (blocks) | −86.6 to +87.3 mV, 3.06 mV | −73.3 to +72.2 mV, 2.55 mV | −103.3 to +104.7 mV, 3.68 mV | ±60 mV, 4 mV (own rows) |
 | Slicer resolve time for 10 mV at reference codes 0 and 63, kickback | transistors (sarm_resolve) | 395 ps, 3.6 mV | 557 ps, 2.8 mV | 294 ps, 4.2 mV | 600 ps, 5 mV (own rows) |
 | Reference, lowest and highest code; worst output resistance | transistors (blocks) | 54.3% and 90.3%; 1426 ohm | 54.3% and 90.3%; 1773 ohm | 54.3% and 90.3%; 1152 ohm | 55% or less, 90% or more, 64 monotonic steps; 2 kohm (own row) |
 | Far-end width of a one and of a zero | transistors (txser_order) | 992.9 to 994.7, 1005.4 to 1006.8 ps | 996.1 to 996.9, 1002.8 to 1003.9 ps | 1002.7 to 1003.3, 996.4 to 997.0 ps | 1000 ± 25 ps (own rows) |
 | Pull-up to pull-down overlap of the worst rising edge, near-end pad peak | transistors (txser_order) | 0.170 pC, 1.842 V | 0.019 pC, 1.754 V | 0.155 pC, 1.928 V | 0.5 pC, 1.95 V (own rows) |
 | Termination | transistors (rxterm) | 60.0 ohm | 70.0 ohm | 51.2 ohm | 60 ohm ± 20% (own row) |
-| Slicer clock duty with and without the insertion step, clk to clkb skew | transistors (strobe_duty) | 49.2 to 49.9%, 2.7 ps | 49.9 to 51.1%, 7.3 ps | 49.0 to 49.5%, 1.1 ps | 50 ± 3%, 10 ps (own rows) |
-| The same over 8 fixed-seed mismatch samples | transistors (strobe_duty) | 48.1 to 51.1%, 4.6 ps | 48.2 to 52.8%, 9.4 ps | not run | 50 ± 3%, 10 ps (own rows) |
-| Strobe delay range, rising and falling edge | transistors (sweep) | 1485, 1485 ps | 1929, 1925 ps | 1190, 1189 ps | at least 1,000 ps |
-| Largest strobe delay step, rising and falling edge, backward steps | transistors (sweep) | 6.4, 7.1 ps, none | 8.6, 8.7 ps, none | 5.5, 6.3 ps, none | at most 25 ps, none |
-| Stepped sweep against per-code runs at six spot codes | transistors (sweep) | 0.036 ps | 0.287 ps (missed, pending) | 0.042 ps | at most 0.2 ps (own row) |
-| Logic bench failures and cases, unknown outputs after reset | logic on the model, Icarus (logic) | 0 of 16 cases, 0 | | | 0, at least 5, 0 |
+| Slicer clock duty with and without the insertion step, clk to clkb skew | transistors (strobe_duty) | 49.3 to 49.7%, 3.6 ps | 49.8 to 50.4%, 7.2 ps | 49.0 to 49.4%, 1.1 ps | 50 ± 3%, 10 ps (own rows) |
+| The same over 8 fixed-seed mismatch samples | transistors (strobe_duty) | 48.0 to 51.2%, 4.8 ps | 48.1 to 52.5%, 9.2 ps | not run | 50 ± 3%, 10 ps (own rows) |
+| Strobe delay range, rising and falling edge | transistors (sweep) | 1486, 1485 ps | 1929, 1927 ps | 1190, 1189 ps | at least 1,000 ps |
+| Largest strobe delay step, rising and falling edge, backward steps | transistors (sweep) | 6.4, 7.1 ps, none | 8.6, 8.7 ps, none | 6.4, 6.4 ps, none | at most 25 ps, none |
+| Stepped sweep against per-code runs at spot codes 7, 8, 100, 191, 200 and 255 | transistors (sweep) | 0.034 ps | 0.079 ps | 0.044 ps | at most 0.2 ps (own row) |
+| Logic bench failures and cases, unknown outputs after reset | logic on the model, Icarus (logic) | 0 of 19 cases, 0 | | | 0, at least 5, 0 |
+| Worst centring error over 50 insertion phases of 0.02 UI | logic on the model (logic) | 48 ps | | 75.9 ps (missed, pending) | at most 75 ps (own row) |
 
-In the same run the crossed configuration held its rows at 13 corners. A one at the far end measured 986.2 to 1014.5 ps and a zero 985.5 to 1012.2 ps, the overlap charge was at most 0.155 pC and the near-end pad peaked at 1.936 V (fs, 125 °C, 1.89 V). The slicer's trim range was narrowest at fs, −40 °C, 1.71 V (−62.7 to +63.1 mV), its largest step 3.86 mV at sf, 125 °C, 1.89 V, and its resolve time at most 561 ps (ss, −40 °C, 1.71 V). At the five device crossings the slicer clock duty read 48.7 to 52.5% with a skew of at most 6.7 ps, over 8 mismatch samples at sf, −40 °C, 1.71 V it read 47.3 to 51.2% with at most 8.3 ps, and the strobe receiver gave 50.5 to 50.7% at ±100 mV there.
+In the same run the crossed configuration held its rows at 13 corners. A one at the far end measured 986.2 to 1014.5 ps and a zero 985.5 to 1012.2 ps, the overlap charge was at most 0.155 pC and the near-end pad peaked at 1.936 V (fs, 125 °C, 1.89 V). The slicer's trim range was narrowest at fs, −40 °C, 1.71 V (−62.7 to +63.1 mV), its largest step 3.85 mV at sf, 125 °C, 1.89 V, and its resolve time at most 561 ps (ss, −40 °C, 1.71 V). At the five device crossings the slicer clock duty read 48.9 to 52.2% with a skew of at most 6.6 ps, over 8 mismatch samples at sf, −40 °C, 1.71 V it read 47.7 to 51.3% with at most 8.3 ps, and the strobe receiver gave 50.6 to 50.8% at ±100 mV there.
+
+Training at the two fast hot crossings is recorded in doc/training_crossings.md, written by `make training-crossings` from the blocks runs of commit 596bfa6, whose circuits the run above keeps. At ff, 125 °C, 1.89 V and at ff, 125 °C, 1.71 V the logic trained with no failure and 0 errors in 8×10^6 bits, and the model's eye after training was 847 and 764 mV. At the first of the two every window was truncated, so the logic centred the widest truncated run and set the truncated flag. The logic bench's typed figures of tt, ss, ff and both crossings were generated by tb/typed_figures.py from those runs and name them.
 
 The eye rows and the strobe delay rows are judged on the extracted interpolator, which is not drawn yet, so these figures hold for the schematic only. The channel's insertion loss between 50 ohm ports, pads excluded, is 2.00 dB at 500 MHz (`tests/channel_check`), and its pulse response agrees with the inverse transform of its S21 within 0.7% of the peak.
 
 The model's noise and jitter are Gaussian with the sigmas of the .noise runs at the corner. The noise is taken at the slicer input and stops at the slicer's gates, because a clocked slicer has no small-signal operating point, and the jitter is the noise at the strobe receiver's pins divided by the strobe's slew there, so the receiver, delay line and interpolator add none. Both are well under 1 mV and 1 ps, so the model's error-free long run proves no low error rate by itself.
 
-The whole table, open rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`, and the crossed corners' table in build/signoff/crossed/spec/table.md. doc/plots holds the channel loss (channel_loss.png), the lane's eye at tt (eye_tt.png) and the training trace at tt (training_trace.png), each with the script that drew it. The eye and the training trace were redrawn by `make plots` from `make lane` and `make blocks` runs at tt of the circuits of commit 4d9eecc, which gave the same lane and blocks figures at tt as the clean-clone run.
+The whole table, open rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`, and the crossed corners' table in build/signoff/crossed/spec/table.md. doc/plots holds the channel loss (channel_loss.png), the lane's eye at tt (eye_tt.png) and the training trace at tt (training_trace.png), each with the script that drew it. The eye and the training trace were redrawn by `make plots` from a `make lane` run and a blocks run at tt of the circuits of commit 596bfa6, which the run above keeps, and both gave the same figures at tt as the clean-clone run.
 
 ## Registers
 
@@ -101,7 +104,7 @@ The test command that CI calls builds everything, runs the tests, runs the whole
 make test && signoff run signoff/dqslice.toml && signoff run signoff/crossed.toml && make pending
 ```
 
-The whole run of commit 4d9eecc took 1335 s of wall time and 150.9 CPU minutes on 8 cores, with a load average of up to 10.2 (6.9 on average over 30-second samples). Of that, the sweep took 1013 to 1167 CPU s a corner, the lane 867 to 956 and the blocks bench 213 to 245, and the duty deck's 16 mismatch samples at tt and ss took 415 CPU s. The crossed configuration alone took 18.9 CPU minutes and 150 s in a clean clone of commit 7882c64, whose decks commit 4d9eecc keeps. A second clean-clone run, of commit 19306a0, which changed only documents, gave the same figures in 1325 s and 144.1 CPU minutes, with the lane at 795 to 887 CPU s a corner and the blocks bench at 181 to 229. Runs of older decks cost 202.9 to 264.7 CPU minutes and 1969 to 2464 s on a more loaded machine, where every bench took 18 to 25% more CPU time from one run to the next with the same decks, so a budget is read together with the load. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs.
+The whole run of commit a303158 took 2117 s of wall time and 235.0 CPU minutes on 8 cores, with a load average of up to 10.1 (7.1 on average over 30-second samples). Of that, the sweep took 1138 to 1403 CPU s a corner, the lane 1382 to 1489 and the blocks bench 571 to 612. The trim table of each slicer on its own clock costs about five times as much as the former one-clock deck, and with it the blocks bench, the lane and the sweep each took 30 to 50% more CPU time than in the run of commit a189814 at the same load (146.0 CPU minutes and 1322 s). The crossed configuration's trim rows therefore run the one-clock range deck again. A budget is read together with the load, because the same decks have cost 18 to 25% more CPU time from one run to the next. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs. `make training-crossings` runs the blocks bench at ff, 125 °C, 1.89 V and at ff, 125 °C, 1.71 V, writes doc/training_crossings.md and regenerates those two corners' typed figures.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice, Verilator, Icarus Verilog, Yosys, a C++17 compiler, Python 3 with matplotlib for the plots, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make pending` prints.
 
@@ -113,15 +116,15 @@ The strobe delay interpolates between an even and an odd tap of the delay line w
 
 ## How the benches work
 
-sim/lane.py serves as three command benches of signoff/dqslice.toml. As `blocks` it measures the model's tables at the corner (ZQ and pull-down tables, the reference, the trim table of the slicer, 33 tap delays and one interpolator sweep for both strobe edges, t0 through the transmitter, channel and strobe path, the strobe receiver's insertion step, the through and crosstalk step responses, noise and jitter from .noise runs, and the reference's settling), then runs `build/bin/dqmodel train`, which brings the Verilated logic up on the model and runs 8×10^6 PRBS31 bits on eight lanes, and reads the pull-down at the ZQ code that the logic found. As `sweep` it runs the 256-code delay table for both strobe edges in four stepped segments side by side, with per-code spot runs as a check. As `lane` it measures its own tables, trains on the model, and runs the whole transistor deck benches/lane.sp on the trained codes, with each slicer on its own trim bus and the bench aggressors timed from the data's pad crossing. It compares the des24 bits with the bits sent by a latency search, counts ones on both sides, prints each slicer's threshold, its margin at its own sampling instants and its offset from the eye centre, and compares the transistor eye with the model's waveform for the same patterns and codes.
+sim/lane.py serves as three command benches of signoff/dqslice.toml. As `blocks` it measures the model's tables at the corner (ZQ and pull-down tables, the reference, a trim table for each slicer on its own clock, 33 tap delays and one interpolator sweep for both strobe edges, t0 through the transmitter, channel and strobe path, the strobe receiver's insertion step, the through and crosstalk step responses, noise and jitter from .noise runs, and the reference's settling), then runs `build/bin/dqmodel train`, which brings the Verilated logic up on the model and runs 8×10^6 PRBS31 bits on eight lanes, and reads the pull-down at the ZQ code that the logic found. As `sweep` it runs the 256-code delay table for both strobe edges in four stepped segments side by side, with per-code spot runs as a check. Both run the ZQ step of bring-up on the model first (`dqmodel zq`) and measure the step, t0 and noise decks at the code it found. As `lane` it measures its own tables, trains on the model, refuses to go on if the tables' ZQ code differs from the trained one, and runs the whole transistor deck benches/lane.sp on the trained codes, with each slicer on its own trim bus and the bench aggressors timed from the data's pad crossing. It compares the des24 bits with the bits sent by a latency search, counts ones on both sides, prints each slicer's threshold, its margin at its own sampling instants and its offset from the eye centre, and compares the transistor eye with the model's waveform for the same patterns and codes. The lane runs 36 whole words, and its energy per bit is the mean of the supply charge of a zero bit and of a one bit (`dqmeas energy`), so it holds at the 50% zero density of a long PRBS31 run whatever the window's density.
 
-The block checks are plain decks (strobe_duty, sarm_resolve, des24_order, txser_order, rxterm), the offset deck trims both slicers of one mismatch sample with the logic's search, and the logic bench (tb/logic_bench.sh) runs the logic on the model with typed figures of each corner in tests/cases/logic and the Icarus reset test. txser_order writes the driver's pull-up and leg currents, and `build/bin/dqmeas overlap` reads them after each run to print the overlap charge of the worst rising edge. The strobe duty deck also runs over 8 fixed-seed mismatch samples at tt and ss.
+The block checks are plain decks (strobe_duty, sarm_resolve, des24_order, txser_order, rxterm), the offset deck trims both slicers of one mismatch sample with the logic's search, and the logic bench (tb/logic_bench.sh) runs the logic on the model with typed figures of each corner and of two fast hot crossings in tests/cases/logic, sweeps the insertion delay over one UI in 50 phases at ff and tt, and runs the Icarus reset test. txser_order writes the driver's pull-up and leg currents, and `build/bin/dqmeas overlap` reads them after each run to print the overlap charge of the worst rising edge. The strobe duty deck also runs over 8 fixed-seed mismatch samples at tt and ss.
 
-signoff/crossed.toml runs the short block decks at crossed corners: slow, typical, sf and fs devices at −40 °C and 1.71 V, fast devices at 125 °C and 1.71 V, sf devices at 25 °C and 1.8 V, sf, fs, tt and ff devices at 125 °C and 1.89 V (ff with low and with high passives), and the passives against the devices at ff, −40 °C and ss, 125 °C. The driver's rows hold at all thirteen, and the strobe duty samples run at sf, −40 °C, 1.71 V, where a small-swing deck (strobe_sense) also drives the strobe receiver with ±100 mV.
+signoff/crossed.toml runs the short block decks at crossed corners: slow, typical, sf and fs devices at −40 °C and 1.71 V, fast devices at 125 °C and 1.71 V, sf devices at 25 °C and 1.8 V, sf, fs, tt and ff devices at 125 °C and 1.89 V (ff with low and with high passives), and the passives against the devices at ff, −40 °C and ss, 125 °C. The driver's rows hold at all thirteen, and the strobe duty samples run at sf, −40 °C, 1.71 V, where a small-swing deck (strobe_sense) also drives the strobe receiver with ±100 mV. The trim rows there run benches/sarm_trim_range.sp, whose two slicers share one ideal clock, because the per-slicer deck of the table runs costs about five times as much and the trim DAC's range and steps do not depend on the clock (−62.75 to +63.05 mV against −62.74 to +63.06 mV at fs, −40 °C, 1.71 V). The configuration also holds a blocks bench without rows, which only `make training-crossings` runs.
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, the sweep's spot comparison at ss (0.287 ps against 0.2) and the energy stretch row at ff (21.0 pJ against 20) are missed. Over 8 mismatch samples the slicer clock's duty leaves 50 ± 3% at fs, −40 °C, 1.71 V (up to 54.1%) and at sf, 125 °C, 1.89 V (down to 46.8%), two crossings where no row holds samples. In the run of commit 4d9eecc the CPU budgets of the lane, of the blocks bench at ff and of the crossed configuration with its duty samples are missed, and the whole run is 0.9 CPU minutes over the aim of 150. In the run of commit 19306a0 only the lane's and the crossed configuration's are missed, and a run of commit a189814 with the same decks took 146.0 CPU minutes and 1322 s, with the blocks bench at 257 to 307 CPU s a corner.
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, the logic bench's worst centring error at ff is missed (75.9 ps against 75), because two delay settings cannot place a truncated window's centre better than about 70 ps there and the two slicers' t0 differ by 15 ps. Over 8 mismatch samples the slicer clock's duty leaves 50 ± 3% at fs, −40 °C, 1.71 V (up to 53.9%) and at sf, 125 °C, 1.89 V (down to 46.7%), two crossings where no row holds samples. The sweep's 12 ps time step moves single codes by up to 1.06 ps against per-code runs at ff, though the spot codes agree within 0.08 ps. The CPU budgets of the whole run, the lane, the blocks bench, the sweep and the crossed configuration are missed in the run of commit a303158.
 
 ## Files
 

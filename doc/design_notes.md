@@ -475,3 +475,6 @@ One short spot deck took 21.5 CPU s alone, 23.8 s with four copies at once, 27.2
 
 ### An urgent mark vanished
 The first slot code named each waiter's mark after id(object()), which repeats once the object is freed. A normal waiter that ended then removed the urgent waiter's mark under the same name, and its test saw a normal waiter go first. Marks are now named by uuid4, and only urgent waiters make or remove one.
+
+### The per-slicer trim deck pushed CI over its ceiling
+The first clean-clone run with a trim table for each slicer on its own clock (commit a303158) cost 235.0 CPU minutes and 2117 s, against 146.0 and 1322 s at the same load before. The deck simulates two interpolators and four slicers for every search step, about five times the one-clock deck, and it ran in the blocks and lane table runs at three corners and at seven crossed corners. Its long runs beside the sweep's segments also raised every other bench's CPU time by 30 to 50%. The crossed trim rows judge the trim DAC's range and steps, which the clock does not set, so they went back to the one-clock deck (benches/sarm_trim_range.sp). At fs, −40 °C, 1.71 V it reads −62.75 to +63.05 mV with a 2.32 mV step, against −62.74 to +63.06 mV and 2.32 mV for the per-slicer deck's worse slicer.
