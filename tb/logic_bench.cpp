@@ -190,10 +190,7 @@ Trained normal_bringup(Case &bench_case, const model::CornerTables &tables, doub
     }
 
     model::leave_manual(link);
-    const auto run = model::prbs_run(link, prbs_words);
-    long errors = 0;
-    for (const long count : run.errors)
-        errors += count;
+    const long errors = model::prbs_total(model::prbs_run(link, prbs_words));
     bench_case.check(errors == 0, text("%ld PRBS errors over %ld words a lane", errors, prbs_words));
     return result;
 }
@@ -300,10 +297,7 @@ int main(int argc, char **argv)
                          text("%ld delay changes outside the receive reset", link.unprotected_changes()));
         bench_case.check(trained.finished && model::training_failures(trained.status) == 0, text("status 0x%04x", trained.status));
         model::leave_manual(link);
-        const auto run = model::prbs_run(link, prbs_words);
-        long errors = 0;
-        for (const long count : run.errors)
-            errors += count;
+        const long errors = model::prbs_total(model::prbs_run(link, prbs_words));
         bench_case.check(errors == 0, text("%ld PRBS errors after the slips", errors));
     });
 

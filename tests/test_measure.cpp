@@ -922,29 +922,20 @@ int main(int argc, char **argv)
     });
 
     // Supply energy at 50% zero density
-    run("energy: three ones to a zero weigh the zero charge and the one charge equally", [&] {
-        const auto bits = repeated("1110", 56);
+    const auto three_to_one = [&](const char *pattern, double density, long zeros, long ones) {
+        const auto bits = repeated(pattern, 56);
         const auto result = measure::slot_energy(supply(bits), bits, energy_window());
         std::printf("     %.4f pJ, zeros %.4f pC, ones %.4f pC, density %.3f\n", result.energy * 1e12,
                     result.zero_charge * 1e12, result.one_charge * 1e12, result.zero_density);
         return first_problem({near("pJ", result.energy * 1e12, 14.4, 0.05),
                               near("zero pC", result.zero_charge * 1e12, 14.0, 0.02),
                               near("one pC", result.one_charge * 1e12, 2.0, 0.02),
-                              near("zero density", result.zero_density, 0.25, 1e-12),
-                              exact("zeros", result.zeros, 10), exact("ones", result.ones, 30)});
-    });
-
-    run("energy: three zeros to a one give the same energy", [&] {
-        const auto bits = repeated("0001", 56);
-        const auto result = measure::slot_energy(supply(bits), bits, energy_window());
-        std::printf("     %.4f pJ, zeros %.4f pC, ones %.4f pC, density %.3f\n", result.energy * 1e12,
-                    result.zero_charge * 1e12, result.one_charge * 1e12, result.zero_density);
-        return first_problem({near("pJ", result.energy * 1e12, 14.4, 0.05),
-                              near("zero pC", result.zero_charge * 1e12, 14.0, 0.02),
-                              near("one pC", result.one_charge * 1e12, 2.0, 0.02),
-                              near("zero density", result.zero_density, 0.75, 1e-12),
-                              exact("zeros", result.zeros, 30), exact("ones", result.ones, 10)});
-    });
+                              near("zero density", result.zero_density, density, 1e-12),
+                              exact("zeros", result.zeros, zeros), exact("ones", result.ones, ones)});
+    };
+    run("energy: three ones to a zero weigh the zero charge and the one charge equally",
+        [&] { return three_to_one("1110", 0.25, 10, 30); });
+    run("energy: three zeros to a one give the same energy", [&] { return three_to_one("0001", 0.75, 30, 10); });
 
     run("energy: slots half a UI late mix the bits and miss the known answer", [&] {
         const auto bits = repeated("1110", 56);

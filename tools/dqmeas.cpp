@@ -81,7 +81,8 @@ int run_deser(const measure::Options &options)
     return 0;
 }
 
-int run_eye(const measure::Options &options)
+// The waveform's one data column, or the one that --column names
+measure::Waveform chosen_wave(const measure::Options &options, const std::string &what)
 {
     const auto table = measure::read_table(options.text("wave"));
     std::size_t column = 1;
@@ -91,9 +92,14 @@ int run_eye(const measure::Options &options)
         column = table.column(options.text("column"));
     } else if (table.columns.size() != 2) {
         throw measure::InputError("the waveform has " + std::to_string(table.columns.size()) +
-                                  " columns, so name one with --column");
+                                  " columns, so name " + what + " with --column");
     }
-    const auto wave = measure::waveform(table, column);
+    return measure::waveform(table, column);
+}
+
+int run_eye(const measure::Options &options)
+{
+    const auto wave = chosen_wave(options, "one");
     const auto bits = measure::read_bits(options.text("bits"));
 
     measure::EyeSettings settings;
@@ -224,17 +230,7 @@ int run_overlap(const measure::Options &options)
 
 int run_energy(const measure::Options &options)
 {
-    const auto table = measure::read_table(options.text("wave"));
-    std::size_t column = 1;
-    if (options.has("column")) {
-        if (table.names.empty())
-            throw measure::InputError("--column needs a header line of names in the waveform");
-        column = table.column(options.text("column"));
-    } else if (table.columns.size() != 2) {
-        throw measure::InputError("the waveform has " + std::to_string(table.columns.size()) +
-                                  " columns, so name the supply current with --column");
-    }
-    const auto current = measure::waveform(table, column);
+    const auto current = chosen_wave(options, "the supply current");
     const auto bits = measure::read_bits(options.text("bits"));
 
     measure::EnergySettings settings;
