@@ -633,7 +633,8 @@ is missed by 0.9 ps at ff and stays pending with its attempts.
        load average of up to 10.1, over the ceiling of 200, after which the
        crossed configuration's trim rows moved to a one-clock range deck.
        The run of commit c1242d8 then took 1859 s and 199.7 CPU minutes
-       at up to 10.8.
+       at up to 10.8, and that of commit 480cd53 1697 s and 183.4 CPU
+       minutes at up to 10.7.
    * - R6-1
      - With two delay settings no trainer meets 50 ps at ff; about 70 ps
        is the best at a step of half a UI.
