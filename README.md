@@ -104,7 +104,7 @@ The test command that CI calls builds everything, runs the tests, runs the whole
 make test && signoff run signoff/dqslice.toml && signoff run signoff/crossed.toml && make pending
 ```
 
-The whole run of commit a303158 took 2117 s of wall time and 235.0 CPU minutes on 8 cores, with a load average of up to 10.1 (7.1 on average over 30-second samples). Of that, the sweep took 1138 to 1403 CPU s a corner, the lane 1382 to 1489 and the blocks bench 571 to 612. The trim table of each slicer on its own clock costs about five times as much as the former one-clock deck, and with it the blocks bench, the lane and the sweep each took 30 to 50% more CPU time than in the run of commit a189814 at the same load (146.0 CPU minutes and 1322 s). The crossed configuration's trim rows therefore run the one-clock range deck again, and the clean-clone run of that commit (c1242d8) gave the same dqslice figures in 1859 s and 199.7 CPU minutes at a load average of up to 10.8 (7.3 on average), with the sweep at 1270 to 1294 CPU s a corner, the lane at 1201 to 1337 and the blocks bench at 446 to 506. Its crossed trim figures differ from those above by at most 0.08 mV. The run of commit 480cd53, which shares one column helper in dqmeas and changed only documents otherwise, gave the same figures in 1697 s and 183.4 CPU minutes at a load average of up to 10.7 (6.8 on average), with the sweep at 1119 to 1237 CPU s a corner, the lane at 1129 to 1241 and the blocks bench at 439 to 454. A budget is read together with the load, because the same decks have cost 18 to 25% more CPU time from one run to the next. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs. `make training-crossings` runs the blocks bench at ff, 125 °C, 1.89 V and at ff, 125 °C, 1.71 V, writes doc/training_crossings.md and regenerates those two corners' typed figures.
+The whole run of commit a303158 took 2117 s of wall time and 235.0 CPU minutes on 8 cores, with a load average of up to 10.1 (7.1 on average over 30-second samples). Of that, the sweep took 1138 to 1403 CPU s a corner, the lane 1382 to 1489 and the blocks bench 571 to 612. The trim table of each slicer on its own clock costs about five times as much as the former one-clock deck, and with it the blocks bench, the lane and the sweep each took 30 to 50% more CPU time than in the run of commit a189814 at the same load (146.0 CPU minutes and 1322 s). The crossed configuration's trim rows therefore run the one-clock range deck again, and the clean-clone run of that commit (c1242d8) gave the same dqslice figures in 1859 s and 199.7 CPU minutes at a load average of up to 10.8 (7.3 on average), with the sweep at 1270 to 1294 CPU s a corner, the lane at 1201 to 1337 and the blocks bench at 446 to 506. Its crossed trim figures differ from those above by at most 0.08 mV. The run of commit 480cd53, which shares one column helper in dqmeas and changed only documents otherwise, gave the same figures in 1697 s and 183.4 CPU minutes at a load average of up to 10.7 (6.8 on average), with the sweep at 1119 to 1237 CPU s a corner, the lane at 1129 to 1241 and the blocks bench at 439 to 454. The next run, of commit 16d8d29 with the same decks, took 1857 s and 201.9 CPU minutes at up to 10.2. A budget is read together with the load, because the same decks have cost 18 to 25% more CPU time from one run to the next. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs. `make training-crossings` runs the blocks bench at ff, 125 °C, 1.89 V and at ff, 125 °C, 1.71 V, writes doc/training_crossings.md and regenerates those two corners' typed figures.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice, Verilator, Icarus Verilog, Yosys, a C++17 compiler, Python 3 with matplotlib for the plots, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make pending` prints.
 
@@ -124,7 +124,7 @@ signoff/crossed.toml runs the short block decks at crossed corners: slow, typica
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, the logic bench's worst centring error at ff is missed (75.9 ps against 75), because two delay settings cannot place a truncated window's centre better than about 70 ps there and the two slicers' t0 differ by 15 ps. Over 8 mismatch samples the slicer clock's duty leaves 50 ± 3% at fs, −40 °C, 1.71 V (up to 53.9%) and at sf, 125 °C, 1.89 V (down to 46.7%), two crossings where no row holds samples. The sweep's 12 ps time step moves single codes by up to 1.06 ps against per-code runs at ff, though the spot codes agree within 0.08 ps. The CPU budgets of the lane, the blocks bench, the sweep and the crossed configuration are missed, and the whole run of commit 480cd53 took 183.4 CPU minutes, under the ceiling of 200 but over the aim of 150, in 1697 s.
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, the logic bench's worst centring error at ff is missed (75.9 ps against 75), because two delay settings cannot place a truncated window's centre better than about 70 ps there and the two slicers' t0 differ by 15 ps. Over 8 mismatch samples the slicer clock's duty leaves 50 ± 3% at fs, −40 °C, 1.71 V (up to 53.9%) and at sf, 125 °C, 1.89 V (down to 46.7%), two crossings where no row holds samples. The sweep's 12 ps time step moves single codes by up to 1.06 ps against per-code runs at ff, though the spot codes agree within 0.08 ps. The CPU budgets of the lane, the blocks bench, the sweep and the crossed configuration are missed, and the whole run of the same decks took 183.4 and 201.9 CPU minutes in two runs (commits 480cd53 and 16d8d29), over the aim of 150 and about at the ceiling of 200, in 1697 and 1857 s.
 
 ## Files
 
