@@ -30,6 +30,20 @@ class BenchError(RuntimeError):
     pass
 
 
+def cores(cpu_max=pathlib.Path("/sys/fs/cgroup/cpu.max")):
+    # The cores this process may use: its affinity mask (taskset, a CI runner's cpuset), cut
+    # to a cgroup CPU quota where one is set, since os.cpu_count() counts the host's cores
+    # and more simulators than cores cost CPU time without finishing sooner.
+    count = len(os.sched_getaffinity(0))
+    try:
+        quota, period = cpu_max.read_text().split()
+        if quota != "max":
+            count = min(count, int(quota) // int(period))
+    except (OSError, ValueError):
+        pass
+    return max(1, count)
+
+
 def say(text):
     print(text.replace("=", ":"), file=sys.stderr, flush=True)
 
@@ -88,7 +102,7 @@ class Runner:
                                f".include {self.netlist}",
                                f".include {CHANNEL}"] + lines[1:]) + "\n"
         (folder / "run.sp").write_text(deck_text)
-        with core_slot(SLOTS, os.cpu_count() or 1, self.urgent):
+        with core_slot(SLOTS, cores(), self.urgent):
             say(f"{self.corner} {name}: ngspice started")
             stdout, returncode, cpu = run_timed(["ngspice", "-b", "run.sp"], folder, folder / "run.log")
         log = (folder / "run.log").read_text()

@@ -1,11 +1,10 @@
 # Block tables at one corner
 
 import bisect
-import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
-from spice import ROOT, BenchError, code_params, figures_of, looks_numeric, need, read_pairs, read_table, say
+from spice import ROOT, BenchError, code_params, cores, figures_of, looks_numeric, need, read_pairs, read_table, say
 
 UI_PS = 1000.0
 DECK_WORKERS = 3
@@ -367,7 +366,7 @@ def write_tables(runner, folder):
     # The ZQ step of bring-up runs on the model as soon as the ZQ and pull-down tables are
     # in, and the step, t0 and noise decks then run at the code that it found, so that the
     # model's tables and the transistor lane share the logic's ZQ code.
-    with ThreadPoolExecutor(max_workers=min(DECK_WORKERS, os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=min(DECK_WORKERS, cores())) as pool:
         pending = {name: pool.submit(deck_job, runner, name) for name in FIRST_DECKS}
         try:
             zq_code = zq_tables(runner, folder, pending, out)

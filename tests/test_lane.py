@@ -497,6 +497,20 @@ def slot_priority():
         expect(not list(folder.glob("urgent.*")), "stale marks were not removed")
 
 
+def core_count():
+    # the affinity mask, cut by a cgroup quota of whole cores; no quota, a missing file or an
+    # unread one leave the mask
+    mask = len(spice.os.sched_getaffinity(0))
+    with tempfile.TemporaryDirectory() as folder:
+        cpu_max = pathlib.Path(folder) / "cpu.max"
+        expect(spice.cores(cpu_max) == mask, "a missing quota file changed the count")
+        for text, wanted in (("max 100000", mask), ("200000 100000", min(mask, 2)),
+                             ("100000 100000", 1), ("50000 100000", 1), ("garbled", mask)):
+            cpu_max.write_text(text + "\n")
+            got = spice.cores(cpu_max)
+            expect(got == wanted, f"quota '{text}': {got} cores, expected {wanted}")
+
+
 for name, function in [("code-0 delay and relative table", lane_delay_known),
                        ("interpolator sweep off a tap boundary", lane_delay_refuses),
                        ("delay table linear", delay_linear), ("delay table shape", delay_shape),
@@ -516,7 +530,8 @@ for name, function in [("code-0 delay and relative table", lane_delay_known),
                        ("codes from the model", model_codes),
                        ("aggressor skew at the pads", pad_skew), ("pad waveform file", pad_columns),
                        ("CPU time of one child", process_cpu), ("simulator slots", slot_limit),
-                       ("urgent simulations first", slot_priority)]:
+                       ("urgent simulations first", slot_priority),
+                       ("cores a bench may use", core_count)]:
     case(name, function)
 
 finish()

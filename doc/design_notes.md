@@ -478,3 +478,6 @@ The first slot code named each waiter's mark after id(object()), which repeats o
 
 ### The per-slicer trim deck pushed CI over its ceiling
 The first clean-clone run with a trim table for each slicer on its own clock (commit a303158) cost 235.0 CPU minutes and 2117 s, against 146.0 and 1322 s at the same load before. The deck simulates two interpolators and four slicers for every search step, about five times the one-clock deck, and it ran in the blocks and lane table runs at three corners and at seven crossed corners. Its long runs beside the sweep's segments also raised every other bench's CPU time by 30 to 50%. The crossed trim rows judge the trim DAC's range and steps, which the clock does not set, so they went back to the one-clock deck (benches/sarm_trim_range.sp). At fs, −40 °C, 1.71 V it reads −62.75 to +63.05 mV with a 2.32 mV step, against −62.74 to +63.06 mV and 2.32 mV for the per-slicer deck's worse slicer.
+
+### The blocks bench timed out in CI's run
+CI's run of commit c80eafe stopped the blocks bench at ss after its 20-minute time-out, so eleven rows at ss gave no value and dqslice failed; a clean-clone run of the same commit on this 8-core machine ran the same bench in 598 s and passed. The time-outs were set from the bench's own simulation time, but a bench's simulators wait for a free core slot behind the sweep's segments and the lane's urgent run, so its wall time follows the whole spec check. That check costs about 150 CPU minutes of decks, about 75 minutes of wall time on a 2-core machine. The three command benches now time out after 100 minutes, which still stops a hung simulator inside CI's 120. The slot count also came from os.cpu_count(), which counts the host's cores even where a runner's affinity mask or cgroup quota allows fewer, so more simulators than cores could run; it now comes from the affinity mask cut to any cgroup quota, with a test of the quota's forms.
