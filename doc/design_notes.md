@@ -481,3 +481,5 @@ The first clean-clone run with a trim table for each slicer on its own clock (co
 
 ### The blocks bench timed out in CI's run
 CI's run of commit c80eafe stopped the blocks bench at ss after its 20-minute time-out, so eleven rows at ss gave no value and dqslice failed; a clean-clone run of the same commit on this 8-core machine ran the same bench in 598 s and passed. The time-outs were set from the bench's own simulation time, but a bench's simulators wait for a free core slot behind the sweep's segments and the lane's urgent run, so its wall time follows the whole spec check. That check costs about 150 CPU minutes of decks, about 75 minutes of wall time on a 2-core machine. The three command benches now time out after 100 minutes, which still stops a hung simulator inside CI's 120. The slot count also came from os.cpu_count(), which counts the host's cores even where a runner's affinity mask or cgroup quota allows fewer, so more simulators than cores could run; it now comes from the affinity mask cut to any cgroup quota, with a test of the quota's forms.
+
+## Interpolator layout
