@@ -444,6 +444,12 @@ At tt the check then missed by 0.202 ps, because code 100's falling edge read 0.
 ### Codes outside the spot list at ff
 At ff the new plan moved the falling table by 0.1 to 0.4 ps at most fine-step codes and by up to 1.44 ps at code 211 against the old one. Per-code runs of the codes that moved most differed from the stepped table of commit 0f259fa by up to 1.06 ps (rising edge of 209), 0.76 ps (rising edge of 210), 0.50 ps (falling edge of 211) and 0.40 ps (rising edges of 28 and 29), so the spot row does not bound the error at every code. These differences come from the time step. With a 6 ps limit instead of 12 ps the per-code delay of code 210 moved by 7.5 ps and that of code 28 by 3.4 ps, and a short stepped run of codes 208 to 212 then agreed with the per-code runs within 0.07 ps, where at 12 ps it differed by up to 1.2 ps. A 6 ps limit doubles the time points, which would take the sweep well past its budget of 20 CPU minutes a corner, so the sweep stays at 12 ps. The delay rows keep a wide margin over this error (range 1190 ps against 1000, largest step 6.3 ps against 25, smallest step 2.75 ps at ff).
 
+### The interpolator alone read late on its first edge
+In the deck of the interpolator alone (benches/interp_steps.sp), the first rising edge after the operating point reached clk 5.65 ps later than every later one at tt (764.24 against 758.59 ps with the selects held at weight 4), as the delay line's first edges do in the sweep. Each half of the run now starts with a warm-up period at weight 0, and from the second period on the run with the selects held at weight 4 agrees with the stepped run within 0.03 ps on all four edges.
+
+### The select check failed on the warm-up period
+The step script first held every period to the sweep's select check, which fails where no select moves between two periods. None moves after the warm-up period, which runs at weight 0 like the period after it, nor between the half with e leading and the half with o leading, where the last weight of one equals the first of the other. The check now covers the timed periods of each half on their own.
+
 ## Lane bench
 
 ### The aggressors still switched a third of a UI early
