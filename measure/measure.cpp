@@ -261,6 +261,18 @@ DeserResult deserialise(const Table &table, double vdd, double after)
     return result;
 }
 
+// Bit window
+
+void check_bit_window(const BitWindow &window, const Bits &bits)
+{
+    if (!(window.ui > 0) || !std::isfinite(window.t0))
+        throw InputError("the unit interval must be positive and t0 finite");
+    if (window.from < 0 || window.to <= window.from || window.to > static_cast<long>(bits.size()))
+        throw InputError("the bit window [" + std::to_string(window.from) + ", " +
+                         std::to_string(window.to) + ") is not inside the " +
+                         std::to_string(bits.size()) + " sent bits");
+}
+
 // Eye
 
 namespace {
@@ -301,13 +313,7 @@ PhaseSample sample_phase(const Waveform &wave, const Bits &bits, const EyeSettin
 
 EyeResult eye(const Waveform &wave, const Bits &bits, const EyeSettings &settings)
 {
-    if (!(settings.ui > 0) || !std::isfinite(settings.t0))
-        throw InputError("the unit interval must be positive and t0 finite");
-    if (settings.from < 0 || settings.to <= settings.from ||
-        settings.to > static_cast<long>(bits.size()))
-        throw InputError("the bit window [" + std::to_string(settings.from) + ", " +
-                         std::to_string(settings.to) + ") is not inside the " +
-                         std::to_string(bits.size()) + " sent bits");
+    check_bit_window(settings, bits);
     if (wave.time.size() < 2)
         throw InputError("a waveform needs at least two rows");
 
@@ -419,14 +425,10 @@ MarginResult margin(const Waveform &data, const Waveform &reference,
                     const std::vector<double> &clock_edges, const Bits &bits,
                     const MarginSettings &settings)
 {
-    if (!(settings.ui > 0) || !std::isfinite(settings.t0) || !std::isfinite(settings.centre) ||
-        !std::isfinite(settings.threshold) || !std::isfinite(settings.aperture))
-        throw InputError("the unit interval must be positive and every setting finite");
-    if (settings.from < 0 || settings.to <= settings.from ||
-        settings.to > static_cast<long>(bits.size()))
-        throw InputError("the bit window [" + std::to_string(settings.from) + ", " +
-                         std::to_string(settings.to) + ") is not inside the " +
-                         std::to_string(bits.size()) + " sent bits");
+    check_bit_window(settings, bits);
+    if (!std::isfinite(settings.centre) || !std::isfinite(settings.threshold) ||
+        !std::isfinite(settings.aperture))
+        throw InputError("the eye centre, threshold and aperture must be finite");
     if (data.time.size() < 2 || reference.time.size() < 2)
         throw InputError("the data and the reference need at least two rows each");
     const double start = std::max(data.time.front(), reference.time.front());
@@ -664,13 +666,9 @@ double integral(const Waveform &wave, double a, double b)
 
 EnergyResult slot_energy(const Waveform &current, const Bits &bits, const EnergySettings &settings)
 {
-    if (!(settings.ui > 0) || !std::isfinite(settings.t0) || !(settings.vdd > 0))
-        throw InputError("the unit interval and vdd must be positive and t0 finite");
-    if (settings.from < 0 || settings.to <= settings.from ||
-        settings.to > static_cast<long>(bits.size()))
-        throw InputError("the bit window [" + std::to_string(settings.from) + ", " +
-                         std::to_string(settings.to) + ") is not inside the " +
-                         std::to_string(bits.size()) + " sent bits");
+    check_bit_window(settings, bits);
+    if (!(settings.vdd > 0))
+        throw InputError("vdd must be positive");
     if (current.time.size() < 2)
         throw InputError("the supply current needs at least two rows");
     for (double value : current.value)

@@ -64,14 +64,21 @@ struct DeserResult {
 
 DeserResult deserialise(const Table &table, double vdd, double after);
 
+// Bit slots ui apart from t0, of which bits from to to - 1 are measured
+struct BitWindow {
+    double ui = 0;  // s
+    double t0 = 0;  // s
+    long from = 0;
+    long to = 0;
+};
+
+// Refuse a window without a positive unit interval and finite t0, or outside the sent bits
+void check_bit_window(const BitWindow &window, const Bits &bits);
+
 // Eye
 constexpr long eye_minimum_each = 16;
 
-struct EyeSettings {
-    double ui = 0;
-    double t0 = 0;
-    long from = 0;
-    long to = 0;
+struct EyeSettings : BitWindow {
     std::optional<double> strobe;
 };
 
@@ -93,11 +100,7 @@ EyeResult eye(const Waveform &wave, const Bits &bits, const EyeSettings &setting
 // Slicer margin
 constexpr long margin_minimum_each = 8;
 
-struct MarginSettings {
-    double ui = 0;
-    double t0 = 0;
-    long from = 0;
-    long to = 0;
+struct MarginSettings : BitWindow {
     double centre = 0;     // s after t0, the eye centre of bit 0
     double threshold = 0;  // V, the slicer decides 1 when data - reference exceeds it
     double aperture = 0;   // s from the clock crossing to the decision
@@ -158,12 +161,9 @@ OverlapResult overlap(const Waveform &pad, const Waveform &pullup, const Wavefor
                       double after, double window);
 
 // Supply energy per bit at 50% zero density
-struct EnergySettings {
-    double ui = 0;     // s
-    double t0 = 0;     // s, start of the slot of bit 0
-    long from = 0;     // first bit of the window
-    long to = 0;       // one past the last bit
-    double vdd = 0;    // V
+// t0 is the start of the slot of bit 0
+struct EnergySettings : BitWindow {
+    double vdd = 0;  // V
 };
 
 struct EnergyResult {

@@ -6,9 +6,13 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <exception>
+#include <functional>
+#include <iostream>
 #include <map>
 #include <set>
 #include <string>
+#include <vector>
 
 namespace measure {
 
@@ -88,5 +92,36 @@ public:
 private:
     std::map<std::string, std::string> values_;
 };
+
+// A command word, the options that it takes and what it runs
+struct Command {
+    std::string name;
+    std::set<std::string> options;
+    std::function<int(const Options &)> run;
+};
+
+// Run the command that the first argument names. A bad input is reported under the tool's
+// and the command's names and returns error_status, and a missing or unknown command 2.
+inline int run_command(int argc, char **argv, const std::string &tool, const char *usage,
+                       const std::vector<Command> &commands, int error_status)
+{
+    if (argc < 2) {
+        std::cerr << usage;
+        return 2;
+    }
+    const std::string word = argv[1];
+    for (const auto &command : commands) {
+        if (command.name != word)
+            continue;
+        try {
+            return command.run(Options(argc, argv, command.options));
+        } catch (const std::exception &error) {
+            std::cerr << tool << " " << word << ": " << error.what() << "\n";
+            return error_status;
+        }
+    }
+    std::cerr << tool << ": unknown command " << word << "\n" << usage;
+    return 2;
+}
 
 }  // namespace measure

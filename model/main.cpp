@@ -282,22 +282,9 @@ int wave(const measure::Options &options)
 
 int main(int argc, char **argv)
 {
-    if (argc < 2) {
-        std::cerr << usage;
-        return 2;
-    }
-    const std::string command = argv[1];
-    try {
-        if (command == "zq")
-            return zq(measure::Options(argc, argv, {"tables", "seed"}));
-        if (command == "train")
-            return train(measure::Options(argc, argv, {"tables", "seed", "bits", "trace", "shift-ps"}));
-        if (command == "wave")
-            return wave(measure::Options(argc, argv, {"tables", "bits", "left", "right", "step-ps", "out"}));
-    } catch (const std::exception &error) {
-        std::cerr << "dqmodel " << command << ": " << error.what() << "\n";
-        return 1;
-    }
-    std::cerr << usage;
-    return 2;
+    return measure::run_command(argc, argv, "dqmodel", usage,
+                                {{"zq", {"tables", "seed"}, zq},
+                                 {"train", {"tables", "seed", "bits", "trace", "shift-ps"}, train},
+                                 {"wave", {"tables", "bits", "left", "right", "step-ps", "out"}, wave}},
+                                1);
 }

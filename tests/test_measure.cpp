@@ -1,6 +1,7 @@
 // Lane measurement tests
 #include "check.hpp"
 #include "measure.hpp"
+#include "options.hpp"
 #include "prbs31.hpp"
 
 #include <algorithm>
@@ -969,6 +970,68 @@ int main(int argc, char **argv)
                               refused([] { measure::parse_table("window_time i_vdq\n0 -0.014\n1e-12 -1.4e-2x\n",
                                                                 "inline"); }),
                               refused([&] { good.column("i_vdd"); })});
+    });
+
+    // Bit window of eye, margin and energy
+    run("bit window: the whole stream passes, and each bad bound or unit interval is refused", [&] {
+        const auto bits = repeated("10", 10);
+        const auto window_of = [](double ui, double t0, long from, long to) {
+            measure::BitWindow window;
+            window.ui = ui;
+            window.t0 = t0;
+            window.from = from;
+            window.to = to;
+            return window;
+        };
+        measure::check_bit_window(window_of(1e-9, -2e-9, 0, 10), bits);
+        measure::check_bit_window(window_of(1e-9, 0, 9, 10), bits);
+        std::vector<std::string> problems;
+        for (const auto &window : {window_of(0, 0, 0, 10), window_of(-1e-9, 0, 0, 10), window_of(1e-9, NAN, 0, 10),
+                                   window_of(1e-9, INFINITY, 0, 10), window_of(1e-9, 0, -1, 10),
+                                   window_of(1e-9, 0, 5, 5), window_of(1e-9, 0, 6, 5), window_of(1e-9, 0, 0, 11)})
+            problems.push_back(refused([&] { measure::check_bit_window(window, bits); }));
+        return first_problem(problems);
+    });
+
+    run("bit window: eye, margin and energy refuse a window one bit past the stream", [&] {
+        const auto bits = pattern();
+        auto eye_settings = window(clean);
+        eye_settings.to = static_cast<long>(bits.size()) + 1;
+        auto margin_settings = measure::MarginSettings();
+        static_cast<measure::BitWindow &>(margin_settings) = eye_settings;
+        auto energy_settings = energy_window();
+        energy_settings.to = static_cast<long>(bits.size()) + 1;
+        const auto wave = trapezoid(bits, clean);
+        return first_problem({refused([&] { measure::eye(wave, bits, eye_settings); }),
+                              refused([&] { measure::margin(wave, wave, {1e-9, 2e-9}, bits, margin_settings); }),
+                              refused([&] { measure::slot_energy(wave, bits, energy_settings); })});
+    });
+
+    // Command words of the tools
+    run("commands: the named command runs with its options, and a bad command or option is refused", [&] {
+        long seen = -1;
+        const std::vector<measure::Command> commands = {
+            {"first", {"count"}, [&](const measure::Options &options) { seen = options.integer("count"); return 0; }},
+            {"second", {"count"}, [&](const measure::Options &options) {
+                 seen = 100 + options.integer("count");
+                 return 3;
+             }}};
+        const auto call = [&](std::vector<std::string> words) {
+            std::vector<char *> argv;
+            for (auto &word : words)
+                argv.push_back(word.data());
+            return measure::run_command(static_cast<int>(argv.size()), argv.data(), "tool", "usage\n", commands, 5);
+        };
+        return first_problem({exact("second's status", call({"tool", "second", "--count", "7"}), 3),
+                              exact("second's count", seen, 107),
+                              exact("first's status", call({"tool", "first", "--count", "2"}), 0),
+                              exact("first's count", seen, 2),
+                              exact("unknown command", call({"tool", "third"}), 2),
+                              exact("no command", call({"tool"}), 2),
+                              exact("unknown option", call({"tool", "first", "--size", "2"}), 5),
+                              exact("garbled value", call({"tool", "first", "--count", "2x"}), 5),
+                              exact("missing value", call({"tool", "first", "--count"}), 5),
+                              exact("count after the refusals", seen, 2)});
     });
 
     return check::summary();

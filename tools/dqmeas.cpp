@@ -4,7 +4,6 @@
 #include "prbs31.hpp"
 
 #include <cstdio>
-#include <exception>
 #include <iostream>
 #include <limits>
 #include <string>
@@ -97,16 +96,22 @@ measure::Waveform chosen_wave(const measure::Options &options, const std::string
     return measure::waveform(table, column);
 }
 
+// The bit window that eye, margin and energy share
+void read_bit_window(const measure::Options &options, measure::BitWindow &window)
+{
+    window.ui = options.number("ui");
+    window.t0 = options.number("t0");
+    window.from = options.integer("from");
+    window.to = options.integer("to");
+}
+
 int run_eye(const measure::Options &options)
 {
     const auto wave = chosen_wave(options, "one");
     const auto bits = measure::read_bits(options.text("bits"));
 
     measure::EyeSettings settings;
-    settings.ui = options.number("ui");
-    settings.t0 = options.number("t0");
-    settings.from = options.integer("from");
-    settings.to = options.integer("to");
+    read_bit_window(options, settings);
     if (options.has("strobe"))
         settings.strobe = options.number("strobe");
     std::cerr << "dqmeas eye: " << wave.time.size() << " points, bits " << settings.from
@@ -153,17 +158,11 @@ int run_margin(const measure::Options &options)
 
     // centre the decisions on the eye of the same window
     measure::EyeSettings window;
-    window.ui = options.number("ui");
-    window.t0 = options.number("t0");
-    window.from = options.integer("from");
-    window.to = options.integer("to");
+    read_bit_window(options, window);
     const auto shape = measure::eye(data, bits, window);
 
     measure::MarginSettings settings;
-    settings.ui = window.ui;
-    settings.t0 = window.t0;
-    settings.from = window.from;
-    settings.to = window.to;
+    read_bit_window(options, settings);
     settings.centre = shape.centre;
     settings.threshold = options.number("threshold-mv") * 1e-3;
     settings.aperture = options.number("aperture");
@@ -234,10 +233,7 @@ int run_energy(const measure::Options &options)
     const auto bits = measure::read_bits(options.text("bits"));
 
     measure::EnergySettings settings;
-    settings.ui = options.number("ui");
-    settings.t0 = options.number("t0");
-    settings.from = options.integer("from");
-    settings.to = options.integer("to");
+    read_bit_window(options, settings);
     settings.vdd = options.number("vdd");
     std::cerr << "dqmeas energy: " << current.time.size() << " points, slots of bits " << settings.from
               << " to " << settings.to << " from " << settings.t0 << " s\n";
@@ -255,38 +251,18 @@ int run_energy(const measure::Options &options)
 
 int main(int argc, char **argv)
 {
-    if (argc < 2) {
-        std::cerr << usage;
-        return 2;
-    }
-    const std::string command = argv[1];
-    try {
-        if (command == "prbs")
-            return run_prbs(measure::Options(argc, argv, {"start", "lane", "bits"}));
-        if (command == "compare")
-            return run_compare(measure::Options(argc, argv, {"sent", "received", "settle", "max-latency"}));
-        if (command == "deser")
-            return run_deser(measure::Options(argc, argv, {"wave", "vdd", "after"}));
-        if (command == "eye")
-            return run_eye(measure::Options(argc, argv,
-                                            {"wave", "bits", "ui", "t0", "from", "to", "strobe", "column"}));
-        if (command == "margin")
-            return run_margin(measure::Options(argc, argv,
-                                               {"wave", "bits", "ui", "t0", "from", "to", "clock", "vdd",
-                                                "aperture", "threshold-mv", "data", "reference"}));
-        if (command == "pick-delay")
-            return run_pick_delay(measure::Options(argc, argv, {"table", "t0", "ui-ps", "margin-codes"}));
-        if (command == "pick-vref")
-            return run_pick_vref(measure::Options(argc, argv, {"table", "target-mv"}));
-        if (command == "overlap")
-            return run_overlap(measure::Options(argc, argv, {"wave", "after", "window", "pad", "up", "down"}));
-        if (command == "energy")
-            return run_energy(measure::Options(argc, argv,
-                                               {"wave", "bits", "ui", "t0", "from", "to", "vdd", "column"}));
-        std::cerr << "dqmeas: unknown command " << command << "\n" << usage;
-        return 2;
-    } catch (const std::exception &error) {
-        std::cerr << "dqmeas " << command << ": " << error.what() << "\n";
-        return 2;
-    }
+    return measure::run_command(
+        argc, argv, "dqmeas", usage,
+        {{"prbs", {"start", "lane", "bits"}, run_prbs},
+         {"compare", {"sent", "received", "settle", "max-latency"}, run_compare},
+         {"deser", {"wave", "vdd", "after"}, run_deser},
+         {"eye", {"wave", "bits", "ui", "t0", "from", "to", "strobe", "column"}, run_eye},
+         {"margin",
+          {"wave", "bits", "ui", "t0", "from", "to", "clock", "vdd", "aperture", "threshold-mv", "data", "reference"},
+          run_margin},
+         {"pick-delay", {"table", "t0", "ui-ps", "margin-codes"}, run_pick_delay},
+         {"pick-vref", {"table", "target-mv"}, run_pick_vref},
+         {"overlap", {"wave", "after", "window", "pad", "up", "down"}, run_overlap},
+         {"energy", {"wave", "bits", "ui", "t0", "from", "to", "vdd", "column"}, run_energy}},
+        2);
 }
