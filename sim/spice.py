@@ -114,10 +114,11 @@ class Runner:
         return folder, figures_of(stdout)
 
     def bench(self, name):
+        # put in the project's root as signoff does, so that a deck finds the files it includes
         path = ROOT / "benches" / f"{name}.sp"
         if not path.exists():
             raise BenchError(f"{path} is missing")
-        return self.deck(name, path.read_text())
+        return self.deck(name, with_root(path.read_text()))
 
     # measurement tool
 
@@ -133,6 +134,10 @@ class Runner:
         if len(text) != count or set(text) - {"0", "1"}:
             raise BenchError("dqmeas prbs gave a malformed pattern")
         return [int(c) for c in text]
+
+
+def with_root(text):
+    return re.sub(r"\$ROOT\b|\$\{ROOT\}", lambda match: str(ROOT), text)
 
 
 @contextlib.contextmanager

@@ -511,6 +511,18 @@ def core_count():
             expect(got == wanted, f"quota '{text}': {got} cores, expected {wanted}")
 
 
+def bench_root():
+    # $ROOT and ${ROOT} become the project's root as under signoff, a longer name stays, and
+    # every file that a bench includes from the root is there
+    text = spice.with_root(".include $ROOT/benches/a.inc\n.include ${ROOT}/b\necho $ROOTS\n")
+    expect(text == f".include {ROOT}/benches/a.inc\n.include {ROOT}/b\necho $ROOTS\n", f"substituted: {text!r}")
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        for line in spice.with_root(deck.read_text()).splitlines():
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".include" and words[1].startswith(str(ROOT)):
+                expect(pathlib.Path(words[1]).is_file(), f"{deck.name} includes the missing {words[1]}")
+
+
 for name, function in [("code-0 delay and relative table", lane_delay_known),
                        ("interpolator sweep off a tap boundary", lane_delay_refuses),
                        ("delay table linear", delay_linear), ("delay table shape", delay_shape),
@@ -531,7 +543,7 @@ for name, function in [("code-0 delay and relative table", lane_delay_known),
                        ("aggressor skew at the pads", pad_skew), ("pad waveform file", pad_columns),
                        ("CPU time of one child", process_cpu), ("simulator slots", slot_limit),
                        ("urgent simulations first", slot_priority),
-                       ("cores a bench may use", core_count)]:
+                       ("cores a bench may use", core_count), ("the project's root in a bench", bench_root)]:
     case(name, function)
 
 finish()
