@@ -22,31 +22,65 @@ unsigned wide_bits(const VlWide<3> &value, int low, int width)
 
 }  // namespace
 
-Link::Link(const CornerTables &tables, const LinkOptions &options)
+// Channel, strobe, reference and slicers, which need a corner's whole tables
+struct Link::Analog {
+    Channel channel;
+    Strobe strobe;
+    Reference reference;
+    Slicers slicers;
+
+    Analog(const CornerTables &tables, const LinkOptions &options)
+        : channel(tables, byte_lanes, 0), strobe(tables, options.seed * 4 + 1), reference(tables),
+          slicers(tables, options.slicer_offsets_mv ? *options.slicer_offsets_mv
+                                                    : slicer_offsets(tables, byte_lanes, options.seed * 4),
+                  options.seed * 4 + 2)
+    {
+        channel.quiet_outer(options.quiet_outer);
+        for (int lane = 0; lane < byte_lanes; ++lane)
+            channel.stick(lane, options.stuck[static_cast<std::size_t>(lane)]);
+        strobe.set_jitter(options.noise);
+        strobe.set_shift(options.insertion_shift_ps);
+        slicers.set_noise(options.noise);
+    }
+};
+
+Link::Link(const CornerTables &tables, const LinkOptions &options) : Link(tables, &tables, options) {}
+
+Link::Link(const ZqTables &tables, const LinkOptions &options) : Link(tables, nullptr, options) {}
+
+Link::Link(const ZqTables &zq_tables, const CornerTables *tables, const LinkOptions &options)
     : tables_(tables), options_(options), context_(std::make_unique<VerilatedContext>()),
-      channel_(tables, byte_lanes, 0), strobe_(tables, options.seed * 4 + 1), reference_(tables),
-      slicers_(tables, options.slicer_offsets_mv ? *options.slicer_offsets_mv
-                                                 : slicer_offsets(tables, byte_lanes, options.seed * 4),
-               options.seed * 4 + 2),
-      zq_(tables, options.seed * 4 + 3), des_(byte_lanes), openings_(2 * byte_lanes)
+      analog_(tables ? std::make_unique<Analog>(*tables, options) : nullptr), zq_(zq_tables, options.seed * 4 + 3),
+      des_(byte_lanes), openings_(2 * byte_lanes)
 {
     logic_ = std::make_unique<Vdq_logic>(context_.get());
-    channel_.quiet_outer(options.quiet_outer);
-    for (int lane = 0; lane < byte_lanes; ++lane)
-        channel_.stick(lane, options.stuck[static_cast<std::size_t>(lane)]);
-    strobe_.set_jitter(options.noise);
-    strobe_.set_shift(options.insertion_shift_ps);
-    slicers_.set_noise(options.noise);
     zq_.set_pin(options.zq_pin);
     if (options.zq_offset_mv)
         zq_.set_offset(*options.zq_offset_mv);
-    edge_ps_ = options.strobe ? strobe_.instant(0, Edge::rise) : std::numeric_limits<double>::infinity();
+    edge_ps_ = options.strobe && analog_ ? analog_->strobe.instant(0, Edge::rise)
+                                         : std::numeric_limits<double>::infinity();
 }
 
 Link::~Link()
 {
     logic_->final();
 }
+
+Link::Analog &Link::analog() const
+{
+    if (!analog_)
+        throw std::logic_error("the link was built from the ZQ tables alone");
+    return *analog_;
+}
+
+const CornerTables &Link::tables() const
+{
+    analog();
+    return *tables_;
+}
+
+const Slicers &Link::slicers() const { return analog().slicers; }
+Channel &Link::channel() { return analog().channel; }
 
 void Link::evaluate()
 {
@@ -75,13 +109,13 @@ void Link::clk250_edge()
     const bool rising = half_cycles_ % 2 == 0;
     logic_->clk250_i = rising;
     evaluate();
-    if (rising) {
+    if (rising && analog_) {
         // bits launched now leave the serialiser one cycle later
         const long cycle = half_cycles_ / 2;
         const std::uint32_t words = logic_->tx_d_o;
         for (int lane = 0; lane < byte_lanes; ++lane)
             for (int k = 0; k < 4; ++k)
-                channel_.set_bit(lane, pin_bit(cycle, k), (words >> (4 * lane + k)) & 1u);
+                analog_->channel.set_bit(lane, pin_bit(cycle, k), (words >> (4 * lane + k)) & 1u);
     }
     sample_outputs();
 }
@@ -99,10 +133,11 @@ void Link::sample_outputs()
         }
     }
 
-    reference_.set_code(logic_->vref_o, now_ps_);
-
-    if (delay() != strobe_.code())
-        change_delay(delay());
+    if (analog_) {
+        analog_->reference.set_code(logic_->vref_o, now_ps_);
+        if (delay() != analog_->strobe.code())
+            change_delay(delay());
+    }
 
     // one comparator decision a rising edge of zq_clk
     const bool zq_clock = logic_->zq_clk_o;
@@ -126,7 +161,7 @@ void Link::sample_outputs()
 // ignores while it is held in reset
 void Link::change_delay(int delay)
 {
-    strobe_.set_code(delay);
+    analog().strobe.set_code(delay);
     ++code_changes_;
     if (!des_.reset())
         ++unprotected_changes_;
@@ -161,7 +196,7 @@ void Link::glitch_delay(int delay)
 void Link::next_strobe()
 {
     // an edge that a shorter delay pulls behind the present time is lost
-    edge_ps_ = strobe_.instant(edge_index_, edge_);
+    edge_ps_ = analog_->strobe.instant(edge_index_, edge_);
     while (edge_ps_ < now_ps_) {
         if (edge_ == Edge::rise) {
             edge_ = Edge::fall;
@@ -169,7 +204,7 @@ void Link::next_strobe()
             edge_ = Edge::rise;
             ++edge_index_;
         }
-        edge_ps_ = strobe_.instant(edge_index_, edge_);
+        edge_ps_ = analog_->strobe.instant(edge_index_, edge_);
     }
 }
 
@@ -183,21 +218,22 @@ void Link::strobe_edge()
 
     // slice every lane at this instant
     const bool cal = logic_->cal_o;
-    const double vref = reference_.at(now_ps_);
-    const long sent_index = channel_.bit_at(now_ps_);
+    auto &channel = analog_->channel;
+    const double vref = analog_->reference.at(now_ps_);
+    const long sent_index = channel.bit_at(now_ps_);
     for (int lane = 0; lane < byte_lanes; ++lane) {
         const int slicer = 2 * lane + (rising ? 0 : 1);
         const int trim = static_cast<int>(wide_bits(logic_->trim_o, 6 * slicer, 6));
-        const double input = channel_.sample(lane, now_ps_);
+        const double input = channel.sample(lane, now_ps_);
         double noisy = 0;
-        const int bit = slicers_.decide(slicer, input, vref, trim, cal, &noisy);
+        const int bit = analog_->slicers.decide(slicer, input, vref, trim, cal, &noisy);
         if (rising)
             des_.set_rise_decision(lane, bit);
         else
             des_.set_fall_decision(lane, bit);
         if (measuring_ && !cal) {
             auto &opening = openings_[static_cast<std::size_t>(slicer)];
-            if (channel_.bit(lane, sent_index)) {
+            if (channel.bit(lane, sent_index)) {
                 opening.lowest_one = std::min(opening.lowest_one, noisy);
                 ++opening.ones;
             } else {

@@ -49,12 +49,17 @@ struct Opening {
 class Link {
 public:
     Link(const CornerTables &tables, const LinkOptions &options);
+
+    // The logic and its ZQ comparator with no channel, strobe, reference or slicers, for the ZQ
+    // step before their tables are measured
+    Link(const ZqTables &tables, const LinkOptions &options);
     ~Link();
 
-    const CornerTables &tables() const { return tables_; }
-    const Slicers &slicers() const { return slicers_; }
+    // These three throw std::logic_error on a link built from the ZQ tables alone
+    const CornerTables &tables() const;
+    const Slicers &slicers() const;
+    Channel &channel();
     const ZqComparator &zq_comparator() const { return zq_; }
-    Channel &channel() { return channel_; }
 
     // Power-on reset of the logic, then a few clk62 cycles
     void power_on();
@@ -98,6 +103,10 @@ public:
     void glitch_delay(int delay);
 
 private:
+    struct Analog;
+
+    Link(const ZqTables &zq_tables, const CornerTables *tables, const LinkOptions &options);
+    Analog &analog() const;
     void evaluate();
     void clk250_edge();
     void strobe_edge();
@@ -105,15 +114,12 @@ private:
     void next_strobe();
     void change_delay(int delay);
 
-    const CornerTables &tables_;
+    const CornerTables *tables_;
     LinkOptions options_;
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vdq_logic> logic_;
 
-    Channel channel_;
-    Strobe strobe_;
-    Reference reference_;
-    Slicers slicers_;
+    std::unique_ptr<Analog> analog_;
     ZqComparator zq_;
     Des24 des_;
 

@@ -236,10 +236,9 @@ int train(const measure::Options &options)
 // that the step, t0 and noise decks can run at the code that the logic will find
 int zq(const measure::Options &options)
 {
-    const model::CornerTables tables = model::read_zq_tables(options.text("tables"));
+    const model::ZqTables tables = model::read_zq_tables(options.text("tables"));
     model::LinkOptions link_options;
     link_options.seed = options.has("seed") ? static_cast<std::uint64_t>(options.count("seed")) : 1;
-    link_options.strobe = false;
 
     model::Link link(tables, link_options);
     std::printf("ZQ step on %s, seed %llu\n", tables.source.c_str(),

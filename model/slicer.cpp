@@ -69,7 +69,7 @@ int Slicers::decide(int slicer, double input_mv, double vref_mv, int trim_code, 
     return difference - noise > threshold ? 1 : 0;
 }
 
-ZqComparator::ZqComparator(const CornerTables &tables, std::uint64_t seed) : tables_(tables)
+ZqComparator::ZqComparator(const ZqTables &tables, std::uint64_t seed) : tables_(tables)
 {
     std::mt19937_64 random(seed);
     std::normal_distribution<double> draw(0.0, zq_offset_sigma_mv);

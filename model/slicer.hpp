@@ -63,7 +63,7 @@ enum class ZqPin { resistor, open, shorted };
 
 class ZqComparator {
 public:
-    ZqComparator(const CornerTables &tables, std::uint64_t seed);
+    ZqComparator(const ZqTables &tables, std::uint64_t seed);
 
     double offset_mv() const { return offset_mv_; }
     void set_offset(double offset_mv) { offset_mv_ = offset_mv; }
@@ -71,7 +71,7 @@ public:
     int decide(int code, int swap) const;
 
 private:
-    const CornerTables &tables_;
+    const ZqTables &tables_;
     double offset_mv_;
     ZqPin pin_ = ZqPin::resistor;
 };

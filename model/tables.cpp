@@ -2,7 +2,6 @@
 #include "tables.hpp"
 
 #include "measure.hpp"
-#include "typed.hpp"
 
 #include <cerrno>
 #include <cmath>
@@ -150,11 +149,21 @@ CodeTable read_code_table(const std::string &path, int codes)
     return result;
 }
 
+void check_zq_tables(const ZqTables &tables)
+{
+    if (!(tables.vdd_v > 0))
+        throw InputError(tables.source + ": vdd_v must be positive");
+    for (const CodeTable *table : {&tables.zq, &tables.ron})
+        if (table->codes() != six_bit_codes)
+            throw InputError(tables.source + ": a 6-bit table needs 64 codes");
+}
+
 void check_tables(const CornerTables &tables)
 {
+    check_zq_tables(tables);
     const std::string &where = tables.source;
-    if (!(tables.vdd_v > 0) || !(tables.ui_ps > 0))
-        throw InputError(where + ": vdd_v and ui_ps must be positive");
+    if (!(tables.ui_ps > 0))
+        throw InputError(where + ": ui_ps must be positive");
     if (tables.noise_mv < 0 || tables.jitter_ps < 0 || tables.vref_settle_ns < 0)
         throw InputError(where + ": noise, jitter and settling must not be negative");
     if (!(tables.insertion_step_rise_ps > 0) || !(tables.insertion_step_fall_ps > 0))
@@ -165,7 +174,7 @@ void check_tables(const CornerTables &tables)
         throw InputError(where + ": the rising step must start below the falling one");
     if (tables.delay_rise.codes() != delay_codes || tables.delay_fall.codes() != delay_codes)
         throw InputError(where + ": the delay tables need 256 codes");
-    for (const CodeTable *table : {&tables.vref, &tables.trim_rise, &tables.trim_fall, &tables.zq, &tables.ron})
+    for (const CodeTable *table : {&tables.vref, &tables.trim_rise, &tables.trim_fall})
         if (table->codes() != six_bit_codes)
             throw InputError(where + ": a 6-bit table needs 64 codes");
 }
@@ -229,30 +238,19 @@ CornerTables read_tables(const std::string &folder)
     return tables;
 }
 
-CornerTables read_zq_tables(const std::string &folder)
+ZqTables read_zq_tables(const std::string &folder)
 {
     if (!std::filesystem::is_directory(folder))
         throw InputError("no table folder " + folder);
     const auto path = [&](const char *name) { return (std::filesystem::path(folder) / name).string(); };
+
+    ZqTables tables;
+    tables.source = folder;
     const std::string corner = path("corner.txt");
-    const auto figures = read_figures(corner);
-    const double vdd = find_figure(figures, "vdd_v", corner);
-    const double ui = find_figure(figures, "ui_ps", corner);
-
-    // stand-ins of the typical corner's size for every table that the ZQ step never reads
-    const std::map<std::string, double> stand_in = {
-        {"vdd_v", vdd}, {"ui_ps", ui}, {"t0_rise_ps", 2 * ui}, {"t0_fall_ps", 2 * ui},
-        {"insertion_step_rise_ps", ui / 2}, {"insertion_step_fall_ps", ui / 2}, {"noise_mv", 0},
-        {"jitter_ps", 0}, {"vref_settle_ns", 20}, {"pad_delay_ps", ui / 2}, {"zq_code", 32},
-        {"level_low_mv", 500 * vdd}, {"level_high_mv", 1000 * vdd}, {"channel_delay_ps", ui / 2},
-        {"rise_tau_ps", ui / 10}, {"fall_tau_ps", ui / 10}, {"xtalk_mv", 0}, {"xtalk_tau_ps", ui / 10},
-        {"tap_ps", ui / 20}, {"vref_low_pct", 55}, {"vref_high_pct", 90}, {"trim_step_mv", 3},
-        {"slicer_offset_rise_mv", 0}, {"slicer_offset_fall_mv", 0}, {"zq_slope_mv", 6}, {"ron_ohm", 40}};
-    CornerTables tables = tables_from_figures(stand_in, folder + " (ZQ step)");
-
+    tables.vdd_v = find_figure(read_figures(corner), "vdd_v", corner);
     tables.zq = read_code_table(path("zq.txt"), six_bit_codes);
     tables.ron = read_code_table(path("ron.txt"), six_bit_codes);
-    check_tables(tables);
+    check_zq_tables(tables);
     return tables;
 }
 

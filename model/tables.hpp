@@ -27,10 +27,15 @@ struct CodeTable {
     double at(int code) const;
 };
 
-struct CornerTables {
+// The supply and the ZQ and pull-down tables, all that the ZQ step reads
+struct ZqTables {
     std::string source;
-
     double vdd_v = 0;
+    CodeTable zq;
+    CodeTable ron;
+};
+
+struct CornerTables : ZqTables {
     double ui_ps = 0;
     double t0_rise_ps = 0;
     double t0_fall_ps = 0;
@@ -54,8 +59,6 @@ struct CornerTables {
     CodeTable vref;
     CodeTable trim_rise;
     CodeTable trim_fall;
-    CodeTable zq;
-    CodeTable ron;
 
     double level_low_mv() const { return step_rise.front(); }
     double level_high_mv() const { return step_fall.front(); }
@@ -83,9 +86,8 @@ Response read_response(const std::string &path, double ui_ps);
 CodeTable read_code_table(const std::string &path, int codes);
 CornerTables read_tables(const std::string &folder);
 
-// The supply and the ZQ and pull-down tables of a folder, all that the ZQ step reads, with
-// first-order stand-ins for the rest so that a Link can be built before they are measured
-CornerTables read_zq_tables(const std::string &folder);
+// The ZQ step's tables of a folder, which it reads before the other tables are measured
+ZqTables read_zq_tables(const std::string &folder);
 
 // Corner figures by name, shared by the table folder and the typed figures
 double find_figure(const std::map<std::string, double> &figures, const std::string &name,
@@ -101,6 +103,7 @@ Response resample(const std::vector<double> &time_ps, const std::vector<double> 
 void write_tables(const CornerTables &tables, const std::string &folder);
 
 // Check a set of tables built in memory
+void check_zq_tables(const ZqTables &tables);
 void check_tables(const CornerTables &tables);
 
 }  // namespace model

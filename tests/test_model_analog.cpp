@@ -433,9 +433,11 @@ int main()
     run("the ZQ step reads the supply and the ZQ and pull-down tables alone", [&] {
         const auto folder = temporary_folder("zq");
         model::write_tables(tables, folder);
-        for (const char *name : {"step_rise.txt", "delay_rise.txt", "vref.txt", "trim_rise.txt", "trim_fall.txt"})
+        for (const char *name : {"step_rise.txt", "step_fall.txt", "delay_rise.txt", "delay_fall.txt", "vref.txt",
+                                 "trim_rise.txt", "trim_fall.txt"})
             std::filesystem::remove(folder + "/" + name);
-        edit_figure(folder + "/corner.txt", "t0_rise_ps", "");
+        for (const char *figure : {"t0_rise_ps", "ui_ps"})
+            edit_figure(folder + "/corner.txt", figure, "");
         const auto read = model::read_zq_tables(folder);
         auto problem = differs("zq at code 10", read.zq.at(10), tables.zq.at(10), 1e-6);
         if (problem.empty())

@@ -9,9 +9,12 @@
 #include "Vdq_logic.h"
 #include "verilated.h"
 
+#include <array>
 #include <cmath>
 #include <cstdio>
+#include <functional>
 #include <memory>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -317,6 +320,48 @@ int main()
                 problem += "TRIM_0 moved lane 1's codes; ";
         }
         return problem;
+    });
+
+    run("the ZQ step on the ZQ tables alone finds the whole link's codes, and the link has no analog parts", [&] {
+        const auto tables = typical();
+        const model::ZqTables zq_tables = tables;
+        for (const std::uint64_t seed : {1, 7}) {
+            model::LinkOptions options;
+            options.seed = seed;
+            model::Link whole(tables, options);
+            model::Link alone(zq_tables, options);
+            std::vector<std::array<double, 4>> found;
+            for (model::Link *link : {&whole, &alone}) {
+                link->power_on();
+                link->write(model::reg::train,
+                            static_cast<std::uint16_t>(link->read(model::reg::train) | model::reg::skip_after_zq));
+                const auto result = model::run_bringup(*link, 400000);
+                if (!result.finished || model::training_failures(result.status) != 0)
+                    return "seed " + std::to_string(seed) + ": the ZQ step failed with status " +
+                           std::to_string(result.status);
+                found.push_back({static_cast<double>(result.zq_code), static_cast<double>(result.zq_straight),
+                                 static_cast<double>(result.zq_swapped), link->zq_comparator().offset_mv()});
+            }
+            std::printf("     seed %llu: code %g, passes %g and %g, offset %.3f mV on both\n",
+                        static_cast<unsigned long long>(seed), found[1][0], found[1][1], found[1][2], found[1][3]);
+            if (found[0] != found[1])
+                return "seed " + std::to_string(seed) + ": the ZQ tables alone give code " + std::to_string(found[1][0]) +
+                       ", the whole link " + std::to_string(found[0][0]);
+            if (found[1][1] == found[1][2])
+                return std::string("the straight and swapped passes agree, so no comparator offset was drawn");
+        }
+        model::Link alone(zq_tables, model::LinkOptions());
+        for (const auto &[name, touch] : std::vector<std::pair<std::string, std::function<void()>>>{
+                 {"tables", [&] { alone.tables(); }},
+                 {"slicers", [&] { alone.slicers(); }},
+                 {"channel", [&] { alone.channel(); }}}) {
+            try {
+                touch();
+                return name + " of a link on the ZQ tables alone was reached";
+            } catch (const std::logic_error &) {
+            }
+        }
+        return std::string();
     });
 
     return check::summary();
