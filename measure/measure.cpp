@@ -14,8 +14,6 @@
 
 namespace measure {
 
-namespace {
-
 std::string read_text(const std::string &path)
 {
     std::error_code status;
@@ -41,7 +39,7 @@ bool parse_number(const std::string &token, double &value)
     return end == token.c_str() + token.size() && errno != ERANGE && std::isfinite(value);
 }
 
-std::vector<std::string> split(const std::string &line)
+std::vector<std::string> split_words(const std::string &line)
 {
     std::istringstream stream(line);
     std::vector<std::string> tokens;
@@ -50,6 +48,8 @@ std::vector<std::string> split(const std::string &line)
         tokens.push_back(token);
     return tokens;
 }
+
+namespace {
 
 std::string strip_probe(const std::string &name)
 {
@@ -107,7 +107,7 @@ Table parse_table(const std::string &text, const std::string &source)
     bool first = true;
     while (std::getline(stream, line)) {
         ++number;
-        const auto tokens = split(line);
+        const auto tokens = split_words(line);
         if (tokens.empty() || tokens[0][0] == '#')
             continue;
 

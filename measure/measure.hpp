@@ -34,6 +34,9 @@ struct Waveform {
 };
 
 // File readers
+std::string read_text(const std::string &path);
+std::vector<std::string> split_words(const std::string &line);
+bool parse_number(const std::string &token, double &value);  // false unless the whole token is a finite number
 Bits parse_bits(const std::string &text, const std::string &source);
 Bits read_bits(const std::string &path);
 Table parse_table(const std::string &text, const std::string &source);

@@ -3,9 +3,7 @@
 
 #include "measure.hpp"
 
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -15,6 +13,15 @@
 namespace model {
 
 using measure::InputError;
+
+namespace {
+
+std::string in_folder(const std::string &folder, const char *name)
+{
+    return (std::filesystem::path(folder) / name).string();
+}
+
+}  // namespace
 
 double Response::at(double t_ps) const
 {
@@ -45,10 +52,7 @@ std::map<std::string, double> parse_figures(const std::string &text, const std::
     bool header_allowed = true;
     while (std::getline(stream, line)) {
         ++number;
-        std::istringstream words(line);
-        std::vector<std::string> tokens;
-        for (std::string token; words >> token;)
-            tokens.push_back(token);
+        const auto tokens = measure::split_words(line);
         if (tokens.empty() || tokens[0][0] == '#')
             continue;
 
@@ -56,12 +60,8 @@ std::map<std::string, double> parse_figures(const std::string &text, const std::
         const std::string where = source + ":" + std::to_string(number);
         if (tokens.size() != 2)
             throw InputError(where + ": expected a name and a value in '" + line + "'");
-        char *end = nullptr;
-        errno = 0;
-        const double value = std::strtod(tokens[1].c_str(), &end);
-        const bool numeric = end == tokens[1].c_str() + tokens[1].size() && errno != ERANGE &&
-                             std::isfinite(value);
-        if (!numeric) {
+        double value = 0;
+        if (!measure::parse_number(tokens[1], value)) {
             if (!header_allowed)
                 throw InputError(where + ": cannot parse '" + line + "'");
             header_allowed = false;
@@ -78,12 +78,7 @@ std::map<std::string, double> parse_figures(const std::string &text, const std::
 
 std::map<std::string, double> read_figures(const std::string &path)
 {
-    std::ifstream file(path);
-    if (!file || !std::filesystem::is_regular_file(path))
-        throw InputError("cannot open " + path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return parse_figures(text.str(), path);
+    return parse_figures(measure::read_text(path), path);
 }
 
 Response resample(const std::vector<double> &time_ps, const std::vector<double> &value,
@@ -205,14 +200,26 @@ void set_corner_figures(CornerTables &tables, const std::map<std::string, double
     tables.pad_delay_ps = figure("pad_delay_ps");
 }
 
-CornerTables read_tables(const std::string &folder)
+ZqTables read_zq_tables(const std::string &folder)
 {
     if (!std::filesystem::is_directory(folder))
         throw InputError("no table folder " + folder);
-    const auto path = [&](const char *name) { return (std::filesystem::path(folder) / name).string(); };
+    const std::string corner = in_folder(folder, "corner.txt");
 
-    CornerTables tables;
+    ZqTables tables;
     tables.source = folder;
+    tables.vdd_v = find_figure(read_figures(corner), "vdd_v", corner);
+    tables.zq = read_code_table(in_folder(folder, "zq.txt"), six_bit_codes);
+    tables.ron = read_code_table(in_folder(folder, "ron.txt"), six_bit_codes);
+    check_zq_tables(tables);
+    return tables;
+}
+
+CornerTables read_tables(const std::string &folder)
+{
+    CornerTables tables;
+    static_cast<ZqTables &>(tables) = read_zq_tables(folder);
+    const auto path = [&](const char *name) { return in_folder(folder, name); };
     const std::string corner = path("corner.txt");
     const auto figures = read_figures(corner);
     set_corner_figures(tables, figures, corner);
@@ -231,26 +238,8 @@ CornerTables read_tables(const std::string &folder)
     tables.vref = read_code_table(path("vref.txt"), six_bit_codes);
     tables.trim_rise = read_code_table(path("trim_rise.txt"), six_bit_codes);
     tables.trim_fall = read_code_table(path("trim_fall.txt"), six_bit_codes);
-    tables.zq = read_code_table(path("zq.txt"), six_bit_codes);
-    tables.ron = read_code_table(path("ron.txt"), six_bit_codes);
 
     check_tables(tables);
-    return tables;
-}
-
-ZqTables read_zq_tables(const std::string &folder)
-{
-    if (!std::filesystem::is_directory(folder))
-        throw InputError("no table folder " + folder);
-    const auto path = [&](const char *name) { return (std::filesystem::path(folder) / name).string(); };
-
-    ZqTables tables;
-    tables.source = folder;
-    const std::string corner = path("corner.txt");
-    tables.vdd_v = find_figure(read_figures(corner), "vdd_v", corner);
-    tables.zq = read_code_table(path("zq.txt"), six_bit_codes);
-    tables.ron = read_code_table(path("ron.txt"), six_bit_codes);
-    check_zq_tables(tables);
     return tables;
 }
 
@@ -258,7 +247,7 @@ void write_tables(const CornerTables &tables, const std::string &folder)
 {
     std::filesystem::create_directories(folder);
     const auto open = [&](const char *name) {
-        const std::string path = (std::filesystem::path(folder) / name).string();
+        const std::string path = in_folder(folder, name);
         std::ofstream file(path);
         if (!file)
             throw InputError("cannot write " + path);

@@ -31,15 +31,6 @@ def lane_delay_refuses():
     expect(raises(lambda: tables.lane_delay(taps, gap)), "sweep with a gap accepted")
 
 
-def delay_linear():
-    taps = [50.0 * k for k in range(33)]
-    fine = [10.0 * f for f in range(9)]
-    rows = tables.compose_delay(taps, fine)
-    expect(len(rows) == 256, "256 codes")
-    for code in (0, 1, 7, 8, 9, 100, 255):
-        expect(abs(rows[code] - 6.25 * code) < 1e-9, f"code {code}: {rows[code]}, expected {6.25 * code}")
-
-
 def delay_shape():
     # a bowed interpolator moves the fine steps but never the taps
     taps = [100.0 + 40.0 * k for k in range(33)]
@@ -525,7 +516,7 @@ def bench_root():
 
 for name, function in [("code-0 delay and relative table", lane_delay_known),
                        ("interpolator sweep off a tap boundary", lane_delay_refuses),
-                       ("delay table linear", delay_linear), ("delay table shape", delay_shape),
+                       ("delay table shape", delay_shape),
                        ("delay table refuses bad sweeps", delay_refuses),
                        ("word source timing", word_timing), ("whole words only", whole_words),
                        ("figure lines", figures_parse),

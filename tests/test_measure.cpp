@@ -972,6 +972,23 @@ int main(int argc, char **argv)
                               refused([&] { good.column("i_vdd"); })});
     });
 
+    // Shared readers
+    run("readers: a whole finite number is read, and a partial, empty or infinite token is not", [&] {
+        double value = 0;
+        std::vector<std::string> problems;
+        if (!measure::parse_number("-2.5e-3", value) || value != -2.5e-3)
+            problems.push_back("-2.5e-3 read as " + std::to_string(value));
+        for (const char *token : {"", "1.0x", "x1", "inf", "nan", "1e999"})
+            if (measure::parse_number(token, value))
+                problems.push_back(std::string("'") + token + "' read as a number");
+        const auto words = measure::split_words("  time\tv(dq)  1e-9 ");
+        if (words != std::vector<std::string>{"time", "v(dq)", "1e-9"})
+            problems.push_back("split into " + std::to_string(words.size()) + " words");
+        problems.push_back(refused([] { measure::read_text(cases + "/no_such_file.txt"); }));
+        problems.push_back(refused([] { measure::read_text(cases); }));
+        return first_problem(problems);
+    });
+
     // Bit window of eye, margin and energy
     run("bit window: the whole stream passes, and each bad bound or unit interval is refused", [&] {
         const auto bits = repeated("10", 10);
