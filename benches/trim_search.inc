@@ -1,9 +1,11 @@
 * Slicer trim search
 
-* The deck includes this inside its .control section after its save line, with three lists set:
-* trim_tables names one table a pair of slicers, and trim_slicers and trim_inputs give the two
-* slicers of each pair and their two data sources, in the same order. Every pair shares one
-* transient a search step.
+* A deck includes this from $ROOT/benches inside its .control section, after its save line and
+* three lists: trim_tables names one table for each pair of slicers, and trim_slicers and
+* trim_inputs give the two slicers of each pair and their two data sources in the same order.
+* Every pair shares one transient a search step. Each table is written to NAME.txt with its
+* figures NAME_low_mv and so on, and with more than one pair the worst of them go to the
+* trim_ rows.
 
 op
 setplot const
@@ -21,8 +23,9 @@ while k < 32
   let k = k + 1
 end
 
-* pair p keeps its thresholds at 64*p + code, and its guess, flags and latch differences in
-* scalars named with p, since ngspice indexes no vector of one element
+* Pair p keeps its thresholds at 64*p + code, and its guess and latch differences in scalars
+* named with p, because ngspice refuses to index a vector of one element. {$&p} is expanded in
+* commands but not in if conditions, so every condition tests a plain vector.
 let pairs = $#trim_tables
 let threshold = vector(64*pairs)*0
 let runs = 0

@@ -140,6 +140,12 @@ Fix: added a case with periodic streams where D and D - 60 tie, expecting the sm
 What failed: the test expected 250 compared bits at D = -7 and got 249.
 Cause: the test's arithmetic was wrong (257 received bits less the 8 settling bits leave 249). The code was right.
 Fix: corrected the expected count.
+
+### Shared trim search read no latch difference
+What failed: with the trim search moved into one file for both trim decks, every code of a stand-in slicer deck ended with "indexing a scalar", and after that was mended every search step divided by zero.
+Cause: ngspice refuses to index a vector of one element, which the one-clock deck's single pair gave. It also expands `{$&p}` in commands but leaves it in an `if` condition, so the test on a pair's crossing flag never held and no latch difference was taken. A name followed by a dot (`$slicer.ya`) is read as one variable.
+Fix: each pair's guess and latch differences are scalars named with the pair's index, every condition tests a plain vector, and node names are written `{$slicer}.ya`. On a stand-in slicer of behavioural sources (105 transients for 64 codes, unequal pairs) both decks then printed the same figures and wrote byte-identical tables before and after the change, and the one-clock deck failed the same way on wrong-way decisions. tests/test_trim_search.py now runs the shared search on stand-in slicers of known thresholds.
+
 ## Lane bench
 
 ### The first lane transient ran at 77 CPU seconds a nanosecond
