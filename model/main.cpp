@@ -236,10 +236,9 @@ int train(const measure::Options &options)
 // that the step, t0 and noise decks can run at the code that the logic will find
 int zq(const measure::Options &options)
 {
-    const model::CornerTables tables = model::read_zq_tables(options.text("tables"));
+    const model::ZqTables tables = model::read_zq_tables(options.text("tables"));
     model::LinkOptions link_options;
     link_options.seed = options.has("seed") ? static_cast<std::uint64_t>(options.count("seed")) : 1;
-    link_options.strobe = false;
 
     model::Link link(tables, link_options);
     std::printf("ZQ step on %s, seed %llu\n", tables.source.c_str(),
@@ -282,22 +281,9 @@ int wave(const measure::Options &options)
 
 int main(int argc, char **argv)
 {
-    if (argc < 2) {
-        std::cerr << usage;
-        return 2;
-    }
-    const std::string command = argv[1];
-    try {
-        if (command == "zq")
-            return zq(measure::Options(argc, argv, {"tables", "seed"}));
-        if (command == "train")
-            return train(measure::Options(argc, argv, {"tables", "seed", "bits", "trace", "shift-ps"}));
-        if (command == "wave")
-            return wave(measure::Options(argc, argv, {"tables", "bits", "left", "right", "step-ps", "out"}));
-    } catch (const std::exception &error) {
-        std::cerr << "dqmodel " << command << ": " << error.what() << "\n";
-        return 1;
-    }
-    std::cerr << usage;
-    return 2;
+    return measure::run_command(argc, argv, "dqmodel", usage,
+                                {{"zq", {"tables", "seed"}, zq},
+                                 {"train", {"tables", "seed", "bits", "trace", "shift-ps"}, train},
+                                 {"wave", {"tables", "bits", "left", "right", "step-ps", "out"}, wave}},
+                                1);
 }

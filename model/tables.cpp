@@ -2,11 +2,8 @@
 #include "tables.hpp"
 
 #include "measure.hpp"
-#include "typed.hpp"
 
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -16,6 +13,15 @@
 namespace model {
 
 using measure::InputError;
+
+namespace {
+
+std::string in_folder(const std::string &folder, const char *name)
+{
+    return (std::filesystem::path(folder) / name).string();
+}
+
+}  // namespace
 
 double Response::at(double t_ps) const
 {
@@ -46,10 +52,7 @@ std::map<std::string, double> parse_figures(const std::string &text, const std::
     bool header_allowed = true;
     while (std::getline(stream, line)) {
         ++number;
-        std::istringstream words(line);
-        std::vector<std::string> tokens;
-        for (std::string token; words >> token;)
-            tokens.push_back(token);
+        const auto tokens = measure::split_words(line);
         if (tokens.empty() || tokens[0][0] == '#')
             continue;
 
@@ -57,12 +60,8 @@ std::map<std::string, double> parse_figures(const std::string &text, const std::
         const std::string where = source + ":" + std::to_string(number);
         if (tokens.size() != 2)
             throw InputError(where + ": expected a name and a value in '" + line + "'");
-        char *end = nullptr;
-        errno = 0;
-        const double value = std::strtod(tokens[1].c_str(), &end);
-        const bool numeric = end == tokens[1].c_str() + tokens[1].size() && errno != ERANGE &&
-                             std::isfinite(value);
-        if (!numeric) {
+        double value = 0;
+        if (!measure::parse_number(tokens[1], value)) {
             if (!header_allowed)
                 throw InputError(where + ": cannot parse '" + line + "'");
             header_allowed = false;
@@ -79,12 +78,7 @@ std::map<std::string, double> parse_figures(const std::string &text, const std::
 
 std::map<std::string, double> read_figures(const std::string &path)
 {
-    std::ifstream file(path);
-    if (!file || !std::filesystem::is_regular_file(path))
-        throw InputError("cannot open " + path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return parse_figures(text.str(), path);
+    return parse_figures(measure::read_text(path), path);
 }
 
 Response resample(const std::vector<double> &time_ps, const std::vector<double> &value,
@@ -150,11 +144,21 @@ CodeTable read_code_table(const std::string &path, int codes)
     return result;
 }
 
+void check_zq_tables(const ZqTables &tables)
+{
+    if (!(tables.vdd_v > 0))
+        throw InputError(tables.source + ": vdd_v must be positive");
+    for (const CodeTable *table : {&tables.zq, &tables.ron})
+        if (table->codes() != six_bit_codes)
+            throw InputError(tables.source + ": a 6-bit table needs 64 codes");
+}
+
 void check_tables(const CornerTables &tables)
 {
+    check_zq_tables(tables);
     const std::string &where = tables.source;
-    if (!(tables.vdd_v > 0) || !(tables.ui_ps > 0))
-        throw InputError(where + ": vdd_v and ui_ps must be positive");
+    if (!(tables.ui_ps > 0))
+        throw InputError(where + ": ui_ps must be positive");
     if (tables.noise_mv < 0 || tables.jitter_ps < 0 || tables.vref_settle_ns < 0)
         throw InputError(where + ": noise, jitter and settling must not be negative");
     if (!(tables.insertion_step_rise_ps > 0) || !(tables.insertion_step_fall_ps > 0))
@@ -165,7 +169,7 @@ void check_tables(const CornerTables &tables)
         throw InputError(where + ": the rising step must start below the falling one");
     if (tables.delay_rise.codes() != delay_codes || tables.delay_fall.codes() != delay_codes)
         throw InputError(where + ": the delay tables need 256 codes");
-    for (const CodeTable *table : {&tables.vref, &tables.trim_rise, &tables.trim_fall, &tables.zq, &tables.ron})
+    for (const CodeTable *table : {&tables.vref, &tables.trim_rise, &tables.trim_fall})
         if (table->codes() != six_bit_codes)
             throw InputError(where + ": a 6-bit table needs 64 codes");
 }
@@ -196,14 +200,26 @@ void set_corner_figures(CornerTables &tables, const std::map<std::string, double
     tables.pad_delay_ps = figure("pad_delay_ps");
 }
 
-CornerTables read_tables(const std::string &folder)
+ZqTables read_zq_tables(const std::string &folder)
 {
     if (!std::filesystem::is_directory(folder))
         throw InputError("no table folder " + folder);
-    const auto path = [&](const char *name) { return (std::filesystem::path(folder) / name).string(); };
+    const std::string corner = in_folder(folder, "corner.txt");
 
-    CornerTables tables;
+    ZqTables tables;
     tables.source = folder;
+    tables.vdd_v = find_figure(read_figures(corner), "vdd_v", corner);
+    tables.zq = read_code_table(in_folder(folder, "zq.txt"), six_bit_codes);
+    tables.ron = read_code_table(in_folder(folder, "ron.txt"), six_bit_codes);
+    check_zq_tables(tables);
+    return tables;
+}
+
+CornerTables read_tables(const std::string &folder)
+{
+    CornerTables tables;
+    static_cast<ZqTables &>(tables) = read_zq_tables(folder);
+    const auto path = [&](const char *name) { return in_folder(folder, name); };
     const std::string corner = path("corner.txt");
     const auto figures = read_figures(corner);
     set_corner_figures(tables, figures, corner);
@@ -222,36 +238,7 @@ CornerTables read_tables(const std::string &folder)
     tables.vref = read_code_table(path("vref.txt"), six_bit_codes);
     tables.trim_rise = read_code_table(path("trim_rise.txt"), six_bit_codes);
     tables.trim_fall = read_code_table(path("trim_fall.txt"), six_bit_codes);
-    tables.zq = read_code_table(path("zq.txt"), six_bit_codes);
-    tables.ron = read_code_table(path("ron.txt"), six_bit_codes);
 
-    check_tables(tables);
-    return tables;
-}
-
-CornerTables read_zq_tables(const std::string &folder)
-{
-    if (!std::filesystem::is_directory(folder))
-        throw InputError("no table folder " + folder);
-    const auto path = [&](const char *name) { return (std::filesystem::path(folder) / name).string(); };
-    const std::string corner = path("corner.txt");
-    const auto figures = read_figures(corner);
-    const double vdd = find_figure(figures, "vdd_v", corner);
-    const double ui = find_figure(figures, "ui_ps", corner);
-
-    // stand-ins of the typical corner's size for every table that the ZQ step never reads
-    const std::map<std::string, double> stand_in = {
-        {"vdd_v", vdd}, {"ui_ps", ui}, {"t0_rise_ps", 2 * ui}, {"t0_fall_ps", 2 * ui},
-        {"insertion_step_rise_ps", ui / 2}, {"insertion_step_fall_ps", ui / 2}, {"noise_mv", 0},
-        {"jitter_ps", 0}, {"vref_settle_ns", 20}, {"pad_delay_ps", ui / 2}, {"zq_code", 32},
-        {"level_low_mv", 500 * vdd}, {"level_high_mv", 1000 * vdd}, {"channel_delay_ps", ui / 2},
-        {"rise_tau_ps", ui / 10}, {"fall_tau_ps", ui / 10}, {"xtalk_mv", 0}, {"xtalk_tau_ps", ui / 10},
-        {"tap_ps", ui / 20}, {"vref_low_pct", 55}, {"vref_high_pct", 90}, {"trim_step_mv", 3},
-        {"slicer_offset_rise_mv", 0}, {"slicer_offset_fall_mv", 0}, {"zq_slope_mv", 6}, {"ron_ohm", 40}};
-    CornerTables tables = tables_from_figures(stand_in, folder + " (ZQ step)");
-
-    tables.zq = read_code_table(path("zq.txt"), six_bit_codes);
-    tables.ron = read_code_table(path("ron.txt"), six_bit_codes);
     check_tables(tables);
     return tables;
 }
@@ -260,7 +247,7 @@ void write_tables(const CornerTables &tables, const std::string &folder)
 {
     std::filesystem::create_directories(folder);
     const auto open = [&](const char *name) {
-        const std::string path = (std::filesystem::path(folder) / name).string();
+        const std::string path = in_folder(folder, name);
         std::ofstream file(path);
         if (!file)
             throw InputError("cannot write " + path);
