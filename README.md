@@ -98,10 +98,10 @@ Run the unit tests, the logic benches and the channel check:
 make test
 ```
 
-The test command that CI calls builds everything, runs the tests, runs the whole sign-off of both configurations and prints the open items:
+The test command that CI calls builds everything, runs the tests, runs the whole sign-off of the three configurations and prints the open items:
 
 ```
-make test && signoff run signoff/dqslice.toml && signoff run signoff/crossed.toml && make pending
+make test && signoff run signoff/interp.toml && signoff run signoff/dqslice.toml && signoff run signoff/crossed.toml && make pending
 ```
 
 The whole run of commit a303158 took 2117 s of wall time and 235.0 CPU minutes on 8 cores, with a load average of up to 10.1 (7.1 on average over 30-second samples). Of that, the sweep took 1138 to 1403 CPU s a corner, the lane 1382 to 1489 and the blocks bench 571 to 612. The trim table of each slicer on its own clock costs about five times as much as the former one-clock deck, and with it the blocks bench, the lane and the sweep each took 30 to 50% more CPU time than in the run of commit a189814 at the same load (146.0 CPU minutes and 1322 s). The crossed configuration's trim rows therefore run the one-clock range deck again, and the clean-clone run of that commit (c1242d8) gave the same dqslice figures in 1859 s and 199.7 CPU minutes at a load average of up to 10.8 (7.3 on average), with the sweep at 1270 to 1294 CPU s a corner, the lane at 1201 to 1337 and the blocks bench at 446 to 506. Its crossed trim figures differ from those above by at most 0.08 mV. The run of commit 480cd53, which shares one column helper in dqmeas and changed only documents otherwise, gave the same figures in 1697 s and 183.4 CPU minutes at a load average of up to 10.7 (6.8 on average), with the sweep at 1119 to 1237 CPU s a corner, the lane at 1129 to 1241 and the blocks bench at 439 to 454. The next run, of commit 16d8d29 with the same decks, took 1857 s and 201.9 CPU minutes at up to 10.2. A budget is read together with the load, because the same decks have cost 18 to 25% more CPU time from one run to the next. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs. `make training-crossings` runs the blocks bench at ff, 125 °C, 1.89 V and at ff, 125 °C, 1.71 V, writes doc/training_crossings.md and regenerates those two corners' typed figures.
