@@ -12,15 +12,17 @@ CONFIG := signoff/dqslice.toml
 
 # targets that the logic and the model add
 BUILD_EXTRA :=
+LAYOUTS := build/layout/interp.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build test lane blocks sweep training-crossings signoff check pending plots clean
+.PHONY: all build layout test lane blocks sweep training-crossings signoff check pending plots clean
 
 all: build
 
 include rtl/rtl.mk
 include model/model.mk
 
-build: $(TOOLS) $(TESTS) $(BUILD_EXTRA)
+build: $(TOOLS) $(TESTS) $(BUILD_EXTRA) $(LAYOUTS)
 
 build/bin/%: tools/%.cpp $(MEASURE_SRC) $(MEASURE_HDR)
 	@mkdir -p $(dir $@)
@@ -29,6 +31,19 @@ build/bin/%: tools/%.cpp $(MEASURE_SRC) $(MEASURE_HDR)
 build/tests/test_%: tests/test_%.cpp $(MEASURE_SRC) $(MEASURE_HDR) $(TEST_HDR)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imeasure $(MEASURE_SRC) $< -o $@
+
+# interpolator layout from its Magic script
+build/layout/interp.gds: layout/interp.tcl
+	@mkdir -p $(dir $@)
+	@echo "drawing the interpolator, log in build/layout/magic.log"
+	@rm -f $@
+	cd $(dir $@) && $(MAGIC) ../../$< < /dev/null > magic.log 2>&1
+	@test -s $@ || { grep -i error $(dir $@)magic.log; echo "no $@ written"; exit 1; }
+
+# redraw the layout whatever the file dates say
+layout:
+	rm -f $(LAYOUTS)
+	$(MAKE) $(LAYOUTS)
 
 # unit tests and the channel check
 test: build

@@ -1,0 +1,367 @@
+# Interpolator layout
+
+# Run by Magic in batch from build/layout, for example
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/interp.tcl
+# Lengths are in um. The mixing units stack in eight rows, even side left and odd side
+# right of the mixing node x, which runs up the centre in metal2 to the output chain on top.
+# The input stages and their MIM capacitors sit below the units.
+
+drc off
+snap internal
+load interp -force
+cellname rename interp interp
+
+proc u {value} { return [expr {round($value * 200)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# vias with their metal pads
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+proc stack {x y} { via1 $x $y; via2 $x $y }
+
+# wires: horizontal and vertical, centred on the track
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Place a kit FET with its diffusion centred at (x, y) and its gate contact on side
+# gate (1 above, -1 below). With one gate contact the cell's bounding box (poly for an
+# NMOS, n-well for a PMOS) is centred 0.155 um or 0.095 um off the diffusion, towards
+# the contact.
+proc fet {name type w l x y gate} {
+    set top [expr {$gate > 0 ? 1 : 0}]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l m 1 nf 1 guard 0 topc $top botc [expr {1 - $top}]
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set shift [expr {$type eq "n" ? 0.155 : 0.095}]
+    set oy [expr {$y + $gate * $shift}]
+    move to [expr {[u $x] - ($x2 - $x1) / 2}] [expr {[u $oy] - ($y2 - $y1) / 2}]
+    select clear
+    set ::fets($name) [list $type $w $l $x $y $gate]
+}
+
+# x of a source or drain pad (side -1 left, 1 right)
+proc pad_x {name side} {
+    lassign $::fets($name) type w l x y gate
+    return [expr {$x + $side * ($l / 2.0 + 0.145)}]
+}
+
+# Run a pad straight to a rail at height rail.
+proc pad_to_rail {name side rail} {
+    lassign $::fets($name) type w l x y gate
+    set px [pad_x $name $side]
+    rect metal1 [expr {$px - 0.115}] $y [expr {$px + 0.115}] $rail
+}
+
+# Join a pad to the point (to, y of the row) in metal1, with a via1 there if asked.
+proc pad_out {name side to {via 1}} {
+    lassign $::fets($name) type w l x y gate
+    hwire metal1 [pad_x $name $side] $to $y 0.24
+    if {$via} { via1 $to $y }
+}
+
+# Extend a gate contact to height ty.
+proc gate_to {name ty} {
+    lassign $::fets($name) type w l x y gate
+    set offset [expr {$type eq "n" ? 0.275 : 0.32}]
+    set mid [expr {$y + $gate * ($w / 2.0 + $offset)}]
+    vwire metal1 $x $mid $ty 0.29
+}
+
+# Supply rail with its substrate or well tap under it
+proc rail {net y} {
+    global left right
+    hwire metal1 [expr {$left - 0.3}] [expr {$right + 0.3}] $y 0.5
+    set tap [expr {$net eq "VDD" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$net eq "VDD" ? "nsc" : "psc"}]
+    hwire $tap [expr {$left + 0.6}] [expr {$right - 0.6}] $y 0.5
+    hwire $contact [expr {$left + 0.8}] [expr {$right - 0.8}] $y 0.17
+    hwire locali [expr {$left + 0.7}] [expr {$right - 0.7}] $y 0.34
+    hwire mcon [expr {$left + 0.8}] [expr {$right - 0.8}] $y 0.17
+    if {$net eq "VDD"} {
+        hwire nwell [expr {$left + 0.2}] [expr {$right - 0.2}] $y 1.1
+        via1 $right $y
+    } else {
+        via1 $left $y
+    }
+}
+
+# Label a port on metal at (x, y), numbered in the schematic's order.
+proc pin {name layer x y} {
+    set order {e o s0 s1 s2 s3 s4 s5 s6 s7 clk clkb VDD VSS}
+    box values [u $x] [u $y] [u $x] [u $y]
+    label $name c $layer
+    port make [expr {[lsearch $order $name] + 1}]
+}
+
+# Cover a PMOS row with n-well from its gate side to its rail.
+proc well {yp wp o rail} {
+    global left right
+    rect nwell [expr {$left + 0.2}] [expr {$yp - $o * ($wp / 2.0 + 0.55)}] [expr {$right - 0.2}] [expr {$rail + $o * 0.55}]
+}
+
+# Plan
+set p 1.7
+set q 2.1
+set left -12.0
+set right 12.0
+set unit 4.16
+set pitch 0.75
+set reach 0.5
+
+# Mixing units
+# Each unit holds an NMOS row next to its VSS rail and a PMOS row next to its VDD rail,
+# with three tracks between them: yl (metal3, s), ym (metal1, sb) and yu (metal3, sb into
+# the enable PMOS). Units alternate in orientation so that neighbours share rails. The
+# enable devices sit either side of x, the input devices outside them and the select
+# inverter on the far left.
+set xn 0.9
+set xe [expr {-$xn - 1.3}]
+set xo [expr {$xn + 1.3}]
+set xs [expr {$xe - 1.7}]
+for {set i 0} {$i < 8} {incr i} {
+    set o [expr {$i % 2 == 0 ? 1 : -1}]
+    set vss [expr {$unit * ($i + $i % 2)}]
+    set yn [expr {$vss + $o * 0.85}]
+    set yl [expr {$yn + $o * 0.6}]
+    set ym [expr {$yl + $o * 0.46}]
+    set yu [expr {$yl + $o * 0.92}]
+    set yp [expr {$yu + $o * 0.8}]
+    set vdd [expr {$yp + $o * 0.99}]
+    set units($i) [list $yn $ym $yp]
+
+    # even side, odd side and the select inverter
+    fet XNie$i n 0.42 0.15 $xe $yn $o
+    fet XNee$i n 0.42 0.15 [expr {-$xn}] $yn $o
+    fet XNeo$i n 0.42 0.15 $xn $yn $o
+    fet XNio$i n 0.42 0.15 $xo $yn $o
+    fet XPie$i p 0.84 0.15 $xe $yp [expr {-$o}]
+    fet XPee$i p 0.84 0.15 [expr {-$xn}] $yp [expr {-$o}]
+    fet XPeo$i p 0.84 0.15 $xn $yp [expr {-$o}]
+    fet XPio$i p 0.84 0.15 $xo $yp [expr {-$o}]
+    fet XNs$i n 0.42 0.15 $xs $yn $o
+    fet XPs$i p 0.42 0.15 $xs $yp [expr {-$o}]
+
+    # sources to the rails
+    foreach {name side rail} [list XNie$i -1 $vss XNio$i 1 $vss XNs$i -1 $vss \
+                                  XPie$i -1 $vdd XPio$i 1 $vdd XPs$i -1 $vdd] {
+        pad_to_rail $name $side $rail
+    }
+
+    # series nodes and the mixing node
+    foreach row {N P} y [list $yn $yp] {
+        pad_out X${row}ie$i 1 [pad_x X${row}ee$i -1] 0
+        pad_out X${row}io$i -1 [pad_x X${row}eo$i 1] 0
+        pad_out X${row}ee$i 1 [pad_x X${row}eo$i -1] 0
+        via1 0 $y
+    }
+
+    # inputs es and os
+    foreach {name x} [list e $xe o $xo] {
+        gate_to XNi${name}$i $yu
+        gate_to XPi${name}$i $yl
+        via1 $x $ym
+    }
+
+    # select inverter, its output sb up to yu
+    gate_to XNs$i $yu
+    gate_to XPs$i $yl
+    stack $xs $yl
+    set sbx [expr {$xs + $reach}]
+    pad_out XNs$i 1 $sbx
+    pad_out XPs$i 1 $sbx
+    vwire metal2 $sbx $yn $yp 0.2
+    via2 $sbx $yu
+
+    # enable gates: s into XNee and XPeo, sb into XPee and XNeo
+    gate_to XNee$i $yl
+    stack [expr {-$xn}] $yl
+    gate_to XPeo$i $yu
+    stack $xn $yu
+    gate_to XPee$i $ym
+    stack [expr {-$xn}] $yu
+    hwire metal1 [expr {-$xn - 0.145}] [expr {$xn + 0.145}] $ym 0.24
+    gate_to XNeo$i $ym
+
+    # Select lines in metal3 run out to both edges, so that es and os each pass under
+    # two static lines of the same shape.
+    hwire metal3 [expr {$left + 0.3}] [expr {$right - 0.3}] $yl 0.3
+    vwire metal3 $xn $yl $yu 0.3
+    hwire metal3 $xn [expr {$right - 0.3}] $yu 0.3
+    hwire metal3 [expr {$left + 0.3}] [expr {-$xn}] $yu 0.3
+    pin s$i metal3 [expr {$left + 0.4}] $yl
+
+    well $yp 0.84 $o $vdd
+}
+for {set k 0} {$k <= 8} {incr k} {
+    rail [expr {$k % 2 == 0 ? "VSS" : "VDD"}] [expr {$k * $unit}]
+}
+
+# Spines
+set top [expr {8 * $unit}]
+vwire metal2 $xe -1.31 [lindex $units(7) 1] 0.2
+vwire metal2 $xo -1.31 [lindex $units(7) 1] 0.2
+
+# Input stages
+# The stages face the units across the bottom VSS rail, es left and os right, and
+# their outputs run down past the VDD rail to the MIM capacitors.
+set yn -1.31
+set yt -2.28
+set yp -4.27
+set vdd -6.45
+set ycap -8.1
+set vss -9.9
+foreach {name x side edge} [list e $xe -1 $left o $xo 1 $right] {
+    fet XN${name}s${name} n 0.84 0.3 $x $yn -1
+    fet XP${name}s${name} p 2.6 0.3 $x $yp 1
+    pad_to_rail XN${name}s${name} [expr {-$side}] 0
+    pad_to_rail XP${name}s${name} [expr {-$side}] $vdd
+    set link [expr {$x + $side * $reach}]
+    pad_out XN${name}s${name} $side $link
+    pad_out XP${name}s${name} $side $link
+    hwire metal2 $x $link $yn 0.2
+    vwire metal2 $link $yn $ycap 0.2
+    gate_to XN${name}s${name} $yt
+    gate_to XP${name}s${name} $yt
+    stack $x $yt
+    hwire metal3 $x [expr {$edge - $side * 0.3}] $yt 0.3
+    pin $name metal3 [expr {$edge - $side * 0.4}] $yt
+
+    # capacitor, top plate out to the stage output in metal4, bottom plate down to VSS
+    set cx [expr {$x + $side * 3.9}]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 XC$name w 2 l 2
+    select cell XC$name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[u $cx] - ($x2 - $x1) / 2}] [expr {[u $ycap] - ($y2 - $y1) / 2}]
+    if {$side < 0} { sideways }
+    select clear
+    hwire metal4 [expr {$cx - $side * 1.535}] [expr {$cx - $side * 3.55}] $ycap 0.8
+    via3 $link $ycap
+    via2 $link $ycap
+    set bottom [expr {$cx + $side * 0.9}]
+    via2 $bottom $ycap
+    vwire metal2 $bottom $ycap $vss 0.3
+    via1 $bottom $vss
+}
+rail VSS $vss
+rail VDD $vdd
+well $yp 2.6 -1 $vdd
+
+# Output chain
+# One row pair above the units: the x inverter in the centre, the clk branch to the left
+# and the clkb branch (with the pass gate) to the right, as mirror images, and the keepers
+# outside them. Eight metal3 tracks run between the NMOS and PMOS rows.
+set vss $top
+set yn [expr {$vss + 1.89}]
+for {set k 0} {$k < 8} {incr k} { set track($k) [expr {$yn + 1.55 + $k * $pitch}] }
+set yp [expr {$track(7) + 2.59}]
+set vdd [expr {$yp + 2.88}]
+vwire metal2 0 [lindex $units(0) 0] [expr {$yn + 1.0}] 0.16
+
+# column, name, NMOS and PMOS widths, input track, output track
+set chain {
+     0 x  0.84 1.68 -  0
+    -1 a1 1    2    0  1
+    -2 a2 1    2    1  2
+    -3 a3 2    4    2  4
+    -4 k2 0.42 0.42 3  2
+    -5 k4 0.77 1    5  4
+     1 b1 2    4    0  1
+     3 b3 2    4    3  5
+     4 k1 0.42 0.42 2  3
+     5 k3 0.77 1    4  5
+}
+foreach {k name wn wp in out} $chain {
+    set x [expr {$k * $q}]
+    set side [expr {$k < 0 ? -1 : 1}]
+    fet XN$name n $wn 0.15 $x $yn 1
+    fet XP$name p $wp 0.15 $x $yp -1
+    pad_to_rail XN$name [expr {-$side}] $vss
+    pad_to_rail XP$name [expr {-$side}] $vdd
+    set link [expr {$x + $side * $reach}]
+    pad_out XN$name $side $link
+    pad_out XP$name $side $link
+    vwire metal2 $link $yn $yp 0.2
+    via2 $link $track($out)
+    gate_to XN$name $track(7)
+    gate_to XP$name $track(0)
+    if {$in eq "-"} {
+        via1 $x [expr {$yn + 1.0}]
+    } else {
+        stack $x $track($in)
+    }
+}
+
+# pass gate: yb on its left pads, zb on its right pads, gates tied through tracks 6 and 7
+set x [expr {2 * $q}]
+fet XNtg n 1 0.15 $x $yn 1
+fet XPtg p 2 0.15 $x $yp -1
+foreach {side net} {-1 1 1 3} {
+    set link [expr {$x + $side * $reach}]
+    pad_out XNtg $side $link
+    pad_out XPtg $side $link
+    vwire metal2 $link $yn $yp 0.2
+    via2 $link $track($net)
+}
+gate_to XNtg $track(6)
+gate_to XPtg $track(7)
+stack $x $track(6)
+stack $x $track(7)
+hwire metal3 [expr {$x - 1.0}] $x $track(6) 0.3
+via2 [expr {$x - 1.0}] $track(6)
+vwire metal2 [expr {$x - 1.0}] $track(6) $vdd 0.2
+via1 [expr {$x - 1.0}] $vdd
+hwire metal3 $x [expr {$x + 1.0}] $track(7) 0.3
+via2 [expr {$x + 1.0}] $track(7)
+vwire metal2 [expr {$x + 1.0}] $track(7) $vss 0.2
+via1 [expr {$x + 1.0}] $vss
+
+# tracks: y, ya and yb, za, zb, clk, clkb
+hwire metal3 [expr {-$q - 0.2}] [expr {$q + 0.2}] $track(0) 0.3
+hwire metal3 [expr {-2 * $q - 0.2}] [expr {-$q - $reach}] $track(1) 0.3
+hwire metal3 [expr {$q + $reach}] [expr {2 * $q - $reach}] $track(1) 0.3
+hwire metal3 [expr {-4 * $q - $reach - 0.2}] [expr {4 * $q + 0.2}] $track(2) 0.3
+hwire metal3 [expr {-4 * $q - 0.2}] [expr {4 * $q + $reach + 0.2}] $track(3) 0.3
+hwire metal3 [expr {$left + 0.3}] [expr {5 * $q + 0.2}] $track(4) 0.3
+hwire metal3 [expr {-5 * $q - 0.2}] [expr {$right - 0.3}] $track(5) 0.3
+pin clk metal3 [expr {$left + 0.4}] $track(4)
+pin clkb metal3 [expr {$right - 0.4}] $track(5)
+rail VSS $vss
+rail VDD $vdd
+well $yp 4 1 $vdd
+
+# Supply straps
+vwire metal2 $left -9.9 $vss 0.5
+vwire metal2 $right -9.9 $vdd 0.5
+pin VSS metal2 $left 1.0
+pin VDD metal2 $right [expr {$unit + 1.0}]
+
+# Write
+select top cell
+writeall force
+gds write interp.gds
+quit -noprompt
