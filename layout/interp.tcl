@@ -6,10 +6,13 @@
 # right of the mixing node x, which runs up the centre in metal2 to the output chain on top.
 # The input stages and their MIM capacitors sit below the units.
 
+# Remove the last run's cells first, because Magic would read them back and draw over them.
+foreach file [glob -nocomplain interp.mag interp.gds sky130_fd_pr__*.mag] { file delete $file }
+
 drc off
+units internal
 snap internal
-load interp -force
-cellname rename interp interp
+load interp
 
 proc u {value} { return [expr {round($value * 200)}] }
 
@@ -272,42 +275,69 @@ rail VDD $vdd
 well $yp 2.6 -1 $vdd
 
 # Output chain
-# One row pair above the units: the x inverter in the centre, the clk branch to the left
-# and the clkb branch (with the pass gate) to the right, as mirror images, and the keepers
-# outside them. Eight metal3 tracks run between the NMOS and PMOS rows.
+# One row pair above the units. The x inverter sits in the centre with the two keeper
+# pairs either side of it, so that za, zb, clk and clkb cross the centre on short tracks.
+# The clk branch (a1, a2, a3) runs outwards to the left and the clkb branch (b1, the pass
+# gate, b3) to the right as its mirror image, and y runs out to both first stages. Five
+# metal3 tracks run between the NMOS and PMOS rows. Nets that switch the same way lie on
+# neighbouring tracks (y, za, clkb fall as clk, zb, ya rise), because a neighbour that
+# switches the other way doubles its coupling, and the one pair that must meet, clkb and
+# clk, shares the shortest run. Output links sit 0.7 um from their gates for the same
+# reason, except where a column pair has no room.
 set vss $top
 set yn [expr {$vss + 1.89}]
-for {set k 0} {$k < 8} {incr k} { set track($k) [expr {$yn + 1.55 + $k * $pitch}] }
-set yp [expr {$track(7) + 2.59}]
+for {set k 0} {$k < 5} {incr k} { set track($k) [expr {$yn + 1.55 + $k * 0.7}] }
+set yp [expr {$track(4) + 2.59}]
 set vdd [expr {$yp + 2.88}]
 vwire metal2 0 [lindex $units(0) 0] [expr {$yn + 1.0}] 0.16
 
-# column, name, NMOS and PMOS widths, input track, output track
-set chain {
-     0 x  0.84 1.68 -  0
-    -1 a1 1    2    0  1
-    -2 a2 1    2    1  2
-    -3 a3 2    4    2  4
-    -4 k2 0.42 0.42 3  2
-    -5 k4 0.77 1    5  4
-     1 b1 2    4    0  1
-     3 b3 2    4    3  5
-     4 k1 0.42 0.42 2  3
-     5 k3 0.77 1    4  5
+# Join the drain pads of a column to its output link, by default at the ends of the pads
+# nearest the tracks.
+proc output_link {name x link {bottom ""} {top ""}} {
+    global yn yp
+    lassign $::fets(XN$name) type wn
+    lassign $::fets(XP$name) type wp
+    if {$bottom eq ""} { set bottom [expr {$yn + $wn / 2.0 - 0.2}] }
+    if {$top eq ""} { set top [expr {$yp - $wp / 2.0 + 0.2}] }
+    set side [expr {$link > $x ? 1 : -1}]
+    hwire metal1 [pad_x XN$name $side] $link $bottom 0.24
+    hwire metal1 [pad_x XP$name $side] $link $top 0.24
+    via1 $link $bottom
+    via1 $link $top
+    vwire metal2 $link $bottom $top 0.2
 }
-foreach {k name wn wp in out} $chain {
-    set x [expr {$k * $q}]
-    set side [expr {$k < 0 ? -1 : 1}]
+
+# Column, name, NMOS and PMOS widths, input and output tracks, and the output link's
+# offset from the column. The keepers and the x inverter are small, so their columns
+# are closer. a1 and b1 put their links halfway to the next column, where b1 meets the
+# pass gate's pads.
+set chain {
+    -8.9 a1 1    2    0  3  1.0
+    -6.9 a2 1    2    3  1  0.5
+    -4.8 a3 2    4    1  3  -0.7
+    -3.2 k2 0.42 0.42 4  1  -0.7
+    -1.6 k4 0.77 1    2  3  -0.7
+     0   x  0.84 1.68 -  0  0.7
+     1.6 k3 0.77 1    3  2  0.7
+     3.2 k1 0.42 0.42 1  4  0.7
+     4.8 b3 2    4    4  2  0.7
+     8.9 b1 2    4    0  -  -1.0
+}
+set join [list [expr {$yn + 0.3}] [expr {$yp - 0.8}]]
+foreach {x name wn wp in out offset} $chain {
     fet XN$name n $wn 0.15 $x $yn 1
     fet XP$name p $wp 0.15 $x $yp -1
-    pad_to_rail XN$name [expr {-$side}] $vss
-    pad_to_rail XP$name [expr {-$side}] $vdd
-    set link [expr {$x + $side * $reach}]
-    pad_out XN$name $side $link
-    pad_out XP$name $side $link
-    vwire metal2 $link $yn $yp 0.2
-    via2 $link $track($out)
-    gate_to XN$name $track(7)
+    set link [expr {$x + $offset}]
+    set outer [expr {$offset > 0 ? -1 : 1}]
+    pad_to_rail XN$name $outer $vss
+    pad_to_rail XP$name $outer $vdd
+    if {$name eq "a1" || $name eq "b1"} {
+        output_link $name $x $link {*}$join
+    } else {
+        output_link $name $x $link
+    }
+    if {$out ne "-"} { via2 $link $track($out) }
+    gate_to XN$name $track(4)
     gate_to XP$name $track(0)
     if {$in eq "-"} {
         via1 $x [expr {$yn + 1.0}]
@@ -316,40 +346,36 @@ foreach {k name wn wp in out} $chain {
     }
 }
 
-# pass gate: yb on its left pads, zb on its right pads, gates tied through tracks 6 and 7
-set x [expr {2 * $q}]
+# Pass gate: zb on its left pads, yb on its right pads joined to b1's link. Its NMOS gate
+# ties to the VDD strap on track 1 and its PMOS gate to the VSS rail from track 3.
+set x 6.9
 fet XNtg n 1 0.15 $x $yn 1
 fet XPtg p 2 0.15 $x $yp -1
-foreach {side net} {-1 1 1 3} {
-    set link [expr {$x + $side * $reach}]
-    pad_out XNtg $side $link
-    pad_out XPtg $side $link
-    vwire metal2 $link $yn $yp 0.2
-    via2 $link $track($net)
-}
-gate_to XNtg $track(6)
-gate_to XPtg $track(7)
-stack $x $track(6)
-stack $x $track(7)
-hwire metal3 [expr {$x - 1.0}] $x $track(6) 0.3
-via2 [expr {$x - 1.0}] $track(6)
-vwire metal2 [expr {$x - 1.0}] $track(6) $vdd 0.2
-via1 [expr {$x - 1.0}] $vdd
-hwire metal3 $x [expr {$x + 1.0}] $track(7) 0.3
-via2 [expr {$x + 1.0}] $track(7)
-vwire metal2 [expr {$x + 1.0}] $track(7) $vss 0.2
-via1 [expr {$x + 1.0}] $vss
+output_link tg $x [expr {$x - $reach}]
+via2 [expr {$x - $reach}] $track(4)
+output_link tg $x 7.9 {*}$join
+gate_to XNtg $track(1)
+gate_to XPtg $track(3)
+stack $x $track(1)
+stack $x $track(3)
+hwire metal3 $x [expr {$right + 0.2}] $track(1) 0.3
+via2 $right $track(1)
+set tie 5.95
+hwire metal3 $tie $x $track(3) 0.3
+via2 $tie $track(3)
+vwire metal2 $tie $track(3) $vss 0.2
+via1 $tie $vss
 
-# tracks: y, ya and yb, za, zb, clk, clkb
-hwire metal3 [expr {-$q - 0.2}] [expr {$q + 0.2}] $track(0) 0.3
-hwire metal3 [expr {-2 * $q - 0.2}] [expr {-$q - $reach}] $track(1) 0.3
-hwire metal3 [expr {$q + $reach}] [expr {2 * $q - $reach}] $track(1) 0.3
-hwire metal3 [expr {-4 * $q - $reach - 0.2}] [expr {4 * $q + 0.2}] $track(2) 0.3
-hwire metal3 [expr {-4 * $q - 0.2}] [expr {4 * $q + $reach + 0.2}] $track(3) 0.3
-hwire metal3 [expr {$left + 0.3}] [expr {5 * $q + 0.2}] $track(4) 0.3
-hwire metal3 [expr {-5 * $q - 0.2}] [expr {$right - 0.3}] $track(5) 0.3
-pin clk metal3 [expr {$left + 0.4}] $track(4)
-pin clkb metal3 [expr {$right - 0.4}] $track(5)
+# tracks: y; za; clkb; ya and clk; zb
+hwire metal3 -9.1 9.1 $track(0) 0.3
+hwire metal3 -6.6 3.4 $track(1) 0.3
+hwire metal3 -1.8 5.7 $track(2) 0.3
+hwire metal3 -8.1 -6.7 $track(3) 0.3
+hwire metal3 -5.7 1.8 $track(3) 0.3
+hwire metal3 -3.4 6.6 $track(4) 0.3
+set between [expr {($track(0) + $track(1)) / 2.0}]
+pin clk metal2 -5.5 $between
+pin clkb metal2 5.5 $between
 rail VSS $vss
 rail VDD $vdd
 well $yp 4 1 $vdd
