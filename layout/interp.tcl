@@ -53,17 +53,18 @@ proc vwire {layer x y1 y2 width} {
 # gate (1 above, -1 below). With one gate contact the cell's bounding box (poly for an
 # NMOS, n-well for a PMOS) is centred 0.155 um or 0.095 um off the diffusion, towards
 # the contact.
-proc fet {name type w l x y gate} {
+proc fet {name type w l x y gate {contacts metal1}} {
     set top [expr {$gate > 0 ? 1 : 0}]
+    set via [expr {$contacts eq "metal1" ? 100 : 0}]
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l m 1 nf 1 guard 0 topc $top botc [expr {1 - $top}]
+    magic::gencell sky130::sky130_fd_pr__${type}fet_01v8 $name w $w l $l m 1 nf 1 guard 0 topc $top botc [expr {1 - $top}] viasrc $via viadrn $via
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set shift [expr {$type eq "n" ? 0.155 : 0.095}]
     set oy [expr {$y + $gate * $shift}]
     move to [expr {[u $x] - ($x2 - $x1) / 2}] [expr {[u $oy] - ($y2 - $y1) / 2}]
     select clear
-    set ::fets($name) [list $type $w $l $x $y $gate]
+    set ::fets($name) [list $type $w $l $x $y $gate $contacts]
 }
 
 # x of a source or drain pad (side -1 left, 1 right)
@@ -74,16 +75,31 @@ proc pad_x {name side} {
 
 # Run a pad straight to a rail at height rail.
 proc pad_to_rail {name side rail} {
-    lassign $::fets($name) type w l x y gate
+    lassign $::fets($name) type w l x y gate contacts
     set px [pad_x $name $side]
-    rect metal1 [expr {$px - 0.115}] $y [expr {$px + 0.115}] $rail
+    if {$contacts eq "metal1"} {
+        rect metal1 [expr {$px - 0.115}] $y [expr {$px + 0.115}] $rail
+    } else {
+        rect locali [expr {$px - 0.085}] $y [expr {$px + 0.085}] $rail
+    }
 }
 
 # Join a pad to the point (to, y of the row) in metal1, with a via1 there if asked.
 proc pad_out {name side to {via 1}} {
-    lassign $::fets($name) type w l x y gate
-    hwire metal1 [pad_x $name $side] $to $y 0.24
-    if {$via} { via1 $to $y }
+    lassign $::fets($name) type w l x y gate contacts
+    if {$contacts eq "metal1"} {
+        hwire metal1 [pad_x $name $side] $to $y 0.24
+        if {$via} { via1 $to $y }
+    } else {
+        hwire locali [pad_x $name $side] $to $y 0.2
+    }
+}
+
+# Take a local-interconnect wire up to metal2.
+proc lvia {x y} {
+    rect locali [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1 $x $y
 }
 
 # Extend a gate contact to height ty.
@@ -129,8 +145,8 @@ proc well {yp wp o rail} {
 # Plan
 set p 1.7
 set q 2.1
-set left -12.0
-set right 12.0
+set left -10.3
+set right 10.3
 set unit 4.16
 set pitch 0.75
 set reach 0.5
@@ -156,15 +172,17 @@ for {set i 0} {$i < 8} {incr i} {
     set vdd [expr {$yp + $o * 0.99}]
     set units($i) [list $yn $ym $yp]
 
-    # even side, odd side and the select inverter
-    fet XNie$i n 0.42 0.15 $xe $yn $o
-    fet XNee$i n 0.42 0.15 [expr {-$xn}] $yn $o
-    fet XNeo$i n 0.42 0.15 $xn $yn $o
-    fet XNio$i n 0.42 0.15 $xo $yn $o
-    fet XPie$i p 0.84 0.15 $xe $yp [expr {-$o}]
-    fet XPee$i p 0.84 0.15 [expr {-$xn}] $yp [expr {-$o}]
-    fet XPeo$i p 0.84 0.15 $xn $yp [expr {-$o}]
-    fet XPio$i p 0.84 0.15 $xo $yp [expr {-$o}]
+    # Even side, odd side and the select inverter. The mixing devices join their sources
+    # and drains in local interconnect, which loads x and the inputs far less than metal1
+    # beside every gate would.
+    fet XNie$i n 0.42 0.15 $xe $yn $o li
+    fet XNee$i n 0.42 0.15 [expr {-$xn}] $yn $o li
+    fet XNeo$i n 0.42 0.15 $xn $yn $o li
+    fet XNio$i n 0.42 0.15 $xo $yn $o li
+    fet XPie$i p 0.84 0.15 $xe $yp [expr {-$o}] li
+    fet XPee$i p 0.84 0.15 [expr {-$xn}] $yp [expr {-$o}] li
+    fet XPeo$i p 0.84 0.15 $xn $yp [expr {-$o}] li
+    fet XPio$i p 0.84 0.15 $xo $yp [expr {-$o}] li
     fet XNs$i n 0.42 0.15 $xs $yn $o
     fet XPs$i p 0.42 0.15 $xs $yp [expr {-$o}]
 
@@ -179,7 +197,7 @@ for {set i 0} {$i < 8} {incr i} {
         pad_out X${row}ie$i 1 [pad_x X${row}ee$i -1] 0
         pad_out X${row}io$i -1 [pad_x X${row}eo$i 1] 0
         pad_out X${row}ee$i 1 [pad_x X${row}eo$i -1] 0
-        via1 0 $y
+        lvia 0 $y
     }
 
     # inputs es and os
@@ -289,16 +307,15 @@ set yn [expr {$vss + 1.89}]
 for {set k 0} {$k < 5} {incr k} { set track($k) [expr {$yn + 1.55 + $k * 0.7}] }
 set yp [expr {$track(4) + 2.59}]
 set vdd [expr {$yp + 2.88}]
-vwire metal2 0 [lindex $units(0) 0] [expr {$yn + 1.0}] 0.16
+vwire metal2 0 [lindex $units(0) 0] $track(0) 0.16
 
-# Join the drain pads of a column to its output link, by default at the ends of the pads
-# nearest the tracks.
-proc output_link {name x link {bottom ""} {top ""}} {
-    global yn yp
-    lassign $::fets(XN$name) type wn
-    lassign $::fets(XP$name) type wp
-    if {$bottom eq ""} { set bottom [expr {$yn + $wn / 2.0 - 0.2}] }
-    if {$top eq ""} { set top [expr {$yp - $wp / 2.0 + 0.2}] }
+# Join the drain pads of a column to its output link at the ends of the pads nearest the
+# tracks.
+proc output_link {name x link} {
+    lassign $::fets(XN$name) type wn l xn yn
+    lassign $::fets(XP$name) type wp l xp yp
+    set bottom [expr {$yn + $wn / 2.0 - 0.2}]
+    set top [expr {$yp - $wp / 2.0 + 0.2}]
     set side [expr {$link > $x ? 1 : -1}]
     hwire metal1 [pad_x XN$name $side] $link $bottom 0.24
     hwire metal1 [pad_x XP$name $side] $link $top 0.24
@@ -310,7 +327,8 @@ proc output_link {name x link {bottom ""} {top ""}} {
 # Column, name, NMOS and PMOS widths, input and output tracks, and the output link's
 # offset from the column. The keepers and the x inverter are small, so their columns
 # are closer. a1 and b1 put their links halfway to the next column, where b1 meets the
-# pass gate's pads.
+# pass gate's pads. Every device's diffusion ends at the edge of its row that faces the
+# tracks, so the small devices' gates and drains reach the tracks on short wires.
 set chain {
     -8.9 a1 1    2    0  3  1.0
     -6.9 a2 1    2    3  1  0.5
@@ -323,24 +341,21 @@ set chain {
      4.8 b3 2    4    4  2  0.7
      8.9 b1 2    4    0  -  -1.0
 }
-set join [list [expr {$yn + 0.3}] [expr {$yp - 0.8}]]
+set ntop [expr {$yn + 1.0}]
+set pbottom [expr {$yp - 2.0}]
 foreach {x name wn wp in out offset} $chain {
-    fet XN$name n $wn 0.15 $x $yn 1
-    fet XP$name p $wp 0.15 $x $yp -1
+    fet XN$name n $wn 0.15 $x [expr {$ntop - $wn / 2.0}] 1
+    fet XP$name p $wp 0.15 $x [expr {$pbottom + $wp / 2.0}] -1
     set link [expr {$x + $offset}]
     set outer [expr {$offset > 0 ? -1 : 1}]
     pad_to_rail XN$name $outer $vss
     pad_to_rail XP$name $outer $vdd
-    if {$name eq "a1" || $name eq "b1"} {
-        output_link $name $x $link {*}$join
-    } else {
-        output_link $name $x $link
-    }
+    output_link $name $x $link
     if {$out ne "-"} { via2 $link $track($out) }
     gate_to XN$name $track(4)
     gate_to XP$name $track(0)
     if {$in eq "-"} {
-        via1 $x [expr {$yn + 1.0}]
+        via1 $x $track(0)
     } else {
         stack $x $track($in)
     }
@@ -349,11 +364,11 @@ foreach {x name wn wp in out offset} $chain {
 # Pass gate: zb on its left pads, yb on its right pads joined to b1's link. Its NMOS gate
 # ties to the VDD strap on track 1 and its PMOS gate to the VSS rail from track 3.
 set x 6.9
-fet XNtg n 1 0.15 $x $yn 1
-fet XPtg p 2 0.15 $x $yp -1
+fet XNtg n 1 0.15 $x [expr {$ntop - 0.5}] 1
+fet XPtg p 2 0.15 $x [expr {$pbottom + 1.0}] -1
 output_link tg $x [expr {$x - $reach}]
 via2 [expr {$x - $reach}] $track(4)
-output_link tg $x 7.9 {*}$join
+output_link tg $x 7.9
 gate_to XNtg $track(1)
 gate_to XPtg $track(3)
 stack $x $track(1)
