@@ -483,3 +483,25 @@ The first clean-clone run with a trim table for each slicer on its own clock (co
 CI's run of commit c80eafe stopped the blocks bench at ss after its 20-minute time-out, so eleven rows at ss gave no value and dqslice failed; a clean-clone run of the same commit on this 8-core machine ran the same bench in 598 s and passed. The time-outs were set from the bench's own simulation time, but a bench's simulators wait for a free core slot behind the sweep's segments and the lane's urgent run, so its wall time follows the whole spec check. That check costs about 150 CPU minutes of decks, about 75 minutes of wall time on a 2-core machine. The three command benches now time out after 100 minutes, which still stops a hung simulator inside CI's 120. The slot count also came from os.cpu_count(), which counts the host's cores even where a runner's affinity mask or cgroup quota allows fewer, so more simulators than cores could run; it now comes from the affinity mask cut to any cgroup quota, with a test of the quota's forms.
 
 ## Interpolator layout
+
+### The PMOS cells sat 0.085 um off their rows
+The first drawing gave 16 n-well spacing errors (nwell.2a, with the hvi.5 errors that follow from them) in both decks, and two poly spacing errors between the input stages' gate contacts. With one gate contact the generator's bounding box of an NMOS is its poly, centred 0.155 um off the diffusion, but that of a PMOS is its n-well, centred only 0.095 um off. Placing every PMOS as if it were 0.18 um off moved it 0.085 um towards its gate contact, so the cells' wells stood out of the row's well in notches. The PMOS offset is now 0.095 um.
+
+### Notches between pads and vias
+Magic and KLayout then reported metal1 spacing at 80 places, where a drain pad ended 0.025 um short of the via pad of its output link, metal3 spacing where via pads on tracks 0.65 um apart came within 0.25 um, and one metal2 spacing between the x spine's via and the y output via. The links now overlap the pads, the tracks are 0.7 um apart and the spine lands on the x inverter's gate at the first track.
+
+### A redraw read back the last run's cell
+After `make layout` the extracted netlist had es and os on VSS, and the strobe duty deck found no operating point. `load interp` had read the interp.mag that the previous run left in build/layout, and the script drew the new floorplan over the old one. The script now deletes its own cells from the folder before it starts.
+
+### Clock skew with the keepers at the ends of the output row
+With the keepers outside the two branches and clk and clkb labelled at the cell's edges, za, zb, clk and clkb ran 17 to 22 um across the output row, and the strobe duty deck gave a clk to clkb skew of 8.1 ps at tt and 10.03 ps at ss (3.6 and 7.2 ps on the schematic, limit 10 ps). The wiring (za to zb 1.45 fF and zb to clkb 1.78 fF between nets that switch in opposite directions) slowed every stage of the chain by about half, and the branch through the pass gate most. The keepers and the x inverter now sit at the centre, clk and clkb are labelled on their output links, the tracks are ordered so that neighbours switch together, and the output links stand 0.7 um from their gates. The skew was then 3.9 ps at tt, 7.0 ps at ss and 2.6 ps at ff.
+
+### Skew and duty under mismatch at ss
+Over the 8 fixed-seed samples at ss the deck then read a skew of up to 11.6 ps and a duty of 41.9 to 55.7%. To compare like with like, the schematic was simulated with its devices in the extracted netlist's order, so that each sample draws the same mismatch for the same device: sample 6 gave 11.5 ps on the layout and 5.5 ps on the schematic. The wiring on x (14 fF), es and os (12 fF) and the output chain's nets (6 to 7 fF each) slows every stage by 40 to 60%, and a mismatch moves its edges in proportion. Three changes followed, each run over the same 8 samples at ss:
+- Keepers at the centre and tracks ordered by direction (the note above): skew up to 11.6 ps, duty 41.9 to 55.7%.
+- Sources and drains of the mixing devices in local interconnect instead of metal1 beside every gate, and a cell 3.4 um narrower: x fell from 14.3 to 11.3 fF and es from 12.2 to 11.1 fF, but the samples read the same (11.5 ps, 42.1 to 55.7%).
+- Every output-chain device aligned on the track side of its row, so that the keepers' gates and drains reach the tracks on short wires (za from 7.3 to 6.6 fF): skew up to 9.77 ps and duty from 48.5%, both met, but sample 1 reads 56.6% at code 132 against a 53% limit.
+The duty row stays missed at ss. In sample 1 the steady clk duty at code 132 is 53.4% on the layout and 51.8% on the schematic with the same draws, and the rest of the 56.6% is the reading of the next note. At tt the samples give 48.6 to 51.7% and at most 5.6 ps.
+
+### The duty windows read a cycle in which the code changed
+At ss the deck read a clk duty of 44.7% at code 128 on the nominal corner of the first floorplan, 41.9 to 45.4% in four samples at code 128, and 56.6% in sample 1 at code 132. The deck times each code from a fixed start (4.0, 7.5, 11.0 and 18.2 ns) that suited the schematic's insertion delay. The extracted interpolator comes about 250 ps later at ss, so the first clk edge after a start can belong to the strobe's first cycle or to the cycle in which the code changed, which lasted 1.94 ns in sample 1, and the duty is then read from a low time of that cycle. The windows belong to the strobe's deck, which this layout does not change.
