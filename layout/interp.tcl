@@ -1,11 +1,5 @@
 # Interpolator layout
 
-# Run by Magic in batch from build/layout, for example
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/interp.tcl
-# Lengths are in um. The mixing units stack in eight rows, even side left and odd side
-# right of the mixing node x, which runs up the centre in metal2 to the output chain on top.
-# The input stages and their MIM capacitors sit below the units.
-
 # Remove the last run's cells first, because Magic would read them back and draw over them.
 foreach file [glob -nocomplain interp.mag interp.gds sky130_fd_pr__*.mag] { file delete $file }
 
@@ -14,6 +8,7 @@ units internal
 snap internal
 load interp
 
+# lengths in um, 200 internal units each
 proc u {value} { return [expr {round($value * 200)}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -143,12 +138,12 @@ proc well {yp wp o rail} {
 }
 
 # Plan
-set p 1.7
-set q 2.1
+# The mixing units stack in eight rows, even side left and odd side right of the mixing
+# node x, which runs up the centre in metal2 to the output chain on top. The input stages
+# and their MIM capacitors sit below the units.
 set left -10.3
 set right 10.3
 set unit 4.16
-set pitch 0.75
 set reach 0.5
 
 # Mixing units
@@ -170,7 +165,7 @@ for {set i 0} {$i < 8} {incr i} {
     set yu [expr {$yl + $o * 0.92}]
     set yp [expr {$yu + $o * 0.8}]
     set vdd [expr {$yp + $o * 0.99}]
-    set units($i) [list $yn $ym $yp]
+    set units($i) [list $yn $ym]
 
     # Even side, odd side and the select inverter. The mixing devices join their sources
     # and drains in local interconnect, which loads x and the inputs far less than metal1
