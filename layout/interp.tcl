@@ -33,6 +33,7 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 proc stack {x y} { via1 $x $y; via2 $x $y }
+proc stack3 {x y} { via1 $x $y; via2 $x $y; via3 $x $y }
 
 # wires: horizontal and vertical, centred on the track
 proc hwire {layer x1 x2 y width} {
@@ -148,7 +149,7 @@ set reach 0.5
 
 # Mixing units
 # Each unit holds an NMOS row next to its VSS rail and a PMOS row next to its VDD rail,
-# with three tracks between them: yl (metal3, s), ym (metal1, sb) and yu (metal3, sb into
+# with three tracks between them: yl (metal4, s), ym (metal1, sb) and yu (metal4, sb into
 # the enable PMOS). Units alternate in orientation so that neighbours share rails. The
 # enable devices sit either side of x, the input devices outside them and the select
 # inverter on the far left.
@@ -205,30 +206,32 @@ for {set i 0} {$i < 8} {incr i} {
     # select inverter, its output sb up to yu
     gate_to XNs$i $yu
     gate_to XPs$i $yl
-    stack $xs $yl
+    stack3 $xs $yl
     set sbx [expr {$xs + $reach}]
     pad_out XNs$i 1 $sbx
     pad_out XPs$i 1 $sbx
     vwire metal2 $sbx $yn $yp 0.2
     via2 $sbx $yu
+    via3 $sbx $yu
 
     # enable gates: s into XNee and XPeo, sb into XPee and XNeo
     gate_to XNee$i $yl
-    stack [expr {-$xn}] $yl
+    stack3 [expr {-$xn}] $yl
     gate_to XPeo$i $yu
-    stack $xn $yu
+    stack3 $xn $yu
     gate_to XPee$i $ym
-    stack [expr {-$xn}] $yu
+    stack3 [expr {-$xn}] $yu
     hwire metal1 [expr {-$xn - 0.145}] [expr {$xn + 0.145}] $ym 0.24
     gate_to XNeo$i $ym
 
-    # Select lines in metal3 run out to both edges, so that es and os each pass under
-    # two static lines of the same shape.
-    hwire metal3 [expr {$left + 0.3}] [expr {$right - 0.3}] $yl 0.3
-    vwire metal3 $xn $yl $yu 0.3
-    hwire metal3 $xn [expr {$right - 0.3}] $yu 0.3
-    hwire metal3 [expr {$left + 0.3}] [expr {-$xn}] $yu 0.3
-    pin s$i metal3 [expr {$left + 0.4}] $yl
+    # Select lines run in metal4, high above the es, os and x wires that they cross, and
+    # out to both edges, so that es and os each pass under two static lines of the same
+    # shape.
+    hwire metal4 [expr {$left + 0.3}] [expr {$right - 0.3}] $yl 0.3
+    vwire metal4 $xn $yl $yu 0.3
+    hwire metal4 $xn [expr {$right - 0.3}] $yu 0.3
+    hwire metal4 [expr {$left + 0.3}] [expr {-$xn}] $yu 0.3
+    pin s$i metal4 [expr {$left + 0.4}] $yl
 
     well $yp 0.84 $o $vdd
 }
