@@ -501,7 +501,7 @@ Over the 8 fixed-seed samples at ss the deck then read a skew of up to 11.6 ps a
 - Keepers at the centre and tracks ordered by direction (the note above): skew up to 11.6 ps, duty 41.9 to 55.7%.
 - Sources and drains of the mixing devices in local interconnect instead of metal1 beside every gate, and a cell 3.4 um narrower: x fell from 14.3 to 11.3 fF and es from 12.2 to 11.1 fF, but the samples read the same (11.5 ps, 42.1 to 55.7%).
 - Every output-chain device aligned on the track side of its row, so that the keepers' gates and drains reach the tracks on short wires (za from 7.3 to 6.6 fF): skew up to 9.77 ps and duty from 48.5%, both met, but sample 1 reads 56.6% at code 132 against a 53% limit.
-The duty row stays missed at ss. Without its wiring capacitors the same netlist reads 52.8% in sample 1 at code 132 and a skew of 5.9 ps in sample 6, against 56.6% and 9.8 ps with them. The steady clk duty of sample 1 at code 132 is 53.4% on the layout, and the rest of the 56.6% is the reading of the next note. Removing the wiring of x alone or of y alone moved that sample's clk high time by under 1.1 ps, and removing that of es and os by 12.5 ps. At tt the samples give 48.6 to 51.7% and at most 5.6 ps.
+Without its wiring capacitors the same netlist reads 52.8% in sample 1 at code 132 and a skew of 5.9 ps in sample 6, against 56.6% and 9.8 ps with them. The steady clk duty of sample 1 at code 132 is 53.4% on the layout, and the rest of the 56.6% is the reading of the next note. Removing the wiring of x alone or of y alone moved that sample's clk high time by under 1.1 ps, and removing that of es and os by 12.5 ps, so es and os set most of the spread. A fourth change ran the select lines in metal4 instead of metal3, which took 0.6 fF off es and 0.7 fF off os: the samples read a skew of up to 9.77 ps and a duty of 48.5 to 53.5%, sample 1 now at 53.5% at code 132 (its steady value) and 53.3% at code 136. The duty row stays missed at ss by one sample. At tt the samples give 48.6 to 51.7% and at most 5.6 ps.
 
 ### The duty windows read a cycle in which the code changed
 At ss the deck read a clk duty of 44.7% at code 128 on the nominal corner of the first floorplan, 41.9 to 45.4% in four samples at code 128, and 56.6% in sample 1 at code 132. The deck times each code from a fixed start (4.0, 7.5, 11.0 and 18.2 ns) that suited the schematic's insertion delay. The extracted interpolator comes about 250 ps later at ss, so the first clk edge after a start can belong to the strobe's first cycle or to the cycle in which the code changed, which lasted 1.94 ns in sample 1, and the duty is then read from a low time of that cycle. The windows belong to the strobe's deck, which this layout does not change.
