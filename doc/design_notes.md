@@ -497,9 +497,9 @@ After `make layout` the extracted netlist had es and os on VSS, and the strobe d
 With the keepers outside the two branches and clk and clkb labelled at the cell's edges, za, zb, clk and clkb ran 17 to 22 um across the output row, and the strobe duty deck gave a clk to clkb skew of 8.1 ps at tt and 10.03 ps at ss (3.6 and 7.2 ps on the schematic, limit 10 ps). The wiring (za to zb 1.45 fF and zb to clkb 1.78 fF between nets that switch in opposite directions) slowed every stage of the chain by about half, and the branch through the pass gate most. The keepers and the x inverter now sit at the centre, clk and clkb are labelled on their output links, the tracks are ordered so that neighbours switch together, and the output links stand 0.7 um from their gates. The skew was then 3.9 ps at tt, 7.0 ps at ss and 2.6 ps at ff.
 
 ### Skew and duty under mismatch at ss
-Over the 8 fixed-seed samples at ss the deck then read a skew of up to 11.6 ps and a duty of 41.9 to 55.7%. The samples draw their mismatch device by device in netlist order, so a sample of the extracted netlist is not the same circuit as that sample of the schematic, and even the schematic reordered to the extracted order drew differently. The extracted netlist with its wiring capacitors deleted keeps every device and its draw, and is the fair comparison. The wiring on x (14 fF), es and os (12 fF) and the output chain's nets (6 to 7 fF each) slows every stage by 40 to 60%, and a mismatch moves its edges in proportion. Three changes followed, each run over the same 8 samples at ss:
+Over the 8 fixed-seed samples at ss the deck then read a skew of up to 11.6 ps and a duty of 41.9 to 55.7%. The samples draw their mismatch device by device in netlist order, so a sample of the extracted netlist is not the same circuit as that sample of the schematic, and even the schematic reordered to the extracted order drew differently. The extracted netlist with its wiring capacitors deleted keeps every device and its draw, and is the fair comparison. The wiring on x (14 fF), es and os (12 fF) and the output chain's nets (6 to 7 fF each) slows every stage by 40 to 60%, and a mismatch moves its edges in proportion. Changes followed, each run over the same 8 samples at ss:
 - Keepers at the centre and tracks ordered by direction (the note above): skew up to 11.6 ps, duty 41.9 to 55.7%.
-- Sources and drains of the mixing devices in local interconnect instead of metal1 beside every gate, and a cell 3.4 um narrower: x fell from 14.3 to 11.3 fF and es from 12.2 to 11.1 fF, but the samples read the same (11.5 ps, 42.1 to 55.7%).
+- Sources and drains of the mixing devices in local interconnect instead of metal1 beside every gate, and a cell 3.4 um narrower: x fell from 14.3 to 11.4 fF and es from 12.2 to 11.1 fF, but the samples read the same (11.5 ps, 42.1 to 55.7%).
 - Every output-chain device aligned on the track side of its row, so that the keepers' gates and drains reach the tracks on short wires (za from 7.3 to 6.6 fF): skew up to 9.77 ps and duty from 48.5%, both met, but sample 1 reads 56.6% at code 132 against a 53% limit.
 Without its wiring capacitors the same netlist reads 52.8% in sample 1 at code 132 and a skew of 5.9 ps in sample 6, against 56.6% and 9.8 ps with them. The steady clk duty of sample 1 at code 132 is 53.4% on the layout, and the rest of the 56.6% is the reading of the next note. Removing the wiring of x alone or of y alone moved that sample's clk high time by under 1.1 ps, and removing that of es and os by 12.5 ps, so es and os set most of the spread. A fourth change ran the select lines in metal4 instead of metal3, which took 0.6 fF off es and 0.7 fF off os: the samples read a skew of up to 9.77 ps and a duty of 48.5 to 53.5%, sample 1 now at 53.5% at code 132 (its steady value) and 53.3% at code 136. The duty row stays missed at ss by one sample. At tt the samples give 48.6 to 51.7% and at most 5.6 ps.
 
