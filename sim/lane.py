@@ -5,7 +5,7 @@ import math
 import subprocess
 import sys
 
-from spice import ROOT, UI, BenchError, Runner, bits_of, cpu_seconds, figures_of, need, pwl, read_pairs, say
+from spice import ROOT, UI, BenchError, Runner, bits_of, cpu_seconds, figures_of, need, need_extracted, pwl, read_pairs, say
 from tables import MODEL_SEED, TRIM_EDGES, read_corner, write_tables
 from blocks import blocks
 from sweep import sweep
@@ -256,6 +256,7 @@ def eye_error_pct(model_mv, transistor_mv):
 
 def lane(runner):
     # the lane's run is the longest of a sign-off, so its simulations take free cores first
+    need_extracted(runner.netlist, "interp")
     runner.urgent = True
     tables = runner.top / "tables"
     facts = write_tables(runner, tables)

@@ -75,6 +75,37 @@ def need(found, names, source):
     return [found[name] for name in names]
 
 
+def wiring_capacitors(netlist, cell):
+    # Count the capacitors of one subcircuit. The drawn cells' schematics hold none (their MIM
+    # capacitors are kit devices), so a count of zero means that the schematic stands where
+    # the extracted layout should.
+    count, inside, found = 0, False, False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = found = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and keyword.startswith("c"):
+            count += 1
+    if not found:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    return count
+
+
+def need_extracted(netlist_path, cell):
+    path = pathlib.Path(netlist_path)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    count = wiring_capacitors(path.read_text(), cell)
+    if count == 0:
+        raise BenchError(f"{cell} is simulated from its schematic: its extracted layout is missing from {netlist_path}")
+    say(f"{cell}: extracted netlist with {count} wiring capacitors")
+
+
 class Runner:
     def __init__(self):
         self.header = setting("SIGNOFF_HEADER")

@@ -4,7 +4,7 @@ import bisect
 import concurrent.futures
 import math
 
-from spice import ROOT, UI, BenchError, bits_of, say
+from spice import ROOT, UI, BenchError, bits_of, need_extracted, say
 
 CODES = 256
 SEGMENTS = 4
@@ -404,6 +404,7 @@ def spot_timing(spots):
 
 
 def sweep(runner):
+    need_extracted(runner.netlist, "interp")
     check_spots(SPOTS)
     spots = dict(zip(SPOTS, run_all([lambda code=code: run_spot(runner, code) for code in SPOTS])))
     for code, result in spots.items():

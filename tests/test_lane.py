@@ -514,6 +514,26 @@ def bench_root():
                 expect(pathlib.Path(words[1]).is_file(), f"{deck.name} includes the missing {words[1]}")
 
 
+def extracted_netlist():
+    # wiring capacitors counted inside the named subcircuit only; none, or no such
+    # subcircuit, refuses
+    schematic = (ROOT / "cells" / "interp.spice").read_text()
+    expect(spice.wiring_capacitors(schematic, "interp") == 0, "the interp schematic holds a capacitor")
+    drawn = (".subckt dline a y VDD VSS\nC9 a VSS 1f\n.ends\n"
+             ".SUBCKT interp e o clk VDD VSS\nX1 clk e VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+             "C0 x VSS 0.5f\nc1 es os 0.1f\n.ends interp\nC7 top VSS 1f\n")
+    expect(spice.wiring_capacitors(drawn, "interp") == 2, "capacitors outside interp counted, or inside missed")
+    expect(raises(lambda: spice.wiring_capacitors(drawn, "tapmux")), "a missing subcircuit accepted")
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "cells.spice"
+        path.write_text(schematic)
+        expect(raises(lambda: spice.need_extracted(path, "interp")), "the schematic accepted as extracted")
+        path.write_text(drawn)
+        spice.need_extracted(path, "interp")
+        expect(raises(lambda: spice.need_extracted(pathlib.Path(folder) / "none.spice", "interp")),
+               "a missing netlist accepted")
+
+
 for name, function in [("code-0 delay and relative table", lane_delay_known),
                        ("interpolator sweep off a tap boundary", lane_delay_refuses),
                        ("delay table shape", delay_shape),
@@ -534,7 +554,8 @@ for name, function in [("code-0 delay and relative table", lane_delay_known),
                        ("aggressor skew at the pads", pad_skew), ("pad waveform file", pad_columns),
                        ("CPU time of one child", process_cpu), ("simulator slots", slot_limit),
                        ("urgent simulations first", slot_priority),
-                       ("cores a bench may use", core_count), ("the project's root in a bench", bench_root)]:
+                       ("cores a bench may use", core_count), ("the project's root in a bench", bench_root),
+                       ("extracted interpolator", extracted_netlist)]:
     case(name, function)
 
 finish()
