@@ -39,16 +39,16 @@ Xpi e o s0 s1 s2 s3 s4 s5 s6 s7 clk clkb VDD 0 interp
 Cclk clk 0 10f
 Cclkb clkb 0 10f
 
-* select the insertion step at 13.6 ns, after the receiver edge count
-Vis iss 0 pwl(0 0 13.6n 0 13.65n {vdd})
+* select the insertion step at 14.4 ns, after the receiver edge count
+Vis iss 0 pwl(0 0 14.4n 0 14.45n {vdd})
 Ris iss is 1k
 
-* step the delay code from 128 to 136 at 6.8 ns and to 132 at 10.3 ns
+* step the delay code from 128 to 136 at 6.8 ns and to 132 at 10.7 ns
 * Codes 128 and 136 take one tap each, from the two chains of the line, and 132 mixes two taps equally.
 Vd0 dly0 0 0
 Vd1 dly1 0 0
-Vd2 dly2 0 pwl(0 0 10.3n 0 10.35n {vdd})
-Vd3 dly3 0 pwl(0 0 6.8n 0 6.85n {vdd} 10.3n {vdd} 10.35n 0)
+Vd2 dly2 0 pwl(0 0 10.7n 0 10.75n {vdd})
+Vd3 dly3 0 pwl(0 0 6.8n 0 6.85n {vdd} 10.7n {vdd} 10.75n 0)
 Vd4 dly4 0 0
 Vd5 dly5 0 0
 Vd6 dly6 0 0
@@ -61,7 +61,7 @@ Vd7 dly7 0 {vdd}
 set noaskquit
 save v(rs_t) v(rs_c) v(dqs) v(e) v(o) v(clk) v(clkb) i(vrx)
 let half = vddc / 2
-tran 2p 21.1n 0 20p
+tran 2p 21.9n 0 20p
 let vin = v(rs_t) - v(rs_c)
 
 * measure the receiver's duty and delay over one period from 4 ns
@@ -119,10 +119,11 @@ echo "dqsamp_delay_ps = $&delay"
 echo "dqsamp_current_ma = $&ima"
 
 * measure clk and tap duty and clk to clkb skew at each code, and at code 132 with the step
-* Each window opens 1.2 ns after a code step, or 5.1 ns after the step is selected, and holds
+* Each window opens 1.6 ns after a code step, or 5.1 ns after the step is selected, and holds
 * one clk pulse, high or low. The strobe period is exactly 2 ns, so one pulse gives the duty.
-* The first window opens at 4.5 ns, because the drawn interpolator's wiring delays clk by
-* about 250 ps at ss, and a window at 4 ns read the start-up pulse on an early layout.
+* The drawn interpolator's wiring delays clk by about 250 ps at ss, so a window at 4 ns
+* read the start-up pulse on an early layout, and 1.2 ns after the step to code 132 two
+* mismatch samples at sf, -40 C, 1.71 V read about 4% low, against a 1.6 ns window.
 * Selecting the step leaves a runt pulse on dqs, and the line delays the next pulse by a
 * different amount (57% duty at ss), so the step window skips both.
 let lowest = 100
@@ -130,9 +131,9 @@ let highest = 0
 let skew = 0
 let from = vector(4)
 let from[0] = 4.5e-9
-let from[1] = 8e-9
-let from[2] = 11.5e-9
-let from[3] = 18.7e-9
+let from[1] = 8.4e-9
+let from[2] = 12.3e-9
+let from[3] = 19.5e-9
 let n = 0
 while n < 4
   if n = 0
