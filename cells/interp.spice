@@ -3,9 +3,9 @@
 
 * slow the input edges
 XNse es e VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; weak and long on purpose, the es rise must exceed 1.5 taps for linear mixing
-XPse es e VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.3 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; balances es rise and fall, sets the clk duty cycle, long channel keeps it even over corners
+XPse es e VDD VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.3 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; balances es rise and fall, sets the clk duty cycle (2.6 um put it 0.8% high on the drawn layout), long channel keeps it even over corners
 XNso os o VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPso os o VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.3 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XPso os o VDD VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.3 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 XCe es VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 8 fF, gives about three taps of edge at every corner
 XCo os VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
@@ -117,7 +117,7 @@ XPa3 clk za VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XNb3 clkb zb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPb3 clkb zb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNk3 clkb clk VSS VSS sky130_fd_pr__nfet_01v8 w=0.77 l=0.15 ad=0.2233 as=0.2233 pd=2.12 ps=2.12 ; keeper pair, its NMOS pulls the skew one way at sf and the other at ss
-XPk3 clkb clk VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a wider PMOS raised the skew at ss
+XPk3 clkb clk VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; narrow, a wider PMOS raises the skew at ss
 XNk4 clk clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.77 l=0.15 ad=0.2233 as=0.2233 pd=2.12 ps=2.12
-XPk4 clk clkb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPk4 clk clkb VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 .ends

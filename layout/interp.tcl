@@ -255,7 +255,7 @@ set ycap -8.1
 set vss -9.9
 foreach {name x side edge} [list e $xe -1 $left o $xo 1 $right] {
     fet XN${name}s${name} n 0.84 0.3 $x $yn -1
-    fet XP${name}s${name} p 2.6 0.3 $x $yp 1
+    fet XP${name}s${name} p 2.75 0.3 $x $yp 1
     pad_to_rail XN${name}s${name} [expr {-$side}] 0
     pad_to_rail XP${name}s${name} [expr {-$side}] $vdd
     set link [expr {$x + $side * $reach}]
@@ -288,7 +288,7 @@ foreach {name x side edge} [list e $xe -1 $left o $xo 1 $right] {
 }
 rail VSS $vss
 rail VDD $vdd
-well $yp 2.6 -1 $vdd
+well $yp 2.75 -1 $vdd
 
 # Output chain
 # One row pair above the units. The x inverter sits in the centre with the two keeper
@@ -332,9 +332,9 @@ set chain {
     -6.9 a2 1    2    3  1  0.5
     -4.8 a3 2    4    1  3  -0.7
     -3.2 k2 0.42 0.42 4  1  -0.7
-    -1.6 k4 0.77 1    2  3  -0.7
+    -1.6 k4 0.77 0.7  2  3  -0.7
      0   x  0.84 1.68 -  0  0.7
-     1.6 k3 0.77 1    3  2  0.7
+     1.6 k3 0.77 0.7  3  2  0.7
      3.2 k1 0.42 0.42 1  4  0.7
      4.8 b3 2    4    4  2  0.7
      8.9 b1 2    4    0  -  -1.0
