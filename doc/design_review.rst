@@ -180,9 +180,16 @@ test, and signoff/pending lists it.
        layout that loads the even and odd inputs unequally could make the
        delay go backwards unseen.
      - medium
-     - The blocks bench's 256-code sweep will use the extracted
-       interpolator at every corner and fail when that netlist is missing.
-     - Not yet run (interp_layout). The delay rows stay pending until then.
+     - The interpolator is drawn with its even and odd halves mirrored
+       about the mixing node, and the sweep bench's 256-code table runs on
+       its extracted netlist at every corner. The sweep and the lane refuse
+       an interpolator netlist that carries no wiring capacitance.
+     - Rows strobe_delay_range, strobe_delay_step and
+       strobe_delay_monotonic and their falling-edge rows on the extracted
+       interpolator: no backward step at tt, ss or ff, largest step 8.9 ps
+       at ss. signoff/interp.toml's deck on the cell alone finds no
+       backward step over the nine weights with either input leading, and
+       the span from weight 0 to 8 within 6.7% of the tap.
 
 Review of the first transistor lane
 -----------------------------------

@@ -15,7 +15,10 @@ PROCESSES = 4
 # every fine step of an even and an odd tap pair, the steps from 119 and 247 carry the longest
 # ripples of the even tap adder, and the steps down only get there.
 SPOTS = {7: [], 8: list(range(9, 17)), 100: list(range(96, 105)), 191: [119, 120], 200: [], 255: [247, 248]}
-PROBE_TIME = {"fine": 0.6e-9, "coarse": 1.2e-9, None: 2e-9}
+# The drawn interpolator's select lines cross the cell in metal4, so at ss a fine step keeps
+# a select between its rails for about 0.32 ns, against 0.1 ns on the schematic, and with the
+# decoder's ripple it can end 0.56 ns after the step.
+PROBE_TIME = {"fine": 0.9e-9, "coarse": 1.2e-9, None: 2e-9}
 
 # A spot run's probes or its end come once its last edge can have left clk. The bound is the
 # delay at ss with a quarter to spare, from 2.1 ns at code 0 to 4.5 ns at code 255.
@@ -144,7 +147,9 @@ def plan(codes, timing):
     # before the next edge enters the tapmux. The delay of an edge depends on the edges that follow it into
     # the line, so a timed pair needs a steady train of edges on both sides. Where the selects
     # need longer than the strobe leaves, the old code keeps toggling until its timed edges are
-    # out, the strobe pauses, and the new code gets two more edges ahead of its own.
+    # out, the strobe pauses, and the new code gets two more edges ahead of its own. A fine step
+    # that needs longer than the gap but less than one more strobe period steps while an idle
+    # pair of edges passes, timed for no code, so the strobe need not pause.
     edges, timed, firsts, switches = [], [], [], []
     for n, code in enumerate(codes):
         if n == 0:
@@ -154,6 +159,14 @@ def plan(codes, timing):
             first, settle = timing.latency(previous, code)
             window = UI + timing.before(code) - timing.after(previous)
             fresh = settle - first + 2 * SLACK > window
+            if fresh and not coarse_step(previous, code) and settle - first + 2 * SLACK <= window + 2 * UI:
+                last = edges[-1]
+                edges += [last + UI, last + 2 * UI]
+                switches.append(last + timing.after(previous) + SLACK - first)
+                firsts.append(len(edges))
+                edges += [edges[-1] + index * UI for index in range(1, 3)]
+                timed.append(len(edges) - 2)
+                continue
             if fresh:
                 last = edges[-1]
                 edges += [last + index * UI for index in range(1, guard_edges(timing.after(previous)) + 1)]
@@ -278,8 +291,8 @@ def select_windows(wave, edges, groups):
 
 
 def segment_delays(wave, vdd, timed, firsts, count):
-    # Code n owns the edges from firsts[n] up to the next code's first, and it is timed on edges
-    # timed[n] and timed[n] + 1, of either order. Strobe edges fall at even indices.
+    # Code n owns the edges from firsts[n] up to its timed pair, edges timed[n] and timed[n] + 1,
+    # of either order. Strobe edges fall at even indices.
     edges = edge_table(wave, vdd)
     strobe = edges["strobe"]
     if len(strobe) != count:
@@ -290,7 +303,7 @@ def segment_delays(wave, vdd, timed, firsts, count):
     falling = [first + 1 if first % 2 else first for first in timed]
     rise = [(edges["clk"][index] - strobe[index]) * 1e12 for index in rising]
     fall = [(edges["clkb"][index] - strobe[index]) * 1e12 for index in falling]
-    groups = list(zip(firsts, [first - 1 for first in firsts[1:]] + [count - 1]))
+    groups = list(zip(firsts, [first + 1 for first in timed]))
     windows, gaps, moving = select_windows(wave, edges, groups)
     after = [max(edges["clk"][first + 1], edges["clkb"][first + 1]) - strobe[first + 1] for first in timed]
     before = [min(edges["e"][first], edges["o"][first]) - strobe[first] for first in timed]

@@ -202,6 +202,32 @@ def timing_model():
     expect(raises(lambda: sweep.Timing(after, before, latencies[:3])), "timing without a coarse step accepted")
 
 
+def idle_pairs():
+    # 1.5 ns out of clk and 0.6 ns into e and o leave a 0.1 ns gap, so a fine step of 160 ps
+    # steps while two idle edges pass, and the coarse step 7 to 8 pauses the strobe as before
+    after = [(0, 1.5e-9), (255, 1.5e-9)]
+    before = [(0, 0.6e-9), (255, 0.6e-9)]
+    latencies = [((5, 6, 0), (100e-12, 260e-12)), ((0, 1, 1), (100e-12, 260e-12)), ("coarse", (80e-12, 700e-12)),
+                 (None, (10e-12, 2e-9))]
+    timing = sweep.Timing(after, before, latencies)
+    codes = [5, 6, 7, 8]
+    edges, timed, firsts, switches, stop = sweep.plan(codes, timing)
+    expect(firsts[:3] == [0, 7, 11], f"first edges {firsts}")
+    expect(timed[:3] == [3, 7, 11], f"timed edges {timed}")
+    expect(all(abs(b - a - 1e-9) < 1e-15 for a, b in zip(edges[:13], edges[1:14])), "the strobe pauses at a fine step")
+    expect(firsts[3] - (timed[2] + 2) == sweep.guard_edges(1.5e-9), "the coarse step lost its guard edges")
+    for n in (1, 2):
+        done = edges[timed[n - 1] + 1] + timing.after(codes[n - 1])
+        due = edges[firsts[n]] + timing.before(codes[n])
+        low, high = timing.latency(codes[n - 1], codes[n])
+        near(switch := switches[n - 1], done + sweep.SLACK - low, 1e-15, f"step {n} after the timed pair")
+        expect(due - switch - high >= sweep.SLACK - 1e-15, f"step {n} settled ahead of the next code")
+        expect(edges[firsts[n] - 2] + timing.before(codes[n]) < switch + high, f"step {n} fitted without its idle pair")
+    slow = sweep.Timing(after, before, [((5, 6, 0), (100e-12, 2.3e-9))] + latencies[1:])
+    edges, timed, _, _, _ = sweep.plan([5, 6], slow)
+    expect(edges[7] - edges[6] > 1e-9 + 1e-15 and timed[1] == 9, "a step longer than the idle pair allows did not pause the strobe")
+
+
 def code_value(line, time):
     # evaluate a code bit's behavioural source at a time: linear between its table's points
     if "pwl(" not in line:
@@ -367,7 +393,8 @@ for name, function in [("crossing times", crossing_times), ("known delays", know
                        ("select windows", window_check),
                        ("edge counts", edge_counts), ("table figures", figures_known),
                        ("spot comparison", spot_known), ("delay estimate", estimate_known),
-                       ("code step timing", timing_model), ("code sources", code_sources),
+                       ("code step timing", timing_model), ("idle pairs at slow steps", idle_pairs),
+                       ("code sources", code_sources),
                        ("strobe sources", strobe_sources), ("probe latency", probe_known),
                        ("quiet spot runs", quiet_spots), ("spot codes inside segments", spot_codes),
                        ("probes cover the segment steps", probe_cover),

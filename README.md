@@ -15,23 +15,23 @@ The logic (rtl/, SystemVerilog) generates and checks PRBS31 on eight lanes, cali
 
 ## Results
 
-Every transistor figure below comes from the schematic netlists, since no block is drawn yet, and every model figure from the link model on tables measured in the same bench run. The figures are from one clean-clone run of `bash .ci/run` of commit a303158 on 8 cores with an empty HOME, read from build/signoff/dqslice/spec/values.csv, build/signoff/crossed/spec/values.csv and each bench's command.log at each corner. In that run the dqslice sign-off ended SIGNOFF OPEN, with only the four flow rows and the logic bench's centring row failing, all of them in signoff/pending, and crossed.toml ended SIGNOFF PASS. The trained codes are those that the logic found on the model in the lane bench, and the step, t0 and noise tables were measured at the ZQ code that the logic found first. At tt the logic chose the strobe receiver's insertion step, because every delay window without it touched an end of the code range.
+The interpolator is drawn (layout/interp.tcl), and every figure that passes through it comes from its extracted layout, capacitance only. The other blocks are simulated from their schematics with junction areas and estimated wire loads. Every model figure comes from the link model on tables measured in the same bench run. The blocks and lane figures are from `signoff run signoff/dqslice.toml` at commit 8898287, whose circuits this commit keeps, the sweep figures from `signoff sim` runs of the sweep at each corner with this commit's sweep script, and the strobe duty and crossed figures from `signoff sim` and `signoff run` of the same circuits, each read from the run's values.csv and command.log. The trained codes are those that the logic found on the model in the lane bench, and the step, t0 and noise tables were measured at the ZQ code that the logic found first. At ss the logic chose the strobe receiver's insertion step, because every delay window without it touched an end of the code range, and at ff every window was truncated.
 
 | Figure | Source | tt | ss | ff | Requirement |
 |---|---|---|---|---|---|
-| Trained codes: ZQ, reference, delay, insertion step, trim rising and falling | logic on the model (lane) | 22, 31, 88, 1, 32 and 32 | 35, 31, 93, 0, 33 and 33 | 12, 34, 104, 0, 32 and 32 | |
+| Trained codes: ZQ, reference, delay, insertion step, trim rising and falling | logic on the model (lane) | 22, 31, 167, 0, 32 and 32 | 35, 31, 82, 1, 33 and 33 | 12, 34, 87, 0, 32 and 32 | |
 | PRBS31 bit errors, both aggressors switching | transistors (lane) | 0 | 0 | 0 | 0 |
 | PRBS31 bits compared (of 144 simulated) | transistors (lane) | 128 | 128 | 128 | at least 127 |
-| Eye height at the slicer input | transistors (lane) | 854 mV | 878 mV | 821 mV | at least 350 mV |
-| Eye width at the slicer input | transistors (lane) | 0.992 UI | 0.992 UI | 0.995 UI | at least 0.55 UI |
-| Margin of the rising and falling slicer at their own sampling instants | transistors (lane) | 351, 351 mV | 403, 403 mV | 327, 327 mV | at least 175 mV (own row) |
-| Sampling point from the eye centre, rising and falling slicer | transistors (lane) | −3.4, −1.8 ps | −1.3, −10.2 ps | +8.9, −2.0 ps | within ±100 ps (own row) |
-| Model eye height against the transistors, same patterns and codes | model and transistors (lane) | 0.20% | 0.22% | 0.34% | within 20% |
+| Eye height at the slicer input, extracted interpolator | transistors (lane) | 853 mV | 878 mV | 824 mV | at least 350 mV |
+| Eye width at the slicer input, extracted interpolator | transistors (lane) | 0.992 UI | 0.992 UI | 0.995 UI | at least 0.55 UI |
+| Margin of the rising and falling slicer at their own sampling instants | transistors (lane) | 351, 351 mV | 403, 403 mV | 328, 328 mV | at least 175 mV (own row) |
+| Sampling point from the eye centre, rising and falling slicer | transistors (lane) | +7.7, −14.6 ps | −3.3, −18.2 ps | +81.5, +58.7 ps | within ±100 ps (own row) |
+| Model eye height against the transistors, same patterns and codes | model and transistors (lane) | 0.23% | 0.21% | 0.04% | within 20% |
 | Energy per data bit at 50% zeros, strobe excluded (the window held 56% zeros) | transistors (lane) | 16.5 pJ | 14.2 pJ | 19.1 pJ | stretch goal 20 pJ |
 | Driver pull-down at the logic's ZQ code | transistors (blocks) | 40.2 ohm | 40.0 ohm | 40.3 ohm | 36 to 44 ohm |
-| Eye height and width after training, worst of eight lanes, 8×10^6 bits | model (blocks) | 854 mV, 0.97 UI | 879 mV, 0.97 UI | 823 mV, 0.96 UI | at least 350 mV and 0.55 UI |
+| Eye height and width after training, worst of eight lanes, 8×10^6 bits | model (blocks) | 854 mV, 0.96 UI | 879 mV, 0.98 UI | 823 mV, 0.81 UI (truncated) | at least 350 mV and 0.55 UI |
 | Training failures, PRBS errors of the long run | model (blocks) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Width at 1e-12, estimated with the stated noise and jitter | model (blocks) | 0.97 UI | 0.975 UI | 0.96 UI | stretch |
+| Width at 1e-12, estimated with the stated noise and jitter | model (blocks) | 0.97 UI | 0.975 UI | 0.965 UI | stretch |
 | Noise at the slicer input and strobe jitter (rms, from .noise) | transistors (blocks) | 0.091 mV, 0.006 ps | 0.107 mV, 0.008 ps | 0.079 mV, 0.004 ps | |
 | Strobe insertion step, rising and falling clock | transistors (blocks) | 642, 654 ps | 838, 852 ps | 489, 501 ps | near half a UI at ff |
 | Slicer offset after trim, worst of 16 mismatch samples | transistors (offset) | 2.83 mV | −2.20 mV | 4.68 mV | within ±15 mV |
@@ -41,23 +41,39 @@ Every transistor figure below comes from the schematic netlists, since no block 
 | Far-end width of a one and of a zero | transistors (txser_order) | 992.9 to 994.7, 1005.4 to 1006.8 ps | 996.1 to 996.9, 1002.8 to 1003.9 ps | 1002.7 to 1003.3, 996.4 to 997.0 ps | 1000 ± 25 ps (own rows) |
 | Pull-up to pull-down overlap of the worst rising edge, near-end pad peak | transistors (txser_order) | 0.170 pC, 1.842 V | 0.019 pC, 1.754 V | 0.155 pC, 1.928 V | 0.5 pC, 1.95 V (own rows) |
 | Termination | transistors (rxterm) | 60.0 ohm | 70.0 ohm | 51.2 ohm | 60 ohm ± 20% (own row) |
-| Slicer clock duty with and without the insertion step, clk to clkb skew | transistors (strobe_duty) | 49.3 to 49.7%, 3.6 ps | 49.8 to 50.4%, 7.2 ps | 49.0 to 49.4%, 1.1 ps | 50 ± 3%, 10 ps (own rows) |
-| The same over 8 fixed-seed mismatch samples | transistors (strobe_duty) | 48.0 to 51.2%, 4.8 ps | 48.1 to 52.5%, 9.2 ps | not run | 50 ± 3%, 10 ps (own rows) |
-| Strobe delay range, rising and falling edge | transistors (sweep) | 1486, 1485 ps | 1929, 1927 ps | 1190, 1189 ps | at least 1,000 ps |
-| Largest strobe delay step, rising and falling edge, backward steps | transistors (sweep) | 6.4, 7.1 ps, none | 8.6, 8.7 ps, none | 6.4, 6.4 ps, none | at most 25 ps, none |
-| Stepped sweep against per-code runs at spot codes 7, 8, 100, 191, 200 and 255 | transistors (sweep) | 0.034 ps | 0.079 ps | 0.044 ps | at most 0.2 ps (own row) |
+| Slicer clock duty with and without the insertion step, clk to clkb skew | transistors (strobe_duty) | 48.8 to 49.3%, 2.9 ps | 48.8 to 49.7%, 6.2 ps | 48.6 to 49.0%, 2.4 ps | 50 ± 3%, 10 ps (own rows) |
+| The same over 8 fixed-seed mismatch samples | transistors (strobe_duty) | 47.8 to 51.4%, 5.8 ps | 47.4 to 52.8%, 9.8 ps | not run | 50 ± 3%, 10 ps (own rows) |
+| Strobe delay range, rising and falling edge, extracted interpolator | transistors (sweep) | 1484, 1484 ps | 1928, 1926 ps | 1189, 1188 ps | at least 1,000 ps |
+| Largest strobe delay step, rising and falling edge, backward steps, extracted interpolator | transistors (sweep) | 7.5, 7.1 ps, none | 8.5, 8.9 ps, none | 5.9, 6.0 ps, none | at most 25 ps, none |
+| Stepped sweep against per-code runs at spot codes 7, 8, 100, 191, 200 and 255 | transistors (sweep) | 0.329 ps (missed, pending) | 0.044 ps | 0.073 ps | at most 0.2 ps (own row) |
 | Logic bench failures and cases, unknown outputs after reset | logic on the model, Icarus (logic) | 0 of 19 cases, 0 | | | 0, at least 5, 0 |
 | Worst centring error over 50 insertion phases of 0.02 UI | logic on the model (logic) | 48 ps | | 75.9 ps (missed, pending) | at most 75 ps (own row) |
 
-In the same run the crossed configuration held its rows at 13 corners. A one at the far end measured 986.2 to 1014.5 ps and a zero 985.5 to 1012.2 ps, the overlap charge was at most 0.155 pC and the near-end pad peaked at 1.936 V (fs, 125 °C, 1.89 V). The slicer's trim range was narrowest at fs, −40 °C, 1.71 V (−62.7 to +63.1 mV), its largest step 3.85 mV at sf, 125 °C, 1.89 V, and its resolve time at most 561 ps (ss, −40 °C, 1.71 V). At the five device crossings the slicer clock duty read 48.9 to 52.2% with a skew of at most 6.6 ps, over 8 mismatch samples at sf, −40 °C, 1.71 V it read 47.7 to 51.3% with at most 8.3 ps, and the strobe receiver gave 50.6 to 50.8% at ±100 mV there.
+The crossed configuration, in a `signoff run` of the same circuits, holds its rows at 13 corners but one. A one at the far end measured 986.2 to 1014.5 ps and a zero 985.5 to 1012.2 ps, the overlap charge was at most 0.155 pC and the near-end pad peaked at 1.936 V (fs, 125 °C, 1.89 V). The slicer's trim range was narrowest at fs, −40 °C, 1.71 V (−62.7 to +63.1 mV), its largest step 3.85 mV at sf, 125 °C, 1.89 V, and its resolve time at most 561 ps (ss, −40 °C, 1.71 V). At the five device crossings the slicer clock duty read 48.6 to 52.4% with a skew of at most 6.6 ps, and 46.6 to 47.0% at sf, 125 °C, 1.89 V (missed, pending), over 8 mismatch samples at sf, −40 °C, 1.71 V it read 47.3 to 51.5% with at most 8.1 ps, and the strobe receiver gave 50.6 to 50.8% at ±100 mV there.
 
-Training at the two fast hot crossings is recorded in doc/training_crossings.md, written by `make training-crossings` from the blocks runs of commit 596bfa6, whose circuits the run above keeps. At ff, 125 °C, 1.89 V and at ff, 125 °C, 1.71 V the logic trained with no failure and 0 errors in 8×10^6 bits, and the model's eye after training was 847 and 764 mV. At the first of the two every window was truncated, so the logic centred the widest truncated run and set the truncated flag. The logic bench's typed figures of tt, ss, ff and both crossings were generated by tb/typed_figures.py from those runs and name them.
+Training at the two fast hot crossings is recorded in doc/training_crossings.md, written by `make training-crossings` from the blocks runs of commit 596bfa6, on the schematic interpolator, and not run again on the drawn one. At ff, 125 °C, 1.89 V and at ff, 125 °C, 1.71 V the logic trained with no failure and 0 errors in 8×10^6 bits, and the model's eye after training was 847 and 764 mV. At the first of the two every window was truncated, so the logic centred the widest truncated run and set the truncated flag. The logic bench's typed figures of tt, ss, ff and both crossings were generated by tb/typed_figures.py from those runs and name them.
 
-The eye rows and the strobe delay rows are judged on the extracted interpolator, which is not drawn yet, so these figures hold for the schematic only. The channel's insertion loss between 50 ohm ports, pads excluded, is 2.00 dB at 500 MHz (`tests/channel_check`), and its pulse response agrees with the inverse transform of its S21 within 0.7% of the peak.
+The channel's insertion loss between 50 ohm ports, pads excluded, is 2.00 dB at 500 MHz (`tests/channel_check`), and its pulse response agrees with the inverse transform of its S21 within 0.7% of the peak.
 
 The model's noise and jitter are Gaussian with the sigmas of the .noise runs at the corner. The noise is taken at the slicer input and stops at the slicer's gates, because a clocked slicer has no small-signal operating point, and the jitter is the noise at the strobe receiver's pins divided by the strobe's slew there, so the receiver, delay line and interpolator add none. Both are well under 1 mV and 1 ps, so the model's error-free long run proves no low error rate by itself.
 
-The whole table, open rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`, and the crossed corners' table in build/signoff/crossed/spec/table.md. doc/plots holds the channel loss (channel_loss.png), the lane's eye at tt (eye_tt.png) and the training trace at tt (training_trace.png), each with the script that drew it. The eye and the training trace were redrawn by `make plots` from a `make lane` run and a blocks run at tt of the circuits of commit 596bfa6, which the run above keeps, and both gave the same figures at tt as the clean-clone run.
+The whole table, open rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`, and the crossed corners' table in build/signoff/crossed/spec/table.md. doc/plots holds the channel loss (channel_loss.png), the lane's eye at tt (eye_tt.png) and the training trace at tt (training_trace.png), each with the script that drew it. The eye and the training trace were drawn by doc/plots/make_plots from the lane and blocks runs at tt of the `signoff run` of commit 8898287 above, on the extracted interpolator, and doc/plots/interp_layout.png from build/layout/interp.gds by doc/plots/interp_layout.py.
+
+## Interpolator layout
+
+![interp layout](doc/plots/interp_layout.png)
+
+layout/interp.tcl draws the interpolator in Magic from the kit's device generators, with the same devices as cells/interp.spice, and writes build/layout/interp.mag and interp.gds (`make layout`, and every `make build`). The eight mixing units stack in rows with the even input's devices left of the mixing node x and the odd input's devices right of it, as mirror images, so that the wiring loads both inputs alike. x runs up the centre in metal2 to the output chain on top, whose clk and clkb branches mirror each other about the x inverter and the keepers, and the input stages and their MIM capacitors sit below the units. The select lines cross the cell in metal4. signoff/interp.toml signs the cell off as an analog block: zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match by netgen, and a deck on the extracted netlist alone (benches/interp_steps.sp), which drives e and o one tap apart through copies of the delay line's tap stage and the multiplexer's leaves and steps the eight units from one input to the other. The figures below are from `signoff run signoff/interp.toml` of this commit's layout.
+
+| Figure | tt | ss | ff | Requirement |
+|---|---|---|---|---|
+| Area | 1183 um² | | | |
+| Extracted wiring capacitance | 182.6 fF | | | |
+| Largest delay step between adjacent weights, clk and clkb | 6.6, 6.5 ps | 8.0, 8.0 ps | 5.4, 5.4 ps | at most 25 ps |
+| Backward steps, clk and clkb | 0, 0 | 0, 0 | 0, 0 | 0 |
+| Span from weight 0 to 8 against the tap delay | 6.7% | 5.8% | 6.7% | within 10% (own row) |
+
+The drawn wiring made the interpolator about 190 ps slower than the schematic at tt and 230 ps at ss, mostly on es, os and x (10.6, 10.3 and 11.1 fF against 2 fF estimated on x alone). Its input stages' PMOS went from 2.6 to 2.75 um and the clock keepers' PMOS from 1 to 0.7 um to bring the clock duty and skew back inside their rows, and doc/design_notes.md keeps each step. The layout fault of signoff/interp.toml (tests/faults/interp_select_via.patch) puts one via stack of every unit at the wrong track and is caught by LVS.
 
 ## Registers
 
@@ -124,19 +140,20 @@ signoff/crossed.toml runs the short block decks at crossed corners: slow, typica
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the interpolator layout and its extracted sweep, the OpenROAD flow, the two circuit faults and the layout fault, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, the logic bench's worst centring error at ff is missed (75.9 ps against 75), because two delay settings cannot place a truncated window's centre better than about 70 ps there and the two slicers' t0 differ by 15 ps. Over 8 mismatch samples the slicer clock's duty leaves 50 ± 3% at fs, −40 °C, 1.71 V (up to 53.9%) and at sf, 125 °C, 1.89 V (down to 46.7%), two crossings where no row holds samples. The sweep's 12 ps time step moves single codes by up to 1.06 ps against per-code runs at ff, though the spot codes agree within 0.08 ps. The CPU budgets of the lane, the blocks bench, the sweep and the crossed configuration are missed, and the whole run of the same decks took 183.4 and 201.9 CPU minutes in two runs (commits 480cd53 and 16d8d29), over the aim of 150 and about at the ceiling of 200, in 1697 and 1857 s.
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the OpenROAD flow, the two circuit faults, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, the logic bench's worst centring error at ff is missed (75.9 ps against 75), because two delay settings cannot place a truncated window's centre better than about 70 ps there and the two slicers' t0 differ by 15 ps. On the drawn interpolator the slicer clock's duty reads 46.58% at sf, 125 °C, 1.89 V against 47, while fs, −40 °C, 1.71 V reads up to 52.39% against 53, and over 8 mismatch samples it leaves 50 ± 3% at both; no size of the input stage holds both ends, so a duty corrector is the fix. The rows with mismatch samples hold with 0.25 to 0.36% to spare on the present draw. At tt the stepped sweep differs from the per-code runs by 0.329 ps against 0.2 at two spot codes, and the sweep's 12 ps time step moves single codes by up to 1.06 ps at ff. The CPU budgets of the lane, the blocks bench, the sweep and the crossed configuration are missed, and the sweep at ss costs about twice its budget on the drawn interpolator, because its fine code steps no longer fit between two strobe edges.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
+| layout/ | the Magic script that draws the interpolator |
 | channel/ | the coupled RLGC model of the interposer trace |
 | benches/ | ngspice decks of the blocks, the tables, the sweep, the channel and the lane |
 | sim/ | the blocks, sweep and lane bench script (lane.py) with its table and sweep modules |
 | rtl/, tb/ | the logic, its synthesis script, the reset test, unit benches and the logic bench |
 | model/ | the C++ link model around the Verilated logic (dqmodel) |
 | measure/, tools/ | C++ measurement code (PRBS31, bit compare, deserialiser sampling, eye, margins, channel pulse check) and dqmeas |
-| tests/ | unit tests, the channel check, their inputs and the planted faults |
+| tests/ | unit tests, the channel check, their inputs and the planted faults (a logic patch and a layout patch) |
 | signoff/ | the configurations, the locked limits and the open items |
 | doc/ | the logic guide, design review, design notes, plots and their generators |

@@ -517,3 +517,17 @@ Without its wiring capacitors the same netlist reads 52.8% in sample 1 at code 1
 
 ### The duty windows read a cycle in which the code changed
 At ss the deck read a clk duty of 44.7% at code 128 on the nominal corner of the first floorplan, 41.9 to 45.4% in four samples at code 128, and 56.6% in sample 1 at code 132. The deck times each code from a fixed start (4.0, 7.5, 11.0 and 18.2 ns) that suited the schematic's insertion delay. The extracted interpolator comes about 250 ps later at ss, so the first clk edge after a start can belong to the strobe's first cycle or to the cycle in which the code changed, which lasted 1.94 ns in sample 1, and the duty is then read from a low time of that cycle. The windows belong to the strobe's deck, which this layout does not change.
+
+### The duty windows moved with the drawn delay
+The strobe duty deck now opens its first window at 4.5 ns and every later step and window half a nanosecond later than on the schematic. With that alone, two mismatch samples at sf, −40 °C, 1.71 V still read 46.6 and 46.5% at code 132, about 4% below both codes 128 and 136 of the same sample, where the schematic read code 132 between them. Stepping to code 132 0.4 ns earlier, with the window where it was, read 50.2% in both samples, so the window 1.2 ns after the step still met an edge that the step had disturbed. Each window now opens 1.6 ns after its code step, and the run ends at 21.9 ns.
+
+### The drawn wiring raised the clock duty
+With the windows mended, the drawn interpolator read 52.18 to 53.14% at fs, −40 °C, 1.71 V and 49.51 to 50.50% at sf, −40 °C, 1.71 V, about 0.8% above the schematic at both, and one ss mismatch sample read 53.30% against 53. Scaling the extracted capacitors of one net at a time located the shift. With those of es and os at a fifth, the duty read 51.31 to 52.25% and 48.33 to 49.30%, back on the schematic's figures. With those of x at a fifth it read 52.35 to 53.28% and 50.24 to 51.15%, which moves the other way. The es and os spines must reach sixteen gates, so their wiring cannot shrink by that much in this floorplan, and the MIM capacitors are already the kit's smallest (2 by 2 um). Removing them read 46.59% at code 132 at ss, −40 °C, 1.71 V, before the windows were mended, and was not pursued. The input stages' PMOS sets the duty instead, at about −4 to −5% a micron: 2.75 um in place of 2.6 um brings fs, −40 °C, 1.71 V to 52.39% and the ss samples to 52.76% at most. The clock keepers' PMOS went from 1 to 0.7 um, which lowered the clk to clkb skew at ss from 7.12 to 6.14 ps nominal and from 10.04 to 9.73 ps in the worst sample. At sf, 125 °C, 1.89 V, where no strobe row stood, the wider PMOS leaves 46.58% against 47, and 2.6 um leaves 47.19%. That crossing and fs, −40 °C, 1.71 V pull the duty 5.8% apart, so the row now stands there and stays open, and a duty corrector is the fix.
+
+### Fine steps of alternate tap pairs
+On the drawn interpolator the span from weight 0 to 8 is 43.6 to 45.0 ps where e leads and 47.7 to 48.0 ps where o leads at tt, against a tap of 46.7 ps (span error 6.7%, schematic 1.4%). The o path is about 1.5 to 2.1 ps faster than the e path, although the halves are mirrored, so the fine steps of alternate tap pairs differ by up to 10%. The cause was not found. The step and monotonic rows keep wide margins (largest step 8.0 ps against 25 at ss).
+
+### The sweep's code steps no longer fit between strobe edges at ss
+The stepped sweep steps the code after one code's last timed edge has left clk and clkb and before the next edge reaches e and o. On the drawn interpolator an edge needs 857 ps at ss to pass from e and o to clkb, against 640 ps on the schematic, so that gap fell from 360 to 144 ps, while a fine step keeps a select between its rails for 200 to 330 ps after it starts moving, against about 100 ps. Every fine step at ss then took the path that pauses the strobe and adds guard and warm-up edges, and the four segments grew from about 170 to 400 to 536 ns (3055 CPU s at ss, against 1208 on the schematic). The spot runs' probe steps, 0.6 ns apart, also failed their own settling check at ss. A fine step that needs less than one more strobe period now steps while an idle pair of edges passes, timed for no code, and each code's select window ends at its timed pair, so the idle edges are not watched. The segments at ss are now 283 to 300 ns (2322 CPU s in a run beside two others), the table agrees with the spot runs within 0.044 ps there, and no clk or clkb edge was lost or gained. The probe steps are now 0.9 ns apart.
+
+A select PMOS of 0.84 um in place of 0.42 um shortened the select activity at ss from 312 to 204 ps, but the gap is the limit, so it saved nothing once the idle pairs were in, and it was not kept. Its mismatch draw also moved: sample 4 of the strobe duty deck read 45.54% at ss and 46.22% at sf, −40 °C, 1.71 V, where the kept netlist reads 47.36% and 47.25%. Magic's extracted device order changes with such an edit, so the samples redraw every device of the interpolator, and the two draws differ by up to 3% in one sample. The strobe duty rows under mismatch therefore hold with 0.25 to 0.36% to spare on this draw, and a redraw can miss them.
