@@ -72,29 +72,30 @@ def check_tables(folder, pairs, found):
         expect(found[f"{name}_backward_steps"] == 0, f"{name} steps backwards")
 
 
-def two_pairs():
-    # the rising pair has the worse low end and the falling pair the worse high end and step
+def searched(pairs):
     with tempfile.TemporaryDirectory() as name:
         folder = pathlib.Path(name)
-        status, log, found = run(folder, deck(TWO_PAIRS))
+        status, log, found = run(folder, deck(pairs))
         expect(status == 0, f"ngspice exit code {status}: {log[-300:]}")
-        check_tables(folder, TWO_PAIRS, found)
-        near(found["trim_low_mv"], -84.6, 0.05, "worst low end")
-        near(found["trim_high_mv"], 88.0, 0.05, "worst high end")
-        near(found["trim_max_step_mv"], 3.0, 0.05, "largest step")
-        expect(found["trim_backward_steps"] == 0, "backward steps")
-        expect(64 <= found["trim_runs"] < 80, f"{found['trim_runs']} transients for 64 codes")
+        check_tables(folder, pairs, found)
+    return log, found
+
+
+def two_pairs():
+    # the rising pair has the worse low end and the falling pair the worse high end and step
+    _, found = searched(TWO_PAIRS)
+    near(found["trim_low_mv"], -84.6, 0.05, "worst low end")
+    near(found["trim_high_mv"], 88.0, 0.05, "worst high end")
+    near(found["trim_max_step_mv"], 3.0, 0.05, "largest step")
+    expect(found["trim_backward_steps"] == 0, "backward steps")
+    expect(64 <= found["trim_runs"] < 80, f"{found['trim_runs']} transients for 64 codes")
 
 
 def one_pair():
     # one table prints its own figures as the rows, once each
-    with tempfile.TemporaryDirectory() as name:
-        folder = pathlib.Path(name)
-        status, log, found = run(folder, deck(ONE_PAIR))
-        expect(status == 0, f"ngspice exit code {status}: {log[-300:]}")
-        check_tables(folder, ONE_PAIR, found)
-        printed = [line.split()[0] for line in log.splitlines() if line.startswith("trim_")]
-        expect(len(printed) == len(set(printed)), f"a figure printed twice: {printed}")
+    log, _ = searched(ONE_PAIR)
+    printed = [line.split()[0] for line in log.splitlines() if line.startswith("trim_")]
+    expect(len(printed) == len(set(printed)), f"a figure printed twice: {printed}")
 
 
 def refusals():
