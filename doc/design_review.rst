@@ -186,8 +186,8 @@ test, and signoff/pending lists it.
        an interpolator netlist that carries no wiring capacitance.
      - Rows strobe_delay_range, strobe_delay_step and
        strobe_delay_monotonic and their falling-edge rows on the extracted
-       interpolator: no backward step at tt, ss or ff, largest step 8.9 ps
-       at ss. signoff/interp.toml's deck on the cell alone finds no
+       interpolator: no backward step at tt, ss or ff, largest step 8.8 ps
+       at ss (clean-clone run of commit e11e268). signoff/interp.toml's deck on the cell alone finds no
        backward step over the nine weights with either input leading, and
        the span from weight 0 to 8 within 6.7% of the tap.
 

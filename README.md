@@ -15,7 +15,7 @@ The logic (rtl/, SystemVerilog) generates and checks PRBS31 on eight lanes, cali
 
 ## Results
 
-The interpolator is drawn (layout/interp.tcl), and every figure that passes through it comes from its extracted layout, capacitance only. The other blocks are simulated from their schematics with junction areas and estimated wire loads. Every model figure comes from the link model on tables measured in the same bench run. The blocks and lane figures are from `signoff run signoff/dqslice.toml` at commit 8898287, whose circuits this commit keeps, the sweep figures from `signoff sim` runs of the sweep at each corner with this commit's sweep script, and the strobe duty and crossed figures from `signoff sim` and `signoff run` of the same circuits, each read from the run's values.csv and command.log. The trained codes are those that the logic found on the model in the lane bench, and the step, t0 and noise tables were measured at the ZQ code that the logic found first. At ss the logic chose the strobe receiver's insertion step, because every delay window without it touched an end of the code range, and at ff every window was truncated.
+The interpolator is drawn (layout/interp.tcl), and every figure that passes through it comes from its extracted layout, capacitance only. The other blocks are simulated from their schematics with junction areas and estimated wire loads. Every model figure comes from the link model on tables measured in the same bench run. The figures are from one clean-clone run of `bash .ci/run` of commit e11e268 on 8 cores with an empty HOME, read from build/signoff/*/spec/values.csv and each bench's command.log at each corner. In that run interp.toml ended SIGNOFF PASS, and dqslice.toml and crossed.toml ended SIGNOFF OPEN, with only rows of signoff/pending failing. The trained codes are those that the logic found on the model in the lane bench, and the step, t0 and noise tables were measured at the ZQ code that the logic found first. At ss the logic chose the strobe receiver's insertion step, because every delay window without it touched an end of the code range, and at ff every window was truncated.
 
 | Figure | Source | tt | ss | ff | Requirement |
 |---|---|---|---|---|---|
@@ -44,12 +44,12 @@ The interpolator is drawn (layout/interp.tcl), and every figure that passes thro
 | Slicer clock duty with and without the insertion step, clk to clkb skew | transistors (strobe_duty) | 48.8 to 49.3%, 2.9 ps | 48.8 to 49.7%, 6.2 ps | 48.6 to 49.0%, 2.4 ps | 50 ± 3%, 10 ps (own rows) |
 | The same over 8 fixed-seed mismatch samples | transistors (strobe_duty) | 47.8 to 51.4%, 5.8 ps | 47.4 to 52.8%, 9.8 ps | not run | 50 ± 3%, 10 ps (own rows) |
 | Strobe delay range, rising and falling edge, extracted interpolator | transistors (sweep) | 1484, 1484 ps | 1928, 1926 ps | 1189, 1188 ps | at least 1,000 ps |
-| Largest strobe delay step, rising and falling edge, backward steps, extracted interpolator | transistors (sweep) | 7.5, 7.1 ps, none | 8.5, 8.9 ps, none | 5.9, 6.0 ps, none | at most 25 ps, none |
+| Largest strobe delay step, rising and falling edge, backward steps, extracted interpolator | transistors (sweep) | 7.5, 7.0 ps, none | 8.5, 8.8 ps, none | 5.9, 6.0 ps, none | at most 25 ps, none |
 | Stepped sweep against per-code runs at spot codes 7, 8, 100, 191, 200 and 255 | transistors (sweep) | 0.329 ps (missed, pending) | 0.044 ps | 0.073 ps | at most 0.2 ps (own row) |
 | Logic bench failures and cases, unknown outputs after reset | logic on the model, Icarus (logic) | 0 of 19 cases, 0 | | | 0, at least 5, 0 |
 | Worst centring error over 50 insertion phases of 0.02 UI | logic on the model (logic) | 48 ps | | 75.9 ps (missed, pending) | at most 75 ps (own row) |
 
-The crossed configuration, in a `signoff run` of the same circuits, holds its rows at 13 corners but one. A one at the far end measured 986.2 to 1014.5 ps and a zero 985.5 to 1012.2 ps, the overlap charge was at most 0.155 pC and the near-end pad peaked at 1.936 V (fs, 125 °C, 1.89 V). The slicer's trim range was narrowest at fs, −40 °C, 1.71 V (−62.7 to +63.1 mV), its largest step 3.85 mV at sf, 125 °C, 1.89 V, and its resolve time at most 561 ps (ss, −40 °C, 1.71 V). At the five device crossings the slicer clock duty read 48.6 to 52.4% with a skew of at most 6.6 ps, and 46.6 to 47.0% at sf, 125 °C, 1.89 V (missed, pending), over 8 mismatch samples at sf, −40 °C, 1.71 V it read 47.3 to 51.5% with at most 8.1 ps, and the strobe receiver gave 50.6 to 50.8% at ±100 mV there.
+In the same run the crossed configuration held its rows at 13 corners but one. A one at the far end measured 986.2 to 1014.5 ps and a zero 985.5 to 1012.2 ps, the overlap charge was at most 0.155 pC and the near-end pad peaked at 1.936 V (fs, 125 °C, 1.89 V). The slicer's trim range was narrowest at fs, −40 °C, 1.71 V (−62.7 to +63.1 mV), its largest step 3.85 mV at sf, 125 °C, 1.89 V, and its resolve time at most 561 ps (ss, −40 °C, 1.71 V). At the five device crossings the slicer clock duty read 48.6 to 52.4% with a skew of at most 6.6 ps, and 46.6 to 47.0% at sf, 125 °C, 1.89 V (missed, pending), over 8 mismatch samples at sf, −40 °C, 1.71 V it read 47.3 to 51.5% with at most 8.1 ps, and the strobe receiver gave 50.6 to 50.8% at ±100 mV there.
 
 Training at the two fast hot crossings is recorded in doc/training_crossings.md, written by `make training-crossings` from the blocks runs of commit 596bfa6, on the schematic interpolator, and not run again on the drawn one. At ff, 125 °C, 1.89 V and at ff, 125 °C, 1.71 V the logic trained with no failure and 0 errors in 8×10^6 bits, and the model's eye after training was 847 and 764 mV. At the first of the two every window was truncated, so the logic centred the widest truncated run and set the truncated flag. The logic bench's typed figures of tt, ss, ff and both crossings were generated by tb/typed_figures.py from those runs and name them.
 
@@ -57,13 +57,13 @@ The channel's insertion loss between 50 ohm ports, pads excluded, is 2.00 dB at 
 
 The model's noise and jitter are Gaussian with the sigmas of the .noise runs at the corner. The noise is taken at the slicer input and stops at the slicer's gates, because a clocked slicer has no small-signal operating point, and the jitter is the noise at the strobe receiver's pins divided by the strobe's slew there, so the receiver, delay line and interpolator add none. Both are well under 1 mV and 1 ps, so the model's error-free long run proves no low error rate by itself.
 
-The whole table, open rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`, and the crossed corners' table in build/signoff/crossed/spec/table.md. doc/plots holds the channel loss (channel_loss.png), the lane's eye at tt (eye_tt.png) and the training trace at tt (training_trace.png), each with the script that drew it. The eye and the training trace were drawn by doc/plots/make_plots from the lane and blocks runs at tt of the `signoff run` of commit 8898287 above, on the extracted interpolator, and doc/plots/interp_layout.png from build/layout/interp.gds by doc/plots/interp_layout.py.
+The whole table, open rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`, and the crossed corners' table in build/signoff/crossed/spec/table.md. doc/plots holds the channel loss (channel_loss.png), the lane's eye at tt (eye_tt.png) and the training trace at tt (training_trace.png), each with the script that drew it. The eye and the training trace were drawn by doc/plots/make_plots from the lane and blocks runs at tt of a `signoff run` of commit 8898287, whose circuits the run above keeps and whose figures it repeated, and doc/plots/interp_layout.png from build/layout/interp.gds by doc/plots/interp_layout.py.
 
 ## Interpolator layout
 
 ![interp layout](doc/plots/interp_layout.png)
 
-layout/interp.tcl draws the interpolator in Magic from the kit's device generators, with the same devices as cells/interp.spice, and writes build/layout/interp.mag and interp.gds (`make layout`, and every `make build`). The eight mixing units stack in rows with the even input's devices left of the mixing node x and the odd input's devices right of it, as mirror images, so that the wiring loads both inputs alike. x runs up the centre in metal2 to the output chain on top, whose clk and clkb branches mirror each other about the x inverter and the keepers, and the input stages and their MIM capacitors sit below the units. The select lines cross the cell in metal4. signoff/interp.toml signs the cell off as an analog block: zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match by netgen, and a deck on the extracted netlist alone (benches/interp_steps.sp), which drives e and o one tap apart through copies of the delay line's tap stage and the multiplexer's leaves and steps the eight units from one input to the other. The figures below are from `signoff run signoff/interp.toml` of this commit's layout.
+layout/interp.tcl draws the interpolator in Magic from the kit's device generators, with the same devices as cells/interp.spice, and writes build/layout/interp.mag and interp.gds (`make layout`, and every `make build`). The eight mixing units stack in rows with the even input's devices left of the mixing node x and the odd input's devices right of it, as mirror images, so that the wiring loads both inputs alike. x runs up the centre in metal2 to the output chain on top, whose clk and clkb branches mirror each other about the x inverter and the keepers, and the input stages and their MIM capacitors sit below the units. The select lines cross the cell in metal4. signoff/interp.toml signs the cell off as an analog block: zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match by netgen, and a deck on the extracted netlist alone (benches/interp_steps.sp), which drives e and o one tap apart through copies of the delay line's tap stage and the multiplexer's leaves and steps the eight units from one input to the other. The figures below are from the same run.
 
 | Figure | tt | ss | ff | Requirement |
 |---|---|---|---|---|
@@ -120,7 +120,7 @@ The test command that CI calls builds everything, runs the tests, runs the whole
 make test && signoff run signoff/interp.toml && signoff run signoff/dqslice.toml && signoff run signoff/crossed.toml && make pending
 ```
 
-The whole run of commit a303158 took 2117 s of wall time and 235.0 CPU minutes on 8 cores, with a load average of up to 10.1 (7.1 on average over 30-second samples). Of that, the sweep took 1138 to 1403 CPU s a corner, the lane 1382 to 1489 and the blocks bench 571 to 612. The trim table of each slicer on its own clock costs about five times as much as the former one-clock deck, and with it the blocks bench, the lane and the sweep each took 30 to 50% more CPU time than in the run of commit a189814 at the same load (146.0 CPU minutes and 1322 s). The crossed configuration's trim rows therefore run the one-clock range deck again, and the clean-clone run of that commit (c1242d8) gave the same dqslice figures in 1859 s and 199.7 CPU minutes at a load average of up to 10.8 (7.3 on average), with the sweep at 1270 to 1294 CPU s a corner, the lane at 1201 to 1337 and the blocks bench at 446 to 506. Its crossed trim figures differ from those above by at most 0.08 mV. The run of commit 480cd53, which shares one column helper in dqmeas and changed only documents otherwise, gave the same figures in 1697 s and 183.4 CPU minutes at a load average of up to 10.7 (6.8 on average), with the sweep at 1119 to 1237 CPU s a corner, the lane at 1129 to 1241 and the blocks bench at 439 to 454. The next run, of commit 16d8d29 with the same decks, took 1857 s and 201.9 CPU minutes at up to 10.2. A budget is read together with the load, because the same decks have cost 18 to 25% more CPU time from one run to the next. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs. `make training-crossings` runs the blocks bench at ff, 125 °C, 1.89 V and at ff, 125 °C, 1.71 V, writes doc/training_crossings.md and regenerates those two corners' typed figures.
+The whole run of commit e11e268, the first on the drawn interpolator, took 2190 s of wall time and 238.9 CPU minutes on 8 cores, with a load average of up to 11.1 (7.3 on average over 30-second samples). Of that, the sweep took 1326, 2068 and 1519 CPU s at tt, ss and ff, the lane 1398 to 1484 and the blocks bench 578 to 671. At ss the drawn interpolator's code steps no longer fit between two strobe edges, so the sweep's fine steps there pass an idle pair of edges each. The same decks on the schematic interpolator cost 177.0 to 201.9 CPU minutes in 1620 to 1857 s (commits 480cd53, 16d8d29 and c80eafe). At 239 CPU minutes a 2-core machine would need about two hours, at CI's limit. A budget is read together with the load, because the same decks have cost 18 to 25% more CPU time from one run to the next. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs. `make training-crossings` runs the blocks bench at ff, 125 °C, 1.89 V and at ff, 125 °C, 1.71 V, writes doc/training_crossings.md and regenerates those two corners' typed figures.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice, Verilator, Icarus Verilog, Yosys, a C++17 compiler, Python 3 with matplotlib for the plots, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make pending` prints.
 
