@@ -256,7 +256,6 @@ def eye_error_pct(model_mv, transistor_mv):
 
 def lane(runner):
     # the lane's run is the longest of a sign-off, so its simulations take free cores first
-    need_extracted(runner.netlist, "interp")
     runner.urgent = True
     tables = runner.top / "tables"
     facts = write_tables(runner, tables)
@@ -320,6 +319,7 @@ def main():
         return 2
     try:
         runner = Runner()
+        need_extracted(runner.netlist, "interp")
         results = BENCHES[sys.argv[1]](runner)
     except BenchError as error:
         print(f"{sys.argv[1]} failed: {error}", file=sys.stderr)

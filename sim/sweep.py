@@ -4,7 +4,7 @@ import bisect
 import concurrent.futures
 import math
 
-from spice import ROOT, UI, BenchError, bits_of, need_extracted, say
+from spice import ROOT, UI, BenchError, bits_of, say
 
 CODES = 256
 SEGMENTS = 4
@@ -158,23 +158,19 @@ def plan(codes, timing):
             previous = codes[n - 1]
             first, settle = timing.latency(previous, code)
             window = UI + timing.before(code) - timing.after(previous)
-            fresh = settle - first + 2 * SLACK > window
-            if fresh and not coarse_step(previous, code) and settle - first + 2 * SLACK <= window + 2 * UI:
-                last = edges[-1]
-                edges += [last + UI, last + 2 * UI]
-                switches.append(last + timing.after(previous) + SLACK - first)
-                firsts.append(len(edges))
-                edges += [edges[-1] + index * UI for index in range(1, 3)]
-                timed.append(len(edges) - 2)
-                continue
-            if fresh:
-                last = edges[-1]
-                edges += [last + index * UI for index in range(1, guard_edges(timing.after(previous)) + 1)]
+            need = settle - first + 2 * SLACK
+            fresh = need > window
+            idle = fresh and not coarse_step(previous, code) and need <= window + 2 * UI
             last = edges[-1]
-            done = last + timing.after(previous)
-            pause = max(0.0, settle - first + 2 * SLACK - window)
-            start = last + UI + pause
-            switches.append(done + SLACK - first)
+            if idle:
+                edges += [last + UI, last + 2 * UI]
+                fresh = False
+            elif fresh:
+                edges += [last + index * UI for index in range(1, guard_edges(timing.after(previous)) + 1)]
+                last = edges[-1]
+            pause = 0.0 if idle else max(0.0, need - window)
+            start = edges[-1] + UI + pause
+            switches.append(last + timing.after(previous) + SLACK - first)
         firsts.append(len(edges))
         count = 2 + (START_EDGES if n == 0 else WARMUP_EDGES if fresh else 0)
         edges += [start + index * UI for index in range(count)]
@@ -417,7 +413,6 @@ def spot_timing(spots):
 
 
 def sweep(runner):
-    need_extracted(runner.netlist, "interp")
     check_spots(SPOTS)
     spots = dict(zip(SPOTS, run_all([lambda code=code: run_spot(runner, code) for code in SPOTS])))
     for code, result in spots.items():
