@@ -24,12 +24,12 @@ namespace {
 const char *usage =
     "usage:\n"
     "  dqmodel zq --tables DIR [--seed N]\n"
-    "  dqmodel train --tables DIR [--seed N] [--bits N] [--trace FILE] [--shift-ps S]\n"
+    "  dqmodel train --tables DIR [--seed N] [--bits N] [--trace FILE] [--scan FILE] [--shift-ps S]\n"
     "  dqmodel wave --tables DIR --bits FILE --left FILE --right FILE --step-ps S --out FILE\n";
 
 constexpr long default_bits = 8000000;
 constexpr long bringup_cycle_limit = 400000;
-constexpr long margin_bits = 1200;
+constexpr long margin_bits = 8192;
 
 double cpu_seconds()
 {
@@ -140,6 +140,47 @@ void write_trace(model::Link &link, const model::Bringup &trained, const std::st
     }
 }
 
+void print_margin(const std::vector<model::SlicerMargin> &margins, const model::CornerTables &tables, double cpu_s)
+{
+    const auto &width = margins[model::worst_width(margins)];
+    const auto &height = margins[model::worst_height(margins)];
+    const auto larger = [](const model::Bathtub &bathtub, double model::Tail::*sigma) {
+        return std::max(bathtub.low.*sigma, bathtub.high.*sigma);
+    };
+
+    std::printf("margin estimate: %ld bits of each of the %zu slicers, a strobe delay scan at the trained reference "
+                "and a threshold scan at the trained delay, dual-Dirac tails fitted on the Q scale to the innermost "
+                "%.0f%% of each side's onsets and extrapolated to %.0e\n",
+                margin_bits, margins.size(), 100 * model::tail_limit, model::target_ber);
+    std::printf("margin estimate: noise %.3g mV rms from noise_mv of %s, the larger of the two .noise runs at the "
+                "slicer input (driver low and driver high) at this corner\n",
+                tables.noise_mv, tables.source.c_str());
+    std::printf("margin estimate: jitter %.3g ps rms from jitter_ps of %s, the .noise run at the strobe receiver's "
+                "pins over the strobe's slew there at this corner\n",
+                tables.jitter_ps, tables.source.c_str());
+    std::printf("margin estimate: includes intersymbol interference, crosstalk of the modelled neighbour lanes, each "
+                "slicer's trimmed threshold and these two sigmas; leaves out supply noise, the noise and jitter of "
+                "the strobe receiver, delay line, interpolator and slicers, crosstalk beyond the modelled "
+                "waveforms, drift after training, and any PRBS31 pattern that the scanned bits did not hold except "
+                "through the fitted tails\n");
+    std::printf("margin estimate: width %.4g UI on slicer %d, tails of %.3g and %.3g ps and random %.3g and %.3g ps; "
+                "height %.4g mV on slicer %d, tails of %.3g and %.3g mV and random %.3g and %.3g mV\n",
+                width.width.opening() / tables.ui_ps, width.slicer, width.width.low.sigma, width.width.high.sigma,
+                width.width.low.random_sigma, width.width.high.random_sigma, height.height.opening(), height.slicer,
+                height.height.low.sigma, height.height.high.sigma, height.height.low.random_sigma,
+                height.height.high.random_sigma);
+    figure("margin_width_ui_1e12", width.width.opening() / tables.ui_ps);
+    figure("margin_height_mv_1e12", height.height.opening());
+    figure("margin_bits_per_point", static_cast<double>(margin_bits));
+    figure("margin_noise_mv", tables.noise_mv);
+    figure("margin_jitter_ps", tables.jitter_ps);
+    figure("margin_width_tail_ps", larger(width.width, &model::Tail::sigma));
+    figure("margin_width_random_ps", larger(width.width, &model::Tail::random_sigma));
+    figure("margin_height_tail_mv", larger(height.height, &model::Tail::sigma));
+    figure("margin_height_random_mv", larger(height.height, &model::Tail::random_sigma));
+    figure("margin_cpu_s", cpu_s);
+}
+
 int train(const measure::Options &options)
 {
     const model::CornerTables tables = model::read_tables(options.text("tables"));
@@ -193,13 +234,23 @@ int train(const measure::Options &options)
             height = std::min(height, opening.ones > 0 && opening.zeros > 0 ? opening.height() : 0.0);
         }
 
-    // stretch estimate of the width at 1e-12 from the noiseless model at the trained codes
+    // margin estimate at 1e-12 from a scan of every slicer at the trained codes
     std::vector<double> thresholds;
     for (int slicer = 0; slicer < 2 * model::byte_lanes; ++slicer)
         thresholds.push_back(model::slicer_threshold(tables, slicer, link.slicers().offsets()[static_cast<std::size_t>(slicer)],
                                                      trained.trim[static_cast<std::size_t>(slicer)]));
-    const auto margin = model::margin_width(tables, trained.delay(), trained.vref_code, thresholds,
-                                            model::q_1e12, margin_bits);
+    const double before_margin = cpu_seconds();
+    std::vector<model::SlicerMargin> margins;
+    std::string margin_failure;
+    try {
+        margins = model::margin_scan(tables, trained.delay(), trained.vref_code, thresholds, margin_bits);
+        if (options.has("scan"))
+            model::write_scan(margins, tables.ui_ps, tables.level_high_mv() - tables.level_low_mv(),
+                              options.text("scan"));
+    } catch (const measure::InputError &error) {
+        margin_failure = error.what();
+    }
+    const double margin_cpu = cpu_seconds() - before_margin;
 
     // untrimmed offsets of the sixteen slicers
     double sum = 0;
@@ -217,7 +268,6 @@ int train(const measure::Options &options)
     figure("model_eye_height_mv", height);
     figure("model_eye_width_ui", width.worst_ui);
     figure("model_eye_width_truncated", width.truncated);
-    figure("margin_width_ui_1e12", margin.width_ui);
     figure("training_failures", failures);
     figure("training_truncated", (trained.status >> model::status_bit::truncated) & 1u);
     figure("bringup_status", trained.status);
@@ -228,6 +278,10 @@ int train(const measure::Options &options)
     figure("slicer_offset_sigma_mv", model::slicer_offset_sigma_mv);
     figure("slicer_offset_rms_drawn_mv", std::sqrt(sum / (2 * model::byte_lanes - 2)));
     figure("zq_offset_mv", link.zq_comparator().offset_mv());
+    if (margin_failure.empty())
+        print_margin(margins, tables, margin_cpu);
+    else
+        std::printf("margin estimate: not made, %s\n", margin_failure.c_str());
     figure("cpu_s", cpu_seconds());
     return 0;
 }
@@ -283,7 +337,7 @@ int main(int argc, char **argv)
 {
     return measure::run_command(argc, argv, "dqmodel", usage,
                                 {{"zq", {"tables", "seed"}, zq},
-                                 {"train", {"tables", "seed", "bits", "trace", "shift-ps"}, train},
+                                 {"train", {"tables", "seed", "bits", "trace", "scan", "shift-ps"}, train},
                                  {"wave", {"tables", "bits", "left", "right", "step-ps", "out"}, wave}},
                                 1);
 }

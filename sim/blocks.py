@@ -22,13 +22,19 @@ def train(folder):
     need_model()
     say("model: training and the long PRBS run")
     result = subprocess.run([str(DQMODEL), "train", "--tables", str(folder), "--seed", str(MODEL_SEED),
-                             "--trace", str(folder.parent / "training_trace.txt")],
+                             "--trace", str(folder.parent / "training_trace.txt"),
+                             "--scan", str(folder.parent / "margin_scan.txt")],
                             capture_output=True, text=True)
     (folder.parent / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"dqmodel train failed with exit code {result.returncode} (see {folder.parent / 'model.log'})")
     found = figures_of(result.stdout)
     need(found, MODEL_FIGURES, "dqmodel")
+
+    # say what the margin estimate assumed, or why it was not made
+    for line in result.stdout.splitlines():
+        if line.startswith("margin estimate:"):
+            say(line)
 
     # keep every other figure too, the model's own CPU time under its own name
     if "cpu_s" in found:

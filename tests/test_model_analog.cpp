@@ -2,7 +2,6 @@
 #include "channel.hpp"
 #include "check.hpp"
 #include "des24.hpp"
-#include "margin.hpp"
 #include "measure.hpp"
 #include "slicer.hpp"
 #include "strobe.hpp"
@@ -478,52 +477,6 @@ int main()
         std::filesystem::remove_all(folder);
         problem += refused("missing folder");
         return problem;
-    });
-
-    run("margin estimate: sharp edges open a whole UI, jitter closes q sigmas each side", [&] {
-        auto sharp_figures = figures();
-        sharp_figures["rise_tau_ps"] = 1;
-        sharp_figures["fall_tau_ps"] = 1;
-        sharp_figures["xtalk_mv"] = 0;
-        const std::vector<double> zero(16, 0.0);
-
-        // delay code 48 puts both edges about 300 ps after the crossing, vref code 41 is 1403 mV.
-        // Jitter closes ceil(7.034 sigma / 5 ps) steps of 5 ps on each side (15 at 10 ps, 29 at 20 ps).
-        const auto width = [&](double noise, double jitter) {
-            auto figures_now = sharp_figures;
-            figures_now["noise_mv"] = noise;
-            figures_now["jitter_ps"] = jitter;
-            const auto sharp = model::tables_from_figures(figures_now, "sharp figures");
-            return model::margin_width(sharp, 48, 41, zero, model::q_1e12, 400).width_ui;
-        };
-        auto problem = differs("clean width", width(0, 0), 0.995, 0.006);
-        if (problem.empty())
-            problem = differs("10 ps jitter", width(0, 10), 0.845, 0.006);
-        if (problem.empty())
-            problem = differs("20 ps jitter", width(0, 20), 0.705, 0.006);
-        if (problem.empty())
-            problem = differs("50 mV noise", width(50, 0), 0.995, 0.006);
-        if (problem.empty())
-            problem = differs("60 mV noise", width(60, 0), 0, 1e-9);
-        return problem;
-    });
-
-    run("margin estimate takes the worst slicer", [&] {
-        auto sharp_figures = figures();
-        sharp_figures["rise_tau_ps"] = 1;
-        sharp_figures["fall_tau_ps"] = 1;
-        sharp_figures["xtalk_mv"] = 0;
-        sharp_figures["noise_mv"] = 50;
-        const auto sharp = model::tables_from_figures(sharp_figures, "sharp figures");
-        for (const int slicer : {5, 12}) {
-            std::vector<double> thresholds(16, 0.0);
-            thresholds[static_cast<std::size_t>(slicer)] = 60;
-            const auto result = model::margin_width(sharp, 48, 41, thresholds, model::q_1e12, 400);
-            if (result.width_ui != 0 || result.worst_lane != slicer / 2)
-                return "slicer " + std::to_string(slicer) + " 60 mV up: width " + std::to_string(result.width_ui) +
-                       " on lane " + std::to_string(result.worst_lane);
-        }
-        return std::string();
     });
 
     run("typed figures: missing, garbled or repeated figures fail", [&] {
