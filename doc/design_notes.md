@@ -531,3 +531,14 @@ On the drawn interpolator the span from weight 0 to 8 is 43.6 to 45.0 ps where e
 The stepped sweep steps the code after one code's last timed edge has left clk and clkb and before the next edge reaches e and o. On the drawn interpolator an edge needs 857 ps at ss to pass from e and o to clkb, against 640 ps on the schematic, so that gap fell from 360 to 144 ps, while a fine step keeps a select between its rails for 200 to 330 ps after it starts moving, against about 100 ps. Every fine step at ss then took the path that pauses the strobe and adds guard and warm-up edges, and the four segments grew from about 170 to 400 to 536 ns (3055 CPU s at ss, against 1208 on the schematic). The spot runs' probe steps, 0.6 ns apart, also failed their own settling check at ss. A fine step that needs less than one more strobe period now steps while an idle pair of edges passes, timed for no code, and each code's select window ends at its timed pair, so the idle edges are not watched. The segments at ss are now 283 to 300 ns (2068 CPU s in the clean-clone run of commit e11e268), the table agrees with the spot runs within 0.044 ps there, and no clk or clkb edge was lost or gained. The probe steps are now 0.9 ns apart.
 
 A select PMOS of 0.84 um in place of 0.42 um shortened the select activity at ss from 312 to 204 ps, but the gap is the limit, so it saved nothing once the idle pairs were in, and it was not kept. Its mismatch draw also moved: sample 4 of the strobe duty deck read 45.54% at ss and 46.22% at sf, −40 °C, 1.71 V, where the kept netlist reads 47.36% and 47.25%. Magic's extracted device order changes with such an edit, so the samples redraw every device of the interpolator, and the two draws differ by up to 3% in one sample. The strobe duty rows under mismatch therefore hold with 0.25 to 0.36% to spare on this draw, and a redraw can miss them.
+
+## Margin estimate
+
+### A margin at a fixed Q was not a fitted bathtub
+The first estimate kept q = 7.03 sigmas of noise at every instant within 7.03 sigmas of jitter on the noiseless byte, and fitted nothing, so it could not show how the eye's own tails fall. It gave 0.97 UI at tt in the clean-clone run of commit e11e268, and it is replaced by the dual-Dirac fit below.
+
+### A Q-scale line through counted plateaus
+The next estimate counted errors at each scan point with noise and jitter drawn for every decision, refined the steps near each wall and fitted a straight line of the Q value against the offset. At tt it fitted tails of 7.96 ps on one wall of a slicer and 0.60 ps on the other, for a width of 0.945 UI. The model's bits fall into groups whose inputs cross the threshold at the same instant, because a step response settles within three bits and the neighbours' patterns are few, and the noise and jitter (0.09 mV, 0.006 ps) cannot smooth the steps between groups. A line through a plateau and one drop took its slope from where the refinement had placed its points. The fit now follows each bit outward from the trained instant to the offset where its noiseless input crosses the threshold, and regresses the innermost tenth of these onsets against the Gaussian quantile of their rank. Every bit then counts once wherever the scan steps fall, and the noise and jitter join the fitted tail as a random sigma at the onsets. At tt the width is 0.984 UI with tails of 0.50 and 0.32 ps, and 4096, 8192, 16384 and 32768 bits a slicer give the same width to four digits.
+
+### A short PRBS31 segment held few transitions
+The known-answer scan on sharp edges read a transition density of 0.39 on lane 0 over 400 bits, about four sigmas from one half, although every width still met its formula. The tests scan 2000 bits.
