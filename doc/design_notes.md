@@ -531,3 +531,16 @@ On the drawn interpolator the span from weight 0 to 8 is 43.6 to 45.0 ps where e
 The stepped sweep steps the code after one code's last timed edge has left clk and clkb and before the next edge reaches e and o. On the drawn interpolator an edge needs 857 ps at ss to pass from e and o to clkb, against 640 ps on the schematic, so that gap fell from 360 to 144 ps, while a fine step keeps a select between its rails for 200 to 330 ps after it starts moving, against about 100 ps. Every fine step at ss then took the path that pauses the strobe and adds guard and warm-up edges, and the four segments grew from about 170 to 400 to 536 ns (3055 CPU s at ss, against 1208 on the schematic). The spot runs' probe steps, 0.6 ns apart, also failed their own settling check at ss. A fine step that needs less than one more strobe period now steps while an idle pair of edges passes, timed for no code, and each code's select window ends at its timed pair, so the idle edges are not watched. The segments at ss are now 283 to 300 ns (2068 CPU s in the clean-clone run of commit e11e268), the table agrees with the spot runs within 0.044 ps there, and no clk or clkb edge was lost or gained. The probe steps are now 0.9 ns apart.
 
 A select PMOS of 0.84 um in place of 0.42 um shortened the select activity at ss from 312 to 204 ps, but the gap is the limit, so it saved nothing once the idle pairs were in, and it was not kept. Its mismatch draw also moved: sample 4 of the strobe duty deck read 45.54% at ss and 46.22% at sf, −40 °C, 1.71 V, where the kept netlist reads 47.36% and 47.25%. Magic's extracted device order changes with such an edit, so the samples redraw every device of the interpolator, and the two draws differ by up to 3% in one sample. The strobe duty rows under mismatch therefore hold with 0.25 to 0.36% to spare on this draw, and a redraw can miss them.
+
+## Circuit faults
+
+### The transmitter deck does not see crossed ZQ bits
+With ZQ bits 4 and 5 crossed in podtx's subcircuit line, txser_order still met every row at tt. Its own six-step search runs on a calibration copy of the same faulty driver and landed at code 38 with 40.18 ohm, because a search over crossed weights still finds a code near its target. The blocks bench searches on the replica leg, so only driver_impedance would have caught the slip, and that row reruns the blocks bench at three corners. The pull-down table deck (benches/ron_table.sp) now runs on its own as the driver_ron bench, with rows on its backward steps, its largest step and its two ends. Under the fault it reads 1 backward step (code 31 to 32) and a largest step of 29.82% (code 15 to 16), against 0 and 2.381% on the clean tree, at about 3 CPU s a corner.
+
+The largest step is the first one, a single finger unit on the 42 units of the fixed part, so the table reads 2.381% at every corner and the 2.5% row holds with little to spare by construction.
+
+### Known answers of the table deck
+The first tolerances of the deck's unit test, 1e-6 ohm, were finer than the six significant digits that ngspice's echo prints (4.9e-5 ohm at 60 ohm). The test now holds the table and figures within 1e-4, still far inside a factor of 2 or a crossed bit.
+
+### A reversed trim table reaches the model
+With the two lines of sarm's trim capacitor bank crossed, the trim deck still completes, with a table that falls from +87.32 to −86.53 mV and 63 backward steps at tt, and neither the bench script nor the model checks a trim table's direction. The blocks bench therefore prints training_failures, and every trim search on the model ends at an end code, so the logic sets its trim-at-an-end bit (status 0x0008, lane 0 at codes 63 and 63). The model's eye and long run still pass, as design review R4-4 expects, so the fault is aimed at a row on training_failures at tt alone, which reruns the blocks bench once (455.7 CPU s).
