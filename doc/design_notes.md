@@ -542,3 +542,16 @@ The next estimate counted errors at each scan point with noise and jitter drawn 
 
 ### A short PRBS31 segment held few transitions
 The known-answer scan on sharp edges read a transition density of 0.39 on lane 0 over 400 bits, about four sigmas from one half, although every width still met its formula. The tests scan 2000 bits.
+
+## Circuit faults
+
+### The transmitter deck does not see crossed ZQ bits
+With ZQ bits 4 and 5 crossed in podtx's subcircuit line, txser_order still met every row at tt. Its own six-step search runs on a calibration copy of the same faulty driver and landed at code 38 with 40.18 ohm, because a search over crossed weights still finds a code near its target. The blocks bench searches on the replica leg, so only driver_impedance would have caught the slip, and that row reruns the blocks bench at three corners. The pull-down table deck (benches/ron_table.sp) now runs on its own as the driver_ron bench, with rows on its backward steps, its largest step and its two ends. Under the fault it reads 1 backward step (code 31 to 32) and a largest step of 29.82% (code 15 to 16), against 0 and 2.381% on the clean tree, at about 3 CPU s a corner.
+
+The largest step is the first one, a single finger unit on the 42 units of the fixed part, so the table reads 2.381% at every corner and the 2.5% row holds with little to spare by construction.
+
+### Known answers of the table deck
+The first tolerances of the deck's unit test, 1e-6 ohm, were finer than the six significant digits that ngspice's echo prints (4.9e-5 ohm at 60 ohm). The test now holds the table and figures within 1e-4, still far inside a factor of 2 or a crossed bit.
+
+### A reversed trim table reaches the model
+With the two lines of sarm's trim capacitor bank crossed, the trim deck still completes, with a table that falls from +87.32 to −86.53 mV and 63 backward steps at tt, and neither the bench script nor the model checks a trim table's direction. The blocks bench therefore prints training_failures, and every trim search on the model ends at an end code, so the logic sets its trim-at-an-end bit (status 0x0008, lane 0 at codes 63 and 63). The model's eye and long run still pass, as design review R4-4 expects, so the fault is aimed at a row on training_failures at tt alone, which reruns the blocks bench once (455.7 CPU s).
