@@ -19,8 +19,12 @@ module bringup #(
   output logic [3:0]          step_o,
   output logic [7:0]          status_o,
 
-  // ZQ
+  // ZQ, on the replica leg's code bus
   input  logic                zq_cmp_i,
+  input  logic                zq_search_i,
+  output logic                zq_search_busy_o,
+  output logic                zq_search_done_o,
+  output logic                zq_search_fault_o,
   output logic [5:0]          zq_code_o,
   output logic                zq_swap_o,
   output logic                zq_clk_o,
@@ -122,6 +126,9 @@ module bringup #(
   logic [5:0]              zq_straight_q;
   logic [5:0]              zq_swapped_q;
   logic                    zq_up;
+  logic                    zq_background_q;
+  logic                    zq_background_done_q;
+  logic                    zq_background_fault_q;
 
   logic                    cal_q;
   logic [12*Lanes-1:0]     trim_q;
@@ -182,6 +189,11 @@ module bringup #(
   assign zq_code_next    = (zq_up ? zq_code_q : zq_code_q & ~zq_mask) | (zq_mask >> 1);
   assign zq_first_next   = zq_bit_q == 3'd5 ? zq_up : zq_first_q;
   assign zq_changed_next = zq_changed_q || zq_up != zq_first_next;
+
+  // mean of the straight pass and the swapped pass that ends now, rounded up
+  logic [5:0] zq_mean_next;
+
+  assign zq_mean_next = 6'((7'(zq_straight_q) + 7'(zq_code_next) + 7'd1) >> 1);
   assign trim_mask       = 6'd1 << trim_bit_q;
 
   // keep a trial bit when more than half the decisions are 1, as the threshold is then below the reference
@@ -279,6 +291,9 @@ module bringup #(
       zq_changed_q    <= 1'b0;
       zq_straight_q   <= 6'd32;
       zq_swapped_q    <= 6'd32;
+      zq_background_q       <= 1'b0;
+      zq_background_done_q  <= 1'b0;
+      zq_background_fault_q <= 1'b0;
       cal_q           <= 1'b0;
       trim_q          <= {Slicers{6'd32}};
       trim_bit_q      <= 3'd5;
@@ -307,9 +322,10 @@ module bringup #(
       seen_q          <= '0;
       lane_slip_q     <= '0;
     end else begin
-      restart_q <= 1'b0;
-      count_q   <= 1'b0;
-      timer_q   <= timer_q + 1'b1;
+      restart_q            <= 1'b0;
+      count_q              <= 1'b0;
+      zq_background_done_q <= 1'b0;
+      timer_q              <= timer_q + 1'b1;
 
       // stop any step that makes no progress
       previous_q <= state_q;
@@ -326,6 +342,16 @@ module bringup #(
             status_q <= '0;
             step_q   <= StepIdle;
             state_q  <= Finish;
+          end else if (zq_search_i) begin
+            // a background search on the replica leg alone, which leaves the driver's code and busy_o alone
+            zq_background_q       <= 1'b1;
+            zq_background_fault_q <= 1'b0;
+            zq_code_q             <= 6'd32;
+            zq_bit_q              <= 3'd5;
+            zq_swap_q             <= 1'b0;
+            zq_changed_q          <= 1'b0;
+            timer_q               <= '0;
+            state_q               <= ZqSet;
           end
         end
 
@@ -358,7 +384,11 @@ module bringup #(
             end else begin
               // a pass with no change of decision ended at code 0 or 63
               if (!zq_changed_next) begin
-                status_q[zq_up ? ZqShort : ZqOpen] <= 1'b1;
+                if (zq_background_q) begin
+                  zq_background_fault_q <= 1'b1;
+                end else begin
+                  status_q[zq_up ? ZqShort : ZqOpen] <= 1'b1;
+                end
               end
               zq_changed_q <= 1'b0;
               if (!zq_swap_q) begin
@@ -367,6 +397,15 @@ module bringup #(
                 zq_code_q     <= 6'd32;
                 zq_bit_q      <= 3'd5;
                 state_q       <= ZqSet;
+              end else if (zq_background_q) begin
+                // leave the replica at the mean, or at 32 after a pass that found no change
+                zq_swapped_q          <= zq_code_next;
+                zq_swap_q             <= 1'b0;
+                zq_code_q             <= zq_background_fault_q || !zq_changed_next ? 6'd32 : zq_mean_next;
+                zq_background_fault_q <= zq_background_fault_q || !zq_changed_next;
+                zq_background_q       <= 1'b0;
+                zq_background_done_q  <= 1'b1;
+                state_q               <= Idle;
               end else begin
                 zq_swapped_q <= zq_code_next;
                 zq_swap_q    <= 1'b0;
@@ -655,12 +694,24 @@ module bringup #(
         default: state_q <= Idle;
       endcase
 
+      // START abandons a background search, whose replica code the ZQ step sets again anyway
+      if (zq_background_q && start_i) begin
+        zq_background_q <= 1'b0;
+        zq_swap_q       <= 1'b0;
+        zq_clk_q        <= 1'b0;
+        done_q          <= 1'b0;
+        status_q        <= '0;
+        step_q          <= StepIdle;
+        state_q         <= Finish;
+      end
+
       if (state_q != Idle && watchdog_q >= WatchdogBits'(TimeoutBase) + WatchdogBits'(words_i)) begin
         status_q[Timeout] <= 1'b1;
         cal_q             <= 1'b0;
         frame_q           <= 1'b0;
         zq_clk_q          <= 1'b0;
         zq_swap_q         <= 1'b0;
+        zq_background_q   <= 1'b0;
         done_q            <= 1'b1;
         state_q           <= Idle;
       end
@@ -674,7 +725,10 @@ module bringup #(
     end
   end
 
-  assign busy_o          = state_q != Idle;
+  assign busy_o            = state_q != Idle && !zq_background_q;
+  assign zq_search_busy_o  = zq_background_q;
+  assign zq_search_done_o  = zq_background_done_q;
+  assign zq_search_fault_o = zq_background_fault_q;
   assign done_o          = done_q;
   assign step_o          = step_q;
   assign status_o        = status_q;

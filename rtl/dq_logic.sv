@@ -17,6 +17,7 @@ module dq_logic #(
 
   // analog codes
   output logic [5:0]          zq_code_o,
+  output logic [5:0]          zq_replica_code_o,
   output logic                zq_swap_o,
   output logic                zq_clk_o,
   input  logic                zq_cmp_i,
@@ -79,6 +80,9 @@ module dq_logic #(
   logic [5:0]          scan_vref;
   logic                zq_override;
   logic [5:0]          zq_override_code;
+  logic                zq_update_enable;
+  logic [11:0]         zq_update_interval;
+  logic [Lanes-1:0]    zq_update_lanes;
   logic                vref_override;
   logic [5:0]          vref_override_code;
   logic                dly_override;
@@ -93,6 +97,14 @@ module dq_logic #(
   logic [7:0]          status;
   logic [5:0]          bringup_zq;
   logic [11:0]         zq_passes;
+  logic                zq_search;
+  logic                zq_search_busy;
+  logic                zq_search_done;
+  logic                zq_search_fault;
+  logic [5:0]          zq_driver;
+  logic [5:0]          zq_target;
+  logic                zq_fault;
+  logic [7:0]          zq_steps;
   logic [12*Lanes-1:0] bringup_trim;
   logic [8:0]          bringup_dly;
   logic [5:0]          bringup_vref;
@@ -150,6 +162,9 @@ module dq_logic #(
     .scan_vref_o         (scan_vref),
     .zq_override_o       (zq_override),
     .zq_override_code_o  (zq_override_code),
+    .zq_update_o         (zq_update_enable),
+    .zq_interval_o       (zq_update_interval),
+    .zq_lanes_o          (zq_update_lanes),
     .vref_override_o     (vref_override),
     .vref_override_code_o(vref_override_code),
     .dly_override_o      (dly_override),
@@ -165,6 +180,10 @@ module dq_logic #(
     .scan_no_strobe_i    (scan_no_strobe),
     .zq_code_i           (zq_code_o),
     .zq_passes_i         (zq_passes),
+    .zq_target_i         (zq_target),
+    .zq_fault_i          (zq_fault),
+    .zq_search_busy_i    (zq_search_busy),
+    .zq_steps_i          (zq_steps),
     .vref_i              (vref_o),
     .dly_i               (dly_o),
     .trim_i              (trim_o),
@@ -182,45 +201,73 @@ module dq_logic #(
     .FrameWord(FrameWord),
     .ResetVref(ResetVref)
   ) u_bringup (
-    .clk_i           (clk62),
-    .rst_ni          (rst_ni),
-    .start_i         (start),
-    .skip_i          (skip),
-    .train_vref_i    (train_vref),
-    .coarse_i        (coarse),
-    .words_i         (scan_words),
-    .busy_o          (busy),
-    .done_o          (done),
-    .step_o          (step),
-    .status_o        (status),
-    .zq_cmp_i        (zq_cmp_i),
-    .zq_code_o       (bringup_zq),
-    .zq_swap_o       (zq_swap_o),
-    .zq_clk_o        (zq_clk_o),
-    .zq_passes_o     (zq_passes),
-    .cal_o           (cal_o),
-    .trim_o          (bringup_trim),
-    .raw_i           (raw_word),
-    .raw_valid_i     (raw_valid),
-    .dly_o           (bringup_dly),
-    .vref_o          (bringup_vref),
-    .scan_restart_o  (bringup_restart),
-    .scan_count_o    (bringup_count),
-    .scan_busy_i     (scan_busy),
-    .scan_done_i     (scan_done),
-    .scan_pass_i     (scan_pass),
-    .scan_no_strobe_i(scan_no_strobe),
-    .window_coarse_o (window_coarse),
-    .window_dly_o    (window_dly),
-    .window_vref_o   (window_vref),
-    .frame_o         (frame),
-    .aligned_i       (aligned_word),
-    .slip_o          (slip)
+    .clk_i            (clk62),
+    .rst_ni           (rst_ni),
+    .start_i          (start),
+    .skip_i           (skip),
+    .train_vref_i     (train_vref),
+    .coarse_i         (coarse),
+    .words_i          (scan_words),
+    .busy_o           (busy),
+    .done_o           (done),
+    .step_o           (step),
+    .status_o         (status),
+    .zq_cmp_i         (zq_cmp_i),
+    .zq_search_i      (zq_search),
+    .zq_search_busy_o (zq_search_busy),
+    .zq_search_done_o (zq_search_done),
+    .zq_search_fault_o(zq_search_fault),
+    .zq_code_o        (bringup_zq),
+    .zq_swap_o        (zq_swap_o),
+    .zq_clk_o         (zq_clk_o),
+    .zq_passes_o      (zq_passes),
+    .cal_o            (cal_o),
+    .trim_o           (bringup_trim),
+    .raw_i            (raw_word),
+    .raw_valid_i      (raw_valid),
+    .dly_o            (bringup_dly),
+    .vref_o           (bringup_vref),
+    .scan_restart_o   (bringup_restart),
+    .scan_count_o     (bringup_count),
+    .scan_busy_i      (scan_busy),
+    .scan_done_i      (scan_done),
+    .scan_pass_i      (scan_pass),
+    .scan_no_strobe_i (scan_no_strobe),
+    .window_coarse_o  (window_coarse),
+    .window_dly_o     (window_dly),
+    .window_vref_o    (window_vref),
+    .frame_o          (frame),
+    .aligned_i        (aligned_word),
+    .slip_o           (slip)
   );
+
+  // background ZQ update of the driver's code, paused while the override holds it
+  zq_update #(
+    .Lanes(Lanes)
+  ) u_zq_update (
+    .clk_i         (clk62),
+    .rst_ni        (rst_ni),
+    .enable_i      (zq_update_enable && !zq_override),
+    .interval_i    (zq_update_interval),
+    .lanes_i       (zq_update_lanes),
+    .busy_i        (busy),
+    .replica_code_i(bringup_zq),
+    .search_busy_i (zq_search_busy),
+    .search_done_i (zq_search_done),
+    .search_fault_i(zq_search_fault),
+    .search_o      (zq_search),
+    .word_i        (tx_word_q),
+    .code_o        (zq_driver),
+    .target_o      (zq_target),
+    .fault_o       (zq_fault),
+    .steps_o       (zq_steps)
+  );
+
+  assign zq_replica_code_o = bringup_zq;
 
   // codes: bring-up while it runs, then the overrides or the manual point
   always_comb begin
-    zq_code_o   = bringup_zq;
+    zq_code_o   = zq_driver;
     trim_o      = bringup_trim;
     target_dly  = bringup_dly;
     target_vref = bringup_vref;

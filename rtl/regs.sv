@@ -29,6 +29,9 @@ module regs #(
   // code overrides
   output logic                zq_override_o,
   output logic [5:0]          zq_override_code_o,
+  output logic                zq_update_o,
+  output logic [11:0]         zq_interval_o,
+  output logic [Lanes-1:0]    zq_lanes_o,
   output logic                vref_override_o,
   output logic [5:0]          vref_override_code_o,
   output logic                dly_override_o,
@@ -46,6 +49,10 @@ module regs #(
   input  logic                scan_no_strobe_i,
   input  logic [5:0]          zq_code_i,
   input  logic [11:0]         zq_passes_i,
+  input  logic [5:0]          zq_target_i,
+  input  logic                zq_fault_i,
+  input  logic                zq_search_busy_i,
+  input  logic [7:0]          zq_steps_i,
   input  logic [5:0]          vref_i,
   input  logic [8:0]          dly_i,
   input  logic [12*Lanes-1:0] trim_i,
@@ -79,6 +86,12 @@ module regs #(
   localparam logic [5:0] AddrTrim      = 6'h10;
   localparam logic [5:0] AddrErr       = 6'h18;
   localparam logic [5:0] AddrScanErr   = 6'h20;
+  localparam logic [5:0] AddrZqUpdate  = 6'h28;
+  localparam logic [5:0] AddrZqPeriod  = 6'h29;
+  localparam logic [5:0] AddrZqStatus  = 6'h2A;
+
+  // about 1 ms at 62.5 MHz, (244 + 1) * 256 cycles
+  localparam logic [11:0] ResetInterval = 12'd244;
 
   logic                mission_q;
   logic                manual_q;
@@ -90,6 +103,9 @@ module regs #(
   logic [15:0]         scan_point_q;
   logic                zq_override_q;
   logic [5:0]          zq_code_q;
+  logic                zq_update_q;
+  logic [11:0]         zq_interval_q;
+  logic [Lanes-1:0]    zq_lanes_q;
   logic                vref_override_q;
   logic [5:0]          vref_code_q;
   logic                dly_override_q;
@@ -112,6 +128,9 @@ module regs #(
       scan_point_q    <= {2'b0, ResetVref, 8'd0};
       zq_override_q   <= 1'b0;
       zq_code_q       <= 6'd32;
+      zq_update_q     <= 1'b0;
+      zq_interval_q   <= ResetInterval;
+      zq_lanes_q      <= '1;
       vref_override_q <= 1'b0;
       vref_code_q     <= ResetVref;
       dly_override_q  <= 1'b0;
@@ -142,6 +161,11 @@ module regs #(
             dly_override_q <= wdata_i[15];
             dly_code_q     <= wdata_i[8:0];
           end
+          AddrZqUpdate: begin
+            zq_update_q <= wdata_i[0];
+            zq_lanes_q  <= wdata_i[8 +: Lanes];
+          end
+          AddrZqPeriod:  zq_interval_q <= wdata_i[11:0];
           AddrScanPoint: scan_point_q <= {1'b0, wdata_i[14:0]};
           AddrScanWords: scan_words_q <= wdata_i;
           AddrTrain:     train_q      <= {wdata_i[15:12], 2'b0, wdata_i[9:8], 2'b0, wdata_i[5:0]};
@@ -198,6 +222,9 @@ module regs #(
         AddrWinDly:    rdata_q <= window_dly_i;
         AddrWinVref:   rdata_q <= {2'b0, window_vref_i[11:6], 2'b0, window_vref_i[5:0]};
         AddrWinCoarse: rdata_q <= window_coarse_i;
+        AddrZqUpdate:  rdata_q <= {8'(zq_lanes_q), 7'b0, zq_update_q};
+        AddrZqPeriod:  rdata_q <= {4'b0, zq_interval_q};
+        AddrZqStatus:  rdata_q <= {zq_steps_i, zq_search_busy_i, zq_fault_i, zq_target_i};
         AddrSlipLow:   rdata_q <= 16'(slip_i);
         AddrSlipHigh:  rdata_q <= 16'(slip_i >> 16);
         default: begin
@@ -231,6 +258,9 @@ module regs #(
   assign scan_vref_o          = scan_point_q[13:8];
   assign zq_override_o        = zq_override_q;
   assign zq_override_code_o   = zq_code_q;
+  assign zq_update_o          = zq_update_q;
+  assign zq_interval_o        = zq_interval_q;
+  assign zq_lanes_o           = zq_lanes_q;
   assign vref_override_o      = vref_override_q;
   assign vref_override_code_o = vref_code_q;
   assign dly_override_o       = dly_override_q;

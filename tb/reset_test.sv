@@ -27,6 +27,7 @@ module reset_test;
     check_bits("tx_d_o", 1024'(tx_d), 4 * Lanes);
     check_bits("rx_rst_no", 1024'(rx_rst_n), 1);
     check_bits("zq_code_o", 1024'(zq_code), 6);
+    check_bits("zq_replica_code_o", 1024'(zq_replica_code), 6);
     check_bits("zq_swap_o", 1024'(zq_swap), 1);
     check_bits("zq_clk_o", 1024'(zq_clk), 1);
     check_bits("cal_o", 1024'(cal), 1);

@@ -127,7 +127,7 @@ module test_dq_logic;
   always @(posedge zq_clk) begin
     int target;
     target = zq_swap ? zq_target_swapped : zq_target_straight;
-    zq_cmp <= (int'(zq_code) < target) ^ zq_swap;
+    zq_cmp <= (int'(zq_replica_code) < target) ^ zq_swap;
   end
 
   // watch the rules of the analog codes: delay and step only in reset, long resets, settling after a large reference step
