@@ -139,10 +139,10 @@ void Link::sample_outputs()
             change_delay(delay());
     }
 
-    // one comparator decision a rising edge of zq_clk
+    // one comparator decision a rising edge of zq_clk, on the replica leg's own code
     const bool zq_clock = logic_->zq_clk_o;
     if (zq_clock && !zq_clk_last_) {
-        logic_->zq_cmp_i = zq_.decide(logic_->zq_code_o, logic_->zq_swap_o);
+        logic_->zq_cmp_i = zq_.decide(logic_->zq_replica_code_o, logic_->zq_swap_o);
         evaluate();
     }
     zq_clk_last_ = zq_clock;
@@ -307,6 +307,7 @@ int Link::delay() const { return logic_->dly_o & (delay_values - 1); }
 int Link::delay_code() const { return logic_->dly_o & (delay_codes - 1); }
 int Link::insertion_step() const { return (logic_->dly_o & insertion_step_bit) != 0; }
 int Link::zq_code() const { return logic_->zq_code_o; }
+int Link::zq_replica_code() const { return logic_->zq_replica_code_o; }
 int Link::trim_code(int slicer) const { return static_cast<int>(wide_bits(logic_->trim_o, 6 * slicer, 6)); }
 bool Link::receive_reset() const { return !logic_->rx_rst_no; }
 

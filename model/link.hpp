@@ -61,6 +61,9 @@ public:
     Channel &channel();
     const ZqComparator &zq_comparator() const { return zq_; }
 
+    // The replica leg's comparator reads these tables from now on, as after a temperature change
+    void set_zq_tables(const ZqTables &tables) { zq_.set_tables(tables); }
+
     // Power-on reset of the logic, then a few clk62 cycles
     void power_on();
 
@@ -82,6 +85,7 @@ public:
     int delay_code() const;
     int insertion_step() const;
     int zq_code() const;
+    int zq_replica_code() const;
     int trim_code(int slicer) const;
     bool receive_reset() const;
 

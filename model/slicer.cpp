@@ -69,7 +69,7 @@ int Slicers::decide(int slicer, double input_mv, double vref_mv, int trim_code, 
     return difference - noise > threshold ? 1 : 0;
 }
 
-ZqComparator::ZqComparator(const ZqTables &tables, std::uint64_t seed) : tables_(tables)
+ZqComparator::ZqComparator(const ZqTables &tables, std::uint64_t seed) : tables_(&tables)
 {
     std::mt19937_64 random(seed);
     std::normal_distribution<double> draw(0.0, zq_offset_sigma_mv);
@@ -79,11 +79,11 @@ ZqComparator::ZqComparator(const ZqTables &tables, std::uint64_t seed) : tables_
 int ZqComparator::decide(int code, int swap) const
 {
     // an open pin falls to VSS through the replica leg, a shorted resistor holds it at VDDQ
-    double difference = tables_.zq.at(code);
+    double difference = tables_->zq.at(code);
     if (pin_ == ZqPin::open)
-        difference = -tables_.vdd_v * 1e3 / 2;
+        difference = -tables_->vdd_v * 1e3 / 2;
     else if (pin_ == ZqPin::shorted)
-        difference = tables_.vdd_v * 1e3 / 2;
+        difference = tables_->vdd_v * 1e3 / 2;
 
     // swap exchanges the comparator's inputs, while its own offset stays put
     const double input = swap ? -difference : difference;

@@ -68,10 +68,13 @@ public:
     double offset_mv() const { return offset_mv_; }
     void set_offset(double offset_mv) { offset_mv_ = offset_mv; }
     void set_pin(ZqPin pin) { pin_ = pin; }
+
+    // Another temperature, for example: the caller keeps the tables alive
+    void set_tables(const ZqTables &tables) { tables_ = &tables; }
     int decide(int code, int swap) const;
 
 private:
-    const ZqTables &tables_;
+    const ZqTables *tables_;
     double offset_mv_;
     ZqPin pin_ = ZqPin::resistor;
 };

@@ -29,6 +29,9 @@ constexpr int inject = 0x0f;
 constexpr int trim = 0x10;
 constexpr int err = 0x18;
 constexpr int scan_err = 0x20;
+constexpr int zq_update = 0x28;
+constexpr int zq_period = 0x29;
+constexpr int zq_status = 0x2a;
 
 constexpr std::uint16_t start = 1u << 0;
 constexpr std::uint16_t mission = 1u << 1;
@@ -38,6 +41,8 @@ constexpr std::uint16_t clear = 1u << 4;
 constexpr std::uint16_t override_bit = 1u << 15;
 constexpr std::uint16_t scan_point_step = 1u << 14;
 constexpr std::uint16_t skip_after_zq = 0xe000;  // TRAIN: skip trim, training and word alignment
+constexpr std::uint16_t zq_update_enable = 1u << 0;
+constexpr int zq_update_lanes_shift = 8;
 
 constexpr std::uint16_t state_done = 1u << 0;
 constexpr std::uint16_t state_busy = 1u << 1;

@@ -27,6 +27,11 @@ constexpr long prbs_words = 2000;
 constexpr double centring_limit_ui = 0.2;
 constexpr int sweep_points = 50;
 
+// At a fixed code the pull-down of a fast part calibrated to 40.4 ohm at -40 C reads 46.0 ohm at
+// 125 C (design review R3-7)
+constexpr double heating_ratio = 46.0 / 40.4;
+constexpr long zq_update_words = 3000;
+
 int failures = 0;
 int cases = 0;
 double worst_centring_ps = 0;
@@ -122,6 +127,30 @@ int expected_zq(const model::CornerTables &tables)
         if (tables.zq.at(trial) > 0)
             code = trial;
     return code;
+}
+
+// ZQ tables of a part whose pull-down at every code is ratio times the resistance of these tables.
+// The hot leg at code c conducts as the cold leg at the fractional code where 1/ron falls by ratio,
+// so its comparator input is the cold table there, interpolated.
+model::ZqTables heated(const model::ZqTables &cold, double ratio)
+{
+    const auto &ron = cold.ron.value;
+    const int codes = model::six_bit_codes;
+    model::ZqTables hot = cold;
+    for (int code = 0; code < codes; ++code) {
+        const double wanted = 1 / (ron[static_cast<std::size_t>(code)] * ratio);
+        int below = 0;
+        while (below < codes - 2 && 1 / ron[static_cast<std::size_t>(below + 1)] < wanted)
+            ++below;
+        const double low = 1 / ron[static_cast<std::size_t>(below)];
+        const double high = 1 / ron[static_cast<std::size_t>(below + 1)];
+        const double fraction = (wanted - low) / (high - low);
+        const double zq_low = cold.zq.value[static_cast<std::size_t>(below)];
+        const double zq_high = cold.zq.value[static_cast<std::size_t>(below + 1)];
+        hot.zq.value[static_cast<std::size_t>(code)] = zq_low + (zq_high - zq_low) * fraction;
+        hot.ron.value[static_cast<std::size_t>(code)] = ron[static_cast<std::size_t>(code)] * ratio;
+    }
+    return hot;
 }
 
 double largest_trim_step(const model::CornerTables &tables)
@@ -351,6 +380,88 @@ int main(int argc, char **argv)
         });
     }
 
+    // Background ZQ update. Expected: bring-up on the tt figures leaves code 22 on both the driver's
+    // and the replica's bus. The pull-down then rises by R3-7's 46.0/40.4 at every code, which moves
+    // the hot comparator table's zero crossing from between codes 22 and 23 to between 31 and 32.
+    // With the update off neither bus moves. With it on, every 256 cycles, and lane 0 selected, the
+    // search finds 31 (one code either side for what the straight and swapped mean leaves of the
+    // comparator's offset), and the driver walks there in 9 single steps, each at a clk62 edge with
+    // lane 0's pin bits before, at and after the edge high, with no PRBS error on any lane.
+    run_case("zq_background", [&](Case &bench_case) {
+        model::LinkOptions options;
+        Setup setup(typical, options);
+        auto &link = setup.link;
+        const auto trained = model::run_bringup(link, bringup_limit);
+        bench_case.check(trained.finished && model::training_failures(trained.status) == 0, text("status 0x%04x", trained.status));
+        bench_case.check(link.zq_code() == trained.zq_code && link.zq_replica_code() == trained.zq_code,
+                         text("after bring-up the driver has code %d and the replica %d, ZQ reads %d", link.zq_code(),
+                              link.zq_replica_code(), trained.zq_code));
+        model::leave_manual(link);
+
+        // heat the part: the replica leg's comparator reads the hot tables from here on
+        const model::ZqTables hot = heated(typical, heating_ratio);
+        link.set_zq_tables(hot);
+        int expected = 0;
+        for (int code = 0; code < model::six_bit_codes; ++code)
+            if (hot.zq.at(code) > 0)
+                expected = code;
+        bench_case.note(text("bring-up code %d, %.1f ohm cold and %.1f ohm hot; the hot search should find %d, %.1f ohm",
+                             trained.zq_code, typical.ron.at(trained.zq_code), hot.ron.at(trained.zq_code), expected,
+                             hot.ron.at(expected)));
+
+        // nothing moves while the update is off
+        link.clk62(1000);
+        bench_case.check(link.zq_code() == trained.zq_code && link.zq_replica_code() == trained.zq_code,
+                         text("with the update off the codes moved to %d and %d", link.zq_code(), link.zq_replica_code()));
+
+        // watch every change of the driver's code, and lane 0's pin bits at the serialiser around it
+        const double ui = typical.ui_ps;
+        int last = link.zq_code();
+        long changes = 0;
+        long jumps = 0;
+        long low_pins = 0;
+        long first_cycle = -1;
+        long last_cycle = -1;
+        link.on_clk62([&] {
+            const int code = link.zq_code();
+            if (code == last)
+                return;
+            ++changes;
+            if (std::abs(code - last) != 1)
+                ++jumps;
+            const long at = static_cast<long>(std::floor(link.now_ps() / ui));
+            for (long bit = at - 1; bit <= at + 1; ++bit)
+                if (!link.channel().bit(0, bit))
+                    ++low_pins;
+            if (first_cycle < 0)
+                first_cycle = link.clk62_count();
+            last_cycle = link.clk62_count();
+            last = code;
+        });
+        link.write(model::reg::zq_period, 0);
+        link.write(model::reg::zq_update, model::reg::zq_update_enable | (1u << model::reg::zq_update_lanes_shift));
+        const auto run = model::prbs_run(link, zq_update_words);
+        link.on_clk62(nullptr);
+
+        const auto status = link.read(model::reg::zq_status);
+        const int target = status & 0x3f;
+        const bool fault = (status >> 6) & 1u;
+        const int steps = status >> 8;
+        const long errors = model::prbs_total(run);
+        bench_case.note(text("driver %d to %d in %ld changes between clk62 cycles %ld and %ld, replica %d, ZQ_STATUS 0x%04x, "
+                             "%ld PRBS errors over %ld words a lane",
+                             trained.zq_code, link.zq_code(), changes, first_cycle, last_cycle, link.zq_replica_code(),
+                             status, errors, zq_update_words));
+        bench_case.check(std::abs(target - expected) <= 1, text("the search found %d, expected %d", target, expected));
+        bench_case.check(!fault, "the search flagged an end of the range");
+        bench_case.check(link.zq_code() == target, text("the driver stopped at %d, short of %d", link.zq_code(), target));
+        bench_case.check(changes == std::abs(target - trained.zq_code) && steps == changes,
+                         text("%ld changes and %d counted steps from %d to %d", changes, steps, trained.zq_code, target));
+        bench_case.check(jumps == 0, text("%ld changes were more than one step", jumps));
+        bench_case.check(low_pins == 0, text("%ld pin bits were low around a change", low_pins));
+        bench_case.check(errors == 0, text("%ld PRBS errors while the code moved", errors));
+    });
+
     // whole mission words read back aligned after word alignment
     run_case("mission_words", [&](Case &bench_case) {
         model::LinkOptions options;
@@ -406,7 +517,8 @@ int main(int argc, char **argv)
         const std::vector<std::pair<int, std::uint16_t>> resets = {
             {0x00, 0x0000}, {0x01, 0x0000}, {0x03, 0x0020}, {0x04, 0x2020}, {0x05, 0x001c}, {0x06, 0x0000},
             {0x07, 0x1c00}, {0x08, 0x0100}, {0x09, 0x001c}, {0x0a, 0x0000}, {0x0f, 0x0000}, {0x10, 0x2020},
-            {0x17, 0x2020}, {0x18, 0x0000}, {0x20, 0x0000}, {0x28, 0x0000}, {0x3f, 0x0000}};
+            {0x17, 0x2020}, {0x18, 0x0000}, {0x20, 0x0000}, {0x28, 0xff00}, {0x29, 0x00f4}, {0x2a, 0x0020},
+            {0x2b, 0x0000}, {0x3f, 0x0000}};
         for (const auto &[address, value] : resets) {
             const auto got = link.read(address);
             bench_case.check(got == value, text("register 0x%02x resets to 0x%04x, expected 0x%04x", address, got, value));
