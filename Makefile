@@ -15,7 +15,7 @@ BUILD_EXTRA :=
 LAYOUTS := build/layout/interp.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout test lane blocks sweep training-crossings signoff check pending plots clean
+.PHONY: all build layout test lane blocks sweep training-crossings zq-temperature signoff check pending plots clean
 
 all: build
 
@@ -62,6 +62,10 @@ sweep: build
 # blocks bench at two fast hot crossings, one after the other, with a record of its figures
 training-crossings: build
 	python3 tb/training_crossings.py
+
+# ZQ code held and updated across the temperature range, on transistors
+zq-temperature:
+	python3 tb/zq_temperature.py
 
 # whole sign-off of every configuration, then the open items
 signoff: build
