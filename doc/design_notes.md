@@ -531,3 +531,11 @@ On the drawn interpolator the span from weight 0 to 8 is 43.6 to 45.0 ps where e
 The stepped sweep steps the code after one code's last timed edge has left clk and clkb and before the next edge reaches e and o. On the drawn interpolator an edge needs 857 ps at ss to pass from e and o to clkb, against 640 ps on the schematic, so that gap fell from 360 to 144 ps, while a fine step keeps a select between its rails for 200 to 330 ps after it starts moving, against about 100 ps. Every fine step at ss then took the path that pauses the strobe and adds guard and warm-up edges, and the four segments grew from about 170 to 400 to 536 ns (3055 CPU s at ss, against 1208 on the schematic). The spot runs' probe steps, 0.6 ns apart, also failed their own settling check at ss. A fine step that needs less than one more strobe period now steps while an idle pair of edges passes, timed for no code, and each code's select window ends at its timed pair, so the idle edges are not watched. The segments at ss are now 283 to 300 ns (2068 CPU s in the clean-clone run of commit e11e268), the table agrees with the spot runs within 0.044 ps there, and no clk or clkb edge was lost or gained. The probe steps are now 0.9 ns apart.
 
 A select PMOS of 0.84 um in place of 0.42 um shortened the select activity at ss from 312 to 204 ps, but the gap is the limit, so it saved nothing once the idle pairs were in, and it was not kept. Its mismatch draw also moved: sample 4 of the strobe duty deck read 45.54% at ss and 46.22% at sf, −40 °C, 1.71 V, where the kept netlist reads 47.36% and 47.25%. Magic's extracted device order changes with such an edit, so the samples redraw every device of the interpolator, and the two draws differ by up to 3% in one sample. The strobe duty rows under mismatch therefore hold with 0.25 to 0.36% to spare on this draw, and a redraw can miss them.
+
+## Background ZQ update
+
+### The driver missed bring-up's last ZQ code
+With the driver's code following the replica's only while bring-up was busy, the unit bench's ZQ open and shorted cases read a driver code of 0 and 63 against the nominal 32. Bring-up sets the nominal code in its Finish state, in the same cycle as busy falls when the later steps are skipped, so the driver held the code of the last pass. zq_update now follows the replica for one cycle after busy falls, and both cases read 32.
+
+### A step condition one word off goes unseen without a pin check
+The step condition reads the word that tx_gear serialises across the clk62 edge. To show that the logic bench catches a condition on the wrong bits, the condition was moved to bits 8 to 10 in a scratch copy: the driver still walked from 22 to 31 in single steps with no PRBS error, because the model's levels come from the step tables and do not follow the ZQ code, and only the case's check of lane 0's pin bits around each change failed (9 low bits). That check is therefore what guards the condition, and it reads the pin bits from the model's channel, not from the RTL.

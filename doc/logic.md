@@ -11,7 +11,8 @@ The logic drives one byte of the slice: eight DQ lanes and their strobe. It seri
 | rx_fifo | 8-entry FIFO from rclk to clk250 with Gray pointers |
 | rx_gear | 4:16 into clk62, bit slip for word alignment |
 | eyescan | applies a delay and reference point and counts errors over a set number of words |
-| bringup | sequencer: ZQ, slicer trim, reference and strobe training, word alignment |
+| bringup | sequencer: ZQ, slicer trim, reference and strobe training, word alignment, and the background ZQ search |
+| zq_update | interval timer of the background ZQ search, and the driver's code, moved one step at a time |
 | regs | register block on the clk62 bus |
 | sync2 | two-flop synchroniser, the only crossing primitive |
 
@@ -32,7 +33,8 @@ For timing, declare clk62 as a clock generated from clk250_i, divided by four, a
 | rclk_i | in | 1 | divided strobe from des24 (one for the byte), asynchronous to clk250 |
 | rx_q_i | in | 4*Lanes | lane l: des24 q0..q3 at [4l+0]..[4l+3], q0 earliest in time; launched by des24 on rclk falling and sampled on rclk rising. q0 and q2 come from the rising slicer, q1 and q3 from the falling slicer |
 | rx_rst_no | out | 1 | receive reset to des24 rstb and the FIFO write side, active low; asserted while the strobe delay changes |
-| zq_code_o | out | 6 | driver ZQ code (shared by the byte) |
+| zq_code_o | out | 6 | driver ZQ code to podtx (shared by the byte) |
+| zq_replica_code_o | out | 6 | ZQ code of the replica leg (zqleg), which the searches drive |
 | zq_swap_o | out | 1 | zqleg input swap |
 | zq_clk_o | out | 1 | clock of the ZQ comparator, one rising edge per decision |
 | zq_cmp_i | in | 1 | ZQ comparator output; the code must rise when (zq_cmp_i XOR zq_swap_o) = 1 |
@@ -76,6 +78,9 @@ Registers are 16 bits wide on the clk62 bus. A write takes effect at the clk62 e
 | 0x10 + l | TRIM_l | RW | [5:0] rising slicer and [13:8] falling slicer code of lane l. [15] override of both, as ZQ | 0x2020 |
 | 0x18 + l | ERR_l | RO | PRBS errors of lane l since the last CLEAR or START, saturating at 0xFFFF | 0x0000 |
 | 0x20 + l | SCAN_ERR_l | RO | errors of lane l at the last counted point, saturating at 0xFFFF | 0x0000 |
+| 0x28 | ZQ_UPDATE | RW | [0] ENABLE runs the background ZQ update. [15:8] LANES, the lanes whose pins must be high for a step of the driver's code (lane l at bit 8 + l) | 0xFF00 |
+| 0x29 | ZQ_PERIOD | RW | [11:0] interval between background searches, in units of 256 clk62 cycles, less one | 0x00F4 |
+| 0x2A | ZQ_UPDATE_STATUS | RO | [5:0] target, the code of the last background search. [6] FAULT, the last search ended at code 0 or 63 with no comparator change. [7] a search is running. [15:8] steps of the driver's code since reset, saturating at 255 | 0x0020 |
 
 The reset reference code 28 is about 70% of VDDQ, the middle of the levels of a 40 ohm driver into 60 ohm of termination to VDDQ (0.4 VDDQ and VDDQ).
 
@@ -92,7 +97,7 @@ The reset reference code 28 is about 70% of VDDQ, the middle of the levels of a 
 | 6 | NO_STROBE | the FIFO delivered no data within 64 clk62 cycles of a receive reset release | stops |
 | 7 | ALIGN_FAIL | a lane matched the framing word at none of the 16 slips | stops |
 
-STATUS is cleared by START. ERR, SCAN_ERR and the windows keep their values until the next count or bring-up.
+STATUS is cleared by START. ERR, SCAN_ERR and the windows keep their values until the next count or bring-up. ZQ_PASSES shows the passes of the last search, of bring-up or of the background update.
 
 ### Bring-up steps
 
@@ -149,6 +154,16 @@ The worst centring error over the insertion phases is max((W − R + s)/4, (W + 
 
 `python3 doc/truncated_windows.py` scans the geometry of the two settings and prints these figures for exact windows. A smaller error at ff needs the number of codes in a UI, which a delay calibrated against the strobe period would give.
 
+### Background ZQ update
+
+At a fixed code the pull-down rises by about 0.09% a kelvin, so a calibration at one end of the temperature range leaves the driver outside 40 ohm ± 10% at the other (design review R3-7). The ZQ engine therefore runs again in the background, and the driver's code follows it one step at a time, only while the pins are driven high, so the traffic needs no idle gap.
+
+The driver and the replica leg have code buses of their own (zq_code_o and zq_replica_code_o). During bring-up the driver's code follows the replica's, so both hold the bring-up code when done_o rises. Set ZQ_UPDATE.ENABLE after bring-up to start the update. Every (ZQ_PERIOD + 1) × 256 clk62 cycles (1.0 ms at the reset value) bring-up's ZQ engine runs the straight and swapped search on the replica bus alone, which raises neither busy nor the bring-up step, and takes the mean of both passes as the target. A search whose pass ends at code 0 or 63 with no change of decision sets ZQ_UPDATE_STATUS.FAULT and keeps the previous target. START abandons a running search.
+
+The driver's code moves one step toward the target at a clk62 edge only where bits 3, 4 and 5 of the word that tx_gear is serialising are 1 on every lane set in ZQ_UPDATE.LANES. tx_gear loads that word two clk250 cycles before the clk62 edge and sends one nibble a clk250 cycle, one cycle late at the pin, so bit 3 leaves the serialiser in the UI before the edge and bits 4 and 5 in the two after it. A code that changes at the edge therefore reaches podtx while its data input is high and every pull-down leg is gated off, whatever codes the six bits pass through on the way. The flow must hold the path from the clk62 edge to podtx's zq inputs under 2 ns. Under independent PRBS on each lane, the condition holds about once in 8 words for one lane and once in 2^24 words (about 0.27 s) for all eight, against a drift of one code in 18 to 28 K (doc/zq_temperature.md).
+
+The update pauses while the ZQ override is set, and the override code then drives podtx. Note that the strobe pair shares the driver's code and always has one pin low, so its drivers take each step with one pull-down on. One step moves that pin's pull-down by at most 2.5% of its conductance.
+
 ### Eye scan by register
 
 Set SCAN_POINT and CTRL.MANUAL, wait until STATE[2] is clear, then write CTRL.COUNT and wait until STATE[2] is clear again. SCAN_ERR_l then holds the errors of each lane and STATE[3] the result. Clear MANUAL to return to the trained codes.
@@ -172,9 +187,10 @@ The time-outs are short against any scan, so the model can run a short bring-up 
 | `make rtl-test` | the lint, the reset test and the unit benches in tb/ | `N passed, M failed` |
 | `bash tb/logic_bench.sh` | the logic on the link model with the typed figures in tests/cases/logic, and the reset test | `failures`, `cases`, `worst_centring_error_ps`, `crossing_truncated`, `unknown_outputs` |
 | `make training-crossings` | the blocks bench of the crossed configuration at ff_hot_high and ff_hot_low, one after the other | a record of each run in doc/training_crossings.md, and typed figures of both |
+| `make zq-temperature` | the ZQ search and the pull-down table (benches/zq_temperature.sp) at ss and ss_cold_low, and at ff and ff_hot_high | the pull-down with and without the background update at the far temperature, in doc/zq_temperature.md |
 
 The unit benches are the following. test_prbs31 compares every lane of prbs31_gen with a serial LFSR started at m(l·2^27) (10^5 bits on lane 0 and 32768 on the others), checks that INJECT changes bit 0 of one word, and drives the checker with a clean stream, a stream slipped by five bits, one wrong bit (one error in its word and two in the word after next), a stuck-low and a stuck-high pin and a missing word. test_rx_fifo writes a count at five rclk phases, at a 10% slower rclk and with no rclk. test_prbs31_offsets.py checks the generated masks and seeds against a brute-force LFSR and matrix powers, and checks that the committed files match the generator. test_dq_logic runs bring-up on a behavioural loopback (ZQ comparator with different straight and swapped targets, a slicer model with its own trim target a slicer, a passing region of delay and reference codes, and a des24 that starts at a random bit after every receive reset). The insertion step moves the stand-in's passing region 80 codes lower. It checks every code and window, PRBS errors and injection, manual scan points at both insertion steps, mission words after alignment, window choice with the wider window first and second, an inner window at step 0 that needs no second sweep, windows truncated at step 0 with an inner one at step 1, windows truncated at both steps with the wider one at step 1 and at step 0, a reference range that ends at code 63 and a coarse step of 32, and every status bit: ZQ open and shorted, a slicer beyond its trim range, DQ stuck low and stuck high, no strobe, a strobe lost during the trim (time-out) and one lane stuck low at alignment.
 
-The logic bench brings the byte up on typed figures of tt, ss, ff and the two fast hot crossings, with the codes, trims, centring and a PRBS run checked at each. A training failure counts as a failure, while a truncated window does not, and `crossing_truncated` counts the crossing cases that ended truncated. The insertion sweep moves the strobe insertion delay over one UI in 50 steps at ff and at tt, and `worst_centring_error_ps` is the worst distance of the trained rising instant from the noiseless eye centre over both sweeps. The delay_slip case puts a runt clock at every delay change and checks that the receive reset keeps every one of them from des24 and the FIFO (runts counted, none applied). The runt_unprotected case passes the strobe through another code for half a clk250 cycle behind the logic's back, so that two runts reach des24 and the FIFO, and expects a burst of PRBS errors and none before or after it. While you work, `build/bin/logic_bench tests/cases/logic PREFIX` runs only the cases whose names start with PREFIX.
+The logic bench brings the byte up on typed figures of tt, ss, ff and the two fast hot crossings, with the codes, trims, centring and a PRBS run checked at each. A training failure counts as a failure, while a truncated window does not, and `crossing_truncated` counts the crossing cases that ended truncated. The insertion sweep moves the strobe insertion delay over one UI in 50 steps at ff and at tt, and `worst_centring_error_ps` is the worst distance of the trained rising instant from the noiseless eye centre over both sweeps. The delay_slip case puts a runt clock at every delay change and checks that the receive reset keeps every one of them from des24 and the FIFO (runts counted, none applied). The runt_unprotected case passes the strobe through another code for half a clk250 cycle behind the logic's back, so that two runts reach des24 and the FIFO, and expects a burst of PRBS errors and none before or after it. The zq_background case brings the byte up on the tt figures, then raises the pull-down at every code by 46.0/40.4, the fast corner's drift from −40 to 125 °C in design review R3-7, which moves the search result from code 22 to 31. It checks that nothing moves with the update off, and that with the update on lane 0's mask the driver walks to the new search result in single steps, each at a clk62 edge where lane 0's pin bits in the UI before the edge and the two after it are high, with as many steps counted in ZQ_UPDATE_STATUS and no PRBS error on any lane. While you work, `build/bin/logic_bench tests/cases/logic PREFIX` runs only the cases whose names start with PREFIX.
 
 Each typed figures file is written by `python3 tb/typed_figures.py` from the tables folder of one blocks run, and its header and every figure name that run. The generator reads trim_rise.txt and trim_fall.txt where the run has them, and trim.txt for both slicers otherwise.
