@@ -207,6 +207,7 @@ int train(const measure::Options &options)
         sum += link.slicers().offsets()[slicer] * link.slicers().offsets()[slicer];
 
     figure("zq_code", trained.zq_code);
+    figure("zq_replica_code", link.zq_replica_code());
     figure("zq_code_straight", trained.zq_straight);
     figure("zq_code_swapped", trained.zq_swapped);
     figure("vref_code", trained.vref_code);
@@ -252,10 +253,18 @@ int zq(const measure::Options &options)
     int failures = model::training_failures(found.status);
     if (!found.finished)
         failures += 1;
+
+    // the decks that follow drive podtx at this code, so the driver must hold the search's result
+    if (link.zq_code() != found.zq_code || link.zq_replica_code() != found.zq_code) {
+        std::printf("ZQ step left the driver at code %d and the replica at %d, ZQ reads %d\n", link.zq_code(),
+                    link.zq_replica_code(), found.zq_code);
+        failures += 1;
+    }
     std::printf("ZQ step %s after %ld clk62 cycles, status 0x%04x\n", found.finished ? "finished" : "timed out",
                 found.cycles, found.status);
 
     figure("zq_code", found.zq_code);
+    figure("zq_replica_code", link.zq_replica_code());
     figure("zq_code_straight", found.zq_straight);
     figure("zq_code_swapped", found.zq_swapped);
     figure("zq_offset_mv", link.zq_comparator().offset_mv());

@@ -19,8 +19,8 @@ HIGH_OHM = 44.0
 
 # each pair: the corner that calibrates and the corner at the other end of the range, with their configurations
 PAIRS = [
-    (("ss", "signoff/dqslice.toml", "ss, 1.71 V, 125 C"), ("ss_cold_low", "signoff/crossed.toml", "ss, 1.71 V, -40 C")),
-    (("ff", "signoff/dqslice.toml", "ff, 1.89 V, -40 C"), ("ff_hot_high", "signoff/crossed.toml", "ff, 1.89 V, 125 C")),
+    (("ss", "signoff/dqslice.toml", "ss, 1.71 V, 125 °C"), ("ss_cold_low", "signoff/crossed.toml", "ss, 1.71 V, −40 °C")),
+    (("ff", "signoff/dqslice.toml", "ff, 1.89 V, −40 °C"), ("ff_hot_high", "signoff/crossed.toml", "ff, 1.89 V, 125 °C")),
 ]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
