@@ -37,8 +37,8 @@ module zq_update #(
   logic        fault_q;
   logic [7:0]  steps_q;
 
-  // Bits 3 to 5 of the word are on the pin from one clk250 cycle before this clk62 edge to
-  // two after it, so a code that changes at the edge reaches the driver while its pull-down is off.
+  // Bits 3 to 5 of the word leave the serialiser from one UI before this clk62 edge to two UI
+  // after it, so a code that changes at the edge reaches the driver while its pull-down is off.
   logic pins_high;
 
   always_comb begin

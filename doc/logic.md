@@ -37,7 +37,7 @@ For timing, declare clk62 as a clock generated from clk250_i, divided by four, a
 | zq_replica_code_o | out | 6 | ZQ code of the replica leg (zqleg), which the searches drive |
 | zq_swap_o | out | 1 | zqleg input swap |
 | zq_clk_o | out | 1 | clock of the ZQ comparator, one rising edge per decision |
-| zq_cmp_i | in | 1 | ZQ comparator output; the code must rise when (zq_cmp_i XOR zq_swap_o) = 1 |
+| zq_cmp_i | in | 1 | ZQ comparator output; the replica code must rise when (zq_cmp_i XOR zq_swap_o) = 1 |
 | cal_o | out | 1 | slicer input select; 1 ties both slicer inputs to the reference for the trim search |
 | trim_o | out | 12*Lanes | slicer s trim code at [6s+5:6s]; s = 2l is lane l's rising slicer, s = 2l+1 its falling slicer. Code 32 is about zero offset, and a higher code raises the threshold |
 | vref_o | out | 6 | reference code (byte-wide), code 0 lowest |
@@ -126,7 +126,7 @@ In mission mode tx_data_i is sent as it is, and rx_data_o carries the received w
 
 Write CTRL.START to run bring-up. done_o falls at once and rises when bring-up ends, passed or failed, and STATUS holds the failures. Each step below uses the codes that the steps before it found.
 
-1. ZQ calibration runs a 6-bit successive approximation from code 32, with zq_swap_o low and then high. Each decision sets the trial code, waits 16 clk62 cycles, gives zq_clk_o one rising edge and reads zq_cmp_i through the synchroniser four cycles later. The code is the mean of the two pass codes, rounded up.
+1. ZQ calibration runs a 6-bit successive approximation from code 32 on zq_replica_code_o, with zq_swap_o low and then high. Each decision sets the trial code, waits 16 clk62 cycles, gives zq_clk_o one rising edge and reads zq_cmp_i through the synchroniser four cycles later. The code is the mean of the two pass codes, rounded up. The driver's code follows the replica's throughout bring-up.
 2. Slicer trim sets cal_o, restarts the receive path and runs a 6-bit successive approximation on all 16 slicers at once. At each trial code it waits four cycles, discards eight words and then counts 64 decisions of each slicer (q0 and q2 for the rising slicer, q1 and q3 for the falling one, eight words). The trial code is kept when more than 32 of them are 1, because the threshold is then below the reference.
 3. The coarse delay sweep clears cal_o, sets the reference to TRAIN[5:0] and counts SCAN_WORDS words at delay codes 0, 4, 8 and so on to 252 (with the reset step of 4 codes) with the insertion step off. A point passes when no lane has an error. The chosen window is the widest run of passing points that touches neither the first nor the last point. If every run touches an end, the sweep runs again with the insertion step on, which delays the strobe by about half a UI, and the choice then spans both sweeps: a window that touches no end first, then the widest. If the chosen window still touches an end, TRUNCATED is set, and the widest truncated run is centred, which samples half the widest seen width from its visible edge (see Truncated windows below). Among runs of equal width the first is kept, so the insertion step stays off on a tie. The insertion step of the chosen window holds for the rest of the training.
 4. The reference sweep counts at the centre of that window at every reference code from 0 to 63 and takes the centre of the widest passing range, which may end at code 0 or 63.
