@@ -538,4 +538,4 @@ A select PMOS of 0.84 um in place of 0.42 um shortened the select activity at ss
 With the driver's code following the replica's only while bring-up was busy, the unit bench's ZQ open and shorted cases read a driver code of 0 and 63 against the nominal 32. Bring-up sets the nominal code in its Finish state, in the same cycle as busy falls when the later steps are skipped, so the driver held the code of the last pass. zq_update now follows the replica for one cycle after busy falls, and both cases read 32.
 
 ### A step condition one word off goes unseen without a pin check
-The step condition reads the word that tx_gear serialises across the clk62 edge. To show that the logic bench catches a condition on the wrong bits, the condition was moved to bits 8 to 10 in a scratch copy: the driver still walked from 22 to 31 in single steps with no PRBS error, because the model's levels come from the step tables and do not follow the ZQ code, and only the case's check of lane 0's pin bits around each change failed (9 low bits). That check is therefore what guards the condition, and it reads the pin bits from the model's channel, not from the RTL. A comparator wired to the driver's bus in a scratch copy of the model fails the same case in another way: the background search sees no change of decision, ends at code 0 with FAULT set, and the driver stays at 22.
+The step condition reads the word that tx_gear serialises across the clk62 edge. To show that the logic bench catches a condition on the wrong bits, the condition was moved to bits 8 to 10 in a scratch copy: the driver still walked from 22 to 31 in single steps with no PRBS error, because the model's levels come from the step tables and do not follow the ZQ code, and only the case's check of lane 0's pin bits around each change failed (9 low bits). That check is therefore what guards the condition, and it reads the pin bits from the model's channel, not from the RTL. A comparator wired to the driver's bus in a scratch copy of the model fails the same case in another way: the background search sees no change of decision, ends at an end of the range with FAULT set, and the driver stays at 22.
