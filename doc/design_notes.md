@@ -555,3 +555,11 @@ The first tolerances of the deck's unit test, 1e-6 ohm, were finer than the six 
 
 ### A reversed trim table reaches the model
 With the two lines of sarm's trim capacitor bank crossed, the trim deck still completes, with a table that falls from +87.32 to −86.53 mV and 63 backward steps at tt, and neither the bench script nor the model checks a trim table's direction. The blocks bench therefore prints training_failures, and every trim search on the model ends at an end code, so the logic sets its trim-at-an-end bit (status 0x0008, lane 0 at codes 63 and 63). The model's eye and long run still pass, as design review R4-4 expects, so the fault is aimed at a row on training_failures at tt alone, which reruns the blocks bench once (455.7 CPU s).
+
+## Background ZQ update
+
+### The driver missed bring-up's last ZQ code
+With the driver's code following the replica's only while bring-up was busy, the unit bench's ZQ open and shorted cases read a driver code of 0 and 63 against the nominal 32. Bring-up sets the nominal code in its Finish state, in the same cycle as busy falls when the later steps are skipped, so the driver held the code of the last pass. zq_update now follows the replica for one cycle after busy falls, and both cases read 32.
+
+### A step condition one word off goes unseen without a pin check
+The step condition reads the word that tx_gear serialises across the clk62 edge. To show that the logic bench catches a condition on the wrong bits, the condition was moved to bits 8 to 10 in a scratch copy: the driver still walked from 22 to 31 in single steps with no PRBS error, because the model's levels come from the step tables and do not follow the ZQ code, and only the case's check of lane 0's pin bits around each change failed (9 low bits). That check is therefore what guards the condition, and it reads the pin bits from the model's channel, not from the RTL. A comparator wired to the driver's bus in a scratch copy of the model fails the same case in another way: the background search sees no change of decision, ends at an end of the range with FAULT set, and the driver stays at 22.
