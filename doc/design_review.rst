@@ -299,7 +299,13 @@ departure is accepted.
      - medium
      - A background ZQ update that moves the code one step at a time while
        the pin is driven high.
-     - Not built yet (zq_background in signoff/pending).
+     - The replica leg has a code bus of its own, and the logic bench's
+       zq_background case checks single steps at clk62 edges where the
+       pin is high. ``make zq-temperature`` (doc/zq_temperature.md)
+       measured 35.6 to 45.3 ohm without the update and 40.0 to 40.5 ohm
+       with it, calibrated at one end of the range and measured at the
+       other, at ss and ff. The strobe pair shares the code and always has
+       one pin low (zq_update_strobe in signoff/pending).
    * - R3-8
      - ``m=`` without ``mult=`` on a kit device keeps one unit's mismatch for
        the whole device, so a mismatch run overstates the spread and the ZQ
@@ -419,7 +425,11 @@ departure is accepted.
      - medium
      - A slip that reliably sets a model row is chosen, with its expected
        figure stated first.
-     - Not built yet (fault_circuit_model).
+     - The fault tests/faults/sarm_trim_polarity.patch crosses the trim
+       bank's two lines, so every trim search ends at an end code, and
+       row model_training_typical (training failures at tt) catches it.
+       The block fault tests/faults/podtx_zq_bits.patch crosses two ZQ
+       bits and is caught by row driver_ron_monotonic.
    * - R4-5
      - A logic bench on committed waveform tables would test circuits that
        no longer exist.
