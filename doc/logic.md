@@ -143,7 +143,7 @@ At the fast corner the delay range R is only about 1.19 UI against a passing win
 
 Placing the two sweeps in one delay scale gives nothing more. The eye and its gap tile the UI, so a sweep whose runs are all truncated holds exactly one gap. An edge seen in both sweeps gives the step in codes, but then the two views of every eye are nested, and the wider view is already one of the runs. An eye whose opening lies in one sweep and whose closing lies in the other must open before the step and close after the range, and then no edge at all lies in both sweeps, so the step in codes is unknown. The widest truncated run is therefore the widest width seen, and its centre is the sample half that width from its visible edge. The eye is wider than that by an unknown amount, because nothing in the two sweeps gives the codes of a UI.
 
-The worst centring error over the insertion phases is max((W − R + s)/4, (W + 1 − R − s)/4) UI. The table gives it for typed figures of blocks runs (W is 0.96 UI at ff and 0.98 UI at tt), beside the worst that the logic bench measured over 50 phases. The bench reads 5 to 14 ps more, from the coarse step of four codes and from the two slicers' different t0 (15 ps apart at ff), because a point passes only when both slicers pass while the bench measures the rising slicer's instant. On the typed figures of commit 596bfa6, every ff step from 484 to 516 ps reads 76 ps.
+The worst centring error over the insertion phases is max((W − R + s)/4, (W + 1 − R − s)/4) UI. The table gives it for typed figures of blocks runs (W is 0.96 UI at ff and 0.98 UI at tt), beside the worst that the logic bench measured over 50 phases. The bench reads up to 14 ps more, from the coarse step of four codes and from the two slicers' different t0 (15 ps apart at ff on the schematic interpolator and 26 ps on the drawn one), because a point passes only when both slicers pass while the bench measures the rising slicer's instant. On the typed figures of commit 596bfa6, every ff step from 484 to 516 ps reads 76 ps.
 
 | Corner | R | s | Expected | Logic bench |
 |---|---|---|---|---|
@@ -151,6 +151,8 @@ The worst centring error over the insertion phases is max((W − R + s)/4, (W + 
 | ff, commit 596bfa6 | 1.19 UI | 0.49 UI | 70 ps | 76 ps |
 | tt, the former 415 ps step, commit a189814 | 1.49 UI | 0.41 UI | 21 ps | 29 ps |
 | tt, commit 596bfa6 | 1.49 UI | 0.64 UI | 34 ps | 48 ps |
+| ff, drawn interpolator, commit 8db32c7 | 1.19 UI | 0.49 UI | 70 ps | 80 ps |
+| tt, drawn interpolator, commit 8db32c7 | 1.48 UI | 0.64 UI | 34 ps | 33 ps |
 
 `python3 doc/truncated_windows.py` scans the geometry of the two settings and prints these figures for exact windows. A smaller error at ff needs the number of codes in a UI, which a delay calibrated against the strobe period would give.
 
