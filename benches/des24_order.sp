@@ -54,6 +54,14 @@ let words = 3
 tran 20p 18.2n
 set tp = $curplot
 
+* time q0..q3 from rclk falling, for the logic's input delays
+set cq_clock = rclk
+set cq_sense = -1
+set cq_window = 1.5e-9
+set cq_outputs = ( q0 q1 q2 q3 )
+set cq_name = rclk_q
+.include $ROOT/benches/clock_to_q.inc
+
 * read each word 1.5 ns after its launch and 1.5 ns before the next
 let npts = length(time)
 let got = vector(4*words)
