@@ -15,7 +15,7 @@ BUILD_EXTRA :=
 LAYOUTS := build/layout/interp.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout test lane blocks sweep training-crossings signoff check pending plots clean
+.PHONY: all build layout test lane blocks sweep flow training-crossings signoff check pending plots clean
 
 all: build
 
@@ -58,6 +58,11 @@ blocks: build
 
 sweep: build
 	signoff sim $(CONFIG) sweep --corner tt
+
+# logic through the stock OpenROAD flow, then its routed layout plot
+flow:
+	bash flow/run.sh
+	"$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}" doc/plots/flow_routed.py
 
 # blocks bench at two fast hot crossings, one after the other, with a record of its figures
 training-crossings: build

@@ -1,0 +1,56 @@
+#!/usr/bin/env bash
+# Logic through the stock OpenROAD flow
+
+set -u
+cd "$(dirname "$0")/.."
+root=$PWD
+work=$root/build/flow
+results=$work/results/sky130hd/dq_logic/base
+cores=${FLOW_CORES:-2}
+
+# start from an empty work folder, so that no report of an older run is read
+rm -rf "$work"
+mkdir -p "$work"
+export DQ_ROOT=$root
+
+# run every stage of the stock flow
+echo "flow: stock OpenROAD flow on sky130hd, $cores threads, log in build/flow/flow.log"
+if ! make -C "${FLOW_HOME:?FLOW_HOME is not set}" DESIGN_CONFIG="$root/flow/config.mk" \
+    WORK_HOME="$work" NUM_CORES="$cores" > "$work/flow.log" 2>&1; then
+  tail -n 40 "$work/flow.log"
+  echo "flow: the stock flow failed"
+  exit 1
+fi
+
+# time the routed design at each corner on its own
+status=0
+library=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+for corner in slow fast; do
+  case $corner in
+    slow) lib=$library/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
+    fast) lib=$library/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
+  esac
+  echo "flow: timing the routed design at the $corner corner"
+  if ! RESULTS="$results" LIBERTY="$lib" REPORT="$work/sta_$corner.rpt" \
+      SDC_OUT="$work/sta_$corner.sdc" openroad -no_init -no_splash -threads 1 -exit \
+      "$root/flow/sta.tcl" > "$work/sta_$corner.log" 2>&1; then
+    tail -n 20 "$work/sta_$corner.log"
+    echo "flow: timing at the $corner corner failed"
+    status=1
+  fi
+done
+
+# figures from the reports
+python3 flow/figures.py "$work" || status=1
+
+# CPU time of every child
+times > "$work/times.txt"
+awk 'NR == 2 {
+  total = 0
+  for (field = 1; field <= 2; field++) {
+    split($field, part, "m")
+    total += part[1] * 60 + part[2]
+  }
+  printf "cpu_s = %.1f\n", total
+}' "$work/times.txt"
+exit "$status"

@@ -531,3 +531,11 @@ On the drawn interpolator the span from weight 0 to 8 is 43.6 to 45.0 ps where e
 The stepped sweep steps the code after one code's last timed edge has left clk and clkb and before the next edge reaches e and o. On the drawn interpolator an edge needs 857 ps at ss to pass from e and o to clkb, against 640 ps on the schematic, so that gap fell from 360 to 144 ps, while a fine step keeps a select between its rails for 200 to 330 ps after it starts moving, against about 100 ps. Every fine step at ss then took the path that pauses the strobe and adds guard and warm-up edges, and the four segments grew from about 170 to 400 to 536 ns (3055 CPU s at ss, against 1208 on the schematic). The spot runs' probe steps, 0.6 ns apart, also failed their own settling check at ss. A fine step that needs less than one more strobe period now steps while an idle pair of edges passes, timed for no code, and each code's select window ends at its timed pair, so the idle edges are not watched. The segments at ss are now 283 to 300 ns (2068 CPU s in the clean-clone run of commit e11e268), the table agrees with the spot runs within 0.044 ps there, and no clk or clkb edge was lost or gained. The probe steps are now 0.9 ns apart.
 
 A select PMOS of 0.84 um in place of 0.42 um shortened the select activity at ss from 312 to 204 ps, but the gap is the limit, so it saved nothing once the idle pairs were in, and it was not kept. Its mismatch draw also moved: sample 4 of the strobe duty deck read 45.54% at ss and 46.22% at sf, −40 °C, 1.71 V, where the kept netlist reads 47.36% and 47.25%. Magic's extracted device order changes with such an edit, so the samples redraw every device of the interpolator, and the two draws differ by up to 3% in one sample. The strobe duty rows under mismatch therefore hold with 0.25 to 0.36% to spare on this draw, and a redraw can miss them.
+
+## Logic through the flow
+
+### OpenSTA has no -datapath_only
+The first constraints held the Gray pointer and the FIFO entries to 4 ns with `set_max_delay -datapath_only`, and read_sdc stopped with STA-0563, because OpenSTA does not know the option. `-ignore_clock_latency` now drops the clock latency from those paths, and a `set_false_path -hold` on the same paths waives the hold check that -datapath_only would have waived.
+
+### No tree for clk62 behind a clock buffer
+clk62 is created on a buffer after its divider flop, because the tree builder fails on a generated clock at a register's own output. With a clkbuf_4 there, the tree builder skipped the net (CTS-0105, the net already has a clock buffer), so 2096 sinks hung on one buffer and the setup repair after the tree started at −28.6 ns. The root is now a plain buf_4, which the tree builder drives from its own clkbuf_16 tree. A `set_dont_touch` that was meant to keep the buffer through the flow's buffer removal also kept the power grid's global connect off its supply pins (ODB-0383), so it was dropped. remove_buffers leaves a buffer that drives a clock in place anyway, which was checked on the synthesised netlist.
