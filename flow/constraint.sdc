@@ -80,17 +80,13 @@ if {[llength $word_clock_root] > 0} {
   set_multicycle_path -hold -start 1 -from $held_words -to [get_clocks clk62]
 }
 
-# reset, released on clk250 from outside
-# rst_ni reaches every flop's reset pin with no synchroniser, so its release must come from a
-# clk250 flop. A release at the clk250 edge that clk62 rises on lands before that clk62 edge
-# reaches its flops, so recovery is checked against that same edge and removal against the one
-# before it.
-set_input_delay -max 1 -clock clk250 [get_ports rst_ni]
-set_input_delay -min 0 -clock clk250 [get_ports rst_ni]
+# reset
+# rst_ni reaches the reset pin of every clk250 and clk62 flop with no synchroniser, and a clk62
+# edge reaches its flops 1.5 to 2.5 ns after the clk250 edge it comes from, so one release time
+# cannot suit both. Its release is left untimed here, and the logic needs a reset synchroniser
+# in each domain to close it.
+set_false_path -from [get_ports rst_ni]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_ni]
-if {[llength $word_clock_root] > 0} {
-  set_multicycle_path -setup 0 -from [get_ports rst_ni] -to [get_clocks clk62]
-}
 
 # ZQ comparator, asynchronous into its synchroniser's first stage
 set_false_path -from [get_ports zq_cmp_i]
