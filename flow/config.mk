@@ -38,6 +38,3 @@ export TNS_END_PERCENT = 100
 export PRE_DETAIL_PLACE_TCL = $(DQ_ROOT)/flow/padding.tcl
 export PRE_CTS_TCL = $(DQ_ROOT)/flow/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(DQ_ROOT)/flow/padding.tcl
-
-# let the repair resize across footprints, so that the output flops can grow
-export MATCH_CELL_FOOTPRINT = 0

@@ -539,3 +539,21 @@ The first constraints held the Gray pointer and the FIFO entries to 4 ns with `s
 
 ### No tree for clk62 behind a clock buffer
 clk62 is created on a buffer after its divider flop, because the tree builder fails on a generated clock at a register's own output. With a clkbuf_4 there, the tree builder skipped the net (CTS-0105, the net already has a clock buffer), so 2096 sinks hung on one buffer and the setup repair after the tree started at −28.6 ns. The root is now a plain buf_4, which the tree builder drives from its own clkbuf_16 tree. A `set_dont_touch` that was meant to keep the buffer through the flow's buffer removal also kept the power grid's global connect off its supply pins (ODB-0383), so it was dropped. remove_buffers leaves a buffer that drives a clock in place anyway, which was checked on the synthesised netlist.
+
+### Divided-clock timing seen from one session of both corners
+With both Liberty corners loaded in one session, the flow's hold repair after the tree reported the release of rst_ni at the clk62 flops 4.66 ns short, while the fast corner loaded alone gave 1.70 ns. The session gives the divided clock the slow corner's latency up to its divider at the fast corner too. The run script therefore times the routed design in a fresh OpenROAD session for each corner, and those figures are the flow's rows.
+
+### Release of rst_ni against clk62
+rst_ni has no synchroniser in dq_logic. Timed as a clk250 input, its release reached the clk62 flops about 1.7 ns before their clock edge at the fast corner, which the removal check counts as a miss, although the release then simply counts from that edge. A zero-cycle multicycle path from rst_ni to clk62, which would have checked recovery against that same edge, also paired clk250's other three edges with the clk62 edge before them and reported −12.3 ns. No release time suits both domains, so the release is now a false path, and the logic needs a reset synchroniser in each domain before it can be timed.
+
+### The detailed router at 40% utilisation
+At 40% core utilisation and a placement density of 0.60, the detailed router ended its first two iterations with 7519 and 3332 violations, mostly metal1 shorts, at about 8.5 CPU minutes each, after 12 CPU minutes of pin access and global routing. That run was stopped, and the core is now at 30% with a density of 0.45.
+
+### The hand-off to txser misses at the slow corner
+The routed logic launches d0..d3 up to 2.405 ns after ph0 at the slow corner (ss, 100 °C, 1.60 V Liberty), against the 1.7 ns that the txser order deck has shown to work, so the 32 tx_d_o ports miss by 0.58 to 0.71 ns. Of that, 1.29 ns is clk250's own insertion delay in the logic's tree, 0.8 ns the clock-to-output of a dfrtp_1 and 0.2 to 0.3 ns the port buffer. The repair could not upsize the flops, because the kit's platform settings hold MATCH_CELL_FOOTPRINT at 1 over the design's own setting. The fast corner meets the window. A shorter clk250 tree to tx_gear, or ph0..ph3 taken after the same tree delay, is needed to close it.
+
+### clk62 arrives 3.5 ns after clk250 at the slow corner
+At the slow corner clk62 reaches its flops 4.8 ns after clk250's edge at the port, where clk250 reaches its own at 1.29 ns. The divider's clock-to-output is 1.37 ns, its root buffer 0.56 ns and clk62's own tree 1.6 ns. The one-cycle path from the receive reset (u_eyescan, clk62) to fifo_clear_q (clk250) then misses setup by 0.737 ns, and the path from u_rx_fifo.running_o (clk250) to u_eyescan.discard_q (clk62) misses hold by 1.580 ns at the slow corner and by 0.677 ns at the fast one. The flow repaired neither, because its session of both corners mixes their divider latencies. A clk62 tree balanced against clk250, with the divider beside the clock root, is needed.
+
+### CPU time of the flow
+The routed run of commit 423f3f6 cost 3696 CPU s on 2 threads (about 36 minutes of wall time). Pin access cost about 7 CPU minutes in global routing and again in detailed routing, and the detailed router took about 6.4 CPU minutes an iteration over its first three iterations, against a budget of 15 CPU minutes for the whole flow.
