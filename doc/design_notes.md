@@ -556,4 +556,4 @@ The routed logic launches d0..d3 up to 2.405 ns after ph0 at the slow corner (ss
 At the slow corner clk62 reaches its flops 4.8 ns after clk250's edge at the port, where clk250 reaches its own at 1.29 ns. The divider's clock-to-output is 1.37 ns, its root buffer 0.56 ns and clk62's own tree 1.6 ns. The one-cycle path from the receive reset (u_eyescan, clk62) to fifo_clear_q (clk250) then misses setup by 0.737 ns, and the path from u_rx_fifo.running_o (clk250) to u_eyescan.discard_q (clk62) misses hold by 1.580 ns at the slow corner and by 0.677 ns at the fast one. The flow repaired neither, because its session of both corners mixes their divider latencies. A clk62 tree balanced against clk250, with the divider beside the clock root, is needed.
 
 ### CPU time of the flow
-The routed run of commit 423f3f6 cost 3696 CPU s on 2 threads (about 36 minutes of wall time). Pin access cost about 7 CPU minutes in global routing and again in detailed routing, and the detailed router took about 6.4 CPU minutes an iteration over its first three iterations, against a budget of 15 CPU minutes for the whole flow.
+The routed run of commit 423f3f6 cost 3696 CPU s on 2 threads, in about 35 minutes of wall time, against a budget of 15 CPU minutes. Detailed routing took 2641 CPU s of it, with about 7 CPU minutes of pin access and about 6 CPU minutes an iteration over its first three iterations (6360, 2890 and 2495 violations), and global routing took 618 CPU s, most of it pin access again.
