@@ -5,7 +5,7 @@ export DESIGN_NICKNAME = dq_logic
 export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(addprefix $(DQ_ROOT)/rtl/,sync2.sv prbs31_gen.sv prbs31_chk.sv tx_gear.sv \
-  rx_fifo.sv rx_gear.sv eyescan.sv bringup.sv regs.sv dq_logic.sv)
+  rx_fifo.sv rx_gear.sv eyescan.sv bringup.sv zq_update.sv regs.sv dq_logic.sv)
 export VERILOG_INCLUDE_DIRS = $(DQ_ROOT)/rtl
 export SYNTH_HDL_FRONTEND = slang
 

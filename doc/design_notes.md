@@ -532,6 +532,38 @@ The stepped sweep steps the code after one code's last timed edge has left clk a
 
 A select PMOS of 0.84 um in place of 0.42 um shortened the select activity at ss from 312 to 204 ps, but the gap is the limit, so it saved nothing once the idle pairs were in, and it was not kept. Its mismatch draw also moved: sample 4 of the strobe duty deck read 45.54% at ss and 46.22% at sf, −40 °C, 1.71 V, where the kept netlist reads 47.36% and 47.25%. Magic's extracted device order changes with such an edit, so the samples redraw every device of the interpolator, and the two draws differ by up to 3% in one sample. The strobe duty rows under mismatch therefore hold with 0.25 to 0.36% to spare on this draw, and a redraw can miss them.
 
+## Margin estimate
+
+### A margin at a fixed Q was not a fitted bathtub
+The first estimate kept q = 7.03 sigmas of noise at every instant within 7.03 sigmas of jitter on the noiseless byte, and fitted nothing, so it could not show how the eye's own tails fall. It gave 0.97 UI at tt in the clean-clone run of commit e11e268, and it is replaced by the dual-Dirac fit below.
+
+### A Q-scale line through counted plateaus
+The next estimate counted errors at each scan point with noise and jitter drawn for every decision, refined the steps near each wall and fitted a straight line of the Q value against the offset. At tt it fitted tails of 7.96 ps on one wall of a slicer and 0.60 ps on the other, for a width of 0.945 UI. The model's bits fall into groups whose inputs cross the threshold at the same instant, because a step response settles within three bits and the neighbours' patterns are few, and the noise and jitter (0.09 mV, 0.006 ps) cannot smooth the steps between groups. A line through a plateau and one drop took its slope from where the refinement had placed its points. The fit now follows each bit outward from the trained instant to the offset where its noiseless input crosses the threshold, and regresses the innermost tenth of these onsets against the Gaussian quantile of their rank. Every bit then counts once wherever the scan steps fall, and the noise and jitter join the fitted tail as a random sigma at the onsets. At tt the width is 0.984 UI with tails of 0.50 and 0.32 ps, and 4096, 8192, 16384 and 32768 bits a slicer give the same width to four digits.
+
+### A short PRBS31 segment held few transitions
+The known-answer scan on sharp edges read a transition density of 0.39 on lane 0 over 400 bits, about four sigmas from one half, although every width still met its formula. The tests scan 2000 bits.
+
+## Circuit faults
+
+### The transmitter deck does not see crossed ZQ bits
+With ZQ bits 4 and 5 crossed in podtx's subcircuit line, txser_order still met every row at tt. Its own six-step search runs on a calibration copy of the same faulty driver and landed at code 38 with 40.18 ohm, because a search over crossed weights still finds a code near its target. The blocks bench searches on the replica leg, so only driver_impedance would have caught the slip, and that row reruns the blocks bench at three corners. The pull-down table deck (benches/ron_table.sp) now runs on its own as the driver_ron bench, with rows on its backward steps, its largest step and its two ends. Under the fault it reads 1 backward step (code 31 to 32) and a largest step of 29.82% (code 15 to 16), against 0 and 2.381% on the clean tree, at about 3 CPU s a corner.
+
+The largest step is the first one, a single finger unit on the 42 units of the fixed part, so the table reads 2.381% at every corner and the 2.5% row holds with little to spare by construction.
+
+### Known answers of the table deck
+The first tolerances of the deck's unit test, 1e-6 ohm, were finer than the six significant digits that ngspice's echo prints (4.9e-5 ohm at 60 ohm). The test now holds the table and figures within 1e-4, still far inside a factor of 2 or a crossed bit.
+
+### A reversed trim table reaches the model
+With the two lines of sarm's trim capacitor bank crossed, the trim deck still completes, with a table that falls from +87.32 to −86.53 mV and 63 backward steps at tt, and neither the bench script nor the model checks a trim table's direction. The blocks bench therefore prints training_failures, and every trim search on the model ends at an end code, so the logic sets its trim-at-an-end bit (status 0x0008, lane 0 at codes 63 and 63). The model's eye and long run still pass, as design review R4-4 expects, so the fault is aimed at a row on training_failures at tt alone, which reruns the blocks bench once (455.7 CPU s).
+
+## Background ZQ update
+
+### The driver missed bring-up's last ZQ code
+With the driver's code following the replica's only while bring-up was busy, the unit bench's ZQ open and shorted cases read a driver code of 0 and 63 against the nominal 32. Bring-up sets the nominal code in its Finish state, in the same cycle as busy falls when the later steps are skipped, so the driver held the code of the last pass. zq_update now follows the replica for one cycle after busy falls, and both cases read 32.
+
+### A step condition one word off goes unseen without a pin check
+The step condition reads the word that tx_gear serialises across the clk62 edge. To show that the logic bench catches a condition on the wrong bits, the condition was moved to bits 8 to 10 in a scratch copy: the driver still walked from 22 to 31 in single steps with no PRBS error, because the model's levels come from the step tables and do not follow the ZQ code, and only the case's check of lane 0's pin bits around each change failed (9 low bits). That check is therefore what guards the condition, and it reads the pin bits from the model's channel, not from the RTL. A comparator wired to the driver's bus in a scratch copy of the model fails the same case in another way: the background search sees no change of decision, ends at an end of the range with FAULT set, and the driver stays at 22.
+
 ## Logic through the flow
 
 ### OpenSTA has no -datapath_only
