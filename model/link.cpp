@@ -89,10 +89,13 @@ void Link::evaluate()
 
 void Link::power_on()
 {
-    // raise the reset first, because Verilator starts every input at 0
+    // Raise the reset first and clock it through the logic's reset synchroniser, because
+    // Verilator starts every input and flop at 0, and only a falling edge resets the flops.
     logic_->clk250_i = 0;
     logic_->rst_ni = 1;
     evaluate();
+    for (int half = 0; half < 4; ++half)
+        clk250_edge();
     logic_->rst_ni = 0;
     evaluate();
     for (int half = 0; half < 8; ++half)

@@ -44,25 +44,43 @@ module dq_logic #(
   // Reference code 28 is about 70% of VDDQ, the middle of the 0.4 VDDQ and VDDQ levels.
   localparam logic [5:0] ResetVref = 6'd28;
 
+  // reset synchroniser
+  // rst_ni asserts every flop at once and is released through two clk250 flops. The clk62
+  // flops share the same release, which comes two clk250 cycles ahead of their first edge,
+  // because the phase ring below leaves reset with it.
+  logic rst_n;
+
+  sync2 #(
+    .Width(1)
+  ) u_reset_sync (
+    .clk_i (clk250_i),
+    .rst_ni(rst_ni),
+    .d_i   (1'b1),
+    .q_o   (rst_n)
+  );
+
   // divide clk250 by four with a one-hot phase ring
-  // clk62 has a flop of its own, fed from the ring alone, so no logic and no feedback sit on the clock net.
   logic [3:0] phase_q;
-  logic       clk62_q;
   logic       clk62;
   logic       word_edge;
 
-  always_ff @(posedge clk250_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk250_i or negedge rst_n) begin
+    if (!rst_n) begin
       phase_q <= 4'b0001;
-      clk62_q <= 1'b0;
     end else begin
       phase_q <= {phase_q[2:0], phase_q[3]};
-      clk62_q <= phase_q[1] | phase_q[2];
     end
   end
 
+  // Gate one clk250 pulse in four through the kit's clock gate, so that clk62 rises with the
+  // clk250 edge that leaves phase 1 and reaches its flops through one cell and its own tree.
+  sky130_fd_sc_hd__dlclkp_4 u_clk62_gate (
+    .CLK (clk250_i),
+    .GATE(phase_q[1]),
+    .GCLK(clk62)
+  );
+
   // clk62 rises as the ring leaves phase 1, so the clk250 edge leaving phase 3 sits half a word from it
-  assign clk62     = clk62_q;
   assign clk62_o   = clk62;
   assign word_edge = phase_q[3];
 
@@ -144,7 +162,7 @@ module dq_logic #(
     .ResetVref(ResetVref)
   ) u_regs (
     .clk_i               (clk62),
-    .rst_ni              (rst_ni),
+    .rst_ni              (rst_n),
     .addr_i              (reg_addr_i),
     .wdata_i             (reg_wdata_i),
     .we_i                (reg_we_i),
@@ -202,7 +220,7 @@ module dq_logic #(
     .ResetVref(ResetVref)
   ) u_bringup (
     .clk_i            (clk62),
-    .rst_ni           (rst_ni),
+    .rst_ni           (rst_n),
     .start_i          (start),
     .skip_i           (skip),
     .train_vref_i     (train_vref),
@@ -246,7 +264,7 @@ module dq_logic #(
     .Lanes(Lanes)
   ) u_zq_update (
     .clk_i         (clk62),
-    .rst_ni        (rst_ni),
+    .rst_ni        (rst_n),
     .enable_i      (zq_update_enable && !zq_override),
     .interval_i    (zq_update_interval),
     .lanes_i       (zq_update_lanes),
@@ -301,7 +319,7 @@ module dq_logic #(
     .ResetVref(ResetVref)
   ) u_eyescan (
     .clk_i        (clk62),
-    .rst_ni       (rst_ni),
+    .rst_ni       (rst_n),
     .dly_i        (target_dly),
     .vref_i       (target_vref),
     .restart_i    (bringup_restart),
@@ -328,14 +346,14 @@ module dq_logic #(
       .Lane(l)
     ) u_gen (
       .clk_i   (clk62),
-      .rst_ni  (rst_ni),
+      .rst_ni  (rst_n),
       .inject_i(inject[l]),
       .word_o  (prbs_word[16*l +: 16])
     );
   end
 
-  always_ff @(posedge clk62 or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk62 or negedge rst_n) begin
+    if (!rst_n) begin
       tx_word_q <= '0;
     end else if (frame) begin
       tx_word_q <= {Lanes{FrameWord}};
@@ -350,7 +368,7 @@ module dq_logic #(
     .Lanes(Lanes)
   ) u_tx_gear (
     .clk_i (clk250_i),
-    .rst_ni(rst_ni),
+    .rst_ni(rst_n),
     .load_i(word_edge),
     .word_i(tx_word_q),
     .d_o   (tx_d_o)
@@ -361,7 +379,7 @@ module dq_logic #(
     .Width(1)
   ) u_rx_reset_sync (
     .clk_i (rclk_i),
-    .rst_ni(rst_ni && rx_rst_n),
+    .rst_ni(rst_n && rx_rst_n),
     .d_i   (1'b1),
     .q_o   (fifo_wrst_n)
   );
@@ -369,8 +387,8 @@ module dq_logic #(
   // retime the read-side clear into clk250, as it fans out to the whole read side
   logic fifo_clear_q;
 
-  always_ff @(posedge clk250_i or negedge rst_ni) begin
-    if (!rst_ni) begin
+  always_ff @(posedge clk250_i or negedge rst_n) begin
+    if (!rst_n) begin
       fifo_clear_q <= 1'b1;
     end else begin
       fifo_clear_q <= !rx_rst_n;
@@ -384,7 +402,7 @@ module dq_logic #(
     .wrst_ni  (fifo_wrst_n),
     .wdata_i  (rx_q_i),
     .rclk_i   (clk250_i),
-    .rrst_ni  (rst_ni),
+    .rrst_ni  (rst_n),
     .rclear_i (fifo_clear_q),
     .rdata_o  (fifo_data),
     .rvalid_o (fifo_valid),
@@ -396,7 +414,7 @@ module dq_logic #(
   ) u_rx_gear (
     .clk250_i      (clk250_i),
     .clk62_i       (clk62),
-    .rst_ni        (rst_ni),
+    .rst_ni        (rst_n),
     .nibble_i      (fifo_data),
     .nibble_valid_i(fifo_valid),
     .capture_i     (word_edge),
@@ -412,7 +430,7 @@ module dq_logic #(
   for (genvar l = 0; l < Lanes; l++) begin : g_check
     prbs31_chk u_chk (
       .clk_i   (clk62),
-      .rst_ni  (rst_ni),
+      .rst_ni  (rst_n),
       .word_i  (raw_word[16*l +: 16]),
       .valid_i (raw_valid),
       .errors_o(word_errors[5*l +: 5])

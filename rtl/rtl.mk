@@ -1,6 +1,6 @@
 # Logic: synthesis and the reset test
 
-RTL_MODULES := sync2 prbs31_gen prbs31_chk tx_gear rx_fifo rx_gear eyescan bringup zq_update regs dq_logic
+RTL_MODULES := sky130_fd_sc_hd__dlclkp_4 sync2 prbs31_gen prbs31_chk tx_gear rx_fifo rx_gear eyescan bringup zq_update regs dq_logic
 RTL_SRC := $(patsubst %,rtl/%.sv,$(RTL_MODULES))
 RTL_INC := rtl/prbs31_offsets.svh
 RTL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

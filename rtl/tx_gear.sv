@@ -31,6 +31,18 @@ module tx_gear #(
     end
   end
 
-  assign d_o = nibble_q;
+  // Launch the bits on clk250 falling, half a cycle after the nibble register, so that they
+  // settle well inside the window of txser's ph2 capture one cycle later at every corner.
+  logic [4*Lanes-1:0] d_q;
+
+  always_ff @(negedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      d_q <= '0;
+    end else begin
+      d_q <= nibble_q;
+    end
+  end
+
+  assign d_o = d_q;
 
 endmodule

@@ -37,14 +37,26 @@ module zq_update #(
   logic        fault_q;
   logic [7:0]  steps_q;
 
-  // Bits 3 to 5 of the word leave the serialiser from one UI before this clk62 edge to two UI
-  // after it, so a code that changes at the edge reaches the driver while its pull-down is off.
-  logic pins_high;
+  // tx_gear launches its bits on clk250 falling, so bit 15 of the last word and bits 0 and 1
+  // of this one leave the serialiser from one UI before this clk62 edge to two UI after it,
+  // and a code that changes at the edge reaches the driver while its pull-down is off.
+  logic [Lanes-1:0] last_bit_q;
+  logic             pins_high;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      last_bit_q <= '0;
+    end else begin
+      for (int l = 0; l < Lanes; l++) begin
+        last_bit_q[l] <= word_i[16*l + 15];
+      end
+    end
+  end
 
   always_comb begin
     pins_high = 1'b1;
     for (int l = 0; l < Lanes; l++) begin
-      if (lanes_i[l] && word_i[16*l + 3 +: 3] != 3'b111) begin
+      if (lanes_i[l] && {word_i[16*l +: 2], last_bit_q[l]} != 3'b111) begin
         pins_high = 1'b0;
       end
     end

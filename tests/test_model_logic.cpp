@@ -33,6 +33,14 @@ std::vector<std::vector<std::uint8_t>> pin_streams(long bits)
     logic.clk250_i = 0;
     logic.rst_ni = 1;
     logic.eval();
+
+    // clock the reset synchroniser high first, so that dropping rst_ni resets every flop
+    for (int cycle = 0; cycle < 2; ++cycle) {
+        logic.clk250_i = 1;
+        logic.eval();
+        logic.clk250_i = 0;
+        logic.eval();
+    }
     logic.rst_ni = 0;
     logic.eval();
     logic.rst_ni = 1;
