@@ -20,19 +20,22 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
-# square core at 30% utilisation, spread for the detailed router
-export CORE_UTILIZATION = 30
+# square core at 40% utilisation
+# A smaller core carries fewer tap cells, which the detailed router's pin access visits three
+# times, and shorter wires.
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.45
+export PLACE_DENSITY = 0.55
 
-# clk62 gets a clock root buffer after its divider, and the timing repair after the tree
-# runs in our own hook with the SDC sourced again
-export POST_SYNTH_TCL = $(DQ_ROOT)/flow/clock_root.tcl
+# timing repair after the tree, in our own hook with the SDC sourced again
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(DQ_ROOT)/flow/post_cts.tcl
 
 export TNS_END_PERCENT = 100
+
+# no stage reports, because the figures come from the run script's own timing at each corner
+export SKIP_REPORT_METRICS = 1
 
 # tie cell padding at every legalisation
 export PRE_DETAIL_PLACE_TCL = $(DQ_ROOT)/flow/padding.tcl

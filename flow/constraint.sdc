@@ -5,12 +5,16 @@
 create_clock -name clk250 -period 4 [get_ports clk250_i]
 create_clock -name rclk -period 4 [get_ports rclk_i]
 
-# Create clk62 on the root buffer that flow/clock_root.tcl puts after the divider flop, because
-# the tree builder fails on a generated clock at a register's own output. The flow sources this
-# file again once the buffer is there, so the synthesis copy runs without clk62.
-set word_clock_root [get_pins -quiet clk62_root/X]
-if {[llength $word_clock_root] > 0} {
-  create_generated_clock -name clk62 -source [get_ports clk250_i] -divide_by 4 $word_clock_root
+# word clock
+# clk62 is clk250 through the kit's clock gate u_clk62_gate, one pulse in four, so it rises with
+# a clk250 rising edge and falls with the falling edge after it. The gate's Liberty has timing
+# arcs from CLK to GCLK alone, so the clock's latency is traced through the gate's clock pin
+# and never through the phase ring that drives GATE. A session without the netlist finds no
+# pin, so the clock is created only where the pin is found, and the timing scripts stop
+# without it.
+set word_clock_pin [get_pins -quiet u_clk62_gate/GCLK]
+if {[llength $word_clock_pin] > 0} {
+  create_generated_clock -name clk62 -source [get_ports clk250_i] -edges {1 2 9} $word_clock_pin
 }
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -22,12 +26,20 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # hand-off to txser
-# txser captures d0..d3 on ph2, 2 ns after ph0, and its order deck sends words launched 0.3 and
-# 1.7 ns after ph0 through the channel in order at every corner. So the bits must settle by 1.7 ns
-# (4 - 2.3) and hold until 0.3 ns after each clk250 edge at the port.
+# tx_gear launches d0..d3 on clk250 falling, and txser captures them in sky130_fd_sc_hd__dfxtp_1
+# flops clocked by ph2 through a sky130_fd_sc_hd__buf_2, at 2 ns plus the buffer's delay after
+# the next clk250 rising edge. From the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty, with 0.05
+# to 0.3 ns on the clock pin, 0.05 to 0.5 ns on D and 11 fF on the buffer (four CLK pins and
+# txser's wire estimate):
+#   dfxtp_1 setup_rising D to CLK, worst of rise and fall   0.453 ns (ss), 0.235 ns (ff)
+#   dfxtp_1 hold_rising D to CLK, worst of rise and fall    -0.031 ns (ss), -0.012 ns (ff)
+#   buf_2 cell_rise A to X                                  0.209 to 0.319 ns (ss), 0.086 to 0.119 ns (ff)
+# The bits must therefore settle by 6 + 0.086 - 0.453 = 5.633 ns after the rising edge before
+# their launch, 1.633 ns after the capture edge that OpenSTA pairs with a falling launch, and
+# hold until 2 + 0.319 = 2.319 ns, counting the hold time as zero.
 set tx_bits [get_ports tx_d_o*]
-set_output_delay -max 2.3 -clock clk250 $tx_bits
-set_output_delay -min -0.3 -clock clk250 $tx_bits
+set_output_delay -max -1.633 -clock clk250 $tx_bits
+set_output_delay -min -2.319 -clock clk250 $tx_bits
 set_load 0.005 $tx_bits
 
 # bits from des24
@@ -43,7 +55,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__dfrtn_1 -pin Q $rx_bits
 # register bus, words and codes at clk62
 # Match ports by name, so that a port added later falls in here. The bus master runs on clk62_o
 # and gets a quarter of a word period each way.
-if {[llength $word_clock_root] > 0} {
+if {[llength $word_clock_pin] > 0} {
   set word_inputs {}
   foreach port [all_inputs] {
     set name [get_full_name $port]
@@ -71,7 +83,7 @@ if {[llength $word_clock_root] > 0} {
 # word hand-offs between clk62 and clk250
 # tx_gear loads a word two clk250 cycles after the clk62 edge that launched it, and rx_gear's
 # held word reaches the clk62 edge two clk250 cycles after it was taken.
-if {[llength $word_clock_root] > 0} {
+if {[llength $word_clock_pin] > 0} {
   set tx_words [get_pins {tx_word_q*/CLK}]
   set_multicycle_path -setup 2 -from $tx_words -to [get_clocks clk250]
   set_multicycle_path -hold 1 -from $tx_words -to [get_clocks clk250]
@@ -81,12 +93,21 @@ if {[llength $word_clock_root] > 0} {
 }
 
 # reset
-# rst_ni reaches the reset pin of every clk250 and clk62 flop with no synchroniser, and a clk62
-# edge reaches its flops 1.5 to 2.5 ns after the clk250 edge it comes from, so one release time
-# cannot suit both. Its release is left untimed here, and the logic needs a reset synchroniser
-# in each domain to close it.
-set_false_path -from [get_ports rst_ni]
+# rst_ni asserts the two flops of u_reset_sync asynchronously, and the first can go metastable at
+# its release while the second still takes a 0 from it, so both reset pins need no timing.
+# Every other flop is reset from the synchroniser's output, whose release is timed as recovery
+# and removal.
+set_false_path -from [get_ports rst_ni] -to [get_pins {u_reset_sync.*/RESET_B}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_ni]
+
+# The phase ring leaves reset with the same release and opens the clk62 gate on its second
+# clk250 edge, so the clk62 flops see their first edge two clk250 cycles after the release.
+# Removal is still checked against a clk62 edge that coincides with the releasing clk250 edge.
+if {[llength $word_clock_pin] > 0} {
+  set reset_release [get_pins {u_reset_sync.sync_q*/CLK}]
+  set_multicycle_path -setup -start 2 -from $reset_release -to [get_clocks clk62]
+  set_multicycle_path -hold -start 1 -from $reset_release -to [get_clocks clk62]
+}
 
 # ZQ comparator, asynchronous into its synchroniser's first stage
 set_false_path -from [get_ports zq_cmp_i]

@@ -6,6 +6,9 @@ read_db $::env(RESULTS)/6_final.odb
 read_sdc $::env(RESULTS)/6_final.sdc
 read_spef $::env(RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
+if {[llength [get_clocks -quiet clk62]] == 0} {
+  error "sta: clk62 was not created on the clock gate"
+}
 
 # worst paths and slacks
 set report $::env(REPORT)
