@@ -104,7 +104,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_ni]
 # clk250 edge, so the clk62 flops see their first edge two clk250 cycles after the release.
 # Removal is still checked against a clk62 edge that coincides with the releasing clk250 edge.
 if {[llength $word_clock_pin] > 0} {
-  set reset_release [get_pins {u_reset_sync.sync_q*/CLK}]
+  set reset_release [get_pins -quiet {u_reset_sync.*/CLK}]
+  if {[llength $reset_release] != 2} {
+    error "constraint: expected the two clock pins of u_reset_sync, found [llength $reset_release]"
+  }
   set_multicycle_path -setup -start 2 -from $reset_release -to [get_clocks clk62]
   set_multicycle_path -hold -start 1 -from $reset_release -to [get_clocks clk62]
 }

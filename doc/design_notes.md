@@ -589,3 +589,12 @@ At the slow corner clk62 reaches its flops 4.8 ns after clk250's edge at the por
 
 ### CPU time of the flow
 The routed run of commit 423f3f6 cost 3696 CPU s on 2 threads, in about 35 minutes of wall time, against a budget of 15 CPU minutes. Detailed routing took 2641 CPU s of it, with about 7 CPU minutes of pin access and about 6 CPU minutes an iteration over its first three iterations (6360, 2890 and 2495 violations), and global routing took 618 CPU s, most of it pin access again.
+
+### Verilator never saw the synchronised reset fall
+With rst_ni released through `u_reset_sync`, every bring-up case of the logic bench ended with NO_PASS and 257024 PRBS errors, and test_model_logic read 31 zeros from the generator, while every Icarus bench passed. Verilator starts every flop at 0, so the synchroniser's output starts low and never falls, and the flops behind it were never reset. The model's power-on sequence and the generator test now raise rst_ni, give clk250 two rising edges and only then drop it. Every trained code, window and figure of the logic bench is as before. Bring-up ends 20 clk62 cycles later, and the bit slip reads 12 in place of 8, because the transmit latency grew by four bits.
+
+### The ZQ update condition follows the transmit latency
+The output rank of tx_gear on clk250 falling moves every pin bit four UI later. With the background update's condition moved to bit 15 of the previous word and bits 0 and 1 of this one, but the rank not yet in place, the zq_background case found 11 low pin bits around the driver's code changes, so the case catches a condition one clk250 cycle off. With both in place it passes with no low bit.
+
+### The clock gate's simulation model
+Verilator's lint rejects a non-blocking assignment in the `always_latch` of the clock gate's model (COMBDLY), so the latch assigns with `=`. The model is read by Icarus and Verilator only, and synthesis takes the cell from the kit's Liberty.

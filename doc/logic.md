@@ -18,18 +18,22 @@ The logic drives one byte of the slice: eight DQ lanes and their strobe. It seri
 
 ## Clocks
 
-clk62 is clk250 divided by four. A flop of its own (`clk62_q`) drives the clock and clk62_o, and nothing else. The register bus, the PRBS generator and checker, bring-up and the word ports all run on it. tx_gear loads a word two clk250 cycles after the clk62 rising edge, and rx_gear hands a word over two clk250 cycles before it, so both hand-offs have two clk250 periods of margin. rclk is asynchronous to both. Every signal that crosses into or out of the rclk domain passes a `sync2` instance: the FIFO write pointer (Gray code), and the release of the receive reset into the FIFO write side. The ZQ comparator output passes one as well.
+clk62 is clk250 divided by four. The kit's clock gate (`u_clk62_gate`, sky130_fd_sc_hd__dlclkp_4) passes one clk250 pulse in four from a one-hot phase ring, so clk62 rises with a clk250 rising edge, stays high for 2 ns and reaches its flops through one cell more than clk250 does. It also drives clk62_o. The register bus, the PRBS generator and checker, bring-up and the word ports all run on it. tx_gear loads a word two clk250 cycles after the clk62 rising edge, and rx_gear hands a word over two clk250 cycles before it, so both hand-offs have two clk250 periods of margin. rclk is asynchronous to both. Every signal that crosses into or out of the rclk domain passes a `sync2` instance: the FIFO write pointer (Gray code), and the release of the receive reset into the FIFO write side. The ZQ comparator output passes one as well.
 
-For timing, declare clk62 as a clock generated from clk250_i, divided by four, at the Q pin of the flop that drives clk62_o, and rclk_i as a 250 MHz clock asynchronous to both. The paths from rclk into the clk250 domain end at the first flop of a `sync2` (`meta_q`) or at the FIFO read data, which the Gray pointer keeps stable for at least two clk250 cycles before it is read, so one clk250 period of maximum delay covers both. rx_q_i is sampled on rclk rising and launched by des24 on rclk falling. zq_cmp_i is asynchronous.
+For timing, declare clk62 as a clock generated from clk250_i at the gate's GCLK pin, with the edges 1, 2 and 9 of clk250, and rclk_i as a 250 MHz clock asynchronous to both. The paths from rclk into the clk250 domain end at the first flop of a `sync2` (`meta_q`) or at the FIFO read data, which the Gray pointer keeps stable for at least two clk250 cycles before it is read, so one clk250 period of maximum delay covers both. rx_q_i is sampled on rclk rising and launched by des24 on rclk falling. zq_cmp_i is asynchronous.
+
+tx_gear launches tx_d_o from a rank of flops on clk250 falling, half a clk250 cycle after its nibble register, and txser captures the bits on ph2 one cycle later, 6 ns after the clk250 rising edge before the launch. The bits must settle by 5.633 ns after that edge and hold until 2.319 ns after it, at the logic's clk250 pin. These figures come from the setup and hold of txser's sky130_fd_sc_hd__dfxtp_1 capture flops and the delay of its sky130_fd_sc_hd__buf_2 clock buffer at the kit's slow and fast Liberty corners, as flow/constraint.sdc lists them. The rank adds one clk250 cycle to the transmit latency.
+
+rst_ni is asserted asynchronously at every flop, and its release passes a `sync2` on clk250 (`u_reset_sync`) first. Its output resets every clk250 and clk62 flop and the rclk synchroniser of the receive reset. The phase ring leaves reset with it, so the first clk62 edge comes two clk250 cycles after the release, and every release but the synchroniser's own is timed as recovery and removal.
 
 ## Ports
 
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
 | clk250_i | in | 1 | 250 MHz, the serialiser's ph0 |
-| rst_ni | in | 1 | asynchronous reset, active low |
-| clk62_o | out | 1 | word clock, clk250 divided by four; the register bus and tx_data_i/rx_data_o are synchronous to it |
-| tx_d_o | out | 4*Lanes | lane l drives txser d0..d3 from bits [4l+0]..[4l+3]; d0 is first on the pin; launched on clk250 rising |
+| rst_ni | in | 1 | asynchronous reset, active low, released through a two-flop synchroniser on clk250 |
+| clk62_o | out | 1 | word clock, one clk250 pulse in four (high for 2 ns); the register bus and tx_data_i/rx_data_o are synchronous to its rising edge |
+| tx_d_o | out | 4*Lanes | lane l drives txser d0..d3 from bits [4l+0]..[4l+3]; d0 is first on the pin; launched on clk250 falling, settled from 2.319 to 5.633 ns after the clk250 rising edge before the launch, for txser's ph2 capture one cycle later |
 | rclk_i | in | 1 | divided strobe from des24 (one for the byte), asynchronous to clk250 |
 | rx_q_i | in | 4*Lanes | lane l: des24 q0..q3 at [4l+0]..[4l+3], q0 earliest in time; launched by des24 on rclk falling and sampled on rclk rising. q0 and q2 come from the rising slicer, q1 and q3 from the falling slicer |
 | rx_rst_no | out | 1 | receive reset to des24 rstb and the FIFO write side, active low; asserted while the strobe delay changes |
@@ -51,7 +55,7 @@ For timing, declare clk62 as a clock generated from clk250_i, divided by four, a
 | done_o | out | 1 | bring-up finished (pass or fail) |
 | status_o | out | 16 | failure status bits, as the STATUS register |
 
-`Lanes` is a parameter of dq_logic (default 8, at most 8, because the register map holds eight lanes). A port that is not listed is not there. You must raise rst_ni once before you drop it in a Verilator harness, because Verilator starts every input at 0 and the asynchronous reset acts on its falling edge only.
+`Lanes` is a parameter of dq_logic (default 8, at most 8, because the register map holds eight lanes). A port that is not listed is not there. In a Verilator harness you must raise rst_ni and give clk250_i two rising edges before you drop it, because Verilator starts every input and flop at 0 and the asynchronous reset acts on the synchroniser output's falling edge only.
 
 ## Register map
 
@@ -160,7 +164,7 @@ At a fixed code the pull-down rises by about 0.09% a kelvin, so a calibration at
 
 The driver and the replica leg have code buses of their own (zq_code_o and zq_replica_code_o). During bring-up the driver's code follows the replica's, so both hold the bring-up code when done_o rises. Set ZQ_UPDATE.ENABLE after bring-up to start the update. Every (ZQ_PERIOD + 1) × 256 clk62 cycles (1.0 ms at the reset value) bring-up's ZQ engine runs the straight and swapped search on the replica bus alone, which raises neither busy nor the bring-up step, and takes the mean of both passes as the target. A search whose pass ends at code 0 or 63 with no change of decision sets ZQ_UPDATE_STATUS.FAULT and keeps the previous target. START abandons a running search.
 
-The driver's code moves one step toward the target at a clk62 edge only where bits 3, 4 and 5 of the word that tx_gear is serialising are 1 on every lane set in ZQ_UPDATE.LANES. tx_gear loads that word two clk250 cycles before the clk62 edge and sends one nibble a clk250 cycle, one cycle late at the pin, so bit 3 leaves the serialiser in the UI before the edge and bits 4 and 5 in the two after it. A code that changes at the edge therefore reaches podtx while its data input is high and every pull-down leg is gated off, whatever codes the six bits pass through on the way. The flow must hold the path from the clk62 edge to podtx's zq inputs under 2 ns. Under independent PRBS on each lane, the condition holds about once in 8 words for one lane and once in 2^24 words (about 0.27 s) for all eight, against a drift of one code in 18 to 28 K (doc/zq_temperature.md).
+The driver's code moves one step toward the target at a clk62 edge only where bit 15 of the previous word and bits 0 and 1 of the word that tx_gear is serialising are 1 on every lane set in ZQ_UPDATE.LANES. tx_gear loads that word two clk250 cycles before the clk62 edge and sends one nibble a clk250 cycle, two cycles late at the pin because its output rank runs on clk250 falling, so bit 15 of the previous word leaves the serialiser in the UI before the edge and bits 0 and 1 in the two after it. A code that changes at the edge therefore reaches podtx while its data input is high and every pull-down leg is gated off, whatever codes the six bits pass through on the way. The flow must hold the path from the clk62 edge to podtx's zq inputs under 2 ns. Under independent PRBS on each lane, the condition holds about once in 8 words for one lane and once in 2^24 words (about 0.27 s) for all eight, against a drift of one code in 18 to 28 K (doc/zq_temperature.md).
 
 The update pauses while the ZQ override is set, and the override code then drives podtx. Note that the strobe pair shares the driver's code and always has one pin low, so its drivers take each step with one pull-down on. One step moves that pin's pull-down by at most 2.5% of its conductance.
 
