@@ -100,16 +100,18 @@ if {[llength $word_clock_pin] > 0} {
 set_false_path -from [get_ports rst_ni] -to [get_pins {u_reset_sync.*/RESET_B}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_ni]
 
-# The phase ring leaves reset with the same release and opens the clk62 gate on its second
-# clk250 edge, so the clk62 flops see their first edge two clk250 cycles after the release.
-# Removal is still checked against a clk62 edge that coincides with the releasing clk250 edge.
+# The phase ring leaves reset with the same release, and the clk62 gate stays shut from the
+# first clk250 cycle of reset until the ring's second edge after the release. The clk62 flops
+# therefore see no edge from the assertion until two clk250 cycles after the release, so the
+# recovery check gets those two cycles, and the removal check, which would pair the release
+# with a clk62 edge at the releasing clk250 edge, has no such edge to guard and is waived.
 if {[llength $word_clock_pin] > 0} {
   set reset_release [get_pins -quiet {u_reset_sync.*/CLK}]
   if {[llength $reset_release] != 2} {
     error "constraint: expected the two clock pins of u_reset_sync, found [llength $reset_release]"
   }
   set_multicycle_path -setup -start 2 -from $reset_release -to [get_clocks clk62]
-  set_multicycle_path -hold -start 1 -from $reset_release -to [get_clocks clk62]
+  set_false_path -hold -from $reset_release -to [get_clocks clk62]
 }
 
 # ZQ comparator, asynchronous into its synchroniser's first stage

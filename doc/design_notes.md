@@ -598,3 +598,6 @@ The output rank of tx_gear on clk250 falling moves every pin bit four UI later. 
 
 ### The clock gate's simulation model
 Verilator's lint rejects a non-blocking assignment in the `always_latch` of the clock gate's model (COMBDLY), so the latch assigns with `=`. The model is read by Icarus and Verilator only, and synthesis takes the cell from the kit's Liberty.
+
+### The reset release multicycle named no pin
+The first run with the synchroniser took the reset release multicycle from `u_reset_sync.sync_q*/CLK`, but synthesis names the output flop after the module's port (`u_reset_sync.q_o$_DFF_PN0_`), so OpenSTA warned that no pin was found and dropped both exceptions. The repair after the tree then started at −1.879 ns of recovery slack (tx_word_q[0]/RESET_B, a clk62 flop held to one clk250 cycle), and the run was stopped. The multicycle now takes both clock pins of `u_reset_sync`, and the constraints stop with an error unless it finds exactly two.
