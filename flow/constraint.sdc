@@ -95,8 +95,8 @@ if {[llength $word_clock_pin] > 0} {
 # reset
 # rst_ni asserts the two flops of u_reset_sync asynchronously, and the first can go metastable at
 # its release while the second still takes a 0 from it, so both reset pins need no timing.
-# Every other flop is reset from the synchroniser's output, whose release is timed as recovery
-# and removal.
+# Every other flop is reset from the synchroniser's output, whose release is timed for recovery
+# and removal within clk250, and for recovery into clk62 as below.
 set_false_path -from [get_ports rst_ni] -to [get_pins {u_reset_sync.*/RESET_B}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_ni]
 

@@ -601,3 +601,6 @@ Verilator's lint rejects a non-blocking assignment in the `always_latch` of the 
 
 ### The reset release multicycle named no pin
 The first run with the synchroniser took the reset release multicycle from `u_reset_sync.sync_q*/CLK`, but synthesis names the output flop after the module's port (`u_reset_sync.q_o$_DFF_PN0_`), so OpenSTA warned that no pin was found and dropped both exceptions. The repair after the tree then started at −1.879 ns of recovery slack (tx_word_q[0]/RESET_B, a clk62 flop held to one clk250 cycle), and the run was stopped. The multicycle now takes both clock pins of `u_reset_sync`, and the constraints stop with an error unless it finds exactly two.
+
+### Removal of the clk62 flops against an edge that never comes
+With the recovery multicycle in place, the hold repair after the tree found 2036 endpoints with hold misses, led by the removal check of the reset release at the clk62 flops (−1.557 ns at g_prbs[7].u_gen.word_o[13], after 260 iterations of resizing that had not moved it). A multicycle of one start cycle for hold pairs the release with a clk62 edge at the releasing clk250 edge, which the clock gate never passes, because the phase ring is held in reset with the same net and opens the gate on its second edge after the release. That removal check is now waived, and the recovery check keeps its two clk250 cycles. The run was stopped and started again.

@@ -24,7 +24,7 @@ For timing, declare clk62 as a clock generated from clk250_i at the gate's GCLK 
 
 tx_gear launches tx_d_o from a rank of flops on clk250 falling, half a clk250 cycle after its nibble register, and txser captures the bits on ph2 one cycle later, 6 ns after the clk250 rising edge before the launch. The bits must settle by 5.633 ns after that edge and hold until 2.319 ns after it, at the logic's clk250 pin. These figures come from the setup and hold of txser's sky130_fd_sc_hd__dfxtp_1 capture flops and the delay of its sky130_fd_sc_hd__buf_2 clock buffer at the kit's slow and fast Liberty corners, as flow/constraint.sdc lists them. The rank adds one clk250 cycle to the transmit latency.
 
-rst_ni is asserted asynchronously at every flop, and its release passes a `sync2` on clk250 (`u_reset_sync`) first. Its output resets every clk250 and clk62 flop and the rclk synchroniser of the receive reset. The phase ring leaves reset with it, so the first clk62 edge comes two clk250 cycles after the release, and every release but the synchroniser's own is timed as recovery and removal.
+rst_ni is asserted asynchronously at every flop, and its release passes a `sync2` on clk250 (`u_reset_sync`) first. Its output resets every clk250 and clk62 flop and the rclk synchroniser of the receive reset. The phase ring leaves reset with it and the clk62 gate stays shut meanwhile, so the first clk62 edge comes two clk250 cycles after the release. Every release but the synchroniser's own is timed for recovery, the clk62 flops' against those two cycles, and every clk250 flop's for removal too. The clk62 flops have no clk62 edge near the release for a removal check to guard.
 
 ## Ports
 
