@@ -604,3 +604,8 @@ The first run with the synchroniser took the reset release multicycle from `u_re
 
 ### Removal of the clk62 flops against an edge that never comes
 With the recovery multicycle in place, the hold repair after the tree found 2036 endpoints with hold misses, led by the removal check of the reset release at the clk62 flops (−1.557 ns at g_prbs[7].u_gen.word_o[13], after 260 iterations of resizing that had not moved it). A multicycle of one start cycle for hold pairs the release with a clk62 edge at the releasing clk250 edge, which the clock gate never passes, because the phase ring is held in reset with the same net and opens the gate on its second edge after the release. That removal check is now waived, and the recovery check keeps its two clk250 cycles. The run was stopped and started again.
+
+### The flow closes at both corners but costs more
+The run of commit 9b56d9c (signoff sim of the flow bench, 3 threads) met every flow row: 0 violations after detailed routing, setup slack 0.3349 ns at the slow corner and 1.5124 ns at the fast one, hold slack 0.2216 and 0.0717 ns, with the 5% derate. The hold repair after the tree still inserted 746 hold buffers, because clk62 reaches its flops through the clock gate and a deeper tree than clk250 (depth 3 to 4 for 2384 sinks against 2 to 3 for 538), and the tree builder's latency balancing inserted no delay buffer. The held receive words are held to a same-edge hold check although they change only two clk250 cycles away from the clk62 edge, so most of these buffers are pessimism that a hold multicycle of two start cycles would remove.
+
+The run cost 6294 CPU s, against 3696 CPU s at 30% utilisation and 2 threads, and against a budget of 900. At 40% utilisation and a density of 0.55 the core holds 4599 tap cells, but the detailed router started at 7597 violations and detailed routing took 5300 CPU s: three antenna repair passes after routing inserted 13, 1 and 1 diodes, and each repeats the pin access of every instance (about 10 CPU minutes at 3 threads, against 7 at 2) and an incremental routing. Global routing took 654 CPU s, of which pin access was 538. A cap of one antenna repair pass, 2 threads, and a hold multicycle on the held words are the next steps, and the cost stays unmet in this round.
