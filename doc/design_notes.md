@@ -563,3 +563,49 @@ With the driver's code following the replica's only while bring-up was busy, the
 
 ### A step condition one word off goes unseen without a pin check
 The step condition reads the word that tx_gear serialises across the clk62 edge. To show that the logic bench catches a condition on the wrong bits, the condition was moved to bits 8 to 10 in a scratch copy: the driver still walked from 22 to 31 in single steps with no PRBS error, because the model's levels come from the step tables and do not follow the ZQ code, and only the case's check of lane 0's pin bits around each change failed (9 low bits). That check is therefore what guards the condition, and it reads the pin bits from the model's channel, not from the RTL. A comparator wired to the driver's bus in a scratch copy of the model fails the same case in another way: the background search sees no change of decision, ends at an end of the range with FAULT set, and the driver stays at 22.
+
+## Logic through the flow
+
+### OpenSTA has no -datapath_only
+The first constraints held the Gray pointer and the FIFO entries to 4 ns with `set_max_delay -datapath_only`, and read_sdc stopped with STA-0563, because OpenSTA does not know the option. `-ignore_clock_latency` now drops the clock latency from those paths, and a `set_false_path -hold` on the same paths waives the hold check that -datapath_only would have waived.
+
+### No tree for clk62 behind a clock buffer
+clk62 is created on a buffer after its divider flop, because the tree builder fails on a generated clock at a register's own output. With a clkbuf_4 there, the tree builder skipped the net (CTS-0105, the net already has a clock buffer), so 2096 sinks hung on one buffer and the setup repair after the tree started at −28.6 ns. The root is now a plain buf_4, which the tree builder drives from its own clkbuf_16 tree. A `set_dont_touch` that was meant to keep the buffer through the flow's buffer removal also kept the power grid's global connect off its supply pins (ODB-0383), so it was dropped. remove_buffers leaves a buffer that drives a clock in place anyway, which was checked on the synthesised netlist.
+
+### Divided-clock timing seen from one session of both corners
+With both Liberty corners loaded in one session, the flow's hold repair after the tree reported the release of rst_ni at the clk62 flops 4.66 ns short, while the fast corner loaded alone gave 1.70 ns. The session gives the divided clock the slow corner's latency up to its divider at the fast corner too. The run script therefore times the routed design in a fresh OpenROAD session for each corner, and those figures are the flow's rows.
+
+### Release of rst_ni against clk62
+rst_ni has no synchroniser in dq_logic. Timed as a clk250 input, its release reached the clk62 flops about 1.7 ns before their clock edge at the fast corner, which the removal check counts as a miss, although the release then simply counts from that edge. A zero-cycle multicycle path from rst_ni to clk62, which would have checked recovery against that same edge, also paired clk250's other three edges with the clk62 edge before them and reported −12.3 ns. No release time suits both domains, so the release is now a false path, and the logic needs a reset synchroniser in each domain before it can be timed.
+
+### The detailed router at 40% utilisation
+At 40% core utilisation and a placement density of 0.60, the detailed router ended its first two iterations with 7519 and 3332 violations, mostly metal1 shorts, at about 8.5 CPU minutes each, after 12 CPU minutes of pin access and global routing. That run was stopped, and the core is now at 30% with a density of 0.45.
+
+### The hand-off to txser misses at the slow corner
+The routed logic launches d0..d3 up to 2.405 ns after ph0 at the slow corner (ss, 100 °C, 1.60 V Liberty), against the 1.7 ns that the txser order deck has shown to work, so the 32 tx_d_o ports miss by 0.58 to 0.71 ns. Of that, 1.29 ns is clk250's own insertion delay in the logic's tree, 0.8 ns the clock-to-output of a dfrtp_1 and 0.2 to 0.3 ns the port buffer. The repair could not upsize the flops, because the kit's platform settings hold MATCH_CELL_FOOTPRINT at 1 over the design's own setting. The fast corner meets the window. A shorter clk250 tree to tx_gear, or ph0..ph3 taken after the same tree delay, is needed to close it.
+
+### clk62 arrives 3.5 ns after clk250 at the slow corner
+At the slow corner clk62 reaches its flops 4.8 ns after clk250's edge at the port, where clk250 reaches its own at 1.29 ns. The divider's clock-to-output is 1.37 ns, its root buffer 0.56 ns and clk62's own tree 1.6 ns. The one-cycle path from the receive reset (u_eyescan, clk62) to fifo_clear_q (clk250) then misses setup by 0.737 ns, and the path from u_rx_fifo.running_o (clk250) to u_eyescan.discard_q (clk62) misses hold by 1.580 ns at the slow corner and by 0.677 ns at the fast one. The flow repaired neither, because its session of both corners mixes their divider latencies. A clk62 tree balanced against clk250, with the divider beside the clock root, is needed.
+
+### CPU time of the flow
+The routed run of commit 423f3f6 cost 3696 CPU s on 2 threads, in about 35 minutes of wall time, against a budget of 15 CPU minutes. Detailed routing took 2641 CPU s of it, with about 7 CPU minutes of pin access and about 6 CPU minutes an iteration over its first three iterations (6360, 2890 and 2495 violations), and global routing took 618 CPU s, most of it pin access again.
+
+### Verilator never saw the synchronised reset fall
+With rst_ni released through `u_reset_sync`, every bring-up case of the logic bench ended with NO_PASS and 257024 PRBS errors, and test_model_logic read 31 zeros from the generator, while every Icarus bench passed. Verilator starts every flop at 0, so the synchroniser's output starts low and never falls, and the flops behind it were never reset. The model's power-on sequence and the generator test now raise rst_ni, give clk250 two rising edges and only then drop it. Every trained code, window and figure of the logic bench is as before. Bring-up ends 20 clk62 cycles later, and the bit slip reads 12 in place of 8, because the transmit latency grew by four bits.
+
+### The ZQ update condition follows the transmit latency
+The output rank of tx_gear on clk250 falling moves every pin bit four UI later. With the background update's condition moved to bit 15 of the previous word and bits 0 and 1 of this one, but the rank not yet in place, the zq_background case found 11 low pin bits around the driver's code changes, so the case catches a condition one clk250 cycle off. With both in place it passes with no low bit.
+
+### The clock gate's simulation model
+Verilator's lint rejects a non-blocking assignment in the `always_latch` of the clock gate's model (COMBDLY), so the latch assigns with `=`. The model is read by Icarus and Verilator only, and synthesis takes the cell from the kit's Liberty.
+
+### The reset release multicycle named no pin
+The first run with the synchroniser took the reset release multicycle from `u_reset_sync.sync_q*/CLK`, but synthesis names the output flop after the module's port (`u_reset_sync.q_o$_DFF_PN0_`), so OpenSTA warned that no pin was found and dropped both exceptions. The repair after the tree then started at −1.879 ns of recovery slack (tx_word_q[0]/RESET_B, a clk62 flop held to one clk250 cycle), and the run was stopped. The multicycle now takes both clock pins of `u_reset_sync`, and the constraints stop with an error unless it finds exactly two.
+
+### Removal of the clk62 flops against an edge that never comes
+With the recovery multicycle in place, the hold repair after the tree found 2036 endpoints with hold misses, led by the removal check of the reset release at the clk62 flops (−1.557 ns at g_prbs[7].u_gen.word_o[13], after 260 iterations of resizing that had not moved it). A multicycle of one start cycle for hold pairs the release with a clk62 edge at the releasing clk250 edge, which the clock gate never passes, because the phase ring is held in reset with the same net and opens the gate on its second edge after the release. That removal check is now waived, and the recovery check keeps its two clk250 cycles. The run was stopped and started again.
+
+### The flow closes at both corners but costs more
+The run of commit 9b56d9c (signoff sim of the flow bench, 3 threads) met every flow row: 0 violations after detailed routing, setup slack 0.3349 ns at the slow corner and 1.5124 ns at the fast one, hold slack 0.2216 and 0.0717 ns, with the 5% derate. The hold repair after the tree still inserted 746 hold buffers, because clk62 reaches its flops through the clock gate and a deeper tree than clk250 (depth 3 to 4 for 2384 sinks against 2 to 3 for 538), and the tree builder's latency balancing inserted no delay buffer. The held receive words are held to a same-edge hold check although they change only two clk250 cycles away from the clk62 edge, so most of these buffers are pessimism that a hold multicycle of two start cycles would remove.
+
+The run cost 6294 CPU s, against 3696 CPU s at 30% utilisation and 2 threads, and against a budget of 900. At 40% utilisation and a density of 0.55 the core holds 4599 tap cells, but the detailed router started at 7597 violations and detailed routing took 5300 CPU s: three antenna repair passes after routing inserted 13, 1 and 1 diodes, and each repeats the pin access of every instance (about 10 CPU minutes at 3 threads, against 7 at 2) and an incremental routing. Global routing took 654 CPU s, of which pin access was 538. A cap of one antenna repair pass, 2 threads, and a hold multicycle on the held words are the next steps, and the cost stays unmet in this round.
