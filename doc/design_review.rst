@@ -153,8 +153,11 @@ test, and signoff/pending lists it.
      - des24 launches q0..q3 on the rclk falling edge, half an rclk period
        from the FIFO's rising write edge. The flow will constrain them with
        minimum and maximum input delays taken from des24 at ss and ff.
-     - des24 is built that way (benches/des24_order.sp). The flow
-       constraint is not yet written (flow).
+     - des24 is built that way (benches/des24_order.sp), which prints
+       its clock-to-output (333 to 360 ps at ss, 171 to 194 ps at ff).
+       flow/constraint.sdc takes them as rx_q_i's input delays against
+       rclk falling, and the flow's hold and setup rows hold them (0.072
+       and 0.335 ns worst slack in the run of commit 9b56d9c).
    * - R2-2
      - After the last receive reset the received 16-bit words start at an
        arbitrary bit, so the word interface returns rotated or mixed words

@@ -6,7 +6,7 @@ cd "$(dirname "$0")/.."
 root=$PWD
 work=$root/build/flow
 results=$work/results/sky130hd/dq_logic/base
-cores=${FLOW_CORES:-2}
+cores=${FLOW_CORES:-3}
 
 # start from an empty work folder, so that no report of an older run is read
 rm -rf "$work"

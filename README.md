@@ -13,9 +13,11 @@ This is the data slice of an HBM-style interposer PHY on SKY130. It carries one 
 
 The logic (rtl/, SystemVerilog) generates and checks PRBS31 on eight lanes, calibrates the driver against the ZQ resistor, trims each slicer and trains the reference and the strobe delay by eye scan. The link model (model/, C++ around the Verilated logic) runs that logic on tables that the benches measure on the transistors at the same corner, and the transistor lane then runs on the codes that the logic found.
 
+The datasheet (doc/datasheet.md) gives the slice's pins and block ports, the register map, the bring-up sequence and its time-outs, the results at tt, ss and ff, the area of the drawn block, the corners and what was not checked.
+
 ## Results
 
-The interpolator is drawn (layout/interp.tcl), and every figure that passes through it comes from its extracted layout, capacitance only. The other blocks are simulated from their schematics with junction areas and estimated wire loads. Every model figure comes from the link model on tables measured in the same bench run. The figures are from one clean-clone run of `bash .ci/run` of commit e11e268 on 8 cores with an empty HOME, read from build/signoff/*/spec/values.csv and each bench's command.log at each corner. In that run interp.toml ended SIGNOFF PASS, and dqslice.toml and crossed.toml ended SIGNOFF OPEN, with only rows of signoff/pending failing. The trained codes are those that the logic found on the model in the lane bench, and the step, t0 and noise tables were measured at the ZQ code that the logic found first. At ss the logic chose the strobe receiver's insertion step, because every delay window without it touched an end of the code range, and at ff every window was truncated.
+The interpolator is drawn (layout/interp.tcl), and every figure that passes through it comes from its extracted layout, capacitance only. The other blocks are simulated from their schematics with junction areas and estimated wire loads. Every model figure comes from the link model on tables measured in the same bench run. The figures are from one clean-clone run of `bash .ci/run` of commit 13bce3d with an empty HOME, read from build/signoff/*/spec/values.csv and each bench's command.log at each corner. In that run interp.toml ended SIGNOFF PASS, and dqslice.toml and crossed.toml ended SIGNOFF OPEN, with only rows of signoff/pending failing. That commit had no flow bench yet, and the flow's figures come from its own run, named below. The trained codes are those that the logic found on the model in the lane bench, and the step, t0 and noise tables were measured at the ZQ code that the logic found first. At ss the logic chose the strobe receiver's insertion step, because every delay window without it touched an end of the code range, and at ff every window was truncated.
 
 | Figure | Source | tt | ss | ff | Requirement |
 |---|---|---|---|---|---|
@@ -31,7 +33,9 @@ The interpolator is drawn (layout/interp.tcl), and every figure that passes thro
 | Driver pull-down at the logic's ZQ code | transistors (blocks) | 40.2 ohm | 40.0 ohm | 40.3 ohm | 36 to 44 ohm |
 | Eye height and width after training, worst of eight lanes, 8×10^6 bits | model (blocks) | 854 mV, 0.96 UI | 879 mV, 0.98 UI | 823 mV, 0.81 UI (truncated) | at least 350 mV and 0.55 UI |
 | Training failures, PRBS errors of the long run | model (blocks) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Width at 1e-12, estimated with the stated noise and jitter | model (blocks) | 0.97 UI | 0.975 UI | 0.965 UI | stretch |
+| Width at 1e-12, estimated from fitted dual-Dirac tails with the stated noise and jitter, worst of 16 slicers, 8192 bits a slicer | model (blocks) | 0.984 UI | 0.987 UI | 0.976 UI | stretch |
+| Height at 1e-12, estimated likewise | model (blocks) | 854 mV | 879 mV | 823 mV | stretch, 350 mV (own row) |
+| Driver pull-down over the 64 ZQ codes: code 0, code 63, largest step, backward steps | transistors (driver_ron) | 61.2, 24.5 ohm, 2.38%, 0 | 73.4, 29.3 ohm, 2.38%, 0 | 51.8, 20.7 ohm, 2.38%, 0 | at least 44, at most 36 ohm, 2.5%, 0 (own rows) |
 | Noise at the slicer input and strobe jitter (rms, from .noise) | transistors (blocks) | 0.091 mV, 0.006 ps | 0.107 mV, 0.008 ps | 0.079 mV, 0.004 ps | |
 | Strobe insertion step, rising and falling clock | transistors (blocks) | 642, 654 ps | 838, 852 ps | 489, 501 ps | near half a UI at ff |
 | Slicer offset after trim, worst of 16 mismatch samples | transistors (offset) | 2.83 mV | −2.20 mV | 4.68 mV | within ±15 mV |
@@ -46,8 +50,9 @@ The interpolator is drawn (layout/interp.tcl), and every figure that passes thro
 | Strobe delay range, rising and falling edge, extracted interpolator | transistors (sweep) | 1484, 1484 ps | 1928, 1926 ps | 1189, 1188 ps | at least 1,000 ps |
 | Largest strobe delay step, rising and falling edge, backward steps, extracted interpolator | transistors (sweep) | 7.5, 7.0 ps, none | 8.5, 8.8 ps, none | 5.9, 6.0 ps, none | at most 25 ps, none |
 | Stepped sweep against per-code runs at spot codes 7, 8, 100, 191, 200 and 255 | transistors (sweep) | 0.329 ps (missed, pending) | 0.044 ps | 0.073 ps | at most 0.2 ps (own row) |
-| Logic bench failures and cases, unknown outputs after reset | logic on the model, Icarus (logic) | 0 of 19 cases, 0 | | | 0, at least 5, 0 |
-| Worst centring error over 50 insertion phases of 0.02 UI | logic on the model (logic) | 48 ps | | 75.9 ps (missed, pending) | at most 75 ps (own row) |
+| Logic bench failures and cases, unknown outputs after reset | logic on the model, Icarus (logic) | 0 of 20 cases, 0 | | | 0, at least 5, 0 |
+| Worst centring error over 50 insertion phases of 0.02 UI | logic on the model (logic) | 33 ps | | 80.3 ps (missed, pending) | at most 75 ps (own row) |
+| Routed logic: violations, worst setup and hold slack over ss_100C_1v60 and ff_n40C_1v95, derate | OpenROAD flow (flow, commit 9b56d9c) | 0, 0.335 ns, 0.072 ns, 5% | | | 0, at least 0, at least 0, 5% |
 
 In the same run the crossed configuration held its rows at 13 corners but one. A one at the far end measured 986.2 to 1014.5 ps and a zero 985.5 to 1012.2 ps, the overlap charge was at most 0.155 pC and the near-end pad peaked at 1.936 V (fs, 125 °C, 1.89 V). The slicer's trim range was narrowest at fs, −40 °C, 1.71 V (−62.7 to +63.1 mV), its largest step 3.85 mV at sf, 125 °C, 1.89 V, and its resolve time at most 561 ps (ss, −40 °C, 1.71 V). At the five device crossings the slicer clock duty read 48.6 to 52.4% with a skew of at most 6.6 ps, and 46.6 to 47.0% at sf, 125 °C, 1.89 V (missed, pending), over 8 mismatch samples at sf, −40 °C, 1.71 V it read 47.3 to 51.5% with at most 8.1 ps, and the strobe receiver gave 50.6 to 50.8% at ±100 mV there.
 
@@ -55,9 +60,17 @@ Training at the two fast hot crossings is recorded in doc/training_crossings.md,
 
 The channel's insertion loss between 50 ohm ports, pads excluded, is 2.00 dB at 500 MHz (`tests/channel_check`), and its pulse response agrees with the inverse transform of its S21 within 0.7% of the peak.
 
+The margin estimate follows 8192 bits of each of the 16 slicers outward from the trained instant, in strobe delay at the trained reference and in threshold at the trained delay, to the offset where each bit's noiseless input crosses the slicer threshold. The innermost tenth of each side's crossings is fitted as a Gaussian tail on the Q scale, the noise and jitter of the .noise runs are added to that tail, and each side's dual-Dirac edge is placed at 1e-12. It is an estimate that holds intersymbol interference, the modelled crosstalk and the trimmed thresholds, and leaves out supply noise, the strobe path's and slicers' own noise and jitter, other crosstalk and drift. Its width is that of each slicer around its own instant, so it exceeds the model's eye width, which is the delay-code span that both slicers of a lane pass on one code. doc/plots/bathtub.png shows the worst slicers' scans and fits at tt.
+
 The model's noise and jitter are Gaussian with the sigmas of the .noise runs at the corner. The noise is taken at the slicer input and stops at the slicer's gates, because a clocked slicer has no small-signal operating point, and the jitter is the noise at the strobe receiver's pins divided by the strobe's slew there, so the receiver, delay line and interpolator add none. Both are well under 1 mV and 1 ps, so the model's error-free long run proves no low error rate by itself.
 
-The whole table, open rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`, and the crossed corners' table in build/signoff/crossed/spec/table.md. doc/plots holds the channel loss (channel_loss.png), the lane's eye at tt (eye_tt.png) and the training trace at tt (training_trace.png), each with the script that drew it. The eye and the training trace were drawn by doc/plots/make_plots from the lane and blocks runs at tt of a `signoff run` of commit 8898287, whose circuits the run above keeps and whose figures it repeated, and doc/plots/interp_layout.png from build/layout/interp.gds by doc/plots/interp_layout.py.
+The whole table, open rows included, is in build/signoff/dqslice/spec/table.md after `make signoff`, and the crossed corners' table in build/signoff/crossed/spec/table.md. doc/plots holds the channel loss (channel_loss.png), the lane's eye at tt (eye_tt.png) and the training trace at tt (training_trace.png), each with the script that drew it. The eye and the training trace were drawn by doc/plots/make_plots from the lane and blocks runs at tt of a `signoff run` of commit 8898287, whose circuits the run above keeps and whose figures it repeated, and doc/plots/interp_layout.png from build/layout/interp.gds by doc/plots/interp_layout.py. doc/plots/bathtub.png was drawn by doc/plots/bathtub.py from the margin scan of a blocks run at tt of commit edf6b24, and doc/plots/flow_routed.png by doc/plots/flow_routed.py from the routed logic of the flow run of commit 9b56d9c.
+
+## Logic through the flow
+
+![routed logic](doc/plots/flow_routed.png)
+
+flow/run.sh puts the logic through the stock OpenROAD flow on sky130hd (`make flow`, and the flow bench of signoff/dqslice.toml), repairs it at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty with a 5% derate early and late, times the routed design at each corner in its own session and prints route_violations, setup_slack_ns, hold_slack_ns and derate_pct. flow/constraint.sdc holds clk250, clk62 generated from it on the kit's clock gate, and rclk, asynchronous and crossed only by the FIFO's Gray pointers and the synchronised release of the receive reset. tx_d_o is held to txser's ph2 capture one clk250 cycle after its falling-edge launch, and des24's q0..q3 take the clock-to-output that the des24 deck measured at ss and ff (333 to 360 ps and 171 to 194 ps). rst_ni is released through a synchroniser on clk250. The run of commit 9b56d9c routed 11,585 cells on a die of 597 × 597 um at 40% utilisation with 0 violations and a worst setup and hold slack of 0.335 and 0.072 ns. It cost 6294 CPU s on 3 threads, against a budget of 900, mostly in detailed routing and its antenna repair passes.
 
 ## Interpolator layout
 
@@ -143,7 +156,7 @@ signoff/crossed.toml runs the short block decks at crossed corners: slow, typica
 
 ## Open items
 
-signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. In short: the OpenROAD flow, the two circuit faults, the background ZQ update, the bathtub plot of the margin estimate and the datasheet are not built. Of the rows that run, the logic bench's worst centring error at ff is missed (75.9 ps against 75), because two delay settings cannot place a truncated window's centre better than about 70 ps there and the two slicers' t0 differ by 15 ps. On the drawn interpolator the slicer clock's duty reads 46.58% at sf, 125 °C, 1.89 V against 47, while fs, −40 °C, 1.71 V reads up to 52.39% against 53, and over 8 mismatch samples it leaves 50 ± 3% at both; no size of the input stage holds both ends, so a duty corrector is the fix. The rows with mismatch samples hold with 0.25 to 0.36% to spare on the present draw. At tt the stepped sweep differs from the per-code runs by 0.329 ps against 0.2 at two spot codes, and the sweep's 12 ps time step moves single codes by up to 1.06 ps at ff. The CPU budgets of the lane, the blocks bench, the sweep and the crossed configuration are missed, and the sweep at ss costs about twice its budget on the drawn interpolator, because its fine code steps no longer fit between two strobe edges.
+signoff/pending lists every row that is not met and every part that is not built yet, each with its reason. The logic bench's worst centring error at ff is missed (80.3 ps against 75), because two delay settings cannot place a truncated window's centre better than about 70 ps there and the two slicers' t0 differ by 26 ps on the drawn interpolator. The slicer clock's duty reads 46.58% at sf, 125 °C, 1.89 V against 47, while fs, −40 °C, 1.71 V reads up to 52.39% against 53, and over 8 mismatch samples it leaves 50 ± 3% at both. No size of the interpolator's input stage holds both ends, so a duty corrector is the fix, and it is not built. The rows with mismatch samples hold with 0.25 to 0.36% to spare on the present draw. At tt the stepped sweep differs from the per-code runs by 0.329 ps against 0.2 at two spot codes, and the sweep's 12 ps time step moves single codes by up to 1.06 ps at ff. The background ZQ update steps a strobe pull-down that is on, because the strobe pair shares the driver's code and always has one pin low, and the flow does not hold zq_code_o to the 2 ns after the clk62 edge that the step condition assumes. The CPU budgets of the flow, the lane, the blocks bench, the sweep and the crossed configuration are missed, and so is the whole run's ceiling of 200 CPU minutes, so a 2-core machine cannot finish the run inside CI's 120 minutes.
 
 ## Files
 
@@ -151,6 +164,7 @@ signoff/pending lists every row that is not met and every part that is not built
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | layout/ | the Magic script that draws the interpolator |
+| flow/ | the OpenROAD flow script, its configuration and the logic's constraints |
 | channel/ | the coupled RLGC model of the interposer trace |
 | benches/ | ngspice decks of the blocks, the tables, the sweep, the channel and the lane |
 | sim/ | the blocks, sweep and lane bench script (lane.py) with its table and sweep modules |
