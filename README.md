@@ -138,7 +138,7 @@ make test && signoff run signoff/interp.toml && signoff run signoff/dqslice.toml
 
 The whole run of commit e11e268, the first on the drawn interpolator, took 2190 s of wall time and 238.9 CPU minutes on 8 cores, with a load average of up to 11.1 (7.3 on average over 30-second samples). Of that, the sweep took 1326, 2068 and 1519 CPU s at tt, ss and ff, the lane 1398 to 1484 and the blocks bench 578 to 671. At ss the drawn interpolator's code steps no longer fit between two strobe edges, so the sweep's fine steps there pass an idle pair of edges each. The same decks on the schematic interpolator cost 177.0 to 201.9 CPU minutes in 1620 to 1857 s (commits 480cd53, 16d8d29 and c80eafe). At 239 CPU minutes a 2-core machine would need about two hours, at CI's limit. A budget is read together with the load, because the same decks have cost 18 to 25% more CPU time from one run to the next. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs. `make training-crossings` runs the blocks bench at ff, 125 °C, 1.89 V and at ff, 125 °C, 1.71 V, writes doc/training_crossings.md and regenerates those two corners' typed figures.
 
-The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice, Verilator, Icarus Verilog, Yosys, a C++17 compiler, Python 3 with matplotlib for the plots, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make pending` prints.
+The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice, Magic, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, a C++17 compiler, Python 3 with matplotlib for the plots, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make pending` prints.
 
 ## What sets this design apart
 
