@@ -8,6 +8,8 @@ import shutil
 import subprocess
 import sys
 
+from records import FIGURE_LINE, figures_of, git
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/crossed.toml"
 CORNERS = ["ff_hot_high", "ff_hot_low"]
@@ -37,26 +39,6 @@ FIGURES = [
     ("model_cpu_s", "model CPU time", "s"),
     ("cpu_s", "bench CPU time", "s"),
 ]
-
-
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else "unknown"
-
-
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-def figures_of(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
 
 
 def run_corner(corner):

@@ -3,11 +3,12 @@
 
 import datetime
 import pathlib
-import re
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+
+from records import figures_of, git
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = "zq_temperature"
@@ -23,28 +24,8 @@ PAIRS = [
     (("ff", "signoff/dqslice.toml", "ff, 1.89 V, −40 °C"), ("ff_hot_high", "signoff/crossed.toml", "ff, 1.89 V, 125 °C")),
 ]
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
 class RunError(Exception):
     pass
-
-
-def git(*arguments):
-    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else "unknown"
-
-
-def figures_of(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
 
 
 def read_ron_table(path):
