@@ -3,10 +3,10 @@
 
 import argparse
 import os
-import sys
 
-import klayout.db as db
 import klayout.lay as lay
+
+from layout_image import add_layers, read_top, save_with_scale_bar
 
 GDS = "build/flow/results/sky130hd/dq_logic/base/6_final.gds"
 
@@ -28,14 +28,7 @@ def main():
     args = parser.parse_args()
 
     # read the layout
-    if not os.path.isfile(args.gds):
-        sys.exit(f"{args.gds}: no such layout, run make flow first")
-    layout = db.Layout()
-    layout.read(args.gds)
-    tops = layout.top_cells()
-    if len(tops) != 1 or tops[0].name != "dq_logic":
-        sys.exit(f"{args.gds}: expected one top cell named dq_logic, found {[cell.name for cell in tops]}")
-    top = tops[0]
+    layout, top = read_top(args.gds, "dq_logic", "flow")
     bbox = top.bbox()
     dbu = layout.dbu
     print(f"read {args.gds}: {bbox.width() * dbu:.1f} by {bbox.height() * dbu:.1f} um")
@@ -48,31 +41,10 @@ def main():
     view.set_config("ruler-color", "#000000")
     view.show_layout(layout, False)
     view.max_hier()
-    for name, layer, datatype, fill, frame, dither in LAYERS:
-        node = lay.LayerPropertiesNode()
-        node.source = f"{layer}/{datatype}@1"
-        node.name = name
-        node.fill_color = fill
-        node.frame_color = frame
-        node.dither_pattern = dither
-        node.width = 0
-        view.insert_layer(view.end_layers(), node)
+    add_layers(view, LAYERS, 0)
 
-    # scale bar under the block
-    ruler = lay.Annotation()
-    left = bbox.left * dbu
-    below = bbox.bottom * dbu - 12.0
-    ruler.p1 = db.DPoint(left, below)
-    ruler.p2 = db.DPoint(left + 100.0, below)
-    ruler.style = lay.Annotation.StyleRuler
-    ruler.fmt = "100 um"
-    view.insert_annotation(ruler)
-
-    # draw the block and the scale bar at the image's own aspect ratio
-    target = db.DBox(bbox.left * dbu - 5.0, bbox.bottom * dbu - 25.0, bbox.right * dbu + 5.0, bbox.top * dbu + 5.0)
-    height = int(args.width * target.height() / target.width())
-    view.save_image_with_options(args.output, args.width, height, 0, 0, 0, target, False)
-    print(f"wrote {args.output}, {args.width} by {height} pixels, {os.path.getsize(args.output) // 1024} KB")
+    # draw the block with a scale bar
+    save_with_scale_bar(view, bbox, dbu, 100.0, 12.0, (5.0, 25.0, 5.0, 5.0), args.width, args.output)
 
 
 if __name__ == "__main__":

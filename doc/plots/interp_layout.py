@@ -3,10 +3,11 @@
 
 import argparse
 import os
-import sys
 
 import klayout.db as db
 import klayout.lay as lay
+
+from layout_image import add_layers, read_top, save_with_scale_bar
 
 # drawn layers of the kit (GDS layer, datatype), fill and frame colours, dither pattern
 LAYERS = [
@@ -44,14 +45,7 @@ def main():
     args = parser.parse_args()
 
     # read the layout
-    if not os.path.isfile(args.gds):
-        sys.exit(f"{args.gds}: no such layout, run make layout first")
-    layout = db.Layout()
-    layout.read(args.gds)
-    tops = layout.top_cells()
-    if len(tops) != 1 or tops[0].name != "interp":
-        sys.exit(f"{args.gds}: expected one top cell named interp, found {[cell.name for cell in tops]}")
-    top = tops[0]
+    layout, top = read_top(args.gds, "interp", "layout")
     bbox = top.bbox()
     print(f"read {args.gds}: {bbox.width() * layout.dbu:.2f} by {bbox.height() * layout.dbu:.2f} um")
 
@@ -69,36 +63,14 @@ def main():
     view.set_config("ruler-color", "#000000")
     index = view.show_layout(layout, False)
     view.max_hier()
-    for name, layer, datatype, fill, frame, dither in LAYERS:
-        node = lay.LayerPropertiesNode()
-        node.source = f"{layer}/{datatype}@1"
-        node.name = name
-        node.fill_color = fill
-        node.frame_color = frame
-        node.dither_pattern = dither
-        node.width = 1
-        view.insert_layer(view.end_layers(), node)
+    add_layers(view, LAYERS, 1)
     node = lay.LayerPropertiesNode()
     node.source = f"{LEGEND_TEXT[0]}/{LEGEND_TEXT[1]}@1"
     node.frame_color = 0x000000
     view.insert_layer(view.end_layers(), node)
 
-    # scale bar under the cell
-    dbu = layout.dbu
-    ruler = lay.Annotation()
-    left = bbox.left * dbu
-    below = bbox.bottom * dbu - 2.5
-    ruler.p1 = db.DPoint(left, below)
-    ruler.p2 = db.DPoint(left + 10.0, below)
-    ruler.style = lay.Annotation.StyleRuler
-    ruler.fmt = "10 um"
-    view.insert_annotation(ruler)
-
-    # draw the cell, the legend and the scale bar at the image's own aspect ratio
-    target = db.DBox(bbox.left * dbu - 1.0, bbox.bottom * dbu - 5.0, bbox.right * dbu + 14.0, bbox.top * dbu + 1.0)
-    height = int(args.width * target.height() / target.width())
-    view.save_image_with_options(args.output, args.width, height, 0, 0, 0, target, False)
-    print(f"wrote {args.output}, {args.width} by {height} pixels, {os.path.getsize(args.output) // 1024} KB")
+    # draw the cell and the legend with a scale bar
+    save_with_scale_bar(view, bbox, layout.dbu, 10.0, 2.5, (1.0, 5.0, 14.0, 1.0), args.width, args.output)
 
 if __name__ == "__main__":
     main()
