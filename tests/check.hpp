@@ -1,6 +1,7 @@
 // Test case harness
 #pragma once
 
+#include <cmath>
 #include <cstdio>
 #include <exception>
 #include <functional>
@@ -28,6 +29,16 @@ inline void run(const std::string &name, const std::function<std::string()> &bod
         std::printf("FAIL %s: %s\n", name.c_str(), problem.c_str());
     }
     std::fflush(stdout);
+}
+
+// Say how a figure misses its expected value, or nothing when it is within the tolerance
+inline std::string differs(const char *what, double got, double want, double tolerance)
+{
+    if (std::fabs(got - want) <= tolerance)
+        return "";
+    char text[160];
+    std::snprintf(text, sizeof text, "%s: got %.6g, expected %.6g", what, got, want);
+    return text;
 }
 
 // Print the tally line that tests/run reads and give the exit status

@@ -19,16 +19,8 @@
 
 namespace {
 
+using check::differs;
 using check::run;
-
-std::string differs(const char *what, double got, double want, double tolerance)
-{
-    if (std::fabs(got - want) <= tolerance)
-        return "";
-    char text[160];
-    std::snprintf(text, sizeof text, "%s: got %.6g, expected %.6g", what, got, want);
-    return text;
-}
 
 // Round figures with a known answer (1000 mV low, 1800 mV high, edges 300 ps after the boundary)
 std::map<std::string, double> figures()

@@ -18,16 +18,8 @@
 
 namespace {
 
+using check::differs;
 using check::run;
-
-std::string differs(const char *what, double got, double want, double tolerance)
-{
-    if (std::fabs(got - want) <= tolerance)
-        return "";
-    char text[160];
-    std::snprintf(text, sizeof text, "%s: got %.6g, expected %.6g", what, got, want);
-    return text;
-}
 
 // Round figures with 1000 and 1800 mV levels and edges 300 ps after the boundary. With 1 ps
 // edges and no crosstalk every bit is a flat 800 mV step one UI wide.
