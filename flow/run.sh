@@ -8,6 +8,10 @@ work=$root/build/flow
 results=$work/results/sky130hd/dq_logic/base
 cores=${FLOW_CORES:-3}
 
+# The stock flow's Makefile is not safe under parallel jobs, so a -j that a calling make or CI
+# exported must not reach it.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # start from an empty work folder, so that no report of an older run is read
 rm -rf "$work"
 mkdir -p "$work"
