@@ -609,3 +609,6 @@ With the recovery multicycle in place, the hold repair after the tree found 2036
 The run of commit 9b56d9c (signoff sim of the flow bench, 3 threads) met every flow row: 0 violations after detailed routing, setup slack 0.3349 ns at the slow corner and 1.5124 ns at the fast one, hold slack 0.2216 and 0.0717 ns, with the 5% derate. The hold repair after the tree still inserted 746 hold buffers, because clk62 reaches its flops through the clock gate and a deeper tree than clk250 (depth 3 to 4 for 2384 sinks against 2 to 3 for 538), and the tree builder's latency balancing inserted no delay buffer. The held receive words are held to a same-edge hold check although they change only two clk250 cycles away from the clk62 edge, so most of these buffers are pessimism that a hold multicycle of two start cycles would remove.
 
 The run cost 6294 CPU s, against 3696 CPU s at 30% utilisation and 2 threads, and against a budget of 900. At 40% utilisation and a density of 0.55 the core holds 4599 tap cells, but the detailed router started at 7597 violations and detailed routing took 5300 CPU s: three antenna repair passes after routing inserted 13, 1 and 1 diodes, and each repeats the pin access of every instance (about 10 CPU minutes at 3 threads, against 7 at 2) and an incremental routing. Global routing took 654 CPU s, of which pin access was 538. A cap of one antenna repair pass, 2 threads, and a hold multicycle on the held words are the next steps, and the cost stays unmet in this round.
+
+### The stock flow under an exported -j
+The first clean-clone CI run with the flow bench (commit e3b844b) stopped the flow within seconds: make reported no rule for 2_1_floorplan.sdc, needed by 2_floorplan.sdc. .ci/run exports MAKEFLAGS with -j for the project's own build, the flow bench inherited it, and the stock flow's Makefile does not order its floorplan copies under parallel jobs. flow/run.sh now unsets MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, and a run with MAKEFLAGS=-j8 and an empty HOME then passed synthesis, floorplan and placement.
