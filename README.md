@@ -70,7 +70,7 @@ The whole table, open rows included, is in build/signoff/dqslice/spec/table.md a
 
 ![routed logic](doc/plots/flow_routed.png)
 
-flow/run.sh puts the logic through the stock OpenROAD flow on sky130hd (`make flow`, and the flow bench of signoff/dqslice.toml), repairs it at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty with a 5% derate early and late, times the routed design at each corner in its own session and prints route_violations, setup_slack_ns, hold_slack_ns and derate_pct. flow/constraint.sdc holds clk250, clk62 generated from it on the kit's clock gate, and rclk, asynchronous and crossed only by the FIFO's Gray pointers and the synchronised release of the receive reset. tx_d_o is held to txser's ph2 capture one clk250 cycle after its falling-edge launch, and des24's q0..q3 take the clock-to-output that the des24 deck measured at ss and ff (333 to 360 ps and 171 to 194 ps). rst_ni is released through a synchroniser on clk250. The run of commit 9b56d9c routed 11,585 cells on a die of 597 × 597 um at 40% utilisation with 0 violations and a worst setup and hold slack of 0.335 and 0.072 ns. It cost 6294 CPU s on 3 threads, against a budget of 900, mostly in detailed routing and its antenna repair passes.
+flow/run.sh puts the logic through the stock OpenROAD flow on sky130hd (`make flow`, and the flow bench of signoff/dqslice.toml), repairs it at the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty with a 5% derate early and late, times the routed design at each corner in its own session and prints route_violations, setup_slack_ns, hold_slack_ns and derate_pct. flow/constraint.sdc holds clk250, clk62 generated from it on the kit's clock gate, and rclk, asynchronous and crossed only by the FIFO's Gray pointers and the synchronised release of the receive reset. tx_d_o is held to txser's ph2 capture one clk250 cycle after its falling-edge launch, and des24's q0..q3 take the clock-to-output that the des24 deck measured at ss and ff (333 to 360 ps and 171 to 194 ps). rst_ni is released through a synchroniser on clk250. The run of commit 9b56d9c routed 11,585 cells on a die of 597 × 597 um at 40% utilisation with 0 violations and a worst setup and hold slack of 0.335 and 0.072 ns, and the clean-clone run of commit 3d539f8 gave the same four figures. It cost 6294 and 5231 CPU s on 3 threads, against a budget of 900, mostly in detailed routing and its antenna repair passes.
 
 ## Interpolator layout
 
@@ -136,7 +136,7 @@ The test command that CI calls builds everything, runs the tests, runs the whole
 make test && signoff run signoff/interp.toml && signoff run signoff/dqslice.toml && signoff run signoff/crossed.toml && make pending
 ```
 
-The whole run of commit e11e268, the first on the drawn interpolator, took 2190 s of wall time and 238.9 CPU minutes on 8 cores, with a load average of up to 11.1 (7.3 on average over 30-second samples). Of that, the sweep took 1326, 2068 and 1519 CPU s at tt, ss and ff, the lane 1398 to 1484 and the blocks bench 578 to 671. At ss the drawn interpolator's code steps no longer fit between two strobe edges, so the sweep's fine steps there pass an idle pair of edges each. The same decks on the schematic interpolator cost 177.0 to 201.9 CPU minutes in 1620 to 1857 s (commits 480cd53, 16d8d29 and c80eafe). At 239 CPU minutes a 2-core machine would need about two hours, at CI's limit. A budget is read together with the load, because the same decks have cost 18 to 25% more CPU time from one run to the next. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs. `make training-crossings` runs the blocks bench at ff, 125 °C, 1.89 V and at ff, 125 °C, 1.71 V, writes doc/training_crossings.md and regenerates those two corners' typed figures.
+The whole run of commit 3d539f8, the first with the flow bench and the four faults, took 3284 s of wall time and 299.9 CPU minutes on 8 cores, with a load average of up to 13.2 (6.9 on average over 30-second samples) and nothing else running. Of that, the flow took 5231 CPU s on 3 threads and about 40 minutes of wall time, most of it after the simulations had ended, the sweep 1195, 1910 and 1325 CPU s at tt, ss and ff, the lane 1319 to 1380 and the blocks bench 489 to 559. Its figures repeated those of the run of commit 13bce3d in every row but the model's eye height after training in the blocks bench, which moved by at most 0.06 mV (854.27, 879.12 and 823.05 mV) with the logic's changes for the flow. That is over the ceiling of 200 CPU minutes and the 30-minute mark, so a 2-core machine cannot finish the run inside CI's 120 minutes, and signoff/pending records each budget with its runs. A budget is read together with the load, because the same decks have cost 18 to 25% more CPU time from one run to the next. The bench scripts run no more simulators at once than there are cores, and the lane's simulations go first, because its long transient cannot be split. `make blocks`, `make sweep` and `make lane` run one bench at tt, `bash tb/logic_bench.sh` runs the logic bench and the reset test, and `make plots` redraws the plots from the last runs. `make training-crossings` runs the blocks bench at ff, 125 °C, 1.89 V and at ff, 125 °C, 1.71 V, writes doc/training_crossings.md and regenerates those two corners' typed figures. `make zq-temperature` writes doc/zq_temperature.md, and `make flow` runs the flow bench's script and redraws the routed plot.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, with ngspice, Magic, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, a C++17 compiler, Python 3 with matplotlib for the plots, and the sky130A kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which `make pending` prints.
 

@@ -94,7 +94,7 @@ After bring-up you can set ZQ_UPDATE.ENABLE. The ZQ search then reruns on the re
 
 ## Results
 
-Every figure names the run that made it and what was simulated: the transistors with the drawn interpolator's extracted netlist (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads, or the link model on tables measured in the same bench run. The figures are from the clean-clone run of `bash .ci/run` of commit 13bce3d, read from build/signoff/*/spec/values.csv, whose circuits are those of the present release. A transient has no device noise, so the lane's error count over 128 bits proves no error rate. The model's rates are estimates with the noise and jitter that it states.
+Every figure names the run that made it and what was simulated: the transistors with the drawn interpolator's extracted netlist (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads, or the link model on tables measured in the same bench run. The figures are from the clean-clone runs of `bash .ci/run` of commits 13bce3d and 3d539f8, which gave the same value in every row but the model's eye height after training (at most 0.06 mV apart), read from build/signoff/*/spec/values.csv. A transient has no device noise, so the lane's error count over 128 bits proves no error rate. The model's rates are estimates with the noise and jitter that it states.
 
 | Figure | Source | tt | ss | ff | Requirement |
 |---|---|---|---|---|---|
@@ -124,7 +124,7 @@ The interpolator is the one drawn block (layout/interp.tcl, Magic). Its area is 
 
 ## Logic
 
-The logic goes through the stock OpenROAD flow on sky130hd by flow/run.sh, with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty and a 5% derate early and late. In the run that met every row (commit 9b56d9c) it has 11,585 cells after synthesis on a die of 597 × 597 um at 40% utilisation, routes with 0 violations, and has a worst setup slack of 0.335 ns and a worst hold slack of 0.072 ns over the two corners. clk62 comes from clk250 through the kit's clock gate, rclk is asynchronous and is crossed only by the FIFO's Gray pointers and synchronisers, and rst_ni is released through a synchroniser on clk250. doc/plots/flow_routed.png shows the routed layout.
+The logic goes through the stock OpenROAD flow on sky130hd by flow/run.sh, with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty and a 5% derate early and late. In the run of commit 9b56d9c, and again in the clean-clone run of commit 3d539f8, it has 11,585 cells after synthesis on a die of 597 × 597 um at 40% utilisation, routes with 0 violations, and has a worst setup slack of 0.335 ns and a worst hold slack of 0.072 ns over the two corners. clk62 comes from clk250 through the kit's clock gate, rclk is asynchronous and is crossed only by the FIFO's Gray pointers and synchronisers, and rst_ni is released through a synchroniser on clk250. doc/plots/flow_routed.png shows the routed layout.
 
 ## Corners
 
