@@ -14,8 +14,8 @@ XM4 xb xb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 
 * mirror each side up and down
 * Every mirror ratio error reaches the duty through the slew of op and on. The kit scales the
-* threshold mismatch of a small nfet_01v8 by up to 2.4 times (1/0.15 um gave 20 mV), so the
-* mirrors run three times the earlier current in 4/0.2 um and 8/0.15 um devices.
+* threshold mismatch of a small nfet_01v8 by up to 2.4 times, so the mirrors use 4/0.2 um and
+* 8/0.15 um devices.
 XM5 op xa VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1 copies of the load current
 XM6 da xa VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM7 on xb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -51,12 +51,12 @@ XMs2 stepb step VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * The first stage is a NOR with the inverted select, so the chain stays still and costs no
 * power while the step is off. Six long-channel inverters follow in pairs, whose rise and fall
 * errors cancel. Their 0.36 um channels put the step at 489 to 501 ps at ff and 838 to 852 ps at
-* ss, and their width keeps the step's mismatch below that of the earlier 0.42/0.25 um chain.
+* ss, and their width keeps the step's mismatch small.
 * The NOR is sized to that load, so the step lengthens the high time at tap 0 by 6 to 18 ps
 * at every corner.
-XMc1 c1 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the earlier width for the wider chain, which moved the clock duty without the step by at most 0.2%
+XMc1 c1 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; sized for the input load of the wide chain
 XMc2 c1 stepb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMc3 c1 o1 cx VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; sets the balance of rise and fall, 2.1 and 2.3 um gave 10 and 18 ps at ss
+XMc3 c1 o1 cx VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; sets the balance of rise and fall at ss
 XMc4 cx stepb VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 XNc2 c2 c1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.36 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long channel, wide for matching
 XPc2 c2 c1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.36 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; even rise and fall
@@ -75,8 +75,7 @@ XPc8 c8 c7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 
 * pass o1, or the delayed copy c8, to the output inverter
 * Transmission gates pass both edges through an N and a P device alike, so the select adds
-* little duty error at any corner. Stacked select logic here moved the duty by 1 to 1.6% at ss
-* and at sf cold.
+* little duty error at any corner.
 XMt1 o1 stepb x VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low resistance in the direct path
 XMt2 o1 step x VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMt3 c8 step x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; smaller, its drains load x while the step is off

@@ -3,7 +3,7 @@
 
 * slow the input edges
 XNse es e VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; weak and long on purpose, the es rise must exceed 1.5 taps for linear mixing
-XPse es e VDD VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.3 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; balances es rise and fall, sets the clk duty cycle (2.6 um put it 0.8% high on the drawn layout), long channel keeps it even over corners
+XPse es e VDD VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.3 ad=0.7975 as=0.7975 pd=6.08 ps=6.08 ; balances es rise and fall, sets the clk duty cycle on the drawn layout, long channel keeps it even over corners
 XNso os o VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPso os o VDD VDD sky130_fd_pr__pfet_01v8 w=2.75 l=0.3 ad=0.7975 as=0.7975 pd=6.08 ps=6.08
 XCe es VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; about 8 fF, gives about three taps of edge at every corner

@@ -25,8 +25,8 @@ Xtb5 trim5 VSS VSS VDD VDD tb5 sky130_fd_sc_hd__inv_1
 * The integrating node kicks each line through its capacitors. Driver strength follows
 * the bit weight so that every line recovers equally fast, otherwise the upper bits lose
 * weight and the step from 31 to 32 goes backwards. Bits 0 and 1 take longer channels
-* for the same strength per unit, because minimum drivers left them up to 7% heavier than
-* the upper bits at hot high supply, where they set the largest step.
+* for the same strength per unit, because minimum drivers would leave them up to 7% heavier
+* than the upper bits at hot high supply, where they set the largest step.
 XMla0n la0 trim0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 1 unit, a quarter of bit 2's W/L
 XMla0p la0 trim0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 1 unit, a quarter of bit 2's W/L
 XMlb0n lb0 tb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; 1 unit, a quarter of bit 2's W/L
@@ -68,7 +68,7 @@ Cw_lb5 lb5 VSS 6f ; wire estimate, as Cw_la5
 * With cal high both gates see inn. The gn side carries the same switches, one always on
 * and one always off, so that both gates see equal resistance and load. The switches are
 * low-threshold and wide because a gate behind a slow switch keeps the kick of one
-* decision into the next, which shifted the threshold by 12 mV at 0.93 V, ss and -40 C.
+* decision into the next and shifts the threshold, worst at 0.93 V, ss and -40 C.
 XMsp1 inp calb gp VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; carries the 0.93 V low reference level
 XMsp2 inp cal gp VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; carries 1.1 to 1.9 V, shortest lvt pfet length
 XMsp3 inn cal gp VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same as XMsp1
@@ -82,7 +82,7 @@ Cw_gn gn VSS 2f ; wire estimate, as Cw_gp
 
 * tail and input pair
 XMt tail ck VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; keeps the tail near ground at the pair's full current
-XM1 xa gp tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 m=1 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; lvt resolves 10 mV in 550 ps at the 0.93 V lowest reference at ss, a 12 um pair kicked the reference 5.5 mV at ff
+XM1 xa gp tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 m=1 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; lvt resolves 10 mV in 550 ps at the 0.93 V lowest reference at ss, no wider to limit the kickback at ff
 XM2 xb gn tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 m=1 mult=1 ad=1.45 as=2.175 pd=11.16 ps=16.74 ; same as XM1
 Cw_tail tail VSS 2f ; wire estimate, about 10 um joining the pair's sources to the tail
 Cw_xa xa VSS 7f ; wire estimate, about 35 um along the 64-unit bank and to the pair
@@ -99,7 +99,7 @@ Cw_yb yb VSS 3f ; wire estimate, as Cw_ya
 * precharge
 XMpa ya ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; recovers in well under the 1 ns low phase
 XMpb yb ck VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as XMpa
-XMpc xa ck VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a 1 um device left xa 0.3 V short after 1 ns at ss
+XMpc xa ck VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; restores xa within the 1 ns low phase at ss
 XMpd xb ck VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XMpc
 
 * load integrating nodes
@@ -141,7 +141,7 @@ Cw_ybn ybn VSS 2f ; wire estimate, as Cw_yan
 * hold decision through precharge
 XMon1 out ybn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nor2 of ybn and outb, drives out low with its wire
 XMon2 out outb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the state, off the decision path
-XMop1 out ybn so VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; series pair drives the des24 flop through 25 um of wire, 3 um took 97 ps at ss
+XMop1 out ybn so VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; series pair drives the des24 flop through 25 um of wire at ss
 XMop2 so outb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; same
 XMbn1 outb yan VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nor2 of yan and out, first stage to out high
 XMbn2 outb out VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the state, off the decision path

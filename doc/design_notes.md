@@ -612,3 +612,30 @@ The run cost 6294 CPU s, against 3696 CPU s at 30% utilisation and 2 threads, an
 
 ### The stock flow under an exported -j
 The first clean-clone CI run with the flow bench (commit e3b844b) stopped the flow within seconds: make reported no rule for 2_1_floorplan.sdc, needed by 2_floorplan.sdc. .ci/run exports MAKEFLAGS with -j for the project's own build, the flow bench inherited it, and the stock flow's Makefile does not order its floorplan copies under parallel jobs. flow/run.sh now unsets MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, and a run with MAKEFLAGS=-j8 and an empty HOME then passed synthesis, floorplan and placement.
+
+## Sizing history of the cells
+
+These notes were kept beside the devices until the cells' comments were reduced to the reason for each size. The device values are unchanged.
+
+### dqsamp
+- The mirror devices were 1/0.15 um at first, where the kit's scaling gave 20 mV of threshold mismatch. They are now 4/0.2 um and 8/0.15 um and carry three times the earlier current.
+- The insertion step chain was built from 0.42/0.25 um stages before it was rebuilt from 0.36 um stages, whose greater width gives the step less mismatch than the earlier chain had.
+- The NOR's NMOS (XMc1) was doubled for the wider chain. That moved the clock duty with the step off by at most 0.2%.
+- The NOR's PMOS (XMc3) is 2.2 um because 2.1 and 2.3 um gave 10 and 18 ps of rise and fall imbalance at ss.
+- The step was first selected by stacked logic, which moved the duty by 1 to 1.6% at ss and at sf in the cold. Transmission gates replaced it.
+
+### interp
+- The input-stage PMOS (XPse) was drawn first at 2.6 um, which put the clock duty 0.8% high on the drawn layout. It is now 2.75 um.
+
+### sarm
+- The trim-line drivers of bits 0 and 1 were minimum devices at first, which left those bits up to 7% heavier than the upper bits at hot high supply. They now take longer channels for the same strength per unit.
+- A slow input switch kept the kick of one decision into the next and shifted the threshold by 12 mV at 0.93 V, ss and −40 °C. The switches were made low-threshold and wide.
+- A 12 um input pair kicked the reference by 5.5 mV at ff, so the pair is 10 um.
+- The precharge devices on xa and xb were 1 um, which left xa 0.3 V short after 1 ns at ss. They are now 3 um.
+- The output latch's series pull-up pair was 3 um, which took 97 ps at ss to drive the des24 flop through its wire. It is now 5 um.
+
+### vrefdac
+- Standard PMOS switches left 12.6 kohm at the worst code at ss, −40 °C and 1.71 V, because a low tap gave them almost no gate drive. Every PMOS switch became lvt at 0.35 um and was sized for the worst code it carries at ss. Those carrying taps 6 to 31 were then widened 1.3 times and those of the upper half twice, to hold the output resistance under 1.9 kohm at every corner.
+
+### Cells without history
+des24, dline, rxterm, tapmux, txser and zqleg held no change history beside their devices.
