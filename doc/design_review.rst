@@ -696,3 +696,149 @@ is missed by 0.9 ps at ff and stays pending with its attempts.
        CI, and the duty samples, crossings and small-swing deck have their
        line in the budget table.
      - signoff/pending records each budget with its run and load.
+
+Review of the built slice
+-------------------------
+
+Once every row of the specification was built, five reviewers who had no
+part in the work read the layout script and its extraction, the flow and
+the logic's changes, the model's margin estimate with the faults and the
+datasheet, the mended cells with the strobe path's duty, and the CPU time of
+every bench. They ran short decks of their own beside a whole clean-clone CI
+run of commit 3d539f8, and their findings were checked against the files and
+runs that they name. A further reading of the plan's section "Beyond the
+specification" against the specification, the measured figures and the logs
+of that run, with nothing simulated, gave R8-1 to R8-5.
+
+The table holds the findings whose repair is in the slice's files. The duty
+corrector (R7-6, R8-1 to R8-3), the margin estimate's supply, jitter and
+noise terms (R7-7, R7-12), the drift of the trained point (R7-8) and the
+insertion settings (R8-5) are fixed in the plan's section "Beyond the
+specification" and get their rows with those parts. No limit of the
+specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R7-1
+     - The interpolator's select inverter drew its sb column in metal2 at
+       x = -3.4 um, 1.0 um from the es spine, with nothing at +3.4 um. The
+       extracted es held 10.61 fF against 10.27 fF on os, so the even path
+       was 2.10 ps slower rising and 1.51 ps falling at tt and the span
+       error was 6.7%.
+     - medium
+     - A dummy metal2 column at +3.4 um, tied to s through via2 and via3.
+       It adds no device, so LVS is unchanged.
+     - Row interp_even_odd in interp.toml (even-minus-odd delay at most
+       1 ps) and row interp_span.
+   * - R7-2
+     - The drawn interpolator was extracted with capacitance only. With
+       wire resistance the insertion delay grew by 54 ps rising and 64 ps
+       falling at tt and the clock's high time by 10.2 ps (0.5% of duty),
+       against 0.25 to 0.36% of room in the mismatch duty rows.
+     - medium
+     - parasitics = "rc" for interp in every configuration that simulates
+       it.
+     - The duty, sweep and interpolator rows, all run on the extraction
+       with resistance.
+   * - R7-3
+     - flow/figures.py read only the detailed router's violation count,
+       while the stock script logs the antenna violations left after its
+       last repair pass as an information line. A log ending in "Found 1
+       net violations" read 0, and the run that met every flow row needed
+       three passes (13, 1 and 1 diodes).
+     - medium
+     - flow.antenna_violations is read from the final antenna check, and
+       antenna repair runs after global routing with a ratio margin.
+     - Row flow_antenna in dqslice.toml (flow.antenna_violations at 0),
+       and reader tests in tests/test_flow_figures.py with a log that
+       holds one violation.
+   * - R7-4
+     - The slack reader used float(), which accepts INF and nan. OpenSTA
+       prints INF where nothing is constrained, and sta.tcl counted no
+       unconstrained endpoint, so a clock lost on part of the design gave
+       a finite, passing slack.
+     - low
+     - A slack that is not finite is rejected, the unconstrained endpoints
+       are printed, and any outside a stated list fails the flow bench.
+     - Reader tests in tests/test_flow_figures.py with INF, nan and an
+       unconstrained endpoint.
+   * - R7-5
+     - The held receive words took a multicycle hold of -start 1, a
+       same-edge check, although they change two clk250 cycles either side
+       of their clk62 capture. On a two-flop case OpenSTA gave 0 ns of hold
+       window at -start 1 and 8 ns at -start 3, and the flow inserted 746
+       hold buffers.
+     - medium
+     - The held words take their true multicycle hold, with the reason
+       beside it in flow/constraint.sdc.
+     - Row flow_hold_slack, and the hold buffer count that the flow bench
+       prints.
+   * - R7-9
+     - The datasheet gave no termination by corner, pin capacitance,
+       output levels, output enable or termination control of the inout
+       pins, trained DQ to DQS skew, latency, bring-up time, power of the
+       byte, strobe and idle, or requirements on ph0..ph3, and the two
+       timing figures 2.319 and 5.633 ns named no source.
+     - medium
+     - doc/datasheet.md gives each of them with the run that made it, or
+       its Liberty source for the two timing figures. The slice has no
+       output enable or termination control, and the datasheet says so.
+     - Read at review. Its new figures come from the pin bench
+       (benches/pin.sp, no rows) and the rxterm bench at tt, ss and ff.
+   * - R7-10
+     - In the tt strobe_t0 run both strobe pads sat at 0.573 V, with the
+       differential within 1 mV of zero until about 4.5 ns, and the
+       receiver only happened not to toggle. In the duty deck at sf,
+       125 °C, 1.89 V dqs_c peaked at 1.939 V, while tx_pad_max read the
+       data pin alone.
+     - low
+     - The strobe pair is parked differentially from the start, and the pad
+       row reads both strobe pads.
+     - A row on the strobe receiver output's edges before the preamble, and
+       row strobe_pad_max on both strobe pads' peak (at most 1.95 V).
+   * - R7-11
+     - The resized leg gates are driven at a fan-out of about 2, so a
+       driver toggling at fs, 125 °C, 1.89 V drew 2.59 pC a period against
+       1.77 pC (0.78 pJ more a transition) with a peak of 14.1 mA against
+       7.0 mA, which no row or figure held.
+     - low
+     - The pre-driver's charge and peak current are recorded, and a
+       fan-out of about 4 is kept only if the width spread holds.
+     - txser_order prints the pre-driver's charge a period and its peak
+       current, and the fan-out trial is recorded with its widths.
+   * - R7-13
+     - The clean-clone run of commit 3d539f8 cost 299.9 CPU minutes and
+       3284 s on 8 cores. A 2-core machine needs about 240 CPU minutes
+       even without the contention of eight simulators, past CI's 120
+       minutes. The flow took 87 to 105 CPU minutes, mostly three antenna
+       passes that repeat pin access, and the per-slicer trim deck 17% of
+       the run.
+     - high
+     - Antenna repair after global routing with a ratio margin (R7-3), the
+       true hold multicycle (R7-5), fewer flow threads, and the sweep's
+       slow fine steps at ss across one idle strobe edge.
+     - .ci/run's CPU total recorded with its load, and each bench's CPU
+       time beside that of the run before.
+   * - R8-4
+     - From 299.9 CPU minutes, halving the flow saves at most 43.6 and the
+       ss sweep 10 to 12, which leaves 244 or more before the new rows, and
+       the antenna passes are only 29% of the flow. An aim of 220 gives 90
+       minutes on 2 cores only if the contention of eight simulators
+       disappears there, and the recorded spread of 18 to 25% from run to
+       run gives 128 to 260 minutes there.
+     - high
+     - A third cut: each slicer's trim table is the one-clock table plus
+       that slicer's own offset, once a recorded run shows the two within
+       0.1 mV at every code. The flow aims at about two thirds of its CPU
+       time, and the whole run at 240 CPU minutes with the cuts and the new
+       rows, recorded with its load.
+     - The trim table composition recorded by a make target in
+       doc/trim_tables.md, the flow's CPU time measured side by side with
+       the run before in the same machine state, and .ci/run's CPU total.
