@@ -4,6 +4,18 @@ The DQ slice is one data bit (DQ) and its forwarded strobe pair (DQS_t, DQS_c) o
 
 The transmitter serialises four bits with a transmission-gate 4:1 serialiser clocked by four 250 MHz phases and drives the pin with a pseudo-open-drain driver of ZQ-calibrated legs, 40 ohm nominal. The strobe pair leaves through copies of the same serialiser and driver, fed with 1010 and 0101, so it is edge-aligned with the data. The receiver terminates the pin to VDDQ through 60 ohm of poly and compares it with a 64-step resistor-ladder reference in two StrongARM slicers, one on each edge of the delayed strobe. The strobe delay is a 33-tap buffer chain, a tap-pair multiplexer and an eight-unit interpolator (256 codes), behind a self-biased receiver amplifier with a selectable insertion step of about half a UI. A 2:4 deserialiser on the divided strobe hands four bits a 250 MHz cycle to the logic.
 
+```
+ transmit die                                   interposer       receive die
+ tx_gear --d0..d3--> txser --> podtx --DQ-----[ 2 mm trace ]--+-- rxterm
+                                                               +--> sarm, rising  --dr--+
+                                                               +--> sarm, falling --df--+--> des24 --q0..q3, rclk--> rx_fifo
+                                               vrefdac --vref--> both sarm
+ 1010 -------------> txser --> podtx --DQS_t--[ 2 mm trace ]--+-- rxterm
+ 0101 -------------> txser --> podtx --DQS_c--[ 2 mm trace ]--+-- rxterm
+                                                               +--> dqsamp --> dline --> tapmux --> interp --clk, clkb--> sarm, des24
+ ph0..ph3 from the clock source to every txser
+```
+
 ## Pins and block ports
 
 | Pin | Direction | Function |
@@ -26,7 +38,44 @@ The analog blocks meet the logic at the following ports. A lane of the byte repe
 | tapmux, interp | dly0..dly7 in | strobe delay code, code 0 shortest |
 | des24 | q0..q3 out, rclk out, rstb in | 2:4 deserialiser, q0 earliest, launched on rclk falling |
 
-The logic's own ports (top module dq_logic) are listed in doc/logic.md, with their widths for the whole byte and their clock domains. The logic launches d0..d3 on the falling edge of clk250 (ph0), and txser captures them on ph2 one cycle later, so the bits must settle between 2.319 and 5.633 ns after the clk250 rising edge before the launch. des24 launches q0..q3 on the falling edge of rclk, 171 to 360 ps after it at ff and ss (des24_order at commit 1ac677f), and the logic samples them on the rising edge.
+The logic's own ports (top module dq_logic) are listed in doc/logic.md, with their widths for the whole byte and their clock domains. The logic launches d0..d3 on the falling edge of clk250 (ph0), and txser captures them on ph2 one cycle later, so the bits must settle between 2.319 and 5.633 ns after the clk250 rising edge before the launch. These two figures come from the setup and hold of txser's sky130_fd_sc_hd__dfxtp_1 capture flops and the delay of its sky130_fd_sc_hd__buf_2 clock buffer in the kit's sky130_fd_sc_hd Liberty at ss_100C_1v60 and ff_n40C_1v95, as flow/constraint.sdc lists them, and they hold only while ph2 rises 2 ns after clk250 at the logic's pin. des24 launches q0..q3 on the falling edge of rclk, 171 to 360 ps after it at ff and ss (des24_order at commit 1ac677f), and the logic samples them on the rising edge.
+
+### Pin characteristics
+
+The driver and the termination of every pin are always on. The slice has no output enable and no termination control, so a pin is never left floating. An idle data pin is held high by sending ones (tx_data_i all ones in mission mode), which leaves no current in its termination. While ph0..ph3 run, the strobe pair toggles every UI and one of its pins is always low.
+
+The pin bench (benches/pin.sp, a bench of signoff/dqslice.toml without rows) drives the data pin at the ZQ code of its own search through the channel model into the far-end termination and both slicers, with the neighbours held high behind 40 ohm. It takes each capacitance from the imaginary part of the pad's admittance at 500 MHz, with the pad held at the level by a source. The capacitances leave out the channel model's 200 fF of pad and ESD capacitance at each end, which every figure through the channel includes. The table gives the signoff sims of the pin, rxterm and txser_order benches at commit 985ddb6.
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Termination, pin at 0.95 V and at 1.35 V | 60.0 ohm | 70.0 ohm | 51.2 ohm | rxterm |
+| ZQ code of the bench's search | 22 | 35 | 12 | pin |
+| High level at both ends | 1.800 V | 1.710 V | 1.890 V | pin |
+| Low level at the driver's pad | 0.574 V | 0.503 V | 0.649 V | pin |
+| Low level at the far end (slicer input) | 0.943 V | 0.829 V | 1.066 V | pin |
+| Swing at the driver's pad | 1.226 V | 1.207 V | 1.241 V | pin |
+| Swing at the far end | 0.857 V | 0.881 V | 0.824 V | pin |
+| Pad rise and fall time, 20 to 80% | 78.5, 26.8 ps | 92.2, 32.8 ps | 58.0, 21.9 ps | txser_order |
+| Highest pad voltage | 1.842 V | 1.754 V | 1.928 V | txser_order |
+| Driver capacitance, output high, pad at VDDQ | 773 fF | 917 fF | 684 fF | pin |
+| Driver capacitance, output low, pad at its low level | 452 fF | 450 fF | 423 fF | pin |
+| Receiver capacitance (termination and both slicer inputs), pad at VDDQ | 190 fF | 203 fF | 180 fF | pin |
+| Receiver capacitance, pad at the far-end low level | 176 fF | 178 fF | 172 fF | pin |
+
+The far-end low level sits well above the driver's because the channel model's 2 mm trace has about 26 ohm of DC resistance in series with the driver.
+
+### Clock phases ph0..ph3
+
+ph0 is clk250 itself, and ph1 to ph3 follow it at 1, 2 and 3 ns. Window k of txser is open while ph(k) is high and ph(k+1) is low, so the rising edges set the bit boundaries, and an error in a phase moves a boundary by the same amount. The four capture flops take the word on ph2.
+
+| Item | Requirement | Basis |
+|---|---|---|
+| Frequency | 250 MHz, that of clk250_i | the logic and the windows share one clock |
+| Spacing | 1 ns between successive rising edges, ph0, ph1, ph2, ph3 in that order | one bit a window |
+| Spacing tolerance | every interval between successive rising edges within 1 ns ± 17 ps | txser_order at commit 985ddb6 gave bit widths of 992.9 to 1006.8 ps at tt, 996.1 to 1003.9 ps at ss and 996.4 to 1003.3 ps at ff with exact phases, against 1000 ± 25 ps |
+| ph2 against the logic's clk250 | rising 2 ns after clk250 at the logic's pin | the tx_d_o window above; any skew comes out of the flow's slack on tx_d_o |
+| High time | more than 1 ns and less than 3 ns | a window needs ph(k) still high and ph(k+1) still low; only 2 ns (50%) was simulated |
+| Edges | 50 ps ramps behind 50 ohm, as in every bench | slower edges were not simulated |
 
 ## Registers
 
@@ -83,6 +132,16 @@ Every delay change happens under the receive reset, which reaches the rclk domai
 | progress of any bring-up step | 1024 clk62 cycles plus SCAN_WORDS | TIMEOUT |
 | FIFO data after a receive reset release | 64 clk62 cycles | NO_STROBE |
 
+Bring-up takes the following time on the model, from the START write to done_o, in the logic bench's bring-up cases on the typed figures of the blocks runs of commit 8db32c7 (`build/bin/logic_bench tests/cases/logic bringup_` at commit 985ddb6). The bench sets SCAN_WORDS to 64.
+
+| Corner | clk62 cycles | Time | Status |
+|---|---|---|---|
+| tt | 27178 | 434.8 us | 0x0000 |
+| ss | 29788 | 476.6 us | 0x0000 |
+| ff | 33880 | 542.1 us | 0x0020 (TRUNCATED) |
+
+The sweeps take most of it, and each counted point takes SCAN_WORDS words. At tt they counted 297 points (64 coarse, 64 reference and 169 fine), so the reset value of 256 adds about 57,000 cycles there, which gives an estimate of about 84,000 clk62 cycles (1.35 ms). That case was not run.
+
 After bring-up you can set ZQ_UPDATE.ENABLE. The ZQ search then reruns on the replica leg every ZQ_PERIOD, and the driver's code moves one step at a time toward its result, only at clk62 edges where the pin bits of every lane in ZQ_UPDATE.LANES are high, so that the pull-down legs that change are off. `make zq-temperature` calibrated at one end of the temperature range and measured the pull-down at the other on transistors, at ss and ff (doc/zq_temperature.md, commit 1a49c21).
 
 | Calibrated at | Measured at | Without the update | With the update |
@@ -91,6 +150,37 @@ After bring-up you can set ZQ_UPDATE.ENABLE. The ZQ search then reruns on the re
 | ss, −40 °C | ss, 125 °C | 45.3 ohm | 40.0 ohm |
 | ff, −40 °C | ff, 125 °C | 45.0 ohm | 40.5 ohm |
 | ff, 125 °C | ff, −40 °C | 36.3 ohm | 40.3 ohm |
+
+### Retraining
+
+You can run bring-up again at any time, and traffic stops while it runs. To retrain only the reference and the delay, set TRAIN bits 12 (skip ZQ) and 13 (skip trim), keeping its other fields, and write CTRL.START. Word alignment runs again unless TRAIN bit 15 is set, and you need it after any delay change, because every receive reset moves the word boundary.
+
+### Latency
+
+The transmit latency follows from the logic and txser. The clk62 rising edge that takes tx_data_i (or a PRBS word) into the logic is followed two clk250 cycles later by tx_gear's load, and bit 0 leaves txser when its window opens at the next clk62 rising edge. The receive latency is the rest of the round trip that the logic bench's mission_words case measures on the model at tt (`build/bin/logic_bench tests/cases/logic mission_words` at commit 985ddb6), where rx_data_o returned each word 7 clk62 cycles after tx_data_i took it.
+
+| Path | Latency | Source |
+|---|---|---|
+| tx_data_i taken at clk62, to the opening of bit 0's window in txser | 4 clk250 cycles (16 UI), exactly | rtl/dq_logic.sv, rtl/tx_gear.sv and txser's windows |
+| Window opening to the driver's pad | 566, 734 and 442 ps at tt, ss and ff | pad_delay_ps of the blocks runs of commit 8db32c7 |
+| Window opening to the far end, mid-level crossing | 593, 755 and 467 ps at tt, ss and ff | txser_order at commit 985ddb6 |
+| tx_data_i to rx_data_o, the same word after alignment | 7 clk62 cycles (28 clk250 cycles, 112 UI) at tt | logic bench, mission_words |
+| Window opening to rx_data_o | 24 clk250 cycles (96 UI) at tt, about 95 UI from the far-end pin | the two rows above |
+
+The receive latency holds the strobe path's insertion delay, the trained delay code, des24's two ranks, the FIFO with its two-flop pointer synchroniser, and rx_gear's hand-over into clk62 with the bit slip. It is fixed between receive resets. The round trip was measured at tt only.
+
+### Skew that training covers
+
+The strobe leaves through the same serialiser and driver as the data, so the two are edge-aligned at the transmit pins. The strobe path's insertion delay (t0 at code 0) is longer than the data's path, and the trainer can place the sampling instant anywhere over the delay range plus the insertion step. That span exceeds one UI at every corner, so any static skew between DQ and DQS at the pins is trained out modulo one UI, and word alignment takes up whole bits (slips 0 to 15).
+
+| Figure, rising clock | tt | ss | ff | Source |
+|---|---|---|---|---|
+| t0, transmit bit boundary to the slicer's sampling instant at code 0 | 2127 ps | 2802 ps | 1642 ps | blocks runs of commit 8db32c7 |
+| Delay range | 1484 ps | 1928 ps | 1189 ps | sweep, clean-clone run of commit 3d539f8 |
+| Insertion step | 642 ps | 838 ps | 489 ps | blocks runs of commit 8db32c7 |
+| Span of the sampling instant | 2126 ps | 2766 ps | 1678 ps | range plus step |
+
+At ff the span leaves every window truncated at some insertion phases, and the logic bench's worst centring error there is 80.3 ps (What was not checked). The eight lanes of a byte share one delay code (dly_o), so skew between the lanes of a byte is not trained. It narrows the byte's joint window by the same amount.
 
 ## Results
 
@@ -117,6 +207,28 @@ The trained codes (ZQ, reference, delay, insertion step, rising and falling trim
 The width and height at 1e-12 are estimates. The model follows 8192 bits of each slicer outward from its trained instant, in delay and in threshold, fits the innermost tenth of the points where each bit's noiseless input crosses the threshold as a Gaussian tail on the Q scale, adds the noise (0.09, 0.11 and 0.08 mV at tt, ss and ff) and jitter (0.006, 0.008 and 0.004 ps) of the .noise runs, and places each dual-Dirac edge at 1e-12. They hold intersymbol interference, the modelled crosstalk and the trimmed thresholds, and leave out supply noise, the strobe path's own jitter and drift. doc/plots/bathtub.png shows the scans at tt.
 
 The energy per bit is the supply charge of the DQ serialiser, driver, termination, slicers, reference and deserialiser over a bit, at 1.8 V, 1.71 V and 1.89 V, with the zero and one bits weighed equally. Most of it is the pseudo-open-drain current of a zero through 40 plus 60 ohm.
+
+### Power
+
+A data lane's power at 1 Gb/s is its energy per bit above. The strobe pair's power comes from the pin bench, which runs both strobe serialisers and drivers into the channel model and their far-end terminations over four periods (8 ns) after 8 ns of settling. The byte adds eight lanes and the strobe pair. Neither figure holds the strobe receiver's switching, the delay line, the multiplexer, the interpolator or the logic, which were not simulated for power.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| Data lane, 50% zeros | 16.5 mW | 14.2 mW | 19.1 mW | lane, clean-clone runs of commits 13bce3d and 3d539f8 |
+| Strobe pair, serialisers and drivers | 6.1 mW | 6.3 mW | 6.1 mW | pin, commit 985ddb6 |
+| Strobe pair, far-end terminations | 25.7 mW | 21.7 mW | 30.1 mW | pin, commit 985ddb6 |
+| Byte, eight lanes and the strobe pair | 164 mW | 142 mW | 189 mW | sum of the rows above |
+| Byte, per data bit | 20.5 pJ | 17.7 pJ | 23.6 pJ | sum of the rows above |
+
+Some parts draw current whether or not the pins switch. The pin bench gives these standing currents, each block on a supply of its own. With every data pin sending ones, the byte still spends the strobe pair's power and these currents, and the slice has no power-down to remove them.
+
+| Standing current | tt | ss | ff |
+|---|---|---|---|
+| A data pin held low (driver, channel and termination) | 14.29 mA | 12.60 mA | 16.11 mA |
+| A data pin held high | 0.07 uA | 1.40 uA | 0.01 uA |
+| Reference ladder at code 28 | 0.41 mA | 0.33 mA | 0.50 mA |
+| Strobe receiver bias, inputs at VDDQ and 0.4 VDDQ | 0.44 mA | 0.34 mA | 0.56 mA |
+| ZQ replica leg, divider and 240 ohm resistor at the searched code | 3.92 mA | 3.70 mA | 4.15 mA |
 
 ## Drawn block
 
@@ -146,3 +258,7 @@ The short block decks also run at thirteen crossings (signoff/crossed.toml): slo
 - The logic bench's worst centring error over the insertion phases is 80.3 ps at ff, against 75 ps held by a row of the project's own, because two insertion settings cannot place a truncated window's centre better than about 70 ps there.
 - The transistor lane runs no ZQ update, and no lane runs across a temperature change. The strobe pair shares the driver's ZQ code and always has one pin low, so a background step changes a strobe pull-down that is on, and the flow does not hold zq_code_o to the 2 ns that the step condition assumes.
 - The logic's routed netlist is timed at the kit's Liberty corners, whose slow corner (1.6 V, 100 °C) is slower than the slice's, and is not simulated with the analog blocks.
+- The drift that a trained point tolerates in temperature and supply was not measured, so no retraining interval is given.
+- The pin capacitances leave out the pad and ESD structures, which exist only as the channel model's 200 fF at each end.
+- The round-trip latency was measured at tt only, and the bring-up time at SCAN_WORDS = 64 only.
+- The phase tolerance of ph0..ph3 rests on the bit widths at tt, ss and ff with exact phases. No run moved a phase, and the crossed corners, where the widths spread more, were not read for it.

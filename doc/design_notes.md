@@ -639,3 +639,11 @@ These notes were kept beside the devices until the cells' comments were reduced 
 
 ### Cells without history
 des24, dline, rxterm, tapmux, txser and zqleg held no change history beside their devices.
+
+## Pin bench
+
+### Vectors do not follow a new analysis
+The first run of benches/pin.sp printed no capacitance and no error flag. A vector made with `let` belongs to the plot of the analysis that was current, so omega, made after the operating points, did not exist once `ac` had opened its own plot, and the flag made before the AC and transient runs was gone when the deck tested it. Every figure that crosses an analysis is now held in a `set` variable, omega is made after each `ac`, and the flag is a variable too.
+
+### The replica leg's current at a fixed code
+The first runs held zqleg at code 32, which drew 4.19 mA at tt, more than the leg draws once calibrated. The leg now takes the code of the bench's own search (22 at tt, 3.92 mA).
