@@ -157,15 +157,15 @@ You can run bring-up again at any time, and traffic stops while it runs. To retr
 
 ### Latency
 
-The transmit latency follows from the logic and txser. The clk62 rising edge that takes tx_data_i (or a PRBS word) into the logic is followed two clk250 cycles later by tx_gear's load, and bit 0 leaves txser when its window opens at the next clk62 rising edge. The receive latency is the rest of the round trip that the logic bench's mission_words case measures on the model at tt (`build/bin/logic_bench tests/cases/logic mission_words` at commit 985ddb6), where rx_data_o returned each word 7 clk62 cycles after tx_data_i took it.
+The transmit latency follows from the logic and txser. The clk62 rising edge that takes tx_data_i (or a PRBS word) into the logic is followed two clk250 cycles later by tx_gear's load, and bit 0 leaves txser when its window opens at the next clk62 rising edge. The receive latency is the rest of the round trip that the logic bench's mission_words case measures on the model at tt (`build/bin/logic_bench tests/cases/logic mission_words` at commit 985ddb6). The case sets tx_data_i just after one clk62 edge, reads rx_data_o just after another, and finds each word 7 edges after it was set. rx_data_o therefore changes to a word 6 clk62 cycles after the edge that takes it from tx_data_i, and you can take it at the edge after that.
 
 | Path | Latency | Source |
 |---|---|---|
 | tx_data_i taken at clk62, to the opening of bit 0's window in txser | 4 clk250 cycles (16 UI), exactly | rtl/dq_logic.sv, rtl/tx_gear.sv and txser's windows |
 | Window opening to the driver's pad | 566, 734 and 442 ps at tt, ss and ff | pad_delay_ps of the blocks runs of commit 8db32c7 |
 | Window opening to the far end, mid-level crossing | 593, 755 and 467 ps at tt, ss and ff | txser_order at commit 985ddb6 |
-| tx_data_i to rx_data_o, the same word after alignment | 7 clk62 cycles (28 clk250 cycles, 112 UI) at tt | logic bench, mission_words |
-| Window opening to rx_data_o | 24 clk250 cycles (96 UI) at tt, about 95 UI from the far-end pin | the two rows above |
+| tx_data_i taken at clk62, to rx_data_o holding the same word after alignment | 6 clk62 cycles (24 clk250 cycles, 96 UI) at tt | logic bench, mission_words |
+| Window opening to rx_data_o | 5 clk62 cycles (20 clk250 cycles, 80 UI) at tt, about 79.4 UI from the far-end pin | the rows above |
 
 The receive latency holds the strobe path's insertion delay, the trained delay code, des24's two ranks, the FIFO with its two-flop pointer synchroniser, and rx_gear's hand-over into clk62 with the bit slip. It is fixed between receive resets. The round trip was measured at tt only.
 
