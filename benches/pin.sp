@@ -88,6 +88,17 @@ Xst ft vsrx 0 rxterm
 Xsc fc vsrx 0 rxterm
 Xsq fq VDD 0 rxterm
 
+* strobe receive path at delay code 128 from the far-end pads, loaded by both slicers and des24
+Vsrp vsrp 0 {vdd}
+Vload vload 0 {vdd}
+Xamp2 ft fc sclk lo vsrp 0 dqsamp
+Xdl sclk t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 vsrp 0 dline
+Xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 lo lo lo lo lo lo lo hi e o s0 s1 s2 s3 s4 s5 s6 s7 vsrp 0 tapmux
+Xint e o s0 s1 s2 s3 s4 s5 s6 s7 clk clkb vsrp 0 interp
+Xslr far vref lo clk lo lo lo lo lo hi dr drb vload 0 sarm
+Xslf far vref lo clkb lo lo lo lo lo hi df dfb vload 0 sarm
+Xdes dr df clk hi q0 q1 q2 q3 rclk vload 0 des24
+
 .options klu
 
 .control
@@ -178,19 +189,24 @@ if $ctx_high < 10 or $ctx_low < 10 or $crx_high < 10 or $crx_low < 10
   set broken = 1
 end
 
-* average the strobe pair's supply over four periods after 8 ns of settling
+* average the strobe pair's and the strobe path's supplies over four periods after 8 ns of settling
 option bypass=1
 tran 20p 16n
 let tx_amp = 0
 let rx_amp = 0
 meas tran tx_amp avg i(vstx) from=8n to=16n
 meas tran rx_amp avg i(vsrx) from=8n to=16n
+let path_amp = 0
+meas tran path_amp avg i(vsrp) from=8n to=16n
 let strobe_tx_mw = -tx_amp * $high * 1000
 let strobe_term_mw = -rx_amp * $high * 1000
+let strobe_path_mw = -path_amp * $high * 1000
 let swing_t = -1
 meas tran swing_t pp v(ft) from=8n to=16n
-if strobe_tx_mw <= 0 or strobe_term_mw <= 0 or swing_t < 0.3
-  echo "pin: the strobe pair did not toggle"
+let clk_swing = -1
+meas tran clk_swing pp v(clk) from=8n to=16n
+if strobe_tx_mw <= 0 or strobe_term_mw <= 0 or swing_t < 0.3 or clk_swing < 1 or strobe_path_mw <= 0
+  echo "pin: the strobe pair or the slicer clock did not toggle"
   set broken = 1
 end
 
@@ -219,6 +235,7 @@ echo "receiver_cap_low_ff = $crx_low"
 echo "strobe_tx_mw = $&strobe_tx_mw"
 echo "strobe_term_mw = $&strobe_term_mw"
 echo "strobe_far_swing_v = $&swing_t"
+echo "strobe_path_mw = $&strobe_path_mw"
 quit 0
 .endc
 .end
