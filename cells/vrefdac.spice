@@ -136,10 +136,10 @@ Cw_ct0 ct0 VSS 50f ; wire estimate, as Cw_cb0
 * switch tree
 * Every PMOS switch is lvt at 0.35 um. A standard PMOS at a low tap has almost no gate
 * drive at ss, -40 C and 1.71 V (the tap sits near 0.95 V and the threshold is raised by
-* body effect). Each switch is sized for the worst code it carries at ss, with those carrying
-* taps 6 to 31 1.3 times and those of the upper half twice that width, so that the output
-* resistance stays under 1.9 kohm with the ladder's own at every corner. The lowest taps pass
-* through lvt NMOS and PMOS in parallel.
+* body effect). Each switch is sized for the worst code it carries at ss, times 1.3 where it
+* carries taps 6 to 31 and times 2 in the upper half, so that the output resistance stays
+* under 1.9 kohm with the ladder's own at every corner. The lowest taps pass through lvt NMOS
+* and PMOS in parallel.
 
 * select on code0
 XMn0_0 t0 cb0 s1_0 VSS sky130_fd_pr__nfet_01v8_lvt w=88 l=0.15 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48 ; tap 0, set by tap 0

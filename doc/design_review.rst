@@ -790,8 +790,9 @@ specification was eased.
      - doc/datasheet.md gives each of them with the run that made it, or
        its Liberty source for the two timing figures. The slice has no
        output enable or termination control, and the datasheet says so.
-     - Read at review. Its new figures come from the pin bench
-       (benches/pin.sp, no rows) and the rxterm bench at tt, ss and ff.
+     - Read at review. Its new figures come from signoff sims of the pin
+       bench (benches/pin.sp, no rows), rxterm and txser_order at tt, ss
+       and ff, and from the logic bench's bring-up and mission_words cases.
    * - R7-10
      - In the tt strobe_t0 run both strobe pads sat at 0.573 V, with the
        differential within 1 mV of zero until about 4.5 ns, and the

@@ -44,7 +44,7 @@ The logic's own ports (top module dq_logic) are listed in doc/logic.md, with the
 
 The driver and the termination of every pin are always on. The slice has no output enable and no termination control, so a pin is never left floating. An idle data pin is held high by sending ones (tx_data_i all ones in mission mode), which leaves no current in its termination. While ph0..ph3 run, the strobe pair toggles every UI and one of its pins is always low.
 
-The pin bench (benches/pin.sp, a bench of signoff/dqslice.toml without rows) drives the data pin at the ZQ code of its own search through the channel model into the far-end termination and both slicers, with the neighbours held high behind 40 ohm. It takes each capacitance from the imaginary part of the pad's admittance at 500 MHz, with the pad held at the level by a source. The capacitances leave out the channel model's 200 fF of pad and ESD capacitance at each end, which every figure through the channel includes. The table gives the signoff sims of the pin, rxterm and txser_order benches at commit 985ddb6.
+The pin bench (benches/pin.sp, a bench of signoff/dqslice.toml without rows) drives the data pin at the ZQ code of its own search through the channel model into the far-end termination and both slicers, with the neighbours held high behind 40 ohm. It takes each capacitance from the imaginary part of the pad's admittance at 500 MHz, with the pad held at the level by a source. The capacitances leave out the channel model's 200 fF of pad and ESD capacitance at each end, which every figure through the channel includes. The table gives signoff sims of the pin, rxterm and txser_order benches at commit 985ddb6. `make pin-figures` reruns the pin bench at tt, ss and ff.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -210,17 +210,18 @@ The energy per bit is the supply charge of the DQ serialiser, driver, terminatio
 
 ### Power
 
-A data lane's power at 1 Gb/s is its energy per bit above. The strobe pair's power comes from the pin bench, which runs both strobe serialisers and drivers into the channel model and their far-end terminations over four periods (8 ns) after 8 ns of settling. The byte adds eight lanes and the strobe pair. Neither figure holds the strobe receiver's switching, the delay line, the multiplexer, the interpolator or the logic, which were not simulated for power.
+A data lane's power at 1 Gb/s is its energy per bit above. The strobe's power comes from the pin bench, which runs both strobe serialisers and drivers into the channel model and their far-end terminations, and the strobe receive path behind them (receiver, delay line at code 128, multiplexer and drawn interpolator) with both slicers and des24 as its load. It averages each supply over four periods (8 ns) after 8 ns of settling. The byte adds eight lanes and the strobe. The logic's power was not simulated.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
 | Data lane, 50% zeros | 16.5 mW | 14.2 mW | 19.1 mW | lane, clean-clone runs of commits 13bce3d and 3d539f8 |
-| Strobe pair, serialisers and drivers | 6.1 mW | 6.3 mW | 6.1 mW | pin, commit 985ddb6 |
-| Strobe pair, far-end terminations | 25.7 mW | 21.7 mW | 30.1 mW | pin, commit 985ddb6 |
-| Byte, eight lanes and the strobe pair | 164 mW | 142 mW | 189 mW | sum of the rows above |
-| Byte, per data bit | 20.5 pJ | 17.7 pJ | 23.6 pJ | sum of the rows above |
+| Strobe pair, serialisers and drivers | 6.1 mW | 6.3 mW | 6.1 mW | pin, commits 985ddb6 and 07bcd57 |
+| Strobe pair, far-end terminations | 25.7 mW | 21.7 mW | 30.1 mW | pin, commits 985ddb6 and 07bcd57 |
+| Strobe receive path | 3.1 mW | 2.8 mW | 3.7 mW | pin, commit 07bcd57 |
+| Byte, eight lanes and the strobe | 167 mW | 144 mW | 193 mW | sum of the rows above |
+| Byte, per data bit | 20.9 pJ | 18.0 pJ | 24.1 pJ | sum of the rows above |
 
-Some parts draw current whether or not the pins switch. The pin bench gives these standing currents, each block on a supply of its own. With every data pin sending ones, the byte still spends the strobe pair's power and these currents, and the slice has no power-down to remove them.
+Some parts draw current whether or not the pins switch. The pin bench gives these standing currents, each block on a supply of its own. With every data pin sending ones, the byte still spends the strobe's power and these currents, and the slice has no power-down to remove them. The currents come from the pin bench at commit 985ddb6.
 
 | Standing current | tt | ss | ff |
 |---|---|---|---|
