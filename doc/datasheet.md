@@ -210,7 +210,7 @@ The energy per bit is the supply charge of the DQ serialiser, driver, terminatio
 
 ### Power
 
-A data lane's power at 1 Gb/s is its energy per bit above. The strobe's power comes from the pin bench, which runs both strobe serialisers and drivers into the channel model and their far-end terminations, and the strobe receive path behind them (receiver, delay line at code 128, multiplexer and drawn interpolator) with both slicers and des24 as its load. It averages each supply over four periods (8 ns) after 8 ns of settling. The byte adds eight lanes and the strobe. The logic's power was not simulated.
+A data lane's power at 1 Gb/s is its energy per bit above. The strobe's power comes from the pin bench, which runs both strobe serialisers and drivers into the channel model and their far-end terminations, and the strobe receive path behind them (receiver, delay line at code 128, multiplexer and the drawn interpolator, extracted with capacitance only) with both slicers and des24 as its load. It averages each supply over four periods (8 ns) after 8 ns of settling. The byte adds eight lanes and the strobe. The logic's power was not simulated.
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
