@@ -28,7 +28,7 @@ Xcal lowin z0 z1 z2 z3 z4 z5 cal VDD 0 podtx
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 
-* data pin: driver, channel and far-end termination with both slicers, each end on its own supply
+* data pin through the channel to the far-end termination and both slicers, each end on its own supply
 Vtx vtx 0 {vdd}
 Vrx vrx 0 {vdd}
 Vdin dins 0 0
@@ -67,7 +67,7 @@ Vleg vleg 0 {vdd}
 Xleg z0 z1 z2 z3 z4 z5 lo zqpin cmpp cmpn vleg 0 zqleg
 Rzq zqpin vleg 240
 
-* strobe pair: two serialisers on 1010 and 0101 with bench phases, drivers, channel and terminations
+* strobe pair from two serialisers on 1010 and 0101 with bench phases, into the channel and terminations
 Vph0 ph0s 0 pulse(0 {vdd} 0n 50p 50p 1.95n 4n)
 Vph1 ph1s 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Vph2 ph2s 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
@@ -132,7 +132,7 @@ if distance > 4
   quit 1
 end
 
-* read the one: driver input high
+* read a one with the driver input high
 alter vdin dc = $high
 op
 let pad_high = v(pad)
@@ -148,7 +148,7 @@ set ladder_ma = $&ladder_ma
 set amp_ma = $&amp_ma
 set leg_ma = $&leg_ma
 
-* read the zero: driver input low
+* read a zero with the driver input low
 alter vdin dc = 0
 op
 let pad_low = v(pad)
@@ -164,8 +164,7 @@ if $pad_high <= $pad_low or $far_high <= $far_low or $pad_low <= 0 or $zero_ma <
   set broken = 1
 end
 
-* take each capacitance from the source current's imaginary part at 500 MHz
-* driver output high, pad at VDDQ
+* take each capacitance from the source current's imaginary part at 500 MHz, output high and pads at VDDQ
 ac lin 1 500meg 500meg
 let omega = 2 * pi * 500e6
 let ctx = imag(-i(vpc)) / omega * 1e15
@@ -173,7 +172,7 @@ let crx = imag(-i(vpr)) / omega * 1e15
 set ctx_high = $&ctx
 set crx_high = $&crx
 
-* driver output low, pads at the low levels of the data pin
+* repeat with the output low and the pads at the data pin's low levels
 alter vdc dc = 0
 alter vpc dc = $pad_low
 alter vpr dc = $far_low
