@@ -49,7 +49,8 @@ Rqr quiets nr 40
 
 * serialiser and driver into the channel and the termination
 Xser d0 d1 d2 d3 ph0 ph1 ph2 ph3 q VDD 0 txser
-Xdrv q z0 z1 z2 z3 z4 z5 pad VDD 0 podtx
+Vdrv VDD vdd_drv 0
+Xdrv q z0 z1 z2 z3 z4 z5 pad vdd_drv 0 podtx
 Xch nl pad nr fl far fr 0 chan
 Xtl fl VDD 0 rxterm
 Xtc far VDD 0 rxterm
@@ -231,9 +232,13 @@ end
 let pullup = @m.xdrv.xmup.msky130_fd_pr__pfet_01v8[id]
 let pulldown = @m.xdrv.xmfix.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xm5.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xm4.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xm2.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdrv.xm0.msky130_fd_pr__nfet_01v8[id]
 let pad = v(pad)
+
+* take the pull-up's channel current out of the driver's supply to leave the pre-driver's
+* The pull-up's drain junction and overlap currents stay in, about 1 mA at a pad edge.
+let predriver = i(vdrv) - pullup
 set wr_singlescale
 set wr_vecnames
-wrdata txser_currents.txt pad pullup pulldown
+wrdata txser_currents.txt pad pullup pulldown predriver
 
 * supply current over the eight words
 let supply = -1

@@ -558,6 +558,23 @@ VrefPick pick_vref(const std::vector<CodeRow> &rows, double target_mv)
 
 namespace {
 
+// Integral of a waveform from a to b, trapezoids between its own samples
+double integral(const Waveform &wave, double a, double b)
+{
+    const auto first = std::upper_bound(wave.time.begin(), wave.time.end(), a);
+    const auto last = std::lower_bound(wave.time.begin(), wave.time.end(), b);
+    double sum = 0;
+    double t = a;
+    double v = wave.at(a);
+    for (auto it = first; it != last; ++it) {
+        const std::size_t i = static_cast<std::size_t>(it - wave.time.begin());
+        sum += (v + wave.value[i]) / 2 * (wave.time[i] - t);
+        t = wave.time[i];
+        v = wave.value[i];
+    }
+    return sum + (v + wave.at(b)) / 2 * (b - t);
+}
+
 // Refuse a current that never flows or flows mostly backwards
 void check_current(const Waveform &current, double after, const std::string &name)
 {
@@ -641,28 +658,58 @@ OverlapResult overlap(const Waveform &pad, const Waveform &pullup, const Wavefor
     return worst;
 }
 
-// Supply energy per bit
-
-namespace {
-
-// Integral of a waveform from a to b, trapezoids between its own samples
-double integral(const Waveform &wave, double a, double b)
+PredriverResult predriver(const Waveform &pad, const Waveform &supply, double after)
 {
-    const auto first = std::upper_bound(wave.time.begin(), wave.time.end(), a);
-    const auto last = std::lower_bound(wave.time.begin(), wave.time.end(), b);
-    double sum = 0;
-    double t = a;
-    double v = wave.at(a);
-    for (auto it = first; it != last; ++it) {
-        const std::size_t i = static_cast<std::size_t>(it - wave.time.begin());
-        sum += (v + wave.value[i]) / 2 * (wave.time[i] - t);
-        t = wave.time[i];
-        v = wave.value[i];
+    if (!std::isfinite(after))
+        throw InputError("the pre-driver charge needs a finite start");
+    if (supply.time != pad.time)
+        throw InputError("the pad voltage and the pre-driver current must share one time column");
+    if (pad.time.size() < 2 || !(pad.time.back() > after) || pad.time.front() > after)
+        throw InputError("the waveform does not span the start");
+    check_current(supply, after, "pre-driver supply");
+
+    // count the pad transitions at its mid level
+    double high = -std::numeric_limits<double>::infinity();
+    double low = std::numeric_limits<double>::infinity();
+    for (std::size_t i = 0; i < pad.time.size(); ++i) {
+        if (pad.time[i] < after)
+            continue;
+        high = std::max(high, pad.value[i]);
+        low = std::min(low, pad.value[i]);
     }
-    return sum + (v + wave.at(b)) / 2 * (b - t);
+    if (!(high - low > 0.1))
+        throw InputError("the pad does not switch after the start");
+    const double middle = (high + low) / 2;
+    long transitions = 0;
+    for (std::size_t i = 1; i < pad.time.size(); ++i) {
+        if (pad.time[i] <= after)
+            continue;
+        const bool was_high = pad.value[i - 1] >= middle;
+        const bool is_high = pad.value[i] >= middle;
+        if (was_high != is_high)
+            ++transitions;
+    }
+    if (transitions < 2)
+        throw InputError("the pad makes fewer than two transitions after the start");
+
+    // charge a pair of transitions and the peak current
+    PredriverResult result;
+    const double total = integral(supply, after, supply.time.back());
+    if (!(total > 0))
+        throw InputError("the pre-driver draws no net charge after the start");
+    result.charge = 2 * total / static_cast<double>(transitions);
+    result.transitions = transitions;
+    result.peak = -1;
+    for (std::size_t i = 0; i < supply.time.size(); ++i) {
+        if (supply.time[i] < after || supply.value[i] <= result.peak)
+            continue;
+        result.peak = supply.value[i];
+        result.peak_time = supply.time[i];
+    }
+    return result;
 }
 
-}  // namespace
+// Supply energy per bit
 
 EnergyResult slot_energy(const Waveform &current, const Bits &bits, const EnergySettings &settings)
 {

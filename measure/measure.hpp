@@ -163,6 +163,16 @@ struct OverlapResult {
 OverlapResult overlap(const Waveform &pad, const Waveform &pullup, const Waveform &pulldown,
                       double after, double window);
 
+// Pre-driver supply charge and peak
+struct PredriverResult {
+    double charge = 0;     // C a period of a toggling pin, two pad transitions
+    double peak = 0;       // A, largest supply current
+    double peak_time = 0;  // s
+    long transitions = 0;
+};
+
+PredriverResult predriver(const Waveform &pad, const Waveform &supply, double after);
+
 // Supply energy per bit at 50% zero density
 // t0 is the start of the slot of bit 0
 struct EnergySettings : BitWindow {

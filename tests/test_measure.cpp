@@ -294,6 +294,31 @@ Driver driver(const std::vector<std::pair<double, double>> &rises, double stop)
     return {piecewise(pad, stop), piecewise(up, stop), piecewise(down, stop)};
 }
 
+// A pad toggling every 1 ns from 1 ns, with a triangle of pre-driver current at each
+// transition, 200 ps wide: a rising one carries 1 pC at a 10 mA peak, a falling one 0.5 pC
+// at 5 mA, so a period draws 1.5 pC. One transition may be given a larger peak instead.
+struct Predriver {
+    measure::Waveform pad;
+    measure::Waveform supply;
+};
+
+Predriver predriver_wave(long transitions, long tall = -1, double tall_peak = 20e-3)
+{
+    Corners pad{{0, 0.9}};
+    Corners supply{{0, 0}};
+    for (long n = 0; n < transitions; ++n) {
+        const double t = 1e-9 + static_cast<double>(n) * 1e-9;
+        const bool rising = n % 2 == 0;
+        const double peak = n == tall ? tall_peak : (rising ? 10e-3 : 5e-3);
+        pad.insert(pad.end(), {{t - 50e-12, rising ? 0.9 : 1.8}, {t + 50e-12, rising ? 1.8 : 0.9}});
+        supply.insert(supply.end(), {{t - 100e-12, 0}, {t, peak}, {t + 100e-12, 0}});
+    }
+    const double stop = 1e-9 + static_cast<double>(transitions) * 1e-9;
+    pad.push_back({stop, pad.back().second});
+    supply.push_back({stop, 0});
+    return {piecewise(pad, stop), piecewise(supply, stop)};
+}
+
 // Supply current of a POD lane, 14 mA in a zero's slot and 2 mA in a one's, delivered by
 // the source and so negative, with each slot starting at t0 + n UI and 1 ps transitions
 constexpr double zero_current = 14e-3;
@@ -920,6 +945,53 @@ int main(int argc, char **argv)
         return first_problem({refused([] { measure::read_table(cases + "/no_such_currents.txt"); }),
                               refused([&] { measure::parse_table(text, "inline"); }),
                               refused([&] { good.column("pullup_current"); })});
+    });
+
+    // Pre-driver charge and peak
+    run("predriver: four periods give 1.5 pC a period at a 10 mA peak", [&] {
+        const auto wave = predriver_wave(8);
+        const auto result = measure::predriver(wave.pad, wave.supply, 0.5e-9);
+        std::printf("     %.4f pC a period, peak %.3f mA at %.3f ns, %ld transitions\n", result.charge * 1e12,
+                    result.peak * 1e3, result.peak_time * 1e9, result.transitions);
+        return first_problem({near("pC", result.charge * 1e12, 1.5, 0.005),
+                              near("peak mA", result.peak * 1e3, 10.0, 0.01),
+                              near("peak ns", result.peak_time * 1e9, 1.0, 0.001),
+                              exact("transitions", result.transitions, 8)});
+    });
+
+    run("predriver: the tallest pulse sets the peak, early or late", [&] {
+        const auto early = predriver_wave(8, 1);
+        const auto late = predriver_wave(8, 6);
+        const auto a = measure::predriver(early.pad, early.supply, 0.5e-9);
+        const auto b = measure::predriver(late.pad, late.supply, 0.5e-9);
+        std::printf("     early %.3f mA at %.3f ns, late %.3f mA at %.3f ns\n", a.peak * 1e3, a.peak_time * 1e9,
+                    b.peak * 1e3, b.peak_time * 1e9);
+        return first_problem({near("peak mA, early", a.peak * 1e3, 20.0, 0.01),
+                              near("peak ns, early", a.peak_time * 1e9, 2.0, 0.001),
+                              near("peak mA, late", b.peak * 1e3, 20.0, 0.01),
+                              near("peak ns, late", b.peak_time * 1e9, 7.0, 0.001)});
+    });
+
+    run("predriver: a start after the first transitions leaves them out", [&] {
+        const auto wave = predriver_wave(8);
+        const auto result = measure::predriver(wave.pad, wave.supply, 2.5e-9);
+        return first_problem({near("pC", result.charge * 1e12, 1.5, 0.005),
+                              exact("transitions", result.transitions, 6)});
+    });
+
+    run("predriver: a negated current, a flat pad, one transition and unequal time columns are refused", [&] {
+        const auto wave = predriver_wave(8);
+        const auto single = predriver_wave(1);
+        auto flat = wave.pad;
+        for (auto &value : flat.value)
+            value = 1.8;
+        auto shifted = wave.supply;
+        shifted.time.back() += 1e-12;
+        return first_problem({refused([&] { measure::predriver(wave.pad, negated(wave.supply), 0.5e-9); }),
+                              refused([&] { measure::predriver(flat, wave.supply, 0.5e-9); }),
+                              refused([&] { measure::predriver(single.pad, single.supply, 0.5e-9); }),
+                              refused([&] { measure::predriver(wave.pad, shifted, 0.5e-9); }),
+                              refused([&] { measure::predriver(wave.pad, wave.supply, 20e-9); })});
     });
 
     // Supply energy at 50% zero density

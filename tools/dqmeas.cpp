@@ -22,6 +22,7 @@ const char *usage =
     "  dqmeas pick-delay --table FILE --t0 T0PS --ui-ps U [--margin-codes M]\n"
     "  dqmeas pick-vref --table FILE --target-mv V\n"
     "  dqmeas overlap --wave FILE --after T --window W [--pad NAME] [--up NAME] [--down NAME]\n"
+    "                 [--supply NAME]\n"
     "  dqmeas energy --wave FILE --bits FILE --ui U --t0 T0 --from A --to B --vdd V [--column NAME]\n"
     "Times of deser, eye, margin, overlap and energy are in the units of the waveform's time column (seconds).\n";
 
@@ -224,6 +225,17 @@ int run_overlap(const measure::Options &options)
     std::printf("overlap_peak_ma = %.3f\n", result.peak * 1e3);
     std::printf("overlap_edge_ns = %.3f\n", result.edge_time * 1e9);
     std::printf("overlap_edges = %ld\n", result.edges);
+
+    // pre-driver charge and peak from its own supply column
+    if (options.has("supply")) {
+        const auto supply = named_column(table, options, "supply", "predriver");
+        const auto drive = measure::predriver(pad, supply, after);
+        std::cerr << "dqmeas overlap: pre-driver supply over " << drive.transitions << " pad transitions\n";
+        std::printf("predriver_charge_pc = %.4f\n", drive.charge * 1e12);
+        std::printf("predriver_peak_ma = %.3f\n", drive.peak * 1e3);
+        std::printf("predriver_peak_ns = %.3f\n", drive.peak_time * 1e9);
+        std::printf("predriver_transitions = %ld\n", drive.transitions);
+    }
     return 0;
 }
 
@@ -262,7 +274,7 @@ int main(int argc, char **argv)
           run_margin},
          {"pick-delay", {"table", "t0", "ui-ps", "margin-codes"}, run_pick_delay},
          {"pick-vref", {"table", "target-mv"}, run_pick_vref},
-         {"overlap", {"wave", "after", "window", "pad", "up", "down"}, run_overlap},
+         {"overlap", {"wave", "after", "window", "pad", "up", "down", "supply"}, run_overlap},
          {"energy", {"wave", "bits", "ui", "t0", "from", "to", "vdd", "column"}, run_energy}},
         2);
 }
