@@ -9,10 +9,12 @@ Vdqs vdd_s 0 {vdd}
 Vagg vdd_a 0 {vdd}
 
 * bench phases, 250 MHz, 90 degrees apart
+* ph3 starts high, as in the running clock, so that window 3 of each serialiser drives its
+* pad at the operating point instead of leaving the serialiser's common node floating.
 Vph0 ph0s 0 pulse(0 {vdd} 0 50p 50p 1.95n 4n)
 Vph1 ph1s 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Vph2 ph2s 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
-Vph3 ph3s 0 pulse(0 {vdd} 3n 50p 50p 1.95n 4n)
+Vph3 ph3s 0 pulse({vdd} 0 1n 50p 50p 1.95n 4n)
 Rph0 ph0s ph0 50
 Rph1 ph1s ph1 50
 Rph2 ph2s ph2 50
@@ -107,6 +109,26 @@ Xsert hi lo hi lo ph0 ph1 ph2 ph3 qt vdd_s 0 txser
 Xpodt qt zq0 zq1 zq2 zq3 zq4 zq5 dqs_t vdd_s 0 podtx
 Xserc lo hi lo hi ph0 ph1 ph2 ph3 qc vdd_s 0 txser
 Xpodc qc zq0 zq1 zq2 zq3 zq4 zq5 dqs_c vdd_s 0 podtx
+
+* start the strobe serialisers' flops on their words
+* The flops have no reset. An initial condition on each flop's master (a_634_159#) and
+* slave (a_891_413#) storage node puts DQS_t low and DQS_c high at the operating point,
+* and the pair toggles from the first window.
+.ic
++ v(xsert.xr0.a_634_159#)={vdd} v(xsert.xr0.a_891_413#)={vdd}
++ v(xsert.xr1.a_634_159#)=0 v(xsert.xr1.a_891_413#)=0
++ v(xsert.xr2.a_634_159#)={vdd} v(xsert.xr2.a_891_413#)={vdd}
++ v(xsert.xr3.a_634_159#)=0 v(xsert.xr3.a_891_413#)=0
++ v(xsert.xs1.a_634_159#)=0 v(xsert.xs1.a_891_413#)=0
++ v(xsert.xs2.a_634_159#)={vdd} v(xsert.xs2.a_891_413#)={vdd}
++ v(xsert.xs3.a_634_159#)=0 v(xsert.xs3.a_891_413#)=0
++ v(xserc.xr0.a_634_159#)=0 v(xserc.xr0.a_891_413#)=0
++ v(xserc.xr1.a_634_159#)={vdd} v(xserc.xr1.a_891_413#)={vdd}
++ v(xserc.xr2.a_634_159#)=0 v(xserc.xr2.a_891_413#)=0
++ v(xserc.xr3.a_634_159#)={vdd} v(xserc.xr3.a_891_413#)={vdd}
++ v(xserc.xs1.a_634_159#)={vdd} v(xserc.xs1.a_891_413#)={vdd}
++ v(xserc.xs2.a_634_159#)=0 v(xserc.xs2.a_891_413#)=0
++ v(xserc.xs3.a_634_159#)={vdd} v(xserc.xs3.a_891_413#)={vdd}
 
 * bench aggressors, 40 ohm with 100 ps edges
 Ragl agls agl 40

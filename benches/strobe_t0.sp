@@ -6,10 +6,13 @@
 Vdd vdd 0 {vdd}
 
 * bench phases, 250 MHz, 90 degrees apart
+* ph3 starts high, as in the running clock, so that window 3 of each serialiser is open at
+* the operating point and drives the pad. With every phase low no window is open, the
+* serialiser's common node floats, and both strobe pads sat at the same 0.57 V until 4.5 ns.
 Vph0 ph0s 0 pulse(0 {vdd} 0 50p 50p 1.95n 4n)
 Vph1 ph1s 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Vph2 ph2s 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
-Vph3 ph3s 0 pulse(0 {vdd} 3n 50p 50p 1.95n 4n)
+Vph3 ph3s 0 pulse({vdd} 0 1n 50p 50p 1.95n 4n)
 Rph0 ph0s ph0 50
 Rph1 ph1s ph1 50
 Rph2 ph2s ph2 50
@@ -48,6 +51,27 @@ Xsert st0 lo st2 lo ph0 ph1 ph2 ph3 qt vdd 0 txser
 Xpodt qt zq0 zq1 zq2 zq3 zq4 zq5 dqs_t vdd 0 podtx
 Xserc sc0 hi sc2 hi ph0 ph1 ph2 ph3 qc vdd 0 txser
 Xpodc qc zq0 zq1 zq2 zq3 zq4 zq5 dqs_c vdd 0 podtx
+
+* start the serialiser flops on the parked words, DQS_t all zeros and DQS_c all ones
+* The flops have no reset, and the latches that hold at the operating point came out low in
+* both serialisers. An initial condition on each flop's master (a_634_159#) and slave
+* (a_891_413#) storage node gives the state that the parked word leaves; .nodeset is lost
+* when the operating point falls back to gmin stepping, as it does here.
+.ic
++ v(xsert.xr0.a_634_159#)=0 v(xsert.xr0.a_891_413#)=0
++ v(xsert.xr1.a_634_159#)=0 v(xsert.xr1.a_891_413#)=0
++ v(xsert.xr2.a_634_159#)=0 v(xsert.xr2.a_891_413#)=0
++ v(xsert.xr3.a_634_159#)=0 v(xsert.xr3.a_891_413#)=0
++ v(xsert.xs1.a_634_159#)=0 v(xsert.xs1.a_891_413#)=0
++ v(xsert.xs2.a_634_159#)=0 v(xsert.xs2.a_891_413#)=0
++ v(xsert.xs3.a_634_159#)=0 v(xsert.xs3.a_891_413#)=0
++ v(xserc.xr0.a_634_159#)={vdd} v(xserc.xr0.a_891_413#)={vdd}
++ v(xserc.xr1.a_634_159#)={vdd} v(xserc.xr1.a_891_413#)={vdd}
++ v(xserc.xr2.a_634_159#)={vdd} v(xserc.xr2.a_891_413#)={vdd}
++ v(xserc.xr3.a_634_159#)={vdd} v(xserc.xr3.a_891_413#)={vdd}
++ v(xserc.xs1.a_634_159#)={vdd} v(xserc.xs1.a_891_413#)={vdd}
++ v(xserc.xs2.a_634_159#)={vdd} v(xserc.xs2.a_891_413#)={vdd}
++ v(xserc.xs3.a_634_159#)={vdd} v(xserc.xs3.a_891_413#)={vdd}
 
 * channel with a quiet neighbour, and terminations
 Vags agss 0 0
@@ -89,7 +113,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata strobe.txt v(dqs_t) v(dqs_c) v(rs_t) v(rs_c) v(clk) v(clkb)
+wrdata strobe.txt v(dqs_t) v(dqs_c) v(rs_t) v(rs_c) v(sclk) v(clk) v(clkb)
 quit
 .endc
 .end

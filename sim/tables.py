@@ -235,6 +235,17 @@ def strobe_timing(times, wave, vdd, window_ps):
     if value_at(times, pad, start) > -vdd / 4:
         raise BenchError("the strobe pair is not parked low when it starts")
     first_pad = crossing(times, pad, 0.0, True, start)
+
+    # check the pair parked from the first point and the receiver quiet until the preamble
+    highest = max(v for t, v in zip(times, pad) if t <= start)
+    if highest > -vdd / 4:
+        raise BenchError(f"DQS_t - DQS_c rises to {highest * 1e3:.0f} mV before the preamble, "
+                         f"against at most {-vdd / 4 * 1e3:.0f} mV")
+    pins = [t - c for t, c in zip(wave["v(rs_t)"], wave["v(rs_c)"])]
+    first_pin = crossing(times, pins, 0.0, True, start)
+    early_edges = pre_preamble_edges(times, wave["v(sclk)"], vdd / 2, first_pin)
+    if early_edges:
+        raise BenchError(f"the strobe receiver output makes {early_edges} edges before the preamble")
     first_clk = crossing(times, wave["v(clk)"], vdd / 2, True, start)
     if first_clk < first_pad:
         raise BenchError("clk rose before the first strobe edge reached the pad")
@@ -255,6 +266,17 @@ def strobe_timing(times, wave, vdd, window_ps):
         at_pins = crossing(times, pins, 0.0, rising, start, STROBE_EDGE)
         out[f"pin_slew_{name}_v_per_ns"] = abs(slope_at(times, pins, at_pins)) * 1e-9
     return out
+
+
+def pre_preamble_edges(times, values, level, until):
+    # crossings of level from the first point up to a time
+    edges = 0
+    for k in range(1, len(times)):
+        if times[k] > until:
+            break
+        if (values[k - 1] < level) != (values[k] < level):
+            edges += 1
+    return edges
 
 
 def insertion_step(found):
@@ -412,7 +434,7 @@ def write_tables(runner, folder):
     out["sarm_aperture_ps"] = window_ps
     strobe_folder, _ = decks["strobe_t0"]
     times, wave = read_wave(strobe_folder / "strobe.txt",
-                            ["v(dqs_t)", "v(dqs_c)", "v(rs_t)", "v(rs_c)", "v(clk)", "v(clkb)"])
+                            ["v(dqs_t)", "v(dqs_c)", "v(rs_t)", "v(rs_c)", "v(sclk)", "v(clk)", "v(clkb)"])
     timing = strobe_timing(times, wave, runner.vdd, window_ps)
     out.update(timing)
     _, found = decks["strobe_step"]

@@ -111,7 +111,7 @@ def strobe_known():
 
     wave = {"v(dqs_t)": [v / 2 for v in sample(pad)], "v(dqs_c)": [-v / 2 for v in sample(pad)],
             "v(rs_t)": [v / 4 for v in sample(pad)], "v(rs_c)": [-v / 4 for v in sample(pad)],
-            "v(clk)": sample(clk), "v(clkb)": sample(clkb)}
+            "v(sclk)": sample(clk), "v(clk)": sample(clk), "v(clkb)": sample(clkb)}
     out = tables.strobe_timing(times, wave, 1.8, 40.0)
     near(out["t0_rise_ps"], 1940.0, 0.01, "t0 rise")
     near(out["t0_fall_ps"], 1990.0, 0.01, "t0 fall")
@@ -124,6 +124,18 @@ def strobe_known():
     early = dict(wave)
     early["v(clk)"] = [1.8 if start + 0.1e-9 < t < start + 0.3e-9 else v for t, v in zip(times, wave["v(clk)"])]
     expect(raises(lambda: tables.strobe_timing(times, early, 1.8, 40.0)), "clk before the strobe accepted")
+
+    # pads that start together, or a receiver edge before the preamble, fail
+    late = dict(wave)
+    late["v(dqs_t)"] = [0.57 if t < 4.5e-9 else v for t, v in zip(times, wave["v(dqs_t)"])]
+    late["v(dqs_c)"] = [0.57 if t < 4.5e-9 else v for t, v in zip(times, wave["v(dqs_c)"])]
+    expect(raises(lambda: tables.strobe_timing(times, late, 1.8, 40.0)), "pads unparked until 4.5 ns accepted")
+    glitch = dict(wave)
+    glitch["v(sclk)"] = [1.8 if 2e-9 < t < 2.2e-9 else v for t, v in zip(times, wave["v(sclk)"])]
+    expect(raises(lambda: tables.strobe_timing(times, glitch, 1.8, 40.0)), "receiver pulse at 2 ns accepted")
+    expect(tables.pre_preamble_edges(times, glitch["v(sclk)"], 0.9, start) == 2, "two edges of the pulse")
+    expect(tables.pre_preamble_edges(times, glitch["v(sclk)"], 0.9, 2.1e-9) == 1, "one edge before 2.1 ns")
+    expect(tables.pre_preamble_edges(times, wave["v(sclk)"], 0.9, start) == 0, "no edge on the quiet output")
 
 
 def step_known():
