@@ -59,10 +59,18 @@ Vd7 dly7 0 {vdd}
 .options klu bypass=1 reltol=2e-3
 .control
 set noaskquit
-save v(rs_t) v(rs_c) v(dqs) v(e) v(o) v(clk) v(clkb) i(vrx)
+save v(dqs_t) v(dqs_c) v(rs_t) v(rs_c) v(dqs) v(e) v(o) v(clk) v(clkb) i(vrx)
 let half = vddc / 2
 tran 2p 21.9n 0 20p
 let vin = v(rs_t) - v(rs_c)
+
+* count receiver edges before the first strobe edge, and find the pads' peak
+set ss_pin_t = rs_t
+set ss_pin_c = rs_c
+set ss_out = dqs
+set ss_pad_t = dqs_t
+set ss_pad_c = dqs_c
+.include $ROOT/benches/strobe_start.inc
 
 * measure the receiver's duty and delay over one period from 4 ns
 let r1 = -1
