@@ -3,9 +3,9 @@
 
 * buffer din
 * The middle inverter's PMOS sets the balance of ones against zeros, about 2.8 ps for
-* every 100 nm. Its NMOS is no longer slow on purpose, because a slow falling edge into
-* the lowen inverter made the width follow that inverter's threshold, which moves
-* with the NMOS to PMOS skew.
+* every 100 nm. Its NMOS must give a fast falling edge, because a slow edge into the lowen
+* inverter makes the width follow that inverter's threshold, which moves with the NMOS to
+* PMOS skew.
 XMi1n dinb din VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; light load on the serialiser output
 XMi1p dinb din VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMi2n dind dinb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -51,10 +51,10 @@ XMg0p n0 lowen VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMg0q n0 zq0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drive the pull-down gates
-* The final inverters scale with their fingers and are made fast in both directions. A
-* leg switches where its gate passes the NMOS threshold, which falls as the temperature
-* rises, so slow gate edges turned the legs on early and off late when hot and made a one
-* 20 to 30 ps narrower at 125 C than at -40 C. The NANDs are sized to match.
+* The final inverters scale with their fingers and are fast in both directions. A leg
+* switches where its gate passes the NMOS threshold, which falls as the temperature rises,
+* so slow gate edges turn the legs on early and off late when hot and narrow a one. The
+* NANDs are sized to match.
 XMdfn gfix nfix VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=120 ; 252 unit gates, fast release
 XMdfp gfix nfix VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=56
 XMd5n g5 n5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.57 l=0.15 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 m=80 ; 192 unit gates
@@ -77,7 +77,7 @@ Cw_g4 g4 VSS 6f ; wire estimate, about 30 um
 * Every leg is a fixed part of 42 units plus fingers of 1 to 32 units, and the six legs are folded into m.
 * A unit is 15.4 kohm at tt, a 0.35 um poly resistor over a 0.84 um NMOS, so the poly sets most
 * of the value and its linearity. The NMOS is twice the minimum width to cut the share of
-* the leg that follows its gate, which made the bit width depend on the resistor corner.
+* the leg that follows its gate, which otherwise makes the bit width follow the resistor corner.
 XRfix pad sfix VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=252 mult=252 ; 42 units a leg give 0.6 of the leg conductance
 XMfix sfix gfix VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=252 mult=252
 XR5 pad s5 VSS sky130_fd_pr__res_high_po w=0.35 l=13.5 m=192 mult=192 ; 32 units a leg
@@ -95,13 +95,13 @@ XM0 s0 g0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 
 * pull-up
 * The pull-up follows lowen through two inverters, as the pull-down gates do, so it turns
-* on as the legs release and the rising edge no longer waits for the termination. Its
+* on as the legs release and the rising edge does not wait for the termination. Its
 * gate's rise couples through the PMOS gate-drain capacitance and lifts the pad above
 * VDDQ at the start of every falling edge, so the turn-off is no stronger than needed.
 XMu1n pb lowen VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fast fall, fast turn-off
 XMu1p pb lowen VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMu2n gp pb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 ; turn-on, sets when the pull-up takes over
-XMu2p gp pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 ; turn-off, weak enough to keep the pad kick 14 mV under 1.95 V
+XMu2p gp pb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 ; turn-off, weak enough to keep the pad kick under 1.95 V
 Cw_gp gp VSS 10f ; wire estimate, about 50 um along the pull-up row
 XMup pad gp VDD VDD sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 m=16 ; 88 um give about 49 ohm at 0.75 VDDQ
 
