@@ -22,6 +22,11 @@ Vzq5 zqs5 0 {vdd}
 Xpodt dt zq0 zq0 zq0 zq0 zq0 zq5 dqs_t VDD 0 podtx
 Xpodc dc zq0 zq0 zq0 zq0 zq0 zq5 dqs_c VDD 0 podtx
 
+* start each driver's lowen at the level its input sets
+* With bypass the operating point at ff left lowen half switched in both drivers, so the
+* pins started 8 mV apart and the receiver output sat at 0.91 V.
+.ic v(xpodt.lowen)={vdd} v(xpodc.lowen)=0
+
 * route the pair beside a quiet neighbour and terminate it
 Rags VDD ags 40
 Xchs ags dqs_t dqs_c rs_l rs_t rs_c 0 chan

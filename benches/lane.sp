@@ -113,8 +113,9 @@ Xpodc qc zq0 zq1 zq2 zq3 zq4 zq5 dqs_c vdd_s 0 podtx
 * start the strobe serialisers' flops on their words
 * The flops have no reset. An initial condition on each flop's master (a_634_159#) and
 * slave (a_891_413#) storage node puts DQS_t low and DQS_c high at the operating point,
-* and the pair toggles from the first window.
-.ic
+* and the pair toggles from the first window. With bypass the operating point at ff also
+* left the strobe drivers' lowen half switched, so lowen is set too.
+.ic v(xpodt.lowen)={vdd} v(xpodc.lowen)=0
 + v(xsert.xr0.a_634_159#)={vdd} v(xsert.xr0.a_891_413#)={vdd}
 + v(xsert.xr1.a_634_159#)=0 v(xsert.xr1.a_891_413#)=0
 + v(xsert.xr2.a_634_159#)={vdd} v(xsert.xr2.a_891_413#)={vdd}

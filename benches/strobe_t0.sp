@@ -56,8 +56,9 @@ Xpodc qc zq0 zq1 zq2 zq3 zq4 zq5 dqs_c vdd 0 podtx
 * The flops have no reset, and the latches that hold at the operating point came out low in
 * both serialisers. An initial condition on each flop's master (a_634_159#) and slave
 * (a_891_413#) storage node gives the state that the parked word leaves; .nodeset is lost
-* when the operating point falls back to gmin stepping, as it does here.
-.ic
+* when the operating point falls back to gmin stepping, as it does here. With bypass the
+* operating point at ff also left lowen half switched in both drivers, so lowen is set too.
+.ic v(xpodt.lowen)={vdd} v(xpodc.lowen)=0
 + v(xsert.xr0.a_634_159#)=0 v(xsert.xr0.a_891_413#)=0
 + v(xsert.xr1.a_634_159#)=0 v(xsert.xr1.a_891_413#)=0
 + v(xsert.xr2.a_634_159#)=0 v(xsert.xr2.a_891_413#)=0
