@@ -612,3 +612,70 @@ The run cost 6294 CPU s, against 3696 CPU s at 30% utilisation and 2 threads, an
 
 ### The stock flow under an exported -j
 The first clean-clone CI run with the flow bench (commit e3b844b) stopped the flow within seconds: make reported no rule for 2_1_floorplan.sdc, needed by 2_floorplan.sdc. .ci/run exports MAKEFLAGS with -j for the project's own build, the flow bench inherited it, and the stock flow's Makefile does not order its floorplan copies under parallel jobs. flow/run.sh now unsets MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, and a run with MAKEFLAGS=-j8 and an empty HOME then passed synthesis, floorplan and placement.
+
+## Strobe parking and pre-driver
+
+### Both strobe pads started low
+In the t0 deck every bench phase started low, so no window of either strobe serialiser was open at the operating point and both common nodes floated to the same level. Both drivers then pulled their pads to the low level (0.5735 V at tt), and the pins sat within 1 mV of each other until the first words reached the windows at about 4.5 ns (scratch run of the old deck at tt). The receiver only happened not to toggle. The serialiser's flops have no reset, and the latches that hold at the operating point came out low in both serialisers, so a held word alone does not park the pair either.
+
+ph3 now starts high, as it is in the running clock, so window 3 drives each pad at the operating point. An initial condition on the master and slave storage nodes of every flop starts each serialiser on its parked word (DQS_t all zeros, DQS_c all ones). A `.nodeset` on the same nodes was tried first and had no effect, because this deck's operating point falls back to gmin stepping, which drops node sets. The lane deck takes the same ph3 start and initial conditions for its 1010 and 0101 strobe words, so its pair toggles correctly from the first window.
+
+The start check below then failed the duty deck at ff. With `bypass=1` the operating point at ff, 1.89 V, −40 °C left lowen at 0.47 to 0.88 V in both strobe drivers, so the pins started 8 mV apart and the receiver output sat at 0.91 V, although the drivers' inputs were at the rails. The t0 deck at ff showed the same with both lowen nodes at 0.709 V, and the flops' initial conditions did not help. Without bypass the operating point is right, but the t0 deck at ff then cost 86 CPU s against 35 (scratch runs with the slicers replaced by 20 fF), so the three decks keep bypass and set each strobe driver's lowen by an initial condition as well. At ff the t0 deck then starts with the pads at 0.649 and 1.89 V and sclk low, and its t0 lies within 0.003 ps rising and 0.24 ps falling of the run without bypass. The duty deck at ff costs 30.6 CPU s with bypass and 33.1 without.
+
+The small-swing deck (dqsamp_sense), strobe_step and taps start differential from the initial values of their sources and hold no driver. noise_strobe holds the pair at its crossing on purpose, and the sweep's sources come from its own script.
+
+### Start checks
+You can rely on two checks of the start:
+- The blocks tables fail when DQS_t − DQS_c rises above −VDD/4 at any point before 8 ns, or when the receiver output (sclk) crosses VDD/2 before the first crossing at the receiver pins.
+- The duty deck includes benches/strobe_start.inc, which stops unless the pins start at least 100 mV apart with DQS_t low, counts the receiver output edges before the first crossing at the pins (pre_preamble_edges, row strobe_pre_preamble_edges at 0) and reads the peak of each strobe pad (strobe_pad_max_v, row strobe_pad_max at 1.95 V). tests/test_strobe_start.py holds its known answers.
+
+| Run | Pin difference at the first point | First crossing at the pins | Receiver edges before it |
+|---|---|---|---|
+| t0 deck at tt, in the blocks tables of the lane run (commit 978e1b8) | −0.857 V | 8.59 ns | 0 |
+| duty deck at tt (commit 236338d) | −0.896 V | 0.89 ns | 0 |
+
+In the t0 deck the pads stay 1.226 V apart from the first point to 8 ns.
+
+The parked start moved t0 by about 1 ps (2086.3 to 2085.5 ps rising and 2060.2 to 2059.2 ps falling, in scratch runs of the t0 deck at tt with the slicers and deserialiser replaced by 20 fF), and the trained delay code at tt went from 167 to 168. The lane run at tt (commit 978e1b8) gave no bit error in 128 bits, an eye of 852.1 mV and 0.992 UI, margins of 351.3 and 351.2 mV, sampling offsets of +13.6 and −7.6 ps and 16.48 pJ a bit, against 853 mV, 0.992 UI, 351 and 351 mV, +7.7 and −14.6 ps and 16.5 pJ in the recorded run of commit 3d539f8. The offsets moved by about one delay step.
+
+### Strobe pad peak
+DQS_c peaks higher than DQS_t at every 1.89 V corner. The highest is 1.948 V at ff, 2 mV under the drain rating, where the data pin of txser_order peaks at 1.928 V.
+
+| Corner | DQS_t | DQS_c | Run |
+|---|---|---|---|
+| tt | 1.835 V | 1.849 V | signoff sim, commit 236338d |
+| ss | 1.756 V | 1.755 V | signoff sim, commit 236338d |
+| ff | 1.918 V | 1.948 V | signoff sim, commit cd9aedc |
+| sf_hot_high | 1.931 V | 1.939 V | signoff sim, commit cd9aedc |
+| fs_hot_high | 1.935 V | 1.943 V | signoff sim without samples, commit cd9aedc |
+| tt_hot_high | 1.935 V | 1.943 V | signoff sim without samples, commit cd9aedc |
+| ff_rc_high | 1.914 V | 1.939 V | signoff sim without samples, commit cd9aedc |
+| the five 1.71 V crossings of the duty rows | 1.751 to 1.762 V | 1.758 to 1.763 V | signoff sims, commit cd9aedc |
+
+### Pre-driver charge and peak current
+txser_order feeds the driver's supply pin through its own 0 V source, takes the pull-up's channel current out of that current and writes the rest as a fourth column (predriver). `dqmeas overlap --supply predriver` integrates it from 11 ns to the end of the transient, divides by the number of pad transitions and doubles the result, which gives the charge of one period of a toggling pin (predriver_charge_pc), and reports the highest current (predriver_peak_ma). The pull-up's drain junction and overlap currents stay in the column, about 1 mA at a pad edge, and they cancel over whole periods. These are figures without a row.
+
+| Corner | Charge a period | Peak current |
+|---|---|---|
+| tt | 2.276 pC | 10.58 mA |
+| ss | 2.568 pC | 10.11 mA |
+| ff | 2.134 pC | 11.89 mA |
+| fs, 125 °C, 1.89 V (fs_hot_high) | 2.769 pC | 14.75 mA |
+| ff, 125 °C, 1.89 V, high RC (ff_hot_high_rc) | 3.101 pC | 17.53 mA |
+
+These come from signoff sims of txser_order at commit 236338d at every corner of both configurations. The highest charge and peak are at ff_hot_high_rc, whose ZQ code (37) turns on the most legs.
+
+### Leg gate drivers at a lower fan-out
+The final inverters that drive the leg gates work at a fan-out of about 2, which costs charge and peak current in every driver. Three smaller versions were tried in a copy of podtx, each run through txser_order at tt, ss, ff and the 13 crossings (signoff sims on the circuits of commit 236338d with the sizes changed). The spread of the widths grew every time, so the inverters keep their sizes.
+
+| Attempt | One, narrowest to widest | Zero, narrowest to widest | Charge a period, tt and fs_hot_high | Peak, tt and fs_hot_high |
+|---|---|---|---|---|
+| kept, fan-out about 2 | 986.2 to 1014.5 ps | 985.5 to 1012.2 ps | 2.276, 2.769 pC | 10.58, 14.75 mA |
+| (1) fan-out about 4, every final inverter halved | 995.9 to 1053.6 ps | 946.3 to 1001.6 ps | 1.964, 2.338 pC | 6.95, 9.21 mA |
+| (2) fan-out about 3, two thirds of each final inverter | 990.1 to 1036.3 ps | 965.5 to 1007.9 ps | 2.067, 2.478 pC | 7.95, 11.02 mA |
+| (3) as (2), middle inverter PMOS 3.35 um instead of 3.8 | 975.2 to 1017.4 ps | 982.4 to 1021.9 ps | 2.068, 2.475 pC | 7.97, 11.10 mA |
+
+Smaller leg gate drivers widen a one most in the cold at low supply, where the slow gate edges meet a leg threshold raised by the cold (by 39 ps at sf, −40 °C, 1.71 V in attempt 1 against 21 ps at tt). Attempt 1 missed 1025 ps for a one and 975 ps for a zero at five cold or slow crossings, and attempt 2 at sf_cold_low and ss_cold_low. Attempt 3 moved the balance back with the middle inverter and met every row, but its spread of a one is 42 ps against 28 ps, and its narrowest one (ff_hot_high_rc) lies 0.2 ps above 975 ps. The overlap charge and the pad peak moved by less than 0.01 pC and 5 mV in all three.
+
+### History of the driver's sizes
+The device comments in the driver now give only the reason for each size. Their history is in the notes above (the pull-up turning on late, ones growing long in the cold, the widths following the resistor corner, ones narrowing when hot, and the pull-up gate kick). Before the leg gates were made fast, a one was 20 to 30 ps narrower at 125 °C than at −40 °C, and the weaker pull-up turn-off left the pad kick 14 mV under 1.95 V at commit d14f19b.
