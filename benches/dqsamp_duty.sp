@@ -22,6 +22,11 @@ Vzq5 zqs5 0 {vdd}
 Xpodt dt zq0 zq0 zq0 zq0 zq0 zq5 dqs_t VDD 0 podtx
 Xpodc dc zq0 zq0 zq0 zq0 zq0 zq5 dqs_c VDD 0 podtx
 
+* start each driver's lowen at the level its input sets
+* With bypass the operating point at ff left lowen half switched in both drivers, so the
+* pins started 8 mV apart and the receiver output sat at 0.91 V.
+.ic v(xpodt.lowen)={vdd} v(xpodc.lowen)=0
+
 * route the pair beside a quiet neighbour and terminate it
 Rags VDD ags 40
 Xchs ags dqs_t dqs_c rs_l rs_t rs_c 0 chan
@@ -59,10 +64,18 @@ Vd7 dly7 0 {vdd}
 .options klu bypass=1 reltol=2e-3
 .control
 set noaskquit
-save v(rs_t) v(rs_c) v(dqs) v(e) v(o) v(clk) v(clkb) i(vrx)
+save v(dqs_t) v(dqs_c) v(rs_t) v(rs_c) v(dqs) v(e) v(o) v(clk) v(clkb) i(vrx)
 let half = vddc / 2
 tran 2p 21.9n 0 20p
 let vin = v(rs_t) - v(rs_c)
+
+* count receiver edges before the first strobe edge, and find the pads' peak
+set ss_pin_t = rs_t
+set ss_pin_c = rs_c
+set ss_out = dqs
+set ss_pad_t = dqs_t
+set ss_pad_c = dqs_c
+.include $ROOT/benches/strobe_start.inc
 
 * measure the receiver's duty and delay over one period from 4 ns
 let r1 = -1
