@@ -71,7 +71,7 @@ Rzq zqpin vleg 240
 Vph0 ph0s 0 pulse(0 {vdd} 0n 50p 50p 1.95n 4n)
 Vph1 ph1s 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Vph2 ph2s 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
-Vph3 ph3s 0 pulse(0 {vdd} 3n 50p 50p 1.95n 4n)
+Vph3 ph3s 0 pulse({vdd} 0 1n 50p 50p 1.95n 4n)
 Rph0 ph0s ph0 50
 Rph1 ph1s ph1 50
 Rph2 ph2s ph2 50
@@ -82,6 +82,28 @@ Xsert hi lo hi lo ph0 ph1 ph2 ph3 qt vstx 0 txser
 Xserc lo hi lo hi ph0 ph1 ph2 ph3 qc vstx 0 txser
 Xpodt qt z0 z1 z2 z3 z4 z5 dqst vstx 0 podtx
 Xpodc qc z0 z1 z2 z3 z4 z5 dqsc vstx 0 podtx
+
+* start the strobe serialisers' flops on their words
+* The flops have no reset. An initial condition on each flop's master (a_634_159#) and
+* slave (a_891_413#) storage node puts DQS_t low and DQS_c high at the operating point,
+* and the pair toggles from the first window. With bypass the operating point at ff also
+* left the strobe drivers' lowen half switched, so lowen is set too.
+.ic v(xpodt.lowen)={vdd} v(xpodc.lowen)=0
++ v(xsert.xr0.a_634_159#)={vdd} v(xsert.xr0.a_891_413#)={vdd}
++ v(xsert.xr1.a_634_159#)=0 v(xsert.xr1.a_891_413#)=0
++ v(xsert.xr2.a_634_159#)={vdd} v(xsert.xr2.a_891_413#)={vdd}
++ v(xsert.xr3.a_634_159#)=0 v(xsert.xr3.a_891_413#)=0
++ v(xsert.xs1.a_634_159#)=0 v(xsert.xs1.a_891_413#)=0
++ v(xsert.xs2.a_634_159#)={vdd} v(xsert.xs2.a_891_413#)={vdd}
++ v(xsert.xs3.a_634_159#)=0 v(xsert.xs3.a_891_413#)=0
++ v(xserc.xr0.a_634_159#)=0 v(xserc.xr0.a_891_413#)=0
++ v(xserc.xr1.a_634_159#)={vdd} v(xserc.xr1.a_891_413#)={vdd}
++ v(xserc.xr2.a_634_159#)=0 v(xserc.xr2.a_891_413#)=0
++ v(xserc.xr3.a_634_159#)={vdd} v(xserc.xr3.a_891_413#)={vdd}
++ v(xserc.xs1.a_634_159#)={vdd} v(xserc.xs1.a_891_413#)={vdd}
++ v(xserc.xs2.a_634_159#)=0 v(xserc.xs2.a_891_413#)=0
++ v(xserc.xs3.a_634_159#)={vdd} v(xserc.xs3.a_891_413#)={vdd}
+
 Rsq quiets sq 40
 Xsch dqst dqsc sq ft fc fq 0 chan
 Xst ft vsrx 0 rxterm

@@ -650,6 +650,7 @@ The first runs held zqleg at code 32, which drew 4.19 mA at tt, more than the le
 
 ### The strobe receive path slowed the operating points at ff
 With the strobe receive path added for its power, every operating point of the pin bench at ff needed gmin stepping, one of them source stepping and a transient start, and the run cost 606 CPU s against 109 without it (tt 238 against 77). The same run read the driver's capacitance with its output high as 661.7 fF at ff, against 683.6 fF without the path, while every other figure agreed within 0.4%, apart from the current of a pin held high, below 2 uA, which moved by up to 27%. The cause was not found, so the datasheet takes the capacitances and standing currents from the runs without the path (commit 985ddb6) and only the strobe receive path's power from those with it (commit 07bcd57).
+
 ## Strobe parking and pre-driver
 
 ### Both strobe pads started low
