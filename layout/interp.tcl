@@ -179,8 +179,8 @@ for {set i 0} {$i < 8} {incr i} {
     fet XPee$i p 0.84 0.15 [expr {-$xn}] $yp [expr {-$o}] li
     fet XPeo$i p 0.84 0.15 $xn $yp [expr {-$o}] li
     fet XPio$i p 0.84 0.15 $xo $yp [expr {-$o}] li
-    fet XNs$i n 0.42 0.15 $xs $yn $o
-    fet XPs$i p 0.42 0.15 $xs $yp [expr {-$o}]
+    fet XNs$i n 0.65 0.15 $xs $yn $o li
+    fet XPs$i p 0.84 0.15 $xs $yp [expr {-$o}]
 
     # sources to the rails
     foreach {name side rail} [list XNie$i -1 $vss XNio$i 1 $vss XNs$i -1 $vss \
@@ -203,16 +203,30 @@ for {set i 0} {$i < 8} {incr i} {
         via1 $x $ym
     }
 
-    # select inverter, its output sb up to yu
+    # Select inverter, its output sb up to yu. The NMOS joins in local interconnect on a
+    # pad as tall as its via, because metal1 pads at 0.65 um meet its gate contact.
     gate_to XNs$i $yu
     gate_to XPs$i $yl
     stack3 $xs $yl
     set sbx [expr {$xs + $reach}]
-    pad_out XNs$i 1 $sbx
+    hwire locali [pad_x XNs$i 1] $sbx $yn 0.3
+    lvia $sbx $yn
     pad_out XPs$i 1 $sbx
     vwire metal2 $sbx $yn $yp 0.2
     via2 $sbx $yu
     via3 $sbx $yu
+
+    # Mirror the sb column on the odd side with a dummy tied to s, because os would
+    # otherwise see less coupling than es and the odd path would run faster. The metal4
+    # at yu on this side carries s, so the dummy lands there as sb does on the left.
+    set dummy [expr {-$sbx}]
+    vwire metal2 $dummy $yn $yp 0.2
+    via2 $dummy $yu
+    via3 $dummy $yu
+    foreach y [list $yn $yp] {
+        via1 $dummy $y
+        hwire metal1 $dummy [expr {-[pad_x XNs$i 1]}] $y 0.24
+    }
 
     # enable gates: s into XNee and XPeo, sb into XPee and XNeo
     gate_to XNee$i $yl

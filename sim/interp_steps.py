@@ -100,6 +100,27 @@ def step_figures(tables, taps):
     return out
 
 
+def even_odd_figures(edges):
+    # Time each output from the tap that carries every unit: e alone at weight 0 of the even
+    # order and weight 8 of the odd order, o alone at the other two. Each path is held
+    # against the other in the same position, both leading or both lagging, since the
+    # idle input's edge one tap away pulls on the mixing node.
+    out = {}
+    last = WEIGHTS - 1
+    for name, output, offset in TABLES:
+        alone = {}
+        for order, (prefix, early, late) in enumerate(ORDERS):
+            for weight, tap in ((0, early), (last, late)):
+                index = edge_index(order, weight, offset)
+                path = "e" if tap == "te" else "o"
+                position = "lead" if weight == 0 else "lag"
+                alone[path, position] = (edges[output][index] - edges[tap][index]) * 1e12
+        for position in ("lead", "lag"):
+            out[f"even_minus_odd_{name}_{position}_ps"] = alone["e", position] - alone["o", position]
+    out["even_odd_ps"] = max(abs(value) for value in out.values())
+    return out
+
+
 def settle_figures(times, wave, edges):
     # Every select must hold still from a timed period's first edge at e or o until its last
     # at clk and clkb, and every step between weights must move one. The warm-up periods
@@ -125,6 +146,7 @@ def figures_of_wave(path, vdd):
     edges = edge_table(times, wave, vdd)
     tables = delay_tables(edges)
     out = step_figures(tables, tap_delays(edges))
+    out.update(even_odd_figures(edges))
     out.update(settle_figures(times, wave, edges))
     return tables, out
 

@@ -189,6 +189,78 @@ def span_against_tap():
     near(out["span_error_pct"], 0.0, 0.05, "odd spans on the odd taps")
 
 
+def paths_apart(lead, lag, weights=9):
+    # an even and an odd table whose e-alone and o-alone delays differ by lead at weight 0
+    # and by lag at weight 8, on a 40 ps tap
+    even = [700.0 + lead + (40.0 - lead) * weight / (weights - 1) for weight in range(weights)]
+    odd = [700.0 + (40.0 + lag) * weight / (weights - 1) for weight in range(weights)]
+    return even, odd
+
+
+def even_odd_known():
+    # e slower by 2 ps on the rising clk edge, leading and lagging, and nothing elsewhere
+    even, odd = paths_apart(2.0, 2.0)
+    fall = [710.0 + 5.0 * weight for weight in range(9)]
+    _, out = figures(clk=(even, fall), odd_clk=(odd, fall))
+    near(out["even_minus_odd_clk_rise_lead_ps"], 2.0, 0.01, "rising clk, e leading")
+    near(out["even_minus_odd_clk_rise_lag_ps"], 2.0, 0.01, "rising clk, e lagging")
+    near(out["even_minus_odd_clk_fall_lead_ps"], 0.0, 0.01, "falling clk untouched")
+    near(out["even_minus_odd_clkb_fall_lead_ps"], 0.0, 0.01, "clkb untouched")
+    near(out["even_odd_ps"], 2.0, 0.01, "worst difference")
+
+    # straight tables in both orders read no difference
+    _, out = figures()
+    near(out["even_odd_ps"], 0.0, 0.01, "straight tables")
+
+
+def even_odd_sign():
+    # o slower by 1.5 ps reads negative, and its size is not doubled
+    even, odd = paths_apart(-1.5, -1.5)
+    _, out = figures(clk=(even, even), odd_clk=(odd, odd))
+    near(out["even_minus_odd_clk_rise_lead_ps"], -1.5, 0.01, "rising clk, o slower")
+    near(out["even_minus_odd_clk_fall_lag_ps"], -1.5, 0.01, "falling clk, o slower")
+    near(out["even_odd_ps"], 1.5, 0.01, "size of a negative difference")
+
+
+def even_odd_edges():
+    # a difference on one edge of one output is charged to that edge alone
+    even, odd = paths_apart(3.0, 3.0)
+    straight = [715.0 + 5.0 * weight for weight in range(9)]
+    _, out = figures(clkb=(straight, even), odd_clkb=(straight, odd))
+    near(out["even_minus_odd_clkb_rise_lead_ps"], 3.0, 0.01, "rising clkb")
+    near(out["even_minus_odd_clkb_fall_lead_ps"], 0.0, 0.01, "falling clkb")
+    near(out["even_minus_odd_clk_rise_lead_ps"], 0.0, 0.01, "rising clk")
+    _, out = figures(clk=(STRAIGHT, even), odd_clk=(STRAIGHT, odd))
+    near(out["even_minus_odd_clk_fall_lag_ps"], 3.0, 0.01, "falling clk")
+    near(out["even_minus_odd_clk_rise_lag_ps"], 0.0, 0.01, "rising clk")
+
+
+def even_odd_worst():
+    # the larger of unequal differences wins in either order, leading or lagging, clk or clkb
+    for lead, lag in ((1.0, 3.0), (3.0, 1.0), (-3.0, 1.0), (1.0, -3.0)):
+        even, odd = paths_apart(lead, lag)
+        _, out = figures(clk=(even, even), odd_clk=(odd, odd))
+        near(out["even_odd_ps"], 3.0, 0.01, f"leading {lead}, lagging {lag}")
+    small_even, small_odd = paths_apart(1.0, 1.0)
+    large_even, large_odd = paths_apart(3.0, 3.0)
+    for clk, clkb in (((small_even, small_odd), (large_even, large_odd)),
+                      ((large_even, large_odd), (small_even, small_odd))):
+        _, out = figures(clk=(clk[0], clk[0]), odd_clk=(clk[1], clk[1]),
+                         clkb=(clkb[0], clkb[0]), odd_clkb=(clkb[1], clkb[1]))
+        near(out["even_odd_ps"], 3.0, 0.01, "worse of clk and clkb")
+
+
+def even_odd_own_tap():
+    # the lagging path is timed from its own tap edge, so a wider odd tap with a span to
+    # match reads no difference
+    rise = [700.0 + 6.25 * weight for weight in range(9)]
+    fall = [710.0 + 6.25 * weight for weight in range(9)]
+    _, out = figures(odd_clk=(rise, fall), odd_tap_ps=50.0)
+    near(out["even_minus_odd_clk_rise_lag_ps"], 0.0, 0.01, "rising clk lagging on a 50 ps odd tap")
+    near(out["even_minus_odd_clk_fall_lag_ps"], 0.0, 0.01, "falling clk lagging on a 50 ps odd tap")
+    near(out["even_minus_odd_clk_rise_lead_ps"], 0.0, 0.01, "rising clk leading")
+
+
 def select_settling():
     late = [(start, end + 0.7e-9) for start, end in busy_windows()]
     expect(raises(lambda: figures(busy=late), "moved"), "select still moving at e accepted")
@@ -242,6 +314,8 @@ def script_fails():
         run = subprocess.run([sys.executable, str(ROOT / "sim" / "interp_steps.py")], env=environment,
                              capture_output=True, text=True)
         expect(run.returncode == 0 and "clk_max_step_ps = 5" in run.stdout, f"good wave: {run.stdout[-200:]}")
+        found = [line.split("=")[1] for line in run.stdout.splitlines() if line.startswith("even_odd_ps =")]
+        expect(len(found) == 1 and abs(float(found[0])) < 0.01, f"even and odd figure: {found}")
         expect((pathlib.Path(folder) / "interp_delays.txt").exists(), "no delay table written")
 
 
@@ -249,6 +323,11 @@ case("known tables", known_tables)
 case("rising, falling, clk and clkb kept apart", edges_apart)
 case("worst step from either edge", worst_step_either_edge)
 case("span against the tap", span_against_tap)
+case("even and odd paths, known answer", even_odd_known)
+case("even and odd paths, sign", even_odd_sign)
+case("even and odd paths, edges apart", even_odd_edges)
+case("even and odd paths, worst of unequal", even_odd_worst)
+case("even and odd paths, own tap", even_odd_own_tap)
 case("select settling", select_settling)
 case("bad edges", bad_edges)
 case("missing and garbled files", bad_files)
