@@ -616,10 +616,10 @@ The first clean-clone CI run with the flow bench (commit e3b844b) stopped the fl
 ## Interpolator symmetry and resistance
 
 ### The odd side had no select column
-layout/interp.tcl drew each unit's select inverter output sb as a metal2 column 1.2 um left of the es spine and nothing on the odd side, so the extracted es held 10.61 fF against 10.27 fF on os. The interp_steps deck, capacitance only, read the even path 2.15 ps slower than the odd one at tt, 2.76 ps at ss and 1.68 ps at ff (even_odd_ps, signoff sim of each corner on the layout of commit fe5d9b3). A dummy metal2 column at +3.4 um, tied to s through via2 and via3 where the odd side's metal4 at yu carries s, mirrors it and adds no device. The column alone left es 0.11 fF above os and the even path still 1.2 ps slower at tt and 1.5 ps at ss with wire resistance, whether it landed on s at yl or at yu. The sb column's via1 pads and metal1 stubs at the two device rows were the rest of the difference, and the dummy now carries them too (es 10.59 fF, os 10.56 fF).
+layout/interp.tcl drew each unit's select inverter output sb as a metal2 column 1.2 um left of the es spine and nothing on the odd side, so the extracted es held 10.61 fF against 10.27 fF on os. The interp_steps deck, capacitance only, read the even path 2.15 ps slower than the odd one at tt, 2.76 ps at ss and 1.68 ps at ff (even_odd_ps, signoff sim of each corner on the layout of commit fe5d9b3). A dummy metal2 column at +3.4 um, tied to s through via2 and via3 where the odd side's metal4 at yu carries s, mirrors it and adds no device. The column alone left es 0.11 fF above os and the even path still 1.2 ps slower at tt and 1.5 ps at ss with wire resistance, whether it landed on s at yl or at yu. The sb column's via1 pads and metal1 stubs at the two device rows were the rest of the difference, and the dummy now carries them too (es 10.60 fF, os 10.56 fF).
 
 ### A weak select inverter split the two edges
 With the loads balanced, the even path was still 0.76 ps slower on rising clk edges at tt and the odd path up to 1.07 ps slower on falling ones at ss. The schematic shows the same split (0.09 and −0.57 ps at tt), so it is not wiring. x kicks each enable gate through its gate-drain capacitance, and the even PMOS and the odd NMOS take their enable from sb, which the minimum select inverter (0.42 and 0.42 um) held far more weakly than the inv_1-sized gates that drive s. Widening the inverter to 0.65 and 0.84 um brought the worst difference to 0.46 ps at tt, 0.52 ps at ss and 0.41 ps at ff with wire resistance. At 0.65 um the NMOS's metal1 pads came within 0.14 um of its gate contact (met1.2), so it joins sb in local interconnect, on a pad 0.3 um tall, because a 0.2 um wire left a notch against its via pad (li.3).
 
 ### Wire resistance on the interpolator
-Extracted with resistance, the interpolator is 54 ps slower from the tap edge to a rising clk at tt and 64 ps to a falling one, and its wiring capacitors are unchanged (186.1 fF). The even-minus-odd difference grows from 0.24 to 0.46 ps at tt, and the clk to clkb split of the interp_steps deck at ss grows from 3.7 to 6.1 ps on rising clk edges, while the falling pair stays at 6.2 ps. Two layout changes did not move that split: metal2 straps that feed every supply rail from both edges (6.1 ps), and the x inverter's output link mirrored to the clk side (6.1 ps). The cause is not found. The interp_steps deck costs about 22 CPU s a corner with resistance against about 10 s with capacitance only.
+Extracted with resistance, the interpolator is 54 ps slower from the tap edge to a rising clk at tt and 64 ps to a falling one, and its wiring capacitors are unchanged (186.0 fF). The even-minus-odd difference grows from 0.24 to 0.46 ps at tt, and the clk to clkb split of the interp_steps deck at ss grows from 3.7 to 6.1 ps on rising clk edges, while the falling pair stays at 6.2 ps. Two layout changes did not move that split: metal2 straps that feed every supply rail from both edges (6.1 ps), and the x inverter's output link mirrored to the clk side (6.1 ps). The cause is not found. The interp_steps deck costs about 22 CPU s a corner with resistance against about 10 s with capacitance only.
