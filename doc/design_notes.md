@@ -622,4 +622,20 @@ layout/interp.tcl drew each unit's select inverter output sb as a metal2 column 
 With the loads balanced, the even path was still 0.76 ps slower on rising clk edges at tt and the odd path up to 1.07 ps slower on falling ones at ss. The schematic shows the same split (0.09 and −0.57 ps at tt), so it is not wiring. x kicks each enable gate through its gate-drain capacitance, and the even PMOS and the odd NMOS take their enable from sb, which the minimum select inverter (0.42 and 0.42 um) held far more weakly than the inv_1-sized gates that drive s. Widening the inverter to 0.65 and 0.84 um brought the worst difference to 0.46 ps at tt, 0.52 ps at ss and 0.41 ps at ff with wire resistance. At 0.65 um the NMOS's metal1 pads came within 0.14 um of its gate contact (met1.2), so it joins sb in local interconnect, on a pad 0.3 um tall, because a 0.2 um wire left a notch against its via pad (li.3).
 
 ### Wire resistance on the interpolator
-Extracted with resistance, the interpolator is 54 ps slower from the tap edge to a rising clk at tt and 64 ps to a falling one, and its wiring capacitors are unchanged (186.0 fF). The even-minus-odd difference grows from 0.24 to 0.46 ps at tt, and the clk to clkb split of the interp_steps deck at ss grows from 3.7 to 6.1 ps on rising clk edges, while the falling pair stays at 6.2 ps. Two layout changes did not move that split: metal2 straps that feed every supply rail from both edges (6.1 ps), and the x inverter's output link mirrored to the clk side (6.1 ps). The cause is not found. The interp_steps deck costs about 22 CPU s a corner with resistance against about 10 s with capacitance only.
+Extracted with resistance, the interpolator is 54 ps slower from the tap edge to a rising clk at tt and 64 ps to a falling one, and its wiring capacitors are unchanged (186.0 fF). The even-minus-odd difference grows from 0.24 to 0.46 ps at tt, and the clk to clkb split of the interp_steps deck at ss grows from 3.7 to 6.1 ps on rising clk edges, while the falling pair stays at 6.2 ps. Two layout changes did not move that split: metal2 straps that feed every supply rail from both edges (6.1 ps), and the x inverter's output link mirrored to the clk side (6.1 ps). The cause is not found. Probed at ss, resistance adds 11.6 and 12.6 ps to the last clkb stage (zb to clkb) and 8.2 and 7.2 ps to the last clk stage (za to clk), while the earlier stages of the two branches gain alike.
+
+In the strobe duty deck the same layout reads a clock duty 0.4 to 0.9% higher with resistance at every corner, and a skew up to 2.8 ps larger (signoff sims of the strobe_duty bench of commit 166f3fb, nominal, against the same layout with capacitance only):
+
+| Corner | Duty, capacitance only | Duty, with resistance | Skew, capacitance only | Skew, with resistance |
+|---|---|---|---|---|
+| tt | 48.82 to 49.28% | 49.37 to 49.83% | 2.92 ps | 5.11 ps |
+| ss | 48.81 to 49.70% | 49.41 to 50.36% | 6.12 ps | 8.92 ps |
+| ff | 48.61 to 49.02% | 49.17 to 49.54% | 2.28 ps | 1.75 ps |
+| ss_cold_low | 51.00 to 51.66% | 51.85 to 52.57% | 3.47 ps | 4.64 ps |
+| tt_cold_low | 50.28 to 50.98% | 50.96 to 51.70% | 3.48 ps | 4.45 ps |
+| ff_hot_low | 48.89 to 49.18% | 49.42 to 49.74% | 6.67 ps | 9.14 ps |
+| sf_cold_low | 48.63 to 49.64% | 49.22 to 50.27% | 5.03 ps | 6.91 ps |
+| fs_cold_low | 51.42 to 52.39% | 52.13 to 53.21% | 5.03 ps | 7.89 ps |
+| sf_hot_high | 46.56 to 47.02% | 46.97 to 47.36% | 3.08 ps | 2.84 ps |
+
+fs_cold_low now misses 53% nominal, and at ss one mismatch sample of eight reads 53.59% and two read a skew over 10 ps (10.26 and 10.28 ps). The duty corrector of the plan is the fix for the duty, and signoff/pending holds the three rows. The interp_steps deck costs 21 to 30 CPU s a corner with resistance against about 9 to 10 s with capacitance only, while the sweep cost 903, 1604 and 1086 CPU s at tt, ss and ff, no more than in earlier runs.
