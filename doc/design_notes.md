@@ -638,4 +638,4 @@ In the strobe duty deck the same layout reads a clock duty 0.4 to 0.9% higher wi
 | fs_cold_low | 51.42 to 52.39% | 52.13 to 53.21% | 5.03 ps | 7.89 ps |
 | sf_hot_high | 46.56 to 47.02% | 46.97 to 47.36% | 3.08 ps | 2.84 ps |
 
-fs_cold_low now misses 53% nominal, and at ss one mismatch sample of eight reads 53.59% and two read a skew over 10 ps (10.26 and 10.28 ps). The duty corrector of the plan is the fix for the duty, and signoff/pending holds the three rows. The interp_steps deck costs 21 to 30 CPU s a corner with resistance against about 9 to 10 s with capacitance only, while the sweep cost 903, 1604 and 1086 CPU s at tt, ss and ff, no more than in earlier runs.
+fs_cold_low now misses 53% nominal, and at ss one mismatch sample of eight reads 53.59% and two read a skew over 10 ps (10.26 and 10.28 ps). The duty corrector of the plan is the fix for the duty, and signoff/pending holds the three rows. The blocks bench and the lane at tt on the same commit met every row with resistance. The logic trained the delay to code 157 in place of 167, about ten codes for the longer insertion delay, and the lane read 852.95 mV and 0.9922 UI with no error in 128 bits, with sampling points 4.28 and −9.93 ps from the eye centre. The interp_steps deck costs 21 to 30 CPU s a corner with resistance against about 9 to 10 s with capacitance only, while the sweep cost 903, 1604 and 1086 CPU s at tt, ss and ff, no more than in earlier runs.
