@@ -616,15 +616,15 @@ The first clean-clone CI run with the flow bench (commit e3b844b) stopped the fl
 ## Interpolator symmetry and resistance
 
 ### The odd side had no select column
-layout/interp.tcl drew each unit's select inverter output sb as a metal2 column 1.2 um left of the es spine and nothing on the odd side, so the extracted es held 10.61 fF against 10.27 fF on os. The interp_steps deck, capacitance only, read the even path 2.15 ps slower than the odd one at tt, 2.76 ps at ss and 1.68 ps at ff (even_odd_ps, signoff sim of each corner on the layout of commit fe5d9b3). A dummy metal2 column at +3.4 um, tied to s through via2 and via3 where the odd side's metal4 at yu carries s, mirrors it and adds no device. The column alone left es 0.11 fF above os and the even path still 1.2 ps slower at tt and 1.5 ps at ss with wire resistance, whether it landed on s at yl or at yu. The sb column's via1 pads and metal1 stubs at the two device rows were the rest of the difference, and the dummy now carries them too (es 10.60 fF, os 10.56 fF).
+layout/interp.tcl drew each unit's select inverter output sb as a metal2 column at x = −3.4 um, beside the es spine at −2.2 um, and nothing on the odd side, so the extracted es held 10.61 fF against 10.27 fF on os. The interp_steps deck, capacitance only, read the even path 2.15 ps slower than the odd one at tt, 2.76 ps at ss and 1.68 ps at ff (even_odd_ps, signoff sim of each corner on the layout of commit fe5d9b3). A dummy metal2 column at +3.4 um, tied to s through via2 and via3 where the odd side's metal4 at yu carries s, mirrors it and adds no device. The column alone left es 0.11 fF above os and the even path still 1.2 ps slower at tt and 1.5 ps at ss with wire resistance, whether it landed on s at yl or at yu. The sb column's via1 pads and metal1 stubs at the two device rows were the rest of the difference, and the dummy now carries them too (es 10.60 fF, os 10.56 fF).
 
 ### A weak select inverter split the two edges
 With the loads balanced, the even path was still 0.76 ps slower on rising clk edges at tt and the odd path up to 1.07 ps slower on falling ones at ss. The schematic shows the same split (0.09 and −0.57 ps at tt), so it is not wiring. x kicks each enable gate through its gate-drain capacitance, and the even PMOS and the odd NMOS take their enable from sb, which the minimum select inverter (0.42 and 0.42 um) held far more weakly than the inv_1-sized gates that drive s. Widening the inverter to 0.65 and 0.84 um brought the worst difference to 0.46 ps at tt, 0.52 ps at ss and 0.41 ps at ff with wire resistance. At 0.65 um the NMOS's metal1 pads came within 0.14 um of its gate contact (met1.2), so it joins sb in local interconnect, on a pad 0.3 um tall, because a 0.2 um wire left a notch against its via pad (li.3).
 
 ### Wire resistance on the interpolator
-Extracted with resistance, the interpolator is 54 ps slower from the tap edge to a rising clk at tt and 64 ps to a falling one, and its wiring capacitors are unchanged (186.0 fF). The even-minus-odd difference grows from 0.24 to 0.46 ps at tt, and the clk to clkb split of the interp_steps deck at ss grows from 3.7 to 6.1 ps on rising clk edges, while the falling pair stays at 6.2 ps. Two layout changes did not move that split: metal2 straps that feed every supply rail from both edges (6.1 ps), and the x inverter's output link mirrored to the clk side (6.1 ps). The cause is not found. Probed at ss, resistance adds 11.6 and 12.6 ps to the last clkb stage (zb to clkb) and 8.2 and 7.2 ps to the last clk stage (za to clk), while the earlier stages of the two branches gain alike.
+Extracted with resistance, the interpolator is 54 ps slower from the tap edge to a rising clk at tt and 64 ps to a falling one, and its wiring capacitors are unchanged (186.0 fF). The even-minus-odd difference grows from 0.24 to 0.46 ps at tt, and the clk to clkb split of the interp_steps deck at ss grows from 3.7 to 6.1 ps on rising clk edges, while the falling pair stays at 6.2 ps. Probed at ss, resistance adds 11.6 and 12.6 ps to the last clkb stage (zb to clkb) and 8.2 and 7.2 ps to the last clk stage (za to clk), while the earlier stages of the two branches gain alike. Two layout changes did not move the split: metal2 straps that feed every supply rail from both edges (6.1 ps), and the x inverter's output link mirrored to the clk side (6.1 ps). Its cause within the last stages is not found.
 
-In the strobe duty deck the same layout reads a clock duty 0.4 to 0.9% higher with resistance at every corner, and a skew up to 2.8 ps larger (signoff sims of the strobe_duty bench of commit 166f3fb, nominal, against the same layout with capacitance only):
+In the strobe duty deck the same layout reads a clock duty 0.4 to 0.9% higher with resistance at every corner, and a skew up to 2.8 ps larger (signoff sims of the strobe_duty bench of commit 166f3fb, nominal, against a copy of that commit without the parasitics key):
 
 | Corner | Duty, capacitance only | Duty, with resistance | Skew, capacitance only | Skew, with resistance |
 |---|---|---|---|---|
@@ -638,4 +638,4 @@ In the strobe duty deck the same layout reads a clock duty 0.4 to 0.9% higher wi
 | fs_cold_low | 51.42 to 52.39% | 52.13 to 53.21% | 5.03 ps | 7.89 ps |
 | sf_hot_high | 46.56 to 47.02% | 46.97 to 47.36% | 3.08 ps | 2.84 ps |
 
-fs_cold_low now misses 53% nominal, and at ss one mismatch sample of eight reads 53.59% and two read a skew over 10 ps (10.26 and 10.28 ps). The duty corrector of the plan is the fix for the duty, and signoff/pending holds the three rows. The blocks bench and the lane at tt on the same commit met every row with resistance. The logic trained the delay to code 157 in place of 167, about ten codes for the longer insertion delay, and the lane read 852.95 mV and 0.9922 UI with no error in 128 bits, with sampling points 4.28 and −9.93 ps from the eye centre. The interp_steps deck costs 21 to 30 CPU s a corner with resistance against about 9 to 10 s with capacitance only, while the sweep cost 903, 1604 and 1086 CPU s at tt, ss and ff, no more than in earlier runs.
+fs_cold_low now misses 53% nominal, and at ss one mismatch sample of eight reads 53.59% and two read a skew over 10 ps (10.26 and 10.28 ps). A duty corrector ahead of the delay line is the fix for the duty, and signoff/pending holds these rows. The blocks bench and the lane at tt on the same commit met every row with resistance. The logic trained the delay to code 157 in place of 167, about ten codes for the longer insertion delay, and the lane read 852.95 mV and 0.9922 UI with no error in 128 bits, with sampling points 4.28 and −9.93 ps from the eye centre. The interp_steps deck costs 21 to 30 CPU s a corner with resistance against about 9 to 10 s with capacitance only, while the sweep cost 903, 1604 and 1086 CPU s at tt, ss and ff on 2 cores, against 1195, 1910 and 1325 in the clean-clone run of commit 3d539f8 on 8.
