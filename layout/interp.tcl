@@ -218,7 +218,8 @@ for {set i 0} {$i < 8} {incr i} {
 
     # Mirror the sb column on the odd side with a dummy tied to s, because os would
     # otherwise see less coupling than es and the odd path would run faster. The metal4
-    # at yu on this side carries s, so the dummy lands there as sb does on the left.
+    # at yu on this side carries s, so the dummy lands there as sb does on the left, and
+    # it takes the same via pads and metal1 stubs at the two device rows.
     set dummy [expr {-$sbx}]
     vwire metal2 $dummy $yn $yp 0.2
     via2 $dummy $yu
