@@ -101,16 +101,26 @@ def code_lines(vdd, codes, switches):
     return lines
 
 
+def edge_sense(index):
+    # strobe edges fall at even indices
+    return 1 if index % 2 else -1
+
+
 class Timing:
-    # Delays to where a code's last edge has left clk and clkb and to where a falling edge
-    # reaches e or o, and the select activity after each kind of code step, from the spot runs.
+    # Delays to where a code's last edge has left clk and clkb and to where a code's first edge
+    # reaches e or o, for rising (+1) and falling (-1) strobe edges, and the select activity
+    # after each kind of code step, from the spot runs.
 
     def __init__(self, after, before, latencies):
-        self.after = interpolator(after)
-        taps = {}
-        for code, value in before:
-            taps.setdefault(code // 8, []).append(value)
-        self.before_tap = interpolator([(tap, sum(values) / len(values)) for tap, values in taps.items()])
+        if sorted(after) != [-1, 1] or sorted(before) != [-1, 1]:
+            raise BenchError("the code step timing needs delays of rising and falling edges")
+        self.after_sense = {sense: interpolator(points) for sense, points in after.items()}
+        self.before_tap = {}
+        for sense, points in before.items():
+            taps = {}
+            for code, value in points:
+                taps.setdefault(code // 8, []).append(value)
+            self.before_tap[sense] = interpolator([(tap, sum(values) / len(values)) for tap, values in taps.items()])
         self.kinds = {}
         for kind, (first, settle) in latencies:
             if kind is None:
@@ -122,8 +132,11 @@ class Timing:
             raise BenchError("the probe steps must include steps within and across tap pairs")
         self.fine = (min(first for first, _ in fine), max(settle for _, settle in fine))
 
-    def before(self, code):
-        return self.before_tap(code // 8)
+    def after(self, code, sense):
+        return self.after_sense[sense](code)
+
+    def before(self, code, sense):
+        return self.before_tap[sense](code // 8)
 
     def latency(self, previous, code):
         # the adder's ripple differs from one tap pair to the next, and the probes see a few
@@ -141,15 +154,26 @@ def guard_edges(delay):
     return max(2, 2 * math.ceil(inside / 2))
 
 
+def gap(timing, code, edges, out, idle):
+    # from the old code's last edge out of clk to the new code's first edge at e and o
+    return (idle + 1) * UI + timing.before(code, edge_sense(len(edges) + idle)) - out
+
+
 def plan(codes, timing):
-    # Every code is timed on a rising and then a falling strobe edge 1 UI apart, and its step
-    # comes as soon as the previous code's edges are out, so that the selects have settled well
-    # before the next edge enters the tapmux. The delay of an edge depends on the edges that follow it into
-    # the line, so a timed pair needs a steady train of edges on both sides. Where the selects
-    # need longer than the strobe leaves, the old code keeps toggling until its timed edges are
-    # out, the strobe pauses, and the new code gets two more edges ahead of its own. A fine step
-    # that needs longer than the gap but less than one more strobe period steps while an idle
-    # pair of edges passes, timed for no code, so the strobe need not pause.
+    # Every code is timed on a pair of strobe edges 1 UI apart, and its step comes as soon as the
+    # previous code's edges are out, so that the selects have settled well before the next edge
+    # enters the tapmux. The delay of an edge depends on the edges that follow it into the line,
+    # so a timed pair needs a steady train of edges on both sides.
+    #
+    # A fine step that needs longer than the gap steps while one idle edge passes, timed for no
+    # code, or an idle pair where one is not enough. One idle edge turns the strobe's phase, so
+    # the next code is timed falling edge first, and the next one-edge step turns it back. Its
+    # falling edge is then the second edge after the step, and only the first one reads off.
+    #
+    # A coarse step, or a fine one that no idle pair covers, keeps the old code toggling until
+    # its timed edges are out, pauses the strobe, and gives the new code two more edges ahead of
+    # its own. The guard edges end on a falling edge, so that every code after a pause is timed
+    # rising edge first, as the first code is.
     edges, timed, firsts, switches = [], [], [], []
     for n, code in enumerate(codes):
         if n == 0:
@@ -157,27 +181,34 @@ def plan(codes, timing):
         else:
             previous = codes[n - 1]
             first, settle = timing.latency(previous, code)
-            window = UI + timing.before(code) - timing.after(previous)
             need = settle - first + 2 * SLACK
-            fresh = need > window
-            idle = fresh and not coarse_step(previous, code) and need <= window + 2 * UI
             last = edges[-1]
-            if idle:
-                edges += [last + UI, last + 2 * UI]
-                fresh = False
-            elif fresh:
-                edges += [last + index * UI for index in range(1, guard_edges(timing.after(previous)) + 1)]
+            out = timing.after(previous, edge_sense(len(edges) - 1))
+
+            idle = 0 if need <= gap(timing, code, edges, out, 0) else None
+            if idle is None and not coarse_step(previous, code):
+                idle = next((count for count in (1, 2) if need <= gap(timing, code, edges, out, count)), None)
+            fresh = idle is None
+            if fresh:
+                edges += [last + index * UI for index in range(1, guard_edges(out) + 1)]
+                if edge_sense(len(edges) - 1) > 0:
+                    edges.append(edges[-1] + UI)
                 last = edges[-1]
-            pause = 0.0 if idle else max(0.0, need - window)
+                out = timing.after(previous, edge_sense(len(edges) - 1))
+                pause = max(0.0, need - gap(timing, code, edges, out, 0))
+            else:
+                edges += [last + index * UI for index in range(1, idle + 1)]
+                pause = 0.0
+            switches.append(last + out + SLACK - first)
             start = edges[-1] + UI + pause
-            switches.append(last + timing.after(previous) + SLACK - first)
         firsts.append(len(edges))
         count = 2 + (START_EDGES if n == 0 else WARMUP_EDGES if fresh else 0)
         edges += [start + index * UI for index in range(count)]
         timed.append(len(edges) - 2)
     last = edges[-1]
-    edges += [last + index * UI for index in range(1, guard_edges(timing.after(codes[-1])) + 1)]
-    return edges, timed, firsts, switches, edges[-1] + timing.after(codes[-1]) + FLUSH
+    out = timing.after(codes[-1], edge_sense(len(edges) - 1))
+    edges += [last + index * UI for index in range(1, guard_edges(out) + 1)]
+    return edges, timed, firsts, switches, edges[-1] + timing.after(codes[-1], edge_sense(len(edges) - 1)) + FLUSH
 
 
 def spot_tail(code):
@@ -303,8 +334,12 @@ def segment_delays(wave, vdd, timed, firsts, count):
     windows, gaps, moving = select_windows(wave, edges, groups)
     after = [max(edges["clk"][first + 1], edges["clkb"][first + 1]) - strobe[first + 1] for first in timed]
     before = [min(edges["e"][first], edges["o"][first]) - strobe[first] for first in timed]
-    return {"rise": rise, "fall": fall, "after": after, "before": before, "gaps": gaps,
-            "moving": moving, "end": windows[-1][1]}
+    out = {sense: [max(edges["clk"][index], edges["clkb"][index]) - strobe[index] for index in indices]
+           for sense, indices in ((1, rising), (-1, falling))}
+    into = {sense: [min(edges["e"][index], edges["o"][index]) - strobe[index] for index in indices]
+            for sense, indices in ((1, rising), (-1, falling))}
+    return {"rise": rise, "fall": fall, "after": after, "before": before, "out": out, "into": into,
+            "gaps": gaps, "moving": moving, "end": windows[-1][1]}
 
 
 def probe_latencies(result, switches, stop):
@@ -407,8 +442,8 @@ def run_all(jobs):
 
 
 def spot_timing(spots):
-    after = [(code, result["after"][0]) for code, result in spots.items()]
-    before = [(code, result["before"][0]) for code, result in spots.items()]
+    after = {sense: [(code, result["out"][sense][0]) for code, result in spots.items()] for sense in (1, -1)}
+    before = {sense: [(code, result["into"][sense][0]) for code, result in spots.items()] for sense in (1, -1)}
     return Timing(after, before, [pair for result in spots.values() for pair in result["latencies"]])
 
 

@@ -89,6 +89,9 @@ def swapped_delays():
         result = sweep.segment_delays(make_wave(strobe, 1800.0, 1200.0, input_ps=900.0), VDD, [first], [0], 4)
         near(result["rise"][0], 1800.0, 0.01, f"rising delay, pair from edge {first}")
         near(result["fall"][0], 1200.0, 0.01, f"falling delay, pair from edge {first}")
+        near(result["out"][1][0], 1.8e-9, 1e-14, f"rising edge out of clk, pair from edge {first}")
+        near(result["out"][-1][0], 1.2e-9, 1e-14, f"falling edge out of clk, pair from edge {first}")
+        near(result["into"][-1][0], 0.9e-9, 1e-14, f"falling edge into e, pair from edge {first}")
 
 
 def pair_order():
@@ -172,8 +175,8 @@ def timing_model():
     before = [(0, 0.6e-9), (255, 0.6e-9 + 31 * 40e-12)]
     latencies = [((5, 6, 0), (100e-12, 250e-12)), ((5, 6, 0), (120e-12, 260e-12)), ((0, 1, 1), (50e-12, 90e-12)),
                  ("coarse", (80e-12, 700e-12)), (None, (10e-12, 2e-9))]
-    timing = sweep.Timing(after, before, latencies)
-    near(timing.before(7), 0.6e-9, 1e-18, "one value a tap pair")
+    timing = sweep.Timing(both(after), both(before), latencies)
+    near(timing.before(7, 1), 0.6e-9, 1e-18, "one value a tap pair")
     expect(timing.latency(7, 8) == (80e-12, 700e-12 + sweep.COARSE_MARGIN), "coarse step")
     expect(timing.latency(5, 6) == (100e-12, 260e-12), "widest of one kind")
     expect(timing.latency(8, 9) == (50e-12, 90e-12), "fine step with dly3 set")
@@ -190,42 +193,87 @@ def timing_model():
     near(edges[11] - edges[10], 1e-9 + pause, 1e-15, "pause before code 8")
     expect(all(abs(b - a - 1e-9) < 1e-15 for a, b in zip(edges[:11], edges[1:11])), "steady edges up to the pause")
     for n, switch in enumerate(switches, start=1):
-        done = edges[firsts[n] - 1] + timing.after(codes[n - 1])
-        due = edges[firsts[n]] + timing.before(codes[n])
+        done = edges[firsts[n] - 1] + timing.after(codes[n - 1], -1)
+        due = edges[firsts[n]] + timing.before(codes[n], 1)
         low, high = timing.latency(codes[n - 1], codes[n])
         near(switch + low - done, sweep.SLACK, 1e-15, f"step {n} just after the last edge")
         expect(due - switch - high >= sweep.SLACK - 1e-15, f"step {n} settled ahead of the next edge")
     expect(len(edges) - 1 - (timed[-1] + 1) == 2, "two edges follow the last code")
-    near(stop, edges[-1] + timing.after(10) + sweep.FLUSH, 1e-15, "stop after the last edge")
+    near(stop, edges[-1] + timing.after(10, -1) + sweep.FLUSH, 1e-15, "stop after the last edge")
     for delay, count in ((0.5e-9, 2), (1.07e-9, 2), (2.01e-9, 2), (2.75e-9, 2), (2.85e-9, 4), (3.9e-9, 4), (4.0e-9, 4)):
         expect(sweep.guard_edges(delay) == count, f"{sweep.guard_edges(delay)} guard edges for {delay * 1e9} ns")
-    expect(raises(lambda: sweep.Timing(after, before, latencies[:3])), "timing without a coarse step accepted")
+    expect(raises(lambda: sweep.Timing(both(after), both(before), latencies[:3])), "timing without a coarse step accepted")
+    expect(raises(lambda: sweep.Timing({1: after}, both(before), latencies), "rising and falling"),
+           "timing without falling edges accepted")
 
 
-def idle_pairs():
+def both(points):
+    return {1: points, -1: points}
+
+
+def check_steps(timing, codes, edges, timed, firsts, switches):
+    # Every step starts once the old code's last edge is out, after its guard edges where the
+    # new code has warm-up edges, and settles before the new code's first edge.
+    for n, switch in enumerate(switches, start=1):
+        last = firsts[n] - 1 if timed[n] - firsts[n] == sweep.WARMUP_EDGES else timed[n - 1] + 1
+        done = edges[last] + timing.after(codes[n - 1], sweep.edge_sense(last))
+        due = edges[firsts[n]] + timing.before(codes[n], sweep.edge_sense(firsts[n]))
+        low, high = timing.latency(codes[n - 1], codes[n])
+        near(switch + low - done, sweep.SLACK, 1e-15, f"step {n} just after the last edge")
+        expect(due - switch - high >= sweep.SLACK - 1e-15, f"step {n} settled ahead of the next code")
+
+
+def idle_edges():
     # 1.5 ns out of clk and 0.6 ns into e and o leave a 0.1 ns gap, so a fine step of 160 ps
-    # steps while two idle edges pass, and the coarse step 7 to 8 pauses the strobe as before
+    # steps while one idle edge passes, and the coarse step 7 to 8 pauses the strobe
     after = [(0, 1.5e-9), (255, 1.5e-9)]
     before = [(0, 0.6e-9), (255, 0.6e-9)]
     latencies = [((5, 6, 0), (100e-12, 260e-12)), ((0, 1, 1), (100e-12, 260e-12)), ("coarse", (80e-12, 700e-12)),
                  (None, (10e-12, 2e-9))]
-    timing = sweep.Timing(after, before, latencies)
-    codes = [5, 6, 7, 8]
+    timing = sweep.Timing(both(after), both(before), latencies)
+    codes = [5, 6, 7, 8, 9]
     edges, timed, firsts, switches, stop = sweep.plan(codes, timing)
-    expect(firsts[:3] == [0, 7, 11], f"first edges {firsts}")
-    expect(timed[:3] == [3, 7, 11], f"timed edges {timed}")
-    expect(all(abs(b - a - 1e-9) < 1e-15 for a, b in zip(edges[:13], edges[1:14])), "the strobe pauses at a fine step")
-    expect(firsts[3] - (timed[2] + 2) == sweep.guard_edges(1.5e-9), "the coarse step lost its guard edges")
-    for n in (1, 2):
-        done = edges[timed[n - 1] + 1] + timing.after(codes[n - 1])
-        due = edges[firsts[n]] + timing.before(codes[n])
-        low, high = timing.latency(codes[n - 1], codes[n])
-        near(switch := switches[n - 1], done + sweep.SLACK - low, 1e-15, f"step {n} after the timed pair")
-        expect(due - switch - high >= sweep.SLACK - 1e-15, f"step {n} settled ahead of the next code")
-        expect(edges[firsts[n] - 2] + timing.before(codes[n]) < switch + high, f"step {n} fitted without its idle pair")
-    slow = sweep.Timing(after, before, [((5, 6, 0), (100e-12, 2.3e-9))] + latencies[1:])
+    expect(len(edges) == 22, f"{len(edges)} edges")
+    expect(timed == [3, 6, 9, 15, 18], f"timed edges {timed}")
+    expect(firsts == [0, 6, 9, 13, 18], f"first edges {firsts}")
+    senses = [sweep.edge_sense(index) for index in timed]
+    expect(senses == [1, -1, 1, 1, -1], f"timed pairs start on {senses}")
+    expect(all(abs(b - a - 1e-9) < 1e-15 for a, b in zip(edges[:12], edges[1:13])), "the strobe paused at a fine step")
+    expect(edges[13] - edges[12] > 1e-9 + 1e-15, "no pause at the coarse step")
+    check_steps(timing, codes, edges, timed, firsts, switches)
+
+    # a coarse step after a code timed falling edge first gets one more guard edge
+    codes = [6, 7, 8]
+    edges, timed, firsts, switches, stop = sweep.plan(codes, timing)
+    expect(len(edges) == 17 and timed == [3, 6, 13] and firsts == [0, 6, 11], f"{len(edges)} edges, timed {timed}, first {firsts}")
+    expect(edges[11] - edges[10] > 1e-9 + 1e-15, "the pause is not after edge 10")
+    expect(sweep.edge_sense(10) == -1, "the guard edges end on a rising edge")
+    check_steps(timing, codes, edges, timed, firsts, switches)
+
+    # a step of 1.2 ns needs an idle pair, which keeps the phase, and 2.3 ns pauses the strobe
+    pair = sweep.Timing(both(after), both(before), [((5, 6, 0), (100e-12, 1.2e-9))] + latencies[1:])
+    edges, timed, firsts, switches, _ = sweep.plan([5, 6], pair)
+    expect(timed == [3, 7] and firsts == [0, 7] and len(edges) == 11, f"idle pair: timed {timed}, first {firsts}")
+    check_steps(pair, [5, 6], edges, timed, firsts, switches)
+    slow = sweep.Timing(both(after), both(before), [((5, 6, 0), (100e-12, 2.3e-9))] + latencies[1:])
     edges, timed, _, _, _ = sweep.plan([5, 6], slow)
     expect(edges[7] - edges[6] > 1e-9 + 1e-15 and timed[1] == 9, "a step longer than the idle pair allows did not pause the strobe")
+
+
+def edge_senses():
+    # The plan must take the delay of the edge that is really last. Rising edges leave clk
+    # 40 ps later than falling ones, and the reverse, each read at the right step.
+    before = both([(0, 0.6e-9), (255, 0.6e-9)])
+    latencies = [((5, 6, 0), (100e-12, 260e-12)), ((6, 7, 0), (100e-12, 260e-12)), ("coarse", (80e-12, 700e-12))]
+    for rising, falling in ((1.54e-9, 1.5e-9), (1.5e-9, 1.54e-9)):
+        timing = sweep.Timing({1: [(0, rising), (255, rising)], -1: [(0, falling), (255, falling)]}, before, latencies)
+        codes = [5, 6, 7, 8]
+        edges, timed, firsts, switches, stop = sweep.plan(codes, timing)
+        expect(timed == [3, 6, 9, 15], f"timed edges {timed} with {rising * 1e9} ns rising")
+        near(switches[0] - edges[4], falling + sweep.SLACK - 100e-12, 1e-15, "step after a falling last edge")
+        near(switches[1] - edges[7], rising + sweep.SLACK - 100e-12, 1e-15, "step after a rising last edge")
+        near(stop - edges[-1], falling + sweep.FLUSH, 1e-15, "stop after the last falling edge")
+        check_steps(timing, codes, edges, timed, firsts, switches)
 
 
 def code_value(line, time):
@@ -393,7 +441,8 @@ for name, function in [("crossing times", crossing_times), ("known delays", know
                        ("select windows", window_check),
                        ("edge counts", edge_counts), ("table figures", figures_known),
                        ("spot comparison", spot_known), ("delay estimate", estimate_known),
-                       ("code step timing", timing_model), ("idle pairs at slow steps", idle_pairs),
+                       ("code step timing", timing_model), ("idle edges at slow steps", idle_edges),
+                       ("edge senses in the plan", edge_senses),
                        ("code sources", code_sources),
                        ("strobe sources", strobe_sources), ("probe latency", probe_known),
                        ("quiet spot runs", quiet_spots), ("spot codes inside segments", spot_codes),
