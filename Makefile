@@ -15,7 +15,7 @@ BUILD_EXTRA :=
 LAYOUTS := build/layout/interp.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout test lane blocks sweep flow training-crossings zq-temperature signoff check pending plots clean
+.PHONY: all build layout test lane blocks sweep flow training-crossings zq-temperature trim-tables signoff check pending plots clean
 
 all: build
 
@@ -71,6 +71,10 @@ training-crossings: build
 # ZQ code held and updated across the temperature range, on transistors
 zq-temperature:
 	python3 tb/zq_temperature.py
+
+# full and composed slicer trim tables at tt, ss and ff, with a record of their differences
+trim-tables: build
+	python3 tb/trim_tables.py
 
 # whole sign-off of every configuration, then the open items
 signoff: build

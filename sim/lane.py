@@ -2,11 +2,12 @@
 # DQ slice block and lane benches
 
 import math
+import os
 import subprocess
 import sys
 
 from spice import ROOT, UI, BenchError, Runner, bits_of, cpu_seconds, figures_of, need, need_extracted, pwl, read_pairs, say
-from tables import MODEL_SEED, TRIM_EDGES, read_corner, write_tables
+from tables import MODEL_SEED, TRIM_EDGES, TRIM_RECORD, read_corner, trim_record, write_tables
 from blocks import blocks
 from sweep import sweep
 
@@ -317,10 +318,15 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         print("usage: lane.py " + "|".join(BENCHES), file=sys.stderr)
         return 2
+
+    # `make trim-tables` runs the blocks bench for its netlist and measures only the trim tables
+    bench = BENCHES[sys.argv[1]]
+    if sys.argv[1] == "blocks" and os.environ.get(TRIM_RECORD):
+        bench = trim_record
     try:
         runner = Runner()
         need_extracted(runner.netlist, "interp")
-        results = BENCHES[sys.argv[1]](runner)
+        results = bench(runner)
     except BenchError as error:
         print(f"{sys.argv[1]} failed: {error}", file=sys.stderr)
         return 1

@@ -1,10 +1,12 @@
 # Block tables at one corner
 
 import bisect
+import json
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
-from spice import ROOT, BenchError, code_params, cores, figures_of, looks_numeric, need, read_pairs, read_table, say
+from spice import (ROOT, BenchError, code_params, cores, cpu_seconds, figures_of, looks_numeric, need, read_pairs,
+                   read_table, say)
 
 UI_PS = 1000.0
 DECK_WORKERS = 3
@@ -12,10 +14,14 @@ DQMODEL = ROOT / "build" / "bin" / "dqmodel"
 MODEL_SEED = 1
 TRIM_EDGES = ("rise", "fall")
 
-# decks of the table run, the trim deck early because it is the longest, and those at the ZQ code
-FIRST_DECKS = ("zq_table", "ron_table", "sarm_trim", "taps", "sarm_aperture", "vref_settle", "vref_codes",
+# decks of the table run, the one-clock trim deck first because the offset deck waits for it, and
+# those at the ZQ code
+FIRST_DECKS = ("sarm_trim_range", "zq_table", "ron_table", "taps", "sarm_aperture", "vref_settle", "vref_codes",
                "noise_strobe", "strobe_step")
 ZQ_DECKS = ("strobe_t0", "steps", "noise_rx")
+TRIM_CODES = 64
+TRIM_RECORD = "DQSLICE_TRIM_RECORD"
+TRIM_ANCHORS = (0, 32, 63)
 STEP_PS = 5.0
 BEFORE_UI = 3
 AFTER_UI = 9
@@ -337,6 +343,106 @@ def zq_step(folder, seed=MODEL_SEED):
     return int(code), int(straight), int(swapped)
 
 
+# slicer trim tables
+
+def trim_figures(name, rows):
+    # the figures that trim_search.inc prints for one table
+    if len(rows) != TRIM_CODES:
+        raise BenchError(f"the {name} table holds {len(rows)} codes, not {TRIM_CODES}")
+    steps = [later - earlier for earlier, later in zip(rows, rows[1:])]
+    return {f"{name}_low_mv": rows[0], f"{name}_high_mv": rows[-1], f"{name}_zero_mv": rows[32],
+            f"{name}_max_step_mv": max(abs(step) for step in steps),
+            f"{name}_backward_steps": sum(1 for step in steps if step < 0)}
+
+
+def worst_trim(tables):
+    # the narrowest range and the largest step of the slicers' own tables, for the trim rows
+    figures = {}
+    for edge in TRIM_EDGES:
+        figures.update(trim_figures(f"trim_{edge}", tables[edge]))
+    pick = {"low_mv": max, "high_mv": min, "max_step_mv": max, "backward_steps": max}
+    for key, choose in pick.items():
+        figures[f"trim_{key}"] = choose(figures[f"trim_{edge}_{key}"] for edge in TRIM_EDGES)
+    return figures
+
+
+def compose_trim(shared, anchors):
+    # the one-clock table plus a slicer's own offset, straight between its anchor codes
+    if len(shared) != TRIM_CODES:
+        raise BenchError(f"the one-clock trim table holds {len(shared)} codes, not {TRIM_CODES}")
+    if sorted(anchors) != list(TRIM_ANCHORS):
+        raise BenchError(f"the trim anchors are codes {sorted(anchors)}, not {list(TRIM_ANCHORS)}")
+    offsets = [(code, anchors[code] - shared[code]) for code in TRIM_ANCHORS]
+    rows = []
+    for code, value in enumerate(shared):
+        index = min(bisect.bisect_right([low for low, _ in offsets], code), len(offsets) - 1)
+        (low, low_offset), (high, high_offset) = offsets[index - 1], offsets[index]
+        rows.append(value + low_offset + (high_offset - low_offset) * (code - low) / (high - low))
+    return rows
+
+
+def table_difference(first, second):
+    # largest difference between two tables of one length, and the code where it is
+    if len(first) != len(second) or not first:
+        raise BenchError("the trim tables to compare differ in length")
+    code = max(range(len(first)), key=lambda index: abs(first[index] - second[index]))
+    return abs(first[code] - second[code]), code
+
+
+def trim_anchors(found):
+    # each slicer's thresholds at the anchor codes, from sarm_trim_offset.sp
+    anchors = {}
+    for edge in TRIM_EDGES:
+        names = [f"trim_{edge}_code{code}_mv" for code in TRIM_ANCHORS]
+        anchors[edge] = dict(zip(TRIM_ANCHORS, need(found, names, "sarm_trim_offset")))
+    return anchors
+
+
+def composed_trim(runner, shared_deck):
+    # the offset deck searches from the one-clock table's thresholds at the anchor codes
+    shared_folder, found = shared_deck
+    shared = [value for _, value in unit_pairs(shared_folder / "trim.txt", TRIM_CODES, {"mv": 1.0})]
+    guesses = {"guess_low": shared[0], "guess_zero": shared[32], "guess_high": shared[63]}
+    text = "".join(f".param {name}={value * 1e-3:.9g}\n" for name, value in guesses.items())
+    body = (ROOT / "benches" / "sarm_trim_offset.sp").read_text()
+    _, offset_found = runner.deck("sarm_trim_offset", body, {"trim_guesses.spice": text})
+    anchors = trim_anchors(offset_found)
+    tables = {edge: compose_trim(shared, anchors[edge]) for edge in TRIM_EDGES}
+    out = worst_trim(tables)
+    out["trim_runs"] = need(found, ["trim_runs"], "sarm_trim_range")[0]
+    out["trim_offset_runs"] = need(offset_found, ["trim_offset_runs"], "sarm_trim_offset")[0]
+    return tables, out
+
+
+def full_trim(runner):
+    # every code of each slicer on its own clock, sarm_trim.sp
+    folder, found = runner.bench("sarm_trim")
+    tables = {edge: [value for _, value in unit_pairs(folder / f"trim_{edge}.txt", TRIM_CODES, {"mv": 1.0})]
+              for edge in TRIM_EDGES}
+    return tables, found
+
+
+def trim_record(runner):
+    # Both kinds of table one deck after another, each timed alone, for tb/trim_tables.py.
+    start = cpu_seconds()
+    full, _ = full_trim(runner)
+    full_cpu = cpu_seconds() - start
+    start = cpu_seconds()
+    shared = runner.bench("sarm_trim_range")
+    shared_cpu = cpu_seconds() - start
+    start = cpu_seconds()
+    composed, figures = composed_trim(runner, shared)
+    offset_cpu = cpu_seconds() - start
+
+    cpu = {"full": full_cpu, "shared": shared_cpu, "offset": offset_cpu}
+    record = {"full": full, "composed": composed, "figures": figures, "full_figures": worst_trim(full), "cpu": cpu}
+    (runner.top / "trim_record.json").write_text(json.dumps(record, indent=1))
+    out = {f"trim_record_{name}_cpu_s": value for name, value in cpu.items()}
+    for edge in TRIM_EDGES:
+        out[f"trim_record_{edge}_difference_mv"] = table_difference(full[edge], composed[edge])[0]
+    return out
+
+
 def deck_job(runner, job):
     # a bench by name, or (bench, zq code) for a deck driven at that code
     return runner.bench(job) if isinstance(job, str) else with_zq(runner, *job)
@@ -368,6 +474,7 @@ def write_tables(runner, folder):
     # model's tables and the transistor lane share the logic's ZQ code.
     with ThreadPoolExecutor(max_workers=min(DECK_WORKERS, cores())) as pool:
         pending = {name: pool.submit(deck_job, runner, name) for name in FIRST_DECKS}
+        pending["sarm_trim_offset"] = pool.submit(lambda: composed_trim(runner, pending["sarm_trim_range"].result()))
         try:
             zq_code = zq_tables(runner, folder, pending, out)
             for name in ZQ_DECKS:
@@ -390,12 +497,11 @@ def write_tables(runner, folder):
         settle_time(times, wave["v(vref)"], VREF_FALL_NS * 1e-9, (VREF_FALL_NS + VREF_SEGMENT_NS) * 1e-9, band),
         settle_time(times, wave["v(vref)"], VREF_RISE_NS * 1e-9, (VREF_RISE_NS + VREF_SEGMENT_NS) * 1e-9, band))
 
-    # slicer trim, each slicer on its own clock
-    trim_folder, found = decks["sarm_trim"]
+    # slicer trim, the one-clock table moved to each slicer's own anchors
+    trims, found = decks["sarm_trim_offset"]
     out.update(found)
     for edge in TRIM_EDGES:
-        trim = unit_pairs(trim_folder / f"trim_{edge}.txt", 64, {"mv": 1.0})
-        write_rows(folder / f"trim_{edge}.txt", "code mv", trim, True)
+        write_rows(folder / f"trim_{edge}.txt", "code mv", list(enumerate(trims[edge])), True)
 
     # strobe delay tables
     taps_folder, _ = decks["taps"]
