@@ -33,8 +33,8 @@ WARMUP_EDGES = 2
 # The first edges after the operating point run late for longer than those after a pause. At ss
 # the falling delay of code 0 moved 1.36 ps from the third edge to the fifth, and the fourth and
 # later edges agree within 0.01 ps, so the first code of a run is timed after three edges. The
-# count is odd so that every timed pair starts on a rising edge: the first edge after a code step
-# reads a little off, a falling one by up to 0.31 ps at tt and a rising one by 0.03 ps.
+# count is odd so that the pair starts on a rising edge: the first edge after a code step reads a
+# little off, a falling one by up to 0.31 ps at tt and a rising one by 0.03 ps.
 START_EDGES = 3
 
 CODE_RAMP = 100e-12
@@ -168,7 +168,7 @@ def plan(codes, timing):
     # A fine step that needs longer than the gap steps while one idle edge passes, timed for no
     # code, or an idle pair where one is not enough. One idle edge turns the strobe's phase, so
     # the next code is timed falling edge first, and the next one-edge step turns it back. Its
-    # falling edge is then the second edge after the step, and only the first one reads off.
+    # falling edge is then the second edge after the step, which read up to 0.07 ps off at ss.
     #
     # A coarse step, or a fine one that no idle pair covers, keeps the old code toggling until
     # its timed edges are out, pauses the strobe, and gives the new code two more edges ahead of

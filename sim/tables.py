@@ -474,6 +474,8 @@ def write_tables(runner, folder):
     # model's tables and the transistor lane share the logic's ZQ code.
     with ThreadPoolExecutor(max_workers=min(DECK_WORKERS, cores())) as pool:
         pending = {name: pool.submit(deck_job, runner, name) for name in FIRST_DECKS}
+        # The offset deck holds a worker while it waits for the one-clock table, so it goes in
+        # behind every first deck, which the pool then starts ahead of it.
         pending["sarm_trim_offset"] = pool.submit(lambda: composed_trim(runner, pending["sarm_trim_range"].result()))
         try:
             zq_code = zq_tables(runner, folder, pending, out)
