@@ -612,3 +612,19 @@ The run cost 6294 CPU s, against 3696 CPU s at 30% utilisation and 2 threads, an
 
 ### The stock flow under an exported -j
 The first clean-clone CI run with the flow bench (commit e3b844b) stopped the flow within seconds: make reported no rule for 2_1_floorplan.sdc, needed by 2_floorplan.sdc. .ci/run exports MAKEFLAGS with -j for the project's own build, the flow bench inherited it, and the stock flow's Makefile does not order its floorplan copies under parallel jobs. flow/run.sh now unsets MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, and a run with MAKEFLAGS=-j8 and an empty HOME then passed synthesis, floorplan and placement.
+
+## Sweep and trim table cuts
+
+### One idle edge for a slow fine step
+At ss every fine code step of the sweep needs longer than the gap between strobe edges, so each one stepped while an idle pair of edges passed, and a code cost four strobe periods. One idle edge is enough for every fine step at ss, but it turns the strobe's phase, so the next code's pair starts on a falling edge. That falling edge is the second edge after the step, and only the first edge after a step was known to read off, so the plan now takes one idle edge wherever the step fits in it. The next one-edge step turns the phase back. After a pause the guard edges end on a falling edge, so that a code after a pause is still timed rising edge first. Because a falling edge leaves clk 24 to 31 ps before a rising one and reaches e and o 44 to 50 ps before it at ss, the plan now takes both delays from the spot runs and uses the one of the edge that is really last or first.
+
+The segments at ss fell from 273 to 289 strobe edges to 224 to 240. Compared with the unchanged plan at ss (signoff sim of the sweep at ss, commit fe5d9b3, and of commit 8555a4b), the rising table moved by at most 0.022 ps at any code, and the range, largest step and backward steps of both tables moved by at most 0.06 ps. The falling table moved by more than 0.01 ps only at the codes timed falling edge first, and most at two kinds of fine step: by −0.054 to −0.065 ps at codes 16k+1 (step 0 to 1 on an even tap pair) and by +0.046 to +0.058 ps at codes 16k+15 (step 6 to 7 on an odd one), and by at most 0.036 ps at the other odd codes. Those two steps therefore still move the second edge after them a little. The spot error rose from 0.044 to 0.086 ps, at code 255 on the falling edge, against a limit of 0.2 ps.
+
+At tt only segment 0 changes, where the steps to codes 1, 5 and 7 now take one idle edge (167 strobe edges against 169), and segments 64 to 255 gave the same tables to the last digit (signoff sims of the sweep at tt, commits fe5d9b3 and 8555a4b). In segment 0 the falling delays of codes 1, 5 and 7 moved by at most 0.0024 ps, while codes 35 and 36 moved by +0.28 and −0.26 ps on the rising edge and code 34 by −0.036 ps on the falling one. Those codes step without idle edges, so this is the 12 ps time step moving single codes once the edges fall on another time grid, as the open item on the sweep's time step describes. The smallest rising step rose from 4.92 to 5.13 ps, every other sweep figure at tt is the same, and the spot error stays at 0.329 ps. At ff the plan that the spot runs give is the same as before edge for edge and step for step, so the sweep at ff was not run.
+
+The CPU time of these runs does not show the cut. The sweep at ss cost 838.2 CPU s before it and 893.8 and 1129.2 CPU s in two runs after it, with the same tables in both, but another worktree's simulators shared the two cores of both later runs for most of their time, and the spot runs, which did not change, cost 27% and 114% more than in the first. The segments' strobe edges, 17% fewer at ss, are the measure of the cut until a run on quiet cores.
+
+### Composed trim tables
+The blocks and lane benches measured each slicer's trim table with benches/sarm_trim.sp, where each slicer runs on its own clock through its own interpolator copy, at 149 to 187 CPU s a corner. The table is now the one-clock table of benches/sarm_trim_range.sp plus each slicer's own offset, which benches/sarm_trim_offset.sp searches in the per-slicer circuit at codes 0, 32 and 63 only, starting from the one-clock thresholds, and which is taken as a straight line between those codes. `make trim-tables` ran both at tt, ss and ff (record of commit 8555a4b with the composition uncommitted, the same files as commit 983bf77). The composed and full tables agree within 0.018 mV at tt, 0.004 mV at ss and 0.030 mV at ff at every code of both slicers, against the 0.1 mV that the switch required, and the two composed decks cost 37.4, 40.0 and 30.5 CPU s against 152.6, 186.7 and 148.9 for the full deck. Every anchor code settled in one transient.
+
+The blocks bench at tt on the composed table (signoff sim of commit 983bf77) trained the same codes as on the full deck (signoff sim of commit fe5d9b3): ZQ 22, reference 31, delay 167, trim 32 and 32. The model's eye height and width are the same, the margin figures moved by at most 0.00002 ps, and the trim rows moved by at most 0.0063 mV (−86.5552 against −86.5543 mV, +87.2576 against +87.2552 mV, largest step 3.0573 against 3.0569 mV). The bench cost 193.0 CPU s against 264.1, its trim decks 41.0 CPU s against 142.7, although its other decks cost 27% more together in that run, because another worktree's simulators shared its two cores.
