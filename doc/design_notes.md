@@ -627,4 +627,4 @@ The CPU time of these runs does not show the cut. The sweep at ss cost 838.2 CPU
 ### Composed trim tables
 The blocks and lane benches measured each slicer's trim table with benches/sarm_trim.sp, where each slicer runs on its own clock through its own interpolator copy, at 149 to 187 CPU s a corner. The table is now the one-clock table of benches/sarm_trim_range.sp plus each slicer's own offset, which benches/sarm_trim_offset.sp searches in the per-slicer circuit at codes 0, 32 and 63 only, starting from the one-clock thresholds, and which is taken as a straight line between those codes. `make trim-tables` ran both at tt, ss and ff (record of commit 8555a4b with the composition uncommitted, the same files as commit 983bf77). The composed and full tables agree within 0.018 mV at tt, 0.004 mV at ss and 0.030 mV at ff at every code of both slicers, against the 0.1 mV that the switch required, and the two composed decks cost 37.4, 40.0 and 30.5 CPU s against 152.6, 186.7 and 148.9 for the full deck. Every anchor code settled in one transient.
 
-The blocks bench at tt on the composed table (signoff sim of commit 983bf77) trained the same codes as on the full deck (signoff sim of commit fe5d9b3): ZQ 22, reference 31, delay 167, trim 32 and 32. The model's eye height and width are the same, the margin figures moved by at most 0.00002 ps, and the trim rows moved by at most 0.0063 mV (−86.5552 against −86.5543 mV, +87.2576 against +87.2552 mV, largest step 3.0573 against 3.0569 mV). The bench cost 193.0 CPU s against 264.1, its trim decks 41.0 CPU s against 142.7, although its other decks cost 27% more together in that run, because another worktree's simulators shared its two cores.
+The blocks bench at tt on the composed table (signoff sim of commit 983bf77) trained the same codes as on the full deck (signoff sim of commit fe5d9b3): ZQ 22, reference 31, delay 167, trim 32 and 32. The model's eye height and width are the same, the margin figures moved by at most 0.00002 ps, the trim rows moved by at most 0.0024 mV (−86.5552 against −86.5543 mV, +87.2576 against +87.2552 mV, largest step 3.0573 against 3.0569 mV), and the ends of each slicer's table by at most 0.0063 mV. The bench cost 193.0 CPU s against 264.1, its trim decks 41.0 CPU s against 142.7, although its other decks cost 27% more together in that run, because another worktree's simulators shared its two cores.
