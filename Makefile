@@ -15,7 +15,7 @@ BUILD_EXTRA :=
 LAYOUTS := build/layout/interp.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout test lane blocks sweep flow training-crossings zq-temperature pin-figures signoff check pending plots clean
+.PHONY: all build layout test lane blocks sweep flow training-crossings zq-temperature pin-figures trim-tables signoff check pending plots clean
 
 all: build
 
@@ -75,6 +75,10 @@ zq-temperature:
 # pin levels, capacitance, standing currents and strobe power for the datasheet, one corner after another
 pin-figures: build
 	for corner in tt ss ff; do signoff sim $(CONFIG) pin --corner $$corner || exit 1; done
+
+# full and composed slicer trim tables at tt, ss and ff, with a record of their differences
+trim-tables: build
+	python3 tb/trim_tables.py
 
 # whole sign-off of every configuration, then the open items
 signoff: build
