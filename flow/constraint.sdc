@@ -83,13 +83,16 @@ if {[llength $word_clock_pin] > 0} {
 # word hand-offs between clk62 and clk250
 # tx_gear loads a word two clk250 cycles after the clk62 edge that launched it, and rx_gear's
 # held word reaches the clk62 edge two clk250 cycles after it was taken.
+# The held word also stays two clk250 cycles after that edge, so its hold check may launch as
+# late as three cycles past the default. Two are taken, which keeps a cycle spare and still
+# spares the hold buffers that a same-edge check (-start 1) asked for.
 if {[llength $word_clock_pin] > 0} {
   set tx_words [get_pins {tx_word_q*/CLK}]
   set_multicycle_path -setup 2 -from $tx_words -to [get_clocks clk250]
   set_multicycle_path -hold 1 -from $tx_words -to [get_clocks clk250]
   set held_words [get_pins {u_rx_gear.hold*/CLK}]
   set_multicycle_path -setup -start 2 -from $held_words -to [get_clocks clk62]
-  set_multicycle_path -hold -start 1 -from $held_words -to [get_clocks clk62]
+  set_multicycle_path -hold -start 2 -from $held_words -to [get_clocks clk62]
 }
 
 # reset
