@@ -37,6 +37,15 @@ export TNS_END_PERCENT = 100
 # no stage reports, because the figures come from the run script's own timing at each corner
 export SKIP_REPORT_METRICS = 1
 
+# antenna repair after global routing, with a margin, in place of the stock repair without one
+# The passes after detailed routing are capped at one, because the final check, which the flow
+# bench holds to zero, still counts whatever is left.
+export SKIP_ANTENNA_REPAIR = 1
+export MAX_REPAIR_ANTENNAS_ITER_GRT = 5
+export DQ_ANTENNA_RATIO_MARGIN = 15
+export POST_GLOBAL_ROUTE_TCL = $(DQ_ROOT)/flow/antenna.tcl
+export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
+
 # tie cell padding at every legalisation
 export PRE_DETAIL_PLACE_TCL = $(DQ_ROOT)/flow/padding.tcl
 export PRE_CTS_TCL = $(DQ_ROOT)/flow/padding.tcl

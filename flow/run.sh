@@ -6,7 +6,10 @@ cd "$(dirname "$0")/.."
 root=$PWD
 work=$root/build/flow
 results=$work/results/sky130hd/dq_logic/base
-cores=${FLOW_CORES:-3}
+
+# Two threads by default, fewer if the affinity mask has fewer cores. The flow runs beside the
+# simulations in CI, and a third thread saved little wall time on the detailed router.
+cores=${FLOW_CORES:-$(( $(nproc) < 2 ? $(nproc) : 2 ))}
 
 # The stock flow's Makefile is not safe under parallel jobs, so a -j that a calling make or CI
 # exported must not reach it.
@@ -42,6 +45,18 @@ for corner in slow fast; do
     echo "flow: timing at the $corner corner failed"
     status=1
   fi
+done
+
+# CPU time of each stage, from the stock flow's own log lines
+for log in "$work"/logs/sky130hd/dq_logic/base/*.log; do
+  awk -v stage="$(basename "$log" .log)" '/CPU time: user/ {
+    for (field = 1; field < NF; field++) {
+      if ($field == "user") user = $(field + 1)
+      if ($field == "sys") kernel = $(field + 1)
+    }
+    total += user + kernel
+  }
+  END { if (total > 0) printf "flow: stage %s, %.1f CPU s\n", stage, total }' "$log"
 done
 
 # figures from the reports
