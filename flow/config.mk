@@ -42,7 +42,7 @@ export SKIP_REPORT_METRICS = 1
 # bench holds to zero, still counts whatever is left.
 export SKIP_ANTENNA_REPAIR = 1
 export MAX_REPAIR_ANTENNAS_ITER_GRT = 5
-export DQ_ANTENNA_RATIO_MARGIN = 15
+export DQ_ANTENNA_RATIO_MARGIN = 50
 export POST_GLOBAL_ROUTE_TCL = $(DQ_ROOT)/flow/antenna.tcl
 export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
 
