@@ -38,13 +38,12 @@ export TNS_END_PERCENT = 100
 export SKIP_REPORT_METRICS = 1
 
 # antenna repair after global routing, with a margin, in place of the stock repair without one
-# The passes after detailed routing are capped at one, because the final check, which the flow
-# bench holds to zero, still counts whatever is left.
+# The stock passes after detailed routing stay. A cap of one pass saves nothing in a run that
+# one pass clears, and left a net over the ratio in a run that needed two.
 export SKIP_ANTENNA_REPAIR = 1
 export MAX_REPAIR_ANTENNAS_ITER_GRT = 5
-export DQ_ANTENNA_RATIO_MARGIN = 50
+export DQ_ANTENNA_RATIO_MARGIN = 15
 export POST_GLOBAL_ROUTE_TCL = $(DQ_ROOT)/flow/antenna.tcl
-export MAX_REPAIR_ANTENNAS_ITER_DRT = 1
 
 # tie cell padding at every legalisation
 export PRE_DETAIL_PLACE_TCL = $(DQ_ROOT)/flow/padding.tcl
