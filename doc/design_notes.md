@@ -612,3 +612,37 @@ The run cost 6294 CPU s, against 3696 CPU s at 30% utilisation and 2 threads, an
 
 ### The stock flow under an exported -j
 The first clean-clone CI run with the flow bench (commit e3b844b) stopped the flow within seconds: make reported no rule for 2_1_floorplan.sdc, needed by 2_floorplan.sdc. .ci/run exports MAKEFLAGS with -j for the project's own build, the flow bench inherited it, and the stock flow's Makefile does not order its floorplan copies under parallel jobs. flow/run.sh now unsets MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, and a run with MAKEFLAGS=-j8 and an empty HOME then passed synthesis, floorplan and placement.
+
+## Flow repairs
+
+### Runs compared
+Every run below is a signoff sim of the flow bench on 2 threads, with two runs side by side on separate pairs of cores at a load average of 7 to 11 from other work on the machine. The unchanged flow (commit fe5d9b3) ran twice, and its CPU time moved from 3984.6 to 4805.0 CPU s with no change in its figures, so compare a run only with the unchanged run beside it.
+
+| Run | Commit | Antenna margin, passes after routing | Antenna nets left | Hold buffers | Setup slack (ns) | Hold slack (ns) | CPU s | Unchanged flow beside it (CPU s) |
+|---|---|---|---|---|---|---|---|---|
+| Unchanged | fe5d9b3 | none, up to 5 (3 run) | 0 | 747 | 0.3349 | 0.0717 | 3984.6 | |
+| 15% margin | 963fcef | 15%, at most 1 (1 run) | 0 | 231 | 0.3268 | 0.0706 | 2822.1 | 3984.6 |
+| 50% margin | 1d634ab | 50%, at most 1 (1 run) | 1 | 231 | 0.3514 | 0.0709 | 3199.2 | 4805.0 |
+
+The unchanged flow's antenna count and hold buffers were read from its own logs by the new reader. Every run had 0 violations after detailed routing, 5% derate and the same two unconstrained endpoints.
+
+### A margin after global routing does not empty the passes after routing
+The expectation was that a ratio margin after global routing would leave the repair passes after detailed routing nothing to do. It did not. The first antenna check after detailed routing found 12 nets on the unchanged flow, 11 with a 15% margin and 13 with a 50% margin, although the 50% margin inserted 74 diodes after global routing against 14 at 15%. The nets that fail are decided by the detailed router's own wires, which the global router does not see. The margin stays at 15%, where it costs few diodes.
+
+### A cap of one pass hides nothing but saves nothing
+With the passes after routing capped at one, the 50% run left one net over the ratio, and the antenna row failed it (1 net against 0). The stock loop runs another pass only while a violation is left, so the cap gave no saving in the run that one pass cleared. The cap was removed, and the stock limit of five passes is back.
+
+### Where the CPU time went
+The 15% run cost 71% of the unchanged run beside it and the 50% run 67%, against an expectation of about two thirds. Most of the saving comes from fewer passes after routing (one against three), because each repeats the pin access of every instance and costs about 600 CPU s on 2 threads. The rest comes from the 516 hold buffers that the held receive words no longer need. Detailed routing took 2227 CPU s and global routing 411 in the 15% run.
+
+### Hold buffers that stay
+With the held receive words at their true multicycle hold (-start 2), the repair after the tree still inserts 230 hold buffers, down from 746. The repair log names tx_word_q and u_eyescan.discard_q as the worst endpoints. tx_word_q takes tx_data_i, whose minimum input delay of 0 ns counts from clk62_o, while the flops get clk62 later than the port. These buffers answer real checks, and a clk62 tree balanced against clk250 and clk62_o would be needed to save them.
+
+### The driver code misses its 2 ns at the slow corner
+The step condition of the background ZQ update allows 2 ns from the clk62 edge at clk250_i to podtx. Timed with the flow's own script on the unchanged flow's routed design, the code register's clock arrives 3.10 ns after that edge at the slow corner and the code reaches zq_code_o at 5.41 ns, while it arrives at 1.93 ns at the fast corner. The spread alone is wider than the three UI that the condition holds the pin high, so neither a tighter output delay nor a moved clk62 register can meet it, and a constraint that the flow repaired against would only have failed the setup row. The flow bench therefore prints the slack of that path at each corner (zq_code_slack_slow_ns and zq_code_slack_fast_ns) from a check that sta.tcl adds after its own reports, and the item stays open.
+
+### An output delay against clk62 adds the gate's latency
+The first form of that check, a 14 ns output delay against clk62, gave 3.19 ns of required time in place of 2 ns on the placed design after the tree. OpenSTA adds a generated clock's source latency (clk250_i through u_clk62_gate, about 1.08 ns at the slow corner) to the required time at an output port. The check is now taken against the next clk250 edge with a 2 ns output delay, so its required time is exactly 2 ns after the edge.
+
+### The zq_update code register is named after its port
+Synthesis names the code register after the module's output (u_zq_update.code_o), not code_q, so a first check on `u_zq_update.code_q*/CLK` found no pin. sta.tcl now stops unless it finds the six clock pins.

@@ -166,7 +166,7 @@ At a fixed code the pull-down rises by about 0.09% a kelvin, so a calibration at
 
 The driver and the replica leg have code buses of their own (zq_code_o and zq_replica_code_o). During bring-up the driver's code follows the replica's, so both hold the bring-up code when done_o rises. Set ZQ_UPDATE.ENABLE after bring-up to start the update. Every (ZQ_PERIOD + 1) × 256 clk62 cycles (1.0 ms at the reset value) bring-up's ZQ engine runs the straight and swapped search on the replica bus alone, which raises neither busy nor the bring-up step, and takes the mean of both passes as the target. A search whose pass ends at code 0 or 63 with no change of decision sets ZQ_UPDATE_STATUS.FAULT and keeps the previous target. START abandons a running search.
 
-The driver's code moves one step toward the target at a clk62 edge only where bit 15 of the previous word and bits 0 and 1 of the word that tx_gear is serialising are 1 on every lane set in ZQ_UPDATE.LANES. tx_gear loads that word two clk250 cycles before the clk62 edge and sends one nibble a clk250 cycle, two cycles late at the pin because its output rank runs on clk250 falling, so bit 15 of the previous word leaves the serialiser in the UI before the edge and bits 0 and 1 in the two after it. A code that changes at the edge therefore reaches podtx while its data input is high and every pull-down leg is gated off, whatever codes the six bits pass through on the way. The flow must hold the path from the clk62 edge to podtx's zq inputs under 2 ns. Under independent PRBS on each lane, the condition holds about once in 8 words for one lane and once in 2^24 words (about 0.27 s) for all eight, against a drift of one code in 18 to 28 K (doc/zq_temperature.md).
+The driver's code moves one step toward the target at a clk62 edge only where bit 15 of the previous word and bits 0 and 1 of the word that tx_gear is serialising are 1 on every lane set in ZQ_UPDATE.LANES. tx_gear loads that word two clk250 cycles before the clk62 edge and sends one nibble a clk250 cycle, two cycles late at the pin because its output rank runs on clk250 falling, so bit 15 of the previous word leaves the serialiser in the UI before the edge and bits 0 and 1 in the two after it. A code that changes at the edge therefore reaches podtx while its data input is high and every pull-down leg is gated off, whatever codes the six bits pass through on the way. The path from the clk62 edge at clk250_i to podtx's zq inputs must stay under 2 ns. The flow bench prints its slack at each corner as zq_code_slack_slow_ns and zq_code_slack_fast_ns. It reads 0.0715 ns at the fast corner and −3.3996 ns at the slow one (signoff sim of the flow bench, commit 963fcef), where clk62 alone reaches the code register 3.1 ns after the edge, so the limit is an open item at the slow corner. Under independent PRBS on each lane, the condition holds about once in 8 words for one lane and once in 2^24 words (about 0.27 s) for all eight, against a drift of one code in 18 to 28 K (doc/zq_temperature.md).
 
 The update pauses while the ZQ override is set, and the override code then drives podtx. Note that the strobe pair shares the driver's code and always has one pin low, so its drivers take each step with one pull-down on. One step moves that pin's pull-down by at most 2.5% of its conductance.
 
