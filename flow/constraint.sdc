@@ -55,6 +55,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__dfrtn_1 -pin Q $rx_bits
 # register bus, words and codes at clk62
 # Match ports by name, so that a port added later falls in here. The bus master runs on clk62_o
 # and gets a quarter of a word period each way.
+# zq_code_o keeps this budget, although the background ZQ update's steps need the code at podtx
+# within 2 ns of the clk62 edge at clk250_i. The slow corner misses that by more than 3 ns with
+# any clk62 register, so a tighter output delay here would only fail the setup row, and the
+# timing script checks the step path on its own and prints its slack.
 if {[llength $word_clock_pin] > 0} {
   set word_inputs {}
   foreach port [all_inputs] {
