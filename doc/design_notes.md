@@ -623,8 +623,9 @@ Every run below is a signoff sim of the flow bench on 2 threads, with two runs s
 | Unchanged | fe5d9b3 | none, up to 5 (3 run) | 0 | 747 | 0.3349 | 0.0717 | 3984.6 | |
 | 15% margin | 963fcef | 15%, at most 1 (1 run) | 0 | 231 | 0.3268 | 0.0706 | 2822.1 | 3984.6 |
 | 50% margin | 1d634ab | 50%, at most 1 (1 run) | 1 | 231 | 0.3514 | 0.0709 | 3199.2 | 4805.0 |
+| Kept | 7a27ac4 | 15%, up to 5 (1 run) | 0 | 231 | 0.3268 | 0.0706 | 3285.1 | not run |
 
-The unchanged flow's antenna count and hold buffers were read from its own logs by the new reader. Every run had 0 violations after detailed routing, 5% derate and the same two unconstrained endpoints.
+The kept configuration repeated every figure of the 15% run, because only the cap it never reached differs, and it ran with no unchanged run beside it at a load average of 2 to 7. The unchanged flow's antenna count and hold buffers were read from its own logs by the new reader. Every run had 0 violations after detailed routing, 5% derate and the same two unconstrained endpoints.
 
 ### A margin after global routing does not empty the passes after routing
 The expectation was that a ratio margin after global routing would leave the repair passes after detailed routing nothing to do. It did not. The first antenna check after detailed routing found 12 nets on the unchanged flow, 11 with a 15% margin and 13 with a 50% margin, although the 50% margin inserted 74 diodes after global routing against 14 at 15%. The nets that fail are decided by the detailed router's own wires, which the global router does not see. The margin stays at 15%, where it costs few diodes.
