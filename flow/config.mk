@@ -37,6 +37,14 @@ export TNS_END_PERCENT = 100
 # no stage reports, because the figures come from the run script's own timing at each corner
 export SKIP_REPORT_METRICS = 1
 
+# antenna repair after global routing, with a margin, in place of the stock repair without one
+# The stock passes after detailed routing stay. A cap of one pass saves nothing in a run that
+# one pass clears, and left a net over the ratio in a run that needed two.
+export SKIP_ANTENNA_REPAIR = 1
+export MAX_REPAIR_ANTENNAS_ITER_GRT = 5
+export DQ_ANTENNA_RATIO_MARGIN = 15
+export POST_GLOBAL_ROUTE_TCL = $(DQ_ROOT)/flow/antenna.tcl
+
 # tie cell padding at every legalisation
 export PRE_DETAIL_PLACE_TCL = $(DQ_ROOT)/flow/padding.tcl
 export PRE_CTS_TCL = $(DQ_ROOT)/flow/padding.tcl
