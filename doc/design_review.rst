@@ -733,8 +733,10 @@ specification was eased.
        was 2.10 ps slower rising and 1.51 ps falling at tt and the span
        error was 6.7%.
      - medium
-     - A dummy metal2 column at +3.4 um, tied to s through via2 and via3.
-       It adds no device, so LVS is unchanged.
+     - A dummy metal2 column at +3.4 um, tied to s through via2 and via3,
+       with the sb column's via pads and stubs. It adds no device. The
+       column alone left 1.2 ps at tt, so the select inverter went from
+       0.42 / 0.42 um to 0.65 / 0.84 um, in the schematic and the layout.
      - Row interp_even_odd in interp.toml (even-minus-odd delay at most
        1 ps) and row interp_span.
    * - R7-2
@@ -802,8 +804,11 @@ specification was eased.
      - low
      - The strobe pair is parked differentially from the start, and the pad
        row reads both strobe pads.
-     - A row on the strobe receiver output's edges before the preamble, and
-       row strobe_pad_max on both strobe pads' peak (at most 1.95 V).
+     - Row strobe_pre_preamble_edges (receiver output edges before the
+       first strobe edge, at 0) and row strobe_pad_max on both strobe
+       pads' peak (at most 1.95 V) in dqslice.toml and crossed.toml, and
+       the t0 tables fail when the pads start unparked
+       (tests/test_strobe_start.py, tests/test_tables.py).
    * - R7-11
      - The resized leg gates are driven at a fan-out of about 2, so a
        driver toggling at fs, 125 °C, 1.89 V drew 2.59 pC a period against
@@ -813,7 +818,9 @@ specification was eased.
      - The pre-driver's charge and peak current are recorded, and a
        fan-out of about 4 is kept only if the width spread holds.
      - txser_order prints the pre-driver's charge a period and its peak
-       current, and the fan-out trial is recorded with its widths.
+       current (cases in tests/test_measure.cpp). Fan-outs of 4 and 3 and
+       3 with a wider middle PMOS were tried at 16 corners, and none held
+       the width spread, so the fan-out of about 2 stays (design notes).
    * - R7-13
      - The clean-clone run of commit 3d539f8 cost 299.9 CPU minutes and
        3284 s on 8 cores. A 2-core machine needs about 240 CPU minutes
@@ -826,7 +833,8 @@ specification was eased.
        true hold multicycle (R7-5), fewer flow threads, and the sweep's
        slow fine steps at ss across one idle strobe edge.
      - .ci/run's CPU total recorded with its load, and each bench's CPU
-       time beside that of the run before.
+       time beside that of the run before. The plan with one idle edge is
+       covered by tests/test_sweep.py.
    * - R8-4
      - From 299.9 CPU minutes, halving the flow saves at most 43.6 and the
        ss sweep 10 to 12, which leaves 244 or more before the new rows, and

@@ -745,6 +745,32 @@ In the strobe duty deck the same layout reads a clock duty 0.4 to 0.9% higher wi
 
 fs_cold_low now misses 53% nominal, and at ss one mismatch sample of eight reads 53.59% and two read a skew over 10 ps (10.26 and 10.28 ps). A duty corrector ahead of the delay line is the fix for the duty, and signoff/pending holds these rows. The blocks bench and the lane at tt on the same commit met every row with resistance. The logic trained the delay to code 157 in place of 167, about ten codes for the longer insertion delay, and the lane read 852.95 mV and 0.9922 UI with no error in 128 bits, with sampling points 4.28 and −9.93 ps from the eye centre. The interp_steps deck costs 21 to 30 CPU s a corner with resistance against about 9 to 10 s with capacitance only, while the sweep cost 903, 1604 and 1086 CPU s at tt, ss and ff on 2 cores, against 1195, 1910 and 1325 in the clean-clone run of commit 3d539f8 on 8.
 
+### The pass gate's yb contacts set the clk to clkb split
+The last stages of the two branches carry the same wiring resistance. In the netlist from `signoff extract` of commit 3705f6c, the resistance from every driver of za and zb to every gate on that net agrees within 3 ohm between the branches (766.0 ohm from the a2 PMOS to the a3 NMOS gate, 765.6 ohm from the pass gate PMOS to the b3 NMOS gate), and clk and clkb agree within 1 ohm. If you probe the extracted netlist, note that its plain za node is the a3 PMOS gate while its plain zb node is the k2 PMOS gate, so the named nodes sit at different points of the two nets and the per-stage delays read from them are shifted against each other.
+
+The split comes from yb. The pass gate carries the whole charge of zb through yb, so the resistance of its own yb pads and of b1's drain pads sits in series with its channel, while a2 in the clk branch only charges gates through ya. The kit's Magic rules give each p-diffusion contact region 585 ohm and each n-diffusion one 185 ohm, which leaves 268 to 311 ohm between b1's drains and the pass gate PMOS and 161 to 181 ohm to its NMOS. Scratch copies of the interp_steps run at ss (commit 3705f6c, even tap pair, the odd pair within 0.02 ps) were rerun with the resistors of one group of nets set to 1 mohm:
+
+| Resistors removed | clkb fall after clk rise (ps) | clk fall after clkb rise (ps) |
+|---|---|---|
+| none | 6.05 | 6.23 |
+| y | 5.04 | 6.70 |
+| ya | 6.68 | 5.59 |
+| yb | 2.85 | 8.83 |
+| za and zb | 6.61 | 6.59 |
+| clk and clkb | 6.09 | 6.11 |
+| VDD and VSS | 6.39 | 3.22 |
+| every net | 3.70 | 6.21 |
+
+Removing the supply resistors moves every edge 37 to 47 ps earlier, most of it in the source contacts, and it shortens the falling pair only. In the strobe duty deck the rising pair sets the skew (8.90 ps against 4.60 ps at ss nominal, signoff sim of the strobe_duty bench of commit 3705f6c, with samples from 4.56 to 10.28 ps). Scratch copies of that run with yb's resistors scaled read:
+
+| yb resistance | Skew, nominal (ps) | Skew, sample 7 (ps) | Highest duty, nominal | Highest duty, sample 7 |
+|---|---|---|---|---|
+| as extracted | 8.90 | 10.28 | 50.36% | 51.16% |
+| half | 7.35 | 8.88 | 50.37% | 51.17% |
+| none | 7.31 | 8.69 | 50.38% | 51.18% |
+
+A metal1 strap that joined the far ends of the pass gate's yb pads to b1's drain pads left yb at 267.6 ohm against 268.6 ohm, because the resistance sits in the contacts and diffusion inside the device cells, so the strap was not simulated and not kept. No wiring of the clk branch can mirror this resistance, since an inverter input carries no channel current. A pass gate twice as wide halves it but overshoots. In a scratch copy of the same ss runs with both pass gate devices doubled and their terminal resistors halved (wiring capacitance as extracted), clkb leads clk by 1.9 ps on the rising pair and 12.0 ps on the falling one, a skew of 12.38 ps nominal and 14.21 ps for sample 7, with the highest duty at 50.49% nominal. The pass gate width moves the skew by about 11 ps a doubling, so a width between the two is the next trial, and it changes the schematic as well as the layout.
+
 ## Sweep and trim table cuts
 
 ### One idle edge for a slow fine step
@@ -795,29 +821,3 @@ The first form of that check, a 14 ns output delay against clk62, gave 3.19 ns o
 
 ### The zq_update code register is named after its port
 Synthesis names the code register after the module's output (u_zq_update.code_o), not code_q, so a first check on `u_zq_update.code_q*/CLK` found no pin. sta.tcl now stops unless it finds the six clock pins.
-
-### The pass gate's yb contacts set the clk to clkb split
-The last stages of the two branches carry the same wiring resistance. In the netlist from `signoff extract` of commit 3705f6c, the resistance from every driver of za and zb to every gate on that net agrees within 3 ohm between the branches (766.0 ohm from the a2 PMOS to the a3 NMOS gate, 765.6 ohm from the pass gate PMOS to the b3 NMOS gate), and clk and clkb agree within 1 ohm. If you probe the extracted netlist, note that its plain za node is the a3 PMOS gate while its plain zb node is the k2 PMOS gate, so the named nodes sit at different points of the two nets and the per-stage delays read from them are shifted against each other.
-
-The split comes from yb. The pass gate carries the whole charge of zb through yb, so the resistance of its own yb pads and of b1's drain pads sits in series with its channel, while a2 in the clk branch only charges gates through ya. The kit's Magic rules give each p-diffusion contact region 585 ohm and each n-diffusion one 185 ohm, which leaves 268 to 311 ohm between b1's drains and the pass gate PMOS and 161 to 181 ohm to its NMOS. Scratch copies of the interp_steps run at ss (commit 3705f6c, even tap pair, the odd pair within 0.02 ps) were rerun with the resistors of one group of nets set to 1 mohm:
-
-| Resistors removed | clkb fall after clk rise (ps) | clk fall after clkb rise (ps) |
-|---|---|---|
-| none | 6.05 | 6.23 |
-| y | 5.04 | 6.70 |
-| ya | 6.68 | 5.59 |
-| yb | 2.85 | 8.83 |
-| za and zb | 6.61 | 6.59 |
-| clk and clkb | 6.09 | 6.11 |
-| VDD and VSS | 6.39 | 3.22 |
-| every net | 3.70 | 6.21 |
-
-Removing the supply resistors moves every edge 37 to 47 ps earlier, most of it in the source contacts, and it shortens the falling pair only. In the strobe duty deck the rising pair sets the skew (8.90 ps against 4.60 ps at ss nominal, signoff sim of the strobe_duty bench of commit 3705f6c, with samples from 4.56 to 10.28 ps). Scratch copies of that run with yb's resistors scaled read:
-
-| yb resistance | Skew, nominal (ps) | Skew, sample 7 (ps) | Highest duty, nominal | Highest duty, sample 7 |
-|---|---|---|---|---|
-| as extracted | 8.90 | 10.28 | 50.36% | 51.16% |
-| half | 7.35 | 8.88 | 50.37% | 51.17% |
-| none | 7.31 | 8.69 | 50.38% | 51.18% |
-
-A metal1 strap that joined the far ends of the pass gate's yb pads to b1's drain pads left yb at 267.6 ohm against 268.6 ohm, because the resistance sits in the contacts and diffusion inside the device cells, so the strap was not simulated and not kept. No wiring of the clk branch can mirror this resistance, since an inverter input carries no channel current. A pass gate twice as wide halves it but overshoots. In a scratch copy of the same ss runs with both pass gate devices doubled and their terminal resistors halved (wiring capacitance as extracted), clkb leads clk by 1.9 ps on the rising pair and 12.0 ps on the falling one, a skew of 12.38 ps nominal and 14.21 ps for sample 7, with the highest duty at 50.49% nominal. The pass gate width moves the skew by about 11 ps a doubling, so a width between the two is the next trial, and it changes the schematic as well as the layout.
