@@ -378,7 +378,7 @@ foreach {x name wn wp in out offset} $chain {
 # ties to the VDD strap on track 1 and its PMOS gate to the VSS rail from track 3.
 set x 6.9
 fet XNtg n 1 0.15 $x [expr {$ntop - 0.5}] 1
-fet XPtg p 2.3 0.15 $x [expr {$pbottom + 1.15}] -1
+fet XPtg p 2 0.15 $x [expr {$pbottom + 1.0}] -1
 output_link tg $x [expr {$x - $reach}]
 via2 [expr {$x - $reach}] $track(4)
 output_link tg $x 7.9

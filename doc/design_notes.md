@@ -769,17 +769,19 @@ Removing the supply resistors moves every edge 37 to 47 ps earlier, most of it i
 | half | 7.35 | 8.88 | 50.37% | 51.17% |
 | none | 7.31 | 8.69 | 50.38% | 51.18% |
 
-A metal1 strap that joined the far ends of the pass gate's yb pads to b1's drain pads left yb at 267.6 ohm against 268.6 ohm, because the resistance sits in the contacts and diffusion inside the device cells, so the strap was not simulated and not kept. No wiring of the clk branch can mirror this resistance, since an inverter input carries no channel current, so the pass gate PMOS is widened instead. The rising zb passes through the PMOS and sets the clkb fall of the rising pair, while the NMOS sets the other pair. A scratch copy with both devices 1.25 times as wide (terminal resistors scaled to match) read 9.34 ps nominal at ss, because the wider NMOS pulls the clkb rise early, while the PMOS alone at 2.5 um read 4.32 ps. Drawn at 2.5 um, the PMOS gave 3.63 ps nominal at ss and 1.54 to 7.41 ps in the samples, but it raised the clock duty by 0.11 to 0.12%.
+A metal1 strap that joined the far ends of the pass gate's yb pads to b1's drain pads left yb at 267.6 ohm against 268.6 ohm, because the resistance sits in the contacts and diffusion inside the device cells, so the strap was not simulated and not kept. No wiring of the clk branch can mirror this resistance, since an inverter input carries no channel current, so the pass gate PMOS was widened instead. The rising zb passes through the PMOS and sets the clkb fall of the rising pair, while the NMOS sets the other pair. A scratch copy with both devices 1.25 times as wide (terminal resistors scaled to match) read 9.34 ps nominal at ss, because the wider NMOS pulls the clkb rise early, while the PMOS alone at 2.5 um read 4.32 ps. Drawn at 2.5 um, the PMOS gave 3.63 ps nominal at ss and 1.54 to 7.41 ps in the samples, but it raised the clock duty by 0.11 to 0.12%.
 
-The PMOS is now 2.3 um (0.667 um² drain and source), placed on the same row edge as before, and the interp configuration passes with it (DRC, LVS and all seven rows). The table gives the strobe_duty bench before (commit 3705f6c) and after the change (signoff sim at each corner, nominal and 8 mismatch samples):
+At 2.3 um the PMOS passed the interp configuration (DRC, LVS and all seven rows) and met the skew rows at tt, ss and ff. It was not kept, because it fails the crossed configuration's sample row at sf_cold_low. The table gives the strobe_duty bench before (commit 3705f6c) and with the 2.3 um PMOS (signoff sim at each corner, nominal and 8 mismatch samples):
 
 | Corner | Skew, nominal | Skew, samples | Duty, nominal | Duty, samples |
 |---|---|---|---|---|
 | tt before | 5.10 ps | 2.57 to 5.93 ps | 49.37 to 49.82% | 48.32 to 51.95% |
-| tt after | 3.65 ps | 0.88 to 4.55 ps | 49.41 to 49.87% | 48.38 to 51.99% |
+| tt, 2.3 um | 3.65 ps | 0.88 to 4.55 ps | 49.41 to 49.87% | 48.38 to 51.99% |
 | ss before | 8.90 ps | 4.56 to 10.28 ps | 49.42 to 50.36% | 47.59 to 53.59% |
-| ss after | 6.51 ps | 2.18 to 8.09 ps | 49.47 to 50.42% | 47.66 to 53.65% |
+| ss, 2.3 um | 6.51 ps | 2.18 to 8.09 ps | 49.47 to 50.42% | 47.66 to 53.65% |
 | ff before | 1.76 ps | 0.76 to 2.66 ps | 49.16 to 49.54% | 48.45 to 51.01% |
-| ff after | 0.67 ps | 1.06 to 2.26 ps | 49.20 to 49.58% | 48.49 to 51.05% |
+| ff, 2.3 um | 0.67 ps | 1.06 to 2.26 ps | 49.20 to 49.58% | 48.49 to 51.05% |
+| sf_cold_low before | 6.92 ps | 4.47 to 9.96 ps | 49.22 to 50.27% | 47.67 to 52.32% |
+| sf_cold_low, 2.3 um | 7.39 ps | 4.93 to 10.40 ps | 49.28 to 50.33% | 47.74 to 52.38% |
 
-Every duty limit moves by 0.07% or less, and it moves upward, so ss sample 1 still reads above 53% (53.65% against 53.59%). The interp_steps rows read a largest step of 7.75 ps and an even-to-odd difference of 0.49 ps at ss, and the interp_steps split at ss is now 3.51 ps on the rising pair and 5.55 ps on the falling one.
+Every duty figure moved upward by 0.07% or less. At sf_cold_low the skew grows with the PMOS width, and sample 5 already read 9.96 ps against 10 before the change, so no width of the pass gate PMOS alone meets both ss and sf_cold_low. A fix must shorten the clkb fall at ss without lengthening the pair that sets the skew at sf_cold_low.
