@@ -76,17 +76,18 @@ flow/run.sh puts the logic through the stock OpenROAD flow on sky130hd (`make fl
 
 ![interp layout](doc/plots/interp_layout.png)
 
-layout/interp.tcl draws the interpolator in Magic from the kit's device generators, with the same devices as cells/interp.spice, and writes build/layout/interp.mag and interp.gds (`make layout`, and every `make build`). The eight mixing units stack in rows with the even input's devices left of the mixing node x and the odd input's devices right of it, as mirror images, so that the wiring loads both inputs alike. x runs up the centre in metal2 to the output chain on top, whose clk and clkb branches mirror each other about the x inverter and the keepers, and the input stages and their MIM capacitors sit below the units. The select lines cross the cell in metal4. signoff/interp.toml signs the cell off as an analog block: zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match by netgen, and a deck on the extracted netlist alone (benches/interp_steps.sp), which drives e and o one tap apart through copies of the delay line's tap stage and the multiplexer's leaves and steps the eight units from one input to the other. The figures below are from the same run.
+layout/interp.tcl draws the interpolator in Magic from the kit's device generators, with the same devices as cells/interp.spice, and writes build/layout/interp.mag and interp.gds (`make layout`, and every `make build`). The eight mixing units stack in rows with the even input's devices left of the mixing node x and the odd input's devices right of it, as mirror images, so that the wiring loads both inputs alike. Each unit's select inverter sits on the even side, and a dummy metal2 column tied to s mirrors its sb column on the odd side with the same via pads and stubs, so es and os carry 10.60 and 10.56 fF. x runs up the centre in metal2 to the output chain on top, whose clk and clkb branches mirror each other about the x inverter and the keepers, and the input stages and their MIM capacitors sit below the units. The select lines cross the cell in metal4. signoff/interp.toml signs the cell off as an analog block: zero DRC errors in Magic's full rules and in the kit's KLayout deck, an LVS match by netgen, and a deck on the netlist extracted with wire resistance (parasitics = "rc", as in dqslice.toml and crossed.toml) (benches/interp_steps.sp), which drives e and o one tap apart through copies of the delay line's tap stage and the multiplexer's leaves and steps the eight units from one input to the other. The figures below are from the same run.
 
 | Figure | tt | ss | ff | Requirement |
 |---|---|---|---|---|
 | Area | 1183 um² | | | |
-| Extracted wiring capacitance | 182.6 fF | | | |
-| Largest delay step between adjacent weights, clk and clkb | 6.6, 6.5 ps | 8.0, 8.0 ps | 5.4, 5.4 ps | at most 25 ps |
+| Extracted wiring capacitance | 186.0 fF | | | |
+| Largest delay step between adjacent weights, clk and clkb | 6.38, 6.34 ps | 7.75, 7.73 ps | 5.20, 5.26 ps | at most 25 ps |
 | Backward steps, clk and clkb | 0, 0 | 0, 0 | 0, 0 | 0 |
-| Span from weight 0 to 8 against the tap delay | 6.7% | 5.8% | 6.7% | within 10% (own row) |
+| Span from weight 0 to 8 against the tap delay | 2.8% | 2.1% | 3.2% | within 10% (own row) |
+| Delay through e alone minus through o alone, worst of both edges, clk and clkb | 0.46 ps | 0.52 ps | 0.41 ps | at most 1 ps (own row) |
 
-The drawn wiring made the interpolator about 190 ps slower than the schematic at tt and 230 ps at ss, mostly on es, os and x (10.6, 10.3 and 11.1 fF against 2 fF estimated on x alone). Its input stages' PMOS went from 2.6 to 2.75 um and the clock keepers' PMOS from 1 to 0.7 um to bring the clock duty and skew back inside their rows, and doc/design_notes.md keeps each step. The layout fault of signoff/interp.toml (tests/faults/interp_select_via.patch) puts one via stack of every unit at the wrong track and is caught by LVS.
+Before the mirror the even path was 2.2 ps slower than the odd one at tt and 2.8 ps at ss, capacitance only, for two reasons. The sb column loaded es alone, and sb came from a minimum inverter that x's swing kicked through the enable gates, which slowed the even pull-up and the odd pull-down. The dummy column balances the loads, and a 0.65 / 0.84 um select inverter holds sb as firmly as tapmux's gates hold s. Wire resistance adds 54 ps to the rising clk edge and 64 ps to the falling one at tt and raises the clock duty by 0.4 to 0.9%. The drawn wiring made the interpolator about 190 ps slower than the schematic at tt and 230 ps at ss, mostly on es, os and x (10.6, 10.3 and 11.1 fF against 2 fF estimated on x alone). Its input stages' PMOS went from 2.6 to 2.75 um and the clock keepers' PMOS from 1 to 0.7 um to bring the clock duty and skew back inside their rows, and doc/design_notes.md keeps each step. The layout fault of signoff/interp.toml (tests/faults/interp_select_via.patch) puts one via stack of every unit at the wrong track and is caught by LVS.
 
 ## Registers
 
@@ -148,9 +149,9 @@ The strobe delay interpolates between an even and an odd tap of the delay line w
 
 ## How the benches work
 
-sim/lane.py serves as three command benches of signoff/dqslice.toml. As `blocks` it measures the model's tables at the corner (ZQ and pull-down tables, the reference, a trim table for each slicer on its own clock, 33 tap delays and one interpolator sweep for both strobe edges, t0 through the transmitter, channel and strobe path, the strobe receiver's insertion step, the through and crosstalk step responses, noise and jitter from .noise runs, and the reference's settling), then runs `build/bin/dqmodel train`, which brings the Verilated logic up on the model and runs 8×10^6 PRBS31 bits on eight lanes, and reads the pull-down at the ZQ code that the logic found. As `sweep` it runs the 256-code delay table for both strobe edges in four stepped segments side by side, with per-code spot runs as a check. Both run the ZQ step of bring-up on the model first (`dqmodel zq`) and measure the step, t0 and noise decks at the code it found. As `lane` it measures its own tables, trains on the model, refuses to go on if the tables' ZQ code differs from the trained one, and runs the whole transistor deck benches/lane.sp on the trained codes, with each slicer on its own trim bus and the bench aggressors timed from the data's pad crossing. It compares the des24 bits with the bits sent by a latency search, counts ones on both sides, prints each slicer's threshold, its margin at its own sampling instants and its offset from the eye centre, and compares the transistor eye with the model's waveform for the same patterns and codes. The lane runs 36 whole words, and its energy per bit is the mean of the supply charge of a zero bit and of a one bit (`dqmeas energy`), so it holds at the 50% zero density of a long PRBS31 run whatever the window's density.
+sim/lane.py serves as three command benches of signoff/dqslice.toml. As `blocks` it measures the model's tables at the corner (ZQ and pull-down tables, the reference, a trim table for each slicer composed from the one-clock trim deck and that slicer's own offset searched on its own clock at codes 0, 32 and 63, 33 tap delays and one interpolator sweep for both strobe edges, t0 through the transmitter, channel and strobe path, the strobe receiver's insertion step, the through and crosstalk step responses, noise and jitter from .noise runs, and the reference's settling), then runs `build/bin/dqmodel train`, which brings the Verilated logic up on the model and runs 8×10^6 PRBS31 bits on eight lanes, and reads the pull-down at the ZQ code that the logic found. As `sweep` it runs the 256-code delay table for both strobe edges in four stepped segments side by side, with per-code spot runs as a check. Where a fine code step needs longer than the gap between strobe edges (at ss on the drawn interpolator), it steps while one idle strobe edge passes, and the next code is timed on its falling edge first. Both run the ZQ step of bring-up on the model first (`dqmodel zq`) and measure the step, t0 and noise decks at the code it found. As `lane` it measures its own tables, trains on the model, refuses to go on if the tables' ZQ code differs from the trained one, and runs the whole transistor deck benches/lane.sp on the trained codes, with each slicer on its own trim bus and the bench aggressors timed from the data's pad crossing. It compares the des24 bits with the bits sent by a latency search, counts ones on both sides, prints each slicer's threshold, its margin at its own sampling instants and its offset from the eye centre, and compares the transistor eye with the model's waveform for the same patterns and codes. The lane runs 36 whole words, and its energy per bit is the mean of the supply charge of a zero bit and of a one bit (`dqmeas energy`), so it holds at the 50% zero density of a long PRBS31 run whatever the window's density.
 
-The block checks are plain decks (strobe_duty, sarm_resolve, des24_order, txser_order, rxterm, and driver_ron, the driver's pull-down at all 64 ZQ codes), the offset deck trims both slicers of one mismatch sample with the logic's search, and the logic bench (tb/logic_bench.sh) runs the logic on the model with typed figures of each corner and of two fast hot crossings in tests/cases/logic, sweeps the insertion delay over one UI in 50 phases at ff and tt, and runs the Icarus reset test. txser_order writes the driver's pull-up and leg currents, and `build/bin/dqmeas overlap` reads them after each run to print the overlap charge of the worst rising edge. The strobe duty deck also runs over 8 fixed-seed mismatch samples at tt and ss.
+The block checks are plain decks (strobe_duty, sarm_resolve, des24_order, txser_order, rxterm, and driver_ron, the driver's pull-down at all 64 ZQ codes), the offset deck trims both slicers of one mismatch sample with the logic's search, and the logic bench (tb/logic_bench.sh) runs the logic on the model with typed figures of each corner and of two fast hot crossings in tests/cases/logic, sweeps the insertion delay over one UI in 50 phases at ff and tt, and runs the Icarus reset test. txser_order writes the driver's pull-up, leg and supply currents, and `build/bin/dqmeas overlap` reads them after each run to print the overlap charge of the worst rising edge and the pre-driver's charge a period and peak current. Every deck that drives the strobe pair parks it differentially from the operating point (DQS_t low, DQS_c high). The duty deck counts the receiver's output edges before the first strobe edge and reads the peak of both strobe pads, and the t0 tables fail when the pads start unparked. The strobe duty deck also runs over 8 fixed-seed mismatch samples at tt and ss.
 
 signoff/crossed.toml runs the short block decks at crossed corners: slow, typical, sf and fs devices at −40 °C and 1.71 V, fast devices at 125 °C and 1.71 V, sf devices at 25 °C and 1.8 V, sf, fs, tt and ff devices at 125 °C and 1.89 V (ff with low and with high passives), and the passives against the devices at ff, −40 °C and ss, 125 °C. The driver's rows hold at all thirteen, and the strobe duty samples run at sf, −40 °C, 1.71 V, where a small-swing deck (strobe_sense) also drives the strobe receiver with ±100 mV. The trim rows there run benches/sarm_trim_range.sp, whose two slicers share one ideal clock, because the per-slicer deck of the table runs costs about five times as much and the trim DAC's range and steps do not depend on the clock (−62.75 to +63.05 mV against −62.74 to +63.06 mV at fs, −40 °C, 1.71 V). The configuration also holds a blocks bench without rows, which only `make training-crossings` runs.
 
