@@ -594,6 +594,22 @@ void check_current(const Waveform &current, double after, const std::string &nam
         throw InputError("the " + name + " current flows mostly backwards, so its sign is wrong");
 }
 
+// Mid level of the pad's swing after the start, refusing a pad that does not switch
+double pad_middle(const Waveform &pad, double after)
+{
+    double high = -std::numeric_limits<double>::infinity();
+    double low = std::numeric_limits<double>::infinity();
+    for (std::size_t i = 0; i < pad.time.size(); ++i) {
+        if (pad.time[i] < after)
+            continue;
+        high = std::max(high, pad.value[i]);
+        low = std::min(low, pad.value[i]);
+    }
+    if (!(high - low > 0.1))
+        throw InputError("the pad does not switch after the start");
+    return (high + low) / 2;
+}
+
 }  // namespace
 
 OverlapResult overlap(const Waveform &pad, const Waveform &pullup, const Waveform &pulldown,
@@ -609,18 +625,8 @@ OverlapResult overlap(const Waveform &pad, const Waveform &pullup, const Wavefor
     check_current(pulldown, after, "pull-down");
 
     // find the pad's rising edges at its mid level
-    double high = -std::numeric_limits<double>::infinity();
-    double low = std::numeric_limits<double>::infinity();
-    for (std::size_t i = 0; i < pad.time.size(); ++i) {
-        if (pad.time[i] < after)
-            continue;
-        high = std::max(high, pad.value[i]);
-        low = std::min(low, pad.value[i]);
-    }
-    if (!(high - low > 0.1))
-        throw InputError("the pad does not switch after the start");
     std::vector<double> edges;
-    for (double edge : rising_crossings(pad, (high + low) / 2))
+    for (double edge : rising_crossings(pad, pad_middle(pad, after)))
         if (edge - window / 2 >= after && edge + window / 2 <= pad.time.back())
             edges.push_back(edge);
     if (edges.empty())
@@ -669,17 +675,7 @@ PredriverResult predriver(const Waveform &pad, const Waveform &supply, double af
     check_current(supply, after, "pre-driver supply");
 
     // count the pad transitions at its mid level
-    double high = -std::numeric_limits<double>::infinity();
-    double low = std::numeric_limits<double>::infinity();
-    for (std::size_t i = 0; i < pad.time.size(); ++i) {
-        if (pad.time[i] < after)
-            continue;
-        high = std::max(high, pad.value[i]);
-        low = std::min(low, pad.value[i]);
-    }
-    if (!(high - low > 0.1))
-        throw InputError("the pad does not switch after the start");
-    const double middle = (high + low) / 2;
+    const double middle = pad_middle(pad, after);
     long transitions = 0;
     for (std::size_t i = 1; i < pad.time.size(); ++i) {
         if (pad.time[i] <= after)
