@@ -106,7 +106,10 @@ Crclk rclk 0 20f
 * Bypass with trtol=1 and 50 ps steps put the clk edges within 1 ps of a run with 10 ps
 * steps at tt and of a run without bypass at ff. Without trtol=1 the 50 ps steps moved
 * them by 33 ps.
-.options klu bypass=1 trtol=1
+* The first Newton pass of the operating point under the initial conditions finds KLU's
+* matrix singular at ff on the interpolator extracted with wire resistance, before gmin
+* stepping solves it, so noopiter starts at gmin stepping and the log holds no false error.
+.options klu bypass=1 trtol=1 noopiter
 .tran 50p 14.5n
 
 .control

@@ -836,3 +836,7 @@ The first form of that check, a 14 ns output delay against clk62, gave 3.19 ns o
 
 ### The zq_update code register is named after its port
 Synthesis names the code register after the module's output (u_zq_update.code_o), not code_q, so a first check on `u_zq_update.code_q*/CLK` found no pin. sta.tcl now stops unless it finds the six clock pins.
+
+## A singular matrix at ff on the resistive extraction
+
+The first clean-clone run after the interpolator was extracted with wire resistance stopped the blocks and lane benches at ff in the t0 deck. ngspice warned "singular matrix" at an internal node of the za net (a 0.13 ohm segment of the extracted wiring) in the first Newton pass of the transient's initial solution, then solved it by dynamic gmin stepping, and the bench script reads any singular-matrix line as a failed run. The warning came only with KLU and the strobe drivers' initial conditions at ff, and the interpolator helpers had run the t0 deck at ff only on the capacitance-only extraction. Without KLU the warning went, at 202 CPU s against 75, and a larger gmin moved the edges. The deck now sets noopiter, which starts the operating point at gmin stepping as the run ended up doing anyway, so the clk and clkb edges at ff are the same to 1 fs and the log holds no warning. At tt and ss, where the first Newton pass had converged, the edges moved by 0.2 and 1.2 ps (scratch runs of the t0 decks of that CI run). A short run of the lane deck at ff with the same codes showed no singular matrix.
