@@ -8,8 +8,10 @@ work=$root/build/flow
 results=$work/results/sky130hd/dq_logic/base
 
 # Two threads by default, fewer if the affinity mask has fewer cores. The flow runs beside the
-# simulations in CI, and a third thread saved little wall time on the detailed router.
-cores=${FLOW_CORES:-$(( $(nproc) < 2 ? $(nproc) : 2 ))}
+# simulations in CI, and a third thread saved little wall time on the detailed router. signoff
+# runs a bench with OMP_NUM_THREADS=1, which nproc obeys, so the mask is counted without it.
+mask=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+cores=${FLOW_CORES:-$(( mask < 2 ? mask : 2 ))}
 
 # The stock flow's Makefile is not safe under parallel jobs, so a -j that a calling make or CI
 # exported must not reach it.

@@ -840,3 +840,7 @@ Synthesis names the code register after the module's output (u_zq_update.code_o)
 ## A singular matrix at ff on the resistive extraction
 
 The first clean-clone run after the interpolator was extracted with wire resistance stopped the blocks and lane benches at ff in the t0 deck. ngspice warned "singular matrix" at an internal node of the za net (a 0.13 ohm segment of the extracted wiring) in the first Newton pass of the transient's initial solution, then solved it by dynamic gmin stepping, and the bench script reads any singular-matrix line as a failed run. The warning came only with KLU and the strobe drivers' initial conditions at ff, and the interpolator helpers had run the t0 deck at ff only on the capacitance-only extraction. Without KLU the warning went, at 202 CPU s against 75, and a larger gmin moved the edges. The deck now sets noopiter, which starts the operating point at gmin stepping as the run ended up doing anyway, so the clk and clkb edges at ff are the same to 1 fs and the log holds no warning. At tt and ss, where the first Newton pass had converged, the edges moved by 0.2 and 1.2 ps (scratch runs of the t0 decks of that CI run). A short run of the lane deck at ff with the same codes showed no singular matrix.
+
+## The flow ran on one thread under signoff
+
+In the first clean-clone runs with the flow on two threads by default, the flow bench printed "1 threads". signoff starts a command bench with OMP_NUM_THREADS=1, and nproc divides its count by that variable, so the default fell to one thread and the flow's wall time grew by about half while the simulations had long ended. The script now counts the affinity mask with nproc outside that variable, as the flow's own runs under taskset did.
