@@ -176,7 +176,7 @@ The strobe leaves through the same serialiser and driver as the data, so the two
 | Figure, rising clock | tt | ss | ff | Source |
 |---|---|---|---|---|
 | t0, transmit bit boundary to the slicer's sampling instant at code 0 | 2127 ps | 2802 ps | 1642 ps | blocks runs of commit 8db32c7 |
-| Delay range | 1484 ps | 1928 ps | 1189 ps | sweep, clean-clone run of commit 3d539f8 |
+| Delay range | 1484 ps | 1928 ps | 1189 ps | sweep, clean-clone run of commit 659f2ae |
 | Insertion step | 642 ps | 838 ps | 489 ps | blocks runs of commit 8db32c7 |
 | Span of the sampling instant | 2126 ps | 2766 ps | 1678 ps | range plus step |
 
@@ -184,25 +184,25 @@ At ff the span leaves every window truncated at some insertion phases, and the l
 
 ## Results
 
-Every figure names the run that made it and what was simulated: the transistors with the drawn interpolator's extracted netlist (capacitance only) and the other blocks from their schematics with junction areas and estimated wire loads, or the link model on tables measured in the same bench run. The figures are from the clean-clone runs of `bash .ci/run` of commits 13bce3d and 3d539f8, which gave the same value in every row but the model's eye height after training (at most 0.06 mV apart), read from build/signoff/*/spec/values.csv. A transient has no device noise, so the lane's error count over 128 bits proves no error rate. The model's rates are estimates with the noise and jitter that it states.
+Every figure names the run that made it and what was simulated: the transistors with the drawn interpolator's netlist extracted with wire resistance and the other blocks from their schematics with junction areas and estimated wire loads, or the link model on tables measured in the same bench run. The figures are from the clean-clone run of `bash .ci/run` of commit 659f2ae, read from build/signoff/*/spec/values.csv. A transient has no device noise, so the lane's error count over 128 bits proves no error rate. The model's rates are estimates with the noise and jitter that it states.
 
 | Figure | Source | tt | ss | ff | Requirement |
 |---|---|---|---|---|---|
 | PRBS31 errors over bits compared, both aggressors switching | transistors, extracted interpolator (lane) | 0 in 128 | 0 in 128 | 0 in 128 | 0 in at least 127 |
-| Eye height at the slicer input | transistors, extracted interpolator (lane) | 853 mV | 878 mV | 824 mV | at least 350 mV |
+| Eye height at the slicer input | transistors, extracted interpolator (lane) | 853 mV | 879 mV | 820 mV | at least 350 mV |
 | Eye width at the slicer input | transistors, extracted interpolator (lane) | 0.992 UI | 0.992 UI | 0.995 UI | at least 0.55 UI |
 | Driver pull-down at the logic's ZQ code | transistors (blocks) | 40.2 ohm | 40.0 ohm | 40.3 ohm | 36 to 44 ohm |
 | Slicer offset after trim, worst of 16 mismatch samples | transistors (offset) | 2.83 mV | −2.20 mV | 4.68 mV | within ±15 mV |
 | Strobe delay range, rising edge | transistors, extracted interpolator (sweep) | 1484 ps | 1928 ps | 1189 ps | at least 1000 ps |
-| Largest strobe delay step, backward steps | transistors, extracted interpolator (sweep) | 7.5 ps, 0 | 8.5 ps, 0 | 5.9 ps, 0 | at most 25 ps, 0 |
+| Largest strobe delay step, backward steps | transistors, extracted interpolator (sweep) | 7.2 ps, 0 | 8.5 ps, 0 | 5.8 ps, 0 | at most 25 ps, 0 |
 | Reference, lowest and highest code, in 64 monotonic steps | transistors (blocks) | 54.3%, 90.3% | 54.3%, 90.3% | 54.3%, 90.3% | 55% or less, 90% or more |
-| Model eye height against the transistors | model and transistors (lane) | 0.23% | 0.21% | 0.04% | within 20% |
-| Eye height and width after training, worst of eight lanes, 8×10^6 bits | model (blocks) | 854 mV, 0.96 UI | 879 mV, 0.98 UI | 823 mV, 0.81 UI | |
+| Model eye height against the transistors | model and transistors (lane) | 0.28% | 0.15% | 0.42% | within 20% |
+| Eye height and width after training, worst of eight lanes, 8×10^6 bits | model (blocks) | 854 mV, 0.97 UI | 879 mV, 0.97 UI | 822 mV, 0.88 UI | |
 | Training failures, PRBS errors in 8×10^6 bits | model (blocks) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| Width and height at 1e-12, estimate, worst of 16 slicers | model (blocks) | 0.984 UI, 854 mV | 0.987 UI, 879 mV | 0.976 UI, 823 mV | stretch |
+| Width and height at 1e-12, estimate, worst of 16 slicers | model (blocks) | 0.984 UI, 854 mV | 0.987 UI, 879 mV | 0.976 UI, 822 mV | stretch |
 | Energy per data bit at 50% zeros, strobe excluded | transistors (lane) | 16.5 pJ | 14.2 pJ | 19.1 pJ | stretch, 20 pJ |
 
-The trained codes (ZQ, reference, delay, insertion step, rising and falling trim) were 22, 31, 167, 0, 32 and 32 at tt, 35, 31, 82, 1, 33 and 33 at ss and 12, 34, 87, 0, 32 and 32 at ff. At ff every delay window was truncated, so the trainer set TRUNCATED and the lane sampled 81.5 ps from the eye centre, inside its ±100 ps row.
+The trained codes (ZQ, reference, delay, insertion step, rising and falling trim) were 22, 31, 157, 0, 32 and 32 at tt, 35, 31, 186, 0, 33 and 33 at ss and 12, 34, 160, 1, 32 and 32 at ff. At ff every delay window without the insertion step touched an end of the range, so the trainer took the step, and the lane's rising slicer sampled 35.9 ps before the eye centre, inside its ±100 ps row.
 
 The width and height at 1e-12 are estimates. The model follows 8192 bits of each slicer outward from its trained instant, in delay and in threshold, fits the innermost tenth of the points where each bit's noiseless input crosses the threshold as a Gaussian tail on the Q scale, adds the noise (0.09, 0.11 and 0.08 mV at tt, ss and ff) and jitter (0.006, 0.008 and 0.004 ps) of the .noise runs, and places each dual-Dirac edge at 1e-12. They hold intersymbol interference, the modelled crosstalk and the trimmed thresholds, and leave out supply noise, the strobe path's own jitter and drift. doc/plots/bathtub.png shows the scans at tt.
 
@@ -214,7 +214,7 @@ A data lane's power at 1 Gb/s is its energy per bit above. The strobe's power co
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| Data lane, 50% zeros | 16.5 mW | 14.2 mW | 19.1 mW | lane, clean-clone runs of commits 13bce3d and 3d539f8 |
+| Data lane, 50% zeros | 16.5 mW | 14.2 mW | 19.1 mW | lane, clean-clone run of commit 659f2ae |
 | Strobe pair, serialisers and drivers | 6.1 mW | 6.3 mW | 6.1 mW | pin, commits 985ddb6 and 07bcd57 |
 | Strobe pair, far-end terminations | 25.7 mW | 21.7 mW | 30.1 mW | pin, commits 985ddb6 and 07bcd57 |
 | Strobe receive path | 3.1 mW | 2.8 mW | 3.7 mW | pin, commit 07bcd57 |
@@ -233,11 +233,11 @@ Some parts draw current whether or not the pins switch. The pin bench gives thes
 
 ## Drawn block
 
-The interpolator is the one drawn block (layout/interp.tcl, Magic). Its area is 1183.3 um², and its extracted wiring adds 182.6 fF. It has no DRC error in Magic's full rules or the kit's KLayout deck, and netgen matches it to cells/interp.spice. On the extracted netlist alone its largest step between weights is 6.6, 8.0 and 5.4 ps at tt, ss and ff, none backward, in the same run.
+The interpolator is the one drawn block (layout/interp.tcl, Magic). Its area is 1183.3 um², and its extracted wiring adds 186.0 fF. It is extracted with wire resistance wherever it is simulated. It has no DRC error in Magic's full rules or the kit's KLayout deck, and netgen matches it to cells/interp.spice. On the extracted netlist alone its largest step between weights is 6.4, 7.8 and 5.3 ps at tt, ss and ff, none backward, and the delay through its even input differs from that through its odd input by at most 0.46, 0.52 and 0.41 ps, in the same run.
 
 ## Logic
 
-The logic goes through the stock OpenROAD flow on sky130hd by flow/run.sh, with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty and a 5% derate early and late. In the run of commit 9b56d9c, and again in the clean-clone run of commit 3d539f8, it has 11,585 cells after synthesis on a die of 597 × 597 um at 40% utilisation, routes with 0 violations, and has a worst setup slack of 0.335 ns and a worst hold slack of 0.072 ns over the two corners. clk62 comes from clk250 through the kit's clock gate, rclk is asynchronous and is crossed only by the FIFO's Gray pointers and synchronisers, and rst_ni is released through a synchroniser on clk250. doc/plots/flow_routed.png shows the routed layout.
+The logic goes through the stock OpenROAD flow on sky130hd by flow/run.sh, with the kit's ss_100C_1v60 and ff_n40C_1v95 Liberty and a 5% derate early and late. In the clean-clone run of commit 659f2ae it routes on a die of 597 × 597 um at 40% utilisation with 0 violations and 0 nets over the antenna ratio, and has a worst setup slack of 0.327 ns and a worst hold slack of 0.071 ns over the two corners, with 231 hold buffers. clk62 comes from clk250 through the kit's clock gate, rclk is asynchronous and is crossed only by the FIFO's Gray pointers and synchronisers, and rst_ni is released through a synchroniser on clk250. doc/plots/flow_routed.png shows the routed layout.
 
 ## Corners
 
