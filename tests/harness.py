@@ -1,10 +1,12 @@
 # Test case plumbing
 
 import pathlib
+import subprocess
 import sys
+import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "sim"))
-from spice import BenchError  # noqa: E402
+from spice import BenchError, figures_of  # noqa: E402
 
 results = []
 
@@ -35,6 +37,16 @@ def raises(function, words=""):
     except BenchError as error:
         return words in str(error)
     return False
+
+
+def run_deck(text):
+    # an ngspice deck in a scratch folder: exit code, its output and the figures it printed
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        (folder / "check.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr, figures_of(result.stdout)
 
 
 def finish():

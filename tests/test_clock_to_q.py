@@ -1,13 +1,11 @@
 # Clock-to-output timing of the des24 order deck
 
 import pathlib
-import subprocess
 import sys
-import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "sim"))
 import spice  # noqa: E402
-from harness import case, expect, near, finish  # noqa: E402
+from harness import case, expect, near, finish, run_deck  # noqa: E402
 
 # clock low from 2 to 4 ns and from 6 to 8 ns, 20 ps edges
 CLOCK = "PWL(0 1.8 1.99n 1.8 2.01n 0 3.99n 0 4.01n 1.8 5.99n 1.8 6.01n 0 7.99n 0 8.01n 1.8)"
@@ -29,18 +27,9 @@ def deck(outputs, sense=-1, listed=None):
     return spice.with_root("\n".join(lines) + "\n")
 
 
-def run(text):
-    with tempfile.TemporaryDirectory() as folder:
-        folder = pathlib.Path(folder)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        (folder / "check.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True)
-    return result.returncode, result.stdout + result.stderr, spice.figures_of(result.stdout)
-
-
 def test_known_delays():
     # a 400 ps output after the first falling edge and a 650 ps one after the second
-    status, log, found = run(deck({"a": step(2.4), "b": step(6.65)}))
+    status, log, found = run_deck(deck({"a": step(2.4), "b": step(6.65)}))
     expect(status == 0, f"deck failed: {log[-400:]}")
     near(found["check_min_ps"], 400, 2, "shortest delay")
     near(found["check_max_ps"], 650, 2, "longest delay")
@@ -48,7 +37,7 @@ def test_known_delays():
 
 
 def test_both_orders():
-    status, log, found = run(deck({"a": step(2.65), "b": step(6.4)}))
+    status, log, found = run_deck(deck({"a": step(2.65), "b": step(6.4)}))
     expect(status == 0, f"deck failed: {log[-400:]}")
     near(found["check_min_ps"], 400, 2, "shortest delay, long one first")
     near(found["check_max_ps"], 650, 2, "longest delay, long one first")
@@ -56,16 +45,16 @@ def test_both_orders():
 
 def test_wrong_edge():
     # outputs launched 400 ps after the rising edges sit 2.4 ns after the falling ones
-    status, log, found = run(deck({"a": step(4.4)}))
+    status, log, found = run_deck(deck({"a": step(4.4)}))
     expect(status != 0 and "after the last clock edge" in log, "an output of the other edge stops the deck")
-    status, log, found = run(deck({"a": step(2.4)}, sense=1))
+    status, log, found = run_deck(deck({"a": step(2.4)}, sense=1))
     expect(status != 0, "timing from the rising edge stops the deck")
 
 
 def test_missing_inputs():
-    status, log, found = run(deck({"a": "0"}))
+    status, log, found = run_deck(deck({"a": "0"}))
     expect(status != 0 and "no output changes" in log, "an output that never changes stops the deck")
-    status, log, found = run(deck({"a": step(2.4)}, listed=["a", "missing"]))
+    status, log, found = run_deck(deck({"a": step(2.4)}, listed=["a", "missing"]))
     expect(status != 0 and "no output node" in log, "a missing output node stops the deck")
     expect("check_min_ps" not in found, "no figure is printed after a failure")
 

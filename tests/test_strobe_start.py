@@ -1,13 +1,11 @@
 # Strobe start and pad peak of the duty deck
 
 import pathlib
-import subprocess
 import sys
-import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "sim"))
 import spice  # noqa: E402
-from harness import case, expect, near, finish  # noqa: E402
+from harness import case, expect, near, finish, run_deck  # noqa: E402
 
 # pins parked 0.9 V apart with DQS_t low, crossing at 2 ns with 100 ps edges
 PIN_T = "PWL(0 0.9 1.95n 0.9 2.05n 1.8 6n 1.8)"
@@ -31,21 +29,12 @@ def deck(nodes, listed=None):
     return spice.with_root("\n".join(lines) + "\n")
 
 
-def run(text):
-    with tempfile.TemporaryDirectory() as folder:
-        folder = pathlib.Path(folder)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
-        (folder / "check.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True)
-    return result.returncode, result.stdout + result.stderr, spice.figures_of(result.stdout)
-
-
 def nodes(out=QUIET, pad_t=1.85, pad_c=1.93, pin_t=PIN_T, pin_c=PIN_C):
     return {"pt": pin_t, "pc": pin_c, "out": out, "dt": peak(pad_t), "dc": peak(pad_c)}
 
 
 def test_known_start():
-    status, log, found = run(deck(nodes()))
+    status, log, found = run_deck(deck(nodes()))
     expect(status == 0, f"deck failed: {log[-400:]}")
     print(f"  start {found.get('strobe_start_mv')} mV, preamble {found.get('strobe_preamble_ns')} ns")
     near(found["strobe_start_mv"], -900, 0.5, "parked pin difference")
@@ -57,7 +46,7 @@ def test_known_start():
 
 
 def test_both_orders():
-    status, log, found = run(deck(nodes(pad_t=1.93, pad_c=1.85)))
+    status, log, found = run_deck(deck(nodes(pad_t=1.93, pad_c=1.85)))
     expect(status == 0, f"deck failed: {log[-400:]}")
     near(found["strobe_pad_max_v"], 1.93, 1e-4, "higher pad on DQS_t")
     near(found["strobe_pad_c_max_v"], 1.85, 1e-4, "lower pad on DQS_c")
@@ -65,25 +54,25 @@ def test_both_orders():
 
 def test_early_edges():
     pulse = "PWL(0 0 0.99n 0 1.01n 1.8 1.19n 1.8 1.21n 0 2.29n 0 2.31n 1.8 6n 1.8)"
-    status, log, found = run(deck(nodes(out=pulse)))
+    status, log, found = run_deck(deck(nodes(out=pulse)))
     expect(status == 0, f"deck failed: {log[-400:]}")
     expect(found["pre_preamble_edges"] == 2, "a pulse at 1 ns gives two edges")
     step = "PWL(0 0 0.99n 0 1.01n 1.8 6n 1.8)"
-    status, log, found = run(deck(nodes(out=step)))
+    status, log, found = run_deck(deck(nodes(out=step)))
     expect(found["pre_preamble_edges"] == 1, "a step at 1 ns gives one edge")
     late = "PWL(0 0 2.49n 0 2.51n 1.8 3.49n 1.8 3.51n 0 6n 0)"
-    status, log, found = run(deck(nodes(out=late)))
+    status, log, found = run_deck(deck(nodes(out=late)))
     expect(found["pre_preamble_edges"] == 0, "edges after the preamble are not counted")
 
 
 def test_bad_inputs():
     unparked = "PWL(0 1.2 1.95n 1.2 2.05n 1.8 6n 1.8)"
-    status, log, found = run(deck(nodes(pin_t=unparked, pin_c="1.2")))
+    status, log, found = run_deck(deck(nodes(pin_t=unparked, pin_c="1.2")))
     expect(status != 0 and "not parked" in log, "pins that start together stop the deck")
-    status, log, found = run(deck(nodes(pin_t="0.9", pin_c="1.8")))
+    status, log, found = run_deck(deck(nodes(pin_t="0.9", pin_c="1.8")))
     expect(status != 0 and "never cross" in log, "pins that never cross stop the deck")
     listed = {"ss_pin_t": "pt", "ss_pin_c": "pc", "ss_out": "out", "ss_pad_t": "dt", "ss_pad_c": "missing"}
-    status, log, found = run(deck(nodes(), listed))
+    status, log, found = run_deck(deck(nodes(), listed))
     expect(status != 0 and "pad node is missing" in log, "a missing pad node stops the deck")
     expect("strobe_pad_max_v" not in found, "no figure is printed after a failure")
 
