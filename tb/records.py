@@ -1,5 +1,6 @@
 # Shared parts of the recorded make targets
 
+import datetime
 import pathlib
 import re
 import subprocess
@@ -24,3 +25,11 @@ def figures_of(text):
             except ValueError:
                 pass
     return found
+
+
+def run_state():
+    # the commit a record is made from, whether the tree was clean, and the start time
+    commit = git("rev-parse", "--short", "HEAD")
+    dirty = git("status", "--porcelain", "--untracked-files=no")
+    state = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    return state, datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Slicer trim tables, full and composed
 
-import datetime
 import json
 import os
 import pathlib
@@ -14,7 +13,7 @@ sys.path.insert(0, str(ROOT / "sim"))
 
 import spice  # noqa: E402
 import tables  # noqa: E402
-from records import git  # noqa: E402
+from records import run_state  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 CONFIG = "signoff/dqslice.toml"
@@ -117,10 +116,7 @@ def record(results, state, started):
 
 
 def main():
-    commit = git("rev-parse", "--short", "HEAD")
-    dirty = git("status", "--porcelain", "--untracked-files=no")
-    state = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    state, started = run_state()
     KEEP.mkdir(parents=True, exist_ok=True)
 
     results, failures = {}, []

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 # ZQ calibration across the temperature range
 
-import datetime
 import pathlib
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from records import figures_of, git
+from records import figures_of, run_state
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = "zq_temperature"
@@ -118,10 +117,7 @@ def pair_lines(first, second, runs):
 
 
 def main():
-    commit = git("rev-parse", "--short", "HEAD")
-    dirty = git("status", "--porcelain", "--untracked-files=no")
-    state = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    state, started = run_state()
 
     # run the two ends of each pair side by side, as they write different folders
     runs = {}
