@@ -851,3 +851,9 @@ specification was eased.
      - The trim table composition recorded by a make target in
        doc/trim_tables.md, the flow's CPU time measured side by side with
        the run before in the same machine state, and .ci/run's CPU total.
+   * - R9-1
+     - With eight lanes on clk and clkb the slicer clock fails its duty and
+       skew rows, yet the datasheet said the strobe blocks serve the byte.
+     - medium
+     - The datasheet and README name one lane's load.
+     - Documents only.

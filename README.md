@@ -46,7 +46,7 @@ The interpolator is drawn (layout/interp.tcl), and every figure that passes thro
 | Pull-up to pull-down overlap of the worst rising edge, near-end pad peak | transistors (txser_order) | 0.170 pC, 1.842 V | 0.019 pC, 1.754 V | 0.155 pC, 1.928 V | 0.5 pC, 1.95 V (own rows) |
 | Pre-driver charge a period and peak current | transistors (txser_order) | 2.28 pC, 10.6 mA | 2.57 pC, 10.1 mA | 2.13 pC, 11.9 mA | |
 | Termination | transistors (rxterm) | 60.0 ohm | 70.0 ohm | 51.2 ohm | 60 ohm ± 20% (own row) |
-| Slicer clock duty with and without the insertion step, clk to clkb skew | transistors (strobe_duty) | 49.4 to 49.8%, 5.1 ps | 49.4 to 50.4%, 8.9 ps | 49.2 to 49.5%, 1.8 ps | 50 ± 3%, 10 ps (own rows) |
+| Slicer clock duty with and without the insertion step, clk to clkb skew, 10 fF on each clock (one lane) | transistors (strobe_duty) | 49.4 to 49.8%, 5.1 ps | 49.4 to 50.4%, 8.9 ps | 49.2 to 49.5%, 1.8 ps | 50 ± 3%, 10 ps (own rows) |
 | The same over 8 fixed-seed mismatch samples | transistors (strobe_duty) | 48.3 to 51.9%, 5.9 ps | 47.6 to 53.6%, 10.3 ps (both missed, pending) | not run | 50 ± 3%, 10 ps (own rows) |
 | Strobe pad peak, receiver edges before the first strobe edge | transistors (strobe_duty) | 1.849 V, 0 | 1.756 V, 0 | 1.948 V, 0 | 1.95 V, 0 (own rows) |
 | Strobe delay range, rising and falling edge, extracted interpolator | transistors (sweep) | 1484, 1484 ps | 1928, 1927 ps | 1189, 1189 ps | at least 1,000 ps |

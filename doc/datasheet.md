@@ -25,7 +25,7 @@ The transmitter serialises four bits with a transmission-gate 4:1 serialiser clo
 | ZQ | analog | external 240 ohm calibration resistor to VDDQ, against which the replica leg pulls down |
 | VDDQ, VSS | supply | 1.8 V ±5% |
 
-The analog blocks meet the logic at the following ports. A lane of the byte repeats the DQ blocks, and the strobe blocks serve the byte.
+The analog blocks meet the logic at the following ports. A lane of the byte repeats the DQ blocks. The strobe blocks are sized for one lane's load (its two slicers and des24). With a byte's eight lanes on clk and clkb the slicer clock fails its duty and skew rows, and the byte's strobe clock distribution is not built.
 
 | Block | Ports to the logic | Function |
 |---|---|---|
@@ -218,8 +218,8 @@ A data lane's power at 1 Gb/s is its energy per bit above. The strobe's power co
 | Strobe pair, serialisers and drivers | 6.1 mW | 6.3 mW | 6.1 mW | pin, commits 985ddb6 and 07bcd57 |
 | Strobe pair, far-end terminations | 25.7 mW | 21.7 mW | 30.1 mW | pin, commits 985ddb6 and 07bcd57 |
 | Strobe receive path | 3.1 mW | 2.8 mW | 3.7 mW | pin, commit 07bcd57 |
-| Byte, eight lanes and the strobe | 167 mW | 144 mW | 193 mW | sum of the rows above |
-| Byte, per data bit | 20.9 pJ | 18.0 pJ | 24.1 pJ | sum of the rows above |
+| Byte, eight lanes and the strobe, strobe receive path at one lane's load | 167 mW | 144 mW | 193 mW | sum of the rows above |
+| Byte, per data bit, strobe receive path at one lane's load | 20.9 pJ | 18.0 pJ | 24.1 pJ | sum of the rows above |
 
 Some parts draw current whether or not the pins switch. The pin bench gives these standing currents, each block on a supply of its own. With every data pin sending ones, the byte still spends the strobe's power and these currents, and the slice has no power-down to remove them. The currents come from the pin bench at commit 985ddb6.
 
@@ -251,7 +251,7 @@ The short block decks also run at thirteen crossings (signoff/crossed.toml): slo
 
 ## What was not checked
 
-- The lane simulates one DQ bit with two bench aggressors, and the byte's other lanes exist only in the model. Per-bit deskew of the byte is not built.
+- The lane simulates one DQ bit with two bench aggressors, and the byte's other lanes exist only in the model. Per-bit deskew of the byte is not built. The strobe path was simulated with one lane's load only, and with eight lanes on its clocks it fails its duty and skew rows.
 - The 128-bit lane runs prove no error rate, and the model's width and height at 1e-12 are estimates.
 - Only the interpolator is drawn. Every other analog block is a schematic with estimated wire loads.
 - No compliance with a memory interface standard is claimed, and the channel is the project's own model.
